@@ -1,0 +1,297 @@
+# ============================================================================
+# measure.py  Bit, eye, echo and energy figures of the lane
+# ============================================================================
+
+import numbers
+
+import numpy as np
+
+PRBS7_PERIOD = 127
+
+
+# ============================================================================
+# Input checks
+# ============================================================================
+
+def _number(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a real number, got {value!r}")
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _positive(value, name):
+    value = _number(value, name)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _count(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    if value < 1:
+        raise ValueError(f"{name} must be at least 1, got {value}")
+    return int(value)
+
+
+def _array(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be numeric") from error
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _waveform(time, wave, name="wave"):
+    time = _array(time, "time")
+    wave = _array(wave, name)
+    if time.size != wave.size:
+        raise ValueError(f"time has {time.size} points but {name} has {wave.size}")
+    if time.size < 2:
+        raise ValueError(f"{name} needs at least two points")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    return time, wave
+
+
+def _bits(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array of bits")
+    if array.dtype != bool and not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"{name} must hold 0 and 1 only")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} must hold 0 and 1 only")
+    return array.astype(np.uint8)
+
+
+def _inside(time, first, last, what):
+    # Allow one part in 1e9 of the record so that start + n*ui landing on the
+    # last sample does not trip on rounding
+    slack = 1e-9 * (time[-1] - time[0])
+    if first < time[0] - slack or last > time[-1] + slack:
+        raise ValueError(f"{what} [{first:.6g}, {last:.6g}] lies outside the waveform "
+                         f"[{time[0]:.6g}, {time[-1]:.6g}]")
+
+
+def _window(time, wave, t0, t1):
+    t0 = _number(t0, "t0")
+    t1 = _number(t1, "t1")
+    if t1 <= t0:
+        raise ValueError(f"empty window: t1 {t1:.6g} is not after t0 {t0:.6g}")
+    _inside(time, t0, t1, "window")
+    inner = (time > t0) & (time < t1)
+    ends = np.interp([t0, t1], time, wave)
+    times = np.concatenate(([t0], time[inner], [t1]))
+    values = np.concatenate(([ends[0]], wave[inner], [ends[1]]))
+    return times, values
+
+
+# ============================================================================
+# Pattern and checker
+# ============================================================================
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) in Fibonacci form, as uint8 bits.
+
+    Bit 6 of state is tap 7 and bit 5 is tap 6. Each bit out is tap 7 XOR
+    tap 6, which is also shifted in at bit 0, so the sequence follows
+    b[n] = b[n-6] XOR b[n-7]. The period is 127 with 64 ones."""
+    count = _count(count, "count")
+    if isinstance(state, (bool, np.bool_)) or not isinstance(state, numbers.Integral):
+        raise ValueError(f"state must be an integer, got {state!r}")
+    if not 1 <= state <= 0x7F:
+        raise ValueError(f"state must be a nonzero 7-bit value, got {state:#x}")
+
+    register = int(state)
+    period = np.empty(PRBS7_PERIOD, dtype=np.uint8)
+    for index in range(PRBS7_PERIOD):
+        bit = ((register >> 6) ^ (register >> 5)) & 1
+        register = ((register << 1) | bit) & 0x7F
+        period[index] = bit
+    return np.resize(period, count)
+
+
+def compare(sent, received, min_bits=127):
+    """Align received on sent and count bit errors.
+
+    received[k] is compared with sent[k + lag]. Every lag that leaves at
+    least min_bits of overlap is tried. The lag kept is the one with the
+    most agreements less disagreements over its overlap. For equal overlaps
+    that is the lag with the fewest errors, and a periodic alias with a
+    shorter overlap can never hide errors that fall outside it. On a tie,
+    which a periodic pattern such as PRBS7 gives, the smallest |lag| is
+    kept, and the positive one when +lag and -lag tie.
+
+    Returns dict(errors, bits, lag) with errors and bits over the whole
+    overlap at that lag."""
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    min_bits = _count(min_bits, "min_bits")
+
+    count_sent = sent.size
+    count_received = received.size
+    lags = np.arange(-(count_received - 1), count_sent)
+    overlap = np.minimum(count_received, count_sent - lags) - np.maximum(0, -lags)
+    usable = overlap >= min_bits
+    if not usable.any():
+        raise ValueError(f"no lag leaves {min_bits} bits of overlap "
+                         f"({count_sent} sent, {count_received} received)")
+
+    # Correlation of the +-1 sequences by FFT
+    size = 1 << int(np.ceil(np.log2(count_sent + count_received)))
+    spectrum = (np.fft.rfft(2.0 * sent - 1.0, size)
+                * np.conj(np.fft.rfft(2.0 * received - 1.0, size)))
+    correlation = np.rint(np.fft.irfft(spectrum, size)[lags % size]).astype(np.int64)
+
+    score = np.where(usable, correlation, np.iinfo(np.int64).min)
+    tied = np.flatnonzero(score == score.max())
+    order = 2 * np.abs(lags[tied]) + (lags[tied] < 0)
+    lag = int(lags[tied[np.argmin(order)]])
+
+    first = max(0, -lag)
+    last = min(count_received, count_sent - lag)
+    errors = np.count_nonzero(received[first:last] != sent[first + lag:last + lag])
+    return dict(errors=int(errors), bits=int(last - first), lag=lag)
+
+
+# ============================================================================
+# Waveform figures
+# ============================================================================
+
+def sample(time, wave, instants, threshold):
+    """Bits (uint8) of wave at the instants, 1 where the linearly
+    interpolated value is above threshold."""
+    time, wave = _waveform(time, wave)
+    instants = _array(instants, "instants")
+    threshold = _number(threshold, "threshold")
+    _inside(time, instants.min(), instants.max(), "instants")
+    return (np.interp(instants, time, wave) > threshold).astype(np.uint8)
+
+
+def _crossing(grid, margin, outside, inside):
+    share = margin[outside] / (margin[outside] - margin[inside])
+    return float(grid[outside] + share * (grid[inside] - grid[outside]))
+
+
+def eye(time, wave, ui, start, bits, threshold=0.0, phases=64):
+    """Eye of wave against the known bits.
+
+    Bit k occupies [start + k*ui, start + (k+1)*ui) and is read at
+    start + (k + phase)*ui for phases points from phase 0 to 1 inclusive.
+    The opening at a phase is the lowest one less the highest zero. height
+    is the largest opening and best_phase_ui its phase. A negative height
+    means the eye is closed.
+
+    The eye counts as open at a phase when the ones are above threshold and
+    the zeros below it. width_ui spans the open phases next to the best one,
+    with the edges interpolated linearly. Phases 0 and 1 are hard ends and
+    the eye never wraps across them. A closed best phase gives width 0 with
+    both edges at the best phase.
+
+    time, ui and start share one unit (seconds from ngspice)."""
+    time, wave = _waveform(time, wave)
+    ui = _positive(ui, "ui")
+    start = _number(start, "start")
+    threshold = _number(threshold, "threshold")
+    bits = _bits(bits, "bits")
+    phases = _count(phases, "phases")
+    if phases < 2:
+        raise ValueError("phases must be at least 2 to cover both ends of the UI")
+    if bits.min() == bits.max():
+        raise ValueError("bits must hold both ones and zeros")
+    _inside(time, start, start + bits.size * ui, "eye window")
+
+    grid = np.linspace(0.0, 1.0, phases)
+    ones = bits == 1
+    lowest_one = np.empty(phases)
+    highest_zero = np.empty(phases)
+    for index, phase in enumerate(grid):
+        values = np.interp(start + (np.arange(bits.size) + phase) * ui, time, wave)
+        lowest_one[index] = values[ones].min()
+        highest_zero[index] = values[~ones].max()
+
+    opening = lowest_one - highest_zero
+    best = int(np.argmax(opening))
+    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
+
+    left = right = float(grid[best])
+    if margin[best] > 0:
+        low = best
+        while low > 0 and margin[low - 1] > 0:
+            low -= 1
+        high = best
+        while high < phases - 1 and margin[high + 1] > 0:
+            high += 1
+        left = float(grid[0]) if low == 0 else _crossing(grid, margin, low - 1, low)
+        right = float(grid[-1]) if high == phases - 1 else _crossing(grid, margin, high + 1, high)
+
+    return dict(height=float(opening[best]), width_ui=right - left,
+                best_phase_ui=float(grid[best]), left_ui=left, right_ui=right)
+
+
+def peak_to_peak(time, wave, t0, t1):
+    """Largest less smallest value of wave over [t0, t1], window ends
+    interpolated."""
+    time, wave = _waveform(time, wave)
+    _, values = _window(time, wave, t0, t1)
+    return float(values.max() - values.min())
+
+
+def energy_pj_per_bit(time, current, vdd, t0, t1, bits):
+    """Supply energy over [t0, t1] in pJ per bit, time in s and current in A.
+
+    current is the current drawn from the supply, positive when it delivers
+    power. ngspice reports a voltage source's current negative in that case,
+    so the caller must flip its sign. A negative total raises for that
+    reason."""
+    time, current = _waveform(time, current, "current")
+    vdd = _positive(vdd, "vdd")
+    bits = _count(bits, "bits")
+
+    times, values = _window(time, current, t0, t1)
+    charge = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+    if charge < 0:
+        raise ValueError("net supply current is negative, so its sign was probably "
+                         "not flipped from ngspice's convention")
+    return vdd * charge * 1e12 / bits
+
+
+def sampling_margin_ps(eye_result, sample_phase_ui, ui):
+    """Distance in ps from the sampling phase to the nearer eye edge,
+    negative outside the eye. ui is in seconds, as passed to eye()."""
+    try:
+        left = _number(eye_result["left_ui"], "left_ui")
+        right = _number(eye_result["right_ui"], "right_ui")
+    except (TypeError, KeyError, IndexError) as error:
+        raise ValueError("eye_result must be a result of eye() with left_ui and right_ui") from error
+    if right < left:
+        raise ValueError(f"eye edges are swapped: left {left} is after right {right}")
+    phase = _number(sample_phase_ui, "sample_phase_ui")
+    ui = _positive(ui, "ui")
+
+    # A UI above 1 us can only be a value given in ps by mistake
+    if ui > 1e-6:
+        raise ValueError(f"ui must be in seconds, got {ui}")
+    return min(phase - left, right - phase) * ui * 1e12
+
+
+def echo_percent(residual_pp, sub_gain, pad_swing_pp):
+    """Residual echo referred to the pad, in percent of the own pad swing."""
+    residual_pp = _number(residual_pp, "residual_pp")
+    if residual_pp < 0:
+        raise ValueError(f"residual_pp must not be negative, got {residual_pp}")
+    sub_gain = _positive(sub_gain, "sub_gain")
+    pad_swing_pp = _positive(pad_swing_pp, "pad_swing_pp")
+    return 100.0 * residual_pp / (sub_gain * pad_swing_pp)

@@ -1,0 +1,244 @@
+# ============================================================================
+# test_measure.py  Known answers for the lane measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from fesduplex import measure
+
+UI = 62.5e-12
+
+
+# ============================================================================
+# Synthetic NRZ waveform
+# ============================================================================
+
+def nrz(pattern, crossing, jitter, rise, amplitude=0.1, step=0.25e-12, seed=3):
+    """Raised-cosine edges lasting rise UI in full, crossing at k + crossing
+    UI, each moved early or late by jitter UI at random."""
+    rng = np.random.default_rng(seed)
+    time = np.arange(0.0, pattern.size * UI + step / 2, step)
+    wave = np.full(time.size, amplitude * (2.0 * pattern[0] - 1.0))
+    for index in range(1, pattern.size):
+        change = int(pattern[index]) - int(pattern[index - 1])
+        if change == 0:
+            continue
+        centre = (index + crossing + jitter * rng.choice([-1.0, 1.0])) * UI
+        first, last = np.searchsorted(time, [centre - rise * UI / 2, centre + rise * UI / 2])
+        phase = (time[first:last] - centre) / (rise * UI) + 0.5
+        wave[first:last] += change * amplitude * (1.0 - np.cos(np.pi * phase))
+        wave[last:] += 2.0 * change * amplitude
+    return time, wave
+
+
+@pytest.fixture(scope="module")
+def pattern():
+    return np.random.default_rng(11).integers(0, 2, 256).astype(np.uint8)
+
+
+# ============================================================================
+# PRBS7
+# ============================================================================
+
+def test_prbs7_first_bits():
+    # b[n] = b[n-6] ^ b[n-7] with the seven bits before b[0] all 1:
+    # b0..b5 = 1^1 = 0, b6 = b0^1 = 1, b7..b11 = 0, b12 = b6^b5 = 1, b13 = b7^b6 = 1
+    expected = [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
+    assert measure.prbs7(14).tolist() == expected
+    assert measure.prbs7(14).dtype == np.uint8
+
+
+def test_prbs7_period_and_ones():
+    bits = measure.prbs7(254, state=0x35)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert int(bits[:127].sum()) == 64
+    assert all(np.any(np.roll(bits[:127], shift) != bits[:127]) for shift in range(1, 127))
+
+
+@pytest.mark.parametrize("count, state", [(0, 0x7F), (-4, 0x7F), (2.5, 0x7F), (10, 0), (10, 0x80)])
+def test_prbs7_bad_input(count, state):
+    with pytest.raises(ValueError):
+        measure.prbs7(count, state)
+
+
+# ============================================================================
+# Checker
+# ============================================================================
+
+def test_compare_positive_lag():
+    sent = np.random.default_rng(7).integers(0, 2, 600)
+    received = sent[5:405].copy()
+    received[[17, 300]] ^= 1
+    assert measure.compare(sent, received) == dict(errors=2, bits=400, lag=5)
+
+
+def test_compare_negative_lag():
+    sent = np.random.default_rng(7).integers(0, 2, 600)
+    received = np.concatenate(([1, 0, 1], sent[:300]))
+    received[[50, 200]] ^= 1
+    assert measure.compare(sent, received) == dict(errors=2, bits=300, lag=-3)
+
+
+def test_compare_prbs_tie_takes_smallest_lag():
+    sent = measure.prbs7(1000)
+    assert measure.compare(sent, sent[300:500]) == dict(errors=0, bits=200, lag=46)
+
+
+def test_compare_alias_does_not_hide_error():
+    # Lag -127 overlaps only bits 127 on and would show no error
+    sent = measure.prbs7(400)
+    received = sent.copy()
+    received[10] ^= 1
+    assert measure.compare(sent, received) == dict(errors=1, bits=400, lag=0)
+
+
+@pytest.mark.parametrize("sent, received", [([], [0, 1]), ([0, 1, 2] * 100, [0, 1] * 100),
+                                            ([0, 1] * 30, [0, 1] * 30), (None, [0, 1])])
+def test_compare_bad_input(sent, received):
+    with pytest.raises(ValueError):
+        measure.compare(sent, received)
+
+
+# ============================================================================
+# Sampling
+# ============================================================================
+
+def test_sample_interpolates():
+    time = [0.0, 1.0, 2.0, 3.0]
+    wave = [0.0, 1.0, 0.0, -1.0]
+    bits = measure.sample(time, wave, [0.5, 1.25, 2.9, 0.6], 0.55)
+    assert bits.tolist() == [0, 1, 0, 1]
+    assert bits.dtype == np.uint8
+
+
+@pytest.mark.parametrize("time, wave, instants", [([0, 1, 2], [0, 1, 0], [2.5]),
+                                                  ([0, 2, 1], [0, 1, 0], [0.5]),
+                                                  ([0, 1, 2], [0, 1], [0.5]),
+                                                  ([0, 1, 2], [0, "x", 1], [0.5])])
+def test_sample_bad_input(time, wave, instants):
+    with pytest.raises(ValueError):
+        measure.sample(time, wave, instants, 0.0)
+
+
+# ============================================================================
+# Eye
+# ============================================================================
+
+def test_eye_asymmetric(pattern):
+    # Crossings at -0.1 +- 0.2 UI with 0.6 UI edges: open from 0.1 to 0.7,
+    # full 0.2 V at 0.4 where the late rise ends and the early fall begins
+    time, wave = nrz(pattern, crossing=-0.1, jitter=0.2, rise=0.6)
+    result = measure.eye(time, wave, UI, 2 * UI, pattern[2:-2], phases=61)
+    assert result["height"] == pytest.approx(0.2, abs=1e-4)
+    assert result["best_phase_ui"] == pytest.approx(0.4, abs=1e-9)
+    assert result["left_ui"] == pytest.approx(0.1, abs=1e-3)
+    assert result["right_ui"] == pytest.approx(0.7, abs=1e-3)
+    assert result["width_ui"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_eye_threshold_narrows(pattern):
+    # At 50 mV the ones clear the threshold once sin(pi*(p - 0.1)/0.6) > 0.5
+    time, wave = nrz(pattern, crossing=-0.1, jitter=0.2, rise=0.6)
+    result = measure.eye(time, wave, UI, 2 * UI, pattern[2:-2], threshold=0.05, phases=61)
+    assert result["height"] == pytest.approx(0.2, abs=1e-4)
+    assert result["left_ui"] == pytest.approx(0.2, abs=1e-3)
+    assert result["right_ui"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_eye_stops_at_phase_one(pattern):
+    time, wave = nrz(pattern, crossing=0.35, jitter=0.2, rise=0.6)
+    result = measure.eye(time, wave, UI, 2 * UI, pattern[2:-2], phases=61)
+    assert result["best_phase_ui"] == pytest.approx(0.85, abs=1e-9)
+    assert result["left_ui"] == pytest.approx(0.55, abs=1e-3)
+    assert result["right_ui"] == 1.0
+    assert result["width_ui"] == pytest.approx(0.45, abs=1e-3)
+
+
+def test_eye_closed(pattern):
+    time, wave = nrz(pattern, crossing=-0.1, jitter=0.2, rise=0.6)
+    result = measure.eye(time, wave, UI, 2 * UI, pattern[3:-1], phases=61)
+    assert result["height"] < -0.05
+    assert result["width_ui"] == 0.0
+    assert result["left_ui"] == result["right_ui"] == result["best_phase_ui"]
+
+
+def test_eye_bad_input(pattern):
+    time, wave = nrz(pattern[:16], crossing=0.0, jitter=0.0, rise=0.5, step=1e-12)
+    with pytest.raises(ValueError):
+        measure.eye(time, wave, UI, 2 * UI, pattern[:16])
+    with pytest.raises(ValueError):
+        measure.eye(time, wave, UI, 0.0, np.ones(8))
+    with pytest.raises(ValueError):
+        measure.eye(time, wave, UI, 0.0, [])
+    with pytest.raises(ValueError):
+        measure.eye(None, wave, UI, 0.0, pattern[:8])
+    with pytest.raises(ValueError):
+        measure.eye(time, wave, -UI, 0.0, pattern[:8])
+
+
+# ============================================================================
+# Swing, energy, margin and echo
+# ============================================================================
+
+def test_peak_to_peak_both_orders():
+    time = np.arange(11.0)
+    rise_first = np.array([0, 0, 0, 0.3, 0, 0, -0.1, 0, 0, 1.0, 0])
+    assert measure.peak_to_peak(time, rise_first, 2, 8) == pytest.approx(0.4)
+    assert measure.peak_to_peak(time, -rise_first, 2, 8) == pytest.approx(0.4)
+    assert measure.peak_to_peak([0, 1], [0, 1], 0.25, 0.5) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("t0, t1", [(3, 3), (5, 2), (-1, 4), (2, 11)])
+def test_peak_to_peak_bad_window(t0, t1):
+    with pytest.raises(ValueError):
+        measure.peak_to_peak(np.arange(11.0), np.zeros(11), t0, t1)
+
+
+def test_energy_constant_current():
+    time = np.linspace(0.0, 2e-9, 201)
+    current = np.full(time.size, 10e-3)
+    assert measure.energy_pj_per_bit(time, current, 0.7, 0.5e-9, 1.5e-9, 16) == pytest.approx(0.4375)
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(time, -current, 0.7, 0.5e-9, 1.5e-9, 16)
+
+
+def test_energy_ramp_window_ends():
+    # 10 mA/ns ramp over 0.255 to 1.255 ns: 7.55 pC, 5.285 pJ, over 16 bits
+    time = np.linspace(0.0, 2e-9, 201)
+    current = 10e-3 * time / 1e-9
+    energy = measure.energy_pj_per_bit(time, current, 0.7, 0.255e-9, 1.255e-9, 16)
+    assert energy == pytest.approx(0.3303125)
+
+
+@pytest.mark.parametrize("points, vdd, t0, t1, bits", [(21, 0.7, 0.5e-9, 1.5e-9, 0),
+                                                       (21, 0.7, 1.5e-9, 0.5e-9, 16),
+                                                       (21, 0.7, 0.5e-9, 2.5e-9, 16),
+                                                       (21, 0.0, 0.5e-9, 1.5e-9, 16),
+                                                       (20, 0.7, 0.5e-9, 1.5e-9, 16)])
+def test_energy_bad_input(points, vdd, t0, t1, bits):
+    time = np.linspace(0.0, 2e-9, points)
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(time, np.full(21, 1e-3), vdd, t0, t1, bits)
+
+
+def test_sampling_margin():
+    edges = dict(left_ui=0.1, right_ui=0.7)
+    assert measure.sampling_margin_ps(edges, 0.3, UI) == pytest.approx(12.5)
+    assert measure.sampling_margin_ps(edges, 0.6, UI) == pytest.approx(6.25)
+    assert measure.sampling_margin_ps(edges, 0.8, UI) == pytest.approx(-6.25)
+    assert measure.sampling_margin_ps(edges, 0.05, UI) == pytest.approx(-3.125)
+
+
+@pytest.mark.parametrize("edges, ui", [(dict(left_ui=0.1), UI), (dict(left_ui=0.1, right_ui=0.7), 62.5),
+                                       (dict(left_ui=0.7, right_ui=0.1), UI), (None, UI)])
+def test_sampling_margin_bad_input(edges, ui):
+    with pytest.raises(ValueError):
+        measure.sampling_margin_ps(edges, 0.4, ui)
+
+
+def test_echo_percent():
+    assert measure.echo_percent(0.02, 0.5, 0.35) == pytest.approx(11.428571, rel=1e-6)
+    for gain, swing in [(0.0, 0.35), (0.5, -0.35), (0.5, float("nan"))]:
+        with pytest.raises(ValueError):
+            measure.echo_percent(0.02, gain, swing)
