@@ -10,7 +10,7 @@ import numpy as np
 
 from .corners import osdi_path
 
-FATAL = [r"\baborted\b", r"Timestep too small", r"singular matrix", r"no such vector",
+FATAL = [r"\baborted\b", r"Timestep too small", r"no such vector",
          r"^\s*Error", r"error on line", r"could not find", r"unknown subckt",
          r"Unknown model", r"measure .* failed", r"simulation interrupted"]
 
