@@ -1,0 +1,185 @@
+* ============================================================================
+* tx_ser41.sp  4:1 serialiser on four 4 GHz phases
+* ============================================================================
+
+* ============================================================================
+* Static latch, transparent while en is high
+* ============================================================================
+.subckt tx_ser41_latch d en enb q qb vdd vss
+Np1  s1 d   vdd vdd pmos_lvt l=21n nfin=2  $ input stack, two high, sets d-to-q
+Np2  qb enb s1  vdd pmos_lvt l=21n nfin=2  $ same as its stack partner
+Nn2  qb en  s2  vss nmos_lvt l=21n nfin=2  $ same as its stack partner
+Nn1  s2 d   vss vss nmos_lvt l=21n nfin=2  $ input stack, two high, sets d-to-q
+Np5  q  qb  vdd vdd pmos_lvt l=21n nfin=2  $ next latch or two slot gates
+Nn5  q  qb  vss vss nmos_lvt l=21n nfin=2  $ next latch or two slot gates
+Np3  s3 q   vdd vdd pmos_lvt l=21n nfin=1  $ keeper, weakest available
+Np4  qb en  s3  vdd pmos_lvt l=21n nfin=1  $ keeper, weakest available
+Nn4  qb enb s4  vss nmos_lvt l=21n nfin=1  $ keeper, weakest available
+Nn3  s4 q   vss vss nmos_lvt l=21n nfin=1  $ keeper, weakest available
+
+Cw_s1 s1 vss {0.15f*wire}
+Cw_s2 s2 vss {0.15f*wire}
+Cw_s3 s3 vss {0.15f*wire}
+Cw_s4 s4 vss {0.15f*wire}
+.ends tx_ser41_latch
+
+* ============================================================================
+* Slot gate, y = not d while ca and cb are high
+* ============================================================================
+* cab and cbb are the complements of ca and cb. The opening clock sits next to
+* the output, so the idle gates hide their stack nodes and the load on y does
+* not depend on the data of the other slots.
+.subckt tx_ser41_slot d ca cb cab cbb y vdd vss
+Np3  y  cab s2  vdd pmos_lvt l=21n nfin=4  $ 4:3 over n for equal rise and fall
+Np2  s2 d   s1  vdd pmos_lvt l=21n nfin=4  $ 4:3 over n for equal rise and fall
+Np1  s1 cbb vdd vdd pmos_lvt l=21n nfin=4  $ 4:3 over n for equal rise and fall
+Nn3  y  ca  s4  vss nmos_lvt l=21n nfin=3  $ stack of three, flips the 2-fin pair
+Nn2  s4 d   s3  vss nmos_lvt l=21n nfin=3  $ stack of three, flips the 2-fin pair
+Nn1  s3 cb  vss vss nmos_lvt l=21n nfin=3  $ stack of three, flips the 2-fin pair
+
+Cw_s1 s1 vss {0.15f*wire}
+Cw_s2 s2 vss {0.15f*wire}
+Cw_s3 s3 vss {0.15f*wire}
+Cw_s4 s4 vss {0.15f*wire}
+.ends tx_ser41_slot
+
+* ============================================================================
+* tx_ser41
+* ============================================================================
+.subckt tx_ser41 q0 q1 q2 q3 p0 p90 p180 p270 dout doutb vdd vss
+
+* Latch clock buffers
+* Each buffer inverts the opposite phase, so every local clock sees one stage.
+Npl0   c0   p180 vdd vdd pmos_lvt l=21n nfin=4  $ four latches, 12 fins
+Nnl0   c0   p180 vss vss nmos_lvt l=21n nfin=4  $ four latches, 12 fins
+Npl90  c90  p270 vdd vdd pmos_lvt l=21n nfin=4  $ seven latches, 21 fins
+Nnl90  c90  p270 vss vss nmos_lvt l=21n nfin=4  $ seven latches, 21 fins
+Npl180 c180 p0   vdd vdd pmos_lvt l=21n nfin=4  $ four latches, 12 fins
+Nnl180 c180 p0   vss vss nmos_lvt l=21n nfin=4  $ four latches, 12 fins
+Npl270 c270 p90  vdd vdd pmos_lvt l=21n nfin=4  $ seven latches, 21 fins
+Nnl270 c270 p90  vss vss nmos_lvt l=21n nfin=4  $ seven latches, 21 fins
+
+* Slot clock buffers
+* The slot gates get their own buffers with equal loads, to avoid UI width
+* error from the unequal latch loads.
+Nps0   s0   p180 vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nns0   s0   p180 vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nps90  s90  p270 vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nns90  s90  p270 vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nps180 s180 p0   vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nns180 s180 p0   vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nps270 s270 p90  vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nns270 s270 p90  vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+
+* Retiming of q0 on p180
+* q changes just after p0 rises, so q0 is captured on p180 and q1 to q3 on
+* p270. q2 then passes a latch open on p0, and q3 latches open on p0 and p90,
+* so that each f_i changes about 125 ps from the centre of its slot.
+Xm0 q0 c0   c180 m0 mb0 vdd vss tx_ser41_latch
+Xf0 m0 c180 c0   f0 fb0 vdd vss tx_ser41_latch
+
+* Retiming of q1 on p270
+Xm1 q1 c90  c270 m1 mb1 vdd vss tx_ser41_latch
+Xf1 m1 c270 c90  f1 fb1 vdd vss tx_ser41_latch
+
+* Retiming of q2 on p270, then p0
+Xm2 q2 c90  c270 m2 mb2 vdd vss tx_ser41_latch
+Xg2 m2 c270 c90  g2 gb2 vdd vss tx_ser41_latch
+Xf2 g2 c0   c180 f2 fb2 vdd vss tx_ser41_latch
+
+* Retiming of q3 on p270, then p0 and p90
+Xm3 q3 c90  c270 m3 mb3 vdd vss tx_ser41_latch
+Xg3 m3 c270 c90  g3 gb3 vdd vss tx_ser41_latch
+Xh3 g3 c0   c180 h3 hb3 vdd vss tx_ser41_latch
+Xf3 h3 c90  c270 f3 fb3 vdd vss tx_ser41_latch
+
+* True slot gates
+* Slot i is open while phase i and phase i-1 are both high (slot 0 from p0
+* rising to p270 falling), and d0 leaves in slot 0.
+Xt0 fb0 s0   s270 s180 s90  xt vdd vss tx_ser41_slot
+Xt1 fb1 s90  s0   s270 s180 xt vdd vss tx_ser41_slot
+Xt2 fb2 s180 s90  s0   s270 xt vdd vss tx_ser41_slot
+Xt3 fb3 s270 s180 s90  s0   xt vdd vss tx_ser41_slot
+
+* Complement slot gates
+Xc0 f0  s0   s270 s180 s90  xc vdd vss tx_ser41_slot
+Xc1 f1  s90  s0   s270 s180 xc vdd vss tx_ser41_slot
+Xc2 f2  s180 s90  s0   s270 xc vdd vss tx_ser41_slot
+Xc3 f3  s270 s180 s90  s0   xc vdd vss tx_ser41_slot
+
+* Cross-coupled pair
+* The pair makes xt and xc flip as one, so that kicks from the slot gates move
+* both crossings together. Three fins stop the slot gates writing it.
+Npk1 xc xt vdd vdd pmos_lvt l=21n nfin=2  $ strongest that still flips, see above
+Nnk1 xc xt vss vss nmos_lvt l=21n nfin=2  $ strongest that still flips, see above
+Npk2 xt xc vdd vdd pmos_lvt l=21n nfin=2  $ strongest that still flips, see above
+Nnk2 xt xc vss vss nmos_lvt l=21n nfin=2  $ strongest that still flips, see above
+
+* True output
+Npt1 xtm  xt  vdd vdd pmos_lvt l=21n nfin=2  $ fanout four into the final stage
+Nnt1 xtm  xt  vss vss nmos_lvt l=21n nfin=2  $ fanout four into the final stage
+Npt2 dout xtm vdd vdd pmos_lvt l=21n nfin=4  $ into tx_driver input, 8/8 fins
+Nnt2 dout xtm vss vss nmos_lvt l=21n nfin=4  $ into tx_driver input, 8/8 fins
+
+* Complement output
+* The trim load evens out the wire load, which does not scale with the fins.
+Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2  $ same as true side, xt and xc load alike
+Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2  $ same as true side, xt and xc load alike
+Npc3 vdd   xcm vdd vdd pmos_lvt l=21n nfin=2  $ trim load, sets dout/doutb skew
+Nnc3 vss   xcm vss vss nmos_lvt l=21n nfin=2  $ trim load, sets dout/doutb skew
+Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=3  $ third fin sets the falling-dout skew
+Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=2  $ into tx_replica input, 2/2 fins
+
+* Output cross-coupled pair
+* Sized 2:1 like the output stages that it joins.
+Npo1 doutb dout  vdd vdd pmos_lvt l=21n nfin=1  $ pulls the dout and doutb crossings together
+Nno1 doutb dout  vss vss nmos_lvt l=21n nfin=1  $ pulls the dout and doutb crossings together
+Npo2 dout  doutb vdd vdd pmos_lvt l=21n nfin=2  $ pulls the dout and doutb crossings together
+Nno2 dout  doutb vss vss nmos_lvt l=21n nfin=2  $ pulls the dout and doutb crossings together
+
+* Wire load
+Cw_q0    q0    vss {0.15f*wire}
+Cw_q1    q1    vss {0.15f*wire}
+Cw_q2    q2    vss {0.15f*wire}
+Cw_q3    q3    vss {0.15f*wire}
+Cw_p0    p0    vss {0.15f*wire}
+Cw_p90   p90   vss {0.15f*wire}
+Cw_p180  p180  vss {0.15f*wire}
+Cw_p270  p270  vss {0.15f*wire}
+Cw_c0    c0    vss {0.15f*wire}
+Cw_c90   c90   vss {0.15f*wire}
+Cw_c180  c180  vss {0.15f*wire}
+Cw_c270  c270  vss {0.15f*wire}
+Cw_s0    s0    vss {0.15f*wire}
+Cw_s90   s90   vss {0.15f*wire}
+Cw_s180  s180  vss {0.15f*wire}
+Cw_s270  s270  vss {0.15f*wire}
+Cw_m0    m0    vss {0.15f*wire}
+Cw_mb0   mb0   vss {0.15f*wire}
+Cw_m1    m1    vss {0.15f*wire}
+Cw_mb1   mb1   vss {0.15f*wire}
+Cw_m2    m2    vss {0.15f*wire}
+Cw_mb2   mb2   vss {0.15f*wire}
+Cw_m3    m3    vss {0.15f*wire}
+Cw_mb3   mb3   vss {0.15f*wire}
+Cw_g2    g2    vss {0.15f*wire}
+Cw_gb2   gb2   vss {0.15f*wire}
+Cw_g3    g3    vss {0.15f*wire}
+Cw_gb3   gb3   vss {0.15f*wire}
+Cw_h3    h3    vss {0.15f*wire}
+Cw_hb3   hb3   vss {0.15f*wire}
+Cw_f0    f0    vss {0.15f*wire}
+Cw_fb0   fb0   vss {0.15f*wire}
+Cw_f1    f1    vss {0.15f*wire}
+Cw_fb1   fb1   vss {0.15f*wire}
+Cw_f2    f2    vss {0.15f*wire}
+Cw_fb2   fb2   vss {0.15f*wire}
+Cw_f3    f3    vss {0.15f*wire}
+Cw_fb3   fb3   vss {0.15f*wire}
+Cw_xt    xt    vss {0.15f*wire}
+Cw_xc    xc    vss {0.15f*wire}
+Cw_xtm   xtm   vss {0.15f*wire}
+Cw_xcm   xcm   vss {0.15f*wire}
+Cw_dout  dout  vss {0.15f*wire}
+Cw_doutb doutb vss {0.15f*wire}
+.ends tx_ser41
