@@ -24,9 +24,9 @@ from fesduplex import measure, ngspice  # noqa: E402
 
 CODES = {
     "seg":  0xFF,
-    "rep":  32,
-    "pk":   8,
-    "dly":  20,
+    "rep":  34,
+    "pk":   6,
+    "dly":  35,
     "vose": 0,
     "voso": 0,
 }
@@ -38,12 +38,14 @@ CODES = {
 UI          = 62.5e-12
 EDGE        = 15e-12
 T0          = 200e-12      # TX clock origin: ck2 and p0 rise here
-WORD_LAUNCH = 0.0          # d[7:0] change at T0 + k*500 ps + WORD_LAUNCH
+WORD_LAUNCH = 380e-12      # d[7:0] change this long after ck2 rises, 120 ps before capture
 FAR_OFFSET  = 23e-12       # far-end bit edges against our TX grid
-RCLK_SAMPLE = 250e-12      # rx_d is read this long after rclk rises
-SETTLE      = 1.0e-9       # clocks and bias settle
+RCLK_SAMPLE = 0.0          # rx_d changes after rclk rises and is read on its fall
+RAMP        = 100e-12      # supply ramp at power-up
+SETTLE      = 0.5e-9       # clocks and dividers start
 QUIET_BITS  = 48           # echo window: far end and neighbours quiet
 BOTH_BITS   = 176          # both directions at once
+TAIL_BITS   = 8            # after the last compared bit
 SEEDS       = {"own": 0x7F, "far": 0x35, "next_near": 0x4B, "next_far": 0x19,
                "prev_near": 0x62, "prev_far": 0x0D}
 
@@ -113,7 +115,7 @@ def code_nets(value, bits):
 # Deck
 # ============================================================================
 
-def deck(env, own, far, neighbours, tstop):
+def deck(env, own, far, neighbours, tstop, start):
     vdd = float(env["SIGNOFF_VDD"])
     vmid = vdd / 2
     text = [f"fesduplex lane at {env['SIGNOFF_CORNER']}\n",
@@ -127,7 +129,10 @@ def deck(env, own, far, neighbours, tstop):
         text.append(f".include {path}\n")
 
     # Supplies
-    text.append("Vdd vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\nIref vdd iref 20u\n")
+    # The operating point of the whole slice does not converge, so the run
+    # starts with the supplies ramped and the front end's nodes preset.
+    text.append(f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})\nVmid vmid 0 pwl(0 0 {RAMP:.3e} {vmid})\n"
+                "Iref vdd iref 20u\n")
 
     # TX words, d0 first in time
     words = own.reshape(-1, 8)
@@ -181,13 +186,19 @@ def deck(env, own, far, neighbours, tstop):
         text.append(pwl_text(f"V{name}", f"{name}_src", "0", pwl(bits, far_start + 7e-12, 0.0, vdd)))
         text.append(f"X{name}tx {name}_src {node} vmid 0 farend_tx\n")
 
+    # Start state of the slow front-end nodes
+    items = [f"v({node})={volts:.5f}" for node, volts in sorted(start.items())]
+    for index in range(0, len(items), 4):
+        text.append(".ic " + " ".join(items[index:index + 4]) + "\n")
+
     # Transient
-    saves = ["v(pad)", "v(rep)", "v(farpad)", "v(farrep)", "v(rclk)",
+    saves = ["v(pad)", "v(xlane.rep)", "v(farpad)", "v(farrep)", "v(rclk)",
              "v(xlane.xrx.subp)", "v(xlane.xrx.subn)", "v(xlane.xrx.outp)", "v(xlane.xrx.outn)",
              "v(xlane.xrx.cks)", "v(xlane.xrx.cksb)", "i(vdd)"] + [f"v(rxd{index})" for index in range(8)]
-    text.append(f".tran 0.5p {tstop:.4e} 0 1p\n")
+    text.append(f".tran 0.5p {tstop:.4e} 0 1p uic\n")
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n")
-    text.append("wrdata lane.txt " + " ".join(saves) + "\n.endc\n.end\n")
+    # quit keeps batch mode from running the transient a second time
+    text.append("wrdata lane.txt " + " ".join(saves) + "\nquit\n.endc\n.end\n")
     return "".join(text), saves
 
 
@@ -208,13 +219,61 @@ def subtractor_gain(env, folder):
             f".dc Vpad {vmid - 0.02:.5f} {vmid + 0.021:.5f} 0.01\n"
             ".control\nrun\n"
             "let diff = v(subp) - v(subn)\nlet common = (v(subp) + v(subn))/2\n"
-            "let gain = (diff[4] - diff[0])/0.04\n"
-            "echo sub_gain = $&gain\necho sub_cm = $&common[2]\n.endc\n.end\n")
+            "let gain = (diff[4] - diff[0])/0.04\nlet middle = common[2]\n"
+            "echo sub_gain = $&gain\necho sub_cm = $&middle\nquit\n.endc\n.end\n")
     log = ngspice.run(text, folder, name="subgain")
     found = ngspice.measures(log, ["sub_gain", "sub_cm"])
     if not 0.05 < found["sub_gain"] < 1.0:
         raise BenchError(f"subtractor gain {found['sub_gain']} is not a working subtractor")
     return found
+
+
+# ============================================================================
+# Front-end start state at this corner
+# ============================================================================
+
+FRONT_BLOCKS = {"xsub": "rx_sub", "xamp": "rx_amp", "xbias": "rx_bias", "xfwd": "rx_fwdclk"}
+FRONT_NETS = ("subp", "subn", "outp", "outn", "vbn")
+
+
+def front_state(env, folder):
+    """Operating point of the receive front end, as start values for the lane.
+
+    The bias filter, the forwarded clock's V_M and the duty corrector settle
+    over nanoseconds, which would cost hundreds of simulated bits. Their
+    operating point with a quiet line is taken from the real blocks here and
+    handed to the lane run as initial conditions."""
+    text = (f"front end at {env['SIGNOFF_CORNER']}\n"
+            f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+            "Vdd vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\nIref vdd iref 20u\n"
+            "Rckp ckp vmid 50\nRckn ckn vmid 50\nRpad pad vmid 25\n"
+            "Xrep vdd 0 0 0 0 0 vdd vdd rep vdd 0 tx_replica\n"
+            "Xsub pad rep subp subn vdd 0 rx_sub\n"
+            f"Xamp subp subn {' '.join(code_nets(CODES['pk'], 4))} vbn outp outn vdd 0 rx_amp\n"
+            "Xbias iref vbn vdd 0 rx_bias\n"
+            "Xfwd ckp ckn vbn ck8 ck8b vdd 0 rx_fwdclk\n"
+            ".control\nop\nset width=200\nprint all\nquit\n.endc\n.end\n")
+    log = ngspice.run(text, folder, name="front")
+    state = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip().lower()
+        if not equals or "#" in name or "(" in name or name.startswith(("i(", "l.", "v.")):
+            continue
+        try:
+            volts = float(value.split()[0])
+        except (ValueError, IndexError):
+            continue
+        prefix = name.split(".")[0]
+        if prefix in FRONT_BLOCKS:
+            state[f"xlane.xrx.{name}"] = volts
+        elif name in FRONT_NETS:
+            state[f"xlane.xrx.{name}"] = volts
+        elif name == "iref":
+            state["iref"] = volts
+    if "xlane.xrx.vbn" not in state or len(state) < 10:
+        raise BenchError("the front end's operating point is missing from its log")
+    return state
 
 
 # ============================================================================
@@ -231,14 +290,14 @@ def crossings(time, wave, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def recover(time, wave, threshold, sent, first, count, phases=np.arange(32) / 32):
+def recover(time, wave, threshold, sent, first, count, phases=np.arange(32) / 32, least=127):
     """Sample a serial waveform on a UI grid, find the phase and lag that fit the sent bits."""
     best = None
     for phase in phases:
         instants = first + (np.arange(count) + phase) * UI
         bits = measure.sample(time, wave, instants, threshold)
         try:
-            found = measure.compare(sent, bits)
+            found = measure.compare(sent, bits, min_bits=least)
         except ValueError:
             continue
         if best is None or found["errors"] < best[1]["errors"]:
@@ -264,47 +323,37 @@ def grid_fit(instants):
 # Run
 # ============================================================================
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--both-bits", type=int, default=BOTH_BITS)
-    args = parser.parse_args()
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-
-    # Bit streams
+def plan(both_bits):
+    """Bit streams and windows of one lane run."""
     settle_bits = int(np.ceil(SETTLE / UI))
     quiet_bits = settle_bits + QUIET_BITS
-    total_bits = quiet_bits + args.both_bits + 32
-    own = measure.prbs7(int(np.ceil(total_bits / 8 + 2)) * 8, SEEDS["own"])
-    far_prbs = measure.prbs7(args.both_bits + 32, SEEDS["far"])
-    far = np.concatenate([np.full(quiet_bits, 0.5), far_prbs])
+    total_bits = quiet_bits + both_bits + TAIL_BITS
+    streams = {"own": measure.prbs7(int(np.ceil(total_bits / 8 + 2)) * 8, SEEDS["own"]),
+               "far_prbs": measure.prbs7(both_bits + TAIL_BITS, SEEDS["far"])}
+    streams["far"] = np.concatenate([np.full(quiet_bits, 0.5), streams["far_prbs"]])
     neighbours = {}
     for name in ("next_near", "next_far", "prev_near", "prev_far"):
         neighbours[name] = np.concatenate([np.full(quiet_bits, 0.5),
-                                           measure.prbs7(args.both_bits + 32, SEEDS[name])])
+                                           measure.prbs7(both_bits + TAIL_BITS, SEEDS[name])])
     far_start = T0 + FAR_OFFSET
-    both_start = far_start + quiet_bits * UI
-    tstop = far_start + total_bits * UI
+    return {"streams": streams, "neighbours": neighbours, "both_bits": both_bits,
+            "echo_first": T0 + (settle_bits + 4) * UI, "echo_bits": QUIET_BITS - 8,
+            "both_start": far_start + quiet_bits * UI, "tstop": far_start + total_bits * UI}
 
-    # Simulations
-    gain = subtractor_gain(env, folder / "subgain")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text, saves = deck(env, own, far, neighbours, tstop)
-    ngspice.run(text, folder / "lane", name="lane")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    wave = ngspice.read_wrdata(folder / "lane" / "lane.txt", saves)
+
+def analyse(wave, run, vdd, gain):
+    """Figures of one lane run from its waveforms."""
     time = wave["time"]
-    if time[-1] < 0.98 * tstop:
-        raise BenchError(f"the transient stopped at {time[-1]:.3e} s of {tstop:.3e} s")
+    own, far_prbs = run["streams"]["own"], run["streams"]["far_prbs"]
+    both_start = run["both_start"]
+    if time[-1] < 0.98 * run["tstop"]:
+        raise BenchError(f"the transient stopped at {time[-1]:.3e} s of {run['tstop']:.3e} s")
 
     # Echo window, far end quiet
-    echo_first = T0 + (settle_bits + 4) * UI
-    echo_bits = QUIET_BITS - 8
+    echo_first, echo_bits = run["echo_first"], run["echo_bits"]
     sub = wave["v(xlane.xrx.subp)"] - wave["v(xlane.xrx.subn)"]
-    pad_found, pad_eye, pad_first, pad_known = recover(time, wave["v(pad)"], vdd / 2, own,
-                                                        echo_first, echo_bits)
+    _, pad_eye, pad_first, pad_known = recover(time, wave["v(pad)"], vdd / 2, own, echo_first,
+                                               echo_bits, least=echo_bits - 8)
     centres = pad_first + (np.arange(len(pad_known)) + pad_eye["best_phase_ui"]) * UI
     pad_values = np.interp(centres, time, wave["v(pad)"])
     swing = pad_values[pad_known == 1].mean() - pad_values[pad_known == 0].mean()
@@ -316,7 +365,7 @@ def main():
     skews = []
     for rising in (True, False):
         pad_edges = crossings(time[window], wave["v(pad)"][window], vdd / 2, rising)
-        rep_edges = crossings(time[window], wave["v(rep)"][window], vdd / 2, not rising)
+        rep_edges = crossings(time[window], wave["v(xlane.rep)"][window], vdd / 2, not rising)
         if len(pad_edges) == 0 or len(rep_edges) == 0:
             raise BenchError("no edges at the pad or the replica in the echo window")
         nearest = np.array([rep_edges[np.argmin(abs(rep_edges - edge))] - edge for edge in pad_edges])
@@ -325,11 +374,11 @@ def main():
 
     # Far end receives our data
     far_diff = wave["v(farpad)"] - wave["v(farrep)"]
-    far_count = args.both_bits - 8
-    far_found, far_eye, _, _ = recover(time, far_diff, 0.0, own, both_start + 4 * UI, far_count)
+    far_found, far_eye, _, _ = recover(time, far_diff, 0.0, own, both_start + 4 * UI,
+                                       run["both_bits"] - 8)
 
     # Our receiver: rx_d words on rclk
-    rclk_edges = crossings(time, wave["v(rclk)"], vdd / 2, rising=True)
+    rclk_edges = crossings(time, wave["v(rclk)"], vdd / 2, rising=False)
     rclk_edges = rclk_edges[(rclk_edges > both_start + 24 * UI) &
                             (rclk_edges + RCLK_SAMPLE < time[-1])]
     if len(rclk_edges) < 17:
@@ -351,13 +400,10 @@ def main():
     margin = measure.sampling_margin_ps(eye_shape, 0.5, UI)
 
     # Energy over the window with both directions on
-    energy_window = (both_start, time[-1])
-    energy = measure.energy_pj_per_bit(time, -wave["i(vdd)"], vdd, *energy_window,
-                                       (energy_window[1] - energy_window[0]) / UI)
+    energy = measure.energy_pj_per_bit(time, -wave["i(vdd)"], vdd, both_start, time[-1],
+                                       (time[-1] - both_start) / UI)
 
-    # Figures
-    simulated_bits = tstop / UI
-    figures = [
+    return [
         ("errors", rx_found["errors"] + far_found["errors"]),
         ("bits", min(rx_found["bits"], far_found["bits"])),
         ("errors_rx", rx_found["errors"]),
@@ -376,10 +422,34 @@ def main():
         ("slicer_grid_errors", eye_found["errors"]),
         ("far_eye_mv", far_eye["height"] * 1e3),
         ("energy_pj_per_bit", energy),
-        ("cpu_s", cpu),
-        ("cpu_s_per_bit", cpu / simulated_bits),
-        ("simulated_bits", simulated_bits),
     ]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PRBS7 both ways through the channel")
+    parser.add_argument("--both-bits", type=int, default=BOTH_BITS)
+    args = parser.parse_args()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    run = plan(args.both_bits)
+
+    # Simulations
+    gain = subtractor_gain(env, folder / "subgain")
+    start = front_state(env, folder / "front")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text, saves = deck(env, run["streams"]["own"], run["streams"]["far"], run["neighbours"],
+                       run["tstop"], start)
+    ngspice.run(text, folder / "lane", name="lane")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    wave = ngspice.read_wrdata(folder / "lane" / "lane.txt", saves)
+
+    # Figures
+    figures = analyse(wave, run, vdd, gain)
+    simulated_bits = run["tstop"] / UI
+    figures += [("cpu_s", cpu), ("cpu_s_per_bit", cpu / simulated_bits),
+                ("simulated_bits", simulated_bits)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
