@@ -5,7 +5,7 @@
 .subckt rx_bias iref vbn vdd vss
 
 * reference diode
-Nref     iref   iref   vss    vss  nmos_lvt  l=21n nfin=8   $ 2.5 uA a fin, the tails' density
+Nref     iref   iref   vss    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 2.5 uA a fin, the tails' density
 
 * vbn filter
 * The clock input stage's tail kicks vbn at 16 GHz, so vbn is decoupled

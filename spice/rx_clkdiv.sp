@@ -8,16 +8,16 @@
 
 * Static C2MOS latch, transparent while ck is high
 .subckt rx_clkdiv_latch d ck ckb q x vdd vss
-Nip    ia    d     vdd   vdd  pmos_lvt  l=21n nfin=2   $ 8 GHz toggle needs a short input stack
-Nipc   x     ckb   ia    vdd  pmos_lvt  l=21n nfin=2   $ clocked device beside the output node
-Ninc   x     ck    ib    vss  nmos_lvt  l=21n nfin=2   $ clocked device beside the output node
-Nin    ib    d     vss   vss  nmos_lvt  l=21n nfin=2   $ 8 GHz toggle needs a short input stack
-Nop    q     x     vdd   vdd  pmos_lvt  l=21n nfin=2   $ drives the next latch and the buffer
-Non    q     x     vss   vss  nmos_lvt  l=21n nfin=2   $ drives the next latch and the buffer
-Nfp    fa    q     vdd   vdd  pmos_lvt  l=21n nfin=1   $ weak keeper
-Nfpc   x     ck    fa    vdd  pmos_lvt  l=21n nfin=1   $ weak keeper
-Nfnc   x     ckb   fb    vss  nmos_lvt  l=21n nfin=1   $ weak keeper
-Nfn    fb    q     vss   vss  nmos_lvt  l=21n nfin=1   $ weak keeper
+Nip    ia    d     vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ 8 GHz toggle needs a short input stack
+Nipc   x     ckb   ia    vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ clocked device beside the output node
+Ninc   x     ck    ib    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ clocked device beside the output node
+Nin    ib    d     vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ 8 GHz toggle needs a short input stack
+Nop    q     x     vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the next latch and the buffer
+Non    q     x     vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the next latch and the buffer
+Nfp    fa    q     vdd   vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
+Nfpc   x     ck    fa    vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
+Nfnc   x     ckb   fb    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
+Nfn    fb    q     vss   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
 Cw_ia  ia    vss {0.15f*wire}
 Cw_ib  ib    vss {0.15f*wire}
 Cw_fa  fa    vss {0.15f*wire}
@@ -25,18 +25,18 @@ Cw_fb  fb    vss {0.15f*wire}
 .ends rx_clkdiv_latch
 
 .subckt rx_clkdiv_inv1 a y vdd vss
-Np     y     a     vdd   vdd  pmos_lvt  l=21n nfin=1   $ keeper strength only
-Nn     y     a     vss   vss  nmos_lvt  l=21n nfin=1   $ keeper strength only
+Np     y     a     vdd   vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper strength only
+Nn     y     a     vss   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper strength only
 .ends rx_clkdiv_inv1
 
 .subckt rx_clkdiv_inv2 a y vdd vss
-Np     y     a     vdd   vdd  pmos_lvt  l=21n nfin=2   $ light load on the latch node
-Nn     y     a     vss   vss  nmos_lvt  l=21n nfin=2   $ light load on the latch node
+Np     y     a     vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ light load on the latch node
+Nn     y     a     vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ light load on the latch node
 .ends rx_clkdiv_inv2
 
 .subckt rx_clkdiv_inv6 a y vdd vss
-Np     y     a     vdd   vdd  pmos_lvt  l=21n nfin=6   $ fanout of about three onto the clock load
-Nn     y     a     vss   vss  nmos_lvt  l=21n nfin=6   $ fanout of about three onto the clock load
+Np     y     a     vdd   vdd  pmos_lvt  l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ fanout of about three onto the clock load
+Nn     y     a     vss   vss  nmos_lvt  l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ fanout of about three onto the clock load
 .ends rx_clkdiv_inv6
 
 * ============================================================================

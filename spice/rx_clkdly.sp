@@ -3,21 +3,21 @@
 * ============================================================================
 
 .subckt rx_clkdly_dl a y vdd vss
-Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=2   $ small, about 5 ps a stage for the long bits
-Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=1   $ small, about 5 ps a stage for the long bits
+Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ small, about 5 ps a stage for the long bits
+Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ small, about 5 ps a stage for the long bits
 .ends rx_clkdly_dl
 
 .subckt rx_clkdly_inv a y vdd vss
-Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=3   $ rise and fall near equal at 0.7 V
-Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=2   $ rise and fall near equal at 0.7 V
+Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ rise and fall near equal at 0.7 V
+Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ rise and fall near equal at 0.7 V
 .ends rx_clkdly_inv
 
 * Tristate inverter leg, enabled when en is high
 .subckt rx_clkdly_leg a en enb y vdd vss
-Npa      pm     a      vdd    vdd  pmos_lvt  l=21n nfin=4   $ stacked pull-up matches the pull-down
-Npe      y      enb    pm     vdd  pmos_lvt  l=21n nfin=4   $ same size as Npa
-Nne      y      en     nm     vss  nmos_lvt  l=21n nfin=3   $ same size as Nna
-Nna      nm     a      vss    vss  nmos_lvt  l=21n nfin=3   $ stacked pull-down
+Npa      pm     a      vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ stacked pull-up matches the pull-down
+Npe      y      enb    pm     vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ same size as Npa
+Nne      y      en     nm     vss  nmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ same size as Nna
+Nna      nm     a      vss    vss  nmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stacked pull-down
 
 Cw_pm    pm     vss    {0.15f*wire}
 Cw_nm    nm     vss    {0.15f*wire}
@@ -141,16 +141,16 @@ Xpath    ck8    dly0 dly1 dly2 dly3 dly4 dly5 dlyb0 dlyb1 dlyb2 dlyb3 dlyb4 dlyb
 Xpathb   ck8b   dly0 dly1 dly2 dly3 dly4 dly5 dlyb0 dlyb1 dlyb2 dlyb3 dlyb4 dlyb5 preb vdd vss rx_clkdly_path
 
 * cross-coupled keeper
-Nkp      preb   pre    vdd    vdd  pmos_lvt  l=21n nfin=1   $ weak, holds pre and preb complementary
-Nkn      preb   pre    vss    vss  nmos_lvt  l=21n nfin=1   $ weak, holds pre and preb complementary
-Nkpb     pre    preb   vdd    vdd  pmos_lvt  l=21n nfin=1   $ weak, holds pre and preb complementary
-Nknb     pre    preb   vss    vss  nmos_lvt  l=21n nfin=1   $ weak, holds pre and preb complementary
+Nkp      preb   pre    vdd    vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak, holds pre and preb complementary
+Nkn      preb   pre    vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak, holds pre and preb complementary
+Nkpb     pre    preb   vdd    vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak, holds pre and preb complementary
+Nknb     pre    preb   vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak, holds pre and preb complementary
 
 * clock drivers
-Nop      cks    pre    vdd    vdd  pmos_lvt  l=21n nfin=8   $ 12 fF slicer, deserialiser and divider load
-Non      cks    pre    vss    vss  nmos_lvt  l=21n nfin=6   $ 12 fF slicer, deserialiser and divider load
-Nopb     cksb   preb   vdd    vdd  pmos_lvt  l=21n nfin=8   $ 12 fF slicer, deserialiser and divider load
-Nonb     cksb   preb   vss    vss  nmos_lvt  l=21n nfin=6   $ 12 fF slicer, deserialiser and divider load
+Nop      cks    pre    vdd    vdd  pmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 12 fF slicer, deserialiser and divider load
+Non      cks    pre    vss    vss  nmos_lvt  l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ 12 fF slicer, deserialiser and divider load
+Nopb     cksb   preb   vdd    vdd  pmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 12 fF slicer, deserialiser and divider load
+Nonb     cksb   preb   vss    vss  nmos_lvt  l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ 12 fF slicer, deserialiser and divider load
 
 * wire load
 Cw_ck8   ck8    vss    {0.15f*wire}

@@ -8,16 +8,16 @@
 
 * Static C2MOS latch, transparent while ck is high
 .subckt rx_deser_latch d ck ckb q vdd vss
-Nip    ia    d     vdd   vdd  pmos_lvt  l=21n nfin=2   $ settles within half a ck8 period
-Nipc   x     ckb   ia    vdd  pmos_lvt  l=21n nfin=2   $ clocked device beside the output node
-Ninc   x     ck    ib    vss  nmos_lvt  l=21n nfin=2   $ clocked device beside the output node
-Nin    ib    d     vss   vss  nmos_lvt  l=21n nfin=2   $ settles within half a ck8 period
-Nop    q     x     vdd   vdd  pmos_lvt  l=21n nfin=2   $ drives one latch or the logic flop
-Non    q     x     vss   vss  nmos_lvt  l=21n nfin=2   $ drives one latch or the logic flop
-Nfp    fa    q     vdd   vdd  pmos_lvt  l=21n nfin=1   $ weak keeper
-Nfpc   x     ck    fa    vdd  pmos_lvt  l=21n nfin=1   $ weak keeper
-Nfnc   x     ckb   fb    vss  nmos_lvt  l=21n nfin=1   $ weak keeper
-Nfn    fb    q     vss   vss  nmos_lvt  l=21n nfin=1   $ weak keeper
+Nip    ia    d     vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ settles within half a ck8 period
+Nipc   x     ckb   ia    vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ clocked device beside the output node
+Ninc   x     ck    ib    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ clocked device beside the output node
+Nin    ib    d     vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ settles within half a ck8 period
+Nop    q     x     vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one latch or the logic flop
+Non    q     x     vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one latch or the logic flop
+Nfp    fa    q     vdd   vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
+Nfpc   x     ck    fa    vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
+Nfnc   x     ckb   fb    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
+Nfn    fb    q     vss   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weak keeper
 Cw_x   x     vss {0.15f*wire}
 Cw_ia  ia    vss {0.15f*wire}
 Cw_ib  ib    vss {0.15f*wire}
@@ -43,14 +43,14 @@ Cw_m   m     vss {0.15f*wire}
 * with do. Both streams then change in the cks-low half. The flop clock is
 * two inverters late, which moves the edge toward the middle of de and
 * tracks the slicer delay over corners.
-Nr1p   rkb1  cksb  vdd   vdd  pmos_lvt  l=21n nfin=2   $ one of two delay stages
-Nr1n   rkb1  cksb  vss   vss  nmos_lvt  l=21n nfin=2   $ one of two delay stages
-Nr2p   rk    rkb1  vdd   vdd  pmos_lvt  l=21n nfin=2   $ drives one flop
-Nr2n   rk    rkb1  vss   vss  nmos_lvt  l=21n nfin=2   $ drives one flop
-Nr3p   rkbb  cks   vdd   vdd  pmos_lvt  l=21n nfin=2   $ matches the rk path
-Nr3n   rkbb  cks   vss   vss  nmos_lvt  l=21n nfin=2   $ matches the rk path
-Nr4p   rkb   rkbb  vdd   vdd  pmos_lvt  l=21n nfin=2   $ drives one flop
-Nr4n   rkb   rkbb  vss   vss  nmos_lvt  l=21n nfin=2   $ drives one flop
+Nr1p   rkb1  cksb  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one of two delay stages
+Nr1n   rkb1  cksb  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one of two delay stages
+Nr2p   rk    rkb1  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+Nr2n   rk    rkb1  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+Nr3p   rkbb  cks   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ matches the rk path
+Nr3n   rkbb  cks   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ matches the rk path
+Nr4p   rkb   rkbb  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+Nr4n   rkb   rkbb  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
 Xre    de    rk    rkb   ev    vdd vss rx_deser_flop
 
 * First rank on ck4
@@ -65,10 +65,10 @@ Xbe    be1   ck4   ck4b  be    vdd vss rx_deser_latch
 Xbo    bo1   ck4   ck4b  bo    vdd vss rx_deser_latch
 
 * Local ck2 phases
-Nc2bp  c2b   ck2   vdd   vdd  pmos_lvt  l=21n nfin=4   $ fans out to twenty latches
-Nc2bn  c2b   ck2   vss   vss  nmos_lvt  l=21n nfin=4   $ fans out to twenty latches
-Nc2p   c2    c2b   vdd   vdd  pmos_lvt  l=21n nfin=6   $ fans out to twenty latches
-Nc2n   c2    c2b   vss   vss  nmos_lvt  l=21n nfin=6   $ fans out to twenty latches
+Nc2bp  c2b   ck2   vdd   vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ fans out to twenty latches
+Nc2bn  c2b   ck2   vss   vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ fans out to twenty latches
+Nc2p   c2    c2b   vdd   vdd  pmos_lvt  l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ fans out to twenty latches
+Nc2n   c2    c2b   vss   vss  nmos_lvt  l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ fans out to twenty latches
 
 * Second rank on ck2
 * The first rank changes on ck4 rising and ck2 moves on ck4 falling, so each

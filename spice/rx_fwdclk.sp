@@ -3,8 +3,8 @@
 * ============================================================================
 
 .subckt rx_fwdclk_inv a y vdd vss
-Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=3   $ rise and fall near equal at 0.7 V
-Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=2   $ rise and fall near equal at 0.7 V
+Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ rise and fall near equal at 0.7 V
+Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ rise and fall near equal at 0.7 V
 .ends rx_fwdclk_inv
 
 .subckt rx_fwdclk ckp ckn vbn ck8 ck8b vdd vss
@@ -33,9 +33,9 @@ Run      vdd    gn     {4000*kr}
 * Input stage
 * ----------------------------------------------------------------------------
 
-Nip      on     gp     tail   vss  nmos_slvt l=21n nfin=8 nf=2   $ slvt keeps the tail above 0.2 V
-Nin      op     gn     tail   vss  nmos_slvt l=21n nfin=8 nf=2   $ matched to Nip
-Ntl      tail   vbn    vss    vss  nmos_lvt  l=21n nfin=8 nf=10  $ 200 uA at 2.5 uA a fin
+Nip      on     gp     tail   vss  nmos_slvt l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ slvt keeps the tail above 0.2 V
+Nin      op     gn     tail   vss  nmos_slvt l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ matched to Nip
+Ntl      tail   vbn    vss    vss  nmos_lvt  l=21n nfin=8 nf=10 asej=7.128e-14 adej=7.128e-14 psej=2820n pdej=2820n  $ 200 uA at 2.5 uA a fin
 Rlp      vdd    op     {3000*kr}
 Rln      vdd    on     {3000*kr}
 
@@ -44,10 +44,10 @@ Rln      vdd    on     {3000*kr}
 * ----------------------------------------------------------------------------
 
 * strong pull-up lifts the trip towards the 0.42 V middle of op and on
-Ncp      x      op     vdd    vdd  pmos_lvt  l=21n nfin=4   $ trip near the CML mid level
-Ncn      x      op     vss    vss  nmos_lvt  l=21n nfin=1   $ trip near the CML mid level
-Ncpb     xb     on     vdd    vdd  pmos_lvt  l=21n nfin=4   $ matched to Ncp
-Ncnb     xb     on     vss    vss  nmos_lvt  l=21n nfin=1   $ matched to Ncn
+Ncp      x      op     vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ trip near the CML mid level
+Ncn      x      op     vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ trip near the CML mid level
+Ncpb     xb     on     vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matched to Ncp
+Ncnb     xb     on     vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ matched to Ncn
 
 * buffer chains
 Xa1      x      y      vdd    vss  rx_fwdclk_inv
@@ -59,14 +59,14 @@ Xb3      zb     ck8b   vdd    vss  rx_fwdclk_inv
 
 * The differential corrector cannot see a duty error common to both chains,
 * so strong keepers pull the two chains onto one crossing time.
-Nkpy     yb     y      vdd    vdd  pmos_lvt  l=21n nfin=3   $ averages the two chains
-Nkny     yb     y      vss    vss  nmos_lvt  l=21n nfin=3   $ averages the two chains
-Nkpyb    y      yb     vdd    vdd  pmos_lvt  l=21n nfin=3   $ averages the two chains
-Nknyb    y      yb     vss    vss  nmos_lvt  l=21n nfin=3   $ averages the two chains
-Nkpz     zb     z      vdd    vdd  pmos_lvt  l=21n nfin=4   $ as strong as the chain, sets the crossing
-Nknz     zb     z      vss    vss  nmos_lvt  l=21n nfin=4   $ as strong as the chain, sets the crossing
-Nkpzb    z      zb     vdd    vdd  pmos_lvt  l=21n nfin=4   $ as strong as the chain, sets the crossing
-Nknzb    z      zb     vss    vss  nmos_lvt  l=21n nfin=4   $ as strong as the chain, sets the crossing
+Nkpy     yb     y      vdd    vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
+Nkny     yb     y      vss    vss  nmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
+Nkpyb    y      yb     vdd    vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
+Nknyb    y      yb     vss    vss  nmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
+Nkpz     zb     z      vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
+Nknz     zb     z      vss    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
+Nkpzb    z      zb     vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
+Nknzb    z      zb     vss    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
 
 * ----------------------------------------------------------------------------
 * Duty-cycle corrector
@@ -83,18 +83,18 @@ Cfb      fb     xfb    {70f*kc}
 Rfbs     xfb    vss    2
 
 * preamplifier
-Nea      ea     fa     et     vss  nmos_slvt l=21n nfin=4   $ 5 uA, gain near 7 with 50 k
-Neb      eb     fb     et     vss  nmos_slvt l=21n nfin=4   $ matched to Nea
-Net      et     vbn    vss    vss  nmos_lvt  l=21n nfin=4   $ 10 uA
+Nea      ea     fa     et     vss  nmos_slvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 5 uA, gain near 7 with 50 k
+Neb      eb     fb     et     vss  nmos_slvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matched to Nea
+Net      et     vbn    vss    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 10 uA
 Rea      vdd    ea     {50k*kr}
 Reb      vdd    eb     {50k*kr}
 
 * Correction pair, drawing from the shift nodes. The 40 uA tail limits the
 * correction to about 70 mV, below the static clock input, so the loop
 * cannot hold the chain at mid rail when the clock stops.
-Nda      gp     eb     dt     vss  nmos_slvt l=21n nfin=8   $ 20 uA each side at balance
-Ndb      gn     ea     dt     vss  nmos_slvt l=21n nfin=8   $ matched to Nda
-Ndt      dt     vbn    vss    vss  nmos_lvt  l=21n nfin=16  $ 40 uA sets the correction range
+Nda      gp     eb     dt     vss  nmos_slvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 20 uA each side at balance
+Ndb      gn     ea     dt     vss  nmos_slvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ matched to Nda
+Ndt      dt     vbn    vss    vss  nmos_lvt  l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ 40 uA sets the correction range
 
 * ----------------------------------------------------------------------------
 * Wire load

@@ -8,36 +8,36 @@
 * upoff  pull-up held off        upon   pull-up forced on
 * dnen   pull-down follows data  dnonb  pull-down forced on (low)
 .subckt tx_driver_ctl en qup qdn upoff upon dnen dnonb vdd vss
-Nen_p    enb   en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nen_n    enb   en    vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nqu_p    qupb  qup   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nqu_n    qupb  qup   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nqd_p    qdnb  qdn   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nqd_n    qdnb  qdn   vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nen_p    enb   en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nen_n    enb   en    vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqu_p    qupb  qup   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqu_n    qupb  qup   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqd_p    qdnb  qdn   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqd_n    qdnb  qdn   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * upoff = nand(en, qdnb)
-Nuf_p1   upoff en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nuf_p2   upoff qdnb  vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nuf_n1   upoff en    uf_s  vss  nmos_lvt l=21n nfin=1  $ static level
-Nuf_n2   uf_s  qdnb  vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nuf_p1   upoff en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nuf_p2   upoff qdnb  vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nuf_n1   upoff en    uf_s  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nuf_n2   uf_s  qdnb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * upon = nor(enb, qupb)
-Nun_p1   un_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nun_p2   upon  qupb  un_s  vdd  pmos_lvt l=21n nfin=1  $ static level
-Nun_n1   upon  enb   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nun_n2   upon  qupb  vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nun_p1   un_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nun_p2   upon  qupb  un_s  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nun_n1   upon  enb   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nun_n2   upon  qupb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * dnen = nor(enb, qup)
-Nde_p1   de_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nde_p2   dnen  qup   de_s  vdd  pmos_lvt l=21n nfin=1  $ static level
-Nde_n1   dnen  enb   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nde_n2   dnen  qup   vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nde_p1   de_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nde_p2   dnen  qup   de_s  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nde_n1   dnen  enb   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nde_n2   dnen  qup   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * dnonb = nand(en, qdn)
-Ndo_p1   dnonb en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ndo_p2   dnonb qdn   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ndo_n1   dnonb en    do_s  vss  nmos_lvt l=21n nfin=1  $ static level
-Ndo_n2   do_s  qdn   vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Ndo_p1   dnonb en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ndo_p2   dnonb qdn   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ndo_n1   dnonb en    do_s  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ndo_n2   do_s  qdn   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 Cw_enb   enb   vss {0.15f*wire}
 Cw_qupb  qupb  vss {0.15f*wire}
@@ -56,28 +56,28 @@ Cw_do_s  do_s  vss {0.15f*wire}
 .subckt tx_driver_seg x upoff upon dnen dnonb gpo gno gp gn pad vdd vss
 
 * first stage
-Na_p1    a_s   upoff vdd   vdd  pmos_lvt l=21n nfin=4  $ series pair, 2x the NMOS
-Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=4  $ series pair, 2x the NMOS
-Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=4  $ 16 fins of load on x a segment
-Na_n2    ya    upoff vss   vss  nmos_lvt l=21n nfin=4  $ matches Na_n1
-Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=4  $ series pair, 2x the PMOS
-Nb_n2    b_s   dnen  vss   vss  nmos_lvt l=21n nfin=4  $ series pair, 2x the PMOS
-Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=4  $ 16 fins of load on x a segment
-Nb_p2    yb    dnen  vdd   vdd  pmos_lvt l=21n nfin=4  $ matches Nb_p1
+Na_p1    a_s   upoff vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the NMOS
+Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the NMOS
+Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 16 fins of load on x a segment
+Na_n2    ya    upoff vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Na_n1
+Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the PMOS
+Nb_n2    b_s   dnen  vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the PMOS
+Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 16 fins of load on x a segment
+Nb_p2    yb    dnen  vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Nb_p1
 
 * gate drivers
-Nc_p1    c_s   upon  vdd   vdd  pmos_lvt l=21n nfin=12 $ series pair sets the PMOS turn-off
-Nc_p2    gpo   ya    c_s   vdd  pmos_lvt l=21n nfin=12 $ series pair sets the PMOS turn-off
-Nc_n1    gpo   ya    vss   vss  nmos_lvt l=21n nfin=4  $ sets the PMOS turn-on, pad rise
-Nc_n2    gpo   upon  vss   vss  nmos_lvt l=21n nfin=4  $ matches Nc_n1
-Nd_n1    gno   yb    d_s   vss  nmos_lvt l=21n nfin=8  $ series pair sets the NMOS turn-off
-Nd_n2    d_s   dnonb vss   vss  nmos_lvt l=21n nfin=8  $ series pair sets the NMOS turn-off
-Nd_p1    gno   yb    vdd   vdd  pmos_lvt l=21n nfin=4  $ sets the NMOS turn-on, pad fall
-Nd_p2    gno   dnonb vdd   vdd  pmos_lvt l=21n nfin=4  $ matches Nd_p1
+Nc_p1    c_s   upon  vdd   vdd  pmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ series pair sets the PMOS turn-off
+Nc_p2    gpo   ya    c_s   vdd  pmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ series pair sets the PMOS turn-off
+Nc_n1    gpo   ya    vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ sets the PMOS turn-on, pad rise
+Nc_n2    gpo   upon  vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Nc_n1
+Nd_n1    gno   yb    d_s   vss  nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ series pair sets the NMOS turn-off
+Nd_n2    d_s   dnonb vss   vss  nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ series pair sets the NMOS turn-off
+Nd_p1    gno   yb    vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ sets the NMOS turn-on, pad fall
+Nd_p2    gno   dnonb vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Nd_p1
 
 * output devices
-Nup      up    gp    vdd   vdd  pmos_lvt l=21n nfin=64 $ 125 ohm at tt, rest is Rup
-Ndn      dn    gn    vss   vss  nmos_lvt l=21n nfin=48 $ 125 ohm at tt, rest is Rdn
+Nup      up    gp    vdd   vdd  pmos_lvt l=21n nfin=64 asej=5.702e-14 adej=5.702e-14 psej=1794n pdej=1794n  $ 125 ohm at tt, rest is Rup
+Ndn      dn    gn    vss   vss  nmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ 125 ohm at tt, rest is Rdn
 Rup      up    pad   {275*kr}
 Rdn      dn    pad   {275*kr}
 
@@ -95,14 +95,14 @@ Cw_dn    dn    vss {0.15f*wire}
 * Dummy first stage
 * ----------------------------------------------------------------------------
 .subckt tx_driver_dummy x vdd vss
-Na_p1    a_s   vss   vdd   vdd  pmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Na_n2    ya    vss   vss   vss  nmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Nb_n2    b_s   vdd   vss   vss  nmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=4  $ copy of the segment first stage
-Nb_p2    yb    vdd   vdd   vdd  pmos_lvt l=21n nfin=4  $ copy of the segment first stage
+Na_p1    a_s   vss   vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Na_n2    ya    vss   vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Nb_n2    b_s   vdd   vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
+Nb_p2    yb    vdd   vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
 
 Cw_a_s   a_s   vss {0.15f*wire}
 Cw_b_s   b_s   vss {0.15f*wire}
@@ -116,8 +116,8 @@ Cw_yb    yb    vss {0.15f*wire}
 .subckt tx_driver din seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 quiet pad vdd vss
 
 * data input
-Nin_p    xi    din   vdd   vdd  pmos_lvt l=21n nfin=8  $ fixed input load for tx_ser41
-Nin_n    xi    din   vss   vss  nmos_lvt l=21n nfin=8  $ fixed input load for tx_ser41
+Nin_p    xi    din   vdd   vdd  pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ fixed input load for tx_ser41
+Nin_n    xi    din   vss   vss  nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ fixed input load for tx_ser41
 
 * Rx delays the driver to meet the replica, whose quarter-size pre-driver is
 * slowed by the fixed wire load on its nets.

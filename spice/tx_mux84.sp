@@ -6,16 +6,16 @@
 * Static latch, transparent while en is high
 * ============================================================================
 .subckt tx_mux84_latch d en enb q qb vdd vss
-Np1  s1 d   vdd vdd pmos_lvt l=21n nfin=2  $ input stack, two high, sets d-to-q
-Np2  qb enb s1  vdd pmos_lvt l=21n nfin=2  $ same as its stack partner
-Nn2  qb en  s2  vss nmos_lvt l=21n nfin=2  $ same as its stack partner
-Nn1  s2 d   vss vss nmos_lvt l=21n nfin=2  $ input stack, two high, sets d-to-q
-Np5  q  qb  vdd vdd pmos_lvt l=21n nfin=2  $ drives one mux input and keeper
-Nn5  q  qb  vss vss nmos_lvt l=21n nfin=2  $ drives one mux input and keeper
-Np3  s3 q   vdd vdd pmos_lvt l=21n nfin=1  $ keeper, weakest available
-Np4  qb en  s3  vdd pmos_lvt l=21n nfin=1  $ keeper, weakest available
-Nn4  qb enb s4  vss nmos_lvt l=21n nfin=1  $ keeper, weakest available
-Nn3  s4 q   vss vss nmos_lvt l=21n nfin=1  $ keeper, weakest available
+Np1  s1 d   vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ input stack, two high, sets d-to-q
+Np2  qb enb s1  vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as its stack partner
+Nn2  qb en  s2  vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as its stack partner
+Nn1  s2 d   vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ input stack, two high, sets d-to-q
+Np5  q  qb  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one mux input and keeper
+Nn5  q  qb  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one mux input and keeper
+Np3  s3 q   vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
+Np4  qb en  s3  vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
+Nn4  qb enb s4  vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
+Nn3  s4 q   vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
 
 Cw_s1 s1 vss {0.15f*wire}
 Cw_s2 s2 vss {0.15f*wire}
@@ -27,14 +27,14 @@ Cw_s4 s4 vss {0.15f*wire}
 * Clocked 2:1 mux, y = not a while sel is high, not b while low
 * ============================================================================
 .subckt tx_mux84_mux a b sel selb y vdd vss
-Np1  s1 a    vdd vdd pmos_lvt l=21n nfin=2  $ stack of two, drives one inverter
-Np2  y  selb s1  vdd pmos_lvt l=21n nfin=2  $ stack of two, drives one inverter
-Nn2  y  sel  s2  vss nmos_lvt l=21n nfin=2  $ stack of two, drives one inverter
-Nn1  s2 a    vss vss nmos_lvt l=21n nfin=2  $ stack of two, drives one inverter
-Np3  s3 b    vdd vdd pmos_lvt l=21n nfin=2  $ mirror of the a branch
-Np4  y  sel  s3  vdd pmos_lvt l=21n nfin=2  $ mirror of the a branch
-Nn4  y  selb s4  vss nmos_lvt l=21n nfin=2  $ mirror of the a branch
-Nn3  s4 b    vss vss nmos_lvt l=21n nfin=2  $ mirror of the a branch
+Np1  s1 a    vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ stack of two, drives one inverter
+Np2  y  selb s1  vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ stack of two, drives one inverter
+Nn2  y  sel  s2  vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ stack of two, drives one inverter
+Nn1  s2 a    vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ stack of two, drives one inverter
+Np3  s3 b    vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ mirror of the a branch
+Np4  y  sel  s3  vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ mirror of the a branch
+Nn4  y  selb s4  vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ mirror of the a branch
+Nn3  s4 b    vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ mirror of the a branch
 
 Cw_s1 s1 vss {0.15f*wire}
 Cw_s2 s2 vss {0.15f*wire}
@@ -49,10 +49,10 @@ Cw_s4 s4 vss {0.15f*wire}
 
 * Clock buffers
 * Each buffer inverts the opposite pin, so both local phases see one stage.
-Npc1 c2  ck2b vdd vdd pmos_lvt l=21n nfin=6  $ 16 latch and 8 mux clock gates
-Nnc1 c2  ck2b vss vss nmos_lvt l=21n nfin=6  $ 16 latch and 8 mux clock gates
-Npc2 c2b ck2  vdd vdd pmos_lvt l=21n nfin=6  $ same load as c2
-Nnc2 c2b ck2  vss vss nmos_lvt l=21n nfin=6  $ same load as c2
+Npc1 c2  ck2b vdd vdd pmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ 16 latch and 8 mux clock gates
+Nnc1 c2  ck2b vss vss nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ 16 latch and 8 mux clock gates
+Npc2 c2b ck2  vdd vdd pmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ same load as c2
+Nnc2 c2b ck2  vss vss nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ same load as c2
 
 * Even latches, closed while ck2 is high
 * The logic must launch d[7:0] 380 ps after ck2 rises (120 ps before the next
@@ -76,14 +76,14 @@ Xm2 a2 b2 c2 c2b y2 vdd vss tx_mux84_mux
 Xm3 a3 b3 c2 c2b y3 vdd vss tx_mux84_mux
 
 * Output inverters
-Npq0 q0 y0 vdd vdd pmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Nnq0 q0 y0 vss vss nmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Npq1 q1 y1 vdd vdd pmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Nnq1 q1 y1 vss vss nmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Npq2 q2 y2 vdd vdd pmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Nnq2 q2 y2 vss vss nmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Npq3 q3 y3 vdd vdd pmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
-Nnq3 q3 y3 vss vss nmos_lvt l=21n nfin=2  $ one serialiser latch input, 4 fins
+Npq0 q0 y0 vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Nnq0 q0 y0 vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Npq1 q1 y1 vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Nnq1 q1 y1 vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Npq2 q2 y2 vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Nnq2 q2 y2 vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Npq3 q3 y3 vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
+Nnq3 q3 y3 vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one serialiser latch input, 4 fins
 
 * Wire load
 Cw_d0   d0   vss {0.15f*wire}

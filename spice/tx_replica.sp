@@ -8,36 +8,36 @@
 * upoff  pull-up held off        upon   pull-up forced on
 * dnen   pull-down follows data  dnonb  pull-down forced on (low)
 .subckt tx_replica_ctl en qup qdn upoff upon dnen dnonb vdd vss
-Nen_p    enb   en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nen_n    enb   en    vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nqu_p    qupb  qup   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nqu_n    qupb  qup   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nqd_p    qdnb  qdn   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nqd_n    qdnb  qdn   vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nen_p    enb   en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nen_n    enb   en    vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqu_p    qupb  qup   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqu_n    qupb  qup   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqd_p    qdnb  qdn   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nqd_n    qdnb  qdn   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * upoff = nand(en, qdnb)
-Nuf_p1   upoff en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nuf_p2   upoff qdnb  vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nuf_n1   upoff en    uf_s  vss  nmos_lvt l=21n nfin=1  $ static level
-Nuf_n2   uf_s  qdnb  vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nuf_p1   upoff en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nuf_p2   upoff qdnb  vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nuf_n1   upoff en    uf_s  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nuf_n2   uf_s  qdnb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * upon = nor(enb, qupb)
-Nun_p1   un_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nun_p2   upon  qupb  un_s  vdd  pmos_lvt l=21n nfin=1  $ static level
-Nun_n1   upon  enb   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nun_n2   upon  qupb  vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nun_p1   un_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nun_p2   upon  qupb  un_s  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nun_n1   upon  enb   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nun_n2   upon  qupb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * dnen = nor(enb, qup)
-Nde_p1   de_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nde_p2   dnen  qup   de_s  vdd  pmos_lvt l=21n nfin=1  $ static level
-Nde_n1   dnen  enb   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Nde_n2   dnen  qup   vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nde_p1   de_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nde_p2   dnen  qup   de_s  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nde_n1   dnen  enb   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nde_n2   dnen  qup   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 * dnonb = nand(en, qdn)
-Ndo_p1   dnonb en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ndo_p2   dnonb qdn   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ndo_n1   dnonb en    do_s  vss  nmos_lvt l=21n nfin=1  $ static level
-Ndo_n2   do_s  qdn   vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Ndo_p1   dnonb en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ndo_p2   dnonb qdn   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ndo_n1   dnonb en    do_s  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ndo_n2   do_s  qdn   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 Cw_enb   enb   vss {0.15f*wire}
 Cw_qupb  qupb  vss {0.15f*wire}
@@ -52,14 +52,14 @@ Cw_do_s  do_s  vss {0.15f*wire}
 * Trim enable, off in quiet
 * ----------------------------------------------------------------------------
 .subckt tx_replica_gate bit quiet en enb vdd vss
-Nb_p     bitb  bit   vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Nb_n     bitb  bit   vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Ng_p1    g_s   bitb  vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ng_p2    en    quiet g_s   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ng_n1    en    bitb  vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Ng_n2    en    quiet vss   vss  nmos_lvt l=21n nfin=1  $ static level
-Ne_p     enb   en    vdd   vdd  pmos_lvt l=21n nfin=1  $ static level
-Ne_n     enb   en    vss   vss  nmos_lvt l=21n nfin=1  $ static level
+Nb_p     bitb  bit   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nb_n     bitb  bit   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ng_p1    g_s   bitb  vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ng_p2    en    quiet g_s   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ng_n1    en    bitb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ng_n2    en    quiet vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ne_p     enb   en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ne_n     enb   en    vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
 Cw_bitb  bitb  vss {0.15f*wire}
 Cw_g_s   g_s   vss {0.15f*wire}
@@ -71,24 +71,24 @@ Cw_g_s   g_s   vss {0.15f*wire}
 .subckt tx_replica_pre x upoff upon dnen dnonb gpo gno vdd vss
 
 * first stage
-Na_p1    a_s   upoff vdd   vdd  pmos_lvt l=21n nfin=1  $ quarter of the driver
-Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=1  $ quarter of the driver
-Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=1  $ quarter of the driver
-Na_n2    ya    upoff vss   vss  nmos_lvt l=21n nfin=1  $ quarter of the driver
-Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=1  $ quarter of the driver
-Nb_n2    b_s   dnen  vss   vss  nmos_lvt l=21n nfin=1  $ quarter of the driver
-Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=1  $ quarter of the driver
-Nb_p2    yb    dnen  vdd   vdd  pmos_lvt l=21n nfin=1  $ quarter of the driver
+Na_p1    a_s   upoff vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Na_n2    ya    upoff vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nb_n2    b_s   dnen  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nb_p2    yb    dnen  vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
 
 * gate drivers
-Nc_p1    c_s   upon  vdd   vdd  pmos_lvt l=21n nfin=3  $ quarter of the driver
-Nc_p2    gpo   ya    c_s   vdd  pmos_lvt l=21n nfin=3  $ quarter of the driver
-Nc_n1    gpo   ya    vss   vss  nmos_lvt l=21n nfin=1  $ quarter of the driver
-Nc_n2    gpo   upon  vss   vss  nmos_lvt l=21n nfin=1  $ quarter of the driver
-Nd_n1    gno   yb    d_s   vss  nmos_lvt l=21n nfin=2  $ quarter of the driver
-Nd_n2    d_s   dnonb vss   vss  nmos_lvt l=21n nfin=2  $ quarter of the driver
-Nd_p1    gno   yb    vdd   vdd  pmos_lvt l=21n nfin=1  $ quarter of the driver
-Nd_p2    gno   dnonb vdd   vdd  pmos_lvt l=21n nfin=1  $ quarter of the driver
+Nc_p1    c_s   upon  vdd   vdd  pmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ quarter of the driver
+Nc_p2    gpo   ya    c_s   vdd  pmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ quarter of the driver
+Nc_n1    gpo   ya    vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nc_n2    gpo   upon  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nd_n1    gno   yb    d_s   vss  nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ quarter of the driver
+Nd_n2    d_s   dnonb vss   vss  nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ quarter of the driver
+Nd_p1    gno   yb    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
+Nd_p2    gno   dnonb vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ quarter of the driver
 
 Cw_a_s   a_s   vss {0.15f*wire}
 Cw_b_s   b_s   vss {0.15f*wire}
@@ -102,8 +102,8 @@ Cw_yb    yb    vss {0.15f*wire}
 * Quarter segment, 1600 ohm
 * ----------------------------------------------------------------------------
 .subckt tx_replica_leg gp gn rep vdd vss
-Nup      up    gp    vdd   vdd  pmos_lvt l=21n nfin=16 $ quarter of the driver, 500 ohm
-Ndn      dn    gn    vss   vss  nmos_lvt l=21n nfin=12 $ quarter of the driver, 500 ohm
+Nup      up    gp    vdd   vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ quarter of the driver, 500 ohm
+Ndn      dn    gn    vss   vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ quarter of the driver, 500 ohm
 Rup      up    rep   {1100*kr}
 Rdn      dn    rep   {1100*kr}
 
@@ -117,8 +117,8 @@ Cw_dn    dn    vss {0.15f*wire}
 .subckt tx_replica dinb rep0 rep1 rep2 rep3 rep4 rep5 quiet rep vdd vss
 
 * data input
-Nin_p    x     dinb  vdd   vdd  pmos_lvt l=21n nfin=2  $ quarter of the driver input
-Nin_n    x     dinb  vss   vss  nmos_lvt l=21n nfin=2  $ quarter of the driver input
+Nin_p    x     dinb  vdd   vdd  pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ quarter of the driver input
+Nin_n    x     dinb  vss   vss  nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ quarter of the driver input
 
 * trim enables, off in quiet
 Xg0    rep0 quiet en0  enb0  vdd vss  tx_replica_gate
@@ -193,28 +193,28 @@ Xl_b4  gp_b4 gn_b4 rep vdd vss  tx_replica_leg
 
 * rep3 to rep0 share one pre-driver and switch in series. Their gates add up
 * to one leg, which keeps the pre-driver count at ten.
-Nup_b3   up_b3  gp_m   vdd    vdd  pmos_lvt l=21n nfin=8  $ half leg
-Nue_b3   ue_b3  enb3   up_b3  vdd  pmos_lvt l=21n nfin=8  $ enable, same as data device
-Ndn_b3   dn_b3  gn_m   vss    vss  nmos_lvt l=21n nfin=6  $ half leg
-Nde_b3   de_b3  en3    dn_b3  vss  nmos_lvt l=21n nfin=6  $ enable, same as data device
+Nup_b3   up_b3  gp_m   vdd    vdd  pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ half leg
+Nue_b3   ue_b3  enb3   up_b3  vdd  pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ enable, same as data device
+Ndn_b3   dn_b3  gn_m   vss    vss  nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ half leg
+Nde_b3   de_b3  en3    dn_b3  vss  nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ enable, same as data device
 Rup_b3   ue_b3  rep    {1226*kr}
 Rdn_b3   de_b3  rep    {1250*kr}
-Nup_b2   up_b2  gp_m   vdd    vdd  pmos_lvt l=21n nfin=4  $ quarter leg
-Nue_b2   ue_b2  enb2   up_b2  vdd  pmos_lvt l=21n nfin=4  $ enable, same as data device
-Ndn_b2   dn_b2  gn_m   vss    vss  nmos_lvt l=21n nfin=3  $ quarter leg
-Nde_b2   de_b2  en2    dn_b2  vss  nmos_lvt l=21n nfin=3  $ enable, same as data device
+Nup_b2   up_b2  gp_m   vdd    vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ quarter leg
+Nue_b2   ue_b2  enb2   up_b2  vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ enable, same as data device
+Ndn_b2   dn_b2  gn_m   vss    vss  nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ quarter leg
+Nde_b2   de_b2  en2    dn_b2  vss  nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ enable, same as data device
 Rup_b2   ue_b2  rep    {2452*kr}
 Rdn_b2   de_b2  rep    {2500*kr}
-Nup_b1   up_b1  gp_m   vdd    vdd  pmos_lvt l=21n nfin=2  $ eighth leg
-Nue_b1   ue_b1  enb1   up_b1  vdd  pmos_lvt l=21n nfin=2  $ enable, same as data device
-Ndn_b1   dn_b1  gn_m   vss    vss  nmos_lvt l=21n nfin=2  $ eighth leg
-Nde_b1   de_b1  en1    dn_b1  vss  nmos_lvt l=21n nfin=2  $ enable, same as data device
+Nup_b1   up_b1  gp_m   vdd    vdd  pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ eighth leg
+Nue_b1   ue_b1  enb1   up_b1  vdd  pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ enable, same as data device
+Ndn_b1   dn_b1  gn_m   vss    vss  nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ eighth leg
+Nde_b1   de_b1  en1    dn_b1  vss  nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ enable, same as data device
 Rup_b1   ue_b1  rep    {4904*kr}
 Rdn_b1   de_b1  rep    {6953*kr}
-Nup_b0   up_b0  gp_m   vdd    vdd  pmos_lvt l=21n nfin=1  $ sixteenth leg, minimum
-Nue_b0   ue_b0  enb0   up_b0  vdd  pmos_lvt l=21n nfin=1  $ enable, same as data device
-Ndn_b0   dn_b0  gn_m   vss    vss  nmos_lvt l=21n nfin=1  $ sixteenth leg, minimum
-Nde_b0   de_b0  en0    dn_b0  vss  nmos_lvt l=21n nfin=1  $ enable, same as data device
+Nup_b0   up_b0  gp_m   vdd    vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ sixteenth leg, minimum
+Nue_b0   ue_b0  enb0   up_b0  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ enable, same as data device
+Ndn_b0   dn_b0  gn_m   vss    vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ sixteenth leg, minimum
+Nde_b0   de_b0  en0    dn_b0  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ enable, same as data device
 Rup_b0   ue_b0  rep    {9808*kr}
 Rdn_b0   de_b0  rep    {13.9k*kr}
 

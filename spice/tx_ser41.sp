@@ -6,16 +6,16 @@
 * Static latch, transparent while en is high
 * ============================================================================
 .subckt tx_ser41_latch d en enb q qb vdd vss
-Np1  s1 d   vdd vdd pmos_lvt l=21n nfin=2  $ input stack, two high, sets d-to-q
-Np2  qb enb s1  vdd pmos_lvt l=21n nfin=2  $ same as its stack partner
-Nn2  qb en  s2  vss nmos_lvt l=21n nfin=2  $ same as its stack partner
-Nn1  s2 d   vss vss nmos_lvt l=21n nfin=2  $ input stack, two high, sets d-to-q
-Np5  q  qb  vdd vdd pmos_lvt l=21n nfin=2  $ next latch or two slot gates
-Nn5  q  qb  vss vss nmos_lvt l=21n nfin=2  $ next latch or two slot gates
-Np3  s3 q   vdd vdd pmos_lvt l=21n nfin=1  $ keeper, weakest available
-Np4  qb en  s3  vdd pmos_lvt l=21n nfin=1  $ keeper, weakest available
-Nn4  qb enb s4  vss nmos_lvt l=21n nfin=1  $ keeper, weakest available
-Nn3  s4 q   vss vss nmos_lvt l=21n nfin=1  $ keeper, weakest available
+Np1  s1 d   vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ input stack, two high, sets d-to-q
+Np2  qb enb s1  vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as its stack partner
+Nn2  qb en  s2  vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as its stack partner
+Nn1  s2 d   vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ input stack, two high, sets d-to-q
+Np5  q  qb  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ next latch or two slot gates
+Nn5  q  qb  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ next latch or two slot gates
+Np3  s3 q   vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
+Np4  qb en  s3  vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
+Nn4  qb enb s4  vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
+Nn3  s4 q   vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ keeper, weakest available
 
 Cw_s1 s1 vss {0.15f*wire}
 Cw_s2 s2 vss {0.15f*wire}
@@ -30,12 +30,12 @@ Cw_s4 s4 vss {0.15f*wire}
 * the output, so the idle gates hide their stack nodes and the load on y does
 * not depend on the data of the other slots.
 .subckt tx_ser41_slot d ca cb cab cbb y vdd vss
-Np3  y  cab s2  vdd pmos_lvt l=21n nfin=4  $ 4:3 over n for equal rise and fall
-Np2  s2 d   s1  vdd pmos_lvt l=21n nfin=4  $ 4:3 over n for equal rise and fall
-Np1  s1 cbb vdd vdd pmos_lvt l=21n nfin=4  $ 4:3 over n for equal rise and fall
-Nn3  y  ca  s4  vss nmos_lvt l=21n nfin=3  $ stack of three, flips the 2-fin pair
-Nn2  s4 d   s3  vss nmos_lvt l=21n nfin=3  $ stack of three, flips the 2-fin pair
-Nn1  s3 cb  vss vss nmos_lvt l=21n nfin=3  $ stack of three, flips the 2-fin pair
+Np3  y  cab s2  vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 4:3 over n for equal rise and fall
+Np2  s2 d   s1  vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 4:3 over n for equal rise and fall
+Np1  s1 cbb vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 4:3 over n for equal rise and fall
+Nn3  y  ca  s4  vss nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stack of three, flips the 2-fin pair
+Nn2  s4 d   s3  vss nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stack of three, flips the 2-fin pair
+Nn1  s3 cb  vss vss nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stack of three, flips the 2-fin pair
 
 Cw_s1 s1 vss {0.15f*wire}
 Cw_s2 s2 vss {0.15f*wire}
@@ -50,26 +50,26 @@ Cw_s4 s4 vss {0.15f*wire}
 
 * Latch clock buffers
 * Each buffer inverts the opposite phase, so every local clock sees one stage.
-Npl0   c0   p180 vdd vdd pmos_lvt l=21n nfin=4  $ four latches, 12 fins
-Nnl0   c0   p180 vss vss nmos_lvt l=21n nfin=4  $ four latches, 12 fins
-Npl90  c90  p270 vdd vdd pmos_lvt l=21n nfin=4  $ seven latches, 21 fins
-Nnl90  c90  p270 vss vss nmos_lvt l=21n nfin=4  $ seven latches, 21 fins
-Npl180 c180 p0   vdd vdd pmos_lvt l=21n nfin=4  $ four latches, 12 fins
-Nnl180 c180 p0   vss vss nmos_lvt l=21n nfin=4  $ four latches, 12 fins
-Npl270 c270 p90  vdd vdd pmos_lvt l=21n nfin=4  $ seven latches, 21 fins
-Nnl270 c270 p90  vss vss nmos_lvt l=21n nfin=4  $ seven latches, 21 fins
+Npl0   c0   p180 vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ four latches, 12 fins
+Nnl0   c0   p180 vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ four latches, 12 fins
+Npl90  c90  p270 vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ seven latches, 21 fins
+Nnl90  c90  p270 vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ seven latches, 21 fins
+Npl180 c180 p0   vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ four latches, 12 fins
+Nnl180 c180 p0   vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ four latches, 12 fins
+Npl270 c270 p90  vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ seven latches, 21 fins
+Nnl270 c270 p90  vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ seven latches, 21 fins
 
 * Slot clock buffers
 * The slot gates get their own buffers with equal loads, to avoid UI width
 * error from the unequal latch loads.
-Nps0   s0   p180 vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nns0   s0   p180 vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nps90  s90  p270 vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nns90  s90  p270 vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nps180 s180 p0   vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nns180 s180 p0   vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nps270 s270 p90  vdd vdd pmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
-Nns270 s270 p90  vss vss nmos_lvt l=21n nfin=8  $ eight slot gates, 28 fins
+Nps0   s0   p180 vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nns0   s0   p180 vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nps90  s90  p270 vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nns90  s90  p270 vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nps180 s180 p0   vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nns180 s180 p0   vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nps270 s270 p90  vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nns270 s270 p90  vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
 
 * Retiming of q0 on p180
 * q changes just after p0 rises, so q0 is captured on p180 and q1 to q3 on
@@ -110,32 +110,32 @@ Xc3 f3  s270 s180 s90  s0   xc vdd vss tx_ser41_slot
 * Cross-coupled pair
 * The pair makes xt and xc flip as one, so that kicks from the slot gates move
 * both crossings together. Three fins stop the slot gates writing it.
-Npk1 xc xt vdd vdd pmos_lvt l=21n nfin=2  $ strongest that still flips, see above
-Nnk1 xc xt vss vss nmos_lvt l=21n nfin=2  $ strongest that still flips, see above
-Npk2 xt xc vdd vdd pmos_lvt l=21n nfin=2  $ strongest that still flips, see above
-Nnk2 xt xc vss vss nmos_lvt l=21n nfin=2  $ strongest that still flips, see above
+Npk1 xc xt vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
+Nnk1 xc xt vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
+Npk2 xt xc vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
+Nnk2 xt xc vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
 
 * True output
-Npt1 xtm  xt  vdd vdd pmos_lvt l=21n nfin=2  $ fanout four into the final stage
-Nnt1 xtm  xt  vss vss nmos_lvt l=21n nfin=2  $ fanout four into the final stage
-Npt2 dout xtm vdd vdd pmos_lvt l=21n nfin=4  $ into tx_driver input, 8/8 fins
-Nnt2 dout xtm vss vss nmos_lvt l=21n nfin=4  $ into tx_driver input, 8/8 fins
+Npt1 xtm  xt  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
+Nnt1 xtm  xt  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
+Npt2 dout xtm vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into tx_driver input, 8/8 fins
+Nnt2 dout xtm vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into tx_driver input, 8/8 fins
 
 * Complement output
 * The trim load evens out the wire load, which does not scale with the fins.
-Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2  $ same as true side, xt and xc load alike
-Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2  $ same as true side, xt and xc load alike
-Npc3 vdd   xcm vdd vdd pmos_lvt l=21n nfin=2  $ trim load, sets dout/doutb skew
-Nnc3 vss   xcm vss vss nmos_lvt l=21n nfin=2  $ trim load, sets dout/doutb skew
-Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=3  $ third fin sets the falling-dout skew
-Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=2  $ into tx_replica input, 2/2 fins
+Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as true side, xt and xc load alike
+Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as true side, xt and xc load alike
+Npc3 vdd   xcm vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ trim load, sets dout/doutb skew
+Nnc3 vss   xcm vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ trim load, sets dout/doutb skew
+Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ third fin sets the falling-dout skew
+Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ into tx_replica input, 2/2 fins
 
 * Output cross-coupled pair
 * Sized 2:1 like the output stages that it joins.
-Npo1 doutb dout  vdd vdd pmos_lvt l=21n nfin=1  $ pulls the dout and doutb crossings together
-Nno1 doutb dout  vss vss nmos_lvt l=21n nfin=1  $ pulls the dout and doutb crossings together
-Npo2 dout  doutb vdd vdd pmos_lvt l=21n nfin=2  $ pulls the dout and doutb crossings together
-Nno2 dout  doutb vss vss nmos_lvt l=21n nfin=2  $ pulls the dout and doutb crossings together
+Npo1 doutb dout  vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ pulls the dout and doutb crossings together
+Nno1 doutb dout  vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ pulls the dout and doutb crossings together
+Npo2 dout  doutb vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ pulls the dout and doutb crossings together
+Nno2 dout  doutb vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ pulls the dout and doutb crossings together
 
 * Wire load
 Cw_q0    q0    vss {0.15f*wire}

@@ -1,0 +1,59 @@
+# fesduplex-lane
+
+fesduplex-lane is a simultaneous bidirectional die-to-die lane IP. Each end
+drives 16 Gb/s NRZ onto one single-ended 3 mm interposer wire and receives
+the far end's 16 Gb/s on the same wire at the same time. The far end forwards
+an 8 GHz clock on a differential pair, centred on its data, and the receiver
+samples at half rate on both phases of that clock. The design is pre-layout
+on the predictive ASAP7 FinFET models at 0.7 V. One bit of one end is built
+in transistors (hand-written SPICE in `spice/`), and the benches, the channel
+and the measurement code are Python with numpy, scipy and scikit-rf.
+
+```
+           d[7:0] @2G        q[3:0] @4G       dout       pad (3 mm coupled RLGC, 120 fF each end)
+  logic -> tx_mux84 -------> tx_ser41 --+--> tx_driver --+----------------------------------> far end
+           ck2, ck2b         p0..p270   |    seg[7:0]    |                                    (bench)
+                                        | doutb          |
+                                        +--> tx_replica -+-> rx_sub -> rx_amp -+-> rx_slicer even --+
+                                             rep[5:0]        subp/n   pk[3:0]  +-> rx_slicer odd  --+-> rx_deser -> rx_d[7:0] @2G
+  forwarded clock pair -> rx_fwdclk -> ck8/ck8b -> rx_clkdly -> cks/cksb -> slicers, rx_deser, rx_clkdiv -> ck4, ck2 (rclk)
+                          vbn from rx_bias           dly[5:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+The datasheet (`doc/datasheet.rst`) has the block figures, the fixed codes and
+the simulation cost. What is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs, on the machine:
+
+- `signoff`, the sign-off command. Only a run whose last line is
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+  is on `signoff/pending`.
+- ngspice 45 with the BSIM-CMG OSDI model, and the ASAP7 kit under
+  `$PDK_ROOT` (default `/opt/pdk`).
+- Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest, which the
+  make targets install from `requirements.txt`.
+
+## Use
+
+Run the lane at the typical corner and print its figures:
+
+```
+make lane
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+`make lane CORNER=ss_cold` runs another corner. The block benches are
+`make bench-tx`, `bench-hybrid`, `bench-amp`, `bench-deser` and `bench-clock`,
+each with `CORNER=`.
