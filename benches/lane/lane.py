@@ -26,7 +26,7 @@ CODES = {
     "seg":  0xFF,
     "rep":  34,
     "pk":   6,
-    "dly":  35,
+    "dly":  15,
     "vose": 0,
     "voso": 0,
 }
@@ -400,8 +400,9 @@ def analyse(wave, run, vdd, gain):
     margin = measure.sampling_margin_ps(eye_shape, 0.5, UI)
 
     # Energy over the window with both directions on
-    energy = measure.energy_pj_per_bit(time, -wave["i(vdd)"], vdd, both_start, time[-1],
-                                       (time[-1] - both_start) / UI)
+    sent_bits = int((time[-1] - both_start) / UI)
+    energy = measure.energy_pj_per_bit(time, -wave["i(vdd)"], vdd, both_start,
+                                       both_start + sent_bits * UI, sent_bits)
 
     return [
         ("errors", rx_found["errors"] + far_found["errors"]),
