@@ -203,77 +203,84 @@ def deck(env, own, far, neighbours, tstop, start):
 
 
 # ============================================================================
-# Subtractor gain at this corner
-# ============================================================================
-
-def subtractor_gain(env, folder):
-    """Pad to subp - subn with the replica parked, from a DC sweep of the real blocks."""
-    vmid = float(env["SIGNOFF_VDD"]) / 2
-    text = (f"rx_sub gain at {env['SIGNOFF_CORNER']}\n"
-            f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            "Vdd vdd 0 {vdd}\nVpad pad 0 {vdd/2}\nIref vdd iref 20u\n"
-            "Xrep vdd 0 0 0 0 0 vdd vdd rep vdd 0 tx_replica\n"
-            "Xsub pad rep subp subn vdd 0 rx_sub\n"
-            "Xload subp subn 0 0 0 0 vbn outp outn vdd 0 rx_amp\n"
-            "Xbias iref vbn vdd 0 rx_bias\n"
-            f".dc Vpad {vmid - 0.02:.5f} {vmid + 0.021:.5f} 0.01\n"
-            ".control\nrun\n"
-            "let diff = v(subp) - v(subn)\nlet common = (v(subp) + v(subn))/2\n"
-            "let gain = (diff[4] - diff[0])/0.04\nlet middle = common[2]\n"
-            "echo sub_gain = $&gain\necho sub_cm = $&middle\nquit\n.endc\n.end\n")
-    log = ngspice.run(text, folder, name="subgain")
-    found = ngspice.measures(log, ["sub_gain", "sub_cm"])
-    if not 0.05 < found["sub_gain"] < 1.0:
-        raise BenchError(f"subtractor gain {found['sub_gain']} is not a working subtractor")
-    return found
-
-
-# ============================================================================
-# Front-end start state at this corner
+# Front end at this corner
 # ============================================================================
 
 FRONT_BLOCKS = {"xsub": "rx_sub", "xamp": "rx_amp", "xbias": "rx_bias", "xfwd": "rx_fwdclk"}
-FRONT_NETS = ("subp", "subn", "outp", "outn", "vbn")
+FRONT_NETS   = ("subp", "subn", "outp", "outn", "vbn")
+FRONT_STOP   = 10e-9
+FRONT_STEP   = 9.5e-9
 
 
-def front_state(env, folder):
-    """Operating point of the receive front end, as start values for the lane.
+def front_run(env, folder):
+    """Subtractor gain and the settled front end, from a short run of the real blocks.
 
     The bias filter, the forwarded clock's V_M and the duty corrector settle
-    over nanoseconds, which would cost hundreds of simulated bits. Their
-    operating point with a quiet line is taken from the real blocks here and
-    handed to the lane run as initial conditions."""
+    over nanoseconds, which would cost hundreds of simulated bits in the lane.
+    The receive front end alone is run here until it has settled, and its node
+    voltages become the lane's initial conditions. The operating point is not
+    used because it fails at ss_cold. The pad steps by 40 mV near the end, with
+    the replica parked, to give the subtractor's gain."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vmid = vdd / 2
+    pk = " ".join(code_nets(CODES["pk"], 4))
     text = (f"front end at {env['SIGNOFF_CORNER']}\n"
             f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            "Vdd vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\nIref vdd iref 20u\n"
-            "Rckp ckp vmid 50\nRckn ckn vmid 50\nRpad pad vmid 25\n"
+            f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})\nIref vdd iref 20u\n"
+            f"Vpad pad 0 pwl(0 0 {RAMP:.3e} {vmid - 0.02:.5f} {FRONT_STEP:.4e} {vmid - 0.02:.5f} "
+            f"{FRONT_STEP + 10e-12:.4e} {vmid + 0.02:.5f})\n"
+            + pulse("Vfckp", "fcp", 2 * UI, 200e-12, vdd) + pulse("Vfckn", "fcn", 2 * UI, 200e-12 + UI, vdd)
+            + "Rfcp fcp ckp 50\nRfcn fcn ckn 50\n"
+            "Xpadp ckp 0 pad_esd\nXpadn ckn 0 pad_esd\n"
             "Xrep vdd 0 0 0 0 0 vdd vdd rep vdd 0 tx_replica\n"
             "Xsub pad rep subp subn vdd 0 rx_sub\n"
-            f"Xamp subp subn {' '.join(code_nets(CODES['pk'], 4))} vbn outp outn vdd 0 rx_amp\n"
+            f"Xamp subp subn {pk} vbn outp outn vdd 0 rx_amp\n"
             "Xbias iref vbn vdd 0 rx_bias\n"
             "Xfwd ckp ckn vbn ck8 ck8b vdd 0 rx_fwdclk\n"
-            ".control\nop\nset width=200\nprint all\nquit\n.endc\n.end\n")
-    log = ngspice.run(text, folder, name="front")
-    state = {}
-    for line in log.splitlines():
-        name, equals, value = line.partition(" = ")
-        name = name.strip().lower()
-        if not equals or "#" in name or "(" in name or name.startswith(("i(", "l.", "v.")):
-            continue
+            f".include {ROOT / 'benches' / 'models' / 'channel.sp'}\n"
+            f".tran 1p {FRONT_STOP:.4e} {FRONT_STEP - 0.2e-9:.4e} 2p uic\n"
+            ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata front.txt all\n"
+            "quit\n.endc\n.end\n")
+    ngspice.run(text, folder, name="front")
+    path = Path(folder) / "front.txt"
+    if not path.is_file():
+        raise BenchError(f"the front-end run wrote no {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
         try:
-            volts = float(value.split()[0])
-        except (ValueError, IndexError):
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"garbled front-end waveforms in {path}: {error}") from error
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise BenchError(f"front-end waveforms in {path} are cut short")
+    column = {name.lower(): index for index, name in enumerate(names)}
+    for name in ("subp", "subn", "vbn", "iref"):
+        if name not in column:
+            raise BenchError(f"the front-end run has no {name}")
+    time = data[:, 0]
+
+    # Subtractor gain across the pad step
+    diff = data[:, column["subp"]] - data[:, column["subn"]]
+    before = np.interp(FRONT_STEP - 20e-12, time, diff)
+    after = np.interp(FRONT_STOP - 20e-12, time, diff)
+    gain = {"sub_gain": (after - before) / 0.04,
+            "sub_cm": float(np.interp(FRONT_STEP - 20e-12, time,
+                                      (data[:, column["subp"]] + data[:, column["subn"]]) / 2))}
+    if not 0.05 < gain["sub_gain"] < 1.0:
+        raise BenchError(f"subtractor gain {gain['sub_gain']:.3g} is not a working subtractor")
+
+    # Settled state before the step
+    row = np.argmin(abs(time - (FRONT_STEP - 20e-12)))
+    state = {}
+    for name, index in column.items():
+        if "#" in name or "(" in name or name.startswith(("l.", "v.")) or name == "time":
             continue
         prefix = name.split(".")[0]
-        if prefix in FRONT_BLOCKS:
-            state[f"xlane.xrx.{name}"] = volts
-        elif name in FRONT_NETS:
-            state[f"xlane.xrx.{name}"] = volts
+        if prefix in FRONT_BLOCKS or name in FRONT_NETS:
+            state[f"xlane.xrx.{name}"] = float(data[row, index])
         elif name == "iref":
-            state["iref"] = volts
-    if "xlane.xrx.vbn" not in state or len(state) < 10:
-        raise BenchError("the front end's operating point is missing from its log")
-    return state
+            state["iref"] = float(data[row, index])
+    return gain, state
 
 
 # ============================================================================
@@ -436,8 +443,7 @@ def main():
     run = plan(args.both_bits)
 
     # Simulations
-    gain = subtractor_gain(env, folder / "subgain")
-    start = front_state(env, folder / "front")
+    gain, start = front_run(env, folder / "front")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text, saves = deck(env, run["streams"]["own"], run["streams"]["far"], run["neighbours"],
                        run["tstop"], start)
