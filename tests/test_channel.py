@@ -184,7 +184,7 @@ Xcc  opp opn fpp fpn 0 channel_clock
     body += ".endc"
     log = ngspice.run(deck("farend levels", body), tmp_path)
     found = ngspice.measures(log, [f"{name}_swing" for name in names])
-    expected = {"opad": 0.7 * 50 / 112, "fpad": 0.7 * 62 / 112, "rep": 0.35,
+    expected = {"opad": 0.7 * 50 / 112, "fpad": 0.7 * 62 / 112, "rep": 0.7 * 62 / 112,
                 "opp": 0.7 * 50 / 112, "opn": 0.0}
     for name, value in expected.items():
         assert found[f"{name}_swing"] == pytest.approx(value, abs=0.5e-3), name

@@ -19,14 +19,21 @@ Rsrc  src  pad  50
 * Far-end replica
 * ============================================================================
 * Ideal copy of the far end's own contribution at its pad: the same source
-* into a matched 50 ohm to vmid with the pad's 120 fF. The lane bench
-* recovers our data as v(pad) - v(rep) + vmid at the far eye centre.
+* into a copy of the channel whose near end is a quiet, matched 50 ohm to
+* vmid with its pad. The copy carries the line resistance, so the skin and
+* DC tail of the far end's own signal cancel too. The lane bench recovers
+* our data as v(pad) - v(rep) at the far eye centre.
 
 .subckt farend_replica src rep vmid vss
-Rsrc  src   rep   50
-Rterm rep   vmid  50
-Cpad  rep   padx  120f
-Rpads padx  vss   2
+Rsrc   src   rep   50
+Xline  an    near  bn    af    rep   bf    vss  channel_data
+Rnear  near  vmid  50
+Ran    an    vmid  50
+Rbn    bn    vmid  50
+Raf    af    vmid  50
+Rbf    bf    vmid  50
+Xpadn  near  vss   pad_esd
+Xpadf  rep   vss   pad_esd
 .ends farend_replica
 
 * ============================================================================
