@@ -27,15 +27,17 @@ Cw_s4 s4 vss {0.15f*wire}
 * Slot gate, y = not d while ca and cb are high
 * ============================================================================
 * cab and cbb are the complements of ca and cb. The opening clock sits next to
-* the output, so the idle gates hide their stack nodes and the load on y does
-* not depend on the data of the other slots.
+* the output, so most idle gates hide their stack nodes. The gate of the slot
+* just closed is the exception, because ca stays high through the next slot and
+* its stack, charged by its own data, still hangs on y. The devices are doubled
+* so that y settles within the UI in spite of this charge and the junctions.
 .subckt tx_ser41_slot d ca cb cab cbb y vdd vss
-Np3  y  cab s2  vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 4:3 over n for equal rise and fall
-Np2  s2 d   s1  vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 4:3 over n for equal rise and fall
-Np1  s1 cbb vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 4:3 over n for equal rise and fall
-Nn3  y  ca  s4  vss nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stack of three, flips the 2-fin pair
-Nn2  s4 d   s3  vss nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stack of three, flips the 2-fin pair
-Nn1  s3 cb  vss vss nmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ stack of three, flips the 2-fin pair
+Np3  y  cab s2  vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 4:3 over n for equal rise and fall
+Np2  s2 d   s1  vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 4:3 over n for equal rise and fall
+Np1  s1 cbb vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ 4:3 over n for equal rise and fall
+Nn3  y  ca  s4  vss nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ doubled, y settles within one UI
+Nn2  s4 d   s3  vss nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ doubled, y settles within one UI
+Nn1  s3 cb  vss vss nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n  $ doubled, y settles within one UI
 
 Cw_s1 s1 vss {0.15f*wire}
 Cw_s2 s2 vss {0.15f*wire}
@@ -62,14 +64,14 @@ Nnl270 c270 p90  vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 pse
 * Slot clock buffers
 * The slot gates get their own buffers with equal loads, to avoid UI width
 * error from the unequal latch loads.
-Nps0   s0   p180 vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nns0   s0   p180 vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nps90  s90  p270 vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nns90  s90  p270 vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nps180 s180 p0   vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nns180 s180 p0   vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nps270 s270 p90  vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
-Nns270 s270 p90  vss vss nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ eight slot gates, 28 fins
+Nps0   s0   p180 vdd vdd pmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nns0   s0   p180 vss vss nmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nps90  s90  p270 vdd vdd pmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nns90  s90  p270 vss vss nmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nps180 s180 p0   vdd vdd pmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nns180 s180 p0   vss vss nmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nps270 s270 p90  vdd vdd pmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
+Nns270 s270 p90  vss vss nmos_lvt l=21n nfin=16 asej=1.4256e-14 adej=1.4256e-14 psej=498n pdej=498n  $ eight slot gates, 56 fins
 
 * Retiming of q0 on p180
 * q changes just after p0 rises, so q0 is captured on p180 and q1 to q3 on
@@ -109,11 +111,12 @@ Xc3 f3  s270 s180 s90  s0   xc vdd vss tx_ser41_slot
 
 * Cross-coupled pair
 * The pair makes xt and xc flip as one, so that kicks from the slot gates move
-* both crossings together. Three fins stop the slot gates writing it.
-Npk1 xc xt vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
-Nnk1 xc xt vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
-Npk2 xt xc vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
-Nnk2 xt xc vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ strongest that still flips, see above
+* both crossings together. Keep it at one fin. A stronger pair fights the slot
+* gates for most of each edge, and the crossing then depends on the bits before.
+Npk1 xc xt vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weakest, see above
+Nnk1 xc xt vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weakest, see above
+Npk2 xt xc vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weakest, see above
+Nnk2 xt xc vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weakest, see above
 
 * True output
 Npt1 xtm  xt  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
@@ -125,9 +128,8 @@ Nnt2 dout xtm vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=1
 * The trim load evens out the wire load, which does not scale with the fins.
 Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as true side, xt and xc load alike
 Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as true side, xt and xc load alike
-Npc3 vdd   xcm vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ trim load, sets dout/doutb skew
-Nnc3 vss   xcm vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ trim load, sets dout/doutb skew
-Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ third fin sets the falling-dout skew
+Nnc3 vss   xcm vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ trim load, sets dout/doutb skew
+Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ into tx_replica input, 2/2 fins
 Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ into tx_replica input, 2/2 fins
 
 * Output cross-coupled pair

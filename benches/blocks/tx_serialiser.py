@@ -123,20 +123,21 @@ def deck(corner, bits, folder, stop_time):
     lines.append("Xser q0 q1 q2 q3 p0 p90 p180 p270 dout doutb vdd_ser 0 tx_ser41")
 
     # The loads copy the input inverters of tx_driver (8/8 fins) and tx_replica
-    # (2/2 fins) with their 0.15 fF of wire, and each drives a copy of itself.
+    # (2/2 fins) with their junctions and 0.15 fF of wire, and each drives a
+    # copy of itself.
     lines.append("""
 * Next-stage loads
-Npd1 ld  dout  vdd_load vdd_load pmos_lvt l=21n nfin=8
-Nnd1 ld  dout  0        0        nmos_lvt l=21n nfin=8
-Npd2 ld2 ld    vdd_load vdd_load pmos_lvt l=21n nfin=8
-Nnd2 ld2 ld    0        0        nmos_lvt l=21n nfin=8
+Npd1 ld  dout  vdd_load vdd_load pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
+Nnd1 ld  dout  0        0        nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
+Npd2 ld2 ld    vdd_load vdd_load pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
+Nnd2 ld2 ld    0        0        nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
 Cw_din dout 0 {0.15f*wire}
 Cw_ld  ld  0 {0.15f*wire}
 Cw_ld2 ld2 0 {0.15f*wire}
-Npr1 lr  doutb vdd_load vdd_load pmos_lvt l=21n nfin=2
-Nnr1 lr  doutb 0        0        nmos_lvt l=21n nfin=2
-Npr2 lr2 lr    vdd_load vdd_load pmos_lvt l=21n nfin=2
-Nnr2 lr2 lr    0        0        nmos_lvt l=21n nfin=2
+Npr1 lr  doutb vdd_load vdd_load pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
+Nnr1 lr  doutb 0        0        nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
+Npr2 lr2 lr    vdd_load vdd_load pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
+Nnr2 lr2 lr    0        0        nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
 Cw_dinb doutb 0 {0.15f*wire}
 Cw_lr  lr  0 {0.15f*wire}
 Cw_lr2 lr2 0 {0.15f*wire}
