@@ -154,31 +154,33 @@ Xp_s7  x upoff_s7 upon_s7 dnen_s7 dnonb_s7 gpo_s7 gno_s7 vdd vss  tx_replica_pre
 Xp_b4  x upoff_b4 upon_b4 dnen_b4 dnonb_b4 gpo_b4 gno_b4 vdd vss  tx_replica_pre
 Xp_m   x upoff_m  upon_m  dnen_m  dnonb_m  gpo_m  gno_m  vdd vss  tx_replica_pre
 
-* Each gate resistor is set so that the replica gate crosses with its driver
-* counterpart at tt. The replica pull-down turns on with the driver pull-up,
-* because rep carries inverted data, so the NMOS gates take the larger values.
+* The gate resistors are fitted at tt so that the rep edge meets the pad edge
+* on both polarities. Gates matched at mid-swing left rep 1 to 2 ps late, so
+* the replica gates now lead their driver counterparts by up to 3.6 ps. The
+* replica pull-down turns on with the driver pull-up, because rep carries
+* inverted data, so the NMOS gates take the larger values.
 * rep5 holds the middle pair of the stagger and rep4 and the small bits the
 * middle value, so a trim step does not move the edge.
-Rgp_s0   gpo_s0   gp_s0   {5.5k*kr}
-Rgn_s0   gno_s0   gn_s0   {32.0k*kr}
-Rgp_s1   gpo_s1   gp_s1   {9.7k*kr}
-Rgn_s1   gno_s1   gn_s1   {37.9k*kr}
-Rgp_s2   gpo_s2   gp_s2   {14.2k*kr}
-Rgn_s2   gno_s2   gn_s2   {44.9k*kr}
-Rgp_s3   gpo_s3   gp_s3   {18.8k*kr}
-Rgn_s3   gno_s3   gn_s3   {52.8k*kr}
-Rgp_s4   gpo_s4   gp_s4   {23.5k*kr}
-Rgn_s4   gno_s4   gn_s4   {61.4k*kr}
-Rgp_s5   gpo_s5   gp_s5   {28.2k*kr}
-Rgn_s5   gno_s5   gn_s5   {70.3k*kr}
-Rgp_s6   gpo_s6   gp_s6   {33.0k*kr}
-Rgn_s6   gno_s6   gn_s6   {79.2k*kr}
-Rgp_s7   gpo_s7   gp_s7   {38.0k*kr}
-Rgn_s7   gno_s7   gn_s7   {88.0k*kr}
-Rgp_b4   gpo_b4   gp_b4   {27.2k*kr}
-Rgn_b4   gno_b4   gn_b4   {59.4k*kr}
-Rgp_m    gpo_m    gp_m    {27.2k*kr}
-Rgn_m    gno_m    gn_m    {59.4k*kr}
+Rgp_s0   gpo_s0   gp_s0   {0.5k*kr}
+Rgn_s0   gno_s0   gn_s0   {18.2k*kr}
+Rgp_s1   gpo_s1   gp_s1   {6.0k*kr}
+Rgn_s1   gno_s1   gn_s1   {26.5k*kr}
+Rgp_s2   gpo_s2   gp_s2   {11.4k*kr}
+Rgn_s2   gno_s2   gn_s2   {35.6k*kr}
+Rgp_s3   gpo_s3   gp_s3   {17.0k*kr}
+Rgn_s3   gno_s3   gn_s3   {45.0k*kr}
+Rgp_s4   gpo_s4   gp_s4   {22.7k*kr}
+Rgn_s4   gno_s4   gn_s4   {54.5k*kr}
+Rgp_s5   gpo_s5   gp_s5   {28.5k*kr}
+Rgn_s5   gno_s5   gn_s5   {64.0k*kr}
+Rgp_s6   gpo_s6   gp_s6   {34.0k*kr}
+Rgn_s6   gno_s6   gn_s6   {73.6k*kr}
+Rgp_s7   gpo_s7   gp_s7   {39.5k*kr}
+Rgn_s7   gno_s7   gn_s7   {83.3k*kr}
+Rgp_b4   gpo_b4   gp_b4   {26.9k*kr}
+Rgn_b4   gno_b4   gn_b4   {53.3k*kr}
+Rgp_m    gpo_m    gp_m    {26.9k*kr}
+Rgn_m    gno_m    gn_m    {53.3k*kr}
 
 * output legs, six fixed, rep5 as two and rep4 as one
 Xl_s0  gp_s0 gn_s0 rep vdd vss  tx_replica_leg

@@ -17,7 +17,9 @@ CELLS = ["tx_driver", "tx_replica", "rx_sub"]
 
 UI = 62.5e-12
 EDGE = 15e-12
-T0 = 200e-12
+# The runs start from uic, because the operating point fails at ss_cold, so
+# the stimulus waits 1 ns for the parked gates and the pad to settle.
+T0 = 1e-9
 PREAMBLE = [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8
 PRBS_BITS = 80
 SETTLE_BITS = 32
@@ -123,7 +125,7 @@ Itail tail 0 300u
 Clp subp 0 2f
 Cln subn 0 2f
 
-.tran 0.5p {stop * 1e12:.1f}p
+.tran 0.5p {stop * 1e12:.1f}p 0 0.5p uic
 .control
 set wr_singlescale
 set wr_vecnames
