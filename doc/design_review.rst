@@ -31,8 +31,8 @@ named and marked so, and its item stands in ``signoff/pending``.
      - rx_deser retimes the even stream on cksb and samples both streams on
        ck4 edges half a ck8 period from every transition.
      - ``make bench-deser`` at tt: real slicers at 10 mV and 250 mV, bit
-       order and margin (section 3 of the datasheet). ss_cold and ff_cold
-       runs are not built yet.
+       order right and 26.4 ps of margin (datasheet, section 4.4). The
+       ss_cold and ff_cold runs are not made yet.
    * - 2
      - Echo alignment and trim run on uncancelled slicer offsets, so the trim
        settles where residual equals offset.
@@ -46,21 +46,23 @@ named and marked so, and its item stands in ``signoff/pending``.
      - high
      - The tail is switched with pk so that gain is held. R_L·C_L is sized so
        that every code meets the amplifier rows at both slow corners.
-     - ``make bench-amp`` at tt: gain, bandwidth and ripple at every pk code.
-       The slow-corner block runs and the model bench rows are not built yet.
+     - ``make bench-amp`` at tt: gain held within 1.6 dB, bandwidth 20.8 GHz
+       or more and ripple 0.79 ps or less at every pk code (datasheet,
+       section 4.3). The model bench rows are not built yet.
    * - 4
      - The clock path cannot track the data path over corners.
      - high
      - rx_clkdly delays ck8 by a six-bit code.
-     - ``make bench-clock`` at tt: delay per code. The lane bench prints the
-       sampling margin. The logic bench case is not built yet.
+     - ``make bench-clock`` at tt: delay of all 64 codes, monotonic over
+       125 ps. The lane bench prints the sampling margin. The logic bench
+       case is not built yet.
    * - 5
      - ck8's duty cycle follows an untrimmed single-ended offset.
      - medium
      - The forwarded clock is differential and rx_fwdclk holds ck8's duty
        cycle with a continuous corrector.
-     - ``make bench-clock`` at tt: duty error. The mismatch run and the
-       ss_cold and ff_cold runs are not built yet.
+     - ``make bench-clock`` at tt: ck8 duty error 1.06 ps. The mismatch run
+       and the ss_cold and ff_cold runs are not made yet.
    * - 6
      - The echo budget was sized from one edge, but peak-to-peak covers both
        polarities.
@@ -68,8 +70,9 @@ named and marked so, and its item stands in ``signoff/pending``.
      - Every echo term is budgeted peak-to-peak. The own edge is held at
        24 ps or slower at ss and the replica's skew at 0.5 ps or less.
      - The lane bench prints echo_pct, the pad swing and the replica skew at
-       every corner. The split of the residual into main cursor, reflection
-       and tail needs the model and is not built yet.
+       every corner. The row is unmet at ss (datasheet, section 6). The split
+       of the residual into main cursor, reflection and tail needs the model
+       and is not built yet.
    * - 7
      - Training steps cannot fail and the two ends are not coordinated.
      - medium
@@ -87,8 +90,8 @@ named and marked so, and its item stands in ``signoff/pending``.
      - medium
      - The lane is timed at ss_cold on one core before its bit count and
        time-out are fixed.
-     - The lane at ss_cold on one core (datasheet, section 6) sets the lane
-       bench's ``minutes``.
+     - The lane at ss_cold on one core took 1384 CPU seconds (datasheet,
+       section 7), so the lane bench's ``minutes`` is 45.
    * - 10
      - The reference's design point belongs to the other R_L–L_p order, so
        sizing from equation (1) misses 14 GHz by about half.
@@ -143,5 +146,6 @@ given with what holds for the design as built.
    * - 6
      - The dly range reaches an eye centre but not both edges of one eye.
      - still open (listed)
-     - Step 6 fails unless both edges of one eye are found. The rx_clkdly
-       range is given in the datasheet.
+     - rx_clkdly spans 125 ps (2 UI) at tt, but its steps at bit 3 are
+       4.1 ps and the range at the other corners is not measured. Step 6
+       must fail unless both edges of one eye are found.

@@ -67,8 +67,10 @@ def measures(text, names):
     return found
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with 'set wr_singlescale' and 'set wr_vecnames'."""
+def read_wrdata(path, names=None):
+    """Read an ngspice wrdata file written with 'set wr_singlescale' and 'set wr_vecnames'.
+
+    Without names, every column comes back under its lower-case name."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no waveform file {path}")
@@ -81,6 +83,8 @@ def read_wrdata(path, names):
     if data.shape[0] < 2 or data.shape[1] != len(head):
         raise SimulationError(f"waveform file {path} has {data.shape} values for {len(head)} names")
     columns = {key.lower(): data[:, index] for index, key in enumerate(head)}
+    if names is None:
+        return columns
     out = {"time": data[:, 0]}
     for name in names:
         key = name.lower()

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from fesduplex import corners, ngspice  # noqa: E402
+from fesduplex.measure import prbs7  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["tx_driver", "tx_replica", "rx_sub"]
@@ -32,15 +33,6 @@ class BenchError(Exception):
 # ============================================================================
 # Stimulus
 # ============================================================================
-
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
-
 
 def pwl(bits, high):
     points = [(0.0, high * bits[0])]
@@ -273,7 +265,7 @@ def main():
     entry = corners.corner(args.corner)
     vdd = float(entry["vdd"])
     folder = Path(args.folder or f"/tmp/hybrid_{args.corner}")
-    bits = PREAMBLE + prbs7(PRBS_BITS)
+    bits = PREAMBLE + [int(bit) for bit in prbs7(PRBS_BITS)]
 
     gain = gain_figure(simulate(args.corner, vdd, 32, "gain", [0] * 24, folder))
     if gain <= 0:

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from fesduplex import corners, ngspice  # noqa: E402
+from fesduplex.measure import prbs7  # noqa: E402
 
 # Timing and sources
 UI             = 62.5e-12
@@ -42,15 +43,6 @@ class BenchError(Exception):
 # ============================================================================
 # Stimulus
 # ============================================================================
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits, dtype=int)
-
 
 def pwl(times_levels):
     return " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in times_levels)
@@ -196,7 +188,7 @@ def align(received, sent):
 
 
 def run_prbs(corner, amplitude, label, bit_count, code, folder):
-    bits = prbs7(bit_count)
+    bits = prbs7(bit_count).astype(int)
     deck, vectors, data_start, stop = prbs_deck(corner, amplitude, bits, code)
     log = ngspice.run(deck, folder / label, name="prbs")
     currents = ngspice.measures(log, ["i_slicer", "i_deser", "i_divider"])

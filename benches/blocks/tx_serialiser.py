@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from fesduplex import corners, ngspice  # noqa: E402
+from fesduplex.measure import prbs7  # noqa: E402
 
 # ============================================================================
 # Timing
@@ -44,21 +45,8 @@ class BenchError(Exception):
 # Stimulus
 # ============================================================================
 
-def prbs7(count, seed=SEED):
-    """x^7 + x^6 + 1, first bit first."""
-    state = seed & 0x7F
-    if state == 0:
-        raise BenchError("PRBS7 seed must be non-zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits, dtype=int)
-
-
 def word_bits(words):
-    return prbs7(8 * words).reshape(words, 8)
+    return prbs7(8 * words, SEED).astype(int).reshape(words, 8)
 
 
 def data_pwl(levels, vdd):

@@ -242,44 +242,33 @@ def front_run(env, folder):
             ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata front.txt all\n"
             "quit\n.endc\n.end\n")
     ngspice.run(text, folder, name="front")
-    path = Path(folder) / "front.txt"
-    if not path.is_file():
-        raise BenchError(f"the front-end run wrote no {path}")
-    with path.open() as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"garbled front-end waveforms in {path}: {error}") from error
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise BenchError(f"front-end waveforms in {path} are cut short")
-    column = {name.lower(): index for index, name in enumerate(names)}
+    column = ngspice.read_wrdata(Path(folder) / "front.txt")
     for name in ("subp", "subn", "vbn", "iref"):
         if name not in column:
             raise BenchError(f"the front-end run has no {name}")
-    time = data[:, 0]
+    time = column["time"]
 
     # Subtractor gain across the pad step
-    diff = data[:, column["subp"]] - data[:, column["subn"]]
+    diff = column["subp"] - column["subn"]
     before = np.interp(FRONT_STEP - 20e-12, time, diff)
     after = np.interp(FRONT_STOP - 20e-12, time, diff)
     gain = {"sub_gain": (after - before) / 0.04,
             "sub_cm": float(np.interp(FRONT_STEP - 20e-12, time,
-                                      (data[:, column["subp"]] + data[:, column["subn"]]) / 2))}
+                                      (column["subp"] + column["subn"]) / 2))}
     if not 0.05 < gain["sub_gain"] < 1.0:
         raise BenchError(f"subtractor gain {gain['sub_gain']:.3g} is not a working subtractor")
 
     # Settled state before the step
     row = np.argmin(abs(time - (FRONT_STEP - 20e-12)))
     state = {}
-    for name, index in column.items():
+    for name, values in column.items():
         if "#" in name or "(" in name or name.startswith(("l.", "v.")) or name == "time":
             continue
         prefix = name.split(".")[0]
         if prefix in FRONT_BLOCKS or name in FRONT_NETS:
-            state[f"xlane.xrx.{name}"] = float(data[row, index])
+            state[f"xlane.xrx.{name}"] = float(values[row])
         elif name == "iref":
-            state["iref"] = float(data[row, index])
+            state["iref"] = float(values[row])
     return gain, state
 
 
