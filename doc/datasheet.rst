@@ -1,0 +1,683 @@
+.. ============================================================================
+.. datasheet.rst  fesduplex-lane datasheet
+.. ============================================================================
+
+===========================
+fesduplex-lane: Datasheet
+===========================
+
+1. Design
+=========
+
+fesduplex-lane is one simultaneous bidirectional lane of a die-to-die link on a
+silicon interposer. Each end drives 16 Gb/s NRZ onto one single-ended 3 mm
+wire through a 50 Ω source-series-terminated driver and receives the far
+end's 16 Gb/s on the same wire at the same time. A quarter-scale replica
+driver, fed with the inverted data, and a resistive subtractor remove the own
+contribution (the echo) from the pad. A two-stage shunt-peaked amplifier with
+capacitive bandwidth enhancement drives two StrongARM slicers, which sample
+on both phases of the 8 GHz clock that the far end forwards, centred on its
+data. A 1:4 deserialiser per slicer hands eight bits at 2 GHz to the logic.
+
+The design is pre-layout on the predictive ASAP7 FinFET models through
+BSIM-CMG in ngspice 45. One bit of one end is built in transistors. The
+training logic, the statistical model and the bring-up program are not
+built yet (section 8).
+
+2. Conditions
+=============
+
+The lane is simulated at the four corners below. Resistors, capacitors and
+inductors are ideal and follow kr, kc and kl. FinFET and wire capacitance do
+not follow kc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - kr = kc = kl
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.00
+   * - ss_hot
+     - ss
+     - 0.665
+     - 105
+     - 1.15
+   * - ss_cold
+     - ss
+     - 0.665
+     - −20
+     - 1.15
+   * - ff_cold
+     - ff
+     - 0.735
+     - −20
+     - 0.85
+
+Every element of every block follows the rules below, which
+``tests/test_netlists.py`` checks on each block file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Series resistance
+   * - Resistor
+     - R·kr
+     - none
+   * - Capacitor
+     - C·kc
+     - 2 Ω
+   * - Inductor
+     - L·kl
+     - 6.3 Ω per nH, times kr
+   * - Local net
+     - 0.15 fF·wire to vss, once on every net
+     - none
+   * - Transistor
+     - L = 21 nm, nfin and nf, a leading N in its name
+     - junction areas below
+
+The kit's model cards give no junction capacitance unless each device names
+its junction areas. Every device therefore carries asej = adej = F·0.891e-15
+m² and psej = pdej = F·27 nm + nf·66 nm, with F = nfin·nf fins. This assumes
+a fin pitch of 27 nm, a diffusion 33 nm long and 66 nm of outer edge per
+finger, and adds about 13 aF per fin and 30 aF per finger at vdd/2.
+
+The channel is the project's coupled RLGC ladder (``fesduplex/channel.py``,
+written to ``benches/models/channel.sp``). It has Z0 = 50 Ω, 6.67 ps/mm,
+4 Ω/mm at DC and 8.12 Ω/mm at 8 GHz, tan δ = 0.005, and adjacent coupling of
+k_C = 0.05 and k_L = 0.08, over 40 sections of 0.5 ps. The trace alone gives
+−2.00 dB at 8 GHz between 50 Ω ports, and −2.51 dB with both 120 fF pads.
+Its pulse matches an FFT of S21 computed from the same values within 1 mV per
+volt of source (``tests/test_channel.py``). The channel and the pads do not
+follow kr, kc or kl.
+
+.. image:: plots/channel_loss.png
+
+3. Blocks and ports
+===================
+
+Each leaf block is one file in ``spice/``, named as its subcircuit. The
+parents ``lane_tx``, ``lane_rx`` and ``lane`` are included by the benches.
+Codes are static CMOS levels, bit 0 first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Block
+     - Function
+     - Ports
+   * - tx_mux84
+     - four 2:1 mux-latches on ck2, q_i carries d_i then d_(i+4)
+     - d0..d7 ck2 ck2b q0..q3 vdd vss
+   * - tx_ser41
+     - 4:1 on four 4 GHz phases with retiming, complementary outputs
+     - q0..q3 p0 p90 p180 p270 dout doutb vdd vss
+   * - tx_driver
+     - eight 400 Ω SST segments with pre-drivers and quiet mode
+     - din seg0..seg7 quiet pad vdd vss
+   * - tx_replica
+     - quarter-scale driver from doutb, six-bit trim, replica load
+     - dinb rep0..rep5 quiet rep vdd vss
+   * - rx_sub
+     - resistive summer of pad and rep with a matched reference
+     - pad rep subp subn vdd vss
+   * - rx_amp
+     - two CML stages, R_L with switched PMOS segments, then L_p
+     - inp inn pk0..pk3 vbn outp outn vdd vss
+   * - rx_slicer
+     - StrongARM with NOR SR latch and threshold trim
+     - inp inn clk vos0..vos5 vsign q qb vdd vss
+   * - rx_deser
+     - even stream retimed on cksb, two 1:4 retimed on ck2
+     - de do cks cksb ck4 ck4b ck2 d0..d7 vdd vss
+   * - rx_fwdclk
+     - 50 Ω terminations, level shift, CML input stage, CMOS buffers, duty corrector
+     - ckp ckn vbn ck8 ck8b vdd vss
+   * - rx_clkdly
+     - six-bit delay of ck8 and ck8b
+     - ck8 ck8b dly0..dly5 cks cksb vdd vss
+   * - rx_clkdiv
+     - ÷2 and ÷2 from cks
+     - cks cksb ck4 ck4b ck2 ck2b vdd vss
+   * - rx_bias
+     - amplifier and clock-stage bias from the 20 µA reference
+     - iref vbn vdd vss
+
+The even slicer fires on cks rising and the odd one on cksb rising. rx_d[2k]
+comes from the even stream and rx_d[2k+1] from the odd one, so d0..d7 are
+eight consecutive bits with d0 the earliest. The serial order of a TX word is
+d0 first. The word boundary on the receive side depends on the divider's
+start phase.
+
+The lane's interface timing, which the lane bench follows, is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Timing
+   * - ck2, p0
+     - rise together, p90, p180 and p270 follow at 62.5 ps steps
+   * - d[7:0]
+     - launched 380 ps after ck2 rises, d0..d3 captured on ck2 rising and d4..d7 on ck2 falling
+   * - rx_d[7:0]
+     - change 22 to 36 ps after rclk (ck2 of rx_clkdiv) rises and are read on its fall
+   * - forwarded clock
+     - launched by the far end a quarter of its period after its data edges
+
+4. Block figures
+================
+
+The figures below come from the block benches at tt on the schematic, each
+run with ``make bench-NAME CORNER=tt`` on the netlists of this release, one
+ngspice run at a time. Clock and data inputs come from 15 ps edges through
+50 Ω, and each block is loaded by its next stage or a copy of that stage's
+input devices.
+
+4.1 Serialiser
+--------------
+
+The 8:4 rank captures d0..d3 on ck2 rising and d4..d7 on ck2 falling. The
+4:1 stage retimes each q_i on a 4 GHz phase and selects it with three-stack
+slot gates. The serialiser bench (``make bench-tx``) sends 62 PRBS7 words and
+gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Bit errors over 472 bits, serial order d0 first
+     - 0
+   * - Retiming margin (budget 10 ps or more)
+     - 76.3 ps
+   * - dout against doutb skew, rising and falling dout
+     - −0.15 ps and +0.28 ps (worst 0.49 ps)
+   * - Data-dependent jitter on dout, peak to peak
+     - 5.1 ps
+   * - Latency from word launch to the d0 edge at dout
+     - 419.5 ps
+   * - Power of tx_mux84 and tx_ser41 with clock buffers
+     - 0.100 mW
+
+4.2 Driver, replica and subtractor
+----------------------------------
+
+Eight 400 Ω SST segments give 49 Ω at tt. Gate resistors stepped across the
+segments set the pad edge, so that it follows kr rather than device speed.
+The replica is a quarter-scale copy whose gate resistors are fitted to the
+driver's, with a six-bit strength trim of 1/128 of nominal a step (code 32
+is nominal). The subtractor sums pad and rep through 1.5 kΩ each with a
+1.923 kΩ pull-up. The hybrid bench (``make bench-hybrid``) terminates the
+pad in 50 Ω with its 120 fF, so the far-pad reflection and the line tail
+appear only in the lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Own pad swing
+     - 348.9 mV pk-pk
+   * - Pad edge, 20–80 %, rising and falling
+     - 23.1 ps and 25.6 ps
+   * - Subtractor gain, pad to subp − subn
+     - 0.3686
+   * - subp and subn common mode
+     - 0.450 V
+   * - Replica against driver skew, rising and falling
+     - −0.36 ps and +0.45 ps
+   * - Residual echo at rep = 34, lumped load
+     - 11.8 mV pk-pk (9.2 %)
+   * - Power: driver, replica with its load, subtractor
+     - 1.26 mW, 0.91 mW, 0.30 mW
+
+At ss_cold the same bench gives a replica 4.9 ps late on rising and 4.3 ps
+late on falling edges, and 26.8 % of echo at its best code (22). At ss_hot
+the replica is 9.1 ps late on rising edges and the echo is 36.6 % at code 22.
+The driver's delay toward the replica comes from a resistor, while the
+replica's extra delay comes from its small pre-driver and the fixed wire
+load, which slow much more at ss. A replica timing that tracks the corners is
+open work (section 8).
+
+The return-loss deck (``benches/rl.sp``, run by signoff as bench rl) gives
+the smallest return loss from 10 MHz to 8 GHz at the default code, the worse
+of din high and din low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rl_db
+     - 16.6
+     - 14.0
+     - 15.2
+     - 14.9
+
+4.3 Amplifier
+-------------
+
+Each stage's load is a fixed resistor in parallel with four binary PMOS
+segments switched by pk, each a slvt switch at the R_L–L_p node with its
+resistor toward vdd, then L_p down to the output. This is the inverted
+R_L–L_p order of "A DC-to-44-GHz 19dB Gain Amplifier in 90nm CMOS Using
+Capacitive Bandwidth Enhancement" (ISSCC Digest of Technical Papers, paper
+28.2), so the switches' capacitance C_p sits at the R_L–L_p node and the
+stage follows its equation (2). The tail is switched with the same code so
+that gain stays within about 2 dB over the codes. Each segment is a switch in
+series with a resistor, rather than a bare triode device, because a triode
+device of the needed conductance has too little capacitance for C_p.
+
+The amplifier bench (``make bench-amp``) extracts R_L, L_p, C_p and C_L of
+each stage from AC runs and gives the bandwidth and ripple that equations
+(1) and (2) predict from them. The table below is tt, with per-stage values
+for stage 1 / stage 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pk
+     - Gain (dB)
+     - BW (GHz)
+     - Ripple (ps)
+     - C_p/C_L
+     - m
+     - Eq. (1) BW (GHz)
+     - Eq. (2) BW (GHz)
+   * - 0
+     - 11.96
+     - 21.1
+     - 0.76
+     - 0.24 / 0.21
+     - 0.23 / 0.22
+     - 28.4
+     - 19.2
+   * - 3
+     - 12.63
+     - 21.4
+     - 0.73
+     - 0.36 / 0.33
+     - 0.30 / 0.30
+     - 40.4
+     - 19.7
+   * - 6
+     - 12.51
+     - 23.7
+     - 0.56
+     - 0.39 / 0.39
+     - 0.37 / 0.37
+     - 58.9
+     - 21.7
+   * - 9
+     - 12.07
+     - 25.8
+     - 0.47
+     - 0.46 / 0.46
+     - 0.45 / 0.46
+     - 68.3
+     - 23.6
+   * - 12
+     - 11.57
+     - 28.5
+     - 0.39
+     - 0.49 / 0.52
+     - 0.53 / 0.56
+     - 71.8
+     - 26.0
+   * - 15
+     - 11.04
+     - 28.0
+     - 0.43
+     - 0.60 / 0.64
+     - 0.63 / 0.67
+     - 72.2
+     - 26.0
+
+Equation (2) tracks the measured bandwidth within about 2.5 GHz, while
+equation (1) predicts two to three times the bandwidth, which is the error
+that sizing from equation (1) would make. At the nominal code 6, R_L·C_L is
+3.7 ps and 4.5 ps for the two stages, and the amplifier draws 0.41 mW. Over
+all 16 codes at tt the bandwidth is 20.8 GHz or more and the ripple 0.79 ps
+or less, and the output common mode is 0.527 V or more. The same bench at the
+slow corners, run while the amplifier was re-sized, gave 18.1 GHz or more and
+1.15 ps or less over every code, gain of 9.3 dB or more, and m from 0.20 to
+0.58.
+
+4.4 Slicer, deserialiser and divider
+------------------------------------
+
+The slicer is a StrongARM latch with an inverter on each output and a NOR SR
+latch. Its threshold trim adds one resistor and switch per bit to each
+integration node, with a sign switch that picks the side. vsign = 1 raises
+the threshold. The divider is two C2MOS toggle flops. The deserialiser
+retimes the even stream on cksb, samples both streams on both ck4 edges and
+retimes the words on ck2. The deserialiser bench (``make bench-deser``)
+drives two real slicers through 360 Ω at 10 mV and at 250 mV differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 mV
+     - 250 mV
+   * - Bit errors over 160 bits, bit order d0 first
+     - 0
+     - 0
+   * - Slicer clock to output, mean (min to max)
+     - 42.9 ps (38.4 to 47.4)
+     - 32.7 ps (28.2 to 37.3)
+   * - Margin of the cksb retiming
+     - 26.4 ps
+     - 36.3 ps
+   * - Margin of the ck4 rank
+     - 48.8 ps
+     - 51.6 ps
+   * - Margin of the ck2 rank
+     - 81.6 ps
+     - 81.6 ps
+
+rx_d[7:0] change 28 to 35 ps after ck2 rises. The slicers draw 0.063 mW, the
+deserialiser 0.052 mW and the divider 0.034 mW, without the clock charge that
+the bench's sources supply. The threshold trim spans −164 mV to +162 mV at
+codes ±63 with a mean step of 2.6 mV, measured at ten codes before the
+junction areas were added.
+
+4.5 Forwarded clock and delay line
+----------------------------------
+
+rx_fwdclk terminates each wire in 50 Ω to an on-chip V_M, shifts the input
+resistively to about 0.47 V, and feeds a CML pair on vbn, two CMOS chains
+with keepers and a continuous duty corrector that averages ck8 and ck8b.
+rx_clkdly has two matched paths of six binary bypass cells. The clock bench
+(``make bench-clock``) drives the pair through 50 Ω onto 1 pF pads, which
+gives 259 mV and 26.6 ps edges at the pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - ck8 duty error
+     - 1.06 ps
+   * - cks and cksb crossing skew
+     - 2.93 ps
+   * - Pad crossing to ck8 rising
+     - 55.8 ps
+   * - Pad crossing to cks rising, code 0 / 16 / 32 / 48 / 63
+     - 169.4 / 202.4 / 233.7 / 266.1 / 294.8 ps
+   * - Range and step, all 64 codes
+     - 125.4 ps, 1.63 to 4.26 ps, monotonic
+   * - Power of rx_fwdclk and rx_clkdly
+     - 0.33 mW and 0.27 mW
+
+The steps where bit 3 of dly changes are 4.1 to 4.3 ps, above the 2 ps
+that the scan needs. They grew when junction areas were added, and are open
+work (section 8).
+
+5. Fixed codes
+==============
+
+Training does not exist yet, so the lane runs with the codes below at every
+corner. Each was chosen from block runs at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Value
+     - How it was chosen
+   * - seg
+     - all on
+     - the register block's reset value, 49 Ω at tt
+   * - rep
+     - 34
+     - least residual echo in the hybrid bench at tt (codes 32 and 34)
+   * - pk
+     - 6
+     - the code whose m is nearest 0.37 in the amplifier bench at tt
+   * - dly
+     - 15
+     - puts cks rising about 12 ps after the data centre at the pad, which is
+       the data path's delay (subtractor and amplifier, about 10 ps) plus the
+       slicer's aperture, from the clock bench's pad-to-cks table at tt
+   * - vos (even, odd)
+     - 0, 0
+     - the nominal slicer has 0.06 mV of systematic offset at tt
+
+6. Lane
+=======
+
+The lane bench (``benches/lane/lane.py``, bench lane of
+``signoff/lane.toml``) runs one deck per corner: the slice in transistors
+(``spice/lane.sp`` with all twelve blocks), the coupled channel with 120 fF
+pads at both ends of every wire, the far end's 50 Ω source with 15 ps edges
+and its replica, the forwarded clock pair launched a quarter period after the
+far data, and neighbour sources with their own PRBS7 seeds at both ends of
+both neighbour wires. Our data enters as d[7:0] words and the TX clocks from
+15 ps edges through 50 Ω. The far end and the neighbours are quiet (parked at
+V_M through 50 Ω) for the first 56 UI, which give the echo figures, and then
+send PRBS7 for 176 UI while our side keeps sending.
+
+Before the lane deck, the bench runs the receive front end alone for 10 ns
+at the same corner. Its settled node voltages become the lane's initial
+conditions, and a 40 mV pad step at its end gives the subtractor's gain. Bits
+are compared each way after an alignment search: rx_d[7:0] read on the
+falling edge of rclk against the far end's PRBS7, and the far end's
+v(pad) − v(rep) sampled at its eye centre against ours. The figures are
+defined as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - errors, bits
+     - errors of both directions summed, and the smaller count of bits compared
+   * - echo_pct
+     - 100 × residual pk-pk of subp − subn over 40 UI with the far end quiet, over
+       (subtractor gain × own pad swing), the swing taken between the mean
+       high and low pad levels at the eye centre
+   * - replica_skew_ps
+     - median rep crossing against pad crossing at V_M, the worse edge
+   * - eye_height_mv, eye_width_ui
+     - eye of outp − outn folded on the sampling grid that cks and cksb set,
+       with the far end's known bits
+   * - sampling_margin_ps
+     - distance from the sampling instant to the nearer eye edge
+   * - energy_pj_per_bit
+     - charge from the slice's vdd over the window with both directions on,
+       times VDD, over the bits sent in it. The bench's sources supply the
+       charge into the TX clock and data pins, which is not counted
+
+The table below gives the lane's figures at each corner from
+``signoff run signoff/lane.toml`` on a clean clone of commit f3bad85, on the
+transistor schematic (the later commits change no netlist). Each corner
+simulated 244 UI, of which 176 with both directions on. Limits are the
+specification's, at the corners its rows name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Bit errors, both directions
+     - 0
+     - 4
+     - 0
+     - 0
+     - 0
+   * - Bits compared, weaker direction
+     - 160
+     - 160
+     - 160
+     - 160
+     - 127 or more
+   * - Errors at our receiver / at the far end
+     - 0 / 0
+     - 0 / 4
+     - 0 / 0
+     - 0 / 0
+     -
+   * - Residual echo (far end quiet)
+     - 20.4 %
+     - 30.6 %
+     - 23.8 %
+     - 42.7 %
+     - 20 % at ss
+   * - Own pad swing
+     - 360 mV
+     - 285 mV
+     - 310 mV
+     - 423 mV
+     -
+   * - Replica skew against the driver in the lane
+     - −2.3 ps
+     - +5.2 ps
+     - +3.7 ps
+     - −7.4 ps
+     -
+   * - Eye height at the slicer input
+     - 323 mV
+     - 305 mV
+     - 426 mV
+     - 268 mV
+     - 70 mV at ss
+   * - Eye width at the slicer input
+     - 0.68 UI
+     - 0.48 UI
+     - 0.71 UI
+     - 0.60 UI
+     - 0.5 UI at ss
+   * - Sampling margin
+     - 11.2 ps
+     - −1.4 ps
+     - 13.0 ps
+     - 6.5 ps
+     -
+   * - Far end's eye (bench receiver)
+     - 137 mV
+     - −74 mV
+     - 22 mV
+     - 246 mV
+     -
+   * - Energy per transmitted bit
+     - 0.23 pJ
+     - 0.19 pJ
+     - 0.18 pJ
+     - 0.30 pJ
+     - 1.5 pJ at tt
+   * - Subtractor gain
+     - 0.369
+     - 0.369
+     - 0.369
+     - 0.368
+     -
+   * - CPU time of the lane deck
+     - 1414 s
+     - 1326 s
+     - 1374 s
+     - 1477 s
+     -
+
+At tt the lane carries PRBS7 both ways with no error over 160 bits at our
+receiver and 168 at the far end, on transistors in all twelve blocks, which
+meets prbs_tt_errors and prbs_tt_bits. A short run proves no low error rate,
+and ngspice's devices are silent in transient, so these counts say only that
+the bits simulated were right. The energy is low against the 0.96 pJ budget
+because the blocks came in well under their shares (section 4) and the
+bench's sources supply the charge into the TX clock and data pins.
+
+At ss_hot the far end's eye closes and it sees 4 errors, and the eye width
+at our slicer is 0.48 UI. The echo is over 20 % at both slow corners because
+the replica's timing is fitted at tt. These rows stay on the pending list,
+and tuning for the slow and fast corners is the next piece of work.
+
+7. Simulation cost
+==================
+
+The lane costs about 5 CPU seconds per simulated bit, five times the 1 s
+that the plan assumed, because the slice has about 2,000 BSIM-CMG instances
+and device evaluation takes 80 % of the time. The lane was timed at ss_cold
+on one core, with the bench run by hand through the same script and header
+as signoff uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Notes
+   * - lane bench, ss_cold, one core
+     - 1384 s
+     - 1324 s of it the lane deck (244 simulated bits, 5.44 s a bit), 60 s
+       the front-end run, 2.0 GB of memory
+   * - lane bench, tt
+     - about 1320 s
+     - lane deck 1258 s (5.16 s a bit)
+   * - rl bench, each corner
+     - under 10 s
+     -
+   * - amplifier bench, each corner
+     - about 25 s
+     -
+   * - clock bench, tt, all 64 codes
+     - about 14 min
+     - five codes at another corner take about 2.5 min
+   * - serialiser bench, tt
+     - about 10 min
+     -
+   * - hybrid bench, tt, one code
+     - about 9 min
+     - the trim search without ``--rep`` takes about 12 min
+   * - deserialiser bench, tt, both input sizes
+     - about 15 min
+     - the threshold check adds about 5.5 min
+   * - tests (pytest)
+     - about 6 s
+     -
+
+CI runs the tests and ``signoff run``, which runs the lane at the four
+corners in parallel, the rl deck at the four corners and the planted
+driver fault. On eight cores the lane sets the wall time. The block benches
+are make targets outside CI.
+
+8. Open items
+=============
+
+The items below are open, each with its row or key in ``signoff/pending``,
+which CI prints after every sign-off run.
+
+- The codes are fixed at their tt values. The SystemVerilog logic with its
+  training sequencer, PRBS checker and register block, its bench, reset test
+  and flow, and the C++ bring-up program are not built yet, so the training
+  rules of the second reading of the plan (two-way slot handshake, echo
+  alignment at the own echo eye's centre, marker-word alignment, both eye
+  edges in the phase scan) are not built yet either.
+- The statistical model is not built yet, so the model rows, the amplifier
+  rows at the trained code, the slicer offset of the 20-seed mismatch run,
+  the model agreement and the split of the echo into its parts are open.
+- The replica's delay does not track the driver's over corners, so the echo
+  row is unmet at both slow corners.
+- The delay line's steps at bit 3 are 4.1 to 4.3 ps against 2 ps or finer.
+- The margins with every wire load doubled (wire = 2) are not run.
+- Three of the four planted faults need parts that are not built yet. The
+  driver fault (segment resistor a decade high, caught by the return-loss
+  row) is in place.
