@@ -252,7 +252,7 @@ open work (section 8).
 
 The return-loss deck (``benches/rl.sp``, run by signoff as bench rl) gives
 the smallest return loss from 10 MHz to 8 GHz at the default code, the worse
-of din high and din low.
+of din high and din low. The figures are from the sign-off run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -263,10 +263,10 @@ of din high and din low.
      - ss_cold
      - ff_cold
    * - rl_db
-     - 16.6
+     - 16.1
      - 14.0
      - 15.2
-     - 14.9
+     - 14.7
 
 4.3 Amplifier
 -------------

@@ -34,7 +34,7 @@ layout exists). The datasheet has the other corners.
 | Eye height at the slicer input | 323 mV | 305 mV (ss_hot) | 70 mV at ss | met |
 | Eye width at the slicer input | 0.68 UI | 0.48 UI (ss_hot) | 0.5 UI at ss | open |
 | Energy per transmitted bit | 0.23 pJ | | 1.5 pJ at tt | met |
-| Pad return loss, DC to 8 GHz | 16.6 dB | 14.0 dB (ss_hot) | 10 dB at ss | met |
+| Pad return loss, DC to 8 GHz | 16.1 dB | 14.0 dB (ss_hot) | 10 dB at ss | met |
 
 The amplifier, slicer-offset, model, logic, flow and bring-up rows are not
 built yet and stand on the pending list.
