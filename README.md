@@ -22,9 +22,10 @@ and the measurement code are Python with numpy, scipy and scikit-rf.
 
 ## Results
 
-The figures below are from `signoff run signoff/lane.toml` on a clean clone
-of commit f3bad85, on the transistor schematic of all twelve blocks (no
-layout exists). The datasheet has the other corners.
+The figures below are from `signoff run signoff/lane.toml` on clean clones
+of commits f3bad85 (lane) and 7644db1 (return loss), which have the same
+netlists, on the transistor schematic of all twelve blocks (no layout
+exists). The datasheet has the other corners.
 
 | Figure | tt | Worst other corner | Limit | Status |
 |---|---|---|---|---|
