@@ -32,13 +32,14 @@ exists). The datasheet has the other corners.
 | PRBS7 bit errors, both directions at once | 0 | 4 (ss_hot) | 0 | met at tt, open elsewhere |
 | PRBS7 bits compared, weaker direction | 160 | 160 | 127 or more | met |
 | Residual echo, far end quiet | 20.4 % | 30.6 % (ss_hot) | 20 % at ss | open |
-| Eye height at the slicer input | 323 mV | 305 mV (ss_hot) | 70 mV at ss | met |
+| Eye height at the slicer input | 323 mV | 268 mV (ff_cold) | 70 mV at ss | met |
 | Eye width at the slicer input | 0.68 UI | 0.48 UI (ss_hot) | 0.5 UI at ss | open |
 | Energy per transmitted bit | 0.23 pJ | | 1.5 pJ at tt | met |
 | Pad return loss, DC to 8 GHz | 16.1 dB | 14.0 dB (ss_hot) | 10 dB at ss | met |
 
-The amplifier, slicer-offset, model, logic, flow and bring-up rows are not
-built yet and stand on the pending list.
+The rows whose benches are not built yet stand on the pending list: the
+model bench (which prints the amplifier and slicer-offset rows), the
+statistical model, the logic, the flow and the bring-up program.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the fixed codes and
 the simulation cost. What is not met or not built yet is listed in
