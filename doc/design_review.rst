@@ -84,7 +84,10 @@ named and marked so, and its item stands in ``signoff/pending``.
        be caught.
      - medium
      - The planted slip is the segment resistor a decade high.
-     - The fault entry against return_loss in ``signoff/lane.toml``.
+     - ``tests/faults/driver_segment_resistor.patch`` drops the return loss to
+       2.3 dB at ss_hot. Its [[fault]] entry is held out of the sign-off,
+       because the planted copy's AC operating point at ss_cold stalled
+       (``signoff/pending``).
    * - 9
      - CI time on two cores and the lane's time-out.
      - medium
