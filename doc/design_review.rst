@@ -85,7 +85,7 @@ named and marked so, and its item stands in ``signoff/pending``.
      - medium
      - The planted slip is the segment resistor a decade high.
      - ``tests/faults/driver_segment_resistor.patch`` drops the return loss to
-       2.3 dB at ss_hot. Its [[fault]] entry is held out of the sign-off,
+       2.3 dB at ss_hot. Its [[fault]] entry is not in the sign-off configuration,
        because the planted copy's AC operating point at ss_cold stalled
        (``signoff/pending``).
    * - 9
