@@ -239,14 +239,14 @@ def settle(corner, folder):
 
 def sweep(corner, codes, folder, state):
     vdd = corners.corner(corner)["vdd"]
-    delays = {}
+    delays, previous = {}, None
     for code in codes:
         data = simulate(corner, code, CODE_STOP, folder, state)
         start = CODE_STOP - CODE_WINDOW
         if code == codes[0]:
             ck8 = pad_to_rise(data, "v(ck8)", vdd / 2, start)
             print(f"pad_to_ck8_ps {ck8 * 1e12:.2f}", flush=True)
-        floor = delays[previous] - 10e-12 if delays else None
+        floor = None if previous is None else delays[previous] - 10e-12
         delays[code] = pad_to_rise(data, "v(cks)", vdd / 2, start, floor)
         previous = code
         print(f"pad_to_cks_ps[{code}] {delays[code] * 1e12:.2f}", flush=True)
