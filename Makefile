@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG   = signoff/lane.toml
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all deps lane check test signoff pending build gmid channel plots \
+.PHONY: all deps lane model check test signoff pending build gmid channel plots \
         bench-tx bench-hybrid bench-amp bench-deser bench-clock blocks clean
 
 all: build
@@ -43,6 +43,9 @@ plots:
 
 lane: deps build
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+model: deps build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 bench-tx:
 	$(PYTHON) benches/blocks/tx_serialiser.py --corner $(CORNER)

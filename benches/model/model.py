@@ -1,0 +1,804 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py  Block extraction, training and model figures at one corner
+# ============================================================================
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from fesduplex import extract, ngspice  # noqa: E402
+from fesduplex.extract import CK2, DT, EDGE, RAMP, T0, UI, WORD_LAUNCH  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+# ============================================================================
+# Plan
+# ============================================================================
+
+# Pulses run: one segment a pulse. A segment changes the replica code, waits
+# three UI for the replica's gate networks to settle, fits its baseline over
+# two, launches its bit and keeps WINDOW UI of the pulse. The far-end segment,
+# when it is run, comes last so that the start-up has died away.
+FIRST_SLOT  = 6            # TX data are valid from slot 4 at tt
+PRE         = 5
+BASELINE    = 2
+WINDOW      = 9
+SEGMENT     = PRE + WINDOW
+SEGMENTS    = ("quiet", 0, 63, 32)
+SETTLE_CODE = 32
+
+# Pulse records handed to the model, in UI from launch
+LENGTH      = 64
+AC_STEP     = 62.5e6       # record of 16 ns, so the line's slow tail fits
+AC_POINTS   = 2048         # to 128 GHz
+AC_SWEEP    = "dec 40 10meg 130g"
+
+# Amplifier, noise and slicer
+PK_CODES    = range(16)
+PK_MIDDLE   = 8
+NOISE_CODES = (0, 15)       # the noise is close to linear in the code
+NOISE_SWEEP = "dec 10 1meg 1t"
+NOISE_TOP   = 1e12
+VOS_CODES   = (-32, 32)
+VOS_SPAN    = 0.15
+VOS_ROUNDS  = 4
+VOS_PROBES  = 3            # per code and round, so each round gains two bits
+VOS_READ    = 2            # decision read, counted in clock edges
+SLICER_OHMS = 800          # amplifier load resistance at its middle code
+
+# Clock path
+CLOCK_HOLD  = 5            # 8 GHz periods a code, longer than the path delay
+CLOCK_KEEP  = 2            # of which the last ones are timed
+CLOCK_LEAD  = 8            # periods for the duty corrector to settle on the channel
+PERIOD      = 2 * UI
+
+# Stated figures
+JITTER_RMS  = 0.3e-12
+TT_CORNER   = "tt"
+
+BENIGN = (r"singular matrix",)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Pulses run: echo, own and far-end pulses through lane_tx
+# ============================================================================
+
+def pulse_plan(far=False):
+    """Slots and times of the segments of the pulses run."""
+    plan = []
+    for index, name in enumerate(SEGMENTS + (("far",) if far else ())):
+        start = FIRST_SLOT + index * SEGMENT
+        plan.append({"name": name, "start": start, "bit": start + PRE,
+                     "launch": extract.tx_slot(start + PRE),
+                     "change": extract.tx_slot(start),
+                     "end": extract.tx_slot(start + SEGMENT)})
+    return plan
+
+
+def pulse_deck(env, state, far=False):
+    vdd = env["vdd"]
+    plan = pulse_plan(far)
+    slots = plan[-1]["start"] + SEGMENT
+    words = int(np.ceil(slots / 8)) + 1
+    bits = np.zeros(8 * words)
+    for segment in plan:
+        if segment["name"] != "far":
+            bits[segment["bit"]] = 1
+    rows = extract.tx_words(bits)
+
+    # Clocks and words
+    clocks = (extract.clock("Vck2", "ck2", CK2, T0, vdd)
+              + extract.clock("Vck2b", "ck2b", CK2, T0 + CK2 / 2, vdd))
+    for index, phase in enumerate(("p0", "p90", "p180", "p270")):
+        clocks += extract.clock(f"V{phase}", phase, CK2 / 2, T0 + index * UI, vdd)
+    data = ""
+    for bit in range(8):
+        points = extract.pwl(rows[:, bit], T0 + WORD_LAUNCH - CK2, 0.0, vdd, step=CK2)
+        data += extract.pwl_text(f"Vd{bit}", f"d{bit}_s", "0", points)
+        data += f"Rd{bit} d{bit}_s d{bit} 50\n"
+
+    # Replica code and quiet over the segments
+    changes = {bit: [] for bit in range(6)}
+    quiet = []
+    for segment in plan:
+        name = segment["name"]
+        code = SETTLE_CODE if name in ("far", "quiet") else name
+        for bit in range(6):
+            changes[bit].append((segment["change"], vdd * (code >> bit & 1)))
+        quiet.append((segment["change"], vdd if name == "quiet" else 0.0))
+    replica = ""
+    for bit in range(6):
+        points = extract.steps(changes[bit], vdd * (SETTLE_CODE >> bit & 1))
+        replica += extract.pwl_text(f"Vrep{bit}", f"rep{bit}_s", "0", points)
+        replica += f"Rrep{bit} rep{bit}_s rep{bit} 50\n"
+    replica += extract.pwl_text("Vrquiet", "rquiet_s", "0", extract.steps(quiet, 0.0))
+    replica += "Rrquiet rquiet_s rquiet 50\n"
+
+    # Far end: quiet at mid level, one bit to vdd in its segment
+    points = [(0.0, 0.0), (RAMP, vdd / 2)]
+    if far:
+        launch = plan[-1]["launch"]
+        points += [(launch - EDGE / 2, vdd / 2), (launch + EDGE / 2, vdd),
+                   (launch + UI - EDGE / 2, vdd), (launch + UI + EDGE / 2, vdd / 2)]
+    far_source = extract.pwl_text("Vfar", "farsrc", "0", points)
+
+    stop = plan[-1]["end"]
+    deck = extract.render(HERE / "pulses.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, RAMP=f"{RAMP:.4e}",
+                          CLOCKS=clocks, WORDS=data, REPLICA=replica,
+                          PK=" ".join(extract.code_nets(PK_MIDDLE, 4)), FAR=far_source,
+                          START=extract.state_lines(state), STOP=f"{stop:.5e}")
+    return deck, plan, stop
+
+
+def check_tx(time, dout, plan, vdd):
+    """Our data must be zeros outside the own bits and one UI high at each."""
+    for segment in plan:
+        inside = (time >= segment["change"]) & (time < segment["end"])
+        high = dout[inside] > vdd / 2
+        if segment["name"] == "far":
+            if high.any():
+                raise BenchError("dout moves during the far-end segment, so the TX data are not "
+                                 "valid yet")
+            continue
+        rises = extract.crossings(time[inside], dout[inside], vdd / 2, True)
+        falls = extract.crossings(time[inside], dout[inside], vdd / 2, False)
+        if len(rises) != 1 or len(falls) != 1 or not 0.6 * UI < falls[0] - rises[0] < 1.4 * UI:
+            raise BenchError(f"dout does not carry one isolated bit in the {segment['name']} segment")
+        if rises[0] < segment["launch"]:
+            raise BenchError(f"dout rises before its slot in the {segment['name']} segment")
+
+
+def job_pulses(env, folder, state, far=False):
+    deck, plan, stop = pulse_deck(env, state, far)
+    _, cpu = extract.simulate(deck, folder, "pulses")
+    wave = ngspice.read_wrdata(Path(folder) / "pulses.txt")
+    time = wave["time"]
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the pulses run stopped at {time[-1]:.4e} s of {stop:.4e} s")
+    check_tx(time, wave["v(xtx.dout)"], plan, env["vdd"])
+
+    sub = wave["v(subp)"] - wave["v(subn)"]
+    out = {"cpu": cpu}
+    for segment in plan:
+        name, launch = segment["name"], segment["launch"]
+        grab = {node: extract.pulse_from_wave(time, values, launch, BASELINE * UI, WINDOW * UI)
+                for node, values in (("sub", sub), ("pad", wave["v(pad)"]),
+                                     ("rep", wave["v(rep)"]), ("far", wave["v(farpad)"]))}
+        if name == "far":
+            # The far bit swings from the quiet mid level to vdd, half a full bit
+            out["far_sub_tran"] = 2 * grab["sub"]
+            out["far_pad_tran"] = 2 * grab["pad"]
+        elif name == "quiet":
+            out["echo_quiet_sub"] = grab["sub"]
+        else:
+            out[f"echo_sub_{name}"] = grab["sub"]
+            out[f"own_rep_{name}"] = grab["rep"]
+            if name == SETTLE_CODE:
+                out["own_pad"] = grab["pad"]
+                out["own_far"] = grab["far"]
+    return out
+
+
+# ============================================================================
+# Front AC: far end and neighbours to the subtractor and the far receiver
+# ============================================================================
+
+def job_front(env, folder):
+    sources = {"far": "vfar", "nearside": "vnn", "farside": "vnf"}
+    control = []
+    previous = None
+    for name, source in sources.items():
+        if previous:
+            control.append(f"alter {previous} acmag=0")
+        control += [f"alter {source} acmag=1", f"ac {AC_SWEEP}",
+                    "let sub_re = real(v(subp)-v(subn))", "let sub_im = imag(v(subp)-v(subn))",
+                    "let far_re = real(v(farpad)-v(farrep))", "let far_im = imag(v(farpad)-v(farrep))",
+                    "let pad_re = real(v(pad))", "let pad_im = imag(v(pad))",
+                    f"wrdata {name}.txt sub_re sub_im far_re far_im pad_re pad_im"]
+        previous = source
+    deck = extract.render(HERE / "front.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT,
+                          PK=" ".join(extract.code_nets(PK_MIDDLE, 4)), START="",
+                          CONTROL="\n".join(control))
+    _, cpu = extract.simulate(deck, folder, "front", allow=BENIGN)
+    out = {"cpu": cpu}
+    for name in sources:
+        columns = ngspice.read_wrdata(Path(folder) / f"{name}.txt")
+        freq = columns["frequency"]
+        for node in ("sub", "far", "pad"):
+            _, response = extract.uniform_response(freq, extract.complex_columns(columns, node),
+                                                   AC_STEP, AC_POINTS)
+            out[f"{name}_{node}_h"] = response
+            out[f"{name}_{node}"] = extract.ac_pulse(AC_STEP * np.arange(1, AC_POINTS + 1),
+                                                     response, env["vdd"], LENGTH * UI)
+        if name == "far":
+            low = freq < 100e6
+            ratio = (extract.complex_columns(columns, "sub") / extract.complex_columns(columns, "pad"))
+            out["sub_gain"] = float(np.mean(ratio[low].real))
+    return out
+
+
+# ============================================================================
+# Amplifier AC at every pk code
+# ============================================================================
+
+def job_amp(env, folder):
+    copies, prints, ratios = [], [], []
+    names = []
+    for code in PK_CODES:
+        tag = f"k{code:02d}"
+        pk = " ".join(extract.code_nets(code, 4))
+        copies.append(f"Iref_{tag}  vdd iref_{tag} 20u\n"
+                      f"Xbias_{tag} iref_{tag} vbn_{tag} vdd 0 rx_bias\n"
+                      f"Rpad_{tag}  padsrc pad_{tag} 25\n"
+                      f"Rrep_{tag}  repsrc rep_{tag} 200\n"
+                      f"Xsub_{tag}  pad_{tag} rep_{tag} subp_{tag} subn_{tag} vdd 0 rx_sub\n"
+                      f"Xamp_{tag}  subp_{tag} subn_{tag} {pk} vbn_{tag} outp_{tag} outn_{tag} vdd 0 rx_amp\n"
+                      f"Xload_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
+        prints.append(f"print v(outp_{tag}) v(outn_{tag})")
+        ratio = f"(v(outp_{tag})-v(outn_{tag}))/(v(subp_{tag})-v(subn_{tag}))"
+        ratios += [f"let h{tag}_re = real({ratio})", f"let h{tag}_im = imag({ratio})"]
+        names += [f"h{tag}_re", f"h{tag}_im"]
+    ratios.append("wrdata amp.txt " + " ".join(names))
+    deck = extract.render(HERE / "amp.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, COPIES="\n".join(copies),
+                          PRINT="\n".join(prints), POINTS=AC_POINTS, STEP=f"{AC_STEP:.6g}",
+                          STOP=f"{AC_STEP * AC_POINTS:.6g}", RATIOS="\n".join(ratios))
+    log, cpu = extract.simulate(deck, folder, "amp", allow=BENIGN)
+    columns = ngspice.read_wrdata(Path(folder) / "amp.txt")
+    freq = columns["frequency"]
+    extract.uniform_grid(freq, AC_STEP)
+    levels = ngspice.measures(log, [f"v({side}_k{code:02d})" for code in PK_CODES
+                                    for side in ("outp", "outn")])
+    response = {code: extract.complex_columns(columns, f"hk{code:02d}") for code in PK_CODES}
+    for code, values in response.items():
+        if values[0].real <= 0:
+            raise BenchError(f"rx_amp at pk {code} inverts: outp - outn does not follow subp - subn")
+    common = {code: (levels[f"v(outp_k{code:02d})"] + levels[f"v(outn_k{code:02d})"]) / 2
+              for code in PK_CODES}
+    return {"cpu": cpu, "freq": freq, "response": response, "common": common}
+
+
+def amp_figures(freq, response):
+    return {"gain_db": extract.gain_db(response),
+            "bw_ghz": extract.bandwidth(freq, response) / 1e9,
+            "ripple_ps": extract.ripple(freq, response) * 1e12}
+
+
+# ============================================================================
+# Noise at the slicer input
+# ============================================================================
+
+def job_noise(env, folder):
+    vdd = env["vdd"]
+    control = []
+    for code in NOISE_CODES:
+        for bit in range(4):
+            control.append(f"alter vpk{bit} dc={vdd if code >> bit & 1 else 0}")
+        control += [f"noise v(outp,outn) vdin {NOISE_SWEEP}", "setplot previous",
+                    f"wrdata noise{code:02d}.txt onoise_spectrum", "destroy all"]
+    deck = extract.render(HERE / "noise.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, START="",
+                          CONTROL="\n".join(control))
+    _, cpu = extract.simulate(deck, folder, "noise", allow=BENIGN)
+    rms = {}
+    for code in NOISE_CODES:
+        columns = ngspice.read_wrdata(Path(folder) / f"noise{code:02d}.txt")
+        rms[code] = extract.noise_rms(columns["frequency"], columns["onoise_spectrum"], NOISE_TOP)
+    return {"cpu": cpu, "rms": rms}
+
+
+def noise_at(rms, code):
+    codes = sorted(rms)
+    return float(np.interp(code, codes, [rms[key] for key in codes]))
+
+
+# ============================================================================
+# Slicer threshold step
+# ============================================================================
+
+def vos_deck(env, probes, common):
+    vdd = env["vdd"]
+    first = 100e-12
+    clock = extract.pulse("Vck", "ck_s", PERIOD, first, vdd)
+    copies, measures = [], []
+    for index, (code, differential) in enumerate(probes):
+        vos = " ".join(extract.signed_nets(code, 6))
+        copies.append(f"Vp{index} p{index}_s 0 {common + differential / 2:.6f}\n"
+                      f"Vn{index} n{index}_s 0 {common - differential / 2:.6f}\n"
+                      f"Rp{index} p{index}_s p{index} {SLICER_OHMS}\n"
+                      f"Rn{index} n{index}_s n{index} {SLICER_OHMS}\n"
+                      f"Rck{index} ck_s ck{index} 50\n"
+                      f"X{index} p{index} n{index} ck{index} {vos} q{index} qb{index} vdd 0 rx_slicer\n"
+                      f"Nlp{index} l{index} q{index} vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 "
+                      f"adej=1.782e-15 psej=120n pdej=120n\n"
+                      f"Nln{index} l{index} q{index} 0 0 nmos_lvt l=21n nfin=2 asej=1.782e-15 "
+                      f"adej=1.782e-15 psej=120n pdej=120n\n")
+        at = first + (VOS_READ - 0.25) * PERIOD
+        measures.append(f".meas tran q{index} FIND v(q{index}) AT={at:.5e}")
+    stop = first + (VOS_READ - 0.15) * PERIOD
+    return extract.render(HERE / "vos.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], CLOCK=clock, COPIES="\n".join(copies),
+                          STOP=f"{stop:.5e}", MEASURES="\n".join(measures))
+
+
+def job_vos(env, folder, common):
+    """Thresholds at VOS_CODES by a search that splits each bracket in four a round."""
+    vdd = env["vdd"]
+    bracket = {code: (-VOS_SPAN, VOS_SPAN) for code in VOS_CODES}
+    cpu = 0.0
+    for round_index in range(VOS_ROUNDS):
+        probes = []
+        for code in VOS_CODES:
+            low, high = bracket[code]
+            probes += [(code, low + (high - low) * k / (VOS_PROBES + 1))
+                       for k in range(1, VOS_PROBES + 1)]
+        log, seconds = extract.simulate(vos_deck(env, probes, common),
+                                        Path(folder) / f"round{round_index}", "vos")
+        cpu += seconds
+        found = ngspice.measures(log, [f"q{index}" for index in range(len(probes))])
+        ones = [found[f"q{index}"] > vdd / 2 for index in range(len(probes))]
+        for code in VOS_CODES:
+            low, high = bracket[code]
+            for (probe_code, differential), one in zip(probes, ones):
+                if probe_code != code:
+                    continue
+                low, high = extract.bisect_step(low, high, one, differential)
+                if one:
+                    break
+            bracket[code] = (low, high)
+    for code, (low, high) in bracket.items():
+        if low <= -VOS_SPAN or high >= VOS_SPAN:
+            raise BenchError(f"the slicer at vos {code} does not change its decision inside "
+                             f"+-{VOS_SPAN * 1e3:.0f} mV")
+    thresholds = {code: sum(bracket[code]) / 2 for code in VOS_CODES}
+    step = (thresholds[max(VOS_CODES)] - thresholds[min(VOS_CODES)]) / (max(VOS_CODES) - min(VOS_CODES))
+    return {"cpu": cpu, "thresholds": thresholds, "step": step}
+
+
+# ============================================================================
+# Clock path delay against the far end's data
+# ============================================================================
+
+def clock_codes(width):
+    top = 2 ** width - 1
+    return sorted({0, 2 ** (width - 2), 2 ** (width - 1), 3 * 2 ** (width - 2), top})
+
+
+def job_clock(env, folder, state, width, common):
+    vdd = env["vdd"]
+    codes = clock_codes(width)
+    far_start = T0
+    clock_at = far_start + UI / 2
+    clocks = (extract.pulse("Vfckp", "farclkp", PERIOD, clock_at, vdd)
+              + f"Vfckn farclkn 0 pulse({vdd} 0 {clock_at - EDGE / 2:.5e} {EDGE:.4e} {EDGE:.4e} "
+              f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})\n")
+
+    # Codes step on the clock's falling edges, away from the timed rising ones
+    holds = [(clock_at + (CLOCK_LEAD + index * CLOCK_HOLD) * PERIOD - PERIOD / 2, code)
+             for index, code in enumerate(codes)]
+    sources = ""
+    for bit in range(width):
+        changes = [(when, vdd * (code >> bit & 1)) for when, code in holds[1:]]
+        points = extract.steps(changes, vdd * (codes[0] >> bit & 1))
+        sources += extract.pwl_text(f"Vdly{bit}", f"dly{bit}_s", "0", points)
+        sources += f"Rdly{bit} dly{bit}_s dly{bit} 50\n"
+    stop = holds[-1][0] + CLOCK_HOLD * PERIOD + PERIOD / 4
+    deck = extract.render(HERE / "clock.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, RAMP=f"{RAMP:.4e}",
+                          CLOCKS=clocks, CODES=sources,
+                          DLY=" ".join(f"dly{bit}" for bit in range(width)),
+                          INP=f"{common + 0.05:.5f}", INN=f"{common - 0.05:.5f}",
+                          START=extract.state_lines(state), STOP=f"{stop:.5e}")
+    _, cpu = extract.simulate(deck, folder, "clock")
+    wave = ngspice.read_wrdata(Path(folder) / "clock.txt")
+    time = wave["time"]
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the clock run stopped at {time[-1]:.4e} s of {stop:.4e} s")
+
+    # Launch of each far bit whose clock edge is centred on it
+    launches = far_start + np.arange(int(stop / PERIOD) + 2) * PERIOD
+    rises = extract.crossings(time, wave["v(cks)"], vdd / 2, True)
+    rises_b = extract.crossings(time, wave["v(cksb)"], vdd / 2, True)
+    folded, skews = [], []
+    for when, code in holds:
+        end = when + CLOCK_HOLD * PERIOD
+        timed = rises[(rises > end - CLOCK_KEEP * PERIOD) & (rises <= end)]
+        folded.append(extract.folded_delay(timed, launches, PERIOD))
+        timed_b = rises_b[(rises_b > end - CLOCK_KEEP * PERIOD) & (rises_b <= end)]
+        skews.append(extract.folded_delay(timed_b, launches, PERIOD) - folded[-1])
+    delays = extract.unfold(folded, folded[0], PERIOD, 0.25 * PERIOD)
+    skew = [((value - UI + PERIOD / 2) % PERIOD) - PERIOD / 2 for value in skews]
+    return {"cpu": cpu, "codes": codes, "delay": delays, "cksb_error": skew}
+
+
+# ============================================================================
+# Slicer offset from the mismatch loop (typical corner only)
+# ============================================================================
+
+def job_mismatch(env, folder):
+    try:
+        from fesduplex import mismatch
+    except ImportError as error:
+        raise BenchError("the mismatch loop (fesduplex/mismatch.py) is not there, so the slicer "
+                         "offset cannot be measured") from error
+    import resource
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = mismatch.slicer_offsets(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
+                                    seeds=range(1, 21), workers=1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"cpu": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+            "sigma": float(found["sigma_v"]), "three_sigma_mv": float(found["three_sigma_mv"]),
+            "mean": float(found["mean_v"])}
+
+
+# ============================================================================
+# Scheduling
+# ============================================================================
+
+def job_settle(env, folder):
+    state, cpu = extract.front_state(env, folder)
+    return {"cpu": cpu, "state": state}
+
+
+def timed(function, *args):
+    start = time.monotonic()
+    out = function(*args)
+    out["wall"] = time.monotonic() - start
+    return out
+
+
+def plan_jobs(env, folder, corner, width, far=False):
+    """Jobs in the order they should start, with what each needs."""
+    jobs = [("settle", (), lambda done: (job_settle, env, folder / "settle")),
+            ("pulses", ("settle",), lambda done: (job_pulses, env, folder / "pulses",
+                                                  done["settle"]["state"], far)),
+            ("front", (), lambda done: (job_front, env, folder / "front")),
+            ("amp", (), lambda done: (job_amp, env, folder / "amp")),
+            ("noise", (), lambda done: (job_noise, env, folder / "noise")),
+            ("vos", ("amp",), lambda done: (job_vos, env, folder / "vos",
+                                            done["amp"]["common"][PK_MIDDLE])),
+            ("clock", ("settle", "amp"), lambda done: (job_clock, env, folder / "clock",
+                                                       done["settle"]["state"], width,
+                                                       done["amp"]["common"][PK_MIDDLE]))]
+    if corner == TT_CORNER:
+        jobs.append(("mismatch", (), lambda done: (job_mismatch, env, folder / "mismatch")))
+    return jobs
+
+
+def run_jobs(jobs, workers):
+    """Run the jobs on a pool, starting each as soon as what it needs is done.
+
+    A job is only handed to the pool when a worker is free, so the order of
+    the list is the order of priority."""
+    done, failed, running = {}, {}, {}
+    waiting = list(jobs)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        while waiting or running:
+            for job in list(waiting):
+                name, needs, make = job
+                if len(running) >= workers:
+                    break
+                if any(need in failed for need in needs):
+                    failed[name] = f"skipped because {', '.join(n for n in needs if n in failed)} failed"
+                    waiting.remove(job)
+                elif all(need in done for need in needs):
+                    function, *args = make(done)
+                    running[pool.submit(timed, function, *args)] = name
+                    waiting.remove(job)
+            if not running:
+                break
+            finished, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for future in finished:
+                name = running.pop(future)
+                try:
+                    done[name] = future.result()
+                except (BenchError, extract.ExtractError, ngspice.SimulationError, ValueError) as error:
+                    failed[name] = str(error)
+    return done, failed
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def parameters(env, done, offset_sigma, noise_code):
+    """Every array and figure of the model's Parameters, under its field names."""
+    pulses, front, amp = done["pulses"], done["front"], done["amp"]
+    return {
+        "corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "ui": UI, "dt": DT,
+        "far_sub": front["far_sub"],
+        "echo_sub": {code: pulses[f"echo_sub_{code}"] for code in (0, 32, 63)},
+        "echo_quiet_sub": pulses["echo_quiet_sub"],
+        "next_sub": front["nearside_sub"], "fext_sub": front["farside_sub"],
+        "amp_freq": amp["freq"], "amp_h": dict(amp["response"]),
+        "own_far": pulses["own_far"], "far_return": front["far_far"],
+        "next_far": front["farside_far"], "fext_far": front["nearside_far"],
+        "cks_delay": dict(zip(done["clock"]["codes"], done["clock"]["delay"])),
+        "noise_rms": noise_at(done["noise"]["rms"], noise_code),
+        "offset_sigma": offset_sigma,
+        "vos_step": done["vos"]["step"],
+        "jitter_rms": JITTER_RMS,
+    }
+
+
+def notes(env, done, offset_note, noise_code):
+    corner = env["SIGNOFF_CORNER"]
+    return " ".join([
+        f"Extracted at {corner} by benches/model/model.py (schematic).",
+        "Own pulses start at the rising edge of the 4 GHz phase that opens the bit's slot at",
+        "tx_ser41; far-end and neighbour pulses start at the centre of their source's edge.",
+        "far_sub, next_sub, fext_sub, far_return, next_far and fext_far come from the front",
+        f"AC run, our driver holding din low and the replica code {SETTLE_CODE}, {LENGTH} UI long.",
+        f"Echo pulses are {WINDOW} UI of the pulses run through lane_tx, far end quiet at mid",
+        "level and terminated; the line's slow tail beyond that is not included.",
+        "amp_h is the amp AC run, 16 copies, outp - outn over subp - subn.",
+        f"cks_delay is the clock run; the lowest code's delay is reduced modulo 2 UI.",
+        f"noise_rms is the noise run at pk {noise_code} (interpolated between pk",
+        f"{', '.join(str(code) for code in NOISE_CODES)}), integrated to {NOISE_TOP / 1e9:g} GHz",
+        "without the slicer's own filtering.",
+        f"vos_step is the vos run at codes {', '.join(str(code) for code in VOS_CODES)}.",
+        offset_note,
+        f"jitter_rms is stated, {JITTER_RMS * 1e12:g} ps."])
+
+
+def save_raw(path, fields, text, done):
+    """Every extracted array in one .npz, with dictionaries flattened by key."""
+    flat = {"notes": np.array(text)}
+    for name, value in fields.items():
+        if isinstance(value, dict):
+            keys = sorted(value)
+            flat[f"{name}_keys"] = np.array(keys)
+            flat[name] = np.array([value[key] for key in keys])
+        else:
+            flat[name] = np.asarray(value)
+    flat["own_pad"] = done["pulses"]["own_pad"]
+    if "far_sub_tran" in done["pulses"]:
+        flat["far_sub_tran"] = done["pulses"]["far_sub_tran"]
+    np.savez(path, **flat)
+
+
+# ============================================================================
+# Training
+# ============================================================================
+
+CODE_NAMES = {"rep": ("rep",), "pk": ("pk",), "dly": ("dly",),
+              "vose": ("vose", "vos_even"), "voso": ("voso", "vos_odd")}
+RESET_CODES = {"rep": 32, "pk": PK_MIDDLE, "dly": 0, "vose": 0, "voso": 0}
+
+
+def parse_codes(data):
+    """Trained codes of our end from the runner's JSON.
+
+    A run that ended in a failure state may lack codes; our end then holds
+    its register reset values, which the figures show."""
+    if not isinstance(data, dict):
+        raise BenchError("the codes JSON is not an object")
+    ours = data.get("ours", data)
+    if not isinstance(ours, dict):
+        raise BenchError("the codes JSON has no object for our end")
+    codes = ours.get("codes", ours)
+    found = {}
+    for name, keys in CODE_NAMES.items():
+        for key in keys:
+            if key in codes:
+                value = codes[key]
+                if isinstance(value, bool) or not isinstance(value, int):
+                    raise BenchError(f"code {key} is {value!r}, not an integer")
+                found[name] = value
+                break
+    failed = ours.get("failure") not in (None, 0, "", "none")
+    missing = [name for name in CODE_NAMES if name not in found]
+    if missing and not failed:
+        raise BenchError(f"the codes JSON lacks {', '.join(missing)}")
+    for name in missing:
+        found[name] = RESET_CODES[name]
+    limits = {"rep": (0, 63), "pk": (0, 15), "dly": (0, 127), "vose": (-63, 63), "voso": (-63, 63)}
+    for name, (low, high) in limits.items():
+        if not low <= found[name] <= high:
+            raise BenchError(f"code {name} = {found[name]} is outside {low}..{high}")
+    found["ok"] = 0 if failed else 1
+    return found
+
+
+def train(params_path, folder, codes_path):
+    runner = ROOT / "tb" / "train.py"
+    out = Path(folder) / "codes.json"
+    if runner.is_file():
+        done = subprocess.run([sys.executable, str(runner), "--params", str(params_path),
+                               "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+        (Path(folder) / "train.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"the training runner exited {done.returncode}; see {folder}/train.log")
+    elif codes_path:
+        out = Path(codes_path)
+    else:
+        raise BenchError("no training runner (tb/train.py) and no --codes file to stand in for it")
+    if not out.is_file():
+        raise BenchError(f"no codes file at {out}")
+    try:
+        data = json.loads(out.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"the codes file {out} is not JSON: {error}") from error
+    return parse_codes(data)
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def block_figures(done):
+    figures = []
+    pulses, front = done.get("pulses"), done.get("front")
+    if front:
+        figures.append(("sub_gain", front["sub_gain"]))
+        figures.append(("far_main_mv", 1e3 * np.max(front["far_sub"])))
+        figures.append(("far_return_peak_mv", 1e3 * np.max(np.abs(front["far_far"]))))
+        figures.append(("next_sub_pp_mv", 1e3 * np.ptp(front["nearside_sub"])))
+        figures.append(("fext_sub_pp_mv", 1e3 * np.ptp(front["farside_sub"])))
+    if pulses:
+        if front and "far_sub_tran" in pulses:
+            window = slice(0, WINDOW * 32)
+            error = np.max(np.abs(pulses["far_sub_tran"][window] - front["far_sub"][window]))
+            figures.append(("far_ac_error_pct", 100 * error / np.max(front["far_sub"])))
+        figures.append(("own_far_main_mv", 1e3 * np.max(pulses["own_far"])))
+        figures.append(("own_pad_main_mv", 1e3 * np.max(pulses["own_pad"])))
+        for code in (0, 32, 63):
+            figures.append((f"echo_pp_mv_rep{code}", 1e3 * np.ptp(pulses[f"echo_sub_{code}"])))
+        figures.append(("echo_pp_mv_quiet", 1e3 * np.ptp(pulses["echo_quiet_sub"])))
+    if "clock" in done:
+        clock = done["clock"]
+        for code, delay in zip(clock["codes"], clock["delay"]):
+            figures.append((f"cks_delay_ps_dly{code}", delay * 1e12))
+        figures.append(("cksb_error_ps", 1e12 * max(clock["cksb_error"], key=abs)))
+    if "noise" in done:
+        for code, value in done["noise"]["rms"].items():
+            figures.append((f"noise_mv_pk{code}", value * 1e3))
+    if "vos" in done:
+        figures.append(("vos_step_mv", done["vos"]["step"] * 1e3))
+        for code, value in done["vos"]["thresholds"].items():
+            figures.append((f"vos_threshold_mv_{'n' if code < 0 else 'p'}{abs(code)}", value * 1e3))
+    return figures
+
+
+def cpu_figures(done, wall):
+    figures = [(f"cpu_s_{name}", result["cpu"]) for name, result in done.items()]
+    figures.append(("cpu_s_total", sum(result["cpu"] for result in done.values())))
+    figures.append(("wall_s", wall))
+    return figures
+
+
+def model_figures(fields, text, folder, codes_path, noise):
+    """Training on the model, then the amplifier rows and the model's eye at the codes."""
+    try:
+        from fesduplex import model
+    except ImportError as error:
+        raise BenchError("the model (fesduplex/model.py) is not there, so training and the "
+                         "statistical eye cannot run") from error
+    params = model.Parameters(**fields, notes=text)
+    path = Path(folder) / "params.npz"
+    params.save(path)
+    codes = train(path, folder, codes_path)
+
+    # The eye uses the noise at the trained peaking code
+    fields = dict(fields, noise_rms=noise_at(noise, codes["pk"]))
+    params = model.Parameters(**fields, notes=text.replace(f"pk {PK_MIDDLE} (", f"pk {codes['pk']} ("))
+    params.save(path)
+    chosen = model.Codes(rep=codes["rep"], pk=codes["pk"], dly=codes["dly"],
+                         vos_even=codes["vose"], vos_odd=codes["voso"])
+    eye = model.stat_eye(params, chosen)
+    split = model.echo_split(params, chosen)
+    figures = [("stat_eye_mv", eye["height_v"] * 1e3),
+               ("stat_eye_width_ui", eye["width_ui"]),
+               ("echo_main_pct", split["main_pct"]),
+               ("echo_reflection_pct", split["reflection_pct"]),
+               ("echo_tail_pct", split["tail_pct"]),
+               ("noise_rms_mv", fields["noise_rms"] * 1e3)]
+    return codes, figures
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+# Slicer offset sigma at tt, from the mismatch loop at the typical corner. The
+# other corners use it as it stands, because the loop runs only at tt.
+OFFSET_SIGMA_TT = None
+OFFSET_RUN      = None
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block extraction, training and model figures")
+    parser.add_argument("--codes", help="trained codes as JSON, standing in for the training runner")
+    parser.add_argument("--workers", type=int, default=2, help="simulations at once (1 to 4)")
+    parser.add_argument("--offset-sigma-mv", type=float,
+                        help="slicer offset sigma to use instead of the mismatch loop")
+    parser.add_argument("--far-transient", action="store_true",
+                        help="also run the far-end pulse in transient, to check the AC one")
+    args = parser.parse_args()
+    if not 1 <= args.workers <= 4:
+        raise BenchError("--workers must be 1 to 4")
+    started = time.monotonic()
+    env = extract.environment()
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    width = extract.code_width(extract.ports(Path(env["SIGNOFF_NETLIST"]).read_text(), "rx_clkdly"),
+                               "dly")
+
+    # Block simulations
+    jobs = plan_jobs(env, folder, corner if args.offset_sigma_mv is None else "", width,
+                     args.far_transient)
+    done, failed = run_jobs(jobs, args.workers)
+    figures = block_figures(done)
+
+    # Slicer offset
+    if "mismatch" in done:
+        offset_sigma = done["mismatch"]["sigma"]
+        offset_note = "offset_sigma is the mismatch loop at tt, 20 seeds."
+        figures.append(("offset_3sigma_mv", done["mismatch"]["three_sigma_mv"]))
+    elif args.offset_sigma_mv is not None:
+        offset_sigma = args.offset_sigma_mv * 1e-3
+        offset_note = "offset_sigma was given on the command line, not measured."
+    elif corner != TT_CORNER and OFFSET_SIGMA_TT is not None:
+        offset_sigma = OFFSET_SIGMA_TT
+        offset_note = f"offset_sigma is the tt figure of the mismatch loop ({OFFSET_RUN})."
+    else:
+        offset_sigma = None
+        failed.setdefault("mismatch", "no slicer offset: the mismatch loop did not run")
+
+    if failed:
+        print_figures(figures + cpu_figures(done, time.monotonic() - started))
+        for name, why in failed.items():
+            print(f"model bench: {name} run failed: {why}", file=sys.stderr)
+        return 1
+
+    # Parameters at the middle pk code, for training
+    fields = parameters(env, done, offset_sigma, PK_MIDDLE)
+    text = notes(env, done, offset_note, PK_MIDDLE)
+    save_raw(folder / "extract.npz", fields, text, done)
+
+    # Training and the model
+    try:
+        codes, model_rows = model_figures(fields, text, folder, args.codes, done["noise"]["rms"])
+    except BenchError as error:
+        print_figures(figures + cpu_figures(done, time.monotonic() - started))
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    amp = done["amp"]
+    rows = amp_figures(amp["freq"], amp["response"][codes["pk"]])
+    figures += [("amp_gain_db", rows["gain_db"]), ("amp_bw_ghz", rows["bw_ghz"]),
+                ("amp_gd_ripple_ps", rows["ripple_ps"])] + model_rows
+    figures += [("training_ok", codes["ok"]), ("code_rep", codes["rep"]), ("code_pk", codes["pk"]),
+                ("code_dly", codes["dly"]), ("code_vose", codes["vose"]), ("code_voso", codes["voso"])]
+    print_figures(figures + cpu_figures(done, time.monotonic() - started))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, extract.ExtractError, ngspice.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
