@@ -369,8 +369,8 @@ def folded_delay(edges, launches, period):
     folds to both ends."""
     edges = np.asarray(edges, dtype=float)
     launches = np.asarray(launches, dtype=float)
-    if edges.size < 2 or launches.size < 1:
-        raise ExtractError("too few clock edges to time")
+    if edges.size < 1 or launches.size < 1:
+        raise ExtractError("no clock edges to time")
     spans = []
     for edge in edges:
         before = launches[launches < edge]
@@ -400,6 +400,16 @@ def unfold(folded, first, period, slack):
         floor = out[-1] - slack
         out.append(value + np.ceil((floor - value) / period) * period)
     return out
+
+
+def anchor(delays, known, period, tolerance=5e-12):
+    """Delays moved by whole periods so that the last one equals a known delay."""
+    shift = round((known - delays[-1]) / period)
+    moved = [delay + shift * period for delay in delays]
+    if abs(moved[-1] - known) > tolerance:
+        raise ExtractError(f"the last delay is {abs(moved[-1] - known) * 1e12:.1f} ps off the "
+                           "one the stopped clock gives")
+    return moved
 
 
 # ============================================================================

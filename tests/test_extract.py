@@ -272,6 +272,13 @@ def test_unfold_keeps_a_small_step_back():
     assert found == pytest.approx([100e-12, 95e-12])
 
 
+def test_anchor_moves_by_whole_periods():
+    found = extract.anchor([10e-12, 40e-12], 290e-12, 125e-12)
+    assert found == pytest.approx([260e-12, 290e-12])
+    with pytest.raises(ExtractError):
+        extract.anchor([10e-12, 40e-12], 310e-12, 125e-12)
+
+
 def test_bisect_step_keeps_the_side_that_holds_the_threshold():
     assert extract.bisect_step(-0.1, 0.1, True, 0.02) == (-0.1, 0.02)
     assert extract.bisect_step(-0.1, 0.1, False, 0.02) == (0.02, 0.1)

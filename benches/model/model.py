@@ -58,7 +58,8 @@ SLICER_OHMS = 800          # amplifier load resistance at its middle code
 
 # Clock path
 CLOCK_HOLD  = 5            # 8 GHz periods a code, longer than the path delay
-CLOCK_KEEP  = 2            # of which the last ones are timed
+CLOCK_KEEP  = 1            # of which the last ones are timed
+CLOCK_TAIL  = 5            # periods after the clock stops
 CLOCK_LEAD  = 8            # periods for the duty corrector to settle on the channel
 PERIOD      = 2 * UI
 
@@ -385,9 +386,6 @@ def job_clock(env, folder, state, width, common):
     codes = clock_codes(width)
     far_start = T0
     clock_at = far_start + UI / 2
-    clocks = (extract.pulse("Vfckp", "farclkp", PERIOD, clock_at, vdd)
-              + f"Vfckn farclkn 0 pulse({vdd} 0 {clock_at - EDGE / 2:.5e} {EDGE:.4e} {EDGE:.4e} "
-              f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})\n")
 
     # Codes step on the clock's falling edges, away from the timed rising ones
     holds = [(clock_at + (CLOCK_LEAD + index * CLOCK_HOLD) * PERIOD - PERIOD / 2, code)
@@ -398,7 +396,17 @@ def job_clock(env, folder, state, width, common):
         points = extract.steps(changes, vdd * (codes[0] >> bit & 1))
         sources += extract.pwl_text(f"Vdly{bit}", f"dly{bit}_s", "0", points)
         sources += f"Rdly{bit} dly{bit}_s dly{bit} 50\n"
-    stop = holds[-1][0] + CLOCK_HOLD * PERIOD + PERIOD / 4
+
+    # The clock stops after the last code, so the last cks edge dates the
+    # whole path and fixes how many periods each delay holds.
+    periods = int(round((holds[-1][0] + CLOCK_HOLD * PERIOD - clock_at) / PERIOD))
+    pattern = [0] + [1, 0] * periods
+    clocks = (extract.pwl_text("Vfckp", "farclkp", "0",
+                               extract.pwl(pattern, clock_at - UI, 0.0, vdd))
+              + extract.pwl_text("Vfckn", "farclkn", "0",
+                                 extract.pwl([1 - bit for bit in pattern], clock_at - UI, 0.0, vdd)))
+    last_rise = clock_at + (periods - 1) * PERIOD
+    stop = last_rise + CLOCK_TAIL * PERIOD
     deck = extract.render(HERE / "clock.sp", HEADER=env["SIGNOFF_HEADER"],
                           NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, RAMP=f"{RAMP:.4e}",
                           CLOCKS=clocks, CODES=sources,
@@ -411,10 +419,16 @@ def job_clock(env, folder, state, width, common):
     if time[-1] < stop * 0.999:
         raise BenchError(f"the clock run stopped at {time[-1]:.4e} s of {stop:.4e} s")
 
-    # Launch of each far bit whose clock edge is centred on it
-    launches = far_start + np.arange(int(stop / PERIOD) + 2) * PERIOD
+    # cks rises with ckp rising if it rests low once the clock has stopped
     rises = extract.crossings(time, wave["v(cks)"], vdd / 2, True)
     rises_b = extract.crossings(time, wave["v(cksb)"], vdd / 2, True)
+    inverted = wave["v(cks)"][-1] > vdd / 2
+    first_edge = clock_at + (UI if inverted else 0.0)
+    launches = first_edge - UI / 2 + np.arange(periods) * PERIOD
+    if rises.size == 0 or rises[-1] < launches[-1]:
+        raise BenchError("cks has no rising edge after the last forwarded clock edge")
+    last = rises[-1] - launches[-1]
+
     folded, skews = [], []
     for when, code in holds:
         end = when + CLOCK_HOLD * PERIOD
@@ -422,9 +436,16 @@ def job_clock(env, folder, state, width, common):
         folded.append(extract.folded_delay(timed, launches, PERIOD))
         timed_b = rises_b[(rises_b > end - CLOCK_KEEP * PERIOD) & (rises_b <= end)]
         skews.append(extract.folded_delay(timed_b, launches, PERIOD) - folded[-1])
-    delays = extract.unfold(folded, folded[0], PERIOD, 0.25 * PERIOD)
+    delays = extract.anchor(extract.unfold(folded, folded[0], PERIOD, 0.25 * PERIOD), last, PERIOD)
+
+    # Every timed edge must have entered the delay line after its code changed
+    for (when, code), delay in zip(holds[1:], delays[1:]):
+        edge = rises[(rises > when + (CLOCK_HOLD - CLOCK_KEEP) * PERIOD)][0]
+        if edge - delay + UI / 2 < when:
+            raise BenchError(f"dly {code}: the path delay of {delay * 1e12:.0f} ps outlasts the "
+                             f"{CLOCK_HOLD}-period hold")
     skew = [((value - UI + PERIOD / 2) % PERIOD) - PERIOD / 2 for value in skews]
-    return {"cpu": cpu, "codes": codes, "delay": delays, "cksb_error": skew}
+    return {"cpu": cpu, "codes": codes, "delay": delays, "cksb_error": skew, "inverted": inverted}
 
 
 # ============================================================================
