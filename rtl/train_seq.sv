@@ -1,0 +1,891 @@
+// ============================================================================
+// train_seq.sv  Training sequencer of one lane
+// ============================================================================
+
+module train_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // Control
+    input  logic        start,
+    input  logic        leader,
+    input  logic [3:0]  timeout_scale,
+    input  logic [3:0]  window_scale,
+
+    // Sideband
+    input  logic [3:0]  far_step,
+    output logic [3:0]  sb_out,
+
+    // Checked words
+    input  logic        word_valid,
+    input  logic [15:0] word,
+    input  logic [15:0] predicted,
+    input  logic [4:0]  errors,
+    input  logic        locked,
+    input  logic [6:0]  flywheel,
+    input  logic [6:0]  tx_state,
+    input  logic        align_locked,
+
+    // Codes
+    input  logic [5:0]  rep,
+    input  logic [6:0]  dly,
+    output logic        rep_we,
+    output logic [5:0]  rep_out,
+    output logic        pk_we,
+    output logic [3:0]  pk_out,
+    output logic        dly_we,
+    output logic [6:0]  dly_out,
+    output logic        vos_even_we,
+    output logic [6:0]  vos_even_out,
+    output logic        vos_odd_we,
+    output logic [6:0]  vos_odd_out,
+
+    // Results
+    output logic [3:0]  state,
+    output logic [7:0]  fail,
+    output logic [6:0]  lag,
+
+    // Pattern and receive path
+    output logic [1:0]  pattern,
+    output logic        replica_quiet,
+    output logic        relock,
+    output logic        align_search
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [1:0] PATTERN_QUIET   = 2'd0;
+    localparam logic [1:0] PATTERN_PRBS    = 2'd1;
+    localparam logic [1:0] PATTERN_MARKER  = 2'd2;
+    localparam logic [1:0] PATTERN_MISSION = 2'd3;
+
+    localparam logic [3:0] CAUSE_TIMEOUT = 4'd1;
+    localparam logic [3:0] CAUSE_RANGE   = 4'd2;
+    localparam logic [3:0] CAUSE_GUARD   = 4'd3;
+    localparam logic [3:0] CAUSE_CHECK   = 4'd4;
+
+    localparam logic [3:0] STATE_IDLE    = 4'd0;
+    localparam logic [3:0] STATE_MISSION = 4'd11;
+    localparam logic [3:0] STATE_FAILED  = 4'd15;
+
+    localparam int READY_WORDS   = 16;
+    localparam int SETTLE_CODE   = 12;
+    localparam int SETTLE_STEP   = 32;
+    localparam int TRIM_WORDS    = 64;
+    localparam int TRIM_SETTLED  = 16;
+    localparam int TRIM_PINNED   = 8;
+    localparam int GUARD_STEPS   = 16;
+    localparam int GUARD_TRIP    = 32;
+    localparam int MIN_EYE_STEPS = 6;
+    localparam int MIDDLE_PK     = 8;
+    localparam int LAST_CODE     = 127;
+
+    // ------------------------------------------------------------------------
+    // Step order and slots
+    // ------------------------------------------------------------------------
+    // The leader trims its echo in the first echo slot while the follower
+    // sits in its quiet step 5, and the roles swap in the second. Both ends
+    // compare slots, not steps, so the follower's step 5 meets the leader's
+    // steps 3 and 4.
+
+    function automatic logic [3:0] slot_of(input logic [3:0] code, input logic lead);
+        case (code)
+            4'd1:       slot_of = 4'd1;
+            4'd2:       slot_of = 4'd2;
+            4'd3, 4'd4: slot_of = lead ? 4'd3 : 4'd4;
+            4'd5:       slot_of = lead ? 4'd4 : 4'd3;
+            4'd6:       slot_of = 4'd5;
+            4'd7:       slot_of = 4'd6;
+            4'd8:       slot_of = 4'd7;
+            4'd9:       slot_of = 4'd8;
+            4'd10:      slot_of = 4'd9;
+            default:    slot_of = 4'd0;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] next_step(input logic [3:0] code, input logic lead);
+        case (code)
+            4'd2:    next_step = lead ? 4'd3 : 4'd5;
+            4'd4:    next_step = lead ? 4'd5 : 4'd6;
+            4'd5:    next_step = lead ? 4'd6 : 4'd3;
+            default: next_step = code + 4'd1;
+        endcase
+    endfunction
+
+    function automatic logic [12:0] timeout_base(input logic [3:0] code);
+        case (code)
+            4'd1:    timeout_base = 13'd64;
+            4'd2:    timeout_base = 13'd4096;
+            4'd3:    timeout_base = 13'd512;
+            4'd4:    timeout_base = 13'd1024;
+            4'd5:    timeout_base = 13'd2048;
+            4'd6:    timeout_base = 13'd512;
+            4'd7:    timeout_base = 13'd4096;
+            4'd8:    timeout_base = 13'd4096;
+            4'd9:    timeout_base = 13'd1024;
+            default: timeout_base = 13'd256;
+        endcase
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Threshold codes
+    // ------------------------------------------------------------------------
+
+    function automatic logic [6:0] vos_code(input logic signed [8:0] value);
+        if (value > 9'sd63)
+            vos_code = 7'd63;
+        else if (value < -9'sd63)
+            vos_code = {1'b1, 6'd63};
+        else if (value < 0)
+            vos_code = {1'b1, 6'(-value)};
+        else
+            vos_code = {1'b0, 6'(value)};
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Word statistics
+    // ------------------------------------------------------------------------
+    // Even word bits come from the even slicer, odd bits from the odd one.
+
+    logic [3:0]        even_ones;
+    logic [3:0]        odd_ones;
+    logic [3:0]        even_agree;
+    logic signed [4:0] vote;
+
+    always_comb begin
+        even_ones  = '0;
+        odd_ones   = '0;
+        even_agree = '0;
+        for (int i = 0; i < 8; i++) begin
+            even_ones  = even_ones  + 4'(word[2 * i]);
+            odd_ones   = odd_ones   + 4'(word[2 * i + 1]);
+            even_agree = even_agree + 4'(word[2 * i] == predicted[2 * i]);
+        end
+        vote = $signed({1'b0, even_agree}) - 5'sd4;
+    end
+
+    // ------------------------------------------------------------------------
+    // Window measurement
+    // ------------------------------------------------------------------------
+
+    logic               measure;
+    logic [5:0]         measure_settle;
+    logic [19:0]        measure_words;
+    logic               measuring;
+    logic               measured;
+    logic [5:0]         settle_left;
+    logic [19:0]        words_left;
+    logic [19:0]        sum_errors;
+    logic [19:0]        sum_even;
+    logic [19:0]        sum_odd;
+    logic signed [15:0] sum_vote;
+    logic [19:0]        window_words;
+
+    assign window_words = 20'd1 << window_scale;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            measuring   <= 1'b0;
+            measured    <= 1'b0;
+            settle_left <= '0;
+            words_left  <= '0;
+            sum_errors  <= '0;
+            sum_even    <= '0;
+            sum_odd     <= '0;
+            sum_vote    <= '0;
+        end else begin
+            measured <= 1'b0;
+            if (measure) begin
+                measuring   <= 1'b1;
+                settle_left <= measure_settle;
+                words_left  <= measure_words;
+                sum_errors  <= '0;
+                sum_even    <= '0;
+                sum_odd     <= '0;
+                sum_vote    <= '0;
+            end else if (measuring && word_valid) begin
+                if (settle_left != '0) begin
+                    settle_left <= settle_left - 6'd1;
+                end else begin
+                    sum_errors <= sum_errors + 20'(errors);
+                    sum_even   <= sum_even + 20'(even_ones);
+                    sum_odd    <= sum_odd + 20'(odd_ones);
+                    sum_vote   <= sum_vote + 16'(vote);
+                    words_left <= words_left - 20'd1;
+                    if (words_left == 20'd1) begin
+                        measuring <= 1'b0;
+                        measured  <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Time-out
+    // ------------------------------------------------------------------------
+
+    logic        timer_clear;
+    logic [15:0] prescale;
+    logic [15:0] prescale_mask;
+    logic [12:0] ticks;
+    logic [3:0]  step;
+    logic        timed_out;
+
+    assign prescale_mask = 16'((17'd1 << timeout_scale) - 17'd1);
+    assign timed_out     = !timer_clear && ticks >= timeout_base(step);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prescale <= '0;
+            ticks    <= '0;
+        end else if (timer_clear) begin
+            prescale <= '0;
+            ticks    <= '0;
+        end else if (prescale == prescale_mask) begin
+            prescale <= '0;
+            if (!timed_out)
+                ticks <= ticks + 13'd1;
+        end else begin
+            prescale <= prescale + 16'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [4:0] {
+        IDLE, READY, WAIT, BEGIN,
+        OFFSET, SCAN, LOCK, LAG, TRIM, QUIET,
+        EYE_UP, EYE_DOWN, EYE_DONE, PEAK_CHECK,
+        EDGE_HOME, EDGE_LOW, EDGE_HIGH,
+        ALIGN, MISSION, FAILED
+    } phase_t;
+
+    phase_t             phase;
+    logic               joined;
+    logic [3:0]         my_slot;
+    logic [3:0]         far_slot;
+    logic               far_left;
+    logic               errored;
+    logic [4:0]         ready_count;
+
+    logic [6:0]         scan_code;
+    logic [6:0]         home;
+    logic               in_run;
+    logic               run_open;
+    logic [6:0]         run_start;
+    logic [6:0]         best_start;
+    logic [7:0]         best_length;
+    logic [7:0]         run_length;
+    logic               run_closes;
+    logic [6:0]         low_edge;
+
+    logic [2:0]         sar_bit;
+    logic [6:0]         sar_even;
+    logic [6:0]         sar_odd;
+    logic [6:0]         result_even;
+    logic [6:0]         result_odd;
+
+    logic [5:0]         trim_reference;
+    logic [4:0]         settled;
+    logic [3:0]         pinned;
+    logic [5:0]         rep_next;
+    logic               rep_up;
+    logic               rep_down;
+    logic               rep_pushed;
+    logic [5:0]         trim_distance;
+
+    logic signed [8:0]  centre_even;
+    logic signed [8:0]  centre_odd;
+    logic [6:0]         shift;
+    logic signed [8:0]  eye_top;
+    logic signed [8:0]  eye_bottom;
+    logic signed [8:0]  eye_height;
+    logic signed [8:0]  eye_offset;
+    logic [3:0]         pk_index;
+    logic [3:0]         best_pk;
+    logic signed [8:0]  best_height;
+    logic signed [8:0]  best_offset;
+    logic               taller;
+
+    logic [6:0]         lag_copy;
+    logic [6:0]         lag_target;
+    logic [6:0]         lag_count;
+
+    assign my_slot  = slot_of(step, leader);
+    assign far_slot = slot_of(far_step, !leader);
+
+    // The far end has left the sequence (reset, failure or restart) when it
+    // shows step 0 or 1, or falls two slots behind, once both ends have met
+    // in step 2.
+    assign far_left = joined && (far_slot <= 4'd1 || far_slot + 4'd1 < my_slot);
+
+    assign errored = sum_errors != '0;
+
+    // Offset search
+    assign result_even = sum_even > (window_words << 2) ? sar_even | (7'd1 << sar_bit) : sar_even;
+    assign result_odd  = sum_odd  > (window_words << 2) ? sar_odd  | (7'd1 << sar_bit) : sar_odd;
+
+    // Phase scan
+    assign run_length = {1'b0, scan_code} - {1'b0, run_start};
+    assign run_closes = errored && in_run && !run_open && run_length > best_length;
+
+    // Echo trim
+    assign rep_up     = sum_vote > 16'sd0;
+    assign rep_down   = sum_vote < 16'sd0;
+    assign rep_pushed = (rep == 6'd63 && rep_up) || (rep == 6'd0 && rep_down);
+    always_comb begin
+        rep_next = rep;
+        if (rep_up && rep != 6'd63)
+            rep_next = rep + 6'd1;
+        else if (rep_down && rep != 6'd0)
+            rep_next = rep - 6'd1;
+        trim_distance = rep_next > trim_reference ? rep_next - trim_reference
+                                                  : trim_reference - rep_next;
+    end
+
+    // Vertical eye
+    assign eye_height = eye_top < 0 ? 9'sd0 : eye_top + eye_bottom + 9'sd1;
+    assign eye_offset = (eye_top - eye_bottom) >>> 1;
+    assign taller     = eye_height > best_height;
+
+    function automatic logic room_above(input logic signed [8:0] even, input logic signed [8:0] odd,
+                                        input logic [6:0] by);
+        room_above = even + $signed({2'b00, by}) < 9'sd63 && odd + $signed({2'b00, by}) < 9'sd63;
+    endfunction
+
+    function automatic logic room_below(input logic signed [8:0] even, input logic signed [8:0] odd,
+                                        input logic [6:0] by);
+        room_below = even - $signed({2'b00, by}) > -9'sd63 && odd - $signed({2'b00, by}) > -9'sd63;
+    endfunction
+
+    function automatic logic signed [8:0] offset_value(input logic [6:0] result);
+        offset_value = $signed({2'b00, result}) - 9'sd64;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Shared actions
+    // ------------------------------------------------------------------------
+
+    // Move to the handshake of the next step
+    task automatic advance(input logic [3:0] next);
+        phase       <= WAIT;
+        step        <= next;
+        state       <= next;
+        sb_out      <= next;
+        timer_clear <= 1'b1;
+    endtask
+
+    task automatic give_up(input logic [3:0] cause);
+        phase         <= FAILED;
+        state         <= STATE_FAILED;
+        fail          <= {step, cause};
+        sb_out        <= '0;
+        pattern       <= PATTERN_QUIET;
+        replica_quiet <= 1'b1;
+        align_search  <= 1'b0;
+    endtask
+
+    task automatic restart();
+        phase         <= READY;
+        step          <= 4'd1;
+        state         <= 4'd1;
+        sb_out        <= 4'd1;
+        joined        <= 1'b0;
+        pattern       <= PATTERN_QUIET;
+        replica_quiet <= 1'b1;
+        relock        <= 1'b1;
+        align_search  <= 1'b0;
+        timer_clear   <= 1'b1;
+        ready_count   <= '0;
+    endtask
+
+    task automatic window(input logic [5:0] settle, input logic [19:0] words);
+        measure        <= 1'b1;
+        measure_settle <= settle;
+        measure_words  <= words;
+    endtask
+
+    task automatic set_dly(input logic [6:0] value);
+        dly_we  <= 1'b1;
+        dly_out <= value;
+    endtask
+
+    task automatic set_vos(input logic signed [8:0] even, input logic signed [8:0] odd);
+        vos_even_we  <= 1'b1;
+        vos_even_out <= vos_code(even);
+        vos_odd_we   <= 1'b1;
+        vos_odd_out  <= vos_code(odd);
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase          <= IDLE;
+            step           <= '0;
+            state          <= STATE_IDLE;
+            fail           <= '0;
+            sb_out         <= '0;
+            lag            <= '0;
+            joined         <= 1'b0;
+            ready_count    <= '0;
+            pattern        <= PATTERN_QUIET;
+            replica_quiet  <= 1'b1;
+            relock         <= 1'b0;
+            align_search   <= 1'b0;
+            timer_clear    <= 1'b1;
+            measure        <= 1'b0;
+            measure_settle <= '0;
+            measure_words  <= '0;
+            rep_we         <= 1'b0;
+            rep_out        <= '0;
+            pk_we          <= 1'b0;
+            pk_out         <= '0;
+            dly_we         <= 1'b0;
+            dly_out        <= '0;
+            vos_even_we    <= 1'b0;
+            vos_even_out   <= '0;
+            vos_odd_we     <= 1'b0;
+            vos_odd_out    <= '0;
+            scan_code      <= '0;
+            home           <= '0;
+            in_run         <= 1'b0;
+            run_open       <= 1'b0;
+            run_start      <= '0;
+            best_start     <= '0;
+            best_length    <= '0;
+            low_edge       <= '0;
+            sar_bit        <= '0;
+            sar_even       <= '0;
+            sar_odd        <= '0;
+            trim_reference <= '0;
+            settled        <= '0;
+            pinned         <= '0;
+            centre_even    <= '0;
+            centre_odd     <= '0;
+            shift          <= '0;
+            eye_top        <= '0;
+            eye_bottom     <= '0;
+            pk_index       <= '0;
+            best_pk        <= '0;
+            best_height    <= '0;
+            best_offset    <= '0;
+            lag_copy       <= '0;
+            lag_target     <= '0;
+            lag_count      <= '0;
+        end else begin
+            timer_clear <= 1'b0;
+            measure     <= 1'b0;
+            rep_we      <= 1'b0;
+            pk_we       <= 1'b0;
+            dly_we      <= 1'b0;
+            vos_even_we <= 1'b0;
+            vos_odd_we  <= 1'b0;
+
+            if (start) begin
+                fail <= '0;
+                restart();
+            end else if (phase != IDLE && phase != FAILED && far_left) begin
+                restart();
+            end else if (phase != IDLE && phase != FAILED && phase != MISSION && timed_out) begin
+                give_up(CAUSE_TIMEOUT);
+            end else begin
+                case (phase)
+
+                    // --------------------------------------------------------
+                    // Step 1, words arriving
+                    // --------------------------------------------------------
+                    READY: begin
+                        relock <= 1'b0;
+                        if (word_valid) begin
+                            ready_count <= ready_count + 5'd1;
+                            if (ready_count == 5'(READY_WORDS - 1))
+                                advance(4'd2);
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Handshake
+                    // --------------------------------------------------------
+                    WAIT: begin
+                        if (far_slot == my_slot) begin
+                            if (step == 4'd10) begin
+                                phase   <= MISSION;
+                                state   <= STATE_MISSION;
+                                pattern <= PATTERN_MISSION;
+                            end else begin
+                                phase <= BEGIN;
+                            end
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Start of a slot
+                    // --------------------------------------------------------
+                    // The first window of every step settles longer, because
+                    // the far end changes its pattern a few words after the
+                    // handshake and the lane still holds the old one.
+                    BEGIN: begin
+                        joined <= 1'b1;
+                        window(6'(SETTLE_STEP), window_words);
+                        case (step)
+                            4'd2: begin
+                                pattern       <= PATTERN_QUIET;
+                                replica_quiet <= 1'b1;
+                                sar_bit       <= 3'd6;
+                                sar_even      <= '0;
+                                sar_odd       <= '0;
+                                set_vos('0, '0);
+                                phase         <= OFFSET;
+                            end
+                            4'd3: begin
+                                pattern       <= PATTERN_PRBS;
+                                replica_quiet <= 1'b1;
+                                relock        <= 1'b1;
+                                scan_code     <= '0;
+                                in_run        <= 1'b0;
+                                best_length   <= '0;
+                                set_dly('0);
+                                phase         <= SCAN;
+                            end
+                            4'd4: begin
+                                pattern        <= PATTERN_PRBS;
+                                replica_quiet  <= 1'b0;
+                                trim_reference <= rep;
+                                settled        <= '0;
+                                pinned         <= '0;
+                                set_vos(centre_even, centre_odd + 9'(GUARD_STEPS));
+                                window(6'(SETTLE_STEP), 20'(TRIM_WORDS));
+                                phase          <= TRIM;
+                            end
+                            4'd5: begin
+                                pattern       <= PATTERN_QUIET;
+                                replica_quiet <= 1'b1;
+                                measure       <= 1'b0;
+                                phase         <= QUIET;
+                            end
+                            4'd6: begin
+                                pattern       <= PATTERN_PRBS;
+                                replica_quiet <= 1'b0;
+                                pk_we         <= 1'b1;
+                                pk_out        <= 4'(MIDDLE_PK);
+                                scan_code     <= '0;
+                                in_run        <= 1'b0;
+                                best_length   <= '0;
+                                set_dly('0);
+                                phase         <= SCAN;
+                            end
+                            4'd7: begin
+                                pk_index    <= '0;
+                                best_pk     <= 4'(MIDDLE_PK);
+                                best_height <= '0;
+                                best_offset <= '0;
+                                shift       <= '0;
+                                pk_we       <= 1'b1;
+                                pk_out      <= '0;
+                                set_vos(centre_even, centre_odd);
+                                phase       <= EYE_UP;
+                            end
+                            4'd8: begin
+                                scan_code <= dly;
+                                home      <= dly;
+                                phase     <= EDGE_HOME;
+                            end
+                            default: begin
+                                pattern      <= PATTERN_MARKER;
+                                align_search <= 1'b1;
+                                measure      <= 1'b0;
+                                phase        <= ALIGN;
+                            end
+                        endcase
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 2, slicer offsets
+                    // --------------------------------------------------------
+                    // Successive approximation on an offset-binary code. A
+                    // window with more ones than zeros puts the toggle point
+                    // above the trial threshold, so the trial bit is kept.
+                    OFFSET: if (measured) begin
+                        sar_even <= result_even;
+                        sar_odd  <= result_odd;
+                        if (sar_bit != 3'd0) begin
+                            sar_bit <= sar_bit - 3'd1;
+                            set_vos(offset_value(result_even | (7'd1 << (sar_bit - 3'd1))),
+                                    offset_value(result_odd  | (7'd1 << (sar_bit - 3'd1))));
+                            window(6'(SETTLE_CODE), window_words);
+                        end else if (result_even == 7'd0 || result_even == 7'd127 ||
+                                     result_odd  == 7'd0 || result_odd  == 7'd127) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            centre_even <= offset_value(result_even);
+                            centre_odd  <= offset_value(result_odd);
+                            set_vos(offset_value(result_even), offset_value(result_odd));
+                            advance(next_step(step, leader));
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Steps 3 and 6, phase scan over the whole dly range
+                    // --------------------------------------------------------
+                    // The widest error-free run with errors on both sides is
+                    // kept. A run that touches either end of the range has
+                    // only one edge and is never kept.
+                    SCAN: if (measured) begin
+                        if (!errored && !in_run) begin
+                            in_run    <= 1'b1;
+                            run_open  <= scan_code == '0;
+                            run_start <= scan_code;
+                        end
+                        if (errored)
+                            in_run <= 1'b0;
+                        if (run_closes) begin
+                            best_start  <= run_start;
+                            best_length <= run_length;
+                        end
+                        if (scan_code != 7'(LAST_CODE)) begin
+                            scan_code <= scan_code + 7'd1;
+                            set_dly(scan_code + 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
+                        end else if (best_length == '0 && !run_closes) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            if (run_closes)
+                                set_dly(run_start + run_length[7:1]);
+                            else
+                                set_dly(best_start + best_length[7:1]);
+                            if (step == 4'd3) begin
+                                relock <= 1'b1;
+                                window(6'(SETTLE_CODE), 20'd1);
+                                phase  <= LOCK;
+                            end else begin
+                                advance(next_step(step, leader));
+                            end
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 3, flywheel lock and echo lag
+                    // --------------------------------------------------------
+                    LOCK: begin
+                        if (measured)
+                            relock <= 1'b0;
+                        if (!relock && locked) begin
+                            lag_copy   <= flywheel;
+                            lag_target <= tx_state;
+                            lag_count  <= '0;
+                            phase      <= LAG;
+                        end
+                    end
+
+                    // Both states are taken in one cycle, and a copy of the
+                    // received one is stepped a bit at a time until it meets
+                    // the transmitted one.
+                    LAG: begin
+                        if (lag_copy == lag_target) begin
+                            lag <= lag_count;
+                            advance(next_step(step, leader));
+                        end else if (lag_count == 7'd127) begin
+                            give_up(CAUSE_CHECK);
+                        end else begin
+                            lag_copy  <= {lag_copy[5:0], lag_copy[6] ^ lag_copy[5]};
+                            lag_count <= lag_count + 7'd1;
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 4, echo trim
+                    // --------------------------------------------------------
+                    // Sign-sign update from the even slicer, which agrees with
+                    // our own data at the lag while the replica is too weak.
+                    // The odd slicer sits at the guard level, where the far
+                    // end sending or an excessive residual trips it.
+                    TRIM: if (measured) begin
+                        if (sum_odd > 20'(GUARD_TRIP)) begin
+                            give_up(CAUSE_GUARD);
+                        end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
+                            give_up(CAUSE_RANGE);
+                        end else if (trim_distance <= 6'd1 && settled == 5'(TRIM_SETTLED - 1)) begin
+                            set_vos(centre_even, centre_odd);
+                            advance(next_step(step, leader));
+                        end else begin
+                            pinned <= rep_pushed ? pinned + 4'd1 : '0;
+                            if (trim_distance <= 6'd1) begin
+                                settled <= settled + 5'd1;
+                            end else begin
+                                settled        <= '0;
+                                trim_reference <= rep_next;
+                            end
+                            rep_we  <= 1'b1;
+                            rep_out <= rep_next;
+                            window(6'(SETTLE_CODE), 20'(TRIM_WORDS));
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 5, quiet while the far end trims
+                    // --------------------------------------------------------
+                    QUIET: begin
+                        if (far_slot > my_slot)
+                            advance(next_step(step, leader));
+                    end
+
+                    // --------------------------------------------------------
+                    // Steps 7 and 8, vertical eye scan
+                    // --------------------------------------------------------
+                    // Both thresholds move together from their centres, up
+                    // until errors appear and then down, and stop at the ends
+                    // of the vos range.
+                    EYE_UP: if (measured) begin
+                        if (!errored && room_above(centre_even, centre_odd, shift)) begin
+                            shift <= shift + 7'd1;
+                            set_vos(centre_even + $signed({2'b00, shift}) + 9'sd1,
+                                    centre_odd  + $signed({2'b00, shift}) + 9'sd1);
+                            window(6'(SETTLE_CODE), window_words);
+                        end else begin
+                            eye_top    <= $signed({2'b00, shift}) - (errored ? 9'sd1 : 9'sd0);
+                            eye_bottom <= '0;
+                            if ((errored && shift == '0) || !room_below(centre_even, centre_odd, '0)) begin
+                                phase <= EYE_DONE;
+                            end else begin
+                                shift <= 7'd1;
+                                set_vos(centre_even - 9'sd1, centre_odd - 9'sd1);
+                                window(6'(SETTLE_CODE), window_words);
+                                phase <= EYE_DOWN;
+                            end
+                        end
+                    end
+
+                    EYE_DOWN: if (measured) begin
+                        if (!errored && room_below(centre_even, centre_odd, shift)) begin
+                            shift <= shift + 7'd1;
+                            set_vos(centre_even - $signed({2'b00, shift}) - 9'sd1,
+                                    centre_odd  - $signed({2'b00, shift}) - 9'sd1);
+                            window(6'(SETTLE_CODE), window_words);
+                        end else begin
+                            eye_bottom <= $signed({2'b00, shift}) - (errored ? 9'sd1 : 9'sd0);
+                            phase      <= EYE_DONE;
+                        end
+                    end
+
+                    // The tallest eye wins and the lowest code breaks a tie.
+                    EYE_DONE: begin
+                        if (step == 4'd7) begin
+                            if (taller) begin
+                                best_pk     <= pk_index;
+                                best_height <= eye_height;
+                                best_offset <= eye_offset;
+                            end
+                            if (pk_index != 4'd15) begin
+                                pk_index <= pk_index + 4'd1;
+                                pk_we    <= 1'b1;
+                                pk_out   <= pk_index + 4'd1;
+                                shift    <= '0;
+                                set_vos(centre_even, centre_odd);
+                                window(6'(SETTLE_CODE), window_words);
+                                phase    <= EYE_UP;
+                            end else begin
+                                pk_we  <= 1'b1;
+                                pk_out <= taller ? pk_index : best_pk;
+                                set_vos(centre_even + (taller ? eye_offset : best_offset),
+                                        centre_odd  + (taller ? eye_offset : best_offset));
+                                window(6'(SETTLE_CODE), window_words << 3);
+                                phase  <= PEAK_CHECK;
+                            end
+                        end else if (eye_height < 9'(MIN_EYE_STEPS)) begin
+                            give_up(CAUSE_CHECK);
+                        end else begin
+                            centre_even <= centre_even + eye_offset;
+                            centre_odd  <= centre_odd + eye_offset;
+                            set_vos(centre_even + eye_offset, centre_odd + eye_offset);
+                            advance(next_step(step, leader));
+                        end
+                    end
+
+                    // The kept eye must be open over the minimum height and
+                    // clean over several PRBS7 periods at its centre.
+                    PEAK_CHECK: if (measured) begin
+                        if (errored || best_height < 9'(MIN_EYE_STEPS)) begin
+                            give_up(CAUSE_CHECK);
+                        end else begin
+                            centre_even <= centre_even + best_offset;
+                            centre_odd  <= centre_odd + best_offset;
+                            advance(next_step(step, leader));
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 8, dly re-centred from where it stands
+                    // --------------------------------------------------------
+                    EDGE_HOME: if (measured) begin
+                        if (errored) begin
+                            give_up(CAUSE_RANGE);
+                        end else if (home != '0) begin
+                            scan_code <= home - 7'd1;
+                            set_dly(home - 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
+                            phase <= EDGE_LOW;
+                        end else if (home != 7'(LAST_CODE)) begin
+                            low_edge  <= '0;
+                            scan_code <= home + 7'd1;
+                            set_dly(home + 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
+                            phase <= EDGE_HIGH;
+                        end else begin
+                            give_up(CAUSE_RANGE);
+                        end
+                    end
+
+                    EDGE_LOW: if (measured) begin
+                        if (!errored && scan_code != '0) begin
+                            scan_code <= scan_code - 7'd1;
+                            set_dly(scan_code - 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
+                        end else begin
+                            low_edge <= errored ? scan_code + 7'd1 : scan_code;
+                            if (home != 7'(LAST_CODE)) begin
+                                scan_code <= home + 7'd1;
+                                set_dly(home + 7'd1);
+                                window(6'(SETTLE_CODE), window_words);
+                                phase <= EDGE_HIGH;
+                            end else begin
+                                set_dly(7'(({1'b0, errored ? scan_code + 7'd1 : scan_code} + 8'(LAST_CODE)) >> 1));
+                                shift <= '0;
+                                window(6'(SETTLE_CODE), window_words);
+                                phase <= EYE_UP;
+                            end
+                        end
+                    end
+
+                    EDGE_HIGH: if (measured) begin
+                        if (!errored && scan_code != 7'(LAST_CODE)) begin
+                            scan_code <= scan_code + 7'd1;
+                            set_dly(scan_code + 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
+                        end else begin
+                            set_dly(7'(({1'b0, low_edge} + {1'b0, errored ? scan_code - 7'd1 : scan_code}) >> 1));
+                            shift <= '0;
+                            window(6'(SETTLE_CODE), window_words);
+                            phase <= EYE_UP;
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 9, word alignment
+                    // --------------------------------------------------------
+                    ALIGN: begin
+                        if (align_locked)
+                            advance(4'd10);
+                    end
+
+                    default: begin
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,86 @@
+// ============================================================================
+// word_aligner.sv  Marker search and 16-of-32 bit word select
+// ============================================================================
+
+module word_aligner #(
+    parameter logic [15:0] MARKER = 16'h0000
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        valid,
+    input  logic [15:0] word,
+    input  logic        search,
+    output logic        locked,
+    output logic        aligned_valid,
+    output logic [15:0] aligned_word
+);
+
+    localparam int MATCHES = 4;
+
+    logic [15:0] previous;
+    logic [31:0] window;
+    logic [15:0] hits;
+    logic        hit;
+    logic [3:0]  hit_offset;
+    logic [3:0]  candidate;
+    logic [2:0]  count;
+    logic [3:0]  offset;
+
+    // Bits are numbered in time order, so bit k of the window is bit k of
+    // the previous word and bit 16 + k is bit k of the current one. The word
+    // at offset k holds the last 16 - k bits of the previous word and the
+    // first k bits of the current word.
+    assign window = {word, previous};
+
+    always_comb begin
+        hit        = 1'b0;
+        hit_offset = '0;
+        for (int k = 0; k < 16; k++)
+            hits[k] = (window[k +: 16] == MARKER);
+        for (int k = 15; k >= 0; k--) begin
+            if (hits[k]) begin
+                hit        = 1'b1;
+                hit_offset = 4'(k);
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            previous      <= '0;
+            locked        <= 1'b0;
+            offset        <= '0;
+            candidate     <= '0;
+            count         <= '0;
+            aligned_valid <= 1'b0;
+            aligned_word  <= '0;
+        end else begin
+            aligned_valid <= valid;
+            if (valid) begin
+                previous     <= word;
+                aligned_word <= window[{1'b0, offset} +: 16];
+            end
+
+            // Marker search
+            if (!search) begin
+                count <= '0;
+            end else if (valid && !locked) begin
+                if (!hit) begin
+                    count <= '0;
+                end else if (count != '0 && hit_offset == candidate) begin
+                    if (count == 3'(MATCHES - 1)) begin
+                        locked <= 1'b1;
+                        offset <= candidate;
+                    end
+                    count <= count + 3'd1;
+                end else begin
+                    candidate <= hit_offset;
+                    count     <= 3'd1;
+                end
+            end
+            if (!search)
+                locked <= 1'b0;
+        end
+    end
+
+endmodule

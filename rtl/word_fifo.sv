@@ -1,0 +1,108 @@
+// ============================================================================
+// word_fifo.sv  Eight-word FIFO from rclk to wclk
+// ============================================================================
+
+module word_fifo (
+    input  logic        rclk,
+    input  logic        rrst_n,
+    input  logic [15:0] write_word,
+    input  logic        write,
+    input  logic        wclk,
+    input  logic        wrst_n,
+    output logic [15:0] read_word,
+    output logic        read_valid
+);
+
+    localparam int START_FILL = 4;
+
+    logic [15:0] storage [8];
+
+    logic [3:0] write_binary;
+    logic [3:0] write_gray;
+    logic [3:0] read_gray_at_write;
+    logic [3:0] read_binary_at_write;
+    logic       full;
+    logic [3:0] read_binary;
+    logic [3:0] read_gray;
+    logic [3:0] write_gray_at_read;
+    logic [3:0] fill;
+    logic       running;
+
+    // ------------------------------------------------------------------------
+    // Write side (rclk)
+    // ------------------------------------------------------------------------
+
+    synchroniser #(.WIDTH(4)) read_pointer_sync (
+        .clk(rclk), .rst_n(rrst_n), .d(read_gray), .q(read_gray_at_write)
+    );
+
+    assign read_binary_at_write = gray_to_binary(read_gray_at_write);
+    assign full = (write_binary[2:0] == read_binary_at_write[2:0]) &&
+                  (write_binary[3]   != read_binary_at_write[3]);
+
+    always_ff @(posedge rclk) begin
+        if (write && !full)
+            storage[write_binary[2:0]] <= write_word;
+    end
+
+    always_ff @(posedge rclk or negedge rrst_n) begin
+        if (!rrst_n) begin
+            write_binary <= '0;
+            write_gray   <= '0;
+        end else if (write && !full) begin
+            write_binary <= write_binary + 4'd1;
+            write_gray   <= binary_to_gray(write_binary + 4'd1);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Read side (wclk)
+    // ------------------------------------------------------------------------
+
+    synchroniser #(.WIDTH(4)) write_pointer_sync (
+        .clk(wclk), .rst_n(wrst_n), .d(write_gray), .q(write_gray_at_read)
+    );
+
+    assign fill = gray_to_binary(write_gray_at_read) - read_binary;
+
+    // Reading starts at half full, so that the mesochronous clocks can drift
+    // either way by up to four words before the FIFO runs dry or overflows.
+    always_ff @(posedge wclk or negedge wrst_n) begin
+        if (!wrst_n) begin
+            read_binary <= '0;
+            read_gray   <= '0;
+            running     <= 1'b0;
+            read_word   <= '0;
+            read_valid  <= 1'b0;
+        end else begin
+            read_valid <= 1'b0;
+            if (fill == 4'd0)
+                running <= 1'b0;
+            else if (fill >= 4'(START_FILL))
+                running <= 1'b1;
+            if ((running || fill >= 4'(START_FILL)) && fill != 4'd0) begin
+                read_word   <= storage[read_binary[2:0]];
+                read_valid  <= 1'b1;
+                read_binary <= read_binary + 4'd1;
+                read_gray   <= binary_to_gray(read_binary + 4'd1);
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Gray code
+    // ------------------------------------------------------------------------
+
+    function automatic logic [3:0] binary_to_gray(input logic [3:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [3:0] gray_to_binary(input logic [3:0] value);
+        logic [3:0] result;
+        result[3] = value[3];
+        for (int i = 2; i >= 0; i--)
+            result[i] = result[i + 1] ^ value[i];
+        return result;
+    endfunction
+
+endmodule
