@@ -1,0 +1,920 @@
+# ============================================================================
+# model.py  Pulse-response model of the lane, both directions
+# ============================================================================
+
+import math
+import numbers
+import zipfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from fesduplex import channel
+
+# ============================================================================
+# Conventions
+# ============================================================================
+# A pulse starts at the launch of its bit and is sampled every dt. Every
+# source is taken as symmetric about its own mid level, so bit b enters as
+# the symbol s = 2b - 1 times half its pulse, and a quiet source as s = 0.
+# The slicer decides 1 when its input exceeds offset + vos * vos_step.
+
+UI              = 62.5e-12
+SAMPLES_PER_UI  = 32
+PK_CODES        = tuple(range(16))
+REP_LIMIT       = 63
+DLY_LIMIT       = 127
+VOS_LIMIT       = 63
+SEG_DEFAULT     = 0xFF
+FORMAT          = "fesduplex-model-1"
+
+PULSES = ("far_sub", "echo_quiet_sub", "next_sub", "fext_sub",
+          "own_far", "far_return", "next_far", "fext_far")
+
+# Limits that catch a figure given in the wrong unit (mV for V, ps for s)
+SCALAR_RANGES = {
+    "vdd":          (0.4, 1.2, "V"),
+    "ui":           (10e-12, 1e-9, "s"),
+    "dt":           (0.1e-12, 100e-12, "s"),
+    "noise_rms":    (0.0, 0.1, "V"),
+    "offset_sigma": (0.0, 0.2, "V"),
+    "jitter_rms":   (0.0, 5e-12, "s"),
+}
+VOS_STEP_RANGE  = (1e-5, 0.02)        # |V| per LSB
+PULSE_LIMIT_V   = 2.0
+GAIN_LIMIT      = 100.0
+DELAY_LIMIT_S   = (-1e-9, 2e-9)
+OFFSET_LIMIT_V  = 0.2
+
+
+class ModelError(Exception):
+    pass
+
+
+# ============================================================================
+# Input checks
+# ============================================================================
+
+def _real(value, name, low=None, high=None, unit=""):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise ModelError(f"{name} must be a real number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is {value}, not a finite number")
+    if low is not None and not low <= value <= high:
+        raise ModelError(f"{name} = {value:.4g} {unit} lies outside {low:.4g} to {high:.4g} {unit}, "
+                         f"so it is probably in the wrong unit")
+    return value
+
+
+def _integer(value, name, low, high):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral):
+        raise ModelError(f"{name} must be an integer, got {value!r}")
+    if not low <= value <= high:
+        raise ModelError(f"{name} = {value} lies outside {low}..{high}")
+    return int(value)
+
+
+def _vector(value, name, dtype=float, minimum=2):
+    if value is None:
+        raise ModelError(f"{name} is missing")
+    try:
+        array = np.array(value, dtype=dtype)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name} must be numeric") from error
+    if array.ndim != 1:
+        raise ModelError(f"{name} must be 1-D, got shape {array.shape}")
+    if array.size < minimum:
+        raise ModelError(f"{name} has {array.size} points, fewer than {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds NaN or infinite values")
+    array.setflags(write=False)
+    return array
+
+
+def _pulse(value, name, samples_per_ui):
+    array = _vector(value, name, minimum=4 * samples_per_ui)
+    peak = float(np.max(np.abs(array)))
+    if peak > PULSE_LIMIT_V:
+        raise ModelError(f"{name} reaches {peak:.4g} V, more than {PULSE_LIMIT_V} V, "
+                         f"so it is probably not in volts")
+    return array
+
+
+def _table(value, name, low, high, ends):
+    if not isinstance(value, dict) or not value:
+        raise ModelError(f"{name} must be a non-empty dict keyed by code")
+    table = {}
+    for key, entry in value.items():
+        table[_integer(key, f"{name} code", low, high)] = entry
+    missing = [code for code in ends if code not in table]
+    if missing:
+        raise ModelError(f"{name} lacks code(s) {missing}, which the model needs as range ends")
+    return dict(sorted(table.items()))
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+@dataclass(eq=False)
+class Parameters:
+    """Block figures of one corner. Pulses are in V on the dt grid."""
+    corner:         str
+    vdd:            float
+    ui:             float
+    dt:             float
+    far_sub:        np.ndarray
+    echo_sub:       dict
+    echo_quiet_sub: np.ndarray
+    next_sub:       np.ndarray
+    fext_sub:       np.ndarray
+    amp_freq:       np.ndarray
+    amp_h:          dict
+    own_far:        np.ndarray
+    far_return:     np.ndarray
+    next_far:       np.ndarray
+    fext_far:       np.ndarray
+    cks_delay:      dict
+    noise_rms:      float
+    offset_sigma:   float
+    vos_step:       float
+    jitter_rms:     float
+    notes:          str = ""
+    offsets_v:      tuple = ()
+    _cache:         dict = field(default_factory=dict, init=False, repr=False)
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner.strip():
+            raise ModelError("corner must be a non-empty string")
+        if not isinstance(self.notes, str):
+            raise ModelError("notes must be a string")
+        for name, (low, high, unit) in SCALAR_RANGES.items():
+            setattr(self, name, _real(getattr(self, name), name, low, high, unit))
+        self.vos_step = _real(self.vos_step, "vos_step")
+        if not VOS_STEP_RANGE[0] <= abs(self.vos_step) <= VOS_STEP_RANGE[1]:
+            raise ModelError(f"|vos_step| = {abs(self.vos_step):.4g} V lies outside "
+                             f"{VOS_STEP_RANGE[0]:.4g} to {VOS_STEP_RANGE[1]:.4g} V")
+
+        # Time grid
+        ratio = self.ui / self.dt
+        if abs(ratio - round(ratio)) > 1e-6 * ratio or round(ratio) < 4:
+            raise ModelError(f"ui / dt = {ratio:.6g} must be a whole number of at least 4")
+        self.samples_per_ui = int(round(ratio))
+
+        # Pulses
+        for name in PULSES:
+            setattr(self, name, _pulse(getattr(self, name), name, self.samples_per_ui))
+        echo = _table(self.echo_sub, "echo_sub", 0, REP_LIMIT, (0, REP_LIMIT))
+        self.echo_sub = {code: _pulse(pulse, f"echo_sub[{code}]", self.samples_per_ui)
+                         for code, pulse in echo.items()}
+
+        # Amplifier
+        self.amp_freq = _vector(self.amp_freq, "amp_freq")
+        if np.any(np.diff(self.amp_freq) <= 0) or self.amp_freq[0] < 0:
+            raise ModelError("amp_freq must be non-negative and strictly increasing")
+        if self.amp_freq[0] > 1e9:
+            raise ModelError(f"amp_freq starts at {self.amp_freq[0]:.4g} Hz, above 1 GHz, "
+                             f"so the gain near DC is unknown")
+        if self.amp_freq[-1] < 2 / self.ui:
+            raise ModelError(f"amp_freq ends at {self.amp_freq[-1]:.4g} Hz, below 2/ui = "
+                             f"{2 / self.ui:.4g} Hz")
+        gains = _table(self.amp_h, "amp_h", 0, PK_CODES[-1], PK_CODES)
+        self.amp_h = {}
+        for code, gain in gains.items():
+            gain = _vector(gain, f"amp_h[{code}]", dtype=complex)
+            if gain.size != self.amp_freq.size:
+                raise ModelError(f"amp_h[{code}] has {gain.size} points but amp_freq has "
+                                 f"{self.amp_freq.size}")
+            if np.max(np.abs(gain)) > GAIN_LIMIT:
+                raise ModelError(f"amp_h[{code}] exceeds a gain of {GAIN_LIMIT}, so it is "
+                                 f"probably in dB")
+            self.amp_h[code] = gain
+
+        # Clock delay against the data
+        delays = _table(self.cks_delay, "cks_delay", 0, DLY_LIMIT, (0, DLY_LIMIT))
+        self.cks_delay = {code: _real(value, f"cks_delay[{code}]", *DELAY_LIMIT_S, "s")
+                          for code, value in delays.items()}
+
+        # Explicit slicer offsets (even, odd)
+        offsets = tuple(self.offsets_v)
+        if len(offsets) not in (0, 2):
+            raise ModelError(f"offsets_v must be empty or (even, odd), got {len(offsets)} values")
+        self.offsets_v = tuple(_real(value, "offsets_v", -OFFSET_LIMIT_V, OFFSET_LIMIT_V, "V")
+                               for value in offsets)
+        self._cache = {}
+
+    # ------------------------------------------------------------------------
+    # File
+    # ------------------------------------------------------------------------
+
+    def save(self, path):
+        arrays = {"format": np.array(FORMAT), "corner": np.array(self.corner),
+                  "notes": np.array(self.notes)}
+        for name in list(SCALAR_RANGES) + ["vos_step"]:
+            arrays[name] = np.array(getattr(self, name))
+        for name in PULSES:
+            arrays[name] = getattr(self, name)
+        arrays["echo_codes"] = np.array(list(self.echo_sub), dtype=int)
+        arrays["echo_sub"] = _stack(list(self.echo_sub.values()))
+        arrays["echo_lengths"] = np.array([len(pulse) for pulse in self.echo_sub.values()])
+        arrays["amp_freq"] = self.amp_freq
+        arrays["amp_h"] = np.stack([self.amp_h[code] for code in PK_CODES])
+        arrays["cks_codes"] = np.array(list(self.cks_delay), dtype=int)
+        arrays["cks_delay"] = np.array(list(self.cks_delay.values()))
+        arrays["offsets_v"] = np.array(self.offsets_v, dtype=float)
+        with open(path, "wb") as handle:
+            np.savez(handle, **arrays)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no Parameters file at {path}")
+        try:
+            with np.load(path, allow_pickle=False) as archive:
+                content = {name: archive[name] for name in archive.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise ModelError(f"{path} is not a readable Parameters file: {error}") from error
+
+        needed = (["format", "corner", "notes", "vos_step", "echo_codes", "echo_sub",
+                   "echo_lengths", "amp_freq", "amp_h", "cks_codes", "cks_delay", "offsets_v"]
+                  + list(SCALAR_RANGES) + list(PULSES))
+        missing = [name for name in needed if name not in content]
+        if missing:
+            raise ModelError(f"{path} lacks {', '.join(missing)}")
+        if str(content["format"]) != FORMAT:
+            raise ModelError(f"{path} is format {content['format']!s}, not {FORMAT}")
+
+        def scalar(name):
+            value = content[name]
+            if value.shape != ():
+                raise ModelError(f"{path}: {name} must be a single value, got shape {value.shape}")
+            return value.item()
+
+        echo_codes, echo_rows = content["echo_codes"], content["echo_sub"]
+        lengths = content["echo_lengths"]
+        if echo_rows.ndim != 2 or echo_codes.ndim != 1 or len(echo_codes) != len(echo_rows) \
+                or lengths.shape != echo_codes.shape:
+            raise ModelError(f"{path}: echo_sub must be one row per echo code")
+        if np.any(lengths < 1) or np.any(lengths > echo_rows.shape[1]):
+            raise ModelError(f"{path}: echo_lengths do not fit echo_sub")
+        amp_h = content["amp_h"]
+        if amp_h.ndim != 2 or amp_h.shape[0] != len(PK_CODES):
+            raise ModelError(f"{path}: amp_h must have one row for each of the "
+                             f"{len(PK_CODES)} pk codes, got shape {amp_h.shape}")
+        cks_codes, cks_values = content["cks_codes"], content["cks_delay"]
+        if cks_codes.ndim != 1 or cks_codes.shape != cks_values.shape:
+            raise ModelError(f"{path}: cks_codes and cks_delay must be equal 1-D arrays")
+
+        return cls(
+            corner=str(content["corner"]), notes=str(content["notes"]),
+            **{name: scalar(name) for name in list(SCALAR_RANGES) + ["vos_step"]},
+            **{name: content[name] for name in PULSES},
+            echo_sub={int(code): row[:length] for code, row, length
+                      in zip(echo_codes, echo_rows, lengths)},
+            amp_freq=content["amp_freq"],
+            amp_h={code: amp_h[code] for code in PK_CODES},
+            cks_delay={int(code): value.item() for code, value in zip(cks_codes, cks_values)},
+            offsets_v=tuple(content["offsets_v"].tolist()))
+
+    # ------------------------------------------------------------------------
+    # Derived figures
+    # ------------------------------------------------------------------------
+
+    def sample_time(self, dly):
+        """Even slicer clock edge after the launch of the far bit it samples, in s."""
+        dly = _integer(dly, "dly", 0, DLY_LIMIT)
+        codes = np.array(list(self.cks_delay))
+        return float(np.interp(dly, codes, list(self.cks_delay.values())))
+
+    def dly_step(self, dly):
+        """Local step of the clock delay at dly, in s."""
+        upper = min(dly + 1, DLY_LIMIT)
+        return abs(self.sample_time(upper) - self.sample_time(upper - 1))
+
+
+def _stack(pulses):
+    length = max(len(pulse) for pulse in pulses)
+    rows = np.zeros((len(pulses), length))
+    for index, pulse in enumerate(pulses):
+        rows[index, :len(pulse)] = pulse
+    return rows
+
+
+# ============================================================================
+# Codes and end inputs
+# ============================================================================
+
+THERMOMETER = tuple((1 << count) - 1 for count in range(9))
+
+
+@dataclass(frozen=True)
+class Codes:
+    seg:      int = SEG_DEFAULT
+    rep:      int = 32
+    pk:       int = 8
+    dly:      int = 64
+    vos_even: int = 0
+    vos_odd:  int = 0
+
+    def __post_init__(self):
+        _integer(self.seg, "seg", 0, 0xFF)
+        if self.seg not in THERMOMETER:
+            raise ModelError(f"seg = {self.seg:#04x} is not a thermometer code")
+        _integer(self.rep, "rep", 0, REP_LIMIT)
+        _integer(self.pk, "pk", 0, PK_CODES[-1])
+        _integer(self.dly, "dly", 0, DLY_LIMIT)
+        _integer(self.vos_even, "vos_even", -VOS_LIMIT, VOS_LIMIT)
+        _integer(self.vos_odd, "vos_odd", -VOS_LIMIT, VOS_LIMIT)
+
+
+@dataclass
+class EndInput:
+    """One tclk cycle of one end: tx_bits d0 first in time."""
+    tx_bits:       tuple = (0,) * 8
+    quiet:         bool = False
+    replica_quiet: bool = False
+    codes:         Codes = field(default_factory=Codes)
+
+
+def _default_segments(codes):
+    if codes.seg != SEG_DEFAULT:
+        raise ModelError(f"seg = {codes.seg:#04x}: the model carries pulses at the default "
+                         f"segment code {SEG_DEFAULT:#04x} only")
+
+
+# ============================================================================
+# Pulses at the slicer input
+# ============================================================================
+
+SOURCES = ("far", "echo", "echo_quiet", "replica", "next", "fext")
+
+
+def echo_at(params, rep):
+    """Sub-node echo pulse at a replica code, linear in rep between the
+    extracted codes. rep may be fractional."""
+    rep = _real(rep, "rep", 0, REP_LIMIT)
+    return _interpolate_rows(list(params.echo_sub), _stack(list(params.echo_sub.values())), rep)
+
+
+def _interpolate_rows(codes, rows, rep):
+    index = int(np.clip(np.searchsorted(codes, rep, side="right") - 1, 0, len(codes) - 2))
+    weight = (rep - codes[index]) / (codes[index + 1] - codes[index])
+    return (1 - weight) * rows[index] + weight * rows[index + 1]
+
+
+def _transfer(params, pk, size):
+    key = ("transfer", pk, size)
+    if key not in params._cache:
+        freqs = np.fft.rfftfreq(size, params.dt)
+        table = params.amp_freq
+        gain = params.amp_h[pk]
+        angle = np.unwrap(np.angle(gain))
+        magnitude = np.interp(freqs, table, np.abs(gain))
+        phase = np.interp(freqs, table, angle)
+
+        # Beyond the last AC point the phase goes on at the last group delay
+        # and the gain falls to zero at twice that frequency on a cosine,
+        # because a hard cut would ring through every pulse
+        beyond = freqs > table[-1]
+        if beyond.any():
+            slope = (angle[-1] - angle[-2]) / (table[-1] - table[-2])
+            excess = freqs[beyond] - table[-1]
+            phase[beyond] = angle[-1] + slope * excess
+            fraction = np.clip(excess / table[-1], 0.0, 1.0)
+            magnitude[beyond] = abs(gain[-1]) * np.cos(0.5 * np.pi * fraction) ** 2
+        params._cache[key] = magnitude * np.exp(1j * phase)
+    return params._cache[key]
+
+
+def _through_amp(params, pk, pulse):
+    spu = params.samples_per_ui
+    size = 1 << int(np.ceil(np.log2(len(pulse) + 8 * spu)))
+    spectrum = np.fft.rfft(pulse, size) * _transfer(params, pk, size)
+    return np.fft.irfft(spectrum, size)[:len(pulse) + 4 * spu]
+
+
+def _difference(first, second):
+    length = max(len(first), len(second))
+    return np.pad(first, (0, length - len(first))) - np.pad(second, (0, length - len(second)))
+
+
+def slicer_pulse(params, pk, source, rep=None):
+    """One-bit pulse of a source at the slicer input (outp - outn) at a pk code.
+
+    source is far, echo, echo_quiet, replica, next or fext. echo is the
+    residual with the replica at rep, replica is the replica's own part
+    (echo less echo_quiet), and both need rep."""
+    pk = _integer(pk, "pk", 0, PK_CODES[-1])
+    if source not in SOURCES:
+        raise ModelError(f"unknown source {source!r}; known: {', '.join(SOURCES)}")
+    if source in ("echo", "replica"):
+        if rep is None:
+            raise ModelError(f"source {source} needs a rep code")
+        rep = _real(rep, "rep", 0, REP_LIMIT)
+    else:
+        rep = None
+
+    key = ("slicer", pk, source, rep)
+    if key in params._cache:
+        return params._cache[key]
+    if source == "far":
+        pulse = _through_amp(params, pk, params.far_sub)
+    elif source == "echo_quiet":
+        pulse = _through_amp(params, pk, params.echo_quiet_sub)
+    elif source == "next":
+        pulse = _through_amp(params, pk, params.next_sub)
+    elif source == "fext":
+        pulse = _through_amp(params, pk, params.fext_sub)
+    else:
+        rows_key = ("echo_rows", pk)
+        if rows_key not in params._cache:
+            params._cache[rows_key] = _stack([_through_amp(params, pk, row)
+                                              for row in params.echo_sub.values()])
+        pulse = _interpolate_rows(list(params.echo_sub), params._cache[rows_key], rep)
+        if source == "replica":
+            pulse = _difference(pulse, slicer_pulse(params, pk, "echo_quiet"))
+    pulse.setflags(write=False)
+    params._cache[key] = pulse
+    return pulse
+
+
+def _cursors(pulse, dt, ui, offset):
+    """Half the pulse at offset + m*ui for every m inside the pulse, with m."""
+    length = (len(pulse) - 1) * dt
+    first = math.ceil(-offset / ui - 1e-9)
+    last = math.floor((length - offset) / ui + 1e-9)
+    index = np.arange(first, last + 1)
+    times = np.arange(len(pulse)) * dt
+    return index, 0.5 * np.interp(offset + index * ui, times, pulse, left=0.0, right=0.0)
+
+
+def _cursor_grid(pulse, dt, ui, offsets):
+    """Half the pulse at offsets[p] + m*ui, shape (len(offsets), m), every m
+    that reaches inside the pulse for some offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    length = (len(pulse) - 1) * dt
+    first = math.ceil(-offsets.max() / ui - 1e-9)
+    last = math.floor((length - offsets.min()) / ui + 1e-9)
+    index = np.arange(first, last + 1)
+    times = np.arange(len(pulse)) * dt
+    grid = offsets[:, None] + index[None, :] * ui
+    return index, 0.5 * np.interp(grid, times, pulse, left=0.0, right=0.0)
+
+
+# ============================================================================
+# Analytic lane
+# ============================================================================
+
+SYNTHETIC = {
+    "corner":         "synthetic",
+    "vdd":            0.70,
+    "main_v":         0.045,      # far main cursor at subp - subn
+    "isi":            0.28,       # first post-cursor over the main cursor
+    "rise_ui":        0.5,        # full raised-cosine edge
+    "far_delay_ui":   1.0,        # far launch to its first edge at the subtractor
+    "amp_gain":       3.2,
+    "peaking_step":   0.04,       # post-cursor tap of the amplifier per pk code
+    "echo_v":         0.126,      # whole echo at subp - subn, replica quiet
+    "echo_delay_ui":  0.25,       # own launch to its first edge at the subtractor
+    "echo_zero_rep":  32.0,       # rep code whose replica matches the driver
+    "reflection":     0.04,       # far-pad reflection over echo_v
+    "tail":           0.01,       # line tail over echo_v
+    "next_v":         0.003,
+    "fext_v":         0.002,
+    "pad_main_v":     0.25,       # our main cursor at the far end's receiver
+    "return_ratio":   0.04,       # far end's own bit returned from our pad
+    "noise_rms":      1.5e-3,
+    "offset_sigma":   8e-3,
+    "offsets_v":      (),
+    "vos_step":       -2.2e-3,    # a negative code raises the threshold, as vsign = 1 does
+    "jitter_rms":     0.3e-12,
+    "dly_step_s":     1.5e-12,
+    "centre_dly":     48,         # dly code at the far eye centre with no clock offset
+    "clock_offset_s": 0.0,        # clock late against the data
+    "far_dead":       False,
+    "length_ui":      24,
+}
+
+REPLICA_SCALE = (0.75, 0.5 / 64)      # strength at rep 0 and per step, of the quarter scale
+
+
+def _edge(time, rise):
+    phase = np.clip(time / rise, -0.5, 0.5)
+    return 0.5 * (1.0 + np.sin(np.pi * phase))
+
+
+def _bit(time, start, rise, ui):
+    return _edge(time - start, rise) - _edge(time - start - ui, rise)
+
+
+def _bump(time, centre, width):
+    inside = np.abs(time - centre) < width / 2
+    return np.where(inside, 0.5 * (1.0 + np.cos(2 * np.pi * (time - centre) / width)), 0.0)
+
+
+def _strength(rep):
+    return REPLICA_SCALE[0] + REPLICA_SCALE[1] * rep
+
+
+def synthetic(**figures):
+    """Analytic Parameters from typed-in figures (SYNTHETIC holds the names
+    and the figures of a normal lane). Raised-cosine bits stand in for the
+    extracted pulses, and the amplifier is a gain G with a post-cursor tap,
+    G (1 - pk * peaking_step * exp(-j 2 pi f ui)), so the tallest eye is at
+    pk = isi / peaking_step. Cases of the logic bench:
+
+        offsets_v=(0.03, -0.03)   slicer offsets of +-30 mV
+        clock_offset_s=20e-12     clock 20 ps late against the data
+        isi=0.7                   eye growing with every pk code
+        echo_zero_rep=90          replica too weak for any rep code
+        far_dead=True             far end not sending
+    """
+    unknown = sorted(set(figures) - set(SYNTHETIC))
+    if unknown:
+        raise ModelError(f"unknown synthetic figure(s) {', '.join(unknown)}; "
+                         f"known: {', '.join(SYNTHETIC)}")
+    figure = dict(SYNTHETIC, **figures)
+    for name, value in figure.items():
+        if name not in ("corner", "offsets_v", "far_dead"):
+            _real(value, name)
+
+    ui = UI
+    dt = ui / SAMPLES_PER_UI
+    time = np.arange(int(figure["length_ui"] * SAMPLES_PER_UI)) * dt
+    rise = figure["rise_ui"] * ui
+    far_start = figure["far_delay_ui"] * ui
+    echo_start = figure["echo_delay_ui"] * ui
+    round_trip = 2 * channel.LINE.length * channel.LINE.delay
+
+    # Far end at our subtractor
+    channel_bit = _bit(time, far_start, rise, ui) + figure["isi"] * _bit(time, far_start + ui, rise, ui)
+    far_sub = 0.0 if figure["far_dead"] else figure["main_v"]
+    far_sub = far_sub * channel_bit
+
+    # Echo: driver, far-pad reflection and line tail
+    echo_v = figure["echo_v"]
+    driver = echo_v * _bit(time, echo_start, rise, ui)
+    reflection = figure["reflection"] * echo_v * (_bump(time, echo_start + ui + round_trip, rise)
+                                                  - _bump(time, echo_start + round_trip, rise))
+    after = time - echo_start - ui
+    tail = figure["tail"] * echo_v * np.where(after > 0, np.exp(-after / (2 * ui)), 0.0) \
+        * _edge(after, rise)
+    quiet = driver + reflection + tail
+    needed = _strength(figure["echo_zero_rep"])
+    echo_sub = {code: driver * (1 - _strength(code) / needed) + reflection + tail
+                for code in (0, 32, REP_LIMIT)}
+
+    # Neighbours
+    next_sub = figure["next_v"] * (_bump(time, echo_start, rise) - _bump(time, echo_start + ui, rise))
+    fext_sub = -figure["fext_v"] * (_bump(time, far_start, rise) - _bump(time, far_start + ui, rise))
+
+    # Amplifier
+    amp_freq = np.arange(0.0, 0.5 / dt + 1.0, 1 / (128 * ui))
+    delay = np.exp(-2j * np.pi * amp_freq * ui)
+    amp_h = {code: figure["amp_gain"] * (1 - code * figure["peaking_step"] * delay)
+             for code in PK_CODES}
+
+    # Far end's receiver, mirrored from the near figures
+    pad_scale = figure["pad_main_v"] / figure["main_v"] if figure["main_v"] else 1.0
+    own_far = figure["pad_main_v"] * channel_bit
+    far_return = 0.0 if figure["far_dead"] else figure["return_ratio"] * figure["pad_main_v"]
+    far_return = far_return * _bit(time, 2 * far_start, rise, ui)
+
+    # Clock delay, linear in dly
+    origin = far_start + ui / 2 - figure["centre_dly"] * figure["dly_step_s"] + figure["clock_offset_s"]
+    cks_delay = {code: origin + code * figure["dly_step_s"] for code in (0, 32, 64, 96, DLY_LIMIT)}
+
+    listed = ", ".join(f"{name}={figure[name]}" for name in SYNTHETIC if figure[name] != SYNTHETIC[name])
+    return Parameters(
+        corner=figure["corner"], vdd=figure["vdd"], ui=ui, dt=dt,
+        far_sub=far_sub, echo_sub=echo_sub, echo_quiet_sub=quiet,
+        next_sub=next_sub, fext_sub=fext_sub, amp_freq=amp_freq, amp_h=amp_h,
+        own_far=own_far, far_return=far_return,
+        next_far=pad_scale * next_sub, fext_far=pad_scale * fext_sub,
+        cks_delay=cks_delay, noise_rms=figure["noise_rms"], offset_sigma=figure["offset_sigma"],
+        vos_step=figure["vos_step"], jitter_rms=figure["jitter_rms"],
+        offsets_v=tuple(figure["offsets_v"]),
+        notes="analytic lane from synthetic(), not extracted"
+              + (f" ({listed})" if listed else "")
+              + "; next_far and fext_far mirror the near figures")
+
+
+# ============================================================================
+# Word-level lane
+# ============================================================================
+# Every call carries eight bits of each end in one global bit index, with the
+# far end's bit k launched at k*ui and ours at (k + phase_ui)*ui. A receiver
+# decides bit j of its far end at j*ui + (its far end's launch phase) +
+# sample_time(dly). Streams hold symbols -1, 0 or +1 in the rows below.
+
+OUR_DRIVER, OUR_REPLICA, FAR_DRIVER, FAR_REPLICA = 0, 1, 2, 3
+NEAR_NEIGHBOURS = (4, 5)        # driven at our end
+FAR_NEIGHBOURS  = (6, 7)        # driven at the far end
+STREAMS         = 8
+WORD            = 8
+RANDOM_BLOCK    = 4096
+
+
+class LaneView:
+    """Both ends of the lane at word level, for the logic bench and training.
+
+    offsets and far_offsets are (even, odd) slicer offsets in V. Without them
+    the Parameters' own offsets_v are used, and without those each slicer's
+    offset is drawn from offset_sigma with the seed. The decisions come out
+    latency = intrinsic_bits + latency_bits after the bits were sent, where
+    intrinsic_bits covers the longest clock delay of either end."""
+
+    def __init__(self, params_ours, params_far=None, seed=1, phase_ui=0.0, latency_bits=0,
+                 offsets=None, far_offsets=None, noise=True, neighbours=True):
+        params_far = params_ours if params_far is None else params_far
+        for params in (params_ours, params_far):
+            if not isinstance(params, Parameters):
+                raise ModelError("LaneView needs Parameters for each end")
+        if params_far.ui != params_ours.ui or params_far.dt != params_ours.dt:
+            raise ModelError("both ends must share ui and dt")
+        self.phase_ui = _real(phase_ui, "phase_ui", -1.0, 1.0, "UI")
+        self.latency_bits = _integer(latency_bits, "latency_bits", 0, 4096)
+        self.noise = bool(noise)
+        self.neighbours = bool(neighbours)
+        self._rng = np.random.default_rng(_integer(seed, "seed", 0, 2**63 - 1))
+        self._params = (params_ours, params_far)
+        self.offsets = self._offsets(params_ours, offsets)
+        self.far_offsets = self._offsets(params_far, far_offsets)
+
+        # History long enough for the latest decision's pre-cursors and the
+        # oldest one's tail
+        ui = params_ours.ui
+        latest = max(max(params.cks_delay.values()) for params in self._params)
+        self.intrinsic_bits = int(math.ceil(latest / ui + abs(self.phase_ui))) + 1
+        self.latency = self.intrinsic_bits + self.latency_bits
+        longest = max(len(pulse) for params in self._params
+                      for pulse in [params.far_sub, params.echo_quiet_sub, params.next_sub,
+                                    params.fext_sub] + list(params.echo_sub.values()))
+        span = int(math.ceil((longest + 4 * params_ours.samples_per_ui) * params_ours.dt / ui))
+        earliest = min(min(params.cks_delay.values()) for params in self._params)
+        self._length = WORD + self.latency + span + int(math.ceil(abs(min(earliest, 0.0)) / ui)) + 4
+        self._buffer = np.zeros((STREAMS, self._length))
+        self._flat = self._buffer.reshape(-1)
+        self._entries = ({}, {})
+        self._matrices = {}
+        self._words = {}
+        self._draw()
+        self.calls = 0
+
+    def _offsets(self, params, given):
+        if given is None:
+            if params.offsets_v:
+                return tuple(params.offsets_v)
+            return tuple(float(value) for value in self._rng.normal(0.0, params.offset_sigma, 2))
+        values = tuple(given)
+        if len(values) != 2:
+            raise ModelError(f"offsets must be (even, odd), got {len(values)} values")
+        return tuple(_real(value, "offset", -OFFSET_LIMIT_V, OFFSET_LIMIT_V, "V") for value in values)
+
+    # ------------------------------------------------------------------------
+    # Cursor matrices, one per end and code set
+    # ------------------------------------------------------------------------
+
+    def _entry(self, end, codes):
+        table = self._entries[end]
+        entry = table.get(codes)
+        if entry is not None:
+            return entry
+        if not isinstance(codes, Codes):
+            raise ModelError(f"codes must be Codes, got {type(codes).__name__}")
+        _default_segments(codes)
+        params = self._params[end]
+        key = (end, codes.pk, codes.dly, codes.rep)
+        matrix = self._matrices.get(key)
+        if matrix is None:
+            matrix = self._matrices[key] = self._matrix(end, params, codes)
+        offsets = self.offsets if end == 0 else self.far_offsets
+        thresholds = np.array([offsets[slot % 2] + params.vos_step
+                               * (codes.vos_even if slot % 2 == 0 else codes.vos_odd)
+                               for slot in range(WORD)])
+        entry = table[codes] = (matrix, thresholds, params.noise_rms if self.noise else 0.0)
+        return entry
+
+    def _matrix(self, end, params, codes):
+        ui, dt = params.ui, params.dt
+        if end == 0:
+            launch, own_phase, remote_phase = 0.0, self.phase_ui, 0.0
+            remote, driver, replica = FAR_DRIVER, OUR_DRIVER, OUR_REPLICA
+            near, far = NEAR_NEIGHBOURS, FAR_NEIGHBOURS
+        else:
+            launch, own_phase, remote_phase = self.phase_ui, 0.0, self.phase_ui
+            remote, driver, replica = OUR_DRIVER, FAR_DRIVER, FAR_REPLICA
+            near, far = FAR_NEIGHBOURS, NEAR_NEIGHBOURS
+
+        instant = launch * ui + params.sample_time(codes.dly)
+        sources = [(remote, slicer_pulse(params, codes.pk, "far"), remote_phase),
+                   (driver, slicer_pulse(params, codes.pk, "echo_quiet"), own_phase),
+                   (replica, slicer_pulse(params, codes.pk, "replica", codes.rep), own_phase)]
+        sources += [(stream, slicer_pulse(params, codes.pk, "next"), own_phase) for stream in near]
+        sources += [(stream, slicer_pulse(params, codes.pk, "fext"), remote_phase) for stream in far]
+
+        # Bit k of the newest word sits in column length - WORD + (k - its first bit)
+        matrix = np.zeros((WORD, STREAMS, self._length))
+        newest = self._length - WORD - self.latency
+        for stream, pulse, phase in sources:
+            index, values = _cursors(pulse, dt, ui, instant - phase * ui)
+            for slot in range(WORD):
+                column = newest + slot - index
+                if column.size and (column.min() < 0 or column.max() >= self._length):
+                    raise ModelError("a cursor falls outside the lane history, so the clock "
+                                     "delay or the pulse length is out of range")
+                matrix[slot, stream, column] += values
+        return matrix.reshape(WORD, -1)
+
+    # ------------------------------------------------------------------------
+    # One tclk cycle
+    # ------------------------------------------------------------------------
+
+    def _word(self, bits, name):
+        key = tuple(bits)
+        symbols = self._words.get(key)
+        if symbols is None:
+            if len(key) != WORD or any(bit not in (0, 1) for bit in key):
+                raise ModelError(f"{name}.tx_bits must be {WORD} bits of 0 or 1, got {list(bits)}")
+            symbols = self._words[key] = 2.0 * np.array(key, dtype=float) - 1.0
+        return symbols
+
+    def _draw(self):
+        # Neighbour bits and noise come in blocks because one generator call
+        # costs more than the rest of a step
+        self._block = 2.0 * self._rng.integers(0, 2, (RANDOM_BLOCK, 4, WORD)) - 1.0
+        self._noise = self._rng.standard_normal((RANDOM_BLOCK, 2, WORD))
+        self._drawn = 0
+
+    def step(self, ours, far):
+        """Eight bits each way. Returns (ours_rx, far_rx), each the eight
+        decisions in rx_d[7:0] order, index 0 first."""
+        own = self._word(ours.tx_bits, "ours")
+        remote = self._word(far.tx_bits, "far")
+        ours_entry = self._entry(0, ours.codes)
+        far_entry = self._entry(1, far.codes)
+        if self._drawn == RANDOM_BLOCK:
+            self._draw()
+        drawn = self._drawn
+        self._drawn += 1
+
+        buffer = self._buffer
+        buffer[:, :-WORD] = buffer[:, WORD:]
+        newest = buffer[:, -WORD:]
+        newest[OUR_DRIVER] = 0.0 if ours.quiet else own
+        newest[OUR_REPLICA] = 0.0 if ours.replica_quiet else own
+        newest[FAR_DRIVER] = 0.0 if far.quiet else remote
+        newest[FAR_REPLICA] = 0.0 if far.replica_quiet else remote
+        newest[4:] = self._block[drawn] if self.neighbours else 0.0
+
+        flat = self._flat
+        noise = self._noise[drawn]
+        matrix, thresholds, sigma = ours_entry
+        ours_rx = ((matrix @ flat + sigma * noise[0]) > thresholds).astype(np.int64).tolist()
+        matrix, thresholds, sigma = far_entry
+        far_rx = ((matrix @ flat + sigma * noise[1]) > thresholds).astype(np.int64).tolist()
+        self.calls += 1
+        return ours_rx, far_rx
+
+
+# ============================================================================
+# Worst-case eye and the training oracles
+# ============================================================================
+# The oracles take the eye as the worst case over every pattern (peak
+# distortion) with the two adjacent neighbours, as the logic bench's
+# LaneView has them. A dly code counts as open when that margin exceeds three
+# times the noise plus one vos step, which is where a scan over a few
+# thousand bits starts to see errors.
+
+COUPLING = max(channel.LINE.k_l, channel.LINE.k_c)
+SLICERS  = ("even", "odd")
+
+
+def aggressor_scales(lanes, coupling=COUPLING):
+    """Scale of each aggressor's pulses against the adjacent ones, for a
+    victim in the middle of a row: distance d is scaled by coupling^(d-1)."""
+    lanes = _integer(lanes, "lanes", 1, 64)
+    coupling = _real(coupling, "coupling", 0.0, 1.0, "")
+    return np.array([coupling ** (distance - 1) for distance in range(1, lanes // 2 + 1)
+                     for _ in range(2)])
+
+
+def _interferers(params, codes, times, phase_ui, victim, lanes=3, coupling=COUPLING):
+    """Victim cursors and every other source's cursors at the sampling times."""
+    ui, dt = params.ui, params.dt
+    own = np.asarray(times) - phase_ui * ui
+    remote = np.asarray(times)
+    others = []
+    if victim == "far":
+        _, main = _cursor_grid(slicer_pulse(params, codes.pk, "far"), dt, ui, remote)
+        _, echo = _cursor_grid(slicer_pulse(params, codes.pk, "echo", codes.rep), dt, ui, own)
+        others.append(echo)
+    else:
+        _, main = _cursor_grid(slicer_pulse(params, codes.pk, "echo_quiet"), dt, ui, own)
+    _, near = _cursor_grid(slicer_pulse(params, codes.pk, "next"), dt, ui, own)
+    _, far = _cursor_grid(slicer_pulse(params, codes.pk, "fext"), dt, ui, remote)
+    for scale in aggressor_scales(lanes, coupling):
+        others += [scale * near, scale * far]
+    return main, others
+
+
+def _worst_margin(main, others):
+    """Margin of the worst one above the threshold, which the symmetric
+    symbols make equal to that of the worst zero below it."""
+    margin = 2 * main.max(axis=1) - np.abs(main).sum(axis=1)
+    for cursors in others:
+        margin = margin - np.abs(cursors).sum(axis=1)
+    return margin
+
+
+def worst_eye_v(params, codes, phase_ui=0.0):
+    """Worst-case eye height at the slicer input at the codes' dly, in V."""
+    _default_segments(codes)
+    main, others = _interferers(params, codes, [params.sample_time(codes.dly)], phase_ui, "far")
+    return float(2 * _worst_margin(main, others)[0])
+
+
+def _open_runs(params, codes, phase_ui, victim):
+    # Each code is judged over half a step either side, so that a closed
+    # stretch narrower than one step between two eyes is never jumped over
+    _default_segments(codes)
+    spread = np.linspace(-0.5, 0.5, 5)
+    times = np.array([params.sample_time(code) + spread * params.dly_step(code)
+                      for code in range(DLY_LIMIT + 1)])
+    main, others = _interferers(params, codes, times.reshape(-1), phase_ui, victim)
+    level = 3 * params.noise_rms + abs(params.vos_step)
+    margins = _worst_margin(main, others).reshape(times.shape)
+    opened = margins.min(axis=1) > level
+    runs, first = [], None
+    for code, flag in enumerate(opened):
+        if flag and first is None:
+            first = code
+        if not flag and first is not None:
+            runs.append((first, code - 1))
+            first = None
+    if first is not None:
+        runs.append((first, DLY_LIMIT))
+    return [(low, high) for low, high in runs if low > 0 and high < DLY_LIMIT]
+
+
+def eye_centres_dly(params, codes, phase_ui=0.0):
+    """Centre dly of every eye of the far data whose two edges lie inside the
+    dly range, lowest first. The centre is (first + last) // 2 of its open
+    codes. codes.pk and codes.rep apply."""
+    return [(low + high) // 2 for low, high in _open_runs(params, codes, phase_ui, "far")]
+
+
+def eye_centre_dly(params, codes, phase_ui=0.0):
+    """Where the phase scan should land: the first complete eye from dly 0,
+    or None when there is none."""
+    centres = eye_centres_dly(params, codes, phase_ui)
+    return centres[0] if centres else None
+
+
+def echo_centre_dly(params, codes, phase_ui=0.0):
+    """Where echo alignment should land: the first complete eye of our own
+    data with the replica and the far end quiet, or None."""
+    runs = _open_runs(params, codes, phase_ui, "echo")
+    return (runs[0][0] + runs[0][1]) // 2 if runs else None
+
+
+def least_echo_rep(params, codes, phase_ui=0.0):
+    """Where the sign-sign echo trim should land: the rep code at which the
+    echo cursor at the lag vanishes, sampled at codes.dly and codes.pk. The
+    lag is the largest cursor of the whole echo. A replica too weak or too
+    strong for every code lands at the end of the range."""
+    _default_segments(codes)
+    offset = params.sample_time(codes.dly) - phase_ui * params.ui
+    index, quiet = _cursors(slicer_pulse(params, codes.pk, "echo_quiet"), params.dt, params.ui, offset)
+    lag = index[np.argmax(np.abs(quiet))]
+    residual = []
+    for rep in range(REP_LIMIT + 1):
+        where, values = _cursors(slicer_pulse(params, codes.pk, "echo", rep), params.dt, params.ui, offset)
+        residual.append(abs(values[where == lag][0]) if np.any(where == lag) else 0.0)
+    return int(np.argmin(residual))
+
+
+def tallest_eye_pk(params, codes, phase_ui=0.0):
+    """Where the peaking search should land: the pk code with the tallest
+    worst-case eye at codes.dly and codes.rep, the lowest code on a tie."""
+    heights = [worst_eye_v(params, Codes(seg=codes.seg, rep=codes.rep, pk=pk, dly=codes.dly), phase_ui)
+               for pk in PK_CODES]
+    return int(np.argmax(heights))
+
+
+def toggle_vos(params, slicer, offset_v=None):
+    """Where the offset trim should land for one slicer: the vos code that
+    brings its threshold nearest the mid level. offset_v defaults to the
+    Parameters' own offsets_v (LaneView.offsets holds the drawn ones)."""
+    if slicer not in SLICERS:
+        raise ModelError(f"slicer must be one of {SLICERS}, got {slicer!r}")
+    if offset_v is None:
+        if not params.offsets_v:
+            raise ModelError("these Parameters carry no explicit slicer offsets, so offset_v "
+                             "must be given (LaneView.offsets holds the drawn ones)")
+        offset_v = params.offsets_v[SLICERS.index(slicer)]
+    offset_v = _real(offset_v, "offset_v", -OFFSET_LIMIT_V, OFFSET_LIMIT_V, "V")
+    return int(np.clip(round(-offset_v / params.vos_step), -VOS_LIMIT, VOS_LIMIT))

@@ -1,0 +1,414 @@
+# ============================================================================
+# test_model.py  Known answers for the lane model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from fesduplex import model
+from fesduplex.model import Codes, EndInput, LaneView, ModelError, Parameters
+
+UI = model.UI
+SPU = model.SAMPLES_PER_UI
+DT = UI / SPU
+PURE = dict(isi=0.0, reflection=0.0, tail=0.0, next_v=0.0, fext_v=0.0)
+
+
+# ============================================================================
+# Hand-made lane
+# ============================================================================
+# Every pulse is zero except at samples that fall exactly on the sampling
+# instants, so each cursor is one typed-in number.
+
+SAMPLE_INDEX = 48                     # cks at 1.5 UI after the far launch
+
+
+def spike(entries, length=8 * SPU):
+    pulse = np.zeros(length)
+    for index, value in entries.items():
+        pulse[index] = value
+    return pulse
+
+
+def hand_fields(**changes):
+    amp_freq = np.linspace(0.0, 0.5 / DT, 65)
+    fields = dict(
+        corner="hand", vdd=0.7, ui=UI, dt=DT,
+        far_sub=spike({SAMPLE_INDEX: 0.2, SAMPLE_INDEX + SPU: 0.06}),
+        echo_sub={0: spike({}), 32: spike({}), 63: spike({})},
+        echo_quiet_sub=spike({SAMPLE_INDEX + 2 * SPU: 0.4}),
+        next_sub=spike({}), fext_sub=spike({}),
+        amp_freq=amp_freq, amp_h={pk: np.ones(amp_freq.size, complex) for pk in range(16)},
+        own_far=spike({SAMPLE_INDEX: 0.2}), far_return=spike({}),
+        next_far=spike({}), fext_far=spike({}),
+        cks_delay={0: 1.5 * UI, 127: 1.5 * UI},
+        noise_rms=0.0, offset_sigma=0.01, vos_step=-0.004, jitter_rms=0.3e-12)
+    fields.update(changes)
+    return fields
+
+
+def hand(**changes):
+    return Parameters(**hand_fields(**changes))
+
+
+def run(view, far_bits, own_bits, codes=Codes(), far_codes=Codes(), **flags):
+    ours_rx, far_rx = [], []
+    for word in range(len(far_bits) // 8):
+        ours = EndInput(tuple(own_bits[8 * word:8 * word + 8]), flags.get("quiet", False),
+                        flags.get("replica_quiet", False), codes)
+        far = EndInput(tuple(far_bits[8 * word:8 * word + 8]), flags.get("far_quiet", False),
+                       False, far_codes)
+        received, returned = view.step(ours, far)
+        ours_rx += received
+        far_rx += returned
+    return np.array(ours_rx), np.array(far_rx)
+
+
+@pytest.fixture(scope="module")
+def bits():
+    rng = np.random.default_rng(5)
+    return rng.integers(0, 2, 400), rng.integers(0, 2, 400)
+
+
+# ============================================================================
+# Parameters file
+# ============================================================================
+
+def test_round_trip(tmp_path):
+    params = model.synthetic(offsets_v=(0.01, -0.02))
+    path = tmp_path / "params.npz"
+    params.save(path)
+    loaded = Parameters.load(path)
+    assert loaded.corner == params.corner and loaded.notes == params.notes
+    assert loaded.vos_step == params.vos_step and loaded.offsets_v == (0.01, -0.02)
+    assert np.array_equal(loaded.far_sub, params.far_sub)
+    assert list(loaded.echo_sub) == [0, 32, 63]
+    assert np.array_equal(loaded.echo_sub[63], params.echo_sub[63])
+    assert np.array_equal(loaded.amp_h[15], params.amp_h[15])
+    assert loaded.cks_delay == params.cks_delay
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ModelError, match="no Parameters file"):
+        Parameters.load(tmp_path / "absent.npz")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.npz"
+    path.write_bytes(b"PK\x03\x04 this is not an archive")
+    with pytest.raises(ModelError, match="not a readable"):
+        Parameters.load(path)
+
+
+def test_incomplete_file(tmp_path):
+    path = tmp_path / "params.npz"
+    model.synthetic().save(path)
+    with np.load(path) as archive:
+        content = {name: archive[name] for name in archive.files if name != "fext_far"}
+    np.savez(path, **content)
+    with pytest.raises(ModelError, match="lacks fext_far"):
+        Parameters.load(path)
+
+
+def test_wrong_shape_in_file(tmp_path):
+    path = tmp_path / "params.npz"
+    model.synthetic().save(path)
+    with np.load(path) as archive:
+        content = {name: archive[name] for name in archive.files}
+    content["amp_h"] = content["amp_h"][:15]
+    np.savez(path, **content)
+    with pytest.raises(ModelError, match="amp_h"):
+        Parameters.load(path)
+
+
+def test_nan_in_file(tmp_path):
+    path = tmp_path / "params.npz"
+    model.synthetic().save(path)
+    with np.load(path) as archive:
+        content = {name: archive[name] for name in archive.files}
+    content["far_sub"][40] = np.nan
+    np.savez(path, **content)
+    with pytest.raises(ModelError, match="far_sub holds NaN"):
+        Parameters.load(path)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("far_sub", np.zeros((2, 256)), "1-D"),
+    ("far_sub", np.zeros(20), "fewer than"),
+    ("far_sub", 1000 * spike({48: 0.2}), "not in volts"),
+    ("noise_rms", float("nan"), "not a finite"),
+    ("noise_rms", 1.5, "wrong unit"),
+    ("vos_step", 0.0, "vos_step"),
+    ("dt", UI / 31.5, "whole number"),
+    ("cks_delay", {0: 93.75, 127: 93.75}, "wrong unit"),
+    ("cks_delay", {0: 1e-10}, "lacks code"),
+    ("echo_sub", {0: spike({}), 63: spike({}), 64: spike({})}, "outside"),
+    ("amp_freq", np.linspace(0.0, 20e9, 65), "below 2/ui"),
+    ("offsets_v", (0.01,), "even, odd"),
+])
+def test_bad_fields(name, value, message):
+    with pytest.raises(ModelError, match=message):
+        hand(**{name: value})
+
+
+def test_amp_h_must_cover_every_pk():
+    fields = hand_fields()
+    del fields["amp_h"][9]
+    with pytest.raises(ModelError, match="lacks code"):
+        Parameters(**fields)
+
+
+@pytest.mark.parametrize("changes", [dict(seg=0x05), dict(rep=64), dict(pk=16), dict(dly=-1),
+                                     dict(vos_even=64), dict(vos_odd=-64), dict(rep=3.0)])
+def test_bad_codes(changes):
+    with pytest.raises(ModelError):
+        Codes(**changes)
+
+
+def test_unknown_synthetic_figure():
+    with pytest.raises(ModelError, match="unknown synthetic figure"):
+        model.synthetic(main_mv=45)
+
+
+# ============================================================================
+# Pulses
+# ============================================================================
+
+def test_echo_linear_in_rep_at_midpoints():
+    params = model.synthetic()
+    low, middle, high = (params.echo_sub[code] for code in (0, 32, 63))
+    assert not np.allclose(low, middle)
+    assert np.allclose(model.echo_at(params, 16), 0.5 * (low + middle), atol=1e-15)
+    assert np.allclose(model.echo_at(params, 47.5), 0.5 * (middle + high), atol=1e-15)
+    assert np.allclose(model.echo_at(params, 63), high, atol=1e-15)
+
+
+def test_slicer_pulse_gain_and_peaking_tap():
+    # G (1 - b e^{-j w ui}) turns cursors (A, r A) into G (A, (r - b) A, -b r A)
+    params = model.synthetic(main_v=0.05, isi=0.25, amp_gain=3.0, peaking_step=0.05)
+    pulse = model.slicer_pulse(params, 3, "far")
+    centre = 48
+    assert pulse[centre] == pytest.approx(0.15, abs=1e-9)
+    assert pulse[centre + SPU] == pytest.approx(3.0 * (0.25 - 0.15) * 0.05, abs=1e-9)
+    assert pulse[centre + 2 * SPU] == pytest.approx(-3.0 * 0.15 * 0.25 * 0.05, abs=1e-9)
+
+
+def test_replica_is_echo_less_whole_echo():
+    params = model.synthetic()
+    replica = model.slicer_pulse(params, 5, "replica", 20)
+    echo = model.slicer_pulse(params, 5, "echo", 20)
+    quiet = model.slicer_pulse(params, 5, "echo_quiet")
+    assert np.allclose(replica, echo - quiet)
+    # Code 32 matches the driver, so the replica alone is the driver inverted
+    driver = model.slicer_pulse(model.synthetic(**PURE), 0, "echo_quiet")
+    alone = model.slicer_pulse(model.synthetic(**PURE), 0, "replica", 32)
+    assert np.allclose(alone, -driver, atol=1e-12)
+
+
+# ============================================================================
+# LaneView
+# ============================================================================
+# Cursors: far main 0.1 and post-cursor 0.03, our whole echo 0.2 two UI back,
+# replica cancels it exactly. vos_step is -4 mV, so vos = +20 lowers the
+# threshold by 80 mV.
+
+def shifted(expected, latency):
+    return np.concatenate([np.zeros(latency, int), expected[:len(expected) - latency]])
+
+
+def test_lane_view_follows_far_bits(bits):
+    far_bits, own_bits = bits
+    view = LaneView(hand(), offsets=(0.0, 0.0), far_offsets=(0.0, 0.0), neighbours=False)
+    assert view.intrinsic_bits == 3 and view.latency == 3
+    ours_rx, far_rx = run(view, far_bits, own_bits)
+    assert np.array_equal(ours_rx[3:], far_bits[:-3])
+    assert np.array_equal(far_rx[3:], own_bits[:-3])
+
+
+def test_lane_view_latency_bits(bits):
+    far_bits, own_bits = bits
+    view = LaneView(hand(), latency_bits=5, offsets=(0.0, 0.0), neighbours=False)
+    assert view.latency == 8
+    ours_rx, _ = run(view, far_bits, own_bits)
+    assert np.array_equal(ours_rx[8:], far_bits[:-8])
+
+
+@pytest.mark.parametrize("offsets, vos_even, rule", [
+    ((0.08, 0.0), 0, "and"),        # raised even threshold: needs this and the previous bit
+    ((-0.08, 0.0), 0, "or"),        # lowered: either bit will do
+    ((0.08, 0.0), 20, "same"),      # vos +20 takes the 80 mV back off
+    ((0.08, 0.0), -20, "zero"),     # vos -20 adds 80 mV more
+])
+def test_lane_view_offset_and_vos_signs(bits, offsets, vos_even, rule):
+    far_bits, own_bits = bits
+    view = LaneView(hand(), offsets=offsets, neighbours=False)
+    ours_rx, _ = run(view, far_bits, own_bits, codes=Codes(vos_even=vos_even))
+    previous = np.concatenate([[0], far_bits[:-1]])
+    even_rule = {"and": far_bits & previous, "or": far_bits | previous,
+                 "same": far_bits, "zero": np.zeros_like(far_bits)}[rule]
+    received = ours_rx[3:]
+    index = np.arange(3, len(ours_rx))
+    even_slot = index % 8 % 2 == 0
+    assert np.array_equal(received[even_slot], even_rule[:-3][even_slot])
+    assert np.array_equal(received[~even_slot], far_bits[:-3][~even_slot])
+
+
+def test_lane_view_odd_vos_acts_on_odd_slots_only(bits):
+    far_bits, own_bits = bits
+    view = LaneView(hand(), offsets=(0.0, 0.0), neighbours=False)
+    ours_rx, _ = run(view, far_bits, own_bits, codes=Codes(vos_odd=-40))
+    slots = np.arange(len(ours_rx)) % 8
+    assert not ours_rx[slots % 2 == 1].any()
+    assert np.array_equal(ours_rx[3:][slots[3:] % 2 == 0], far_bits[:-3][slots[3:] % 2 == 0])
+
+
+def test_lane_view_quiet_modes(bits):
+    far_bits, own_bits = bits
+    params = hand()
+
+    # Far end and replica quiet: the whole echo shows our bit two UI back
+    view = LaneView(params, offsets=(0.0, 0.0), neighbours=False)
+    ours_rx, _ = run(view, far_bits, own_bits, replica_quiet=True, far_quiet=True)
+    assert np.array_equal(ours_rx[5:], own_bits[:-5])
+
+    # Driver quiet, replica on: the replica alone, of opposite sign
+    view = LaneView(params, offsets=(0.0, 0.0), neighbours=False)
+    ours_rx, _ = run(view, far_bits, own_bits, quiet=True, far_quiet=True)
+    assert np.array_equal(ours_rx[5:], 1 - own_bits[:-5])
+
+    # Everything quiet: the mid level, which a threshold 4 mV low reads as 1
+    view = LaneView(params, offsets=(-0.004, 0.004), neighbours=False)
+    ours_rx, _ = run(view, far_bits, own_bits, quiet=True, replica_quiet=True, far_quiet=True)
+    slots = np.arange(len(ours_rx)) % 2
+    assert ours_rx[slots == 0].all() and not ours_rx[slots == 1].any()
+
+
+def test_lane_view_drawn_offsets_and_noise_follow_seed(bits):
+    far_bits, own_bits = bits
+    params = hand(noise_rms=0.06)
+    first = run(LaneView(params, seed=7), far_bits, own_bits)
+    again = run(LaneView(params, seed=7), far_bits, own_bits)
+    other = run(LaneView(params, seed=8), far_bits, own_bits)
+    assert np.array_equal(first[0], again[0]) and np.array_equal(first[1], again[1])
+    assert not np.array_equal(first[0], other[0])
+
+    drawn = np.array([LaneView(params, seed=seed).offsets for seed in range(300)])
+    assert np.std(drawn) == pytest.approx(params.offset_sigma, rel=0.12)
+
+
+def test_lane_view_noise_sigma(bits):
+    # Far bits all 1, so P(error) = P(noise < -0.13) with a 0.03 post-cursor
+    far_bits = np.ones(8000, int)
+    view = LaneView(hand(noise_rms=0.065), offsets=(0.0, 0.0), neighbours=False)
+    ours_rx, _ = run(view, far_bits, far_bits)
+    errors = np.mean(ours_rx[3:] == 0)
+    assert errors == pytest.approx(0.02275, rel=0.2)       # Q(2) for 0.13 / 0.065
+
+
+def test_lane_view_rejects_bad_words():
+    view = LaneView(hand())
+    with pytest.raises(ModelError, match="8 bits"):
+        view.step(EndInput((0, 1, 0)), EndInput())
+    with pytest.raises(ModelError, match="0 or 1"):
+        view.step(EndInput((0, 1, 0, 2, 0, 0, 0, 0)), EndInput())
+    with pytest.raises(ModelError, match="default"):
+        view.step(EndInput(codes=Codes(seg=0x0F)), EndInput())
+
+
+# ============================================================================
+# Oracles
+# ============================================================================
+
+@pytest.mark.parametrize("offset, centre", [(0.0, 48), (15e-12, 38), (-15e-12, 58)])
+def test_eye_centre_dly(offset, centre):
+    # The pure lane's eye spans +-0.5 UI, 20.8 codes, about its centre
+    params = model.synthetic(clock_offset_s=offset, **PURE)
+    assert model.eye_centre_dly(params, Codes(pk=0)) == centre
+    assert model.eye_centres_dly(params, Codes(pk=0))[1] == centre + 41
+
+
+def test_eye_centre_dly_dead_far_end():
+    assert model.eye_centre_dly(model.synthetic(far_dead=True), Codes()) is None
+
+
+def test_eye_centre_dly_in_lane_view():
+    params = model.synthetic(noise_rms=4e-3, clock_offset_s=12e-12)
+    centre = model.eye_centre_dly(params, Codes(pk=7))
+    rng = np.random.default_rng(2)
+    far_bits, own_bits = rng.integers(0, 2, 4000), rng.integers(0, 2, 4000)
+
+    def errors(dly):
+        codes = Codes(pk=7, dly=dly)
+        view = LaneView(params, offsets=(0.0, 0.0))
+        ours_rx, _ = run(view, far_bits, own_bits, codes=codes, far_codes=codes)
+        shift = min(range(view.latency - 2, view.latency + 3),
+                    key=lambda lag: np.sum(ours_rx[lag:] != far_bits[:len(far_bits) - lag]))
+        return np.sum(ours_rx[shift:] != far_bits[:len(far_bits) - shift])
+
+    assert errors(centre) == 0
+    assert errors(centre - 21) > 0 and errors(centre + 21) > 0
+
+
+@pytest.mark.parametrize("zero, landing", [(32, 32), (40, 40), (20.4, 20), (90, 63), (-10, 0)])
+def test_least_echo_rep(zero, landing):
+    params = model.synthetic(echo_zero_rep=zero, **PURE)
+    dly = model.echo_centre_dly(params, Codes(pk=4))
+    assert model.least_echo_rep(params, Codes(pk=4, dly=dly)) == landing
+
+
+def test_echo_centre_dly():
+    # Own flat top at 0.75 UI after our launch: 0.75 UI + 1 UI is code 58.3.
+    # Our data 0.24 UI later moves it by 10 codes, which brings the eye one
+    # UI earlier (code 26.7) inside the range with both edges.
+    params = model.synthetic(**PURE)
+    assert model.echo_centre_dly(params, Codes(pk=0)) == 58
+    assert model.echo_centre_dly(params, Codes(pk=0), phase_ui=0.24) == 26
+
+
+@pytest.mark.parametrize("isi, landing", [(0.28, 7), (0.12, 3), (0.7, 15)])
+def test_tallest_eye_pk(isi, landing):
+    params = model.synthetic(isi=isi, reflection=0.0, tail=0.0, next_v=0.0, fext_v=0.0)
+    assert model.tallest_eye_pk(params, Codes(dly=48)) == landing
+
+
+def test_eye_grows_with_every_pk():
+    params = model.synthetic(isi=0.7)
+    heights = [model.worst_eye_v(params, Codes(dly=48, pk=pk)) for pk in range(16)]
+    assert np.all(np.diff(heights) > 0)
+
+
+def test_worst_eye_by_hand():
+    # Cursors 0.144 and 0.04032 at pk 0: 0.144 - 0.04032
+    params = model.synthetic(**dict(PURE, isi=0.28))
+    assert model.worst_eye_v(params, Codes(pk=0, dly=48)) == pytest.approx(0.144 - 0.04032, abs=1e-9)
+
+
+def test_toggle_vos():
+    params = model.synthetic(offsets_v=(0.03, -0.03))
+    assert model.toggle_vos(params, "even") == 14         # 30 mV / 2.2 mV, a negative step
+    assert model.toggle_vos(params, "odd") == -14
+    assert model.toggle_vos(params, "even", offset_v=-0.044) == -20
+    assert model.toggle_vos(params, "odd", offset_v=-0.2) == -63
+    assert model.toggle_vos(params, "odd", offset_v=0.2) == 63
+    with pytest.raises(ModelError):
+        model.toggle_vos(model.synthetic(), "even")
+    with pytest.raises(ModelError):
+        model.toggle_vos(params, "both")
+
+
+def test_toggle_vos_in_lane_view():
+    params = model.synthetic(offsets_v=(0.03, -0.03), noise_rms=2e-3)
+    even, odd = model.toggle_vos(params, "even"), model.toggle_vos(params, "odd")
+    silent = np.zeros(4000, int)
+
+    def ones(vos_even, vos_odd):
+        view = LaneView(params, neighbours=False)
+        ours_rx, _ = run(view, silent, silent, codes=Codes(vos_even=vos_even, vos_odd=vos_odd),
+                         quiet=True, replica_quiet=True, far_quiet=True)
+        slots = np.arange(len(ours_rx)) % 2
+        return ours_rx[slots == 0].mean(), ours_rx[slots == 1].mean()
+
+    middle = ones(even, odd)
+    assert 0.2 < middle[0] < 0.8 and 0.2 < middle[1] < 0.8
+    assert ones(even - 5, odd - 5) == (0.0, 0.0)
+    assert ones(even + 5, odd + 5) == (1.0, 1.0)
