@@ -66,7 +66,7 @@ blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock
 # Logic
 # ============================================================================
 
-RTL         = $(sort $(wildcard rtl/*.sv))
+RTL         = rtl/lane_pkg.sv $(filter-out rtl/lane_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 REGS_HEADER ?= bringup/lane_regs.h
 
 lint:

@@ -38,7 +38,8 @@ module lane_ctrl (
     input  logic [3:0]  sb_in
 );
 
-    // Its 16 rotations all differ, in 8 bits or more
+    // Its 16 rotations all differ, in 8 bits or more, and so do those of its
+    // complement
     localparam logic [15:0] MARKER = 16'hF928;
 
     // ------------------------------------------------------------------------
@@ -122,6 +123,14 @@ module lane_ctrl (
     logic [1:0]  pattern;
     logic        training_replica_quiet;
     logic [15:0] word_out;
+    logic [15:0] own_sign;
+    logic [15:0] far_sign;
+
+    // The follower sends PRBS7 and the marker complemented. A checker set for
+    // the far end's polarity then fails on our own echo, which is PRBS7 too,
+    // so a dead far end can never pass for an eye.
+    assign own_sign = {16{!leader}};
+    assign far_sign = {16{leader}};
 
     prbs_gen generator (.clk(wclk), .rst_n(wrst_n), .word(prbs_word), .state(tx_state));
 
@@ -132,9 +141,9 @@ module lane_ctrl (
             replica_quiet <= 1'b1;
         end else begin
             case (pattern)
-                2'd1:    word_out <= prbs_word;
-                2'd2:    word_out <= MARKER;
-                2'd3:    word_out <= prbs ? prbs_word : tx_word;
+                2'd1:    word_out <= prbs_word ^ own_sign;
+                2'd2:    word_out <= MARKER ^ own_sign;
+                2'd3:    word_out <= prbs ? prbs_word ^ own_sign : tx_word;
                 default: word_out <= '0;
             endcase
             tx_quiet      <= quiet || pattern == 2'd0;
@@ -166,6 +175,7 @@ module lane_ctrl (
     logic        align_locked;
     logic        aligned_valid;
     logic [15:0] aligned_word;
+    logic        own_check;
 
     rx_stage receive (
         .rclk(rclk), .rrst_n(rrst_n), .rx_d(rx_d), .word(rclk_word), .write(rclk_write)
@@ -177,13 +187,14 @@ module lane_ctrl (
     );
 
     prbs_check check (
-        .clk(wclk), .rst_n(wrst_n), .valid(fifo_valid), .word(fifo_word), .relock(relock),
+        .clk(wclk), .rst_n(wrst_n), .valid(fifo_valid), .word(fifo_word),
+        .invert(own_check ? !leader : leader), .relock(relock),
         .checked_valid(checked_valid), .checked_word(checked_word), .errors(checked_errors),
         .predicted(predicted), .locked(locked), .flywheel(flywheel)
     );
 
-    word_aligner #(.MARKER(MARKER)) aligner (
-        .clk(wclk), .rst_n(wrst_n), .valid(fifo_valid), .word(fifo_word),
+    word_aligner aligner (
+        .clk(wclk), .rst_n(wrst_n), .valid(fifo_valid), .word(fifo_word), .marker(MARKER ^ far_sign),
         .search(align_search), .locked(align_locked),
         .aligned_valid(aligned_valid), .aligned_word(aligned_word)
     );
@@ -202,7 +213,7 @@ module lane_ctrl (
         .rep_we, .rep_out(rep_in), .pk_we, .pk_out(pk_in), .dly_we, .dly_out(dly_in),
         .vos_even_we, .vos_even_out(vos_even_in), .vos_odd_we, .vos_odd_out(vos_odd_in),
         .state, .fail, .lag,
-        .pattern, .replica_quiet(training_replica_quiet), .relock, .align_search
+        .pattern, .replica_quiet(training_replica_quiet), .own_check, .relock, .align_search
     );
 
     // ------------------------------------------------------------------------

@@ -2,11 +2,14 @@
 // prbs_check.sv  Self-synchronising PRBS7 checker with flywheel
 // ============================================================================
 
-module prbs_check (
+module prbs_check
+    import lane_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        valid,
     input  logic [15:0] word,
+    input  logic        invert,
     input  logic        relock,
     output logic        checked_valid,
     output logic [15:0] checked_word,
@@ -18,6 +21,7 @@ module prbs_check (
 
     localparam int LOCK_WORDS = 4;
 
+    logic [15:0] sense;
     logic [6:0]  history;
     logic [15:0] expected;
     logic [15:0] mismatch;
@@ -25,36 +29,19 @@ module prbs_check (
     logic [2:0]  clean_words;
     logic [22:0] flywheel_next;
 
+    // The check runs on the word as PRBS7, complemented when the sender
+    // complements it. The word and the prediction leave in line polarity.
+    assign sense = word ^ {16{invert}};
+
     // Self-synchronising check
     // Each bit is compared with bits n-6 and n-7 of the received stream
-    // itself. An all-zero word passes that check, so it is counted as
-    // sixteen errors to keep a dead or constant input from looking clean.
-    always_comb begin
-        logic [22:0] stream;
-        stream = {word, history};
-        for (int i = 0; i < 16; i++)
-            expected[i] = stream[i + 1] ^ stream[i];
-        mismatch = word ^ expected;
-        mismatch_count = '0;
-        for (int i = 0; i < 16; i++)
-            mismatch_count = mismatch_count + 5'(mismatch[i]);
-        if (word == '0)
-            mismatch_count = 5'd16;
-    end
-
-    // Flywheel
-    function automatic logic [22:0] advance(input logic [6:0] seed);
-        logic [6:0]  register;
-        logic [15:0] bits;
-        register = seed;
-        for (int i = 0; i < 16; i++) begin
-            bits[i]  = register[6] ^ register[5];
-            register = {register[5:0], bits[i]};
-        end
-        return {register, bits};
-    endfunction
-
-    assign flywheel_next = advance(flywheel);
+    // itself. An all-zero stream passes that check, so a word that is all
+    // zero or all one is counted as sixteen errors, which keeps a dead or
+    // constant input from looking clean.
+    assign expected       = {sense[9:0], history[6:1]} ^ {sense[8:0], history};
+    assign mismatch       = sense ^ expected;
+    assign mismatch_count = (word == '0 || word == '1) ? 5'd16 : ones(mismatch);
+    assign flywheel_next  = prbs_advance(flywheel);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -73,15 +60,15 @@ module prbs_check (
                 clean_words <= '0;
             end
             if (valid) begin
-                history      <= word[15:9];
+                history      <= sense[15:9];
                 checked_word <= word;
                 errors       <= mismatch_count;
                 if (locked && !relock) begin
-                    predicted <= flywheel_next[15:0];
                     flywheel  <= flywheel_next[22:16];
+                    predicted <= flywheel_next[15:0] ^ {16{invert}};
                 end else begin
+                    flywheel  <= {sense[9], sense[10], sense[11], sense[12], sense[13], sense[14], sense[15]};
                     predicted <= word;
-                    flywheel  <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
                     if (relock || mismatch_count != '0)
                         clean_words <= '0;
                     else if (clean_words == 3'(LOCK_WORDS - 1))

@@ -2,7 +2,9 @@
 // train_seq.sv  Training sequencer of one lane
 // ============================================================================
 
-module train_seq (
+module train_seq
+    import lane_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
 
@@ -48,6 +50,7 @@ module train_seq (
     // Pattern and receive path
     output logic [1:0]  pattern,
     output logic        replica_quiet,
+    output logic        own_check,
     output logic        relock,
     output logic        align_search
 );
@@ -76,8 +79,9 @@ module train_seq (
     localparam int TRIM_WORDS    = 64;
     localparam int TRIM_SETTLED  = 16;
     localparam int TRIM_PINNED   = 8;
-    localparam int GUARD_STEPS   = 16;
+    localparam int GUARD_STEPS   = 8;
     localparam int GUARD_TRIP    = 32;
+    localparam int MIN_RUN       = 4;
     localparam int MIN_EYE_STEPS = 6;
     localparam int MIDDLE_PK     = 8;
     localparam int LAST_CODE     = 127;
@@ -145,26 +149,18 @@ module train_seq (
     endfunction
 
     // ------------------------------------------------------------------------
-    // Word statistics
+    // Phases
     // ------------------------------------------------------------------------
-    // Even word bits come from the even slicer, odd bits from the odd one.
 
-    logic [3:0]        even_ones;
-    logic [3:0]        odd_ones;
-    logic [3:0]        even_agree;
-    logic signed [4:0] vote;
+    typedef enum logic [4:0] {
+        IDLE, READY, WAIT, BEGIN,
+        OFFSET, OFFSET_LOW, OFFSET_HIGH, SCAN, LOCK, LAG, TRIM, QUIET,
+        EYE_CENTRE, EYE_UP, EYE_DOWN, EYE_DONE, PEAK_CHECK,
+        EDGE_HOME, EDGE_LOW, EDGE_HIGH,
+        ALIGN, MISSION, FAILED
+    } phase_t;
 
-    always_comb begin
-        even_ones  = '0;
-        odd_ones   = '0;
-        even_agree = '0;
-        for (int i = 0; i < 8; i++) begin
-            even_ones  = even_ones  + 4'(word[2 * i]);
-            odd_ones   = odd_ones   + 4'(word[2 * i + 1]);
-            even_agree = even_agree + 4'(word[2 * i] == predicted[2 * i]);
-        end
-        vote = $signed({1'b0, even_agree}) - 5'sd4;
-    end
+    phase_t             phase;
 
     // ------------------------------------------------------------------------
     // Window measurement
@@ -180,6 +176,7 @@ module train_seq (
     logic [19:0]        sum_errors;
     logic [19:0]        sum_even;
     logic [19:0]        sum_odd;
+    logic [19:0]        sum_odd_one;
     logic signed [15:0] sum_vote;
     logic [19:0]        window_words;
 
@@ -194,6 +191,7 @@ module train_seq (
             sum_errors  <= '0;
             sum_even    <= '0;
             sum_odd     <= '0;
+            sum_odd_one <= '0;
             sum_vote    <= '0;
         end else begin
             measured <= 1'b0;
@@ -204,15 +202,25 @@ module train_seq (
                 sum_errors  <= '0;
                 sum_even    <= '0;
                 sum_odd     <= '0;
+                sum_odd_one <= '0;
                 sum_vote    <= '0;
             end else if (measuring && word_valid) begin
                 if (settle_left != '0) begin
                     settle_left <= settle_left - 6'd1;
                 end else begin
+                    // Even word bits come from the even slicer, odd bits
+                    // from the odd one. Only the counts that a phase uses are
+                    // formed.
                     sum_errors <= sum_errors + 20'(errors);
-                    sum_even   <= sum_even + 20'(even_ones);
-                    sum_odd    <= sum_odd + 20'(odd_ones);
-                    sum_vote   <= sum_vote + 16'(vote);
+                    if (phase == OFFSET || phase == OFFSET_LOW || phase == OFFSET_HIGH) begin
+                        sum_even <= sum_even + 20'(ones(word & 16'h5555));
+                        sum_odd  <= sum_odd + 20'(ones(word & 16'hAAAA));
+                    end
+                    if (phase == TRIM) begin
+                        sum_odd     <= sum_odd + 20'(ones(word & 16'hAAAA));
+                        sum_odd_one <= sum_odd_one + 20'(ones(word & predicted & 16'hAAAA));
+                        sum_vote    <= sum_vote + 16'(ones(~(word ^ predicted) & 16'h5555)) - 16'sd4;
+                    end
                     words_left <= words_left - 20'd1;
                     if (words_left == 20'd1) begin
                         measuring <= 1'b0;
@@ -257,15 +265,6 @@ module train_seq (
     // Sequencer
     // ------------------------------------------------------------------------
 
-    typedef enum logic [4:0] {
-        IDLE, READY, WAIT, BEGIN,
-        OFFSET, SCAN, LOCK, LAG, TRIM, QUIET,
-        EYE_UP, EYE_DOWN, EYE_DONE, PEAK_CHECK,
-        EDGE_HOME, EDGE_LOW, EDGE_HIGH,
-        ALIGN, MISSION, FAILED
-    } phase_t;
-
-    phase_t             phase;
     logic               joined;
     logic [3:0]         my_slot;
     logic [3:0]         far_slot;
@@ -278,10 +277,8 @@ module train_seq (
     logic               in_run;
     logic               run_open;
     logic [6:0]         run_start;
-    logic [6:0]         best_start;
-    logic [7:0]         best_length;
     logic [7:0]         run_length;
-    logic               run_closes;
+    logic               eye_found;
     logic [6:0]         low_edge;
 
     logic [2:0]         sar_bit;
@@ -289,6 +286,12 @@ module train_seq (
     logic [6:0]         sar_odd;
     logic [6:0]         result_even;
     logic [6:0]         result_odd;
+    logic [19:0]        offset_words;
+    logic [19:0]        offset_half;
+    logic [19:0]        low_even;
+    logic [19:0]        low_odd;
+    logic               nearer_even;
+    logic               nearer_odd;
 
     logic [5:0]         trim_reference;
     logic [4:0]         settled;
@@ -297,13 +300,23 @@ module train_seq (
     logic               rep_up;
     logic               rep_down;
     logic               rep_pushed;
+    logic               far_live;
     logic [5:0]         trim_distance;
 
     logic signed [8:0]  centre_even;
     logic signed [8:0]  centre_odd;
-    logic [6:0]         shift;
-    logic signed [8:0]  eye_top;
-    logic signed [8:0]  eye_bottom;
+    logic [7:0]         search_low;
+    logic [7:0]         search_high;
+    logic [7:0]         search_mid;
+    logic [7:0]         next_low;
+    logic [7:0]         next_high;
+    logic [7:0]         next_mid;
+    logic               searching;
+    logic [7:0]         room_up;
+    logic [7:0]         room_down;
+    logic               eye_closed;
+    logic [7:0]         eye_top;
+    logic [7:0]         eye_bottom;
     logic signed [8:0]  eye_height;
     logic signed [8:0]  eye_offset;
     logic [3:0]         pk_index;
@@ -316,8 +329,9 @@ module train_seq (
     logic [6:0]         lag_target;
     logic [6:0]         lag_count;
 
-    assign my_slot  = slot_of(step, leader);
-    assign far_slot = slot_of(far_step, !leader);
+    assign my_slot   = slot_of(step, leader);
+    assign far_slot  = slot_of(far_step, !leader);
+    assign own_check = step == 4'd3 || step == 4'd4;
 
     // The far end has left the sequence (reset, failure or restart) when it
     // shows step 0 or 1, or falls two slots behind, once both ends have met
@@ -327,14 +341,29 @@ module train_seq (
     assign errored = sum_errors != '0;
 
     // Offset search
-    assign result_even = sum_even > (window_words << 2) ? sar_even | (7'd1 << sar_bit) : sar_even;
-    assign result_odd  = sum_odd  > (window_words << 2) ? sar_odd  | (7'd1 << sar_bit) : sar_odd;
+    // A lower code raises the threshold (the slicer's vsign), so a window with
+    // more zeros than ones puts the toggle point above the trial code and the
+    // trial bit is kept.
+    assign offset_words = window_words << 2;
+    assign offset_half  = window_words << 4;
+    assign result_even  = sum_even < offset_half ? sar_even | (7'd1 << sar_bit) : sar_even;
+    assign result_odd   = sum_odd  < offset_half ? sar_odd  | (7'd1 << sar_bit) : sar_odd;
+
+    // The toggle point lies between the code found and the next one up, and
+    // the one whose count of ones is nearer half is kept.
+    assign nearer_even = distance(sum_even, offset_half) < distance(low_even, offset_half);
+    assign nearer_odd  = distance(sum_odd, offset_half)  < distance(low_odd, offset_half);
+
+    function automatic logic [19:0] distance(input logic [19:0] count, input logic [19:0] half);
+        return count > half ? count - half : half - count;
+    endfunction
 
     // Phase scan
     assign run_length = {1'b0, scan_code} - {1'b0, run_start};
-    assign run_closes = errored && in_run && !run_open && run_length > best_length;
+    assign eye_found  = errored && in_run && !run_open && run_length >= 8'(MIN_RUN);
 
     // Echo trim
+    assign far_live   = sum_odd_one > 20'(GUARD_TRIP) && sum_odd - sum_odd_one > 20'(GUARD_TRIP);
     assign rep_up     = sum_vote > 16'sd0;
     assign rep_down   = sum_vote < 16'sd0;
     assign rep_pushed = (rep == 6'd63 && rep_up) || (rep == 6'd0 && rep_down);
@@ -349,19 +378,18 @@ module train_seq (
     end
 
     // Vertical eye
-    assign eye_height = eye_top < 0 ? 9'sd0 : eye_top + eye_bottom + 9'sd1;
-    assign eye_offset = (eye_top - eye_bottom) >>> 1;
+    // Each edge is found by bisection between the last open code and the
+    // first one known to be closed, which is one past the end of the range.
+    assign search_mid = (search_low + search_high) >> 1;
+    assign next_low   = errored ? search_low : search_mid;
+    assign next_high  = errored ? search_mid : search_high;
+    assign next_mid   = (next_low + next_high) >> 1;
+    assign searching  = next_high - next_low > 8'd1;
+    assign room_up    = 8'(9'sd63 - (centre_even > centre_odd ? centre_even : centre_odd));
+    assign room_down  = 8'(9'sd63 + (centre_even < centre_odd ? centre_even : centre_odd));
+    assign eye_height = eye_closed ? 9'sd0 : $signed({1'b0, eye_top}) + $signed({1'b0, eye_bottom}) + 9'sd1;
+    assign eye_offset = ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
     assign taller     = eye_height > best_height;
-
-    function automatic logic room_above(input logic signed [8:0] even, input logic signed [8:0] odd,
-                                        input logic [6:0] by);
-        room_above = even + $signed({2'b00, by}) < 9'sd63 && odd + $signed({2'b00, by}) < 9'sd63;
-    endfunction
-
-    function automatic logic room_below(input logic signed [8:0] even, input logic signed [8:0] odd,
-                                        input logic [6:0] by);
-        room_below = even - $signed({2'b00, by}) > -9'sd63 && odd - $signed({2'b00, by}) > -9'sd63;
-    endfunction
 
     function automatic logic signed [8:0] offset_value(input logic [6:0] result);
         offset_value = $signed({2'b00, result}) - 9'sd64;
@@ -455,18 +483,20 @@ module train_seq (
             in_run         <= 1'b0;
             run_open       <= 1'b0;
             run_start      <= '0;
-            best_start     <= '0;
-            best_length    <= '0;
             low_edge       <= '0;
             sar_bit        <= '0;
             sar_even       <= '0;
             sar_odd        <= '0;
+            low_even       <= '0;
+            low_odd        <= '0;
             trim_reference <= '0;
             settled        <= '0;
             pinned         <= '0;
             centre_even    <= '0;
             centre_odd     <= '0;
-            shift          <= '0;
+            search_low     <= '0;
+            search_high    <= '0;
+            eye_closed     <= 1'b0;
             eye_top        <= '0;
             eye_bottom     <= '0;
             pk_index       <= '0;
@@ -530,7 +560,7 @@ module train_seq (
                     // handshake and the lane still holds the old one.
                     BEGIN: begin
                         joined <= 1'b1;
-                        window(6'(SETTLE_STEP), window_words);
+                        window(6'(SETTLE_STEP), step == 4'd2 ? offset_words : window_words);
                         case (step)
                             4'd2: begin
                                 pattern       <= PATTERN_QUIET;
@@ -547,7 +577,6 @@ module train_seq (
                                 relock        <= 1'b1;
                                 scan_code     <= '0;
                                 in_run        <= 1'b0;
-                                best_length   <= '0;
                                 set_dly('0);
                                 phase         <= SCAN;
                             end
@@ -557,7 +586,7 @@ module train_seq (
                                 trim_reference <= rep;
                                 settled        <= '0;
                                 pinned         <= '0;
-                                set_vos(centre_even, centre_odd + 9'(GUARD_STEPS));
+                                set_vos(centre_even, centre_odd - 9'(GUARD_STEPS));
                                 window(6'(SETTLE_STEP), 20'(TRIM_WORDS));
                                 phase          <= TRIM;
                             end
@@ -574,7 +603,6 @@ module train_seq (
                                 pk_out        <= 4'(MIDDLE_PK);
                                 scan_code     <= '0;
                                 in_run        <= 1'b0;
-                                best_length   <= '0;
                                 set_dly('0);
                                 phase         <= SCAN;
                             end
@@ -583,11 +611,10 @@ module train_seq (
                                 best_pk     <= 4'(MIDDLE_PK);
                                 best_height <= '0;
                                 best_offset <= '0;
-                                shift       <= '0;
                                 pk_we       <= 1'b1;
                                 pk_out      <= '0;
                                 set_vos(centre_even, centre_odd);
-                                phase       <= EYE_UP;
+                                phase       <= EYE_CENTRE;
                             end
                             4'd8: begin
                                 scan_code <= dly;
@@ -616,24 +643,39 @@ module train_seq (
                             sar_bit <= sar_bit - 3'd1;
                             set_vos(offset_value(result_even | (7'd1 << (sar_bit - 3'd1))),
                                     offset_value(result_odd  | (7'd1 << (sar_bit - 3'd1))));
-                            window(6'(SETTLE_CODE), window_words);
+                            window(6'(SETTLE_CODE), offset_words);
                         end else if (result_even == 7'd0 || result_even == 7'd127 ||
                                      result_odd  == 7'd0 || result_odd  == 7'd127) begin
                             give_up(CAUSE_RANGE);
                         end else begin
-                            centre_even <= offset_value(result_even);
-                            centre_odd  <= offset_value(result_odd);
                             set_vos(offset_value(result_even), offset_value(result_odd));
-                            advance(next_step(step, leader));
+                            window(6'(SETTLE_CODE), offset_words);
+                            phase <= OFFSET_LOW;
                         end
                     end
 
+                    OFFSET_LOW: if (measured) begin
+                        low_even <= sum_even;
+                        low_odd  <= sum_odd;
+                        set_vos(offset_value(sar_even) + 9'sd1, offset_value(sar_odd) + 9'sd1);
+                        window(6'(SETTLE_CODE), offset_words);
+                        phase <= OFFSET_HIGH;
+                    end
+
+                    OFFSET_HIGH: if (measured) begin
+                        centre_even <= offset_value(sar_even) + (nearer_even ? 9'sd1 : 9'sd0);
+                        centre_odd  <= offset_value(sar_odd)  + (nearer_odd  ? 9'sd1 : 9'sd0);
+                        set_vos(offset_value(sar_even) + (nearer_even ? 9'sd1 : 9'sd0),
+                                offset_value(sar_odd)  + (nearer_odd  ? 9'sd1 : 9'sd0));
+                        advance(next_step(step, leader));
+                    end
+
                     // --------------------------------------------------------
-                    // Steps 3 and 6, phase scan over the whole dly range
+                    // Steps 3 and 6, phase scan from dly 0
                     // --------------------------------------------------------
-                    // The widest error-free run with errors on both sides is
-                    // kept. A run that touches either end of the range has
-                    // only one edge and is never kept.
+                    // The first error-free run of MIN_RUN codes or more with
+                    // errors on both sides is kept. A run that starts at code
+                    // 0 has no early edge and is passed over.
                     SCAN: if (measured) begin
                         if (!errored && !in_run) begin
                             in_run    <= 1'b1;
@@ -642,21 +684,8 @@ module train_seq (
                         end
                         if (errored)
                             in_run <= 1'b0;
-                        if (run_closes) begin
-                            best_start  <= run_start;
-                            best_length <= run_length;
-                        end
-                        if (scan_code != 7'(LAST_CODE)) begin
-                            scan_code <= scan_code + 7'd1;
-                            set_dly(scan_code + 7'd1);
-                            window(6'(SETTLE_CODE), window_words);
-                        end else if (best_length == '0 && !run_closes) begin
-                            give_up(CAUSE_RANGE);
-                        end else begin
-                            if (run_closes)
-                                set_dly(run_start + run_length[7:1]);
-                            else
-                                set_dly(best_start + best_length[7:1]);
+                        if (eye_found) begin
+                            set_dly(run_start + 7'((run_length - 8'd1) >> 1));
                             if (step == 4'd3) begin
                                 relock <= 1'b1;
                                 window(6'(SETTLE_CODE), 20'd1);
@@ -664,6 +693,12 @@ module train_seq (
                             end else begin
                                 advance(next_step(step, leader));
                             end
+                        end else if (scan_code == 7'(LAST_CODE)) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            scan_code <= scan_code + 7'd1;
+                            set_dly(scan_code + 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
                         end
                     end
 
@@ -701,16 +736,23 @@ module train_seq (
                     // --------------------------------------------------------
                     // Sign-sign update from the even slicer, which agrees with
                     // our own data at the lag while the replica is too weak.
-                    // The odd slicer sits at the guard level, where the far
-                    // end sending or an excessive residual trips it.
+                    // The odd slicer sits GUARD_STEPS above its toggle point.
+                    // Our own residual crosses that level on bits of one own
+                    // value only, while the far end sending crosses it on
+                    // both, which trips the guard at once. A residual still
+                    // above the guard when rep has settled trips it too.
                     TRIM: if (measured) begin
-                        if (sum_odd > 20'(GUARD_TRIP)) begin
+                        if (far_live) begin
                             give_up(CAUSE_GUARD);
                         end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
                             give_up(CAUSE_RANGE);
                         end else if (trim_distance <= 6'd1 && settled == 5'(TRIM_SETTLED - 1)) begin
-                            set_vos(centre_even, centre_odd);
-                            advance(next_step(step, leader));
+                            if (sum_odd > 20'(GUARD_TRIP)) begin
+                                give_up(CAUSE_GUARD);
+                            end else begin
+                                set_vos(centre_even, centre_odd);
+                                advance(next_step(step, leader));
+                            end
                         end else begin
                             pinned <= rep_pushed ? pinned + 4'd1 : '0;
                             if (trim_distance <= 6'd1) begin
@@ -739,34 +781,45 @@ module train_seq (
                     // Both thresholds move together from their centres, up
                     // until errors appear and then down, and stop at the ends
                     // of the vos range.
+                    EYE_CENTRE: if (measured) begin
+                        eye_closed <= errored;
+                        eye_top    <= '0;
+                        eye_bottom <= '0;
+                        if (errored) begin
+                            phase <= EYE_DONE;
+                        end else begin
+                            search_low  <= '0;
+                            search_high <= room_up + 8'd1;
+                            set_vos(centre_even + 9'((room_up + 8'd1) >> 1), centre_odd + 9'((room_up + 8'd1) >> 1));
+                            window(6'(SETTLE_CODE), window_words);
+                            phase <= EYE_UP;
+                        end
+                    end
+
                     EYE_UP: if (measured) begin
-                        if (!errored && room_above(centre_even, centre_odd, shift)) begin
-                            shift <= shift + 7'd1;
-                            set_vos(centre_even + $signed({2'b00, shift}) + 9'sd1,
-                                    centre_odd  + $signed({2'b00, shift}) + 9'sd1);
+                        if (searching) begin
+                            search_low  <= next_low;
+                            search_high <= next_high;
+                            set_vos(centre_even + 9'(next_mid), centre_odd + 9'(next_mid));
                             window(6'(SETTLE_CODE), window_words);
                         end else begin
-                            eye_top    <= $signed({2'b00, shift}) - (errored ? 9'sd1 : 9'sd0);
-                            eye_bottom <= '0;
-                            if ((errored && shift == '0) || !room_below(centre_even, centre_odd, '0)) begin
-                                phase <= EYE_DONE;
-                            end else begin
-                                shift <= 7'd1;
-                                set_vos(centre_even - 9'sd1, centre_odd - 9'sd1);
-                                window(6'(SETTLE_CODE), window_words);
-                                phase <= EYE_DOWN;
-                            end
+                            eye_top     <= next_low;
+                            search_low  <= '0;
+                            search_high <= room_down + 8'd1;
+                            set_vos(centre_even - 9'((room_down + 8'd1) >> 1), centre_odd - 9'((room_down + 8'd1) >> 1));
+                            window(6'(SETTLE_CODE), window_words);
+                            phase <= EYE_DOWN;
                         end
                     end
 
                     EYE_DOWN: if (measured) begin
-                        if (!errored && room_below(centre_even, centre_odd, shift)) begin
-                            shift <= shift + 7'd1;
-                            set_vos(centre_even - $signed({2'b00, shift}) - 9'sd1,
-                                    centre_odd  - $signed({2'b00, shift}) - 9'sd1);
+                        if (searching) begin
+                            search_low  <= next_low;
+                            search_high <= next_high;
+                            set_vos(centre_even - 9'(next_mid), centre_odd - 9'(next_mid));
                             window(6'(SETTLE_CODE), window_words);
                         end else begin
-                            eye_bottom <= $signed({2'b00, shift}) - (errored ? 9'sd1 : 9'sd0);
+                            eye_bottom <= next_low;
                             phase      <= EYE_DONE;
                         end
                     end
@@ -783,10 +836,9 @@ module train_seq (
                                 pk_index <= pk_index + 4'd1;
                                 pk_we    <= 1'b1;
                                 pk_out   <= pk_index + 4'd1;
-                                shift    <= '0;
                                 set_vos(centre_even, centre_odd);
                                 window(6'(SETTLE_CODE), window_words);
-                                phase    <= EYE_UP;
+                                phase    <= EYE_CENTRE;
                             end else begin
                                 pk_we  <= 1'b1;
                                 pk_out <= taller ? pk_index : best_pk;
@@ -853,9 +905,8 @@ module train_seq (
                                 phase <= EDGE_HIGH;
                             end else begin
                                 set_dly(7'(({1'b0, errored ? scan_code + 7'd1 : scan_code} + 8'(LAST_CODE)) >> 1));
-                                shift <= '0;
                                 window(6'(SETTLE_CODE), window_words);
-                                phase <= EYE_UP;
+                                phase <= EYE_CENTRE;
                             end
                         end
                     end
@@ -867,9 +918,8 @@ module train_seq (
                             window(6'(SETTLE_CODE), window_words);
                         end else begin
                             set_dly(7'(({1'b0, low_edge} + {1'b0, errored ? scan_code - 7'd1 : scan_code}) >> 1));
-                            shift <= '0;
                             window(6'(SETTLE_CODE), window_words);
-                            phase <= EYE_UP;
+                            phase <= EYE_CENTRE;
                         end
                     end
 

@@ -2,13 +2,12 @@
 // word_aligner.sv  Marker search and 16-of-32 bit word select
 // ============================================================================
 
-module word_aligner #(
-    parameter logic [15:0] MARKER = 16'h0000
-) (
+module word_aligner (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        valid,
     input  logic [15:0] word,
+    input  logic [15:0] marker,
     input  logic        search,
     output logic        locked,
     output logic        aligned_valid,
@@ -32,18 +31,15 @@ module word_aligner #(
     // first k bits of the current word.
     assign window = {word, previous};
 
-    always_comb begin
-        hit        = 1'b0;
-        hit_offset = '0;
-        for (int k = 0; k < 16; k++)
-            hits[k] = (window[k +: 16] == MARKER);
-        for (int k = 15; k >= 0; k--) begin
-            if (hits[k]) begin
-                hit        = 1'b1;
-                hit_offset = 4'(k);
-            end
-        end
+    for (genvar k = 0; k < 16; k++) begin : offset_match
+        assign hits[k] = window[k +: 16] == marker;
     end
+
+    // Only one rotation of the marker can match, so the offset is encoded
+    // from the hits directly. Noise that makes several hits gives a wrong
+    // offset, which the run of equal matches rejects.
+    assign hit        = hits != '0;
+    assign hit_offset = {|(hits & 16'hFF00), |(hits & 16'hF0F0), |(hits & 16'hCCCC), |(hits & 16'hAAAA)};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

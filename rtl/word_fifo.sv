@@ -98,11 +98,7 @@ module word_fifo (
     endfunction
 
     function automatic logic [3:0] gray_to_binary(input logic [3:0] value);
-        logic [3:0] result;
-        result[3] = value[3];
-        for (int i = 2; i >= 0; i--)
-            result[i] = result[i + 1] ^ value[i];
-        return result;
+        return {value[3], ^value[3:2], ^value[3:1], ^value[3:0]};
     endfunction
 
 endmodule

@@ -69,13 +69,19 @@ def test_missing_map_fails(tmp_path):
 # RTL in Icarus
 # ============================================================================
 
+def rtl_sources():
+    """The package first, then every module."""
+    package = ROOT / "rtl" / "lane_pkg.sv"
+    return [package] + sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package)
+
+
 def test_rtl_matches_map(tmp_path):
     from cocotb_tools.runner import get_results, get_runner
 
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
     runner = get_runner("icarus")
-    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="link_top",
+    runner.build(sources=rtl_sources(), hdl_toplevel="link_top",
                  build_dir=tmp_path, timescale=("1ps", "1ps"), build_args=["-g2012"])
     results = runner.test(hdl_toplevel="link_top", test_module="test_registers",
                           test_dir=Path(__file__).parent, build_dir=tmp_path,
