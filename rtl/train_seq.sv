@@ -74,7 +74,7 @@ module train_seq
     localparam logic [3:0] STATE_FAILED  = 4'd15;
 
     localparam int READY_WORDS   = 16;
-    localparam int SETTLE_CODE   = 12;
+    localparam int SETTLE_CODE   = 16;
     localparam int SETTLE_STEP   = 32;
     localparam int TRIM_WORDS    = 64;
     localparam int TRIM_SETTLED  = 16;
@@ -82,6 +82,7 @@ module train_seq
     localparam int GUARD_STEPS   = 8;
     localparam int GUARD_TRIP    = 32;
     localparam int MIN_RUN       = 4;
+    localparam int WIDTH_MARGIN  = 3;
     localparam int MIN_EYE_STEPS = 6;
     localparam int MIDDLE_PK     = 8;
     localparam int LAST_CODE     = 127;
@@ -156,7 +157,6 @@ module train_seq
         IDLE, READY, WAIT, BEGIN,
         OFFSET, OFFSET_LOW, OFFSET_HIGH, SCAN, LOCK, LAG, TRIM, QUIET,
         EYE_CENTRE, EYE_UP, EYE_DOWN, EYE_DONE, PEAK_CHECK,
-        EDGE_HOME, EDGE_LOW, EDGE_HIGH,
         ALIGN, MISSION, FAILED
     } phase_t;
 
@@ -279,7 +279,9 @@ module train_seq
     logic [6:0]         run_start;
     logic [7:0]         run_length;
     logic               eye_found;
-    logic [6:0]         low_edge;
+    logic               across;
+    logic [7:0]         dly_guess_top;
+    logic [7:0]         dly_guess_bottom;
 
     logic [2:0]         sar_bit;
     logic [6:0]         sar_even;
@@ -305,15 +307,22 @@ module train_seq
 
     logic signed [8:0]  centre_even;
     logic signed [8:0]  centre_odd;
-    logic [7:0]         search_low;
-    logic [7:0]         search_high;
-    logic [7:0]         search_mid;
-    logic [7:0]         next_low;
-    logic [7:0]         next_high;
-    logic [7:0]         next_mid;
-    logic               searching;
+    logic [19:0]        eye_words;
+    logic [7:0]         walk_point;
+    logic               walk_first;
+    logic               walk_rising;
+    logic [7:0]         walk_room;
+    logic               walk_done;
+    logic [7:0]         walk_edge;
+    logic [7:0]         walk_next;
+    logic [7:0]         guess_top;
+    logic [7:0]         guess_bottom;
     logic [7:0]         room_up;
     logic [7:0]         room_down;
+    logic [7:0]         span_up;
+    logic [7:0]         span_down;
+    logic [7:0]         start_up;
+    logic [7:0]         start_down;
     logic               eye_closed;
     logic [7:0]         eye_top;
     logic [7:0]         eye_bottom;
@@ -377,14 +386,54 @@ module train_seq
                                                   : trim_reference - rep_next;
     end
 
-    // Vertical eye
-    // Each edge is found by bisection between the last open code and the
-    // first one known to be closed, which is one past the end of the range.
-    assign search_mid = (search_low + search_high) >> 1;
-    assign next_low   = errored ? search_low : search_mid;
-    assign next_high  = errored ? search_mid : search_high;
-    assign next_mid   = (next_low + next_high) >> 1;
-    assign searching  = next_high - next_low > 8'd1;
+    // Eye edges
+    // Each edge is walked one code at a time from a first guess, outward
+    // while the eye is open and inward while it is closed, in dly (across)
+    // or in vos. The guess is the edge found before, which a change of pk
+    // moves by a few codes at most. One past the end of a range counts as
+    // closed. The walks take four scan windows a point, because a short
+    // window passes codes where the worst PRBS7 patterns fail only now and
+    // then, which pulls the centre toward the softer edge.
+    assign eye_words  = window_words << 2;
+    assign span_up    = across ? 8'(7'(LAST_CODE) - home) : room_up;
+    assign span_down  = across ? {1'b0, home} : room_down;
+    assign start_up   = walk_start(across ? dly_guess_top : guess_top, span_up);
+    assign start_down = walk_start(across ? dly_guess_bottom : guess_bottom, span_down);
+    assign walk_room  = phase == EYE_DOWN ? span_down : span_up;
+
+    always_comb begin
+        walk_done = 1'b0;
+        walk_edge = walk_point;
+        walk_next = walk_point;
+        if (!errored) begin
+            if (!walk_first && !walk_rising)
+                walk_done = 1'b1;
+            else if (walk_point >= walk_room)
+                walk_done = 1'b1;
+            else
+                walk_next = walk_point + 8'd1;
+        end else begin
+            if (!walk_first && walk_rising) begin
+                walk_done = 1'b1;
+                walk_edge = walk_point - 8'd1;
+            end else if (walk_point <= 8'd1) begin
+                walk_done = 1'b1;
+                walk_edge = '0;
+            end else begin
+                walk_next = walk_point - 8'd1;
+            end
+        end
+    end
+
+    function automatic logic [7:0] walk_start(input logic [7:0] guess, input logic [7:0] room);
+        if (guess > room)
+            walk_start = room;
+        else if (guess == '0)
+            walk_start = 8'd1;
+        else
+            walk_start = guess;
+    endfunction
+
     assign room_up    = 8'(9'sd63 - (centre_even > centre_odd ? centre_even : centre_odd));
     assign room_down  = 8'(9'sd63 + (centre_even < centre_odd ? centre_even : centre_odd));
     assign eye_height = eye_closed ? 9'sd0 : $signed({1'b0, eye_top}) + $signed({1'b0, eye_bottom}) + 9'sd1;
@@ -450,6 +499,26 @@ module train_seq
         vos_odd_out  <= vos_code(odd);
     endtask
 
+    // Walks in dly judge each code with the even slicer WIDTH_MARGIN steps to
+    // one side of its centre and the odd slicer as far to the other. Both
+    // slicers see the same patterns, so the eye width is taken at a height of
+    // two margins, where the worst PRBS7 patterns close the eye by themselves
+    // rather than by a rare noise sample.
+    task automatic set_margin();
+        set_vos(centre_even + 9'(WIDTH_MARGIN), centre_odd - 9'(WIDTH_MARGIN));
+    endtask
+
+    // One point of an edge walk, above or below the centre
+    task automatic probe(input logic [7:0] point, input logic upward);
+        if (across)
+            set_dly(upward ? home + 7'(point) : home - 7'(point));
+        else if (upward)
+            set_vos(centre_even + 9'(point), centre_odd + 9'(point));
+        else
+            set_vos(centre_even - 9'(point), centre_odd - 9'(point));
+        window(6'(SETTLE_CODE), eye_words);
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase          <= IDLE;
@@ -483,7 +552,9 @@ module train_seq
             in_run         <= 1'b0;
             run_open       <= 1'b0;
             run_start      <= '0;
-            low_edge       <= '0;
+            across         <= 1'b0;
+            dly_guess_top    <= '0;
+            dly_guess_bottom <= '0;
             sar_bit        <= '0;
             sar_even       <= '0;
             sar_odd        <= '0;
@@ -494,8 +565,11 @@ module train_seq
             pinned         <= '0;
             centre_even    <= '0;
             centre_odd     <= '0;
-            search_low     <= '0;
-            search_high    <= '0;
+            walk_point     <= '0;
+            walk_first     <= 1'b0;
+            walk_rising    <= 1'b0;
+            guess_top      <= '0;
+            guess_bottom   <= '0;
             eye_closed     <= 1'b0;
             eye_top        <= '0;
             eye_bottom     <= '0;
@@ -611,15 +685,23 @@ module train_seq
                                 best_pk     <= 4'(MIDDLE_PK);
                                 best_height <= '0;
                                 best_offset <= '0;
+                                guess_top    <= 8'd16;
+                                guess_bottom <= 8'd16;
+                                across       <= 1'b0;
                                 pk_we       <= 1'b1;
                                 pk_out      <= '0;
                                 set_vos(centre_even, centre_odd);
+                                window(6'(SETTLE_STEP), eye_words);
                                 phase       <= EYE_CENTRE;
                             end
                             4'd8: begin
-                                scan_code <= dly;
-                                home      <= dly;
-                                phase     <= EDGE_HOME;
+                                home         <= dly;
+                                across       <= 1'b1;
+                                set_margin();
+                                guess_top    <= 8'((best_height - 9'sd1) >>> 1);
+                                guess_bottom <= 8'((best_height - 9'sd1) >>> 1);
+                                window(6'(SETTLE_STEP), eye_words);
+                                phase        <= EYE_CENTRE;
                             end
                             default: begin
                                 pattern      <= PATTERN_MARKER;
@@ -691,7 +773,13 @@ module train_seq
                                 window(6'(SETTLE_CODE), 20'd1);
                                 phase  <= LOCK;
                             end else begin
-                                advance(next_step(step, leader));
+                                home             <= run_start + 7'((run_length - 8'd1) >> 1);
+                                dly_guess_bottom <= 8'((run_length - 8'd1) >> 1);
+                                dly_guess_top    <= 8'(run_length >> 1);
+                                across           <= 1'b1;
+                                set_margin();
+                                window(6'(SETTLE_CODE), eye_words);
+                                phase            <= EYE_CENTRE;
                             end
                         end else if (scan_code == 7'(LAST_CODE)) begin
                             give_up(CAUSE_RANGE);
@@ -785,59 +873,89 @@ module train_seq
                         eye_closed <= errored;
                         eye_top    <= '0;
                         eye_bottom <= '0;
+                        walk_first <= 1'b1;
                         if (errored) begin
                             phase <= EYE_DONE;
-                        end else begin
-                            search_low  <= '0;
-                            search_high <= room_up + 8'd1;
-                            set_vos(centre_even + 9'((room_up + 8'd1) >> 1), centre_odd + 9'((room_up + 8'd1) >> 1));
-                            window(6'(SETTLE_CODE), window_words);
+                        end else if (span_up != '0) begin
+                            walk_point <= start_up;
+                            probe(start_up, 1'b1);
                             phase <= EYE_UP;
+                        end else if (span_down != '0) begin
+                            walk_point <= start_down;
+                            probe(start_down, 1'b0);
+                            phase <= EYE_DOWN;
+                        end else begin
+                            phase <= EYE_DONE;
                         end
                     end
 
                     EYE_UP: if (measured) begin
-                        if (searching) begin
-                            search_low  <= next_low;
-                            search_high <= next_high;
-                            set_vos(centre_even + 9'(next_mid), centre_odd + 9'(next_mid));
-                            window(6'(SETTLE_CODE), window_words);
+                        walk_first <= 1'b0;
+                        if (!walk_done) begin
+                            walk_point  <= walk_next;
+                            walk_rising <= !errored;
+                            probe(walk_next, 1'b1);
                         end else begin
-                            eye_top     <= next_low;
-                            search_low  <= '0;
-                            search_high <= room_down + 8'd1;
-                            set_vos(centre_even - 9'((room_down + 8'd1) >> 1), centre_odd - 9'((room_down + 8'd1) >> 1));
-                            window(6'(SETTLE_CODE), window_words);
-                            phase <= EYE_DOWN;
+                            eye_top <= walk_edge;
+                            if (span_down != '0) begin
+                                walk_first <= 1'b1;
+                                walk_point <= start_down;
+                                probe(start_down, 1'b0);
+                                phase <= EYE_DOWN;
+                            end else begin
+                                phase <= EYE_DONE;
+                            end
                         end
                     end
 
                     EYE_DOWN: if (measured) begin
-                        if (searching) begin
-                            search_low  <= next_low;
-                            search_high <= next_high;
-                            set_vos(centre_even - 9'(next_mid), centre_odd - 9'(next_mid));
-                            window(6'(SETTLE_CODE), window_words);
+                        walk_first <= 1'b0;
+                        if (!walk_done) begin
+                            walk_point  <= walk_next;
+                            walk_rising <= !errored;
+                            probe(walk_next, 1'b0);
                         end else begin
-                            eye_bottom <= next_low;
+                            eye_bottom <= walk_edge;
                             phase      <= EYE_DONE;
                         end
                     end
 
-                    // The tallest eye wins and the lowest code breaks a tie.
-                    EYE_DONE: begin
+                    // Across: the centre of the eye in dly. Step 6 hands over
+                    // with it, and step 8 goes on to the vertical eye.
+                    EYE_DONE: if (across) begin
+                        if (eye_closed) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            dly_guess_top    <= eye_top;
+                            dly_guess_bottom <= eye_bottom;
+                            set_dly(7'($signed({2'b00, home}) + eye_offset));
+                            set_vos(centre_even, centre_odd);
+                            if (step == 4'd6) begin
+                                advance(next_step(step, leader));
+                            end else begin
+                                across <= 1'b0;
+                                window(6'(SETTLE_CODE), eye_words);
+                                phase  <= EYE_CENTRE;
+                            end
+                        end
+                    end else begin
+                        // The tallest eye wins and the lowest code breaks a tie.
                         if (step == 4'd7) begin
                             if (taller) begin
                                 best_pk     <= pk_index;
                                 best_height <= eye_height;
                                 best_offset <= eye_offset;
                             end
+                            if (!eye_closed) begin
+                                guess_top    <= eye_top;
+                                guess_bottom <= eye_bottom;
+                            end
                             if (pk_index != 4'd15) begin
                                 pk_index <= pk_index + 4'd1;
                                 pk_we    <= 1'b1;
                                 pk_out   <= pk_index + 4'd1;
                                 set_vos(centre_even, centre_odd);
-                                window(6'(SETTLE_CODE), window_words);
+                                window(6'(SETTLE_CODE), eye_words);
                                 phase    <= EYE_CENTRE;
                             end else begin
                                 pk_we  <= 1'b1;
@@ -866,60 +984,6 @@ module train_seq
                             centre_even <= centre_even + best_offset;
                             centre_odd  <= centre_odd + best_offset;
                             advance(next_step(step, leader));
-                        end
-                    end
-
-                    // --------------------------------------------------------
-                    // Step 8, dly re-centred from where it stands
-                    // --------------------------------------------------------
-                    EDGE_HOME: if (measured) begin
-                        if (errored) begin
-                            give_up(CAUSE_RANGE);
-                        end else if (home != '0) begin
-                            scan_code <= home - 7'd1;
-                            set_dly(home - 7'd1);
-                            window(6'(SETTLE_CODE), window_words);
-                            phase <= EDGE_LOW;
-                        end else if (home != 7'(LAST_CODE)) begin
-                            low_edge  <= '0;
-                            scan_code <= home + 7'd1;
-                            set_dly(home + 7'd1);
-                            window(6'(SETTLE_CODE), window_words);
-                            phase <= EDGE_HIGH;
-                        end else begin
-                            give_up(CAUSE_RANGE);
-                        end
-                    end
-
-                    EDGE_LOW: if (measured) begin
-                        if (!errored && scan_code != '0) begin
-                            scan_code <= scan_code - 7'd1;
-                            set_dly(scan_code - 7'd1);
-                            window(6'(SETTLE_CODE), window_words);
-                        end else begin
-                            low_edge <= errored ? scan_code + 7'd1 : scan_code;
-                            if (home != 7'(LAST_CODE)) begin
-                                scan_code <= home + 7'd1;
-                                set_dly(home + 7'd1);
-                                window(6'(SETTLE_CODE), window_words);
-                                phase <= EDGE_HIGH;
-                            end else begin
-                                set_dly(7'(({1'b0, errored ? scan_code + 7'd1 : scan_code} + 8'(LAST_CODE)) >> 1));
-                                window(6'(SETTLE_CODE), window_words);
-                                phase <= EYE_CENTRE;
-                            end
-                        end
-                    end
-
-                    EDGE_HIGH: if (measured) begin
-                        if (!errored && scan_code != 7'(LAST_CODE)) begin
-                            scan_code <= scan_code + 7'd1;
-                            set_dly(scan_code + 7'd1);
-                            window(6'(SETTLE_CODE), window_words);
-                        end else begin
-                            set_dly(7'(({1'b0, low_edge} + {1'b0, errored ? scan_code - 7'd1 : scan_code}) >> 1));
-                            window(6'(SETTLE_CODE), window_words);
-                            phase <= EYE_CENTRE;
                         end
                     end
 

@@ -1,0 +1,364 @@
+# ============================================================================
+# test_logic.py  Cases of the logic bench
+# ============================================================================
+
+import json
+import os
+import time
+
+import cocotb
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
+
+from lanes import STATE_FAILED, STATE_MISSION, End, Lane, failure_name, register_offsets
+from fesduplex import model
+from fesduplex.model import Codes, LaneView
+
+RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
+
+POLL_WORDS     = 16
+LIMIT_WORDS    = 80000
+MISSION_WORDS  = 64
+WORD_MASK      = 0xFFFF
+
+# Time-out base of each step in words, at scale 0 (train_seq.sv)
+TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 4096, 8: 4096, 9: 1024, 10: 256}
+
+
+# ============================================================================
+# Results
+# ============================================================================
+
+def record(case, name, passed, detail=""):
+    with open(RESULTS, "a") as handle:
+        handle.write(json.dumps({"case": case, "check": name, "passed": bool(passed),
+                                 "detail": detail}) + "\n")
+
+
+def nearest(value, centres):
+    """The eye centre nearest value. Eyes repeat every UI along the dly
+    range, and the phase scan may keep any one whose two edges it saw."""
+    return min(centres, key=lambda centre: abs(centre - value)) if centres else None
+
+
+def within(case, name, value, expected, tolerance):
+    passed = value is not None and expected is not None and abs(value - expected) <= tolerance
+    record(case, name, passed, f"{value} against {expected} +-{tolerance}")
+
+
+# ============================================================================
+# Training
+# ============================================================================
+
+def successor(word):
+    return (word >> 1) ^ 0xB400 if word & 1 else word >> 1
+
+
+class Run:
+    """What one training did: state changes of each end and the codes each
+    end held just after it last left every state. Every step writes its
+    result as it hands over, and no step changes that code in its first
+    POLL_WORDS words."""
+
+    def __init__(self):
+        self.states = {"near": [], "far": []}
+        self.leaving = {"near": {}, "far": {}}
+        self.entered = {"near": {}, "far": {}}
+        self.words = 0
+
+
+async def collect(end, count):
+    words = []
+    while len(words) < count:
+        await RisingEdge(end.wclk)
+        await ReadOnly()
+        if int(end.rx_valid.value):
+            words.append(int(end.rx_word.value))
+    return words
+
+
+async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
+                stop_on_failure=True):
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    leader = {"near": True, "far": False}
+
+    # Reset and set-up
+    reset = cocotb.start_soon(ends["near"].reset())
+    await ends["far"].reset()
+    await reset
+    dut.near_live.value = 0
+    dut.far_live.value = 0
+    lane = Lane(dut, view).start()
+    for name, end in ends.items():
+        await end.configure(leader[name], timeout=timeout, window=window)
+
+    # Starts
+    second = "far" if first == "near" else "near"
+    await ends[first].start(leader[first])
+    started = {first: True, second: False}
+    run = Run()
+    last = {"near": None, "far": None}
+    while run.words < LIMIT_WORDS:
+        if not started[second] and run.words >= gap:
+            await ends[second].start(leader[second])
+            started[second] = True
+        await ClockCycles(dut.near_wclk, POLL_WORDS)
+        run.words += POLL_WORDS
+        changed = [name for name, end in ends.items() if end.state != last[name]]
+        if changed:
+            # A step hands over in the cycle its last code is written, and
+            # the register takes it a cycle later.
+            await ClockCycles(dut.near_wclk, 4)
+            run.words += 4
+        for name, end in ends.items():
+            state = end.state
+            codes = end.codes
+            if state != last[name]:
+                if last[name] is not None:
+                    run.leaving[name][last[name]] = codes
+                run.entered[name][state] = run.words
+                run.states[name].append((run.words, state))
+                last[name] = state
+        if event is not None:
+            await event(run, ends)
+        states = {name: end.state for name, end in ends.items()}
+        if all(state == STATE_MISSION for state in states.values()):
+            break
+        if stop_on_failure and STATE_FAILED in states.values():
+            break
+
+    # Mission words
+    run.mission = {"near": [], "far": []}
+    if all(end.state == STATE_MISSION for end in ends.values()):
+        await ClockCycles(dut.near_wclk, 32)
+        near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
+        run.mission["far"] = await collect(ends["far"], MISSION_WORDS)
+        run.mission["near"] = await near_words
+    run.final = {name: end.report() for name, end in ends.items()}
+    run.live = {"near": int(dut.near_live.value), "far": int(dut.far_live.value)}
+    run.offset = {name: end.aligner_offset for name, end in ends.items()}
+    lane.stop()
+    dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")
+    return run
+
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+def check_mission(case, run):
+    for name in ("near", "far"):
+        final = run.final[name]
+        record(case, f"{name}.mission", final["state"] == STATE_MISSION,
+               f"state {final['state']}, failure {final['failure']}")
+        record(case, f"{name}.quiet_trim", run.live[name] == 0,
+               "trimmed while the other end was sending" if run.live[name] else "")
+        words = run.mission[name]
+        broken = [index for index in range(1, len(words))
+                  if words[index] != successor(words[index - 1])]
+        record(case, f"{name}.words_as_sent", len(words) == MISSION_WORDS and not broken,
+               f"{len(words)} words, {len(broken)} out of sequence, offset {run.offset[name]}")
+
+
+def check_loops(case, run, params, view, pk_tolerance=1):
+    """Each loop against the model's own answer, for both ends. The far end
+    is built from the same Parameters, so the same oracles apply with its
+    own slicer offsets.
+
+    pk may land one code from the model's tallest eye. Both ends send PRBS7
+    at one rate, so our residual echo meets the far end's pattern at one
+    fixed alignment, while the model takes the worst alignment. With the
+    far-pad reflection of the analytic lane that moves the measured peak by
+    a code. The phase scan's dly is not held to the model, because step 8
+    re-centres it at the kept pk, and the final dly is."""
+    offsets = {"near": view.offsets, "far": view.far_offsets}
+    for name in ("near", "far"):
+        leaving = run.leaving[name]
+        final = run.final[name]
+        after_offset = leaving.get(2)
+        after_echo = leaving.get(3)
+        after_trim = leaving.get(4)
+        after_phase = leaving.get(6)
+        after_peak = leaving.get(7)
+        if None in (after_offset, after_echo, after_trim, after_phase, after_peak):
+            record(case, f"{name}.steps", False, f"states seen {run.states[name]}")
+            continue
+
+        for index, slicer in enumerate(model.SLICERS):
+            found = after_offset.vos_even if slicer == "even" else after_offset.vos_odd
+            within(case, f"{name}.vos_{slicer}", found,
+                   model.toggle_vos(params, slicer, offsets[name][index]), 1)
+
+        within(case, f"{name}.echo_dly", after_echo.dly,
+               model.echo_centre_dly(params, Codes(pk=after_echo.pk)), 1)
+        within(case, f"{name}.rep", after_trim.rep,
+               model.least_echo_rep(params, Codes(dly=after_echo.dly, pk=after_echo.pk)), 1)
+        within(case, f"{name}.pk", after_peak.pk,
+               model.tallest_eye_pk(params, Codes(dly=after_phase.dly, rep=after_trim.rep)),
+               pk_tolerance)
+        within(case, f"{name}.final_dly", final["dly"],
+               nearest(final["dly"], model.eye_centres_dly(params, Codes(pk=final["pk"], rep=final["rep"]))), 1)
+
+
+def check_failure(case, run, name, code):
+    final = run.final[name]
+    record(case, f"{name}.failure_code", final["fail"] == code,
+           f"{failure_name(final['fail'])} ({final['fail']:#04x}) against "
+           f"{failure_name(code)} ({code:#04x})")
+    step = code >> 4
+    entered = run.entered[name].get(step)
+    failed = run.entered[name].get(STATE_FAILED)
+    limit = TIMEOUT_BASE[step] << 4
+    spent = None if entered is None or failed is None else failed - entered
+    record(case, f"{name}.before_timeout", spent is not None and spent < limit,
+           f"{spent} words in step {step} against its time-out of {limit}")
+    record(case, f"{name}.not_done", final["state"] != STATE_MISSION, f"state {final['state']}")
+
+
+# ============================================================================
+# Cases
+# ============================================================================
+
+OFFSETS_SEEN = {}
+
+
+def bench_case(function):
+    """A cocotb test that records a crash as a failed check."""
+    async def wrapper(dut):
+        started = time.process_time()
+        try:
+            await function(dut)
+        except Exception as error:      # noqa: BLE001
+            record(function.__name__, "ran", False, f"{type(error).__name__}: {error}")
+            raise
+        record(function.__name__, "ran", True, f"{time.process_time() - started:.1f} CPU s")
+    wrapper.__name__ = function.__name__
+    wrapper.__qualname__ = function.__qualname__
+    return cocotb.test()(wrapper)
+
+
+async def loops_case(dut, case, params, latency, pk_tolerance=1, **options):
+    view = LaneView(params, seed=latency + 1, latency_bits=latency)
+    run = await train(dut, view, case, **options)
+    check_mission(case, run)
+    check_loops(case, run, params, view, pk_tolerance)
+    OFFSETS_SEEN[latency] = run.offset["near"]
+    return run
+
+
+# Clock-to-data offsets of the review (clock late by 15, 20 and 12 ps at tt,
+# ss and ff), with the two ends started 0, 500 and 5000 words apart.
+
+@bench_case
+async def clock_offset_tt_started_together(dut):
+    await loops_case(dut, "clock_offset_tt_started_together",
+                     model.synthetic(corner="tt", clock_offset_s=15e-12), 0)
+
+
+@bench_case
+async def clock_offset_ss_far_500_words_later(dut):
+    await loops_case(dut, "clock_offset_ss_far_500_words_later",
+                     model.synthetic(corner="ss", clock_offset_s=20e-12), 1, gap=500)
+
+
+@bench_case
+async def clock_offset_ff_near_5000_words_later(dut):
+    await loops_case(dut, "clock_offset_ff_near_5000_words_later",
+                     model.synthetic(corner="ff", clock_offset_s=12e-12), 2, gap=5000, first="far")
+
+
+@bench_case
+async def slicer_offsets_30mv(dut):
+    await loops_case(dut, "slicer_offsets_30mv", model.synthetic(offsets_v=(0.03, -0.03)), 3)
+
+
+# The far-pad reflection is left out here, so that the measured eye follows
+# the model's worst case and the last code must be kept exactly.
+
+@bench_case
+async def eye_growing_with_pk(dut):
+    await loops_case(dut, "eye_growing_with_pk", model.synthetic(isi=0.7, reflection=0.0, tail=0.0),
+                     4, pk_tolerance=0)
+
+
+def reset_when(victim, other, state):
+    """Resets victim once other has reached state, then starts it again as
+    software would."""
+    done = []
+
+    async def event(run, ends):
+        if done or ends[other].state < state or ends[other].state == STATE_FAILED:
+            return
+        done.append(run.words)
+        run.reset_at = run.words
+        await ends[victim].reset()
+        await ends[victim].configure(victim == "near")
+        await ends[victim].start(victim == "near")
+
+    return event
+
+
+def check_restart(case, run, other):
+    at = getattr(run, "reset_at", None)
+    after = [state for words, state in run.states[other] if at is not None and words > at]
+    record(case, f"{other}.restarted", at is not None and bool(after) and min(after) <= 2,
+           f"reset at word {at}, states after it {after[:6]}")
+
+
+@bench_case
+async def far_reset_in_peaking_search(dut):
+    case = "far_reset_in_peaking_search"
+    run = await loops_case(dut, case, model.synthetic(), 5, event=reset_when("far", "near", 7))
+    check_restart(case, run, "near")
+
+
+@bench_case
+async def near_reset_in_phase_scan(dut):
+    case = "near_reset_in_phase_scan"
+    run = await loops_case(dut, case, model.synthetic(), 6, event=reset_when("near", "far", 6))
+    check_restart(case, run, "far")
+
+
+# The other nine word offsets need only the mission words, so these cases run
+# with a scan window of 4 words.
+
+def alignment_case(latency):
+    async def case_function(dut):
+        case = f"word_offset_latency_{latency}"
+        params = model.synthetic()
+        view = LaneView(params, seed=latency + 1, latency_bits=latency)
+        run = await train(dut, view, case, window=2)
+        check_mission(case, run)
+        OFFSETS_SEEN[latency] = run.offset["near"]
+    case_function.__name__ = f"word_offset_latency_{latency}"
+    case_function.__qualname__ = case_function.__name__
+    return case_function
+
+
+for _latency in range(7, 16):
+    globals()[f"word_offset_latency_{_latency}"] = bench_case(alignment_case(_latency))
+
+
+@bench_case
+async def word_offsets_all_sixteen(dut):
+    seen = sorted(set(OFFSETS_SEEN.values()))
+    record("word_offsets_all_sixteen", "offsets", seen == list(range(16)),
+           f"aligner offsets {seen} from latencies {sorted(OFFSETS_SEEN)}")
+
+
+# Calibration that cannot succeed
+
+@bench_case
+async def replica_too_weak(dut):
+    case = "replica_too_weak"
+    params = model.synthetic(echo_zero_rep=90)
+    run = await train(dut, LaneView(params, seed=21), case)
+    check_failure(case, run, "near", 0x42)
+
+
+@bench_case
+async def far_end_dead(dut):
+    case = "far_end_dead"
+    view = LaneView(model.synthetic(far_dead=True), model.synthetic(), seed=22)
+    run = await train(dut, view, case)
+    check_failure(case, run, "near", 0x62)
