@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -21,6 +21,10 @@ STATE_MISSION = 11
 STATE_FAILED  = 15
 
 CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check"}
+
+POLL_WORDS    = 16
+LIMIT_WORDS   = 80000
+MISSION_WORDS = 64
 
 # Slice vector of one end, and its bits below tx_d (quiet, replica_quiet
 # and the codes)
@@ -213,3 +217,101 @@ class Lane:
         if self.task is not None:
             self.task.cancel()
             self.task = None
+
+
+# ============================================================================
+# Training
+# ============================================================================
+
+def successor(word):
+    """The next mission word of the bench's 16-bit Galois LFSR."""
+    return (word >> 1) ^ 0xB400 if word & 1 else word >> 1
+
+
+class Run:
+    """What one training did: state changes of each end and the codes each
+    end held just after it last left every state. Every step writes its
+    result as it hands over, and no step changes that code in its first
+    POLL_WORDS words."""
+
+    def __init__(self):
+        self.states = {"near": [], "far": []}
+        self.leaving = {"near": {}, "far": {}}
+        self.entered = {"near": {}, "far": {}}
+        self.words = 0
+
+
+async def collect(end, count):
+    words = []
+    while len(words) < count:
+        await RisingEdge(end.wclk)
+        await ReadOnly()
+        if int(end.rx_valid.value):
+            words.append(int(end.rx_word.value))
+    return words
+
+
+async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
+                stop_on_failure=True):
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    leader = {"near": True, "far": False}
+
+    # Reset and set-up
+    reset = cocotb.start_soon(ends["near"].reset())
+    await ends["far"].reset()
+    await reset
+    dut.near_live.value = 0
+    dut.far_live.value = 0
+    lane = Lane(dut, view).start()
+    for name, end in ends.items():
+        await end.configure(leader[name], timeout=timeout, window=window)
+
+    # Starts
+    second = "far" if first == "near" else "near"
+    await ends[first].start(leader[first])
+    started = {first: True, second: False}
+    run = Run()
+    last = {"near": None, "far": None}
+    while run.words < LIMIT_WORDS:
+        if not started[second] and run.words >= gap:
+            await ends[second].start(leader[second])
+            started[second] = True
+        await ClockCycles(dut.near_wclk, POLL_WORDS)
+        run.words += POLL_WORDS
+        changed = [name for name, end in ends.items() if end.state != last[name]]
+        if changed:
+            # A step hands over in the cycle its last code is written, and
+            # the register takes it a cycle later.
+            await ClockCycles(dut.near_wclk, 4)
+            run.words += 4
+        for name, end in ends.items():
+            state = end.state
+            codes = end.codes
+            if state != last[name]:
+                if last[name] is not None:
+                    run.leaving[name][last[name]] = codes
+                run.entered[name][state] = run.words
+                run.states[name].append((run.words, state))
+                last[name] = state
+        if event is not None:
+            await event(run, ends)
+        states = {name: end.state for name, end in ends.items()}
+        if all(state == STATE_MISSION for state in states.values()):
+            break
+        if stop_on_failure and STATE_FAILED in states.values():
+            break
+
+    # Mission words
+    run.mission = {"near": [], "far": []}
+    if all(end.state == STATE_MISSION for end in ends.values()):
+        await ClockCycles(dut.near_wclk, 32)
+        near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
+        run.mission["far"] = await collect(ends["far"], MISSION_WORDS)
+        run.mission["near"] = await near_words
+    run.final = {name: end.report() for name, end in ends.items()}
+    run.live = {"near": int(dut.near_live.value), "far": int(dut.far_live.value)}
+    run.offset = {name: end.aligner_offset for name, end in ends.items()}
+    lane.stop()
+    dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")
+    return run

@@ -7,18 +7,12 @@ import os
 import time
 
 import cocotb
-from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
-from lanes import STATE_FAILED, STATE_MISSION, End, Lane, failure_name, register_offsets
+from lanes import MISSION_WORDS, STATE_FAILED, STATE_MISSION, failure_name, successor, train
 from fesduplex import model
 from fesduplex.model import Codes, LaneView
 
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
-
-POLL_WORDS     = 16
-LIMIT_WORDS    = 80000
-MISSION_WORDS  = 64
-WORD_MASK      = 0xFFFF
 
 # Time-out base of each step in words, at scale 0 (train_seq.sv)
 TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 4096, 8: 4096, 9: 1024, 10: 256}
@@ -43,103 +37,6 @@ def nearest(value, centres):
 def within(case, name, value, expected, tolerance):
     passed = value is not None and expected is not None and abs(value - expected) <= tolerance
     record(case, name, passed, f"{value} against {expected} +-{tolerance}")
-
-
-# ============================================================================
-# Training
-# ============================================================================
-
-def successor(word):
-    return (word >> 1) ^ 0xB400 if word & 1 else word >> 1
-
-
-class Run:
-    """What one training did: state changes of each end and the codes each
-    end held just after it last left every state. Every step writes its
-    result as it hands over, and no step changes that code in its first
-    POLL_WORDS words."""
-
-    def __init__(self):
-        self.states = {"near": [], "far": []}
-        self.leaving = {"near": {}, "far": {}}
-        self.entered = {"near": {}, "far": {}}
-        self.words = 0
-
-
-async def collect(end, count):
-    words = []
-    while len(words) < count:
-        await RisingEdge(end.wclk)
-        await ReadOnly()
-        if int(end.rx_valid.value):
-            words.append(int(end.rx_word.value))
-    return words
-
-
-async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
-                stop_on_failure=True):
-    offsets = register_offsets()
-    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
-    leader = {"near": True, "far": False}
-
-    # Reset and set-up
-    reset = cocotb.start_soon(ends["near"].reset())
-    await ends["far"].reset()
-    await reset
-    dut.near_live.value = 0
-    dut.far_live.value = 0
-    lane = Lane(dut, view).start()
-    for name, end in ends.items():
-        await end.configure(leader[name], timeout=timeout, window=window)
-
-    # Starts
-    second = "far" if first == "near" else "near"
-    await ends[first].start(leader[first])
-    started = {first: True, second: False}
-    run = Run()
-    last = {"near": None, "far": None}
-    while run.words < LIMIT_WORDS:
-        if not started[second] and run.words >= gap:
-            await ends[second].start(leader[second])
-            started[second] = True
-        await ClockCycles(dut.near_wclk, POLL_WORDS)
-        run.words += POLL_WORDS
-        changed = [name for name, end in ends.items() if end.state != last[name]]
-        if changed:
-            # A step hands over in the cycle its last code is written, and
-            # the register takes it a cycle later.
-            await ClockCycles(dut.near_wclk, 4)
-            run.words += 4
-        for name, end in ends.items():
-            state = end.state
-            codes = end.codes
-            if state != last[name]:
-                if last[name] is not None:
-                    run.leaving[name][last[name]] = codes
-                run.entered[name][state] = run.words
-                run.states[name].append((run.words, state))
-                last[name] = state
-        if event is not None:
-            await event(run, ends)
-        states = {name: end.state for name, end in ends.items()}
-        if all(state == STATE_MISSION for state in states.values()):
-            break
-        if stop_on_failure and STATE_FAILED in states.values():
-            break
-
-    # Mission words
-    run.mission = {"near": [], "far": []}
-    if all(end.state == STATE_MISSION for end in ends.values()):
-        await ClockCycles(dut.near_wclk, 32)
-        near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
-        run.mission["far"] = await collect(ends["far"], MISSION_WORDS)
-        run.mission["near"] = await near_words
-    run.final = {name: end.report() for name, end in ends.items()}
-    run.live = {"near": int(dut.near_live.value), "far": int(dut.far_live.value)}
-    run.offset = {name: end.aligner_offset for name, end in ends.items()}
-    lane.stop()
-    dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")
-    return run
 
 
 # ============================================================================
@@ -247,7 +144,9 @@ async def loops_case(dut, case, params, latency, pk_tolerance=1, **options):
 
 
 # Clock-to-data offsets of the review (clock late by 15, 20 and 12 ps at tt,
-# ss and ff), with the two ends started 0, 500 and 5000 words apart.
+# ss and ff), with the two ends started 0, 500 and 5000 words apart. The
+# replica strength needed goes as 1/kr, so the least-echo code moves from
+# about 32 to about 15 at ss and 55 at ff.
 
 @bench_case
 async def clock_offset_tt_started_together(dut):
@@ -258,18 +157,19 @@ async def clock_offset_tt_started_together(dut):
 @bench_case
 async def clock_offset_ss_far_500_words_later(dut):
     await loops_case(dut, "clock_offset_ss_far_500_words_later",
-                     model.synthetic(corner="ss", clock_offset_s=20e-12), 1, gap=500)
+                     model.synthetic(corner="ss", clock_offset_s=20e-12, echo_zero_rep=15.0), 1, gap=500)
 
 
 @bench_case
 async def clock_offset_ff_near_5000_words_later(dut):
     await loops_case(dut, "clock_offset_ff_near_5000_words_later",
-                     model.synthetic(corner="ff", clock_offset_s=12e-12), 2, gap=5000, first="far")
+                     model.synthetic(corner="ff", clock_offset_s=12e-12, echo_zero_rep=55.0), 2, gap=5000, first="far")
 
 
 @bench_case
 async def slicer_offsets_30mv(dut):
-    await loops_case(dut, "slicer_offsets_30mv", model.synthetic(offsets_v=(0.03, -0.03)), 3)
+    await loops_case(dut, "slicer_offsets_30mv",
+                     model.synthetic(offsets_v=(0.03, -0.03), echo_zero_rep=20.0), 3)
 
 
 # The far-pad reflection is left out here, so that the measured eye follows

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ============================================================================
+# train.py  Training of both lane controllers on a Parameters file
+# ============================================================================
+
+import argparse
+import json
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+RTL = ROOT / "rtl"
+sys.path.insert(0, str(ROOT))
+
+STATE_NAMES = {0: "idle", 10: "done", 11: "mission", 15: "failed"}
+
+
+class TrainError(Exception):
+    pass
+
+
+def state_name(state):
+    return STATE_NAMES.get(state, f"step {state}")
+
+
+def end_report(final):
+    return {"state": state_name(final["state"]), "state_code": final["state"],
+            "fail": final["fail"], "failure": final["failure"], "lag": final["lag"],
+            "codes": {name: final[name] for name in
+                      ("seg", "rep", "pk", "dly", "vos_even", "vos_odd")}}
+
+
+# ============================================================================
+# Inside the simulator
+# ============================================================================
+
+if os.environ.get("COCOTB_TEST_MODULES"):
+    import cocotb
+
+    from fesduplex.model import LaneView, Parameters
+    from lanes import STATE_MISSION, successor, train
+
+    @cocotb.test()
+    async def training(dut):
+        ours = Parameters.load(os.environ["TRAIN_PARAMS"])
+        far_path = os.environ.get("TRAIN_FAR_PARAMS")
+        far = Parameters.load(far_path) if far_path else None
+        view = LaneView(ours, far, seed=int(os.environ["TRAIN_SEED"]),
+                        phase_ui=float(os.environ["TRAIN_PHASE_UI"]))
+        run = await train(dut, view, "training")
+
+        trained = all(final["state"] == STATE_MISSION for final in run.final.values())
+        words_as_sent = {}
+        for name, words in (("ours", run.mission["near"]), ("far", run.mission["far"])):
+            words_as_sent[name] = bool(words) and all(
+                words[index] == successor(words[index - 1]) for index in range(1, len(words)))
+        result = {"trained": trained, "words": run.words,
+                  "ours": end_report(run.final["near"]), "far": end_report(run.final["far"]),
+                  "mission_words_as_sent": words_as_sent}
+        Path(os.environ["TRAIN_RESULT"]).write_text(json.dumps(result, indent=2) + "\n")
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def rtl_sources():
+    package = RTL / "lane_pkg.sv"
+    return [package] + sorted(path for path in RTL.glob("*.sv") if path != package)
+
+
+def run_training(params, far_params, seed, phase_ui, out):
+    from cocotb_tools.runner import get_results, get_runner
+
+    from fesduplex.model import Parameters
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise TrainError(f"{tool} is not installed")
+    Parameters.load(params)
+    if far_params is not None:
+        Parameters.load(far_params)
+
+    folder = out.parent / f"{out.stem}_sim"
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / "result.json"
+    result.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=rtl_sources() + [TB / "bench_top.sv"], hdl_toplevel="bench_top",
+                 build_dir=folder, timescale=("1ps", "1ps"), build_args=["-g2012"], always=True)
+    environment = {"TRAIN_PARAMS": str(params), "TRAIN_SEED": str(seed),
+                   "TRAIN_PHASE_UI": repr(phase_ui), "TRAIN_RESULT": str(result),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(TB)])}
+    if far_params is not None:
+        environment["TRAIN_FAR_PARAMS"] = str(far_params)
+    xml = runner.test(hdl_toplevel="bench_top", test_module="train", test_dir=TB,
+                      build_dir=folder, results_xml=str(folder / "results.xml"),
+                      log_file=folder / "training.log", extra_env=environment)
+    total, failed = get_results(xml)
+    if total != 1 or failed or not result.exists():
+        raise TrainError(f"the training simulation did not finish; see {folder / 'training.log'}")
+
+    report = json.loads(result.read_text())
+    report.update({"params": str(params), "far_params": str(far_params) if far_params else None,
+                   "seed": seed, "phase_ui": phase_ui})
+    out.write_text(json.dumps(report, indent=2) + "\n")
+    return report
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Train both lane controllers in Icarus on the lane model and write their codes")
+    parser.add_argument("--params", type=Path, required=True, help="Parameters file (.npz) of our end")
+    parser.add_argument("--far-params", type=Path,
+                        help="Parameters file of the far end (default: ours, mirrored)")
+    parser.add_argument("--out", type=Path, required=True, help="codes as JSON")
+    parser.add_argument("--seed", type=int, default=1, help="seed of noise, offsets and neighbours")
+    parser.add_argument("--phase-ui", type=float, default=0.0,
+                        help="phase of our data against the far end's, in UI")
+    arguments = parser.parse_args()
+
+    from fesduplex.model import ModelError
+
+    for path in (arguments.params, arguments.far_params):
+        if path is not None and not path.is_file():
+            print(f"train.py: no Parameters file at {path}", file=sys.stderr)
+            return 2
+    try:
+        report = run_training(arguments.params.resolve(),
+                              arguments.far_params.resolve() if arguments.far_params else None,
+                              arguments.seed, arguments.phase_ui, arguments.out.resolve())
+    except (TrainError, ModelError, OSError) as error:
+        print(f"train.py: {error}", file=sys.stderr)
+        return 1
+    for name in ("ours", "far"):
+        end = report[name]
+        print(f"{name}: {end['state']}, failure {end['failure']}, codes {end['codes']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
