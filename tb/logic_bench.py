@@ -86,6 +86,43 @@ def run_reset_test(folder):
 
 
 # ============================================================================
+# Self-check of the bench
+# ============================================================================
+# A case that checks every loop must pass on the product and fail on a
+# scratch copy with the echo update fault applied, so the bench is known to
+# see the DUT at all.
+
+SELF_CHECK_CASE = "clock_offset_tt_started_together"
+FAULT_PATCH     = ROOT / "tests" / "faults" / "echo_update_sign.patch"
+
+
+def failures_of(root, folder):
+    command = [sys.executable, str(root / "tb" / "logic_bench.py"), "--folder", str(folder),
+               "--case", SELF_CHECK_CASE]
+    ran = subprocess.run(command, capture_output=True, text=True, cwd=root)
+    found = re.findall(r"^failures = (\d+)$", ran.stdout, re.MULTILINE)
+    if ran.returncode != 0 or len(found) != 1:
+        raise BenchError(f"bench in {root} did not run:\n{ran.stdout}{ran.stderr}")
+    return int(found[0])
+
+
+def self_check(folder):
+    clean = failures_of(ROOT, folder / "clean")
+    scratch = folder / "scratch"
+    shutil.rmtree(scratch, ignore_errors=True)
+    for part in ("rtl", "tb", "fesduplex", "tests"):
+        shutil.copytree(ROOT / part, scratch / part,
+                        ignore=shutil.ignore_patterns("__pycache__", "sim_build"))
+    patched = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT_PATCH)], cwd=scratch,
+                             capture_output=True, text=True)
+    if patched.returncode != 0:
+        raise BenchError(f"fault patch does not apply:\n{patched.stdout}{patched.stderr}")
+    faulty = failures_of(scratch, folder / "faulty")
+    print(f"{SELF_CHECK_CASE}: {clean} failures on the product, {faulty} with the echo update fault")
+    return clean == 0 and faulty > 0
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -94,9 +131,20 @@ def main():
     parser.add_argument("--folder", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
     parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--self-check", action="store_true",
+                        help="run one case on the product and on a copy with the echo update fault")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+
+    if arguments.self_check:
+        try:
+            passed = self_check(folder)
+        except (BenchError, OSError) as error:
+            print(f"logic bench self-check could not run: {error}", file=sys.stderr)
+            return 1
+        print("self-check passed" if passed else "self-check FAILED")
+        return 0 if passed else 1
 
     try:
         require_tools()
