@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fesduplex import channel
+from fesduplex import channel, measure, stateye
 
 # ============================================================================
 # Conventions
@@ -918,3 +918,347 @@ def toggle_vos(params, slicer, offset_v=None):
         offset_v = params.offsets_v[SLICERS.index(slicer)]
     offset_v = _real(offset_v, "offset_v", -OFFSET_LIMIT_V, OFFSET_LIMIT_V, "V")
     return int(np.clip(round(-offset_v / params.vos_step), -VOS_LIMIT, VOS_LIMIT))
+
+
+# ============================================================================
+# Statistical eye at the slicer input
+# ============================================================================
+# Stated assumptions, each taken from the Parameters unless noted:
+#
+#   noise            Gaussian, noise_rms at the slicer input from .noise
+#   random jitter    Gaussian clock jitter, jitter_rms (0.3 ps stated),
+#                    moving every cursor of every source together
+#   deterministic    none added: ISI, echo and crosstalk come from the pulses
+#   threshold error  half a vos step, or the offset left beyond the vos
+#                    range at 3 offset_sigma if that is larger
+#   phase error      half the local dly step, the worse side taken
+#   crosstalk        victim in the middle of a row, two adjacent neighbours
+#                    through next_sub and fext_sub and seven further lanes
+#                    on each side, distance d scaled by COUPLING^(d-1)
+#
+# COUPLING is the larger of the line's k_L and k_C, so each step away is
+# weaker by the adjacent coupling again. The ladder couples only adjacent
+# wires, and a second neighbour reaches the victim through the first.
+# Neighbours near us launch with our data and those at the far end with the
+# far end's. Sixteen aggressors are one more than a row of 16 lanes holds.
+
+BER       = 1e-15
+LANES     = 16
+WINDOW_UI = 0.75          # bathtub half-width about the far pulse's peak
+
+
+def threshold_error(params):
+    return max(abs(params.vos_step) / 2, 3 * params.offset_sigma - VOS_LIMIT * abs(params.vos_step))
+
+
+def _crossing(grid, values, inside, outside, level):
+    share = (values[inside] - level) / (values[inside] - values[outside])
+    return float(grid[inside] + share * (grid[outside] - grid[inside]))
+
+
+def _open_width(grid, values, best, level):
+    """Span of grid around best where values stay below level (for error
+    rates) with edges interpolated, 0 when best itself is not below."""
+    if values[best] > level:
+        return 0.0, float(grid[best]), float(grid[best])
+    low = best
+    while low > 0 and values[low - 1] <= level:
+        low -= 1
+    high = best
+    while high < len(grid) - 1 and values[high + 1] <= level:
+        high += 1
+    left = float(grid[0]) if low == 0 else _crossing(grid, values, low, low - 1, level)
+    right = float(grid[-1]) if high == len(grid) - 1 else _crossing(grid, values, high, high + 1, level)
+    return right - left, left, right
+
+
+def stat_eye(params, codes, phase_ui=0.0, ber=BER, lanes=LANES, coupling=COUPLING,
+             noise=True, jitter=True, errors=True):
+    """Statistical eye at the slicer input, an estimate.
+
+    height_v is twice the smaller distance from the threshold to the ber
+    contours at the codes' sampling instant, with the threshold and phase
+    errors applied. best_height_v is the same at the best phase without the
+    phase error. width_ui spans the phases around the best one whose error
+    rate, the mean of both symbols, stays at or below ber. The bathtub
+    (phase_ui, log10_ber) and the contour (+-contour_v for ones and zeros)
+    are given against the sampling instant. noise, jitter and errors turn
+    the stated noise, random jitter and threshold and phase errors off."""
+    _default_segments(codes)
+    ber = _real(ber, "ber", 1e-30, 0.01, "")
+    ui, dt = params.ui, params.dt
+    far = slicer_pulse(params, codes.pk, "far")
+    peak = float(np.argmax(far)) * dt
+
+    # Sampling instant, moved by whole UIs next to the peak
+    sample = params.sample_time(codes.dly)
+    sample -= round((sample - peak) / ui) * ui
+
+    # Phase grid fine enough for the jitter mixture
+    sigma_t = params.jitter_rms if jitter else 0.0
+    step = min(dt / 8, sigma_t / 2) if sigma_t > 0 else dt / 8
+    steps = sigma_t / step
+    reach = math.ceil(stateye.JITTER_REACH * steps) if steps else 0
+    count = math.ceil(WINDOW_UI * ui / step)
+    times = peak + np.arange(-count - reach, count + reach + 1) * step
+
+    # Victim, its ISI, echo and crosstalk
+    index, grid = _cursor_grid(far, dt, ui, times)
+    zero = int(np.flatnonzero(index == 0)[0])
+    victim = grid[:, zero]
+    columns = [np.delete(grid, zero, axis=1)]
+    own = times - phase_ui * ui
+    columns.append(_cursor_grid(slicer_pulse(params, codes.pk, "echo", codes.rep), dt, ui, own)[1])
+    near = _cursor_grid(slicer_pulse(params, codes.pk, "next"), dt, ui, own)[1]
+    remote = _cursor_grid(slicer_pulse(params, codes.pk, "fext"), dt, ui, times)[1]
+    scales = aggressor_scales(lanes, coupling)
+    for scale in scales:
+        columns += [scale * near, scale * remote]
+
+    threshold = threshold_error(params) if errors else 0.0
+    phase_error = params.dly_step(codes.dly) / 2 if errors else 0.0
+    found = stateye.analyse(victim, np.concatenate(columns, axis=1),
+                            params.noise_rms if noise else 0.0, steps, ber, threshold)
+
+    # Figures
+    phases = times[reach:len(times) - reach]
+    margin = found["contour"] - threshold
+    best = int(np.argmax(margin))
+    at_sample = min(np.interp(sample - phase_error, phases, margin),
+                    np.interp(sample + phase_error, phases, margin))
+    width, left, right = _open_width(phases / ui, found["log10_ber"], best, math.log10(ber))
+    return {
+        "height_v":       float(2 * at_sample),
+        "width_ui":       width,
+        "best_height_v":  float(2 * margin[best]),
+        "best_phase_ui":  float((phases[best] - sample) / ui),
+        "left_ui":        left - sample / ui,
+        "right_ui":       right - sample / ui,
+        "sample_s":       sample,
+        "phase_ui":       (phases - sample) / ui,
+        "log10_ber":      found["log10_ber"],
+        "contour_v":      found["contour"],
+        "assumptions": {
+            "ber":               ber,
+            "q":                 stateye.q_factor(ber),
+            "noise_rms_v":       params.noise_rms if noise else 0.0,
+            "jitter_rms_s":      sigma_t,
+            "threshold_error_v": threshold,
+            "phase_error_s":     phase_error,
+            "aggressors":        len(scales),
+            "coupling":          coupling,
+        },
+    }
+
+
+def bathtub(params, codes, phase_ui=0.0, **options):
+    """Error rate against the sampling phase, from stat_eye."""
+    found = stat_eye(params, codes, phase_ui, **options)
+    return {"phase_ui": found["phase_ui"], "log10_ber": found["log10_ber"],
+            "width_ui": found["width_ui"]}
+
+
+# ============================================================================
+# Noiseless waveforms by superposition
+# ============================================================================
+
+def _stream(bits, name):
+    if bits is None:
+        raise ModelError(f"{name} is missing")
+    array = np.asarray(bits, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ModelError(f"{name} must be a non-empty 1-D array of bits")
+    if not np.all((array == 0.0) | (array == 0.5) | (array == 1.0)):
+        raise ModelError(f"{name} must hold 0, 1 or 0.5 (quiet) only")
+    return 2.0 * array - 1.0
+
+
+def _superpose(total, parts, params):
+    spu, dt, ui = params.samples_per_ui, params.dt, params.ui
+    wave = np.zeros(total)
+    for symbols, pulse, launch in parts:
+        lead = (2 + math.ceil(abs(launch))) * spu
+        impulses = np.zeros(total)
+        impulses[:symbols.size * spu:spu] = 0.5 * symbols[:math.ceil(total / spu)]
+        offsets = (np.arange(len(pulse) + 2 * lead) - lead) * dt - launch * ui
+        shifted = np.interp(offsets, np.arange(len(pulse)) * dt, pulse, left=0.0, right=0.0)
+        wave += np.convolve(impulses, shifted)[lead:lead + total]
+    return wave
+
+
+def eye_waveform(params, codes, own_bits, far_bits, neighbour_bits=None, phase_ui=0.0,
+                 end="ours", replica_quiet=False, neighbour_launch_ui=None):
+    """Noiseless waveform by superposition: at our slicer input (end ours,
+    outp - outn) or at the far end's receiver (end far, farpad - farrep).
+
+    Time 0 is the launch of the far end's first bit, and ours launch
+    phase_ui later. Bits are 0, 1 or 0.5 for a quiet source. neighbour_bits
+    maps names ending in _near (driven at our end) or _far (driven at the
+    far end) to bits. They launch with that end's data unless
+    neighbour_launch_ui gives a launch for the name."""
+    _default_segments(codes)
+    phase_ui = _real(phase_ui, "phase_ui", -1.0, 1.0, "UI")
+    own = _stream(own_bits, "own_bits")
+    far = _stream(far_bits, "far_bits")
+    neighbours = {name: _stream(bits, name) for name, bits in (neighbour_bits or {}).items()}
+    launches = dict(neighbour_launch_ui or {})
+    unknown = [name for name in list(neighbours) + list(launches)
+               if not name.endswith(("_near", "_far")) or name not in neighbours]
+    if unknown:
+        raise ModelError(f"neighbour names must end in _near or _far and carry bits: {unknown}")
+
+    if end == "ours":
+        echo = (slicer_pulse(params, codes.pk, "echo_quiet") if replica_quiet
+                else slicer_pulse(params, codes.pk, "echo", codes.rep))
+        parts = [(far, slicer_pulse(params, codes.pk, "far"), 0.0), (own, echo, phase_ui)]
+        pulses = {"_near": slicer_pulse(params, codes.pk, "next"),
+                  "_far": slicer_pulse(params, codes.pk, "fext")}
+    elif end == "far":
+        parts = [(own, params.own_far, phase_ui), (far, params.far_return, 0.0)]
+        pulses = {"_near": params.fext_far, "_far": params.next_far}
+    else:
+        raise ModelError(f"end must be ours or far, got {end!r}")
+    for name, symbols in neighbours.items():
+        side = "_near" if name.endswith("_near") else "_far"
+        default = phase_ui if side == "_near" else 0.0
+        parts.append((symbols, pulses[side], _real(launches.get(name, default), name, -2.0, 2.0, "UI")))
+
+    total = max(symbols.size for symbols, _, _ in parts) * params.samples_per_ui
+    return np.arange(total) * params.dt, _superpose(total, parts, params)
+
+
+def model_eye(params, codes, own_bits, far_bits, neighbour_bits=None, phase_ui=0.0,
+              first_bit=0, count=None, **options):
+    """Eye of eye_waveform at our slicer, measured as the lane bench
+    measures outp - outn: the far bit that each sampling instant decides is
+    found by the fewest errors, and measure.eye reads the UI centred on the
+    instants. Returns measure.eye's result with lag, the bits that far bit k
+    is decided late."""
+    time, wave = eye_waveform(params, codes, own_bits, far_bits, neighbour_bits, phase_ui,
+                              end="ours", **options)
+    ui = params.ui
+    first_bit = _integer(first_bit, "first_bit", 0, len(far_bits))
+    far = np.asarray(far_bits, dtype=float)
+    count = len(far) - first_bit - 4 if count is None else _integer(count, "count", 16, len(far))
+    sample = params.sample_time(codes.dly)
+    instants = (first_bit + np.arange(count)) * ui + sample
+    if instants[-1] > time[-1]:
+        raise ModelError("the waveform ends before the last sampling instant")
+    decided = measure.sample(time, wave, instants, 0.0)
+
+    best = None
+    for lag in sorted(range(-4, 5), key=lambda value: (abs(value), value < 0)):
+        start = first_bit - lag
+        if start < 0 or start + count > len(far):
+            continue
+        known = far[start:start + count]
+        if np.any(known == 0.5):
+            raise ModelError("the eye window holds quiet far-end bits")
+        errors = int(np.sum(decided != known))
+        if best is None or errors < best[0]:
+            best = (errors, lag, known)
+    if best is None:
+        raise ModelError("no lag fits the far bits inside the window")
+    _, lag, known = best
+    found = measure.eye(time, wave, ui, first_bit * ui + sample - ui / 2, known)
+    found["lag"] = lag
+    return found
+
+
+# ============================================================================
+# Echo parts, pad-referred
+# ============================================================================
+# The far-pad reflection arrives a round trip (40 ps) after each own edge,
+# which at 16 Gb/s is inside the same bit, so the parts are split by cause
+# rather than by time. best_rep is the (fractional) code that leaves the
+# least residual energy, and the main cursor part is what the trim leaves
+# against it.
+# The residual at best_rep is the reflection up to one and a half round trips
+# after the trailing edge and the line tail from there on. The replica's edge
+# timing, which no code removes, falls into the reflection. Each part is
+# taken peak-to-peak over a PRBS7 period and referred to the whole echo's
+# main cursor, which is the subtractor gain times the own pad swing.
+
+def echo_split(params, codes):
+    """Residual echo parts at codes.rep in percent of own pad swing: main_pct,
+    reflection_pct, tail_pct, total_pct, with best_rep and swing_v."""
+    _default_segments(codes)
+    spu = params.samples_per_ui
+    quiet = params.echo_quiet_sub
+    swing = float(quiet.max())
+    if swing <= 0:
+        raise ModelError("echo_quiet_sub has no positive main cursor, so there is no own swing")
+
+    # Code of least residual energy, exact on each segment of the echo table
+    table = list(params.echo_sub)
+    best_rep, least = None, None
+    for low, high in zip(table[:-1], table[1:]):
+        start = echo_at(params, low)
+        slope = (echo_at(params, high) - start) / (high - low)
+        rep = low if not slope.any() else low - float(start @ slope) / float(slope @ slope)
+        rep = min(max(rep, low), high)
+        energy = float(np.sum(echo_at(params, rep) ** 2))
+        if least is None or energy < least:
+            best_rep, least = rep, energy
+
+    # Edges of the whole echo
+    time = np.arange(len(quiet)) * params.dt
+    rising = int(np.argmax(quiet >= swing / 2))
+    leading = time[rising] if rising == 0 else _crossing(time, quiet, rising, rising - 1, swing / 2)
+    trip = 2 * channel.LINE.length * channel.LINE.delay
+    floor = echo_at(params, best_rep)
+    late = np.arange(len(floor)) * params.dt >= leading + params.ui + 1.5 * trip
+    residual = echo_at(params, codes.rep)
+
+    def percent(pulse):
+        return 100 * _prbs_peak_to_peak(pulse, spu) / swing
+
+    return {"main_pct": percent(_difference(residual, floor)),
+            "reflection_pct": percent(np.where(late, 0.0, floor)),
+            "tail_pct": percent(np.where(late, floor, 0.0)),
+            "total_pct": percent(residual),
+            "best_rep": float(best_rep), "swing_v": swing}
+
+
+def _prbs_peak_to_peak(pulse, samples_per_ui):
+    bits = measure.prbs7(measure.PRBS7_PERIOD).astype(float)
+    period = measure.PRBS7_PERIOD * samples_per_ui
+    folded = np.zeros(period * math.ceil(len(pulse) / period))
+    folded[:len(pulse)] = pulse
+    folded = folded.reshape(-1, period).sum(axis=0)
+    impulses = np.zeros(period)
+    impulses[::samples_per_ui] = bits
+    wave = np.fft.irfft(np.fft.rfft(impulses) * np.fft.rfft(folded), period)
+    return float(wave.max() - wave.min())
+
+
+# ============================================================================
+# Far end's receiver
+# ============================================================================
+
+def far_eye(params, codes, phase_ui=0.0, lanes=3, coupling=COUPLING):
+    """Worst-case eye of our data at the far end's receiver (farpad -
+    farrep), which samples at its own best phase. The far end's own bits
+    returned from our pad and the neighbours count against it. best_phase_s
+    is the best instant after the launch of the bit read."""
+    _default_segments(codes)
+    ui, dt = params.ui, params.dt
+    peak = float(np.argmax(np.abs(params.own_far))) * dt
+    span = math.ceil(WINDOW_UI * params.samples_per_ui) * 4
+    times = peak + np.arange(-span, span + 1) * dt / 4
+    remote = times + phase_ui * ui
+    _, victim = _cursor_grid(params.own_far, dt, ui, times)
+    others = [_cursor_grid(params.far_return, dt, ui, remote)[1]]
+    near = _cursor_grid(params.fext_far, dt, ui, times)[1]
+    far = _cursor_grid(params.next_far, dt, ui, remote)[1]
+    for scale in aggressor_scales(lanes, coupling):
+        others += [scale * near, scale * far]
+    margin = _worst_margin(victim, others)
+
+    # Every UI repeats the eye for the next bit, so ties go to the one
+    # nearest the peak
+    tied = np.flatnonzero(margin >= margin.max() - 1e-12)
+    best = int(tied[np.argmin(np.abs(times[tied] - peak))])
+    width, _, _ = _open_width(times / ui, -margin, best, -1e-12)
+    return {"height_v": float(2 * margin[best]), "width_ui": width,
+            "best_phase_s": float(times[best])}

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from fesduplex import model
+from fesduplex import model, stateye
 from fesduplex.model import Codes, EndInput, LaneView, ModelError, Parameters
 
 UI = model.UI
@@ -283,6 +283,20 @@ def test_lane_view_quiet_modes(bits):
     assert ours_rx[slots == 0].all() and not ours_rx[slots == 1].any()
 
 
+def test_lane_view_phase_direction(bits):
+    # Our data a quarter UI late puts the whole echo's 104-sample spike on
+    # the instant two bits back, and a quarter UI early misses it
+    far_bits, own_bits = bits
+    params = hand(echo_quiet_sub=spike({SAMPLE_INDEX + 2 * SPU - 8: 0.4}))
+    late = LaneView(params, phase_ui=0.25, offsets=(0.0, 0.0), neighbours=False)
+    assert late.latency == 3
+    ours_rx, _ = run(late, far_bits, own_bits, replica_quiet=True, far_quiet=True)
+    assert np.array_equal(ours_rx[5:], own_bits[:-5])
+    early = LaneView(params, phase_ui=-0.25, offsets=(0.0, 0.0), neighbours=False)
+    ours_rx, _ = run(early, far_bits, own_bits, replica_quiet=True, far_quiet=True)
+    assert not ours_rx.any()
+
+
 def test_lane_view_drawn_offsets_and_noise_follow_seed(bits):
     far_bits, own_bits = bits
     params = hand(noise_rms=0.06)
@@ -412,3 +426,254 @@ def test_toggle_vos_in_lane_view():
     assert 0.2 < middle[0] < 0.8 and 0.2 < middle[1] < 0.8
     assert ones(even - 5, odd - 5) == (0.0, 0.0)
     assert ones(even + 5, odd + 5) == (1.0, 1.0)
+
+
+# ============================================================================
+# Statistical eye
+# ============================================================================
+# Q at 1e-15 is 7.9413, and at 2e-15 it is 7.8494 (from the normal table).
+
+Q15 = 7.9413
+Q15_HALF = 7.8494
+
+
+def trapezoid(entries, flat=4, ramp=8, length=8 * SPU):
+    """Pulse flat for flat samples either side of each centre, then linear
+    to zero over ramp samples."""
+    index = np.arange(length)
+    pulse = np.zeros(length)
+    for centre, value in entries.items():
+        distance = np.abs(index - centre)
+        pulse += value * np.clip((flat + ramp - distance) / ramp, 0.0, 1.0)
+    return pulse
+
+
+def flat_lane(**changes):
+    fields = dict(far_sub=trapezoid({SAMPLE_INDEX: 0.2}), echo_quiet_sub=spike({}),
+                  noise_rms=0.002)
+    fields.update(changes)
+    return hand(**fields)
+
+
+def test_q_factor():
+    assert stateye.q_factor(1e-15) == pytest.approx(Q15, abs=1e-4)
+
+
+def test_one_cursor_with_noise():
+    # Symbols +-0.1 and sigma 2 mV: 2 (0.1 - 7.94 * 0.002)
+    found = stateye.analyse(np.array([0.1]), np.zeros((1, 0)), 0.002, 0, 1e-15, 0.0)
+    assert 2 * found["contour"][0] == pytest.approx(2 * (0.1 - Q15 * 0.002), rel=2e-4)
+
+    eye = model.stat_eye(flat_lane(), Codes(), jitter=False, errors=False)
+    assert eye["height_v"] == pytest.approx(2 * (0.1 - Q15 * 0.002), rel=2e-4)
+    assert eye["best_height_v"] == pytest.approx(eye["height_v"], rel=1e-6)
+    assert eye["assumptions"]["q"] == pytest.approx(Q15, abs=1e-4)
+
+
+def test_two_cursors_by_hand():
+    # Ones read 0.1 +- 0.03, so the inner level is 0.07 without noise. With
+    # sigma 2 mV only the lower Gaussian reaches 1e-15, at half its weight:
+    # 0.07 - 7.8494 * 0.002 = 0.054301
+    params = flat_lane(far_sub=trapezoid({SAMPLE_INDEX: 0.2, SAMPLE_INDEX + SPU: 0.06}))
+    quiet = model.stat_eye(params, Codes(), noise=False, jitter=False, errors=False)
+    assert quiet["height_v"] == pytest.approx(0.14, rel=1e-4)
+    noisy = model.stat_eye(params, Codes(), jitter=False, errors=False)
+    assert noisy["height_v"] == pytest.approx(2 * 0.054301, rel=3e-4)
+
+    # The sign of the post-cursor does not matter to the height
+    params = flat_lane(far_sub=trapezoid({SAMPLE_INDEX: 0.2, SAMPLE_INDEX + SPU: -0.06}))
+    assert model.stat_eye(params, Codes(), jitter=False, errors=False)["height_v"] == \
+        pytest.approx(2 * 0.054301, rel=3e-4)
+
+
+def test_jitter_against_closed_form():
+    # A main cursor of slope 2 mV/ps: 0.3 ps rms reads as 0.6 mV more noise
+    step = 0.25e-12
+    phases = np.arange(-60, 61) * step
+    found = stateye.analyse(0.1 + 2e9 * phases, np.zeros((phases.size, 0)), 1e-3,
+                            0.3e-12 / step, 1e-15, 0.0)
+    centre = 60 - found["reach"]
+    assert found["contour"][centre] == pytest.approx(0.1 - Q15 * np.hypot(1e-3, 0.6e-3), rel=2e-4)
+
+
+def test_threshold_and_phase_errors():
+    # Half a 4 mV vos step costs 2 mV a side. cks moves 2 ps a code, so the
+    # phase error is 1 ps, half a sample past the flat top on a 8-sample ramp:
+    # 0.1 (1 - (0.512 - 0) / 8) once the 4-sample flat top is left
+    fields = dict(cks_delay={0: 1.5 * UI - 64 * 2e-12, 127: 1.5 * UI + 63 * 2e-12},
+                  far_sub=trapezoid({SAMPLE_INDEX: 0.2}, flat=0, ramp=16))
+    params = flat_lane(noise_rms=0.0, **fields)
+    assert model.threshold_error(params) == pytest.approx(0.002)
+    eye = model.stat_eye(params, Codes(dly=64), jitter=False)
+    main = 0.1 * (1 - 1e-12 / (16 * DT))
+    assert eye["height_v"] == pytest.approx(2 * (main - 0.002), rel=1e-3)
+    assert eye["best_height_v"] == pytest.approx(2 * (0.1 - 0.002), rel=1e-3)
+    assert eye["assumptions"]["phase_error_s"] == pytest.approx(1e-12)
+
+
+def test_threshold_error_beyond_vos_range():
+    # 3 sigma of 90 mV against 63 steps of 4 mV leaves 18 mV
+    assert model.threshold_error(hand(offset_sigma=0.09)) == pytest.approx(0.018)
+
+
+def test_aggressor_law():
+    assert np.allclose(model.aggressor_scales(3), [1, 1])
+    scales = model.aggressor_scales(16, 0.5)
+    assert len(scales) == 16
+    assert np.allclose(scales[::2], 0.5 ** np.arange(8)) and np.allclose(scales[1::2], scales[::2])
+    assert model.COUPLING == pytest.approx(0.08)
+
+
+def test_crosstalk_in_stat_eye():
+    # NEXT cursor 0.01 and FEXT cursor -0.005 per adjacent neighbour
+    params = flat_lane(noise_rms=0.0, next_sub=trapezoid({SAMPLE_INDEX: 0.02}),
+                       fext_sub=trapezoid({SAMPLE_INDEX: -0.01}))
+    options = dict(noise=False, jitter=False, errors=False)
+    two = model.stat_eye(params, Codes(), lanes=3, **options)["height_v"]
+    assert two == pytest.approx(2 * (0.1 - 2 * 0.015), rel=1e-3)
+    row = model.stat_eye(params, Codes(), lanes=16, coupling=0.5, **options)["height_v"]
+    assert row == pytest.approx(2 * (0.1 - 0.015 * 2 * (1 - 0.5 ** 8) / 0.5), rel=2e-3)
+
+
+def test_stat_eye_phase_direction():
+    # A residual echo cursor of 0.01 at 104 samples counts only when our
+    # data is a quarter UI late
+    rows = {code: trapezoid({SAMPLE_INDEX + 2 * SPU - 8: 0.02}) for code in (0, 32, 63)}
+    params = flat_lane(noise_rms=0.0, echo_sub=rows)
+    options = dict(noise=False, jitter=False, errors=False)
+    late = model.stat_eye(params, Codes(), phase_ui=0.25, **options)["height_v"]
+    early = model.stat_eye(params, Codes(), phase_ui=-0.25, **options)["height_v"]
+    assert late == pytest.approx(2 * (0.1 - 0.01), rel=1e-3)
+    assert early == pytest.approx(0.2, rel=1e-3)
+
+
+def test_stat_eye_width_and_bathtub():
+    # Flat top of 9 samples and 8-sample ramps: without noise a one stays
+    # above the threshold while the pulse is positive, 24 samples
+    params = flat_lane(noise_rms=0.0)
+    eye = model.stat_eye(params, Codes(), jitter=False, errors=False, noise=False)
+    assert eye["width_ui"] == pytest.approx(24 / SPU, abs=0.01)
+    tub = model.bathtub(params, Codes(), jitter=False, errors=False, noise=False)
+    assert tub["log10_ber"].min() < -200 and tub["log10_ber"].max() > -1
+    assert np.all(np.diff(tub["phase_ui"]) > 0)
+
+
+def test_stat_eye_of_synthetic_lane():
+    params = model.synthetic()
+    codes = Codes(pk=7, dly=47)
+    eye = model.stat_eye(params, codes)
+    worst = model.worst_eye_v(params, codes)
+    assert 0.0 < eye["height_v"] < worst - 2 * Q15 * params.noise_rms + 1e-3
+    assert eye["assumptions"]["aggressors"] == 16
+    assert 0.5 < eye["width_ui"] < 1.0
+
+
+def test_stat_eye_rejects_bad_input():
+    with pytest.raises(stateye.StatEyeError):
+        stateye.analyse(np.array([0.1, np.nan]), np.zeros((2, 1)), 0.001, 0, 1e-15, 0.0)
+    with pytest.raises(stateye.StatEyeError):
+        stateye.analyse(np.array([0.1]), np.zeros((2, 1)), 0.001, 0, 1e-15, 0.0)
+    with pytest.raises(ModelError):
+        model.stat_eye(flat_lane(), Codes(), ber=0.7)
+
+
+# ============================================================================
+# Waveforms
+# ============================================================================
+
+def test_eye_waveform_superposition(bits):
+    far_bits, own_bits = bits[0][:40], bits[1][:40]
+    params = hand()
+    time, wave = model.eye_waveform(params, Codes(), own_bits, far_bits, phase_ui=0.25,
+                                    replica_quiet=True)
+    assert time[1] - time[0] == pytest.approx(DT)
+    far_symbols, own_symbols = 2 * far_bits - 1, 2 * own_bits - 1
+    k = np.arange(2, 36)
+    assert np.allclose(wave[SAMPLE_INDEX + SPU * k],
+                       0.1 * far_symbols[k] + 0.03 * far_symbols[k - 1])
+    # Our bits launch a quarter UI (8 samples) late: the echo lands at 112 + 8
+    assert np.allclose(wave[SAMPLE_INDEX + 2 * SPU + 8 + SPU * k], 0.2 * own_symbols[k])
+
+
+def test_eye_waveform_quiet_and_neighbours():
+    params = hand(next_sub=spike({SAMPLE_INDEX: 0.02}), fext_sub=spike({SAMPLE_INDEX + 4: 0.04}))
+    quiet = np.full(20, 0.5)
+    ones = np.ones(20)
+    _, wave = model.eye_waveform(params, Codes(), quiet, quiet,
+                                 {"left_near": ones, "right_far": ones}, phase_ui=0.5)
+    assert wave[SAMPLE_INDEX + 16 + 5 * SPU] == pytest.approx(0.01)    # NEXT, our phase
+    assert wave[SAMPLE_INDEX + 4 + 5 * SPU] == pytest.approx(0.02)     # FEXT, far phase
+    _, silent = model.eye_waveform(params, Codes(), quiet, quiet)
+    assert not silent.any()
+    with pytest.raises(ModelError, match="_near or _far"):
+        model.eye_waveform(params, Codes(), quiet, quiet, {"left": ones})
+    with pytest.raises(ModelError, match="0, 1 or 0.5"):
+        model.eye_waveform(params, Codes(), quiet, np.full(20, 2.0))
+
+
+def test_eye_waveform_at_far_end(bits):
+    own_bits = bits[1][:30]
+    params = hand(far_return=spike({SAMPLE_INDEX + 2 * SPU: 0.04}))
+    _, wave = model.eye_waveform(params, Codes(), own_bits, np.zeros(30), end="far")
+    k = np.arange(3, 26)
+    assert np.allclose(wave[SAMPLE_INDEX + SPU * k], 0.1 * (2 * own_bits[k] - 1) - 0.02)
+
+
+def test_model_eye_like_the_lane(bits):
+    far_bits, own_bits = bits
+    params = hand(far_sub=trapezoid({SAMPLE_INDEX: 0.2, SAMPLE_INDEX + SPU: 0.06}),
+                  echo_quiet_sub=spike({}))
+    found = model.model_eye(params, Codes(), own_bits[:200], far_bits[:200], first_bit=8, count=160)
+    assert found["height"] == pytest.approx(0.14, rel=1e-6)
+    assert found["lag"] == 0
+
+    # Clock a UI late: each instant decides the next bit
+    late = hand(far_sub=params.far_sub, echo_quiet_sub=spike({}),
+                cks_delay={0: 2.5 * UI, 127: 2.5 * UI})
+    found = model.model_eye(late, Codes(), own_bits[:200], far_bits[:200], first_bit=8, count=160)
+    assert found["height"] == pytest.approx(0.14, rel=1e-6)
+    assert found["lag"] == -1
+
+
+# ============================================================================
+# Echo parts and the far end
+# ============================================================================
+
+def test_echo_split_pure_trim_error():
+    # Replica 6.25 % strong at rep 40 against 32
+    split = model.echo_split(model.synthetic(**PURE), Codes(rep=40))
+    assert split["main_pct"] == pytest.approx(6.25, rel=1e-6)
+    assert split["reflection_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert split["tail_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert split["best_rep"] == pytest.approx(32.0)
+
+
+def test_echo_split_by_hand():
+    # Whole echo 0.2 V. Residual main part 1 mV per code away from rep 20,
+    # a 10 mV reflection spike a round trip after the edge and a 4 mV tail
+    # spike 4 UI later
+    driver = trapezoid({40: 0.2})
+    extra = spike({40 + 20: 0.01, 40 + 4 * SPU: 0.004})
+    rows = {code: (code - 20) * 0.001 * driver / 0.2 + extra for code in (0, 32, 63)}
+    params = hand(echo_quiet_sub=driver + extra, echo_sub=rows)
+    split = model.echo_split(params, Codes(rep=30))
+    assert split["best_rep"] == pytest.approx(20.0, abs=1e-6)
+    assert split["swing_v"] == pytest.approx(0.2)
+    assert split["main_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert split["reflection_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert split["tail_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_far_eye():
+    # Our main 0.1 against the far end's own return of 0.02 and the adjacent
+    # neighbours' NEXT at the far end of 0.005 each
+    params = hand(own_far=trapezoid({SAMPLE_INDEX: 0.2}),
+                  far_return=trapezoid({SAMPLE_INDEX + SPU: 0.04}),
+                  next_far=trapezoid({SAMPLE_INDEX: 0.01}))
+    found = model.far_eye(params, Codes())
+    assert found["height_v"] == pytest.approx(2 * (0.1 - 0.02 - 2 * 0.005), rel=1e-6)
+    assert abs(found["best_phase_s"] - SAMPLE_INDEX * DT) <= 4.5 * DT
+    assert found["width_ui"] == pytest.approx(24 / SPU, abs=0.01)
+    weak = model.far_eye(hand(own_far=trapezoid({SAMPLE_INDEX: 0.02}),
+                              far_return=trapezoid({SAMPLE_INDEX: 0.04})), Codes())
+    assert weak["height_v"] <= 0 and weak["width_ui"] == 0.0
