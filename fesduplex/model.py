@@ -947,6 +947,20 @@ LANES     = 16
 WINDOW_UI = 0.75          # bathtub half-width about the far pulse's peak
 
 
+def _peak_time(pulse, dt):
+    """Middle of the stretch around the maximum that stays within 5 % of it,
+    so that a flat top is centred."""
+    top = int(np.argmax(pulse))
+    near = pulse >= pulse[top] - 0.05 * abs(pulse[top])
+    low = top
+    while low > 0 and near[low - 1]:
+        low -= 1
+    high = top
+    while high < len(pulse) - 1 and near[high + 1]:
+        high += 1
+    return 0.5 * (low + high) * dt
+
+
 def threshold_error(params):
     return max(abs(params.vos_step) / 2, 3 * params.offset_sigma - VOS_LIMIT * abs(params.vos_step))
 
@@ -988,7 +1002,7 @@ def stat_eye(params, codes, phase_ui=0.0, ber=BER, lanes=LANES, coupling=COUPLIN
     ber = _real(ber, "ber", 1e-30, 0.01, "")
     ui, dt = params.ui, params.dt
     far = slicer_pulse(params, codes.pk, "far")
-    peak = float(np.argmax(far)) * dt
+    peak = _peak_time(far, dt)
 
     # Sampling instant, moved by whole UIs next to the peak
     sample = params.sample_time(codes.dly)
@@ -1243,7 +1257,7 @@ def far_eye(params, codes, phase_ui=0.0, lanes=3, coupling=COUPLING):
     is the best instant after the launch of the bit read."""
     _default_segments(codes)
     ui, dt = params.ui, params.dt
-    peak = float(np.argmax(np.abs(params.own_far))) * dt
+    peak = _peak_time(params.own_far, dt)
     span = math.ceil(WINDOW_UI * params.samples_per_ui) * 4
     times = peak + np.arange(-span, span + 1) * dt / 4
     remote = times + phase_ui * ui
