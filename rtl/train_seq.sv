@@ -295,7 +295,11 @@ module train_seq
     logic               nearer_even;
     logic               nearer_odd;
 
-    logic [5:0]         trim_reference;
+    logic [5:0]         trim_low;
+    logic [5:0]         trim_high;
+    logic [5:0]         span_low;
+    logic [5:0]         span_high;
+    logic               trim_steady;
     logic [4:0]         settled;
     logic [3:0]         pinned;
     logic [5:0]         rep_next;
@@ -303,7 +307,6 @@ module train_seq
     logic               rep_down;
     logic               rep_pushed;
     logic               far_live;
-    logic [5:0]         trim_distance;
 
     logic signed [8:0]  centre_even;
     logic signed [8:0]  centre_odd;
@@ -382,9 +385,13 @@ module train_seq
             rep_next = rep + 6'd1;
         else if (rep_down && rep != 6'd0)
             rep_next = rep - 6'd1;
-        trim_distance = rep_next > trim_reference ? rep_next - trim_reference
-                                                  : trim_reference - rep_next;
     end
+
+    // rep stays within +-1 while the lowest and highest codes of the run are
+    // at most two apart
+    assign span_low    = rep_next < trim_low  ? rep_next : trim_low;
+    assign span_high   = rep_next > trim_high ? rep_next : trim_high;
+    assign trim_steady = span_high - span_low <= 6'd2;
 
     // Eye edges
     // Each edge is walked one code at a time from a first guess, outward
@@ -560,7 +567,8 @@ module train_seq
             sar_odd        <= '0;
             low_even       <= '0;
             low_odd        <= '0;
-            trim_reference <= '0;
+            trim_low       <= '0;
+            trim_high      <= '0;
             settled        <= '0;
             pinned         <= '0;
             centre_even    <= '0;
@@ -657,7 +665,8 @@ module train_seq
                             4'd4: begin
                                 pattern        <= PATTERN_PRBS;
                                 replica_quiet  <= 1'b0;
-                                trim_reference <= rep;
+                                trim_low       <= rep;
+                                trim_high      <= rep;
                                 settled        <= '0;
                                 pinned         <= '0;
                                 set_vos(centre_even, centre_odd - 9'(GUARD_STEPS));
@@ -834,7 +843,7 @@ module train_seq
                             give_up(CAUSE_GUARD);
                         end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
                             give_up(CAUSE_RANGE);
-                        end else if (trim_distance <= 6'd1 && settled == 5'(TRIM_SETTLED - 1)) begin
+                        end else if (trim_steady && settled == 5'(TRIM_SETTLED - 1)) begin
                             if (sum_odd > 20'(GUARD_TRIP)) begin
                                 give_up(CAUSE_GUARD);
                             end else begin
@@ -843,11 +852,14 @@ module train_seq
                             end
                         end else begin
                             pinned <= rep_pushed ? pinned + 4'd1 : '0;
-                            if (trim_distance <= 6'd1) begin
-                                settled <= settled + 5'd1;
+                            if (trim_steady) begin
+                                settled   <= settled + 5'd1;
+                                trim_low  <= span_low;
+                                trim_high <= span_high;
                             end else begin
-                                settled        <= '0;
-                                trim_reference <= rep_next;
+                                settled   <= '0;
+                                trim_low  <= rep_next;
+                                trim_high <= rep_next;
                             end
                             rep_we  <= 1'b1;
                             rep_out <= rep_next;

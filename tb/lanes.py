@@ -242,8 +242,11 @@ class Run:
 
 
 async def collect(end, count):
+    """Up to count received mission words, giving up after 4 count cycles."""
     words = []
-    while len(words) < count:
+    for _ in range(4 * count):
+        if len(words) == count:
+            break
         await RisingEdge(end.wclk)
         await ReadOnly()
         if int(end.rx_valid.value):
@@ -251,8 +254,10 @@ async def collect(end, count):
     return words
 
 
-async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
-                stop_on_failure=True):
+async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None):
+    """Resets both ends, starts first and then the other gap words later, and
+    polls until both are in mission mode, either has failed, or LIMIT_WORDS
+    have passed. event(run, ends) is awaited at every poll."""
     offsets = register_offsets()
     ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
     leader = {"near": True, "far": False}
@@ -299,7 +304,7 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
         states = {name: end.state for name, end in ends.items()}
         if all(state == STATE_MISSION for state in states.values()):
             break
-        if stop_on_failure and STATE_FAILED in states.values():
+        if STATE_FAILED in states.values():
             break
 
     # Mission words

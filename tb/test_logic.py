@@ -166,10 +166,27 @@ async def clock_offset_ff_near_5000_words_later(dut):
                      model.synthetic(corner="ff", clock_offset_s=12e-12, echo_zero_rep=55.0), 2, gap=5000, first="far")
 
 
+# With the offsets left in, the trim would settle where the residual equals
+# the offset. The residual's main part after trim must be no larger than one
+# rep step from the least-echo code leaves.
+
 @bench_case
 async def slicer_offsets_30mv(dut):
-    await loops_case(dut, "slicer_offsets_30mv",
-                     model.synthetic(offsets_v=(0.03, -0.03), echo_zero_rep=20.0), 3)
+    case = "slicer_offsets_30mv"
+    params = model.synthetic(offsets_v=(0.03, -0.03), echo_zero_rep=20.0)
+    run = await loops_case(dut, case, params, 3)
+    for name in ("near", "far"):
+        trimmed = run.leaving[name].get(4)
+        if trimmed is None:
+            record(case, f"{name}.residual_echo", False, "no echo trim")
+            continue
+        best = round(model.echo_split(params, Codes())["best_rep"])
+        found = model.echo_split(params, Codes(rep=trimmed.rep))["main_pct"]
+        allowed = max(model.echo_split(params, Codes(rep=code))["main_pct"]
+                      for code in (max(best - 1, 0), min(best + 1, 63)))
+        record(case, f"{name}.residual_echo", found <= allowed + 1e-9,
+               f"main part {found:.2f} % of own swing at rep {trimmed.rep}, "
+               f"{allowed:.2f} % one step from rep {best}")
 
 
 # The far-pad reflection is left out here, so that the measured eye follows
