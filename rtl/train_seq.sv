@@ -168,19 +168,21 @@ module train_seq
 
     logic               measure;
     logic [5:0]         measure_settle;
-    logic [19:0]        measure_words;
+    logic [15:0]        measure_words;
     logic               measuring;
     logic               measured;
     logic [5:0]         settle_left;
-    logic [19:0]        words_left;
-    logic [19:0]        sum_errors;
-    logic [19:0]        sum_even;
-    logic [19:0]        sum_odd;
-    logic [19:0]        sum_odd_one;
+    logic [15:0]        words_left;
+    logic               errored;
+    logic [15:0]        sum_even;
+    logic [15:0]        sum_odd;
+    logic [15:0]        sum_odd_one;
     logic signed [15:0] sum_vote;
-    logic [19:0]        window_words;
+    logic [15:0]        window_words;
 
-    assign window_words = 20'd1 << window_scale;
+    // Windows longer than 256 words are cut to it, which keeps every count
+    // inside 16 bits.
+    assign window_words = 16'd1 << (window_scale > 4'd8 ? 4'd8 : window_scale);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -188,7 +190,7 @@ module train_seq
             measured    <= 1'b0;
             settle_left <= '0;
             words_left  <= '0;
-            sum_errors  <= '0;
+            errored     <= 1'b0;
             sum_even    <= '0;
             sum_odd     <= '0;
             sum_odd_one <= '0;
@@ -199,7 +201,7 @@ module train_seq
                 measuring   <= 1'b1;
                 settle_left <= measure_settle;
                 words_left  <= measure_words;
-                sum_errors  <= '0;
+                errored     <= 1'b0;
                 sum_even    <= '0;
                 sum_odd     <= '0;
                 sum_odd_one <= '0;
@@ -211,18 +213,19 @@ module train_seq
                     // Even word bits come from the even slicer, odd bits
                     // from the odd one. Only the counts that a phase uses are
                     // formed.
-                    sum_errors <= sum_errors + 20'(errors);
+                    if (errors != '0)
+                        errored <= 1'b1;
                     if (phase == OFFSET || phase == OFFSET_LOW || phase == OFFSET_HIGH) begin
-                        sum_even <= sum_even + 20'(ones(word & 16'h5555));
-                        sum_odd  <= sum_odd + 20'(ones(word & 16'hAAAA));
+                        sum_even <= sum_even + 16'(ones(word & 16'h5555));
+                        sum_odd  <= sum_odd + 16'(ones(word & 16'hAAAA));
                     end
                     if (phase == TRIM) begin
-                        sum_odd     <= sum_odd + 20'(ones(word & 16'hAAAA));
-                        sum_odd_one <= sum_odd_one + 20'(ones(word & predicted & 16'hAAAA));
+                        sum_odd     <= sum_odd + 16'(ones(word & 16'hAAAA));
+                        sum_odd_one <= sum_odd_one + 16'(ones(word & predicted & 16'hAAAA));
                         sum_vote    <= sum_vote + 16'(ones(~(word ^ predicted) & 16'h5555)) - 16'sd4;
                     end
-                    words_left <= words_left - 20'd1;
-                    if (words_left == 20'd1) begin
+                    words_left <= words_left - 16'd1;
+                    if (words_left == 16'd1) begin
                         measuring <= 1'b0;
                         measured  <= 1'b1;
                     end
@@ -269,7 +272,6 @@ module train_seq
     logic [3:0]         my_slot;
     logic [3:0]         far_slot;
     logic               far_left;
-    logic               errored;
     logic [4:0]         ready_count;
 
     logic [6:0]         scan_code;
@@ -288,10 +290,10 @@ module train_seq
     logic [6:0]         sar_odd;
     logic [6:0]         result_even;
     logic [6:0]         result_odd;
-    logic [19:0]        offset_words;
-    logic [19:0]        offset_half;
-    logic [19:0]        low_even;
-    logic [19:0]        low_odd;
+    logic [15:0]        offset_words;
+    logic [15:0]        offset_half;
+    logic [15:0]        low_even;
+    logic [15:0]        low_odd;
     logic               nearer_even;
     logic               nearer_odd;
 
@@ -310,7 +312,7 @@ module train_seq
 
     logic signed [8:0]  centre_even;
     logic signed [8:0]  centre_odd;
-    logic [19:0]        eye_words;
+    logic [15:0]        eye_words;
     logic [7:0]         walk_point;
     logic               walk_first;
     logic               walk_rising;
@@ -350,8 +352,6 @@ module train_seq
     // in step 2.
     assign far_left = joined && (far_slot <= 4'd1 || far_slot + 4'd1 < my_slot);
 
-    assign errored = sum_errors != '0;
-
     // Offset search
     // A lower code raises the threshold (the slicer's vsign), so a window with
     // more zeros than ones puts the toggle point above the trial code and the
@@ -366,7 +366,7 @@ module train_seq
     assign nearer_even = distance(sum_even, offset_half) < distance(low_even, offset_half);
     assign nearer_odd  = distance(sum_odd, offset_half)  < distance(low_odd, offset_half);
 
-    function automatic logic [19:0] distance(input logic [19:0] count, input logic [19:0] half);
+    function automatic logic [15:0] distance(input logic [15:0] count, input logic [15:0] half);
         return count > half ? count - half : half - count;
     endfunction
 
@@ -375,7 +375,7 @@ module train_seq
     assign eye_found  = errored && in_run && !run_open && run_length >= 8'(MIN_RUN);
 
     // Echo trim
-    assign far_live   = sum_odd_one > 20'(GUARD_TRIP) && sum_odd - sum_odd_one > 20'(GUARD_TRIP);
+    assign far_live   = sum_odd_one > 16'(GUARD_TRIP) && sum_odd - sum_odd_one > 16'(GUARD_TRIP);
     assign rep_up     = sum_vote > 16'sd0;
     assign rep_down   = sum_vote < 16'sd0;
     assign rep_pushed = (rep == 6'd63 && rep_up) || (rep == 6'd0 && rep_down);
@@ -488,7 +488,7 @@ module train_seq
         ready_count   <= '0;
     endtask
 
-    task automatic window(input logic [5:0] settle, input logic [19:0] words);
+    task automatic window(input logic [5:0] settle, input logic [15:0] words);
         measure        <= 1'b1;
         measure_settle <= settle;
         measure_words  <= words;
@@ -670,7 +670,7 @@ module train_seq
                                 settled        <= '0;
                                 pinned         <= '0;
                                 set_vos(centre_even, centre_odd - 9'(GUARD_STEPS));
-                                window(6'(SETTLE_STEP), 20'(TRIM_WORDS));
+                                window(6'(SETTLE_STEP), 16'(TRIM_WORDS));
                                 phase          <= TRIM;
                             end
                             4'd5: begin
@@ -779,7 +779,7 @@ module train_seq
                             set_dly(run_start + 7'((run_length - 8'd1) >> 1));
                             if (step == 4'd3) begin
                                 relock <= 1'b1;
-                                window(6'(SETTLE_CODE), 20'd1);
+                                window(6'(SETTLE_CODE), 16'd1);
                                 phase  <= LOCK;
                             end else begin
                                 home             <= run_start + 7'((run_length - 8'd1) >> 1);
@@ -844,7 +844,7 @@ module train_seq
                         end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
                             give_up(CAUSE_RANGE);
                         end else if (trim_steady && settled == 5'(TRIM_SETTLED - 1)) begin
-                            if (sum_odd > 20'(GUARD_TRIP)) begin
+                            if (sum_odd > 16'(GUARD_TRIP)) begin
                                 give_up(CAUSE_GUARD);
                             end else begin
                                 set_vos(centre_even, centre_odd);
@@ -863,7 +863,7 @@ module train_seq
                             end
                             rep_we  <= 1'b1;
                             rep_out <= rep_next;
-                            window(6'(SETTLE_CODE), 20'(TRIM_WORDS));
+                            window(6'(SETTLE_CODE), 16'(TRIM_WORDS));
                         end
                     end
 
