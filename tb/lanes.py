@@ -15,8 +15,6 @@ from fesduplex.model import Codes, EndInput  # noqa: E402
 
 RDL = ROOT / "rtl" / "lane_regs.rdl"
 
-STATE_IDLE    = 0
-STATE_DONE    = 10
 STATE_MISSION = 11
 STATE_FAILED  = 15
 
