@@ -252,10 +252,12 @@ async def collect(end, count):
     return words
 
 
-async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None):
+async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
+                keep_lane=False):
     """Resets both ends, starts first and then the other gap words later, and
     polls until both are in mission mode, either has failed, or LIMIT_WORDS
-    have passed. event(run, ends) is awaited at every poll."""
+    have passed. event(run, ends) is awaited at every poll. With keep_lane
+    the lane model goes on running (run.lane) for checks after training."""
     offsets = register_offsets()
     ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
     leader = {"near": True, "far": False}
@@ -315,6 +317,8 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     run.final = {name: end.report() for name, end in ends.items()}
     run.live = {"near": int(dut.near_live.value), "far": int(dut.far_live.value)}
     run.offset = {name: end.aligner_offset for name, end in ends.items()}
-    lane.stop()
+    run.lane = lane
+    if not keep_lane:
+        lane.stop()
     dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")
     return run

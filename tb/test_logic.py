@@ -8,7 +8,10 @@ import time
 
 import cocotb
 
-from lanes import MISSION_WORDS, STATE_FAILED, STATE_MISSION, failure_name, successor, train
+from cocotb.triggers import ClockCycles
+
+from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, failure_name,
+                   register_offsets, successor, train)
 from fesduplex import model
 from fesduplex.model import Codes, LaneView
 
@@ -112,6 +115,31 @@ def check_failure(case, run, name, code):
     record(case, f"{name}.not_done", final["state"] != STATE_MISSION, f"state {final['state']}")
 
 
+async def check_mission_registers(case, dut, run):
+    """PRBS7 in mission mode counts no errors, a bus write replaces the
+    trained vos, and the errors it causes are counted."""
+    if run.final["near"]["state"] != STATE_MISSION:
+        record(case, "near.mission_prbs", False, "not in mission mode")
+        return
+    offsets = register_offsets()
+    near, far = End(dut, "near", offsets), End(dut, "far", offsets)
+    # The count runs from our own prbs write, so the far end switches first
+    await far.write("ctrl", 0b1000)
+    await ClockCycles(dut.near_wclk, 64)
+    await near.write("ctrl", 0b1010)
+    await ClockCycles(dut.near_wclk, 256)
+    clean = await near.read("errors")
+    record(case, "near.mission_prbs", clean == 0, f"{clean} errors in about 3800 bits")
+
+    await near.write("vos_even", 0x7F)
+    await ClockCycles(dut.near_wclk, 64)
+    written = await near.read("vos_even")
+    errors = await near.read("errors")
+    record(case, "near.register_override", written == 0x7F and near.codes.vos_even == -63,
+           f"vos_even register {written:#04x}, slicer code {near.codes.vos_even}")
+    record(case, "near.error_count", errors > 0, f"{errors} errors with vos_even at -63")
+
+
 # ============================================================================
 # Cases
 # ============================================================================
@@ -150,8 +178,11 @@ async def loops_case(dut, case, params, latency, pk_tolerance=1, **options):
 
 @bench_case
 async def clock_offset_tt_started_together(dut):
-    await loops_case(dut, "clock_offset_tt_started_together",
-                     model.synthetic(corner="tt", clock_offset_s=15e-12), 0)
+    case = "clock_offset_tt_started_together"
+    run = await loops_case(dut, case, model.synthetic(corner="tt", clock_offset_s=15e-12), 0,
+                           keep_lane=True)
+    await check_mission_registers(case, dut, run)
+    run.lane.stop()
 
 
 @bench_case
