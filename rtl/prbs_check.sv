@@ -1,0 +1,83 @@
+// ============================================================================
+// prbs_check.sv  Self-synchronising PRBS7 checker with flywheel
+// ============================================================================
+
+module prbs_check
+    import lane_pkg::*;
+(
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        valid,
+    input  logic [15:0] word,
+    input  logic        invert,
+    input  logic        relock,
+    output logic        checked_valid,
+    output logic [15:0] checked_word,
+    output logic [4:0]  errors,
+    output logic [15:0] predicted,
+    output logic        locked,
+    output logic [6:0]  flywheel
+);
+
+    localparam int LOCK_WORDS = 4;
+
+    logic [15:0] sense;
+    logic [6:0]  history;
+    logic [15:0] expected;
+    logic [15:0] mismatch;
+    logic [4:0]  mismatch_count;
+    logic [2:0]  clean_words;
+    logic [22:0] flywheel_next;
+
+    // The check runs on the word as PRBS7, complemented when the sender
+    // complements it. The word and the prediction leave in line polarity.
+    assign sense = word ^ {16{invert}};
+
+    // Self-synchronising check
+    // Each bit is compared with bits n-6 and n-7 of the received stream
+    // itself. An all-zero stream passes that check, so a word that is all
+    // zero or all one is counted as sixteen errors, which keeps a dead or
+    // constant input from looking clean.
+    assign expected       = {sense[9:0], history[6:1]} ^ {sense[8:0], history};
+    assign mismatch       = sense ^ expected;
+    assign mismatch_count = (word == '0 || word == '1) ? 5'd16 : ones(mismatch);
+    assign flywheel_next  = prbs_advance(flywheel);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            history       <= '0;
+            checked_valid <= 1'b0;
+            checked_word  <= '0;
+            errors        <= '0;
+            predicted     <= '0;
+            locked        <= 1'b0;
+            clean_words   <= '0;
+            flywheel      <= 7'h7F;
+        end else begin
+            checked_valid <= valid;
+            if (relock) begin
+                locked      <= 1'b0;
+                clean_words <= '0;
+            end
+            if (valid) begin
+                history      <= sense[15:9];
+                checked_word <= word;
+                errors       <= mismatch_count;
+                if (locked && !relock) begin
+                    flywheel  <= flywheel_next[22:16];
+                    predicted <= flywheel_next[15:0] ^ {16{invert}};
+                end else begin
+                    flywheel  <= {sense[9], sense[10], sense[11], sense[12], sense[13], sense[14], sense[15]};
+                    predicted <= word;
+                    if (relock || mismatch_count != '0)
+                        clean_words <= '0;
+                    else if (clean_words == 3'(LOCK_WORDS - 1))
+                        locked <= 1'b1;
+                    else
+                        clean_words <= clean_words + 3'd1;
+                end
+            end
+        end
+    end
+
+endmodule

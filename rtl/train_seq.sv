@@ -1,0 +1,1017 @@
+// ============================================================================
+// train_seq.sv  Training sequencer of one lane
+// ============================================================================
+
+module train_seq
+    import lane_pkg::*;
+(
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // Control
+    input  logic        start,
+    input  logic        leader,
+    input  logic [3:0]  timeout_scale,
+    input  logic [3:0]  window_scale,
+
+    // Sideband
+    input  logic [3:0]  far_step,
+    output logic [3:0]  sb_out,
+
+    // Checked words
+    input  logic        word_valid,
+    input  logic [15:0] word,
+    input  logic [15:0] predicted,
+    input  logic [4:0]  errors,
+    input  logic        locked,
+    input  logic [6:0]  flywheel,
+    input  logic [6:0]  tx_state,
+    input  logic        align_locked,
+
+    // Codes
+    input  logic [5:0]  rep,
+    input  logic [6:0]  dly,
+    output logic        rep_we,
+    output logic [5:0]  rep_out,
+    output logic        pk_we,
+    output logic [3:0]  pk_out,
+    output logic        dly_we,
+    output logic [6:0]  dly_out,
+    output logic        vos_even_we,
+    output logic [6:0]  vos_even_out,
+    output logic        vos_odd_we,
+    output logic [6:0]  vos_odd_out,
+
+    // Results
+    output logic [3:0]  state,
+    output logic [7:0]  fail,
+    output logic [6:0]  lag,
+
+    // Pattern and receive path
+    output logic [1:0]  pattern,
+    output logic        replica_quiet,
+    output logic        own_check,
+    output logic        relock,
+    output logic        align_search
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [1:0] PATTERN_QUIET   = 2'd0;
+    localparam logic [1:0] PATTERN_PRBS    = 2'd1;
+    localparam logic [1:0] PATTERN_MARKER  = 2'd2;
+    localparam logic [1:0] PATTERN_MISSION = 2'd3;
+
+    localparam logic [3:0] CAUSE_TIMEOUT = 4'd1;
+    localparam logic [3:0] CAUSE_RANGE   = 4'd2;
+    localparam logic [3:0] CAUSE_GUARD   = 4'd3;
+    localparam logic [3:0] CAUSE_CHECK   = 4'd4;
+
+    localparam logic [3:0] STATE_IDLE    = 4'd0;
+    localparam logic [3:0] STATE_MISSION = 4'd11;
+    localparam logic [3:0] STATE_FAILED  = 4'd15;
+
+    localparam int READY_WORDS   = 16;
+    localparam int SETTLE_CODE   = 16;
+    localparam int SETTLE_STEP   = 32;
+    localparam int TRIM_WORDS    = 64;
+    localparam int TRIM_SETTLED  = 16;
+    localparam int TRIM_PINNED   = 8;
+    localparam int GUARD_STEPS   = 8;
+    localparam int GUARD_TRIP    = 32;
+    localparam int MIN_RUN       = 4;
+    localparam int WIDTH_MARGIN  = 3;
+    localparam int MIN_EYE_STEPS = 6;
+    localparam int MIDDLE_PK     = 8;
+    localparam int LAST_CODE     = 127;
+
+    // ------------------------------------------------------------------------
+    // Step order and slots
+    // ------------------------------------------------------------------------
+    // The leader trims its echo in the first echo slot while the follower
+    // sits in its quiet step 5, and the roles swap in the second. Both ends
+    // compare slots, not steps, so the follower's step 5 meets the leader's
+    // steps 3 and 4.
+
+    function automatic logic [3:0] slot_of(input logic [3:0] code, input logic lead);
+        case (code)
+            4'd1:       slot_of = 4'd1;
+            4'd2:       slot_of = 4'd2;
+            4'd3, 4'd4: slot_of = lead ? 4'd3 : 4'd4;
+            4'd5:       slot_of = lead ? 4'd4 : 4'd3;
+            4'd6:       slot_of = 4'd5;
+            4'd7:       slot_of = 4'd6;
+            4'd8:       slot_of = 4'd7;
+            4'd9:       slot_of = 4'd8;
+            4'd10:      slot_of = 4'd9;
+            default:    slot_of = 4'd0;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] next_step(input logic [3:0] code, input logic lead);
+        case (code)
+            4'd2:    next_step = lead ? 4'd3 : 4'd5;
+            4'd4:    next_step = lead ? 4'd5 : 4'd6;
+            4'd5:    next_step = lead ? 4'd6 : 4'd3;
+            default: next_step = code + 4'd1;
+        endcase
+    endfunction
+
+    function automatic logic [12:0] timeout_base(input logic [3:0] code);
+        case (code)
+            4'd1:    timeout_base = 13'd64;
+            4'd2:    timeout_base = 13'd4096;
+            4'd3:    timeout_base = 13'd512;
+            4'd4:    timeout_base = 13'd1024;
+            4'd5:    timeout_base = 13'd2048;
+            4'd6:    timeout_base = 13'd512;
+            4'd7:    timeout_base = 13'd4096;
+            4'd8:    timeout_base = 13'd4096;
+            4'd9:    timeout_base = 13'd1024;
+            default: timeout_base = 13'd256;
+        endcase
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Threshold codes
+    // ------------------------------------------------------------------------
+
+    function automatic logic [6:0] vos_code(input logic signed [8:0] value);
+        if (value > 9'sd63)
+            vos_code = 7'd63;
+        else if (value < -9'sd63)
+            vos_code = {1'b1, 6'd63};
+        else if (value < 0)
+            vos_code = {1'b1, 6'(-value)};
+        else
+            vos_code = {1'b0, 6'(value)};
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Phases
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [4:0] {
+        IDLE, READY, WAIT, BEGIN,
+        OFFSET, OFFSET_LOW, OFFSET_HIGH, SCAN, LOCK, LAG, TRIM, QUIET,
+        EYE_CENTRE, EYE_UP, EYE_DOWN, EYE_DONE, PEAK_CHECK,
+        ALIGN, MISSION, FAILED
+    } phase_t;
+
+    phase_t             phase;
+
+    // ------------------------------------------------------------------------
+    // Window measurement
+    // ------------------------------------------------------------------------
+
+    logic               measure;
+    logic [5:0]         measure_settle;
+    logic [15:0]        measure_words;
+    logic               measuring;
+    logic               measured;
+    logic [5:0]         settle_left;
+    logic [15:0]        words_left;
+    logic               errored;
+    logic [15:0]        sum_even;
+    logic [15:0]        sum_odd;
+    logic [15:0]        sum_odd_one;
+    logic signed [15:0] sum_vote;
+    logic [15:0]        window_words;
+
+    // Windows longer than 256 words are cut to it, which keeps every count
+    // inside 16 bits.
+    assign window_words = 16'd1 << (window_scale > 4'd8 ? 4'd8 : window_scale);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            measuring   <= 1'b0;
+            measured    <= 1'b0;
+            settle_left <= '0;
+            words_left  <= '0;
+            errored     <= 1'b0;
+            sum_even    <= '0;
+            sum_odd     <= '0;
+            sum_odd_one <= '0;
+            sum_vote    <= '0;
+        end else begin
+            measured <= 1'b0;
+            if (measure) begin
+                measuring   <= 1'b1;
+                settle_left <= measure_settle;
+                words_left  <= measure_words;
+                errored     <= 1'b0;
+                sum_even    <= '0;
+                sum_odd     <= '0;
+                sum_odd_one <= '0;
+                sum_vote    <= '0;
+            end else if (measuring && word_valid) begin
+                if (settle_left != '0) begin
+                    settle_left <= settle_left - 6'd1;
+                end else begin
+                    // Even word bits come from the even slicer, odd bits
+                    // from the odd one. Only the counts that a phase uses are
+                    // formed.
+                    if (errors != '0)
+                        errored <= 1'b1;
+                    if (phase == OFFSET || phase == OFFSET_LOW || phase == OFFSET_HIGH) begin
+                        sum_even <= sum_even + 16'(ones(word & 16'h5555));
+                        sum_odd  <= sum_odd + 16'(ones(word & 16'hAAAA));
+                    end
+                    if (phase == TRIM) begin
+                        sum_odd     <= sum_odd + 16'(ones(word & 16'hAAAA));
+                        sum_odd_one <= sum_odd_one + 16'(ones(word & predicted & 16'hAAAA));
+                        sum_vote    <= sum_vote + 16'(ones(~(word ^ predicted) & 16'h5555)) - 16'sd4;
+                    end
+                    words_left <= words_left - 16'd1;
+                    if (words_left == 16'd1) begin
+                        measuring <= 1'b0;
+                        measured  <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Time-out
+    // ------------------------------------------------------------------------
+
+    logic        timer_clear;
+    logic [15:0] prescale;
+    logic [15:0] prescale_mask;
+    logic [12:0] ticks;
+    logic [3:0]  step;
+    logic        timed_out;
+
+    assign prescale_mask = 16'((17'd1 << timeout_scale) - 17'd1);
+    assign timed_out     = !timer_clear && ticks >= timeout_base(step);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prescale <= '0;
+            ticks    <= '0;
+        end else if (timer_clear) begin
+            prescale <= '0;
+            ticks    <= '0;
+        end else if (prescale == prescale_mask) begin
+            prescale <= '0;
+            if (!timed_out)
+                ticks <= ticks + 13'd1;
+        end else begin
+            prescale <= prescale + 16'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    logic               joined;
+    logic [3:0]         my_slot;
+    logic [3:0]         far_slot;
+    logic               far_left;
+    logic [4:0]         ready_count;
+
+    logic [6:0]         scan_code;
+    logic [6:0]         home;
+    logic               in_run;
+    logic               run_open;
+    logic [6:0]         run_start;
+    logic [7:0]         run_length;
+    logic               eye_found;
+    logic               across;
+    logic [7:0]         dly_guess_top;
+    logic [7:0]         dly_guess_bottom;
+
+    logic [2:0]         sar_bit;
+    logic [6:0]         sar_even;
+    logic [6:0]         sar_odd;
+    logic [6:0]         result_even;
+    logic [6:0]         result_odd;
+    logic [15:0]        offset_words;
+    logic [15:0]        offset_half;
+    logic [15:0]        low_even;
+    logic [15:0]        low_odd;
+    logic               nearer_even;
+    logic               nearer_odd;
+
+    logic [5:0]         trim_low;
+    logic [5:0]         trim_high;
+    logic [5:0]         span_low;
+    logic [5:0]         span_high;
+    logic               trim_steady;
+    logic [4:0]         settled;
+    logic [3:0]         pinned;
+    logic [5:0]         rep_next;
+    logic               rep_up;
+    logic               rep_down;
+    logic               rep_pushed;
+    logic               far_live;
+
+    logic signed [8:0]  centre_even;
+    logic signed [8:0]  centre_odd;
+    logic [15:0]        eye_words;
+    logic [7:0]         walk_point;
+    logic               walk_first;
+    logic               walk_rising;
+    logic [7:0]         walk_room;
+    logic               walk_done;
+    logic [7:0]         walk_edge;
+    logic [7:0]         walk_next;
+    logic [7:0]         guess_top;
+    logic [7:0]         guess_bottom;
+    logic [7:0]         room_up;
+    logic [7:0]         room_down;
+    logic [7:0]         span_up;
+    logic [7:0]         span_down;
+    logic [7:0]         start_up;
+    logic [7:0]         start_down;
+    logic               eye_closed;
+    logic [7:0]         eye_top;
+    logic [7:0]         eye_bottom;
+    logic signed [8:0]  eye_height;
+    logic signed [8:0]  eye_offset;
+    logic [3:0]         pk_index;
+    logic [3:0]         best_pk;
+    logic signed [8:0]  best_height;
+    logic signed [8:0]  best_offset;
+    logic               taller;
+
+    logic [6:0]         lag_copy;
+    logic [6:0]         lag_target;
+    logic [6:0]         lag_count;
+
+    assign my_slot   = slot_of(step, leader);
+    assign far_slot  = slot_of(far_step, !leader);
+    assign own_check = step == 4'd3 || step == 4'd4;
+
+    // The far end has left the sequence (reset, failure or restart) when it
+    // shows step 0 or 1, or falls two slots behind, once both ends have met
+    // in step 2.
+    assign far_left = joined && (far_slot <= 4'd1 || far_slot + 4'd1 < my_slot);
+
+    // Offset search
+    // A lower code raises the threshold (the slicer's vsign), so a window with
+    // more zeros than ones puts the toggle point above the trial code and the
+    // trial bit is kept.
+    assign offset_words = window_words << 2;
+    assign offset_half  = window_words << 4;
+    assign result_even  = sum_even < offset_half ? sar_even | (7'd1 << sar_bit) : sar_even;
+    assign result_odd   = sum_odd  < offset_half ? sar_odd  | (7'd1 << sar_bit) : sar_odd;
+
+    // The toggle point lies between the code found and the next one up, and
+    // the one whose count of ones is nearer half is kept.
+    assign nearer_even = distance(sum_even, offset_half) < distance(low_even, offset_half);
+    assign nearer_odd  = distance(sum_odd, offset_half)  < distance(low_odd, offset_half);
+
+    function automatic logic [15:0] distance(input logic [15:0] count, input logic [15:0] half);
+        return count > half ? count - half : half - count;
+    endfunction
+
+    // Phase scan
+    assign run_length = {1'b0, scan_code} - {1'b0, run_start};
+    assign eye_found  = errored && in_run && !run_open && run_length >= 8'(MIN_RUN);
+
+    // Echo trim
+    assign far_live   = sum_odd_one > 16'(GUARD_TRIP) && sum_odd - sum_odd_one > 16'(GUARD_TRIP);
+    assign rep_up     = sum_vote > 16'sd0;
+    assign rep_down   = sum_vote < 16'sd0;
+    assign rep_pushed = (rep == 6'd63 && rep_up) || (rep == 6'd0 && rep_down);
+    always_comb begin
+        rep_next = rep;
+        if (rep_up && rep != 6'd63)
+            rep_next = rep + 6'd1;
+        else if (rep_down && rep != 6'd0)
+            rep_next = rep - 6'd1;
+    end
+
+    // rep stays within +-1 while the lowest and highest codes of the run are
+    // at most two apart
+    assign span_low    = rep_next < trim_low  ? rep_next : trim_low;
+    assign span_high   = rep_next > trim_high ? rep_next : trim_high;
+    assign trim_steady = span_high - span_low <= 6'd2;
+
+    // Eye edges
+    // Each edge is walked one code at a time from a first guess, outward
+    // while the eye is open and inward while it is closed, in dly (across)
+    // or in vos. The guess is the edge found before, which a change of pk
+    // moves by a few codes at most. One past the end of a range counts as
+    // closed. The walks take four scan windows a point, because a short
+    // window passes codes where the worst PRBS7 patterns fail only now and
+    // then, which pulls the centre toward the softer edge.
+    assign eye_words  = window_words << 2;
+    assign span_up    = across ? 8'(7'(LAST_CODE) - home) : room_up;
+    assign span_down  = across ? {1'b0, home} : room_down;
+    assign start_up   = walk_start(across ? dly_guess_top : guess_top, span_up);
+    assign start_down = walk_start(across ? dly_guess_bottom : guess_bottom, span_down);
+    assign walk_room  = phase == EYE_DOWN ? span_down : span_up;
+
+    always_comb begin
+        walk_done = 1'b0;
+        walk_edge = walk_point;
+        walk_next = walk_point;
+        if (!errored) begin
+            if (!walk_first && !walk_rising)
+                walk_done = 1'b1;
+            else if (walk_point >= walk_room)
+                walk_done = 1'b1;
+            else
+                walk_next = walk_point + 8'd1;
+        end else begin
+            if (!walk_first && walk_rising) begin
+                walk_done = 1'b1;
+                walk_edge = walk_point - 8'd1;
+            end else if (walk_point <= 8'd1) begin
+                walk_done = 1'b1;
+                walk_edge = '0;
+            end else begin
+                walk_next = walk_point - 8'd1;
+            end
+        end
+    end
+
+    function automatic logic [7:0] walk_start(input logic [7:0] guess, input logic [7:0] room);
+        if (guess > room)
+            walk_start = room;
+        else if (guess == '0)
+            walk_start = 8'd1;
+        else
+            walk_start = guess;
+    endfunction
+
+    assign room_up    = 8'(9'sd63 - (centre_even > centre_odd ? centre_even : centre_odd));
+    assign room_down  = 8'(9'sd63 + (centre_even < centre_odd ? centre_even : centre_odd));
+    assign eye_height = eye_closed ? 9'sd0 : $signed({1'b0, eye_top}) + $signed({1'b0, eye_bottom}) + 9'sd1;
+    assign eye_offset = ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
+    assign taller     = eye_height > best_height;
+
+    function automatic logic signed [8:0] offset_value(input logic [6:0] result);
+        offset_value = $signed({2'b00, result}) - 9'sd64;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Shared actions
+    // ------------------------------------------------------------------------
+
+    // Move to the handshake of the next step
+    task automatic advance(input logic [3:0] next);
+        phase       <= WAIT;
+        step        <= next;
+        state       <= next;
+        sb_out      <= next;
+        timer_clear <= 1'b1;
+    endtask
+
+    task automatic give_up(input logic [3:0] cause);
+        phase         <= FAILED;
+        state         <= STATE_FAILED;
+        fail          <= {step, cause};
+        sb_out        <= '0;
+        pattern       <= PATTERN_QUIET;
+        replica_quiet <= 1'b1;
+        align_search  <= 1'b0;
+    endtask
+
+    task automatic restart();
+        phase         <= READY;
+        step          <= 4'd1;
+        state         <= 4'd1;
+        sb_out        <= 4'd1;
+        joined        <= 1'b0;
+        pattern       <= PATTERN_QUIET;
+        replica_quiet <= 1'b1;
+        relock        <= 1'b1;
+        align_search  <= 1'b0;
+        timer_clear   <= 1'b1;
+        ready_count   <= '0;
+    endtask
+
+    task automatic window(input logic [5:0] settle, input logic [15:0] words);
+        measure        <= 1'b1;
+        measure_settle <= settle;
+        measure_words  <= words;
+    endtask
+
+    task automatic set_dly(input logic [6:0] value);
+        dly_we  <= 1'b1;
+        dly_out <= value;
+    endtask
+
+    task automatic set_vos(input logic signed [8:0] even, input logic signed [8:0] odd);
+        vos_even_we  <= 1'b1;
+        vos_even_out <= vos_code(even);
+        vos_odd_we   <= 1'b1;
+        vos_odd_out  <= vos_code(odd);
+    endtask
+
+    // Walks in dly judge each code with the even slicer WIDTH_MARGIN steps to
+    // one side of its centre and the odd slicer as far to the other. Both
+    // slicers see the same patterns, so the eye width is taken at a height of
+    // two margins, where the worst PRBS7 patterns close the eye by themselves
+    // rather than by a rare noise sample.
+    task automatic set_margin();
+        set_vos(centre_even + 9'(WIDTH_MARGIN), centre_odd - 9'(WIDTH_MARGIN));
+    endtask
+
+    // One point of an edge walk, above or below the centre
+    task automatic probe(input logic [7:0] point, input logic upward);
+        if (across)
+            set_dly(upward ? home + 7'(point) : home - 7'(point));
+        else if (upward)
+            set_vos(centre_even + 9'(point), centre_odd + 9'(point));
+        else
+            set_vos(centre_even - 9'(point), centre_odd - 9'(point));
+        window(6'(SETTLE_CODE), eye_words);
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase          <= IDLE;
+            step           <= '0;
+            state          <= STATE_IDLE;
+            fail           <= '0;
+            sb_out         <= '0;
+            lag            <= '0;
+            joined         <= 1'b0;
+            ready_count    <= '0;
+            pattern        <= PATTERN_QUIET;
+            replica_quiet  <= 1'b1;
+            relock         <= 1'b0;
+            align_search   <= 1'b0;
+            timer_clear    <= 1'b1;
+            measure        <= 1'b0;
+            measure_settle <= '0;
+            measure_words  <= '0;
+            rep_we         <= 1'b0;
+            rep_out        <= '0;
+            pk_we          <= 1'b0;
+            pk_out         <= '0;
+            dly_we         <= 1'b0;
+            dly_out        <= '0;
+            vos_even_we    <= 1'b0;
+            vos_even_out   <= '0;
+            vos_odd_we     <= 1'b0;
+            vos_odd_out    <= '0;
+            scan_code      <= '0;
+            home           <= '0;
+            in_run         <= 1'b0;
+            run_open       <= 1'b0;
+            run_start      <= '0;
+            across         <= 1'b0;
+            dly_guess_top    <= '0;
+            dly_guess_bottom <= '0;
+            sar_bit        <= '0;
+            sar_even       <= '0;
+            sar_odd        <= '0;
+            low_even       <= '0;
+            low_odd        <= '0;
+            trim_low       <= '0;
+            trim_high      <= '0;
+            settled        <= '0;
+            pinned         <= '0;
+            centre_even    <= '0;
+            centre_odd     <= '0;
+            walk_point     <= '0;
+            walk_first     <= 1'b0;
+            walk_rising    <= 1'b0;
+            guess_top      <= '0;
+            guess_bottom   <= '0;
+            eye_closed     <= 1'b0;
+            eye_top        <= '0;
+            eye_bottom     <= '0;
+            pk_index       <= '0;
+            best_pk        <= '0;
+            best_height    <= '0;
+            best_offset    <= '0;
+            lag_copy       <= '0;
+            lag_target     <= '0;
+            lag_count      <= '0;
+        end else begin
+            timer_clear <= 1'b0;
+            measure     <= 1'b0;
+            rep_we      <= 1'b0;
+            pk_we       <= 1'b0;
+            dly_we      <= 1'b0;
+            vos_even_we <= 1'b0;
+            vos_odd_we  <= 1'b0;
+
+            if (start) begin
+                fail <= '0;
+                restart();
+            end else if (phase != IDLE && phase != FAILED && far_left) begin
+                restart();
+            end else if (phase != IDLE && phase != FAILED && phase != MISSION && timed_out) begin
+                give_up(CAUSE_TIMEOUT);
+            end else begin
+                case (phase)
+
+                    // --------------------------------------------------------
+                    // Step 1, words arriving
+                    // --------------------------------------------------------
+                    READY: begin
+                        relock <= 1'b0;
+                        if (word_valid) begin
+                            ready_count <= ready_count + 5'd1;
+                            if (ready_count == 5'(READY_WORDS - 1))
+                                advance(4'd2);
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Handshake
+                    // --------------------------------------------------------
+                    WAIT: begin
+                        if (far_slot == my_slot) begin
+                            if (step == 4'd10) begin
+                                phase   <= MISSION;
+                                state   <= STATE_MISSION;
+                                pattern <= PATTERN_MISSION;
+                            end else begin
+                                phase <= BEGIN;
+                            end
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Start of a slot
+                    // --------------------------------------------------------
+                    // The first window of every step settles longer, because
+                    // the far end changes its pattern a few words after the
+                    // handshake and the lane still holds the old one.
+                    BEGIN: begin
+                        joined <= 1'b1;
+                        window(6'(SETTLE_STEP), step == 4'd2 ? offset_words : window_words);
+                        case (step)
+                            4'd2: begin
+                                pattern       <= PATTERN_QUIET;
+                                replica_quiet <= 1'b1;
+                                sar_bit       <= 3'd6;
+                                sar_even      <= '0;
+                                sar_odd       <= '0;
+                                set_vos('0, '0);
+                                phase         <= OFFSET;
+                            end
+                            4'd3: begin
+                                pattern       <= PATTERN_PRBS;
+                                replica_quiet <= 1'b1;
+                                relock        <= 1'b1;
+                                scan_code     <= '0;
+                                in_run        <= 1'b0;
+                                set_dly('0);
+                                phase         <= SCAN;
+                            end
+                            4'd4: begin
+                                pattern        <= PATTERN_PRBS;
+                                replica_quiet  <= 1'b0;
+                                trim_low       <= rep;
+                                trim_high      <= rep;
+                                settled        <= '0;
+                                pinned         <= '0;
+                                set_vos(centre_even, centre_odd - 9'(GUARD_STEPS));
+                                window(6'(SETTLE_STEP), 16'(TRIM_WORDS));
+                                phase          <= TRIM;
+                            end
+                            4'd5: begin
+                                pattern       <= PATTERN_QUIET;
+                                replica_quiet <= 1'b1;
+                                measure       <= 1'b0;
+                                phase         <= QUIET;
+                            end
+                            4'd6: begin
+                                pattern       <= PATTERN_PRBS;
+                                replica_quiet <= 1'b0;
+                                pk_we         <= 1'b1;
+                                pk_out        <= 4'(MIDDLE_PK);
+                                scan_code     <= '0;
+                                in_run        <= 1'b0;
+                                set_dly('0);
+                                phase         <= SCAN;
+                            end
+                            4'd7: begin
+                                pk_index    <= '0;
+                                best_pk     <= 4'(MIDDLE_PK);
+                                best_height <= '0;
+                                best_offset <= '0;
+                                guess_top    <= 8'd16;
+                                guess_bottom <= 8'd16;
+                                across       <= 1'b0;
+                                pk_we       <= 1'b1;
+                                pk_out      <= '0;
+                                set_vos(centre_even, centre_odd);
+                                window(6'(SETTLE_STEP), eye_words);
+                                phase       <= EYE_CENTRE;
+                            end
+                            4'd8: begin
+                                home         <= dly;
+                                across       <= 1'b1;
+                                set_margin();
+                                guess_top    <= 8'((best_height - 9'sd1) >>> 1);
+                                guess_bottom <= 8'((best_height - 9'sd1) >>> 1);
+                                window(6'(SETTLE_STEP), eye_words);
+                                phase        <= EYE_CENTRE;
+                            end
+                            default: begin
+                                pattern      <= PATTERN_MARKER;
+                                align_search <= 1'b1;
+                                measure      <= 1'b0;
+                                phase        <= ALIGN;
+                            end
+                        endcase
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 2, slicer offsets
+                    // --------------------------------------------------------
+                    // Successive approximation on an offset-binary code. A
+                    // window with more ones than zeros puts the toggle point
+                    // above the trial threshold, so the trial bit is kept.
+                    OFFSET: if (measured) begin
+                        sar_even <= result_even;
+                        sar_odd  <= result_odd;
+                        if (sar_bit != 3'd0) begin
+                            sar_bit <= sar_bit - 3'd1;
+                            set_vos(offset_value(result_even | (7'd1 << (sar_bit - 3'd1))),
+                                    offset_value(result_odd  | (7'd1 << (sar_bit - 3'd1))));
+                            window(6'(SETTLE_CODE), offset_words);
+                        end else if (result_even == 7'd0 || result_even == 7'd127 ||
+                                     result_odd  == 7'd0 || result_odd  == 7'd127) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            set_vos(offset_value(result_even), offset_value(result_odd));
+                            window(6'(SETTLE_CODE), offset_words);
+                            phase <= OFFSET_LOW;
+                        end
+                    end
+
+                    OFFSET_LOW: if (measured) begin
+                        low_even <= sum_even;
+                        low_odd  <= sum_odd;
+                        set_vos(offset_value(sar_even) + 9'sd1, offset_value(sar_odd) + 9'sd1);
+                        window(6'(SETTLE_CODE), offset_words);
+                        phase <= OFFSET_HIGH;
+                    end
+
+                    OFFSET_HIGH: if (measured) begin
+                        centre_even <= offset_value(sar_even) + (nearer_even ? 9'sd1 : 9'sd0);
+                        centre_odd  <= offset_value(sar_odd)  + (nearer_odd  ? 9'sd1 : 9'sd0);
+                        set_vos(offset_value(sar_even) + (nearer_even ? 9'sd1 : 9'sd0),
+                                offset_value(sar_odd)  + (nearer_odd  ? 9'sd1 : 9'sd0));
+                        advance(next_step(step, leader));
+                    end
+
+                    // --------------------------------------------------------
+                    // Steps 3 and 6, phase scan from dly 0
+                    // --------------------------------------------------------
+                    // The first error-free run of MIN_RUN codes or more with
+                    // errors on both sides is kept. A run that starts at code
+                    // 0 has no early edge and is passed over.
+                    SCAN: if (measured) begin
+                        if (!errored && !in_run) begin
+                            in_run    <= 1'b1;
+                            run_open  <= scan_code == '0;
+                            run_start <= scan_code;
+                        end
+                        if (errored)
+                            in_run <= 1'b0;
+                        if (eye_found) begin
+                            set_dly(run_start + 7'((run_length - 8'd1) >> 1));
+                            if (step == 4'd3) begin
+                                relock <= 1'b1;
+                                window(6'(SETTLE_CODE), 16'd1);
+                                phase  <= LOCK;
+                            end else begin
+                                home             <= run_start + 7'((run_length - 8'd1) >> 1);
+                                dly_guess_bottom <= 8'((run_length - 8'd1) >> 1);
+                                dly_guess_top    <= 8'(run_length >> 1);
+                                across           <= 1'b1;
+                                set_margin();
+                                window(6'(SETTLE_CODE), eye_words);
+                                phase            <= EYE_CENTRE;
+                            end
+                        end else if (scan_code == 7'(LAST_CODE)) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            scan_code <= scan_code + 7'd1;
+                            set_dly(scan_code + 7'd1);
+                            window(6'(SETTLE_CODE), window_words);
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 3, flywheel lock and echo lag
+                    // --------------------------------------------------------
+                    LOCK: begin
+                        if (measured)
+                            relock <= 1'b0;
+                        if (!relock && locked) begin
+                            lag_copy   <= flywheel;
+                            lag_target <= tx_state;
+                            lag_count  <= '0;
+                            phase      <= LAG;
+                        end
+                    end
+
+                    // Both states are taken in one cycle, and a copy of the
+                    // received one is stepped a bit at a time until it meets
+                    // the transmitted one.
+                    LAG: begin
+                        if (lag_copy == lag_target) begin
+                            lag <= lag_count;
+                            advance(next_step(step, leader));
+                        end else if (lag_count == 7'd127) begin
+                            give_up(CAUSE_CHECK);
+                        end else begin
+                            lag_copy  <= {lag_copy[5:0], lag_copy[6] ^ lag_copy[5]};
+                            lag_count <= lag_count + 7'd1;
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 4, echo trim
+                    // --------------------------------------------------------
+                    // Sign-sign update from the even slicer, which agrees with
+                    // our own data at the lag while the replica is too weak.
+                    // The odd slicer sits GUARD_STEPS above its toggle point.
+                    // Our own residual crosses that level on bits of one own
+                    // value only, while the far end sending crosses it on
+                    // both, which trips the guard at once. A residual still
+                    // above the guard when rep has settled trips it too.
+                    TRIM: if (measured) begin
+                        if (far_live) begin
+                            give_up(CAUSE_GUARD);
+                        end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
+                            give_up(CAUSE_RANGE);
+                        end else if (trim_steady && settled == 5'(TRIM_SETTLED - 1)) begin
+                            if (sum_odd > 16'(GUARD_TRIP)) begin
+                                give_up(CAUSE_GUARD);
+                            end else begin
+                                set_vos(centre_even, centre_odd);
+                                advance(next_step(step, leader));
+                            end
+                        end else begin
+                            pinned <= rep_pushed ? pinned + 4'd1 : '0;
+                            if (trim_steady) begin
+                                settled   <= settled + 5'd1;
+                                trim_low  <= span_low;
+                                trim_high <= span_high;
+                            end else begin
+                                settled   <= '0;
+                                trim_low  <= rep_next;
+                                trim_high <= rep_next;
+                            end
+                            rep_we  <= 1'b1;
+                            rep_out <= rep_next;
+                            window(6'(SETTLE_CODE), 16'(TRIM_WORDS));
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 5, quiet while the far end trims
+                    // --------------------------------------------------------
+                    QUIET: begin
+                        if (far_slot > my_slot)
+                            advance(next_step(step, leader));
+                    end
+
+                    // --------------------------------------------------------
+                    // Steps 7 and 8, vertical eye scan
+                    // --------------------------------------------------------
+                    // Both thresholds move together from their centres, up
+                    // until errors appear and then down, and stop at the ends
+                    // of the vos range.
+                    EYE_CENTRE: if (measured) begin
+                        eye_closed <= errored;
+                        eye_top    <= '0;
+                        eye_bottom <= '0;
+                        walk_first <= 1'b1;
+                        if (errored) begin
+                            phase <= EYE_DONE;
+                        end else if (span_up != '0) begin
+                            walk_point <= start_up;
+                            probe(start_up, 1'b1);
+                            phase <= EYE_UP;
+                        end else if (span_down != '0) begin
+                            walk_point <= start_down;
+                            probe(start_down, 1'b0);
+                            phase <= EYE_DOWN;
+                        end else begin
+                            phase <= EYE_DONE;
+                        end
+                    end
+
+                    EYE_UP: if (measured) begin
+                        walk_first <= 1'b0;
+                        if (!walk_done) begin
+                            walk_point  <= walk_next;
+                            walk_rising <= !errored;
+                            probe(walk_next, 1'b1);
+                        end else begin
+                            eye_top <= walk_edge;
+                            if (span_down != '0) begin
+                                walk_first <= 1'b1;
+                                walk_point <= start_down;
+                                probe(start_down, 1'b0);
+                                phase <= EYE_DOWN;
+                            end else begin
+                                phase <= EYE_DONE;
+                            end
+                        end
+                    end
+
+                    EYE_DOWN: if (measured) begin
+                        walk_first <= 1'b0;
+                        if (!walk_done) begin
+                            walk_point  <= walk_next;
+                            walk_rising <= !errored;
+                            probe(walk_next, 1'b0);
+                        end else begin
+                            eye_bottom <= walk_edge;
+                            phase      <= EYE_DONE;
+                        end
+                    end
+
+                    // Across: the centre of the eye in dly. Step 6 hands over
+                    // with it, and step 8 goes on to the vertical eye.
+                    EYE_DONE: if (across) begin
+                        if (eye_closed) begin
+                            give_up(CAUSE_RANGE);
+                        end else begin
+                            dly_guess_top    <= eye_top;
+                            dly_guess_bottom <= eye_bottom;
+                            set_dly(7'($signed({2'b00, home}) + eye_offset));
+                            set_vos(centre_even, centre_odd);
+                            if (step == 4'd6) begin
+                                advance(next_step(step, leader));
+                            end else begin
+                                across <= 1'b0;
+                                window(6'(SETTLE_CODE), eye_words);
+                                phase  <= EYE_CENTRE;
+                            end
+                        end
+                    end else begin
+                        // The tallest eye wins and the lowest code breaks a tie.
+                        if (step == 4'd7) begin
+                            if (taller) begin
+                                best_pk     <= pk_index;
+                                best_height <= eye_height;
+                                best_offset <= eye_offset;
+                            end
+                            if (!eye_closed) begin
+                                guess_top    <= eye_top;
+                                guess_bottom <= eye_bottom;
+                            end
+                            if (pk_index != 4'd15) begin
+                                pk_index <= pk_index + 4'd1;
+                                pk_we    <= 1'b1;
+                                pk_out   <= pk_index + 4'd1;
+                                set_vos(centre_even, centre_odd);
+                                window(6'(SETTLE_CODE), eye_words);
+                                phase    <= EYE_CENTRE;
+                            end else begin
+                                pk_we  <= 1'b1;
+                                pk_out <= taller ? pk_index : best_pk;
+                                set_vos(centre_even + (taller ? eye_offset : best_offset),
+                                        centre_odd  + (taller ? eye_offset : best_offset));
+                                window(6'(SETTLE_CODE), window_words << 3);
+                                phase  <= PEAK_CHECK;
+                            end
+                        end else if (eye_height < 9'(MIN_EYE_STEPS)) begin
+                            give_up(CAUSE_CHECK);
+                        end else begin
+                            centre_even <= centre_even + eye_offset;
+                            centre_odd  <= centre_odd + eye_offset;
+                            set_vos(centre_even + eye_offset, centre_odd + eye_offset);
+                            advance(next_step(step, leader));
+                        end
+                    end
+
+                    // The kept eye must be open over the minimum height and
+                    // clean over several PRBS7 periods at its centre.
+                    PEAK_CHECK: if (measured) begin
+                        if (errored || best_height < 9'(MIN_EYE_STEPS)) begin
+                            give_up(CAUSE_CHECK);
+                        end else begin
+                            centre_even <= centre_even + best_offset;
+                            centre_odd  <= centre_odd + best_offset;
+                            advance(next_step(step, leader));
+                        end
+                    end
+
+                    // --------------------------------------------------------
+                    // Step 9, word alignment
+                    // --------------------------------------------------------
+                    ALIGN: begin
+                        if (align_locked)
+                            advance(4'd10);
+                    end
+
+                    default: begin
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,324 @@
+# ============================================================================
+# lanes.py  Two lane controllers around the lane model, for cocotb
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fesduplex.model import Codes, EndInput  # noqa: E402
+
+RDL = ROOT / "rtl" / "lane_regs.rdl"
+
+STATE_MISSION = 11
+STATE_FAILED  = 15
+
+CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check"}
+
+POLL_WORDS    = 16
+LIMIT_WORDS   = 80000
+MISSION_WORDS = 64
+
+# Slice vector of one end, and its bits below tx_d (quiet, replica_quiet
+# and the codes)
+SLICE_BITS   = 49
+SLICE_MASK   = (1 << SLICE_BITS) - 1
+SETTING_MASK = (1 << 41) - 1
+
+
+# ============================================================================
+# Register map
+# ============================================================================
+
+def register_offsets():
+    """Offsets of the lane registers, read from the SystemRDL map."""
+    from systemrdl import RDLCompiler
+
+    compiler = RDLCompiler()
+    compiler.compile_file(str(RDL))
+    lane = compiler.elaborate("lane_regs").top
+    return {register.inst_name: register.address_offset for register in lane.registers()}
+
+
+def failure_name(code):
+    if code == 0:
+        return "none"
+    return f"step {code >> 4} {CAUSES.get(code & 0xF, 'unknown')}"
+
+
+# ============================================================================
+# Slice codes
+# ============================================================================
+
+def signed_vos(code):
+    return -(code & 0x3F) if code & 0x40 else code & 0x3F
+
+
+def slice_fields(value):
+    """Fields of the bench's slice vector of one end."""
+    return {
+        "tx_d":          (value >> 41) & 0xFF,
+        "quiet":         (value >> 40) & 1,
+        "replica_quiet": (value >> 39) & 1,
+        "seg":           (value >> 31) & 0xFF,
+        "rep":           (value >> 25) & 0x3F,
+        "pk":            (value >> 21) & 0xF,
+        "dly":           (value >> 14) & 0x7F,
+        "vos_even":      signed_vos((value >> 7) & 0x7F),
+        "vos_odd":       signed_vos(value & 0x7F),
+    }
+
+
+def slice_codes(value):
+    fields = slice_fields(value)
+    return Codes(seg=fields["seg"], rep=fields["rep"], pk=fields["pk"], dly=fields["dly"],
+                 vos_even=fields["vos_even"], vos_odd=fields["vos_odd"])
+
+
+# ============================================================================
+# One end
+# ============================================================================
+
+class End:
+    """Bus, reset and status of one lane controller in bench_top."""
+
+    def __init__(self, dut, name, offsets):
+        self.name = name
+        self.offsets = offsets
+        self.wclk = getattr(dut, f"{name}_wclk")
+        self.rst_n = getattr(dut, f"{name}_rst_n")
+        self.addr = getattr(dut, f"{name}_addr")
+        self.wdata = getattr(dut, f"{name}_wdata")
+        self.we = getattr(dut, f"{name}_we")
+        self.re = getattr(dut, f"{name}_re")
+        self.rdata = getattr(dut, f"{name}_rdata")
+        self.slice = getattr(dut, f"{name}_slice")
+        self.rx_word = getattr(dut, f"{name}_rx_word")
+        self.rx_valid = getattr(dut, f"{name}_rx_valid")
+        self.controller = getattr(dut, name)
+
+    async def write(self, register, value):
+        await RisingEdge(self.wclk)
+        self.addr.value = self.offsets[register]
+        self.wdata.value = value
+        self.we.value = 1
+        await RisingEdge(self.wclk)
+        self.we.value = 0
+
+    async def read(self, register):
+        await RisingEdge(self.wclk)
+        self.addr.value = self.offsets[register]
+        self.re.value = 1
+        await RisingEdge(self.wclk)
+        self.re.value = 0
+        await RisingEdge(self.wclk)
+        return int(self.rdata.value)
+
+    async def reset(self, words=8):
+        self.rst_n.value = 0
+        await ClockCycles(self.wclk, words)
+        self.rst_n.value = 1
+        await ClockCycles(self.wclk, 4)
+
+    async def configure(self, leader, timeout=4, window=4):
+        await self.write("scale", (window << 4) | timeout)
+        await self.write("ctrl", int(leader) << 1)
+
+    async def start(self, leader):
+        await self.write("ctrl", (int(leader) << 1) | 1)
+
+    @property
+    def state(self):
+        return int(self.controller.state.value)
+
+    @property
+    def fail(self):
+        return int(self.controller.fail.value)
+
+    @property
+    def codes(self):
+        return slice_codes(int(self.slice.value))
+
+    @property
+    def aligner_offset(self):
+        return int(self.controller.aligner.offset.value)
+
+    @property
+    def lag(self):
+        return int(self.controller.lag.value)
+
+    def report(self):
+        codes = self.codes
+        return {"state": self.state, "fail": self.fail, "failure": failure_name(self.fail),
+                "seg": codes.seg, "rep": codes.rep, "pk": codes.pk, "dly": codes.dly,
+                "vos_even": codes.vos_even, "vos_odd": codes.vos_odd, "lag": self.lag}
+
+
+# ============================================================================
+# Lane model between the ends
+# ============================================================================
+
+class Lane:
+    """Steps a LaneView once each tclk cycle, on our tclk falling edge, with
+    both ends' tx_d and codes, and drives their rx_d. Both ends are read from
+    one vector and written in one, because each handle access costs about as
+    much as a tenth of the model step."""
+
+    def __init__(self, dut, view):
+        self.dut = dut
+        self.view = view
+        self.settings = {}
+        self.bits = {}
+        self.packed = {}
+        self.task = None
+
+    def end_input(self, value):
+        setting = self.settings.get(value & SETTING_MASK)
+        if setting is None:
+            fields = slice_fields(value)
+            setting = self.settings[value & SETTING_MASK] = (
+                bool(fields["quiet"]), bool(fields["replica_quiet"]), slice_codes(value))
+        tx_d = value >> 41
+        bits = self.bits.get(tx_d)
+        if bits is None:
+            bits = self.bits[tx_d] = tuple((tx_d >> i) & 1 for i in range(8))
+        return EndInput(tx_bits=bits, quiet=setting[0], replica_quiet=setting[1], codes=setting[2])
+
+    def pack(self, bits):
+        key = tuple(bits)
+        value = self.packed.get(key)
+        if value is None:
+            value = self.packed[key] = sum(bit << i for i, bit in enumerate(key))
+        return value
+
+    async def run(self):
+        dut = self.dut
+        edge = FallingEdge(dut.near_tclk)
+        slices, rx_pair = dut.slices, dut.rx_pair
+        step, end_input, pack = self.view.step, self.end_input, self.pack
+        while True:
+            await edge
+            value = int(slices.value)
+            ours, theirs = step(end_input(value & SLICE_MASK), end_input(value >> SLICE_BITS))
+            rx_pair.value = pack(ours) | (pack(theirs) << 8)
+
+    def start(self):
+        self.task = cocotb.start_soon(self.run())
+        return self
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+
+# ============================================================================
+# Training
+# ============================================================================
+
+def successor(word):
+    """The next mission word of the bench's 16-bit Galois LFSR."""
+    return (word >> 1) ^ 0xB400 if word & 1 else word >> 1
+
+
+class Run:
+    """What one training did: state changes of each end and the codes each
+    end held just after it last left every state. Every step writes its
+    result as it hands over, and no step changes that code in its first
+    POLL_WORDS words."""
+
+    def __init__(self):
+        self.states = {"near": [], "far": []}
+        self.leaving = {"near": {}, "far": {}}
+        self.entered = {"near": {}, "far": {}}
+        self.words = 0
+
+
+async def collect(end, count):
+    """Up to count received mission words, giving up after 4 count cycles."""
+    words = []
+    for _ in range(4 * count):
+        if len(words) == count:
+            break
+        await RisingEdge(end.wclk)
+        await ReadOnly()
+        if int(end.rx_valid.value):
+            words.append(int(end.rx_word.value))
+    return words
+
+
+async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
+                keep_lane=False):
+    """Resets both ends, starts first and then the other gap words later, and
+    polls until both are in mission mode, either has failed, or LIMIT_WORDS
+    have passed. event(run, ends) is awaited at every poll. With keep_lane
+    the lane model goes on running (run.lane) for checks after training."""
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    leader = {"near": True, "far": False}
+
+    # Reset and set-up
+    reset = cocotb.start_soon(ends["near"].reset())
+    await ends["far"].reset()
+    await reset
+    dut.near_live.value = 0
+    dut.far_live.value = 0
+    lane = Lane(dut, view).start()
+    for name, end in ends.items():
+        await end.configure(leader[name], timeout=timeout, window=window)
+
+    # Starts
+    second = "far" if first == "near" else "near"
+    await ends[first].start(leader[first])
+    started = {first: True, second: False}
+    run = Run()
+    last = {"near": None, "far": None}
+    while run.words < LIMIT_WORDS:
+        if not started[second] and run.words >= gap:
+            await ends[second].start(leader[second])
+            started[second] = True
+        await ClockCycles(dut.near_wclk, POLL_WORDS)
+        run.words += POLL_WORDS
+        changed = [name for name, end in ends.items() if end.state != last[name]]
+        if changed:
+            # A step hands over in the cycle its last code is written, and
+            # the register takes it a cycle later.
+            await ClockCycles(dut.near_wclk, 4)
+            run.words += 4
+        for name, end in ends.items():
+            state = end.state
+            codes = end.codes
+            if state != last[name]:
+                if last[name] is not None:
+                    run.leaving[name][last[name]] = codes
+                run.entered[name][state] = run.words
+                run.states[name].append((run.words, state))
+                last[name] = state
+        if event is not None:
+            await event(run, ends)
+        states = {name: end.state for name, end in ends.items()}
+        if all(state == STATE_MISSION for state in states.values()):
+            break
+        if STATE_FAILED in states.values():
+            break
+
+    # Mission words
+    run.mission = {"near": [], "far": []}
+    if all(end.state == STATE_MISSION for end in ends.values()):
+        await ClockCycles(dut.near_wclk, 32)
+        near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
+        run.mission["far"] = await collect(ends["far"], MISSION_WORDS)
+        run.mission["near"] = await near_words
+    run.final = {name: end.report() for name, end in ends.items()}
+    run.live = {"near": int(dut.near_live.value), "far": int(dut.far_live.value)}
+    run.offset = {name: end.aligner_offset for name, end in ends.items()}
+    run.lane = lane
+    if not keep_lane:
+        lane.stop()
+    dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")
+    return run

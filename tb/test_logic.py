@@ -1,0 +1,312 @@
+# ============================================================================
+# test_logic.py  Cases of the logic bench
+# ============================================================================
+
+import json
+import os
+import time
+
+import cocotb
+
+from cocotb.triggers import ClockCycles
+
+from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, failure_name,
+                   register_offsets, successor, train)
+from fesduplex import model
+from fesduplex.model import Codes, LaneView
+
+RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
+
+# Time-out base of each step in words, at scale 0 (train_seq.sv)
+TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 4096, 8: 4096, 9: 1024, 10: 256}
+
+
+# ============================================================================
+# Results
+# ============================================================================
+
+def record(case, name, passed, detail=""):
+    with open(RESULTS, "a") as handle:
+        handle.write(json.dumps({"case": case, "check": name, "passed": bool(passed),
+                                 "detail": detail}) + "\n")
+
+
+def nearest(value, centres):
+    """The eye centre nearest value. Eyes repeat every UI along the dly
+    range, and the phase scan may keep any one whose two edges it saw."""
+    return min(centres, key=lambda centre: abs(centre - value)) if centres else None
+
+
+def within(case, name, value, expected, tolerance):
+    passed = value is not None and expected is not None and abs(value - expected) <= tolerance
+    record(case, name, passed, f"{value} against {expected} +-{tolerance}")
+
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+def check_mission(case, run):
+    for name in ("near", "far"):
+        final = run.final[name]
+        record(case, f"{name}.mission", final["state"] == STATE_MISSION,
+               f"state {final['state']}, failure {final['failure']}")
+        record(case, f"{name}.quiet_trim", run.live[name] == 0,
+               "trimmed while the other end was sending" if run.live[name] else "")
+        words = run.mission[name]
+        broken = [index for index in range(1, len(words))
+                  if words[index] != successor(words[index - 1])]
+        record(case, f"{name}.words_as_sent", len(words) == MISSION_WORDS and not broken,
+               f"{len(words)} words, {len(broken)} out of sequence, offset {run.offset[name]}")
+
+
+def check_loops(case, run, params, view, pk_tolerance=1):
+    """Each loop against the model's own answer, for both ends. The far end
+    is built from the same Parameters, so the same oracles apply with its
+    own slicer offsets.
+
+    pk may land one code from the model's tallest eye. Both ends send PRBS7
+    at one rate, so our residual echo meets the far end's pattern at one
+    fixed alignment, while the model takes the worst alignment. With the
+    far-pad reflection of the analytic lane that moves the measured peak by
+    a code. The phase scan's dly is not held to the model, because step 8
+    re-centres it at the kept pk, and the final dly is."""
+    offsets = {"near": view.offsets, "far": view.far_offsets}
+    for name in ("near", "far"):
+        leaving = run.leaving[name]
+        final = run.final[name]
+        after_offset = leaving.get(2)
+        after_echo = leaving.get(3)
+        after_trim = leaving.get(4)
+        after_phase = leaving.get(6)
+        after_peak = leaving.get(7)
+        if None in (after_offset, after_echo, after_trim, after_phase, after_peak):
+            record(case, f"{name}.steps", False, f"states seen {run.states[name]}")
+            continue
+
+        for index, slicer in enumerate(model.SLICERS):
+            found = after_offset.vos_even if slicer == "even" else after_offset.vos_odd
+            within(case, f"{name}.vos_{slicer}", found,
+                   model.toggle_vos(params, slicer, offsets[name][index]), 1)
+
+        within(case, f"{name}.echo_dly", after_echo.dly,
+               model.echo_centre_dly(params, Codes(pk=after_echo.pk)), 1)
+        within(case, f"{name}.rep", after_trim.rep,
+               model.least_echo_rep(params, Codes(dly=after_echo.dly, pk=after_echo.pk)), 1)
+        within(case, f"{name}.pk", after_peak.pk,
+               model.tallest_eye_pk(params, Codes(dly=after_phase.dly, rep=after_trim.rep)),
+               pk_tolerance)
+        within(case, f"{name}.final_dly", final["dly"],
+               nearest(final["dly"], model.eye_centres_dly(params, Codes(pk=final["pk"], rep=final["rep"]))), 1)
+
+
+def check_failure(case, run, name, code):
+    final = run.final[name]
+    record(case, f"{name}.failure_code", final["fail"] == code,
+           f"{failure_name(final['fail'])} ({final['fail']:#04x}) against "
+           f"{failure_name(code)} ({code:#04x})")
+    step = code >> 4
+    entered = run.entered[name].get(step)
+    failed = run.entered[name].get(STATE_FAILED)
+    limit = TIMEOUT_BASE[step] << 4
+    spent = None if entered is None or failed is None else failed - entered
+    record(case, f"{name}.before_timeout", spent is not None and spent < limit,
+           f"{spent} words in step {step} against its time-out of {limit}")
+    record(case, f"{name}.not_done", final["state"] != STATE_MISSION, f"state {final['state']}")
+
+
+async def check_mission_registers(case, dut, run):
+    """PRBS7 in mission mode counts no errors, a bus write replaces the
+    trained vos, and the errors it causes are counted."""
+    if run.final["near"]["state"] != STATE_MISSION:
+        record(case, "near.mission_prbs", False, "not in mission mode")
+        return
+    offsets = register_offsets()
+    near, far = End(dut, "near", offsets), End(dut, "far", offsets)
+    # The count runs from our own prbs write, so the far end switches first
+    await far.write("ctrl", 0b1000)
+    await ClockCycles(dut.near_wclk, 64)
+    await near.write("ctrl", 0b1010)
+    await ClockCycles(dut.near_wclk, 256)
+    clean = await near.read("errors")
+    record(case, "near.mission_prbs", clean == 0, f"{clean} errors in about 3800 bits")
+
+    await near.write("vos_even", 0x7F)
+    await ClockCycles(dut.near_wclk, 64)
+    written = await near.read("vos_even")
+    errors = await near.read("errors")
+    record(case, "near.register_override", written == 0x7F and near.codes.vos_even == -63,
+           f"vos_even register {written:#04x}, slicer code {near.codes.vos_even}")
+    record(case, "near.error_count", errors > 0, f"{errors} errors with vos_even at -63")
+
+
+# ============================================================================
+# Cases
+# ============================================================================
+
+OFFSETS_SEEN = {}
+
+
+def bench_case(function):
+    """A cocotb test that records a crash as a failed check."""
+    async def wrapper(dut):
+        started = time.process_time()
+        try:
+            await function(dut)
+        except Exception as error:      # noqa: BLE001
+            record(function.__name__, "ran", False, f"{type(error).__name__}: {error}")
+            raise
+        record(function.__name__, "ran", True, f"{time.process_time() - started:.1f} CPU s")
+    wrapper.__name__ = function.__name__
+    wrapper.__qualname__ = function.__qualname__
+    return cocotb.test()(wrapper)
+
+
+async def loops_case(dut, case, params, latency, pk_tolerance=1, **options):
+    view = LaneView(params, seed=latency + 1, latency_bits=latency)
+    run = await train(dut, view, case, **options)
+    check_mission(case, run)
+    check_loops(case, run, params, view, pk_tolerance)
+    OFFSETS_SEEN[latency] = run.offset["near"]
+    return run
+
+
+# Clock-to-data offsets of the review (clock late by 15, 20 and 12 ps at tt,
+# ss and ff), with the two ends started 0, 500 and 5000 words apart. The
+# replica strength needed goes as 1/kr, so the least-echo code moves from
+# about 32 to about 15 at ss and 55 at ff.
+
+@bench_case
+async def clock_offset_tt_started_together(dut):
+    case = "clock_offset_tt_started_together"
+    run = await loops_case(dut, case, model.synthetic(corner="tt", clock_offset_s=15e-12), 0,
+                           keep_lane=True)
+    await check_mission_registers(case, dut, run)
+    run.lane.stop()
+
+
+@bench_case
+async def clock_offset_ss_far_500_words_later(dut):
+    await loops_case(dut, "clock_offset_ss_far_500_words_later",
+                     model.synthetic(corner="ss", clock_offset_s=20e-12, echo_zero_rep=15.0), 1, gap=500)
+
+
+@bench_case
+async def clock_offset_ff_near_5000_words_later(dut):
+    await loops_case(dut, "clock_offset_ff_near_5000_words_later",
+                     model.synthetic(corner="ff", clock_offset_s=12e-12, echo_zero_rep=55.0), 2, gap=5000, first="far")
+
+
+# With the offsets left in, the trim would settle where the residual equals
+# the offset. The residual's main part after trim must be no larger than one
+# rep step from the least-echo code leaves.
+
+@bench_case
+async def slicer_offsets_30mv(dut):
+    case = "slicer_offsets_30mv"
+    params = model.synthetic(offsets_v=(0.03, -0.03), echo_zero_rep=20.0)
+    run = await loops_case(dut, case, params, 3)
+    for name in ("near", "far"):
+        trimmed = run.leaving[name].get(4)
+        if trimmed is None:
+            record(case, f"{name}.residual_echo", False, "no echo trim")
+            continue
+        best = round(model.echo_split(params, Codes())["best_rep"])
+        found = model.echo_split(params, Codes(rep=trimmed.rep))["main_pct"]
+        allowed = max(model.echo_split(params, Codes(rep=code))["main_pct"]
+                      for code in (max(best - 1, 0), min(best + 1, 63)))
+        record(case, f"{name}.residual_echo", found <= allowed + 1e-9,
+               f"main part {found:.2f} % of own swing at rep {trimmed.rep}, "
+               f"{allowed:.2f} % one step from rep {best}")
+
+
+# The far-pad reflection is left out here, so that the measured eye follows
+# the model's worst case and the last code must be kept exactly.
+
+@bench_case
+async def eye_growing_with_pk(dut):
+    await loops_case(dut, "eye_growing_with_pk", model.synthetic(isi=0.7, reflection=0.0, tail=0.0),
+                     4, pk_tolerance=0)
+
+
+def reset_when(victim, other, state):
+    """Resets victim once other has reached state, then starts it again as
+    software would."""
+    done = []
+
+    async def event(run, ends):
+        if done or ends[other].state < state or ends[other].state == STATE_FAILED:
+            return
+        done.append(run.words)
+        run.reset_at = run.words
+        await ends[victim].reset()
+        await ends[victim].configure(victim == "near")
+        await ends[victim].start(victim == "near")
+
+    return event
+
+
+def check_restart(case, run, other):
+    at = getattr(run, "reset_at", None)
+    after = [state for words, state in run.states[other] if at is not None and words > at]
+    record(case, f"{other}.restarted", at is not None and bool(after) and min(after) <= 2,
+           f"reset at word {at}, states after it {after[:6]}")
+
+
+@bench_case
+async def far_reset_in_peaking_search(dut):
+    case = "far_reset_in_peaking_search"
+    run = await loops_case(dut, case, model.synthetic(), 5, event=reset_when("far", "near", 7))
+    check_restart(case, run, "near")
+
+
+@bench_case
+async def near_reset_in_phase_scan(dut):
+    case = "near_reset_in_phase_scan"
+    run = await loops_case(dut, case, model.synthetic(), 6, event=reset_when("near", "far", 6))
+    check_restart(case, run, "far")
+
+
+# The other nine word offsets need only the mission words, so these cases run
+# with a scan window of 4 words.
+
+def alignment_case(latency):
+    async def case_function(dut):
+        case = f"word_offset_latency_{latency}"
+        params = model.synthetic()
+        view = LaneView(params, seed=latency + 1, latency_bits=latency)
+        run = await train(dut, view, case, window=2)
+        check_mission(case, run)
+        OFFSETS_SEEN[latency] = run.offset["near"]
+    case_function.__name__ = f"word_offset_latency_{latency}"
+    case_function.__qualname__ = case_function.__name__
+    return case_function
+
+
+for _latency in range(7, 16):
+    globals()[f"word_offset_latency_{_latency}"] = bench_case(alignment_case(_latency))
+
+
+@bench_case
+async def word_offsets_all_sixteen(dut):
+    seen = sorted(set(OFFSETS_SEEN.values()))
+    record("word_offsets_all_sixteen", "offsets", seen == list(range(16)),
+           f"aligner offsets {seen} from latencies {sorted(OFFSETS_SEEN)}")
+
+
+# Calibration that cannot succeed
+
+@bench_case
+async def replica_too_weak(dut):
+    case = "replica_too_weak"
+    params = model.synthetic(echo_zero_rep=90)
+    run = await train(dut, LaneView(params, seed=21), case)
+    check_failure(case, run, "near", 0x42)
+
+
+@bench_case
+async def far_end_dead(dut):
+    case = "far_end_dead"
+    view = LaneView(model.synthetic(far_dead=True), model.synthetic(), seed=22)
+    run = await train(dut, view, case)
+    check_failure(case, run, "near", 0x62)
