@@ -333,26 +333,30 @@ def test_environment_fails_on_a_garbled_supply(monkeypatch, tmp_path):
 # Model bench helpers
 # ============================================================================
 
+def runner_json(state="mission", fail=0, **codes):
+    return {"trained": state == "mission", "ours": {"state": state, "fail": fail, "codes": codes}}
+
+
 def test_codes_of_our_end_are_read():
-    data = {"ours": {"state": "done", "failure": 0,
-                     "codes": {"rep": 30, "pk": 9, "dly": 70, "vos_even": -3, "vos_odd": 4}}}
-    found = bench.parse_codes(data)
+    found = bench.parse_codes(runner_json(rep=30, pk=9, dly=70, vos_even=-3, vos_odd=4, seg=255))
     assert (found["rep"], found["pk"], found["dly"], found["vose"], found["voso"], found["ok"]) == \
         (30, 9, 70, -3, 4, 1)
 
 
 def test_failed_training_falls_back_to_reset_codes():
-    found = bench.parse_codes({"ours": {"state": "failed", "failure": 4, "codes": {"rep": 63}}})
-    assert found["rep"] == 63 and found["pk"] == bench.PK_MIDDLE and found["ok"] == 0
+    found = bench.parse_codes(runner_json("failed", 0x42, rep=63))
+    assert (found["rep"], found["pk"], found["dly"], found["ok"], found["fail"]) == (63, 8, 64, 0, 0x42)
 
 
 def test_codes_that_are_missing_or_out_of_range_fail():
     with pytest.raises(bench.BenchError):
-        bench.parse_codes({"rep": 30, "pk": 9})
+        bench.parse_codes(runner_json(rep=30, pk=9))
     with pytest.raises(bench.BenchError):
-        bench.parse_codes({"rep": 70, "pk": 9, "dly": 3, "vose": 0, "voso": 0})
+        bench.parse_codes(runner_json(rep=70, pk=9, dly=3, vos_even=0, vos_odd=0))
     with pytest.raises(bench.BenchError):
-        bench.parse_codes(["rep", 30])
+        bench.parse_codes(runner_json(rep=30, pk=9.5, dly=3, vos_even=0, vos_odd=0))
+    with pytest.raises(bench.BenchError):
+        bench.parse_codes({"rep": 30})
 
 
 def test_codes_file_that_is_not_json_fails(tmp_path):
@@ -360,9 +364,8 @@ def test_codes_file_that_is_not_json_fails(tmp_path):
     path.write_text("rep = 30\n")
     with pytest.raises(bench.BenchError):
         bench.train(tmp_path / "params.npz", tmp_path, path)
-    path.write_text(json.dumps({"rep": 30, "pk": 9, "dly": 3, "vose": 0, "voso": 0}))
-    if not (ROOT / "tb" / "train.py").is_file():
-        assert bench.train(tmp_path / "params.npz", tmp_path, path)["dly"] == 3
+    path.write_text(json.dumps(runner_json(rep=30, pk=9, dly=3, vos_even=0, vos_odd=0)))
+    assert bench.train(tmp_path / "params.npz", tmp_path, path)["dly"] == 3
 
 
 def test_noise_is_interpolated_in_the_code():

@@ -18,7 +18,9 @@ Vrep     repsrc   0        dc {vdd/2}
 
 @COPIES@
 
-.options klu
+* The first Newton matrix is singular at internal nodes of the BSIM-CMG
+* devices, so the operating point goes straight to gmin stepping.
+.options klu noopiter
 .control
 set wr_singlescale
 set wr_vecnames

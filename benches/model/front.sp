@@ -58,7 +58,7 @@ Xpftx    vmid prevf vmid 0 farend_tx
 * Operating point and analyses
 * ----------------------------------------------------------------------------
 @START@
-.options klu
+.options klu noopiter
 .control
 set wr_singlescale
 set wr_vecnames

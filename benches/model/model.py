@@ -63,7 +63,8 @@ CLOCK_TAIL  = 5            # periods after the clock stops
 CLOCK_LEAD  = 8            # periods for the duty corrector to settle on the channel
 PERIOD      = 2 * UI
 
-# Stated figures
+# Model
+PHASES      = 8            # phases of our data against the far end's, over one UI
 JITTER_RMS  = 0.3e-12
 TT_CORNER   = "tt"
 
@@ -598,56 +599,54 @@ def save_raw(path, fields, text, done):
 # Training
 # ============================================================================
 
-CODE_NAMES = {"rep": ("rep",), "pk": ("pk",), "dly": ("dly",),
-              "vose": ("vose", "vos_even"), "voso": ("voso", "vos_odd")}
-RESET_CODES = {"rep": 32, "pk": PK_MIDDLE, "dly": 0, "vose": 0, "voso": 0}
+CODE_NAMES = {"rep": "rep", "pk": "pk", "dly": "dly", "vose": "vos_even", "voso": "vos_odd"}
+RESET_CODES = {"rep": 32, "pk": 8, "dly": 64, "vose": 0, "voso": 0}
+CODE_LIMITS = {"rep": (0, 63), "pk": (0, 15), "dly": (0, 127), "vose": (-63, 63), "voso": (-63, 63)}
 
 
 def parse_codes(data):
-    """Trained codes of our end from the runner's JSON.
+    """Trained codes of our end from the training runner's JSON.
 
     A run that ended in a failure state may lack codes; our end then holds
     its register reset values, which the figures show."""
-    if not isinstance(data, dict):
-        raise BenchError("the codes JSON is not an object")
-    ours = data.get("ours", data)
-    if not isinstance(ours, dict):
-        raise BenchError("the codes JSON has no object for our end")
-    codes = ours.get("codes", ours)
+    if not isinstance(data, dict) or not isinstance(data.get("ours"), dict):
+        raise BenchError("the codes JSON has no object 'ours'")
+    ours = data["ours"]
+    codes = ours.get("codes", {})
+    if not isinstance(codes, dict):
+        raise BenchError("the codes JSON's 'ours.codes' is not an object")
+    failed = ours.get("state") != "mission" or ours.get("fail", 0) != 0
     found = {}
-    for name, keys in CODE_NAMES.items():
-        for key in keys:
-            if key in codes:
-                value = codes[key]
-                if isinstance(value, bool) or not isinstance(value, int):
-                    raise BenchError(f"code {key} is {value!r}, not an integer")
-                found[name] = value
-                break
-    failed = ours.get("failure") not in (None, 0, "", "none")
-    missing = [name for name in CODE_NAMES if name not in found]
-    if missing and not failed:
-        raise BenchError(f"the codes JSON lacks {', '.join(missing)}")
-    for name in missing:
-        found[name] = RESET_CODES[name]
-    limits = {"rep": (0, 63), "pk": (0, 15), "dly": (0, 127), "vose": (-63, 63), "voso": (-63, 63)}
-    for name, (low, high) in limits.items():
+    for name, key in CODE_NAMES.items():
+        if key in codes:
+            value = codes[key]
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise BenchError(f"code {key} is {value!r}, not an integer")
+            found[name] = value
+        elif failed:
+            found[name] = RESET_CODES[name]
+        else:
+            raise BenchError(f"the codes JSON lacks {key} although training ended in mission")
+    for name, (low, high) in CODE_LIMITS.items():
         if not low <= found[name] <= high:
-            raise BenchError(f"code {name} = {found[name]} is outside {low}..{high}")
+            raise BenchError(f"code {CODE_NAMES[name]} = {found[name]} is outside {low}..{high}")
     found["ok"] = 0 if failed else 1
+    found["fail"] = ours.get("fail", 0)
     return found
 
 
-def train(params_path, folder, codes_path):
+def train(params_path, folder, codes_path, phase_ui=0.0):
     runner = ROOT / "tb" / "train.py"
     out = Path(folder) / "codes.json"
-    if runner.is_file():
+    if codes_path:
+        out = Path(codes_path)
+    elif runner.is_file():
         done = subprocess.run([sys.executable, str(runner), "--params", str(params_path),
-                               "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                               "--out", str(out), "--phase-ui", f"{phase_ui:.4f}"],
+                              cwd=ROOT, capture_output=True, text=True)
         (Path(folder) / "train.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"the training runner exited {done.returncode}; see {folder}/train.log")
-    elif codes_path:
-        out = Path(codes_path)
     else:
         raise BenchError("no training runner (tb/train.py) and no --codes file to stand in for it")
     if not out.is_file():
@@ -704,6 +703,24 @@ def cpu_figures(done, wall):
     return figures
 
 
+def worst_phase(model, params):
+    """Phase of our data against the far end's where the smaller eye of the
+    two directions is smallest, at the codes the oracles give at phase 0."""
+    start = model.Codes()
+    dly = model.eye_centre_dly(params, start)
+    if dly is None:
+        return 0.0, start
+    codes = model.Codes(dly=dly)
+    codes = model.Codes(dly=dly, rep=model.least_echo_rep(params, codes))
+    codes = model.Codes(dly=dly, rep=codes.rep, pk=model.tallest_eye_pk(params, codes))
+    heights = []
+    for phase in np.arange(PHASES) / PHASES:
+        ours = model.worst_eye_v(params, codes, phase)
+        far = model.far_eye(params, codes, phase)["height_v"]
+        heights.append(min(ours, far))
+    return float(np.argmin(heights) / PHASES), codes
+
+
 def model_figures(fields, text, folder, codes_path, noise):
     """Training on the model, then the amplifier rows and the model's eye at the codes."""
     try:
@@ -711,24 +728,33 @@ def model_figures(fields, text, folder, codes_path, noise):
     except ImportError as error:
         raise BenchError("the model (fesduplex/model.py) is not there, so training and the "
                          "statistical eye cannot run") from error
-    params = model.Parameters(**fields, notes=text)
     path = Path(folder) / "params.npz"
-    params.save(path)
-    codes = train(path, folder, codes_path)
+    try:
+        params = model.Parameters(**fields, notes=text)
+        params.save(path)
+        phase, _ = worst_phase(model, params)
+        codes = train(path, folder, codes_path, phase)
 
-    # The eye uses the noise at the trained peaking code
-    fields = dict(fields, noise_rms=noise_at(noise, codes["pk"]))
-    params = model.Parameters(**fields, notes=text.replace(f"pk {PK_MIDDLE} (", f"pk {codes['pk']} ("))
-    params.save(path)
-    chosen = model.Codes(rep=codes["rep"], pk=codes["pk"], dly=codes["dly"],
-                         vos_even=codes["vose"], vos_odd=codes["voso"])
-    eye = model.stat_eye(params, chosen)
-    split = model.echo_split(params, chosen)
+        # The eye uses the noise at the trained peaking code
+        fields = dict(fields, noise_rms=noise_at(noise, codes["pk"]))
+        params = model.Parameters(**fields, notes=text.replace(f"at pk {PK_MIDDLE} (",
+                                                               f"at pk {codes['pk']} ("))
+        params.save(path)
+        chosen = model.Codes(rep=codes["rep"], pk=codes["pk"], dly=codes["dly"],
+                             vos_even=codes["vose"], vos_odd=codes["voso"])
+        eye = model.stat_eye(params, chosen, phase)
+        split = model.echo_split(params, chosen)
+        far = model.far_eye(params, chosen, phase)
+    except model.ModelError as error:
+        raise BenchError(f"the model rejected the extraction: {error}") from error
     figures = [("stat_eye_mv", eye["height_v"] * 1e3),
                ("stat_eye_width_ui", eye["width_ui"]),
+               ("far_eye_mv", far["height_v"] * 1e3),
+               ("phase_ui", phase),
                ("echo_main_pct", split["main_pct"]),
                ("echo_reflection_pct", split["reflection_pct"]),
                ("echo_tail_pct", split["tail_pct"]),
+               ("echo_total_pct", split["total_pct"]),
                ("noise_rms_mv", fields["noise_rms"] * 1e3)]
     return codes, figures
 
@@ -811,7 +837,8 @@ def main():
     rows = amp_figures(amp["freq"], amp["response"][codes["pk"]])
     figures += [("amp_gain_db", rows["gain_db"]), ("amp_bw_ghz", rows["bw_ghz"]),
                 ("amp_gd_ripple_ps", rows["ripple_ps"])] + model_rows
-    figures += [("training_ok", codes["ok"]), ("code_rep", codes["rep"]), ("code_pk", codes["pk"]),
+    figures += [("training_ok", codes["ok"]), ("training_fail", codes["fail"]),
+                ("code_rep", codes["rep"]), ("code_pk", codes["pk"]),
                 ("code_dly", codes["dly"]), ("code_vose", codes["vose"]), ("code_voso", codes["voso"])]
     print_figures(figures + cpu_figures(done, time.monotonic() - started))
     return 0

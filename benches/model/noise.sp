@@ -43,6 +43,7 @@ Xload    outp outn vdd 0 slicer_inputs
 * Analyses
 * ----------------------------------------------------------------------------
 @START@
+.options noopiter
 .control
 set wr_singlescale
 set wr_vecnames
