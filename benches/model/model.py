@@ -58,7 +58,7 @@ SLICER_OHMS = 800          # amplifier load resistance at its middle code
 
 # Clock path
 CLOCK_HOLD  = 5            # 8 GHz periods a code, longer than the path delay
-CLOCK_KEEP  = 1            # of which the last ones are timed
+CLOCK_KEEP  = 1            # of which the last is timed
 CLOCK_TAIL  = 5            # periods after the clock stops
 CLOCK_LEAD  = 8            # periods for the duty corrector to settle on the channel
 PERIOD      = 2 * UI
@@ -154,8 +154,8 @@ def check_tx(time, dout, plan, vdd):
         high = dout[inside] > vdd / 2
         if segment["name"] == "far":
             if high.any():
-                raise BenchError("dout moves during the far-end segment, so the TX data are not "
-                                 "valid yet")
+                raise BenchError("dout moves during the far-end segment, where our data must "
+                                 "hold zero")
             continue
         rises = extract.crossings(time[inside], dout[inside], vdd / 2, True)
         falls = extract.crossings(time[inside], dout[inside], vdd / 2, False)
@@ -180,7 +180,7 @@ def job_pulses(env, folder, state, far=False):
         name, launch = segment["name"], segment["launch"]
         grab = {node: extract.pulse_from_wave(time, values, launch, BASELINE * UI, WINDOW * UI)
                 for node, values in (("sub", sub), ("pad", wave["v(pad)"]),
-                                     ("rep", wave["v(rep)"]), ("far", wave["v(farpad)"]))}
+                                     ("far", wave["v(farpad)"]))}
         if name == "far":
             # The far bit swings from the quiet mid level to vdd, half a full bit
             out["far_sub_tran"] = 2 * grab["sub"]
@@ -189,7 +189,6 @@ def job_pulses(env, folder, state, far=False):
             out["echo_quiet_sub"] = grab["sub"]
         else:
             out[f"echo_sub_{name}"] = grab["sub"]
-            out[f"own_rep_{name}"] = grab["rep"]
             if name == SETTLE_CODE:
                 out["own_pad"] = grab["pad"]
                 out["own_far"] = grab["far"]
@@ -225,7 +224,6 @@ def job_front(env, folder):
         for node in ("sub", "far", "pad"):
             _, response = extract.uniform_response(freq, extract.complex_columns(columns, node),
                                                    AC_STEP, AC_POINTS)
-            out[f"{name}_{node}_h"] = response
             out[f"{name}_{node}"] = extract.ac_pulse(AC_STEP * np.arange(1, AC_POINTS + 1),
                                                      response, env["vdd"], LENGTH * UI)
         if name == "far":

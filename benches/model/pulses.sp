@@ -68,7 +68,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata pulses.txt v(pad) v(rep) v(subp) v(subn) v(farpad) v(xtx.dout) v(xtx.doutb)
+wrdata pulses.txt v(pad) v(subp) v(subn) v(farpad) v(xtx.dout)
 quit
 .endc
 .end
