@@ -4,8 +4,9 @@ fesduplex model bench: even slicer clock against the far end's data launch
 * ============================================================================
 * Filled in by benches/model/model.py. The far end launches its clock pair a
 * quarter of the 8 GHz period after its data. The dly code steps through its
-* values during the run. The slicers and the divider load cks and cksb, and
-* the deserialiser is stood in for by its clock inputs.
+* values during the run, and the clock stops after the last one. The slicers
+* and the divider load cks and cksb, and the deserialiser is stood in for by
+* its clock inputs.
 
 .include @HEADER@
 .include @NETLIST@

@@ -57,7 +57,7 @@ VOS_READ    = 2            # decision read, counted in clock edges
 SLICER_OHMS = 800          # amplifier load resistance at its middle code
 
 # Clock path
-CLOCK_HOLD  = 5            # 8 GHz periods a code, longer than the path delay
+CLOCK_HOLD  = 6            # 8 GHz periods a code, longer than the path delay at 7 bits
 CLOCK_KEEP  = 1            # of which the last is timed
 CLOCK_TAIL  = 5            # periods after the clock stops
 CLOCK_LEAD  = 8            # periods for the duty corrector to settle on the channel
