@@ -51,15 +51,25 @@ def environment(names=ENVIRONMENT):
     return env
 
 
+def logical_lines(text):
+    """Netlist lines with $ comments dropped and continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return [line for line in lines if line and not line.startswith("*")]
+
+
 def ports(text, cell):
-    """Port list of a subcircuit in a netlist text, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined,
-                      flags=re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise ExtractError(f"no .subckt {cell} in the netlist")
-    return [word.lower() for word in match.group(1).split("$")[0].split()
-            if "=" not in word]
+    """Port list of a subcircuit in a netlist text."""
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ExtractError(f"no .subckt {cell} in the netlist")
 
 
 def code_width(port_list, prefix):
@@ -71,6 +81,61 @@ def code_width(port_list, prefix):
     if found != list(range(len(found))):
         raise ExtractError(f"{prefix} pins are not numbered 0 to {len(found) - 1}: {found}")
     return len(found)
+
+
+def subcircuit(text, cell):
+    """Element lines of one subcircuit as word lists, continuations joined and
+    comments dropped."""
+    lines, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(words)
+    raise ExtractError(f"no complete .subckt {cell} in the netlist")
+
+
+def gated(text, cell, pins):
+    """FinFETs of a subcircuit whose gate is one of the pins."""
+    found = [words for words in subcircuit(text, cell)
+             if words[0][0].lower() == "n" and words[2].lower() in pins]
+    if not found:
+        raise ExtractError(f"no device of {cell} has its gate on {', '.join(pins)}")
+    return found
+
+
+def input_load(text, cell, pins, name, hold=0.15):
+    """A subcircuit of a cell's input devices alone, as the load it puts on pins.
+
+    Drains go to the far rail and sources to a node held hold volts from
+    their own rail, so the devices conduct as they do while the cell
+    evaluates and the stand-in has an operating point."""
+    lines = [f".subckt {name} {' '.join(pins)} vdd vss"]
+    for words in gated(text, cell, pins):
+        model = words[5].lower()
+        if model.startswith("nmos"):
+            lines.append(f"{words[0]} vdd {words[2]} hn vss {' '.join(words[5:])}")
+        else:
+            lines.append(f"{words[0]} vss {words[2]} hp vdd {' '.join(words[5:])}")
+    lines += [f"Vhn hn vss {hold}", f"Vhp vdd hp {hold}", f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_load(text, cell, pins, name):
+    """A subcircuit of the devices of a cell that its clock pins drive, with
+    their other nets and those nets' wire loads as the cell has them."""
+    devices = gated(text, cell, pins)
+    nets = {word.lower() for words in devices for word in words[1:5]}
+    lines = [f".subckt {name} {' '.join(pins)} vdd vss"]
+    lines += [" ".join(words) for words in devices]
+    lines += [" ".join(words) for words in subcircuit(text, cell)
+              if words[0].lower().startswith("cw_") and words[1].lower() in nets - set(pins)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
 
 
 def render(template, **fields):

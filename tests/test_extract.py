@@ -26,7 +26,7 @@ NETLIST = """* cells
 .subckt rx_clkdly_dl a y vdd vss
 Np y a vdd vdd pmos_lvt l=21n nfin=2
 .ends rx_clkdly_dl
-.subckt rx_clkdly ck8 ck8b dly0 dly1 dly2 dly3
+.subckt rx_clkdly ck8 ck8b dly0 dly1 dly2 dly3 $ codes
 + dly4 dly5 dly6 cks cksb vdd vss
 .ends rx_clkdly
 """
@@ -54,6 +54,48 @@ def test_code_width_fails_on_a_gap_or_no_pins():
         extract.code_width(["dly0", "dly2"], "dly")
     with pytest.raises(ExtractError):
         extract.code_width(["ck8", "cks"], "dly")
+
+
+CELLS = """.subckt rx_slicer inp inn clk q vdd vss
+Ntail tail clk vss vss nmos_lvt l=21n nfin=12
+Ninp xp inp tail vss nmos_lvt l=21n nfin=8 nf=6 $ input pair
++ asej=4.277e-14
+Ninn xn inn tail vss nmos_lvt l=21n nfin=8 nf=6 asej=4.277e-14
+Cw_xp xp vss {0.15f*wire}
+.ends rx_slicer
+.subckt rx_deser de cks cksb vdd vss
+Nr1p rkb1 cksb vdd vdd pmos_lvt l=21n nfin=2
+Nr1n rkb1 cksb vss vss nmos_lvt l=21n nfin=2
+Nr2p rk rkb1 vdd vdd pmos_lvt l=21n nfin=2
+Cw_rkb1 rkb1 vss {0.15f*wire}
+Cw_rk rk vss {0.15f*wire}
+.ends rx_deser
+"""
+
+
+def test_input_load_copies_the_input_devices_with_held_sources():
+    text = extract.input_load(CELLS, "rx_slicer", ("inp", "inn"), "slicer_inputs")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt slicer_inputs inp inn vdd vss"
+    assert "Ninp vdd inp hn vss nmos_lvt l=21n nfin=8 nf=6 asej=4.277e-14" in lines
+    assert "Ninn vdd inn hn vss nmos_lvt l=21n nfin=8 nf=6 asej=4.277e-14" in lines
+    assert not any(line.startswith("Ntail") for line in lines)
+    assert "Vhn hn vss 0.15" in lines and lines[-1] == ".ends slicer_inputs"
+
+
+def test_clock_load_keeps_the_first_stage_and_its_wire():
+    lines = extract.clock_load(CELLS, "rx_deser", ("cks", "cksb"), "deser_clocks").splitlines()
+    assert lines[1:4] == ["Nr1p rkb1 cksb vdd vdd pmos_lvt l=21n nfin=2",
+                          "Nr1n rkb1 cksb vss vss nmos_lvt l=21n nfin=2",
+                          "Cw_rkb1 rkb1 vss {0.15f*wire}"]
+    assert len(lines) == 5
+
+
+def test_stand_in_loads_fail_without_the_cell_or_its_devices():
+    with pytest.raises(ExtractError):
+        extract.input_load(CELLS, "rx_amp", ("inp", "inn"), "x")
+    with pytest.raises(ExtractError):
+        extract.clock_load(CELLS, "rx_deser", ("ck4",), "x")
 
 
 def test_render_fills_every_field():

@@ -10,11 +10,14 @@ fesduplex model bench: rx_amp AC at every pk code
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/benches/model/loads.sp
 
 Vdd      vdd      0        {vdd}
 Vpad     padsrc   0        dc {vdd/2} ac 1
 Vrep     repsrc   0        dc {vdd/2}
+
+* The two slicers on each copy are rx_slicer's input devices only, because the
+* whole slicer has no operating point with its clock held.
+@LOADS@
 
 @COPIES@
 

@@ -12,7 +12,6 @@ fesduplex model bench: even slicer clock against the far end's data launch
 .include @NETLIST@
 .include @ROOT@/benches/models/channel.sp
 .include @ROOT@/benches/models/farend.sp
-.include @ROOT@/benches/model/loads.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and forwarded clock
@@ -35,6 +34,7 @@ Xbias    iref vbn vdd 0 rx_bias
 Xfwd     ckp ckn vbn ck8 ck8b vdd 0 rx_fwdclk
 Xdly     ck8 ck8b @DLY@ cks cksb vdd 0 rx_clkdly
 Xdiv     cks cksb ck4 ck4b ck2 ck2b vdd 0 rx_clkdiv
+@LOADS@
 Xdes     cks cksb vdd 0 deser_clocks
 Xeven    inp inn cks 0 0 0 0 0 0 0 de deb vdd 0 rx_slicer
 Xodd     inp inn cksb 0 0 0 0 0 0 0 do dob vdd 0 rx_slicer

@@ -10,7 +10,6 @@ fesduplex model bench: far-end and crosstalk paths, AC
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/models/channel.sp
-.include @ROOT@/benches/model/loads.sp
 .include @ROOT@/benches/models/farend.sp
 
 * ----------------------------------------------------------------------------
@@ -32,7 +31,12 @@ Xrep     dinb 0 0 0 0 0 vdd 0 rep vdd 0 tx_replica
 Xsub     pad rep subp subn vdd 0 rx_sub
 Xamp     subp subn @PK@ vbn outp outn vdd 0 rx_amp
 Xbias    iref vbn vdd 0 rx_bias
-Xload    outp outn vdd 0 slicer_inputs
+
+* The two slicers as the amplifier's load: rx_slicer's input devices only,
+* because the whole slicer has no operating point with its clock held.
+@LOADS@
+Xloade   outp outn vdd 0 slicer_inputs
+Xloado   outp outn vdd 0 slicer_inputs
 
 * ----------------------------------------------------------------------------
 * Channel, pads, far end and neighbours

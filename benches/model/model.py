@@ -76,6 +76,20 @@ class BenchError(Exception):
 
 
 # ============================================================================
+# Stand-in loads
+# ============================================================================
+
+def slicer_load(env):
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    return extract.input_load(text, "rx_slicer", ("inp", "inn"), "slicer_inputs")
+
+
+def deser_load(env):
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    return extract.clock_load(text, "rx_deser", ("cks", "cksb"), "deser_clocks")
+
+
+# ============================================================================
 # Pulses run: echo, own and far-end pulses through lane_tx
 # ============================================================================
 
@@ -143,7 +157,8 @@ def pulse_deck(env, state, far=False):
                           NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, RAMP=f"{RAMP:.4e}",
                           CLOCKS=clocks, WORDS=data, REPLICA=replica,
                           PK=" ".join(extract.code_nets(PK_MIDDLE, 4)), FAR=far_source,
-                          START=extract.state_lines(state), STOP=f"{stop:.5e}")
+                          LOADS=slicer_load(env), START=extract.state_lines(state),
+                          STOP=f"{stop:.5e}")
     return deck, plan, stop
 
 
@@ -214,8 +229,8 @@ def job_front(env, folder):
         previous = source
     deck = extract.render(HERE / "front.sp", HEADER=env["SIGNOFF_HEADER"],
                           NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT,
-                          PK=" ".join(extract.code_nets(PK_MIDDLE, 4)), START="",
-                          CONTROL="\n".join(control))
+                          PK=" ".join(extract.code_nets(PK_MIDDLE, 4)), LOADS=slicer_load(env),
+                          START="", CONTROL="\n".join(control))
     _, cpu = extract.simulate(deck, folder, "front", allow=BENIGN)
     out = {"cpu": cpu}
     for name in sources:
@@ -249,14 +264,16 @@ def job_amp(env, folder):
                       f"Rrep_{tag}  repsrc rep_{tag} 200\n"
                       f"Xsub_{tag}  pad_{tag} rep_{tag} subp_{tag} subn_{tag} vdd 0 rx_sub\n"
                       f"Xamp_{tag}  subp_{tag} subn_{tag} {pk} vbn_{tag} outp_{tag} outn_{tag} vdd 0 rx_amp\n"
-                      f"Xload_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
+                      f"Xloade_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n"
+                      f"Xloado_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
         prints.append(f"print v(outp_{tag}) v(outn_{tag})")
         ratio = f"(v(outp_{tag})-v(outn_{tag}))/(v(subp_{tag})-v(subn_{tag}))"
         ratios += [f"let h{tag}_re = real({ratio})", f"let h{tag}_im = imag({ratio})"]
         names += [f"h{tag}_re", f"h{tag}_im"]
     ratios.append("wrdata amp.txt " + " ".join(names))
     deck = extract.render(HERE / "amp.sp", HEADER=env["SIGNOFF_HEADER"],
-                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, COPIES="\n".join(copies),
+                          NETLIST=env["SIGNOFF_NETLIST"], LOADS=slicer_load(env),
+                          COPIES="\n".join(copies),
                           PRINT="\n".join(prints), POINTS=AC_POINTS, STEP=f"{AC_STEP:.6g}",
                           STOP=f"{AC_STEP * AC_POINTS:.6g}", RATIOS="\n".join(ratios))
     log, cpu = extract.simulate(deck, folder, "amp", allow=BENIGN)
@@ -293,8 +310,8 @@ def job_noise(env, folder):
         control += [f"noise v(outp,outn) vdin {NOISE_SWEEP}", "setplot previous",
                     f"wrdata noise{code:02d}.txt onoise_spectrum", "destroy all"]
     deck = extract.render(HERE / "noise.sp", HEADER=env["SIGNOFF_HEADER"],
-                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, START="",
-                          CONTROL="\n".join(control))
+                          NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, LOADS=slicer_load(env),
+                          START="", CONTROL="\n".join(control))
     _, cpu = extract.simulate(deck, folder, "noise", allow=BENIGN)
     rms = {}
     for code in NOISE_CODES:
@@ -408,7 +425,7 @@ def job_clock(env, folder, state, width, common):
     stop = last_rise + CLOCK_TAIL * PERIOD
     deck = extract.render(HERE / "clock.sp", HEADER=env["SIGNOFF_HEADER"],
                           NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT, RAMP=f"{RAMP:.4e}",
-                          CLOCKS=clocks, CODES=sources,
+                          CLOCKS=clocks, CODES=sources, LOADS=deser_load(env),
                           DLY=" ".join(f"dly{bit}" for bit in range(width)),
                           INP=f"{common + 0.05:.5f}", INN=f"{common - 0.05:.5f}",
                           START=extract.state_lines(state), STOP=f"{stop:.5e}")

@@ -10,7 +10,6 @@ fesduplex model bench: front-end noise at the slicer input
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/models/channel.sp
-.include @ROOT@/benches/model/loads.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and static inputs
@@ -37,7 +36,11 @@ Rline    pad vmid 50
 Xsub     pad rep subp subn vdd 0 rx_sub
 Xamp     subp subn pk0 pk1 pk2 pk3 vbn outp outn vdd 0 rx_amp
 Xbias    iref vbn vdd 0 rx_bias
-Xload    outp outn vdd 0 slicer_inputs
+
+* The two slicers as the amplifier's load, as in front.sp
+@LOADS@
+Xloade   outp outn vdd 0 slicer_inputs
+Xloado   outp outn vdd 0 slicer_inputs
 
 * ----------------------------------------------------------------------------
 * Analyses

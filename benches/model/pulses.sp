@@ -9,7 +9,6 @@ fesduplex model bench: own and far-end pulses through lane_tx and the channel
 .include @ROOT@/spice/lane_tx.sp
 .include @ROOT@/benches/models/channel.sp
 .include @ROOT@/benches/models/farend.sp
-.include @ROOT@/benches/model/loads.sp
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -36,7 +35,12 @@ Xtx      d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b p0 p90 p180 p270
 Xsub     pad rep subp subn vdd 0 rx_sub
 Xamp     subp subn @PK@ vbn outp outn vdd 0 rx_amp
 Xbias    iref vbn vdd 0 rx_bias
-Xload    outp outn vdd 0 slicer_inputs
+
+* The two slicers as the amplifier's load, as in the AC decks, so that the
+* pulses at the subtractor match theirs
+@LOADS@
+Xloade   outp outn vdd 0 slicer_inputs
+Xloado   outp outn vdd 0 slicer_inputs
 
 * ----------------------------------------------------------------------------
 * Channel, pads and far end
