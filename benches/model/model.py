@@ -46,11 +46,11 @@ AC_SWEEP    = "dec 40 10meg 130g"
 # Amplifier, noise and slicer
 PK_CODES    = range(16)
 PK_MIDDLE   = 8
-NOISE_CODES = (0, 15)       # the noise is close to linear in the code
+NOISE_CODES = (0, 15)      # the noise is close to linear in the code
 NOISE_SWEEP = "dec 10 1meg 1t"
 NOISE_TOP   = 1e12
 VOS_CODES   = (-32, 32)
-VOS_SPAN    = 0.2            # covers +-32 codes up to 6 mV a code
+VOS_SPAN    = 0.2          # covers +-32 codes up to 6 mV a code
 VOS_ROUNDS  = 4
 VOS_PROBES  = 3            # per code and round, so each round gains two bits
 VOS_READ    = 2            # decision read, counted in clock edges
