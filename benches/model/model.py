@@ -493,13 +493,6 @@ def job_settle(env, folder):
     return {"cpu": cpu, "state": state}
 
 
-def timed(function, *args):
-    start = time.monotonic()
-    out = function(*args)
-    out["wall"] = time.monotonic() - start
-    return out
-
-
 def plan_jobs(env, folder, corner, width, far=False):
     """Jobs in the order they should start, with what each needs."""
     jobs = [("settle", (), lambda done: (job_settle, env, folder / "settle")),
@@ -536,17 +529,19 @@ def run_jobs(jobs, workers):
                     waiting.remove(job)
                 elif all(need in done for need in needs):
                     function, *args = make(done)
-                    running[pool.submit(timed, function, *args)] = name
+                    running[pool.submit(function, *args)] = name
                     waiting.remove(job)
             if not running:
                 break
             finished, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in finished:
                 name = running.pop(future)
+                # Any error of a run is reported with the others rather than
+                # stopping the runs still going.
                 try:
                     done[name] = future.result()
-                except (BenchError, extract.ExtractError, ngspice.SimulationError, ValueError) as error:
-                    failed[name] = str(error)
+                except Exception as error:
+                    failed[name] = f"{type(error).__name__}: {error}"
     return done, failed
 
 
