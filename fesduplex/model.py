@@ -898,11 +898,237 @@ def least_echo_rep(params, codes, phase_ui=0.0):
 
 
 def tallest_eye_pk(params, codes, phase_ui=0.0):
-    """Where the peaking search should land: the pk code with the tallest
-    worst-case eye at codes.dly and codes.rep, the lowest code on a tie."""
+    """The pk code with the tallest worst-case eye at codes.dly and
+    codes.rep, the lowest code on a tie. A search over PRBS7 from both ends
+    sees one alignment only and lands where pattern_tallest_pk says."""
     heights = [worst_eye_v(params, Codes(seg=codes.seg, rep=codes.rep, pk=pk, dly=codes.dly), phase_ui)
                for pk in PK_CODES]
     return int(np.argmax(heights))
+
+
+# ============================================================================
+# Eye of the patterns the lane carries
+# ============================================================================
+# In the peaking search both ends send PRBS7 at one rate, so our residual
+# echo meets the far end's pattern at one alignment only, and the eye that
+# the search can measure may differ from the worst case above by a vos step
+# or more. These oracles take one period of both patterns as sent and judge
+# every vos code of the search's walk by the chance that a window of
+# decisions holds no error, with the neighbours' random bits and the noise
+# counted by their distributions.
+#
+# Where two pk codes differ by less than a step the search's choice is left
+# to the noise, so the search itself is played out many times on those
+# chances and the code kept most often is the answer.
+
+PK_HOLD     = 8           # pk kept by the search when every eye is closed
+FIRST_GUESS = 16          # vos steps from the centre to each edge's first point
+CLEAN_SHARE = 0.5
+SEARCHES    = 4000
+
+
+def _period(bits, name):
+    try:
+        array = np.asarray(bits, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name} must be bits of 0 or 1") from error
+    if array.ndim != 1 or array.size < 3:
+        raise ModelError(f"{name} must be one period of at least 3 bits")
+    if not np.all((array == 0.0) | (array == 1.0)):
+        raise ModelError(f"{name} must hold 0 and 1 only")
+    if array.size % 2 == 0:
+        raise ModelError(f"{name} has an even period of {array.size} bits, so the even and "
+                         f"odd slicers would not both see every bit of it")
+    return 2.0 * array - 1.0
+
+
+def _circular(symbols, index, values):
+    """sum over m of values[m] * symbols[j - index[m]] for every j of one period."""
+    rows = (np.arange(symbols.size)[:, None] - index[None, :]) % symbols.size
+    return symbols[rows] @ values
+
+
+def pattern_levels(params, codes, own_bits, far_bits, phase_ui=0.0):
+    """Noiseless slicer input at each far bit of one period of two repeating
+    patterns, as LaneView forms it without neighbours, and the far symbols.
+    own_bits[k] and far_bits[k] share bit slot k, ours launched phase_ui
+    later. For the far end's receiver pass its own bits as own_bits, ours
+    as far_bits and -phase_ui."""
+    if not isinstance(codes, Codes):
+        raise ModelError(f"codes must be Codes, got {type(codes).__name__}")
+    _default_segments(codes)
+    phase_ui = _real(phase_ui, "phase_ui", -1.0, 1.0, "UI")
+    own = _period(own_bits, "own_bits")
+    far = _period(far_bits, "far_bits")
+    if own.size != far.size:
+        raise ModelError(f"own_bits ({own.size}) and far_bits ({far.size}) must be one period "
+                         f"of equal length")
+    ui, dt = params.ui, params.dt
+    sample = params.sample_time(codes.dly)
+    index, values = _cursors(slicer_pulse(params, codes.pk, "far"), dt, ui, sample)
+    levels = _circular(far, index, values)
+    index, values = _cursors(slicer_pulse(params, codes.pk, "echo", codes.rep), dt, ui,
+                             sample - phase_ui * ui)
+    return levels + _circular(own, index, values), far
+
+
+def _below(params, codes, phase_ui, noise, neighbours):
+    """P(crosstalk + noise <= u) as a function of u. The two neighbours on
+    each side send random bits, and each cursor is rounded to a lattice of
+    1/128 vos step."""
+    size = abs(params.vos_step) / 128
+    steps = np.zeros(0, dtype=int)
+    if neighbours:
+        sample = params.sample_time(codes.dly)
+        parts = []
+        for source, phase in (("next", phase_ui), ("fext", 0.0)):
+            _, values = _cursors(slicer_pulse(params, codes.pk, source), params.dt, params.ui,
+                                 sample - phase * params.ui)
+            parts += [values, values]
+        steps = np.rint(np.abs(np.concatenate(parts)) / size).astype(int)
+        steps = steps[steps > 0]
+    reach = int(steps.sum())
+    lattice = np.zeros(2 * reach + 1)
+    lattice[reach] = 1.0
+    for step in steps:
+        lattice = 0.5 * (np.roll(lattice, step) + np.roll(lattice, -step))
+    values = (np.arange(lattice.size) - reach) * size
+    sigma = params.noise_rms if noise else 0.0
+
+    if sigma == 0.0:
+        kept = lattice > 0
+        support, total = values[kept], np.cumsum(lattice[kept])
+
+        def below(level):
+            found = np.searchsorted(support, level, side="right")
+            return np.where(found > 0, total[np.maximum(found - 1, 0)], 0.0)
+        return below
+
+    # Gaussian noise on the lattice, read at the upper edge of each bin
+    spread = int(math.ceil(8 * sigma / size))
+    edges = (np.arange(-spread, spread + 2) - 0.5) * size / sigma
+    kernel = np.diff(np.array([0.5 * math.erfc(-edge / math.sqrt(2)) for edge in edges]))
+    total = np.cumsum(np.convolve(lattice, kernel))
+    upper = (np.arange(total.size) - reach - spread + 0.5) * size
+
+    def below(level):
+        return np.interp(level, upper, total, left=0.0, right=1.0)
+    return below
+
+
+def pattern_eye_steps(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,
+                      phase_ui=0.0, noise=True, neighbours=True):
+    """Vertical eye that the peaking search measures at one pk, in vos steps.
+
+    Both slicers start from their own centre codes (codes.vos_even and
+    codes.vos_odd) and move together, one code at a time, each window
+    holding window_bits decisions split evenly between them. offsets are the
+    slicers' (even, odd) offsets in V, by default the Parameters' own.
+    Returns top and bottom (clean codes above and below the centre, capped at
+    the vos range), height (top + bottom + 1, or 0 with errors at the centre
+    as the search counts it), expected_height (the mean of an outward walk
+    with the chances below) and points with clean, the chance that a window
+    at each point holds no error."""
+    window_bits = _integer(window_bits, "window_bits", 2, 1 << 24)
+    if offsets is None:
+        if not params.offsets_v:
+            raise ModelError("these Parameters carry no explicit slicer offsets, so offsets "
+                             "must be given (LaneView.offsets holds the drawn ones)")
+        offsets = params.offsets_v
+    offsets = tuple(offsets)
+    if len(offsets) != 2:
+        raise ModelError(f"offsets must be (even, odd), got {len(offsets)} values")
+    offsets = tuple(_real(value, "offset", -OFFSET_LIMIT_V, OFFSET_LIMIT_V, "V") for value in offsets)
+    levels, symbols = pattern_levels(params, codes, own_bits, far_bits, phase_ui)
+    below = _below(params, codes, phase_ui, noise, neighbours)
+
+    # Walk range of both slicers together
+    centres = (codes.vos_even, codes.vos_odd)
+    room_up = VOS_LIMIT - max(centres)
+    room_down = VOS_LIMIT + min(centres)
+    points = np.arange(-room_down, room_up + 1)
+
+    # Chance that no decision of a window errs at each point
+    weight = window_bits / (2 * symbols.size)
+    logs = np.zeros(points.size)
+    for offset, centre in zip(offsets, centres):
+        thresholds = offset + params.vos_step * (centre + points)
+        under = below(thresholds[:, None] - levels[None, :])
+        wrong = np.where(symbols[None, :] > 0, under, 1.0 - under)
+        logs += weight * np.log(np.clip(1.0 - wrong, 1e-300, 1.0)).sum(axis=1)
+    clean = np.exp(logs)
+
+    # Outward walks from the centre
+    middle = room_down
+    upward = clean[middle + 1:]
+    downward = clean[middle - 1::-1] if middle else np.zeros(0)
+    top = int(np.argmin(upward >= CLEAN_SHARE)) if not np.all(upward >= CLEAN_SHARE) else upward.size
+    bottom = (int(np.argmin(downward >= CLEAN_SHARE)) if not np.all(downward >= CLEAN_SHARE)
+              else downward.size)
+    opened = clean[middle] >= CLEAN_SHARE
+    expected = clean[middle] * (1.0 + np.cumprod(upward).sum() + np.cumprod(downward).sum())
+    return {"top": top if opened else 0, "bottom": bottom if opened else 0,
+            "height": top + bottom + 1 if opened else 0,
+            "expected_height": float(expected), "points": points, "clean": clean}
+
+
+def _walk(chances, guesses, rng):
+    """Edges found by one walk in each search from its guess, with chances[p]
+    the chance that point p (0 at the centre) is clean. A clean start walks
+    out to the last clean point, and a failing one walks in to the first
+    clean point, or to 0 past point 1. Each point is judged once a walk, so
+    all are drawn at once."""
+    room = chances.size - 1
+    if room == 0:
+        return np.zeros(guesses.size, dtype=int)
+    starts = np.clip(guesses, 1, room)
+    clean = rng.random((guesses.size, chances.size)) < chances[None, :]
+    points = np.arange(chances.size)[None, :]
+    beyond = ~clean & (points > starts[:, None])
+    outward = np.where(beyond.any(axis=1), beyond.argmax(axis=1) - 1, room)
+    inside = clean & (points < starts[:, None]) & (points >= 1)
+    inward = np.where(inside.any(axis=1), room - inside[:, ::-1].argmax(axis=1), 0)
+    return np.where(clean[np.arange(guesses.size), starts], outward, inward)
+
+
+def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,
+                       phase_ui=0.0, noise=True, neighbours=True, searches=SEARCHES, seed=1):
+    """Where the peaking search should land for the patterns the lane
+    carries, at codes.dly, codes.rep and the vos centres of codes.
+
+    The search is played out searches times with the chances of
+    pattern_eye_steps. Each pk's walks start from the edges found at the
+    code before (FIRST_GUESS at pk 0), an eye with errors at its centre
+    counts 0 and leaves the guesses, and a pk is kept only when its eye is
+    taller than every one before, so the lowest code wins a tie and PK_HOLD
+    stays when every eye is closed. Returns pk, the code kept most often,
+    with chance (the share of searches keeping each code), and the heights
+    and expected_heights of pattern_eye_steps."""
+    searches = _integer(searches, "searches", 1, 1 << 20)
+    eyes = [pattern_eye_steps(params, Codes(seg=codes.seg, rep=codes.rep, pk=pk, dly=codes.dly,
+                                            vos_even=codes.vos_even, vos_odd=codes.vos_odd),
+                              own_bits, far_bits, offsets, window_bits, phase_ui, noise, neighbours)
+            for pk in PK_CODES]
+    rng = np.random.default_rng(_integer(seed, "seed", 0, 2**63 - 1))
+    top_guess = np.full(searches, FIRST_GUESS)
+    bottom_guess = np.full(searches, FIRST_GUESS)
+    best = np.zeros(searches, dtype=int)
+    kept = np.full(searches, PK_HOLD)
+    for pk, eye in enumerate(eyes):
+        middle = int(np.flatnonzero(eye["points"] == 0)[0])
+        upward, downward = eye["clean"][middle:], eye["clean"][middle::-1]
+        opened = rng.random(searches) < upward[0]
+        top = _walk(upward, top_guess, rng)
+        bottom = _walk(downward, bottom_guess, rng)
+        height = np.where(opened, top + bottom + 1, 0)
+        top_guess = np.where(opened, top, top_guess)
+        bottom_guess = np.where(opened, bottom, bottom_guess)
+        kept = np.where(height > best, pk, kept)
+        best = np.maximum(best, height)
+    chance = np.bincount(kept, minlength=len(PK_CODES)) / searches
+    return {"pk": int(np.argmax(chance)), "chance": chance,
+            "heights": [eye["height"] for eye in eyes],
+            "expected_heights": [eye["expected_height"] for eye in eyes]}
 
 
 def toggle_vos(params, slicer, offset_v=None):

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import sys
+from collections import deque
 from pathlib import Path
 
 import cocotb
@@ -23,6 +24,12 @@ CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check"}
 POLL_WORDS    = 16
 LIMIT_WORDS   = 80000
 MISSION_WORDS = 64
+PEAK_STEP     = 7
+PRBS7_PERIOD  = 127
+
+# The lane calls kept for the patterns of the peaking search cover two PRBS7
+# periods (256 bits) and fit inside one poll interval
+HISTORY_CALLS = 2 * POLL_WORDS
 
 # Slice vector of one end, and its bits below tx_d (quiet, replica_quiet
 # and the codes)
@@ -152,6 +159,15 @@ class End:
     def lag(self):
         return int(self.controller.lag.value)
 
+    def peak_walk(self):
+        """pk under test in the peaking search and the last eye walked, as
+        (pk, height in vos steps). The eye stays in place until the next
+        code's centre window ends."""
+        sequencer = self.controller.sequencer
+        closed = int(sequencer.eye_closed.value)
+        height = int(sequencer.eye_top.value) + int(sequencer.eye_bottom.value) + 1
+        return int(sequencer.pk_index.value), 0 if closed else height
+
     def report(self):
         codes = self.codes
         return {"state": self.state, "fail": self.fail, "failure": failure_name(self.fail),
@@ -175,6 +191,7 @@ class Lane:
         self.settings = {}
         self.bits = {}
         self.packed = {}
+        self.history = deque(maxlen=HISTORY_CALLS)
         self.task = None
 
     def end_input(self, value):
@@ -201,11 +218,28 @@ class Lane:
         edge = FallingEdge(dut.near_tclk)
         slices, rx_pair = dut.slices, dut.rx_pair
         step, end_input, pack = self.view.step, self.end_input, self.pack
+        keep = self.history.append
         while True:
             await edge
             value = int(slices.value)
+            keep(value)
             ours, theirs = step(end_input(value & SLICE_MASK), end_input(value >> SLICE_BITS))
             rx_pair.value = pack(ours) | (pack(theirs) << 8)
+
+    def patterns(self):
+        """One PRBS7 period of the bits each end sent in the kept calls, in
+        one bit slot numbering, or None when the calls do not repeat at that
+        period."""
+        if len(self.history) < HISTORY_CALLS:
+            return None
+        sent = {"near": [], "far": []}
+        for value in self.history:
+            for name, shift in (("near", 41), ("far", SLICE_BITS + 41)):
+                sent[name] += [((value >> shift) >> i) & 1 for i in range(8)]
+        for bits in sent.values():
+            if bits[PRBS7_PERIOD:] != bits[:len(bits) - PRBS7_PERIOD]:
+                return None
+        return {name: bits[:PRBS7_PERIOD] for name, bits in sent.items()}
 
     def start(self):
         self.task = cocotb.start_soon(self.run())
@@ -230,13 +264,30 @@ class Run:
     """What one training did: state changes of each end and the codes each
     end held just after it last left every state. Every step writes its
     result as it hands over, and no step changes that code in its first
-    POLL_WORDS words."""
+    POLL_WORDS words. patterns holds one period of the bits both ends sent
+    while both were in the peaking search (None when never seen), and heights
+    the eye each end measured at each pk, both from its last search."""
 
     def __init__(self):
         self.states = {"near": [], "far": []}
         self.leaving = {"near": {}, "far": {}}
         self.entered = {"near": {}, "far": {}}
+        self.patterns = None
+        self.heights = {"near": {}, "far": {}}
         self.words = 0
+
+
+def watch_peak(end, state, last_walk, heights):
+    """Notes the eye of a pk once the search has moved past it, and returns
+    what to compare with at the next poll."""
+    if state != PEAK_STEP:
+        if last_walk is not None:
+            heights[last_walk[0]] = end.peak_walk()[1]
+        return None
+    pk, height = end.peak_walk()
+    if last_walk is not None and pk != last_walk[0]:
+        heights[last_walk[0]] = height
+    return pk, height
 
 
 async def collect(end, count):
@@ -277,7 +328,10 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     await ends[first].start(leader[first])
     started = {first: True, second: False}
     run = Run()
+    run.window = window
     last = {"near": None, "far": None}
+    walked = {"near": None, "far": None}
+    both_searching = False
     while run.words < LIMIT_WORDS:
         if not started[second] and run.words >= gap:
             await ends[second].start(leader[second])
@@ -298,7 +352,20 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
                     run.leaving[name][last[name]] = codes
                 run.entered[name][state] = run.words
                 run.states[name].append((run.words, state))
+                if state == PEAK_STEP:
+                    run.heights[name] = {}
                 last[name] = state
+            walked[name] = watch_peak(end, state, last_walk=walked[name], heights=run.heights[name])
+
+        # The kept calls lie inside the search when both ends were in it at
+        # the poll before as well
+        searching = all(end.state == PEAK_STEP for end in ends.values())
+        if searching and both_searching:
+            found = lane.patterns()
+            if found is not None:
+                run.patterns = found
+        both_searching = searching
+
         if event is not None:
             await event(run, ends)
         states = {name: end.state for name, end in ends.items()}

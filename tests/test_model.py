@@ -2,10 +2,12 @@
 # test_model.py  Known answers for the lane model
 # ============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
-from fesduplex import model, stateye
+from fesduplex import measure, model, stateye
 from fesduplex.model import Codes, EndInput, LaneView, ModelError, Parameters
 
 UI = model.UI
@@ -426,6 +428,215 @@ def test_toggle_vos_in_lane_view():
     assert 0.2 < middle[0] < 0.8 and 0.2 < middle[1] < 0.8
     assert ones(even - 5, odd - 5) == (0.0, 0.0)
     assert ones(even + 5, odd + 5) == (1.0, 1.0)
+
+
+# ============================================================================
+# Eye of the patterns the lane carries
+# ============================================================================
+# The peaking lane has the hand lane's far cursors 0.1 and 0.03 and a
+# residual echo of 0.05 two UI back, through 1 - 0.04 pk e^{-j w ui}, which
+# shifts each cursor by one UI exactly. With our data two bits ahead of the
+# far end's, the echo adds to the main cursor and the best tap is pk 5
+# (0.2 = 0.03 / 0.15). Complemented it takes away and the eye grows up to
+# pk 15, but pk 14 and 15 fall in one code (10.2 and 10.5 steps), so 14 is
+# kept. The worst case over all patterns peaks at pk 7.
+
+PRBS = measure.prbs7(127)
+TAP = 0.04
+FINE = -0.00305                    # vos step, which puts no edge on a code
+
+
+def peaking_lane(**changes):
+    amp_freq = np.arange(0.0, 0.5 / DT + 1.0, 1 / (128 * UI))
+    delay = np.exp(-2j * np.pi * amp_freq * UI)
+    echo = spike({SAMPLE_INDEX + 2 * SPU: 0.1})
+    fields = dict(amp_freq=amp_freq, amp_h={pk: 1 - pk * TAP * delay for pk in range(16)},
+                  echo_sub={0: echo, 32: echo, 63: echo}, vos_step=FINE)
+    fields.update(changes)
+    return hand(**fields)
+
+
+def half_eye(pk, echo_sign):
+    """Smallest one level by hand: main plus the echo, less both post-cursors."""
+    tap = TAP * pk
+    return 0.1 + 0.05 * echo_sign - abs(0.03 - (0.1 + 0.05 * echo_sign) * tap) - 0.03 * tap
+
+
+def test_pattern_levels_by_hand():
+    far = np.array([1, 0, 0, 1, 1, 1, 0])
+    own = np.array([0, 1, 1, 0, 1, 0, 0])
+    levels, symbols = model.pattern_levels(peaking_lane(), Codes(pk=2, dly=0), own, far)
+    tap = 2 * TAP
+    far_s, own_s = 2 * far - 1, 2 * own - 1
+    expected = [0.1 * far_s[j] + (0.03 - 0.1 * tap) * far_s[j - 1] - 0.03 * tap * far_s[j - 2]
+                + 0.05 * own_s[j - 2] - 0.05 * tap * own_s[j - 3] for j in range(7)]
+    assert np.allclose(levels, expected, atol=1e-9)
+    assert np.array_equal(symbols, far_s)
+
+
+def test_pattern_levels_as_eye_waveform():
+    params = model.synthetic()
+    codes = Codes(pk=7, dly=47, rep=31)
+    own, far = PRBS, 1 - np.roll(PRBS, 40)
+    levels, _ = model.pattern_levels(params, codes, own, far, phase_ui=0.125)
+    time, wave = model.eye_waveform(params, codes, np.tile(own, 3), np.tile(far, 3), phase_ui=0.125)
+    instants = (127 + np.arange(127)) * UI + params.sample_time(47)
+    assert np.allclose(np.interp(instants, time, wave), levels, atol=1e-9)
+
+
+@pytest.mark.parametrize("echo_sign, landing", [(1, 5), (-1, 14)])
+def test_pattern_tallest_pk_follows_the_alignment(echo_sign, landing):
+    params = peaking_lane()
+    own = np.roll(PRBS, -2) if echo_sign > 0 else 1 - np.roll(PRBS, -2)
+    found = model.pattern_tallest_pk(params, Codes(dly=0), own, PRBS, offsets=(0.0, 0.0))
+    assert found["pk"] == landing and found["chance"][landing] == 1.0
+    assert model.tallest_eye_pk(params, Codes(dly=0)) == 7
+    steps = [int(half_eye(pk, echo_sign) / -FINE) for pk in range(16)]
+    assert found["heights"] == [2 * step + 1 for step in steps]
+
+
+def test_pattern_eye_steps_by_hand():
+    # pk 5 with the echo adding: 0.144 V either side, 47.2 steps. Offsets of
+    # two steps up and down are taken back by centres of +2 and -2, and left
+    # in they leave 45.2 steps either side of the slicer pair.
+    params = peaking_lane()
+    own = np.roll(PRBS, -2)
+    offsets = (-2 * FINE, 2 * FINE)
+    found = model.pattern_eye_steps(params, Codes(pk=5, dly=0), own, PRBS, offsets=(0.0, 0.0))
+    assert (found["top"], found["bottom"], found["height"]) == (47, 47, 95)
+    assert found["expected_height"] == pytest.approx(95.0)
+    shifted = model.pattern_eye_steps(params, Codes(pk=5, dly=0, vos_even=2, vos_odd=-2), own,
+                                      PRBS, offsets=offsets)
+    assert (shifted["top"], shifted["bottom"]) == (47, 47)
+    skewed = model.pattern_eye_steps(params, Codes(pk=5, dly=0), own, PRBS, offsets=offsets)
+    assert (skewed["top"], skewed["bottom"]) == (45, 45)
+
+
+@pytest.mark.parametrize("gains, landing", [
+    ({3: 1.05, 9: 1.10}, 9),       # 22 and 23 steps either side
+    ({3: 1.10, 9: 1.05}, 3),
+    ({3: 1.05, 9: 1.06}, 3),       # both 22: the lower code stays
+    ({3: 1.06, 9: 1.05}, 3),
+])
+def test_pattern_tallest_pk_keeps_the_lower_on_a_tie(gains, landing):
+    # Half eye 0.07 V over 3.3 mV steps: 21.2 at unit gain
+    amp_freq = np.linspace(0.0, 0.5 / DT, 65)
+    amp_h = {pk: np.full(65, gains.get(pk, 1.0), complex) for pk in range(16)}
+    params = hand(amp_freq=amp_freq, amp_h=amp_h, vos_step=-0.0033)
+    found = model.pattern_tallest_pk(params, Codes(), PRBS, PRBS, offsets=(0.0, 0.0))
+    assert found["pk"] == landing
+    assert found["heights"][0] == 43
+
+
+def test_pattern_tallest_pk_holds_when_every_eye_is_closed():
+    params = peaking_lane(far_sub=spike({}))
+    found = model.pattern_tallest_pk(params, Codes(dly=0), PRBS, PRBS, offsets=(0.0, 0.0))
+    assert found["pk"] == model.PK_HOLD and max(found["heights"]) == 0
+
+
+def test_pattern_tallest_pk_with_noisy_edges():
+    # Sixteen equal eyes whose top and bottom codes are clean in about 6 of
+    # 10 windows: pk 0 stays in most searches, a later code taller by chance
+    # in the rest, and the same seed plays the same searches
+    params = peaking_lane(far_sub=spike({SAMPLE_INDEX: 0.2}), echo_sub={0: spike({}), 63: spike({})},
+                          amp_freq=np.linspace(0.0, 0.5 / DT, 65),
+                          amp_h={pk: np.ones(65, complex) for pk in range(16)}, noise_rms=0.004)
+    arguments = (params, Codes(), PRBS, PRBS, (0.0, 0.0), 508)
+    found = model.pattern_tallest_pk(*arguments, searches=2000)
+    assert found["chance"].sum() == pytest.approx(1.0)
+    assert found["pk"] == 0 and 0.05 < found["chance"][0] < 0.95
+    assert found["chance"][1:].max() < found["chance"][0]
+    again = model.pattern_tallest_pk(*arguments, searches=2000)
+    assert np.array_equal(found["chance"], again["chance"])
+
+
+@pytest.mark.parametrize("chances, guess, edge", [
+    ([1, 1, 1, 0, 0], 1, 2),        # clean start walks out
+    ([1, 1, 1, 0, 0], 4, 2),        # failing start walks in
+    ([1, 1, 1, 1, 1], 9, 4),        # guess beyond the range starts at its end
+    ([1, 0, 0, 0, 0], 3, 0),        # nothing clean: 0 past point 1
+    ([1, 1, 0, 1, 1], 0, 1),        # guess 0 starts at 1, and the walk stops at the first error
+])
+def test_walk_rules(chances, guess, edge):
+    rng = np.random.default_rng(1)
+    found = model._walk(np.array(chances, float), np.array([guess]), rng)
+    assert found.tolist() == [edge]
+
+
+def test_pattern_eye_noise_by_hand():
+    # Levels +-0.1 with no ISI and 4 mV of noise. At point p each of the 63
+    # zero bits of the period fails with Q((0.1 + FINE p) / sigma), and each
+    # slicer judges it twice in a window of 508 bits. The chance falls
+    # through one half between 29 (0.61) and 30 (0.01).
+    params = peaking_lane(far_sub=spike({SAMPLE_INDEX: 0.2}), echo_sub={0: spike({}), 63: spike({})},
+                          noise_rms=0.004)
+    found = model.pattern_eye_steps(params, Codes(pk=0), PRBS, PRBS, offsets=(0.0, 0.0),
+                                    window_bits=508)
+    for point in (28, 29, 30):
+        wrong = 0.5 * math.erfc((0.1 + FINE * point) / 0.004 / math.sqrt(2))
+        clean = found["clean"][found["points"] == point][0]
+        assert clean == pytest.approx((1 - wrong) ** (2 * 2 * 63), rel=0.01)
+    assert found["top"] == 29 and found["bottom"] == 29
+
+
+def test_pattern_eye_neighbours_by_hand():
+    # Two near neighbours with a 0.01 cursor each, noiseless: the crosstalk
+    # is -0.02, 0 or +0.02 with chances 1/4, 1/2, 1/4. From point 27 (82.4
+    # mV) to 32 only +0.02 takes a zero (-0.1) over the threshold, and each
+    # slicer judges every zero once in a window of 254 bits.
+    params = peaking_lane(far_sub=spike({SAMPLE_INDEX: 0.2}), echo_sub={0: spike({}), 63: spike({})},
+                          next_sub=spike({SAMPLE_INDEX: 0.02}))
+    found = model.pattern_eye_steps(params, Codes(pk=0), PRBS, PRBS, offsets=(0.0, 0.0),
+                                    window_bits=254)
+    clean = dict(zip(found["points"].tolist(), found["clean"]))
+    assert clean[26] == pytest.approx(1.0)
+    assert clean[27] == pytest.approx(0.75 ** 126, rel=1e-6)
+    assert clean[-27] == pytest.approx(0.75 ** 128, rel=1e-6)
+    assert found["top"] == 26 and found["bottom"] == 26
+    quiet = model.pattern_eye_steps(params, Codes(pk=0), PRBS, PRBS, offsets=(0.0, 0.0),
+                                    window_bits=254, neighbours=False)
+    assert quiet["top"] == 32
+
+
+def test_pattern_eye_edges_in_lane_view():
+    # Noiseless, the last clean code either side of the centres shows no
+    # error over two periods and the next one does
+    params = model.synthetic()
+    offsets = (0.004, -0.003)
+    own, far = PRBS, 1 - np.roll(PRBS, 40)
+    centres = dict(vos_even=model.toggle_vos(params, "even", offsets[0]),
+                   vos_odd=model.toggle_vos(params, "odd", offsets[1]))
+    codes = Codes(pk=7, dly=47, rep=31, **centres)
+    found = model.pattern_eye_steps(params, codes, own, far, offsets, noise=False, neighbours=False)
+
+    def errors(point):
+        trial = Codes(pk=7, dly=47, rep=31, vos_even=centres["vos_even"] + point,
+                      vos_odd=centres["vos_odd"] + point)
+        view = LaneView(params, offsets=offsets, noise=False, neighbours=False)
+        ours_rx, _ = run(view, np.tile(far, 5), np.tile(own, 5), codes=trial, far_codes=trial)
+        decided = ours_rx[view.latency + 127:view.latency + 381]
+        return int(np.sum(decided != np.tile(far, 2)))
+
+    assert errors(found["top"]) == 0 and errors(found["top"] + 1) > 0
+    assert errors(-found["bottom"]) == 0 and errors(-found["bottom"] - 1) > 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(own_bits=PRBS[:126], far_bits=PRBS[:126]), "even period"),
+    (dict(own_bits=PRBS[:125]), "equal length"),
+    (dict(far_bits=np.full(127, 2)), "0 and 1"),
+    (dict(far_bits=[1, 0]), "at least 3"),
+    (dict(window_bits=0), "window_bits"),
+    (dict(offsets=(0.0,)), "even, odd"),
+    (dict(offsets=None), "offsets must be given"),
+    (dict(codes=(0, 0)), "Codes"),
+])
+def test_pattern_eye_rejects_bad_input(change, message):
+    arguments = dict(params=model.synthetic(), codes=Codes(), own_bits=PRBS, far_bits=PRBS,
+                     offsets=(0.0, 0.0))
+    arguments.update(change)
+    with pytest.raises(ModelError, match=message):
+        model.pattern_eye_steps(**arguments)
 
 
 # ============================================================================
