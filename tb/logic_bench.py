@@ -156,13 +156,17 @@ def main():
         return 1
 
     failed = [check for check in checks if not check["passed"]]
+    listed = [check for check in checks if check.get("listed")]
     for check in failed:
         print(f"FAIL {check['case']}.{check['check']}: {check['detail']}")
+    for check in listed:
+        print(f"listed miss: {check['case']}.{check['check']}: {check['detail']}")
     for case in cases:
         print(f"case {case['case']}: {case['detail']}")
     print(f"{len(checks)} checks in {len(cases)} cases, "
           f"{time.process_time() - started:.0f} CPU s in this process")
     print(f"failures = {len(failed)}")
+    print(f"listed_misses = {len(listed)}")
     print(f"unknown_outputs = {unknown}")
     return 0
 
