@@ -40,7 +40,7 @@ class Line:
     length:    float = 3.0        # mm
     k_c:       float = 0.05       # adjacent Cm over self C
     k_l:       float = 0.08       # adjacent M over self L at 8 GHz
-    sections:  int   = 40
+    sections:  int   = 20
     pad:       float = 120e-15    # F, pad and ESD
     pad_ohm:   float = 2.0
 
@@ -163,9 +163,14 @@ def pulse_response(line, source, step, pads=False):
 # Dielectric: series R-C branches per farad of line capacitance, fitted to the
 # real part w tan(delta).
 
-SKIN_CORNERS       = np.geomspace(3e7, 1e12, 7)
-DIELECTRIC_CORNERS = np.geomspace(1e8, 3e11, 4)
-FIT_LOW, FIT_HIGH  = 3e7, 3e11
+# The fit spans 0.1 to 100 GHz, where the pulse has its energy. Below it the
+# line is R_dc, and above it each branch is held at its resistance. Six skin
+# and three dielectric branches are the fewest that keep the fit inside its
+# tests, and each one removed cuts the lane's transient time.
+
+SKIN_CORNERS       = np.geomspace(3e7, 3e11, 6)
+DIELECTRIC_CORNERS = np.geomspace(3e8, 5e10, 3)
+FIT_LOW, FIT_HIGH  = 1e8, 1e11
 
 
 def fit_skin(line):
