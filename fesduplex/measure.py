@@ -295,3 +295,101 @@ def echo_percent(residual_pp, sub_gain, pad_swing_pp):
     sub_gain = _positive(sub_gain, "sub_gain")
     pad_swing_pp = _positive(pad_swing_pp, "pad_swing_pp")
     return 100.0 * residual_pp / (sub_gain * pad_swing_pp)
+
+
+# ============================================================================
+# Eye over several runs
+# ============================================================================
+
+def eye_union(records, ui, threshold=0.0, phases=64):
+    """Eye of several waveforms folded onto one UI, as eye() gives for one.
+
+    records is a list of (time, wave, start, bits), each read as eye()
+    reads its arguments. At each phase the lowest one and the highest zero
+    are taken over every record, so the result is never more open than the
+    eye of any one record."""
+    if not isinstance(records, (list, tuple)) or len(records) == 0:
+        raise ValueError("records must be a non-empty list of (time, wave, start, bits)")
+    ui = _positive(ui, "ui")
+    threshold = _number(threshold, "threshold")
+    phases = _count(phases, "phases")
+    if phases < 2:
+        raise ValueError("phases must be at least 2 to cover both ends of the UI")
+
+    grid = np.linspace(0.0, 1.0, phases)
+    lowest_one = np.full(phases, np.inf)
+    highest_zero = np.full(phases, -np.inf)
+    for number, record in enumerate(records):
+        if not isinstance(record, (list, tuple)) or len(record) != 4:
+            raise ValueError(f"record {number} must be (time, wave, start, bits)")
+        time, wave = _waveform(record[0], record[1], f"wave of record {number}")
+        start = _number(record[2], f"start of record {number}")
+        bits = _bits(record[3], f"bits of record {number}")
+        _inside(time, start, start + bits.size * ui, f"eye window of record {number}")
+        ones = bits == 1
+        for index, phase in enumerate(grid):
+            values = np.interp(start + (np.arange(bits.size) + phase) * ui, time, wave)
+            if ones.any():
+                lowest_one[index] = min(lowest_one[index], values[ones].min())
+            if (~ones).any():
+                highest_zero[index] = max(highest_zero[index], values[~ones].max())
+    if not (np.isfinite(lowest_one[0]) and np.isfinite(highest_zero[0])):
+        raise ValueError("the records must hold both ones and zeros")
+
+    opening = lowest_one - highest_zero
+    best = int(np.argmax(opening))
+    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
+
+    left = right = float(grid[best])
+    if margin[best] > 0:
+        low = best
+        while low > 0 and margin[low - 1] > 0:
+            low -= 1
+        high = best
+        while high < phases - 1 and margin[high + 1] > 0:
+            high += 1
+        left = float(grid[0]) if low == 0 else _crossing(grid, margin, low - 1, low)
+        right = float(grid[-1]) if high == phases - 1 else _crossing(grid, margin, high + 1, high)
+
+    return dict(height=float(opening[best]), width_ui=right - left,
+                best_phase_ui=float(grid[best]), left_ui=left, right_ui=right)
+
+
+# ============================================================================
+# Charge of a driven pin
+# ============================================================================
+
+def pullup_charge(time, source, current, t0, t1):
+    """Charge in C that a CMOS buffer's pull-up would deliver in place of an
+    ideal source, over [t0, t1].
+
+    source is the source's own voltage and current what it delivers into its
+    pin, positive out of the source. The pull-up conducts from the start of
+    each rising edge to the start of the next falling one, so the current is
+    integrated over those spans only. A negative total raises, because a pin
+    that is charged on the rising edge draws positive charge there, and the
+    sign of ngspice's source current was probably not flipped."""
+    time, source = _waveform(time, source, "source")
+    time, current = _waveform(time, current, "current")
+    low, high = float(source.min()), float(source.max())
+    times, volts = _window(time, source, t0, t1)
+    _, amps = _window(time, current, t0, t1)
+
+    # Pull-up state of each interval
+    step = np.diff(volts)
+    still = 1e-6 * max(high - low, 1e-12)
+    state = np.empty(step.size, dtype=bool)
+    level = volts[0] > (low + high) / 2
+    for index, change in enumerate(step):
+        if change > still:
+            level = True
+        elif change < -still:
+            level = False
+        state[index] = level
+
+    pieces = 0.5 * (amps[1:] + amps[:-1]) * np.diff(times)
+    charge = float(np.sum(pieces[state]))
+    if charge < 0:
+        raise ValueError("the pull-up charge is negative, so the source current's sign was "
+                         "probably not flipped from ngspice's convention")
+    return charge

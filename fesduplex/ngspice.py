@@ -2,8 +2,10 @@
 # ngspice.py  Batch ngspice runs with failure checks
 # ============================================================================
 
+import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -30,30 +32,49 @@ def run(deck, folder, name="deck", timeout=None, allow=()):
 
     Raises SimulationError on a non-zero exit, an abort or any fatal line,
     because ngspice can abort with exit code 0."""
+    return run_timed(deck, folder, name, timeout, allow)[0]
+
+
+def run_timed(deck, folder, name="deck", timeout=None, allow=()):
+    """As run(), and also return the run's own usage as dict(cpu_s, memory_mb).
+
+    The usage is read from this one child by wait4, so that decks run side
+    by side from threads are each timed on their own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out on {path}") from error
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} on {path}; see {log}")
+    with log.open("w") as output:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not on PATH") from error
+        deadline = None if timeout is None else time.monotonic() + timeout
+        while True:
+            pid, status, rusage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise SimulationError(f"ngspice timed out on {path}")
+            time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    usage = {"cpu_s": rusage.ru_utime + rusage.ru_stime, "memory_mb": rusage.ru_maxrss / 1024}
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {path}; see {log}")
     for pattern in FATAL:
         for match in re.finditer(pattern, text, flags=re.MULTILINE | re.IGNORECASE):
             line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
             if any(re.search(ok, line) for ok in allow):
                 continue
             raise SimulationError(f"ngspice reported '{line.strip()}' on {path}; see {log}")
-    return text
+    return text, usage
 
 
 def measures(text, names):

@@ -242,3 +242,103 @@ def test_echo_percent():
     for gain, swing in [(0.0, 0.35), (0.5, -0.35), (0.5, float("nan"))]:
         with pytest.raises(ValueError):
             measure.echo_percent(0.02, gain, swing)
+
+
+# ============================================================================
+# Eye over several runs
+# ============================================================================
+
+def test_eye_union_takes_the_worse_record_in_either_order(pattern):
+    # One record of 0.1 V swing with 0.6 UI edges and one of 0.05 V with
+    # sharp edges: the union keeps the small one's height and the slow one's
+    # width, whichever comes first.
+    slow = nrz(pattern, crossing=-0.1, jitter=0.2, rise=0.6)
+    small = nrz(pattern, crossing=0.0, jitter=0.0, rise=0.1, amplitude=0.05)
+    records = [(slow[0], slow[1], 2 * UI, pattern[2:-2]), (small[0], small[1], 2 * UI, pattern[2:-2])]
+    for order in (records, records[::-1]):
+        result = measure.eye_union(order, UI, phases=61)
+        assert result["height"] == pytest.approx(0.1, abs=1e-4)
+        assert result["left_ui"] == pytest.approx(0.1, abs=1e-3)
+        assert result["right_ui"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_eye_union_of_one_record_is_its_eye(pattern):
+    time, wave = nrz(pattern, crossing=-0.1, jitter=0.2, rise=0.6)
+    alone = measure.eye(time, wave, UI, 2 * UI, pattern[2:-2], phases=61)
+    union = measure.eye_union([(time, wave, 2 * UI, pattern[2:-2])], UI, phases=61)
+    assert union == pytest.approx(alone)
+
+
+def test_eye_union_shifted_records_narrow(pattern):
+    # Open on 0.1 to 0.7 and on 0.3 to 0.9 UI: together only 0.3 to 0.7
+    early = nrz(pattern, crossing=-0.1, jitter=0.2, rise=0.6)
+    late = nrz(pattern, crossing=0.1, jitter=0.2, rise=0.6)
+    result = measure.eye_union([(early[0], early[1], 2 * UI, pattern[2:-2]),
+                                (late[0], late[1], 2 * UI, pattern[2:-2])], UI, phases=61)
+    assert result["left_ui"] == pytest.approx(0.3, abs=1e-3)
+    assert result["right_ui"] == pytest.approx(0.7, abs=1e-3)
+    assert result["height"] < 0.2
+
+
+def test_eye_union_bad_input(pattern):
+    time, wave = nrz(pattern[:16], crossing=0.0, jitter=0.0, rise=0.5, step=1e-12)
+    with pytest.raises(ValueError):
+        measure.eye_union([], UI)
+    with pytest.raises(ValueError):
+        measure.eye_union([(time, wave, 0.0)], UI)
+    with pytest.raises(ValueError):
+        measure.eye_union([(time, wave[:-1], 0.0, pattern[:8])], UI)
+    with pytest.raises(ValueError):
+        measure.eye_union([(time, wave, 2 * UI, pattern[:16])], UI)
+    with pytest.raises(ValueError):
+        measure.eye_union([(time, wave, 0.0, np.ones(8))], UI)
+
+
+# ============================================================================
+# Charge of a driven pin
+# ============================================================================
+
+def driven_pin(period=125e-12, edge=15e-12, vdd=0.7, ohm=50.0, farad=20e-15, stop=1e-9, step=0.05e-12):
+    """Clock source through a resistor into a capacitor, and the current
+    that charges the capacitor."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = np.mod(time - 20e-12, period)
+    source = vdd * np.clip(np.minimum(phase / edge, (period / 2 + edge - phase) / edge), 0.0, 1.0)
+    pin = np.zeros(time.size)
+    decay = np.exp(-step / (ohm * farad))
+    for index in range(1, time.size):
+        pin[index] = source[index] + (pin[index - 1] - source[index]) * decay
+    return time, source, farad * np.gradient(pin, time)
+
+
+def test_pullup_charge_counts_rising_edges_only():
+    # Window 0.1 to 0.88 ns holds the rises at 145, 270, ... 770 ps: six of
+    # them, each charging 20 fF to 0.7 V, so 6 x 14 fC. Counting the falls
+    # too would give twice that, and a signed total over every edge nothing.
+    time, source, current = driven_pin()
+    charge = measure.pullup_charge(time, source, current, 0.1e-9, 0.88e-9)
+    assert charge / 1e-15 == pytest.approx(6 * 14.0, rel=0.01)
+
+
+def test_pullup_charge_window_cuts_a_high_phase():
+    # A window that opens in a settled high phase loses that phase's edge,
+    # and one that closes inside a rise keeps the part charged so far
+    time, source, current = driven_pin()
+    later = measure.pullup_charge(time, source, current, 0.2e-9, 0.88e-9)
+    assert later / 1e-15 == pytest.approx(5 * 14.0, rel=0.01)
+    cut = measure.pullup_charge(time, source, current, 0.2e-9, 0.9e-9)
+    assert 5 * 14.0 * 1.01 < cut / 1e-15 < 6 * 14.0 * 0.99
+
+
+def test_pullup_charge_bad_input():
+    time, source, current = driven_pin()
+    with pytest.raises(ValueError, match="sign"):
+        measure.pullup_charge(time, source, -current, 0.1e-9, 0.9e-9)
+    with pytest.raises(ValueError):
+        measure.pullup_charge(time, source[:-1], current, 0.1e-9, 0.9e-9)
+    with pytest.raises(ValueError):
+        measure.pullup_charge(time, source, current, 0.9e-9, 0.1e-9)
+    with pytest.raises(ValueError):
+        measure.pullup_charge(time, source, current, 0.1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.pullup_charge(time, None, current, 0.1e-9, 0.9e-9)
