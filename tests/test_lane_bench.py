@@ -123,3 +123,161 @@ def test_environment_must_come_from_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(lane.BenchError, match="missing"):
         lane.environment()
+
+
+# ============================================================================
+# Ports and codes
+# ============================================================================
+
+def lane_file(tmp_path, dly_bits):
+    text = (ROOT / "spice" / "lane.sp").read_text()
+    ports = lane.lane_ports()
+    old = " ".join(port for port in ports if port.startswith("dly"))
+    new = " ".join(f"dly{index}" for index in range(dly_bits))
+    path = tmp_path / "lane.sp"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_ports_of_the_project_lane():
+    ports = lane.lane_ports()
+    widths = lane.code_widths(ports)
+    assert ports[:3] == ["d0", "d1", "d2"] and ports[-2:] == ["vdd", "vss"]
+    assert widths["seg"] == 8 and widths["rep"] == 6 and widths["pk"] == 4 and widths["vose"] == 6
+
+
+@pytest.mark.parametrize("dly_bits", [6, 7])
+def test_dly_width_follows_the_lane_ports(tmp_path, dly_bits):
+    ports = lane.lane_ports(lane_file(tmp_path, dly_bits))
+    widths = lane.code_widths(ports)
+    assert widths["dly"] == dly_bits
+    top = (1 << dly_bits) - 1
+    codes = dict(lane.CODES, dly=top)
+    line = lane.lane_instance(ports, lane.check_codes(codes, widths), widths)
+    nets = dict(zip(ports, line.split()[1:-1]))
+    assert [nets[f"dly{index}"] for index in range(dly_bits)] == ["vdd"] * dly_bits
+    with pytest.raises(lane.BenchError, match="outside"):
+        lane.check_codes(dict(lane.CODES, dly=top + 1), widths)
+
+
+def test_instance_ties_codes_by_port_name():
+    ports = lane.lane_ports()
+    widths = lane.code_widths(ports)
+    codes = dict(lane.CODES, rep=34, pk=6, vose=-5, voso=3)
+    nets = dict(zip(ports, lane.lane_instance(ports, codes, widths).split()[1:-1]))
+    assert [nets[f"rep{index}"] for index in range(6)] == ["0", "vdd", "0", "0", "0", "vdd"]
+    assert [nets[f"pk{index}"] for index in range(4)] == ["0", "vdd", "vdd", "0"]
+    assert [nets[f"vose{index}"] for index in range(3)] == ["vdd", "0", "vdd"] and nets["vsigne"] == "vdd"
+    assert [nets[f"voso{index}"] for index in range(3)] == ["vdd", "vdd", "0"] and nets["vsigno"] == "0"
+    assert nets["quiet"] == nets["rquiet"] == nets["vss"] == "0"
+    assert nets["pad"] == "pad" and nets["rclk"] == "rclk"
+
+
+def test_instance_rejects_an_unknown_port():
+    ports = lane.lane_ports() + ["trim0"]
+    with pytest.raises(lane.BenchError, match="trim0"):
+        lane.lane_instance(ports, lane.CODES, lane.code_widths(ports))
+
+
+@pytest.mark.parametrize("change", [{"rep": 64}, {"pk": -1}, {"vose": 64}, {"voso": -64},
+                                    {"dly": 1.5}, {"seg": True}, {"extra": 1}])
+def test_bad_codes_fail(change):
+    widths = lane.code_widths(lane.lane_ports())
+    with pytest.raises(lane.BenchError):
+        lane.check_codes(dict(lane.CODES, **change), widths)
+    codes = dict(lane.CODES)
+    del codes["rep"]
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.check_codes(codes, widths)
+
+
+def test_lane_file_without_the_subcircuit(tmp_path):
+    path = tmp_path / "lane.sp"
+    path.write_text("* nothing here\n.subckt other a b\n.ends\n")
+    with pytest.raises(lane.BenchError, match="no .subckt lane"):
+        lane.lane_ports(path)
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.lane_ports(tmp_path / "absent.sp")
+
+
+def test_codes_from_the_command_line(tmp_path):
+    assert lane.read_codes(None) == lane.CODES
+    text = '{"seg": 255, "rep": 30, "pk": 9, "dly": 100, "vose": -3, "voso": 2}'
+    assert lane.read_codes(text)["dly"] == 100
+    path = tmp_path / "codes.json"
+    path.write_text(text)
+    assert lane.read_codes(str(path))["pk"] == 9
+    with pytest.raises(lane.BenchError, match="JSON"):
+        lane.read_codes('{"seg": 255,')
+    with pytest.raises(lane.BenchError, match="neither"):
+        lane.read_codes(str(tmp_path / "absent.json"))
+
+
+def test_run_lane_rejects_bad_arguments(tmp_path):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}
+    with pytest.raises(lane.BenchError, match="SIGNOFF_VDD"):
+        lane.run_lane(dict(env, SIGNOFF_VDD=""), lane.CODES, tmp_path)
+    with pytest.raises(lane.BenchError, match="workers"):
+        lane.run_lane(env, lane.CODES, tmp_path, workers=0)
+    with pytest.raises(lane.BenchError, match="outside"):
+        lane.run_lane(env, dict(lane.CODES, pk=16), tmp_path)
+
+
+# ============================================================================
+# Deck plans and compare windows
+# ============================================================================
+
+def test_decks_cover_each_prbs_position_once():
+    decks = lane.plans()
+    covered = sorted(p for deck in decks for p in range(*deck["positions"]))
+    assert covered == list(range(127))
+    period = measure.prbs7(127, lane.SEEDS["far"])
+    for deck in decks:
+        first, count = deck["rx_window"]
+        start = deck["positions"][0]
+        assert np.array_equal(deck["far_prbs"][first:first + count],
+                              np.resize(np.roll(period, -start), count))
+        own_first, own_count = deck["far_window"]
+        own = measure.prbs7(127, lane.SEEDS["own"])
+        assert own_count == count
+        assert np.array_equal(deck["own"][own_first:own_first + count],
+                              np.resize(np.roll(own, -start), count))
+
+
+def test_decks_take_equal_time():
+    echo, duplex = lane.plans()
+    assert echo["echo"] is not None and duplex["echo"] is None
+    assert echo["tstop"] == pytest.approx(duplex["tstop"], abs=UI)
+    assert np.all(echo["far"][:lane.ECHO_FROM + lane.ECHO_BITS + lane.ECHO_GUARD] == 0.5)
+
+
+@pytest.mark.parametrize("split", [0, 127])
+def test_plan_rejects_an_empty_share(split):
+    with pytest.raises(lane.BenchError):
+        lane.plans(split)
+
+
+def test_window_errors_count_inside_and_beside():
+    sent = measure.prbs7(60, 0x35)
+    received = sent[3:].copy()
+    received[[5, 20, 50]] ^= 1
+    # received[k] is sent[k + 3]: errors at sent 8, 23 and 53
+    found = lane.window_errors(sent, received, 3, 10, 40, margin=4)
+    assert found == {"errors": 1, "bits": 40, "beside": 2}
+    found = lane.window_errors(sent, received, 3, 0, 20, margin=4)
+    assert found == {"errors": 1, "bits": 17, "beside": 1}
+    assert lane.window_errors(sent, received, 4, 10, 40)["errors"] > 10
+
+
+# ============================================================================
+# Runner
+# ============================================================================
+
+def test_run_timed_reports_own_cpu(tmp_path):
+    deck = ("cpu\nR1 a 0 1k\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.tran 1p 200n\n"
+            ".control\nrun\nquit\n.endc\n.end\n")
+    from fesduplex import ngspice
+    _, usage = ngspice.run_timed(deck, tmp_path, name="cpu")
+    assert usage["cpu_s"] > 0 and usage["memory_mb"] > 1
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_timed("bad\nR1 a 0\n.tran 1p 1n\n.end\n", tmp_path, name="bad")
