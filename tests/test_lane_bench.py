@@ -229,26 +229,33 @@ def test_run_lane_rejects_bad_arguments(tmp_path):
 
 def test_decks_cover_each_prbs_position_once():
     decks = lane.plans()
-    covered = sorted(p for deck in decks for p in range(*deck["positions"]))
-    assert covered == list(range(127))
-    period = measure.prbs7(127, lane.SEEDS["far"])
-    for deck in decks:
-        first, count = deck["rx_window"]
-        start = deck["positions"][0]
-        assert np.array_equal(deck["far_prbs"][first:first + count],
-                              np.resize(np.roll(period, -start), count))
-        own_first, own_count = deck["far_window"]
-        own = measure.prbs7(127, lane.SEEDS["own"])
-        assert own_count == count
-        assert np.array_equal(deck["own"][own_first:own_first + count],
-                              np.resize(np.roll(own, -start), count))
+    for direction, seed, stream, window in (("rx", "far", "far_prbs", "rx_window"),
+                                            ("far", "own", "own", "far_window")):
+        covered = sorted(p for deck in decks for p in lane.positions(deck[f"{direction}_positions"]))
+        assert covered == list(range(127))
+        period = measure.prbs7(127, lane.SEEDS[seed])
+        for deck in decks:
+            first, count = deck[window]
+            expected = period[lane.positions(deck[f"{direction}_positions"])]
+            assert np.array_equal(deck[stream][first:first + count], expected)
+
+
+def test_echo_deck_streams_start_at_the_head_of_the_period():
+    echo = lane.plans()[0]
+    assert np.array_equal(echo["own"][:127], measure.prbs7(127, lane.SEEDS["own"]))
+    assert np.array_equal(echo["far_prbs"][:127], measure.prbs7(127, lane.SEEDS["far"])[:echo["far_prbs"].size])
+
+
+def test_positions_wrap_at_the_period():
+    assert lane.positions((125, 4)) == [125, 126, 0, 1]
 
 
 def test_decks_take_equal_time():
     echo, duplex = lane.plans()
     assert echo["echo"] is not None and duplex["echo"] is None
     assert echo["tstop"] == pytest.approx(duplex["tstop"], abs=UI)
-    assert np.all(echo["far"][:lane.ECHO_FROM + lane.ECHO_BITS + lane.ECHO_GUARD] == 0.5)
+    quiet = lane.ECHO_FROM + lane.ECHO_BITS + lane.ECHO_GUARD
+    assert np.all(echo["far"][:quiet] == 0.5) and np.all(echo["far"][quiet:] != 0.5)
 
 
 @pytest.mark.parametrize("split", [0, 127])

@@ -50,9 +50,9 @@ LINE_DELAY  = 20e-12       # pad to far pad
 # Deck plan, in UI
 ECHO_FROM   = 12           # echo window opens this long after T0
 ECHO_BITS   = 40           # echo window, far end and neighbours quiet
-ECHO_GUARD  = 1            # quiet after the echo window
+ECHO_GUARD  = 4            # quiet after the echo window
 LEAD_BITS   = 8            # far bits after the far end starts that are not compared
-START_BITS  = 12           # far bits of the duplex deck that fall in its start-up
+START_BITS  = 20           # far bits of the duplex deck that fall in its start-up
 TX_LATENCY  = 14           # own bit j is at the pad about T0 + (j + TX_LATENCY) UI
 TAIL_BITS   = 20           # after the last compared far bit, for the receive pipeline
 MARGIN_BITS = 4            # sampled on each side of a compare window
@@ -220,10 +220,11 @@ def plans(split=None):
     """The two decks of one corner.
 
     The echo deck keeps the far end and the neighbours quiet through the
-    echo window and then turns them on. The duplex deck runs both directions
-    from the start. Each deck compares its own share of the 127 PRBS7
-    positions in each direction, and the shares are sized so that the two
-    decks simulate the same time."""
+    echo window and then turns them on, with every stream starting at the
+    head of its PRBS7 period. The duplex deck runs both directions from the
+    start. Each deck compares its own share of the 127 PRBS7 positions in
+    each direction, the duplex deck taking up where the echo deck stops, and
+    the shares are sized so that the two decks simulate the same time."""
     period = measure.PRBS7_PERIOD
     quiet = ECHO_FROM + ECHO_BITS + ECHO_GUARD
     if split is None:
@@ -232,10 +233,9 @@ def plans(split=None):
         raise BenchError(f"the echo deck's share {split} must lie inside 1..{period - 1}")
     far_start = T0 + FAR_OFFSET
     decks = []
-    for name, quiet_bits, first, positions in (
-            ("echo", quiet, LEAD_BITS, (0, split)),
-            ("duplex", 0, START_BITS, (split, period))):
-        count = positions[1] - positions[0]
+    rx_position = own_position = None
+    for name, quiet_bits, first, count in (("echo", quiet, LEAD_BITS, split),
+                                           ("duplex", 0, START_BITS, period - split)):
         far_bits = first + count + TAIL_BITS
         total_bits = quiet_bits + far_bits
         window_at = far_start + (quiet_bits + first) * UI
@@ -243,12 +243,14 @@ def plans(split=None):
         # Own bits start at the pad TX_LATENCY UI after T0, so the duplex
         # deck's own window opens later than its far window
         own_first = max(int(round((window_at - T0) / UI)) - TX_LATENCY, LEAD_BITS)
+        if rx_position is None:
+            rx_position, own_position = first, own_first
         own_count = int(np.ceil(total_bits / 8 + 2)) * 8
-        own = prbs_from(own_count, SEEDS["own"], positions[0] - own_first)
-        far_prbs = prbs_from(far_bits, SEEDS["far"], positions[0] - first)
+        own = prbs_from(own_count, SEEDS["own"], own_position - own_first)
+        far_prbs = prbs_from(far_bits, SEEDS["far"], rx_position - first)
         neighbours = {}
         for neighbour in ("next_near", "next_far", "prev_near", "prev_far"):
-            bits = prbs_from(far_bits, SEEDS[neighbour], positions[0] - first)
+            bits = prbs_from(far_bits, SEEDS[neighbour], rx_position - first)
             neighbours[neighbour] = np.concatenate([np.full(quiet_bits, 0.5), bits])
         decks.append({
             "name": name,
@@ -256,16 +258,25 @@ def plans(split=None):
             "far_prbs": far_prbs,
             "far": np.concatenate([np.full(quiet_bits, 0.5), far_prbs]),
             "neighbours": neighbours,
-            "positions": positions,
             "rx_window": (first, count),
             "far_window": (own_first, count),
+            "rx_positions": (rx_position % period, count),
+            "far_positions": (own_position % period, count),
             "duplex_at": far_start + quiet_bits * UI,
             "window_at": window_at,
             "far_from": far_start + (own_first + TX_LATENCY - MARGIN_BITS) * UI,
             "echo": (T0 + ECHO_FROM * UI, ECHO_BITS) if quiet_bits else None,
             "tstop": far_start + total_bits * UI,
         })
+        rx_position += count
+        own_position += count
     return decks
+
+
+def positions(window):
+    """PRBS7 positions of a (first, count) window, wrapping at the period."""
+    first, count = window
+    return [(first + index) % measure.PRBS7_PERIOD for index in range(count)]
 
 
 # ============================================================================
@@ -517,7 +528,7 @@ def analyse(wave, plan, vdd):
     time = wave["time"]
     if time[-1] < 0.98 * plan["tstop"]:
         raise BenchError(f"the {plan['name']} deck stopped at {time[-1]:.3e} s of {plan['tstop']:.3e} s")
-    result = {"name": plan["name"], "positions": plan["positions"]}
+    result = {"name": plan["name"]}
     duplex_at = plan["duplex_at"]
 
     # Echo window, far end quiet
@@ -592,9 +603,10 @@ def join(results, gain, plan_list):
     far = {key: sum(result["far"][key] for result in results) for key in ("errors", "bits", "beside")}
 
     # Each deck compares its own positions, so together they must cover the period once
-    covered = sorted(position for plan in plan_list for position in range(*plan["positions"]))
-    if covered != list(range(measure.PRBS7_PERIOD)):
-        raise BenchError("the decks' compare windows do not cover the PRBS7 period exactly once")
+    for key in ("rx_positions", "far_positions"):
+        covered = sorted(position for plan in plan_list for position in positions(plan[key]))
+        if covered != list(range(measure.PRBS7_PERIOD)):
+            raise BenchError("the decks' compare windows do not cover the PRBS7 period exactly once")
 
     eye_shape = measure.eye_union([result["slicer_record"] for result in results], UI)
     far_eye = measure.eye_union([result["far_record"] for result in results], UI)
@@ -669,9 +681,11 @@ def run_lane(env, codes, folder, workers=2):
     for plan, (result, usage) in zip(plan_list, done):
         name = plan["name"]
         simulated = plan["tstop"] / UI
-        figures += [(f"first_position_{name}", plan["positions"][0]),
-                    (f"last_position_{name}", plan["positions"][1] - 1),
-                    (f"simulated_bits_{name}", simulated),
+        for direction in ("rx", "far"):
+            covered = positions(plan[f"{direction}_positions"])
+            figures += [(f"first_position_{direction}_{name}", covered[0]),
+                        (f"last_position_{direction}_{name}", covered[-1])]
+        figures += [(f"simulated_bits_{name}", simulated),
                     (f"cpu_s_{name}", usage["cpu_s"]),
                     (f"cpu_s_per_bit_{name}", usage["cpu_s"] / simulated),
                     (f"memory_mb_{name}", usage["memory_mb"])]
