@@ -44,7 +44,7 @@ WORD_LAUNCH = 380e-12      # d[7:0] change this long after ck2 rises, 120 ps bef
 FAR_OFFSET  = 23e-12       # far-end bit edges against our TX grid
 RCLK_SAMPLE = 0.0          # rx_d changes after rclk rises and is read on its fall
 RAMP        = 100e-12      # supply ramp at power-up
-MAX_STEP    = 2e-12        # same echo, eye and pad edges as 1 ps, at 30% less CPU time
+MAX_STEP    = 2e-12        # echo within 0.5%, eye and pad edges as at 1 ps, 30% less CPU
 LINE_DELAY  = 20e-12       # pad to far pad
 
 # Deck plan, in UI
