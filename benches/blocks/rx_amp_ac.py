@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from fesduplex import corners, ngspice  # noqa: E402
+from fesduplex import corners, netlist, ngspice  # noqa: E402
 
 CODES = range(16)
 M_TARGET = 0.37
@@ -43,9 +43,23 @@ def code_levels(code):
     return [f"Vpk{bit}  pk{bit}  0  {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4)]
 
 
+def slicer_input():
+    """Model and size of rx_slicer's input device, for the stand-in load."""
+    found = netlist.read(ROOT / "spice" / "rx_slicer.sp")
+    if "rx_slicer" not in found:
+        raise BenchError("rx_slicer.sp holds no rx_slicer")
+    for words in found["rx_slicer"].lines:
+        if words[0].lower() == "ninp":
+            values = netlist.parameters(words[6:])
+            fingers = f" nf={values['nf']}" if "nf" in values else ""
+            return f"{words[5]} l=21n nfin={values['nfin']}{fingers}"
+    raise BenchError("rx_slicer has no Ninp")
+
+
 def amp_copy(tag, inputs):
     """One amplifier with its own bias, reference and stand-in loads."""
     inp, inn = inputs
+    load = slicer_input()
     return f"""
 Vdd_{tag}   vdd_{tag} 0 {{vdd}}
 Vdb_{tag}   vdb_{tag} 0 {{vdd}}
@@ -58,12 +72,12 @@ Xamp_{tag}  {inp} {inn} pk0 pk1 pk2 pk3 vbn_{tag} outp_{tag} outn_{tag} vdd_{tag
 Nclk_{tag}  ckt_{tag} vbn_{tag} 0 0 nmos_lvt l=21n nfin=16
 Vclk_{tag}  ckt_{tag} 0 0.2
 
-* Two rx_slicer input pairs per side, stand-in: their nfin=8 gates with the
-* sources held at 0.15 V, plus 2 fF of wire
-Nslp1_{tag} sld_{tag} outp_{tag} slc_{tag} 0 nmos_lvt l=21n nfin=8
-Nslp2_{tag} sld_{tag} outp_{tag} slc_{tag} 0 nmos_lvt l=21n nfin=8
-Nsln1_{tag} sld_{tag} outn_{tag} slc_{tag} 0 nmos_lvt l=21n nfin=8
-Nsln2_{tag} sld_{tag} outn_{tag} slc_{tag} 0 nmos_lvt l=21n nfin=8
+* Two rx_slicer input devices per side, stand-in: their gates as sized in
+* rx_slicer.sp with the sources held at 0.15 V, plus 2 fF of wire
+Nslp1_{tag} sld_{tag} outp_{tag} slc_{tag} 0 {load}
+Nslp2_{tag} sld_{tag} outp_{tag} slc_{tag} 0 {load}
+Nsln1_{tag} sld_{tag} outn_{tag} slc_{tag} 0 {load}
+Nsln2_{tag} sld_{tag} outn_{tag} slc_{tag} 0 {load}
 Vslc_{tag}  slc_{tag} 0 0.15
 Vsld_{tag}  sld_{tag} 0 {{vdd}}
 Cwp_{tag}   outp_{tag} 0 {{2f*wire}}
