@@ -5,19 +5,19 @@
 .subckt rx_slicer inp inn clk vos0 vos1 vos2 vos3 vos4 vos5 vsign q qb vdd vss
 
 * StrongARM core
-Ntail  tail  clk   vss   vss  nmos_lvt  l=21n nfin=10 asej=8.91e-15 adej=8.91e-15 psej=336n pdej=336n  $ fast tail pull-down, sets integration current
-Ninp   xp    inp   tail  vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ fixed by the amplifier load
-Ninn   xn    inn   tail  vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ fixed by the amplifier load
-Nlatp  sn    rn    xp    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ regeneration gm, half the input pair
-Nlatn  rn    sn    xn    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ regeneration gm, half the input pair
-Nldp   sn    rn    vdd   vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ restores the high side in one phase
-Nldn   rn    sn    vdd   vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ restores the high side in one phase
+Ntail  tail  clk   vss   vss  nmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ integration current, clock load kept near 0.6 fF
+Ninp   xp    inp   tail  vss  nmos_lvt  l=21n nfin=8 nf=6 asej=4.277e-14 adej=4.277e-14 psej=1692n pdej=1692n  $ 48 fins for 3 sigma offset near 22 mV over the 20 seeds
+Ninn   xn    inn   tail  vss  nmos_lvt  l=21n nfin=8 nf=6 asej=4.277e-14 adej=4.277e-14 psej=1692n pdej=1692n  $ 48 fins for 3 sigma offset near 22 mV over the 20 seeds
+Nlatp  sn    rn    xp    vss  nmos_lvt  l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ 16 fins, its share of the offset is about 9 mV at 3 sigma
+Nlatn  rn    sn    xn    vss  nmos_lvt  l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ 16 fins, its share of the offset is about 9 mV at 3 sigma
+Nldp   sn    rn    vdd   vdd  pmos_lvt  l=21n nfin=3 nf=2 asej=5.346e-15 adej=5.346e-15 psej=294n pdej=294n  $ restores the high side in one phase
+Nldn   rn    sn    vdd   vdd  pmos_lvt  l=21n nfin=3 nf=2 asej=5.346e-15 adej=5.346e-15 psej=294n pdej=294n  $ restores the high side in one phase
 
 * Precharge
-Nprsn  sn    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ resets sn within the low phase
-Nprrn  rn    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ resets rn within the low phase
-Nprxp  xp    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ full reset of xp in the low phase
-Nprxn  xn    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ full reset of xn in the low phase
+Nprsn  sn    clk   vdd   vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ resets sn within the low phase
+Nprrn  rn    clk   vdd   vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ resets rn within the low phase
+Nprxp  xp    clk   vdd   vdd  pmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ full reset of xp and the tail charge behind it
+Nprxn  xn    clk   vdd   vdd  pmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ full reset of xn and the tail charge behind it
 
 * Buffers
 * sn and rn see only these inverters because a latch gate on them loads the
@@ -38,42 +38,45 @@ Nqbp2  uqb   q     vdd   vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-
 Nqbp1  qb    s     uqb   vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ mirror of q side
 
 * Threshold trim
-* Each bit sinks current from one integration node through a resistor, with
-* its fins scaled with its conductance. The sign picks the side. Both sign
-* gates come from local inverters, because a gate tied to vsign directly
-* bounced with the tail and the two signs differed in range by 40 mV.
-Nsbp   vsb   vsign vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ holds the gate against tail coupling
-Nsbn   vsb   vsign vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ holds the gate against tail coupling
+* Each side has binary legs from its integration node to a leg node, a sign
+* switch and a shared foot on the clock. The foot keeps the trim current out
+* of the tail. A bank returning into the tail lost two thirds of its range
+* between 0.50 V and 0.61 V of input common mode, which the amplifier spans
+* over the corners. Both sign gates come from local inverters, because a gate
+* tied to vsign directly bounced with the tail.
+Nsbp   vsb   vsign vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ holds the gate against clock coupling
+Nsbn   vsb   vsign vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ holds the gate against clock coupling
 Nstp   vst   vsb   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same drive as vsb
 Nstn   vst   vsb   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same drive as vsb
 
-Rtp0   xp    tp0   {266k*kr}
-Rtp1   xp    tp1   {133k*kr}
-Rtp2   xp    tp2   {66.5k*kr}
-Rtp3   xp    tp3   {33.2k*kr}
-Rtp4   xp    tp4   {16.6k*kr}
-Rtp5   xp    tp5   {8.31k*kr}
-Nbp0   tp0   vos0  mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ LSB, the resistor sets the weight
-Nbp1   tp1   vos1  mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, the resistor sets the weight
-Nbp2   tp2   vos2  mp    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ scaled with conductance
-Nbp3   tp3   vos3  mp    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ scaled with conductance
-Nbp4   tp4   vos4  mp    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ scaled with conductance
-Nbp5   tp5   vos5  mp    vss  nmos_lvt  l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ scaled with conductance
-Nsgp   mp    vsb   tail  vss  nmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ common series switch, small drop at full code
+* Bits 0 and 1 are two-device stacks whose lower device is always on, so they
+* weigh less than a fin without a floating node. A resistor leg was tried and
+* moved the threshold the wrong way once larger legs were on.
+Nbp0   xp    vos0  kp0   vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ LSB, rvt stack for about a quarter of bit 2
+Nbp0a  kp0   vdd   mp    vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
+Nbp1   xp    vos1  kp1   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ lvt stack for about half of bit 2
+Nbp1a  kp1   vdd   mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
+Nbp2   xp    vos2  mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, near 12 mV at ss
+Nbp3   xp    vos3  mp    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ binary in fins
+Nbp4   xp    vos4  mp    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ binary in fins
+Nbp5   xp    vos5  mp    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ binary in fins
+Nsgp   mp    vsb   ft    vss  nmos_lvt  l=21n nfin=18 nf=2 asej=3.208e-14 adej=3.208e-14 psej=1104n pdej=1104n  $ with the foot, sets how far the full code bends
+Nprmp  mp    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ leg node high before each decision
 
-Rtn0   xn    tn0   {266k*kr}
-Rtn1   xn    tn1   {133k*kr}
-Rtn2   xn    tn2   {66.5k*kr}
-Rtn3   xn    tn3   {33.2k*kr}
-Rtn4   xn    tn4   {16.6k*kr}
-Rtn5   xn    tn5   {8.31k*kr}
-Nbn0   tn0   vos0  mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ LSB, the resistor sets the weight
-Nbn1   tn1   vos1  mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, the resistor sets the weight
-Nbn2   tn2   vos2  mn    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ scaled with conductance
-Nbn3   tn3   vos3  mn    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ scaled with conductance
-Nbn4   tn4   vos4  mn    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ scaled with conductance
-Nbn5   tn5   vos5  mn    vss  nmos_lvt  l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ scaled with conductance
-Nsgn   mn    vst   tail  vss  nmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ common series switch, small drop at full code
+Nbn0   xn    vos0  kn0   vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ LSB, rvt stack for about a quarter of bit 2
+Nbn0a  kn0   vdd   mn    vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
+Nbn1   xn    vos1  kn1   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ lvt stack for about half of bit 2
+Nbn1a  kn1   vdd   mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
+Nbn2   xn    vos2  mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, near 12 mV at ss
+Nbn3   xn    vos3  mn    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ binary in fins
+Nbn4   xn    vos4  mn    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ binary in fins
+Nbn5   xn    vos5  mn    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ binary in fins
+Nsgn   mn    vst   ft    vss  nmos_lvt  l=21n nfin=18 nf=2 asej=3.208e-14 adej=3.208e-14 psej=1104n pdej=1104n  $ with the foot, sets how far the full code bends
+Nprmn  mn    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ leg node high before each decision
+
+* The leg nodes are precharged because a leg node charged from the
+* integration node through the first leg left that node about 7 mV short.
+Nfoot  ft    clk   vss   vss  nmos_lvt  l=21n nfin=9 nf=2 asej=1.604e-14 adej=1.604e-14 psej=618n pdej=618n  $ trim foot, a larger one drives the full code past the pair's reach
 
 * Wire load
 Cw_inp    inp    vss {0.15f*wire}
@@ -99,20 +102,13 @@ Cw_s      s      vss {0.15f*wire}
 Cw_r      r      vss {0.15f*wire}
 Cw_uq     uq     vss {0.15f*wire}
 Cw_uqb    uqb    vss {0.15f*wire}
-Cw_mp     mp     vss {0.15f*wire}
-Cw_mn     mn     vss {0.15f*wire}
 
-Cw_tp0    tp0    vss {0.15f*wire}
-Cw_tp1    tp1    vss {0.15f*wire}
-Cw_tp2    tp2    vss {0.15f*wire}
-Cw_tp3    tp3    vss {0.15f*wire}
-Cw_tp4    tp4    vss {0.15f*wire}
-Cw_tp5    tp5    vss {0.15f*wire}
-Cw_tn0    tn0    vss {0.15f*wire}
-Cw_tn1    tn1    vss {0.15f*wire}
-Cw_tn2    tn2    vss {0.15f*wire}
-Cw_tn3    tn3    vss {0.15f*wire}
-Cw_tn4    tn4    vss {0.15f*wire}
-Cw_tn5    tn5    vss {0.15f*wire}
+Cw_kp0    kp0    vss {0.15f*wire}
+Cw_kp1    kp1    vss {0.15f*wire}
+Cw_mp     mp     vss {0.15f*wire}
+Cw_kn0    kn0    vss {0.15f*wire}
+Cw_kn1    kn1    vss {0.15f*wire}
+Cw_mn     mn     vss {0.15f*wire}
+Cw_ft     ft     vss {0.15f*wire}
 
 .ends rx_slicer
