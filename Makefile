@@ -9,7 +9,7 @@ CONFIG   = signoff/lane.toml
 export PYTHONDONTWRITEBYTECODE = 1
 
 .PHONY: all deps lane check test signoff pending build gmid channel plots \
-        bench-tx bench-hybrid bench-amp bench-deser bench-clock blocks clean
+        bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset blocks clean
 
 all: build
 
@@ -59,7 +59,10 @@ bench-deser:
 bench-clock:
 	$(PYTHON) benches/blocks/rx_clock.py --corner $(CORNER)
 
-blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock
+bench-offset:
+	$(PYTHON) benches/blocks/slicer_offset.py --corner $(CORNER)
+
+blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset
 
 # ============================================================================
 # Tests and sign-off

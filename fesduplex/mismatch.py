@@ -149,32 +149,45 @@ def rewrite(text, names, seed, suffix="", scale=1.0):
 # ============================================================================
 
 # Bench conditions at tt
-SLICER_CM      = 0.558     # V, rx_amp output common mode at pk 6
-SLICER_SOURCE  = 917       # ohm times kr, rx_amp stage 2 R_L at pk 6
+# rx_amp's output network at pk 6 from the amplifier bench at tt: R_L and
+# L_p follow kr and kl, C_p and the output capacitance (C_L less this
+# slicer's own input) do not.
+SLICER_CM      = 0.558     # V, rx_amp output common mode
+SOURCE_R       = 454       # ohm
+SOURCE_L       = 0.81e-9
+SOURCE_CP      = 4.2e-15
+SOURCE_CL      = 8.0e-15
 CLOCK_PERIOD   = 125e-12
 CLOCK_EDGE     = 15e-12
 CLOCK_SOURCE   = 50
-CLOCK_REST     = 6e-15     # F, deserialiser and divider share of the cks load
+CLOCK_REST     = 1.0e-15   # F, rx_deser and rx_clkdiv on cks (0.66 fF) and its wire
 
 # Search
 SPAN           = 0.128     # V either side of zero, the trim range
 ROUNDS         = 9         # 0.5 mV bracket
 CLOCK_DELAY    = 10e-12
 WARMUP         = 1         # decisions before the one read
-READ_AFTER     = 115e-12   # after the clock edge, just before the next one
-MAX_STEP       = 1e-12
+READ_AFTER     = 85e-12    # after the clock edge, in the low phase
+MAX_STEP       = 2e-12     # 1 ps moves 3 of 20 offsets by one 0.5 mV bracket
 UNDECIDED      = 0.05      # V of q - qb
 SETTLE         = 400e-12   # clock-low transient when the operating point fails
 
-# rx_clkdly's cks driver with its sizes, and the master latch of the rx_deser flop on q
+# rx_clkdly's cks driver with its sizes, rx_amp's output network on each
+# input, and the master latch of the rx_deser flop on q
 SEED_CELLS = """\
 Ndp{tag}  ck{tag} pre vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
 Ndn{tag}  ck{tag} pre 0   0   nmos_lvt l=21n nfin=6 asej=5.346e-15 adej=5.346e-15 psej=228n pdej=228n
 Crest{tag} ck{tag} 0 {rest:.3g}
 Vp{tag}   p{tag}_src 0 {high:.7f}
 Vn{tag}   n{tag}_src 0 {low:.7f}
-Rp{tag}   p{tag}_src p{tag} {{{source}*kr}}
-Rn{tag}   n{tag}_src n{tag} {{{source}*kr}}
+Rp{tag}   p{tag}_src tp{tag} {{{resistance}*kr}}
+Rn{tag}   n{tag}_src tn{tag} {{{resistance}*kr}}
+Ctp{tag}  tp{tag} 0 {tap:.3g}
+Ctn{tag}  tn{tag} 0 {tap:.3g}
+Lp{tag}   tp{tag} p{tag} {{{inductance:.4g}n*kl}}
+Ln{tag}   tn{tag} n{tag} {{{inductance:.4g}n*kl}}
+Cop{tag}  p{tag} 0 {output:.3g}
+Con{tag}  n{tag} 0 {output:.3g}
 X{tag}    p{tag} n{tag} ck{tag} {code} q{tag} qb{tag} vdd 0 {slicer}
 Xload{tag} q{tag} pre ck{tag} f{tag} vdd 0 rx_deser_latch
 Cwq{tag}  q{tag}  0 {{0.15f*wire}}
@@ -192,7 +205,8 @@ def code_nets(sign, value):
 
 def _seed_cells(tag, level, common_mode, slicer, code=(0, 0)):
     return SEED_CELLS.format(tag=tag, rest=CLOCK_REST, high=common_mode + level / 2,
-                             low=common_mode - level / 2, source=SLICER_SOURCE, slicer=slicer,
+                             low=common_mode - level / 2, resistance=SOURCE_R, tap=SOURCE_CP,
+                             inductance=SOURCE_L * 1e9, output=SOURCE_CL, slicer=slicer,
                              code=code_nets(*code))
 
 
