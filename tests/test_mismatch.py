@@ -266,3 +266,65 @@ wrdata iv.txt i(vd0) i(vd1)
         vt_shifted = np.interp(np.log(current), np.log(shifted), gate)
         # A positive delvtrand lowers the threshold in this model
         assert vt_plain - vt_shifted == pytest.approx(0.030, rel=0.03)
+
+
+# ============================================================================
+# Amplifier offset against a synthetic amplifier
+# ============================================================================
+
+OUTPUT = {1: 0.020, 2: -0.012}
+GAIN = {1: 4.0, 2: 3.0}
+
+
+@pytest.fixture
+def amplifier(tmp_path):
+    header = tmp_path / "header.sp"
+    netlist = tmp_path / "cells.sp"
+    header.write_text("* header\n")
+    netlist.write_text(NETLIST.replace("pair", "rx_amp") + NETLIST.replace("pair", "rx_slicer"))
+    return header, netlist, tmp_path
+
+
+def test_amplifier_offset_from_the_operating_point(monkeypatch, amplifier):
+    header, netlist, folder = amplifier
+
+    def run(deck, folder, name="deck", timeout=None, allow=()):
+        seeds = [int(seed) for seed in re.findall(r"^Xs(\d+) ", deck, flags=re.MULTILINE)]
+        zero = "\n".join(f"v(ops{seed},ons{seed}) = {OUTPUT[seed]:.6e}" for seed in seeds)
+        step = "\n".join(f"v(ops{seed},ons{seed}) = {OUTPUT[seed] + GAIN[seed] * mismatch.AMP_STEP:.6e}"
+                         for seed in seeds)
+        return zero + "\n" + step + "\n"
+
+    monkeypatch.setattr(mismatch.ngspice, "run", run)
+    result = mismatch.amplifier_offsets(header, netlist, folder / "run", seeds=[1, 2], workers=1)
+    assert result["method"] == "op"
+    assert result["offsets_v"] == pytest.approx([-0.005, 0.004])
+    assert result["output_offsets_v"] == pytest.approx([0.020, -0.012])
+    assert result["gains"] == pytest.approx([4.0, 3.0])
+
+
+def test_amplifier_offset_falls_back_to_a_transient(monkeypatch, amplifier):
+    header, netlist, folder = amplifier
+    names = []
+
+    def run(deck, folder, name="deck", timeout=None, allow=()):
+        names.append(name)
+        if name == "op":
+            raise mismatch.ngspice.SimulationError("no operating point")
+        assert ".tran" in deck and "PWL(0 0" in deck
+        return "".join(f"zero_s{seed} = {OUTPUT[seed]:.6e}\nstep_s{seed} = "
+                       f"{OUTPUT[seed] + GAIN[seed] * mismatch.AMP_STEP:.6e}\n" for seed in (1, 2))
+
+    monkeypatch.setattr(mismatch.ngspice, "run", run)
+    result = mismatch.amplifier_offsets(header, netlist, folder / "run", seeds=[2, 1], workers=1)
+    assert names == ["op", "settle"]
+    assert result["method"] == "transient"
+    assert result["offsets_v"] == pytest.approx([0.004, -0.005])
+
+
+def test_dead_amplifier_fails(monkeypatch, amplifier):
+    header, netlist, folder = amplifier
+    monkeypatch.setattr(mismatch.ngspice, "run", lambda deck, *args, **kwargs:
+                        "v(ops1,ons1) = 1e-3\nv(ops2,ons2) = 1e-3\nv(ops1,ons1) = 1e-3\nv(ops2,ons2) = 1e-3\n")
+    with pytest.raises(mismatch.MismatchError, match="not a working amplifier"):
+        mismatch.amplifier_offsets(header, netlist, folder / "run", seeds=[1, 2], workers=1)
