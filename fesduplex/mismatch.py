@@ -148,7 +148,6 @@ def rewrite(text, names, seed, suffix="", scale=1.0):
 # Slicer offset
 # ============================================================================
 
-# Bench conditions at tt
 # rx_amp's output network at pk 6 from the amplifier bench at tt: R_L and
 # L_p follow kr and kl, C_p and the output capacitance (C_L less this
 # slicer's own input) do not.
@@ -246,7 +245,7 @@ def start_state(header_path, netlist_path, folder, common_mode=SLICER_CM, code=(
     state = {}
     for match in re.finditer(r"^(\S+) = ([-+0-9.eE]+)$", log, flags=re.MULTILINE):
         name = match.group(1).lower()
-        if "#" in name or name in ("vdd", "lo", "ck_src", "time") or name.endswith("_src"):
+        if "#" in name or "(" in name or name in ("vdd", "lo", "ck_src", "time") or name.endswith("_src"):
             continue
         state[name] = float(match.group(2))
     for wanted in ("xnom.xp", "xnom.sn", "qnom", "qbnom", "cknom"):
@@ -264,8 +263,8 @@ def threshold_deck(header_path, netlist_path, includes, cases, levels, common_mo
     for (tag, slicer, code, state), level in zip(cases, levels):
         text += _seed_cells(tag, level, common_mode, slicer, code)
         for name, value in state.items():
-            if name in ("pnom", "nnom"):
-                value = common_mode + (level if name == "pnom" else -level) / 2
+            if name in ("pnom", "tpnom", "nnom", "tnnom"):
+                value = common_mode + (level if name.endswith("pnom") else -level) / 2
             text += f".ic v({name.replace('nom', tag)})={value:.6g}\n"
     text += f".tran {MAX_STEP * 1e12:.2f}p {read * 1e12 + 2:.1f}p 0 {MAX_STEP * 1e12:.2f}p uic\n"
     for tag, *_ in cases:
@@ -320,10 +319,16 @@ def slicer_offsets(header_path, netlist_path, folder, seeds=SEEDS, workers=2, co
     """Input-referred offset of rx_slicer for each seed, by bisection of its input.
 
     The offset is the differential input inp - inn at which q flips, at vos
-    code 0. The clock comes from a copy of rx_clkdly's driver, and q drives
-    the master latch of the rx_deser flop. The seeds are split over workers,
-    each with its own folder and one ngspice run at a time. An offset beyond
-    the search span raises MismatchError."""
+    code 0, after one warm-up decision at the same input. The clock comes
+    from a copy of rx_clkdly's driver, each input from rx_amp's output
+    network and q drives the master latch of the rx_deser flop, so the
+    netlist must hold rx_slicer and rx_deser. The defaults are the tt
+    conditions. The seeds are split over workers, each with its own folder
+    and one ngspice run at a time. An offset beyond the search span raises
+    MismatchError.
+
+    Returns dict(seeds, offsets_v, mean_v, sigma_v, three_sigma_mv,
+    resolution_v, cpu_s), sigma_v being the sample standard deviation."""
     seeds = _check_inputs(header_path, netlist_path, seeds, workers)
     folder = Path(folder)
     cpu = _cpu()
