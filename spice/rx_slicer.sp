@@ -5,11 +5,11 @@
 .subckt rx_slicer inp inn clk vos0 vos1 vos2 vos3 vos4 vos5 vsign q qb vdd vss
 
 * StrongARM core
-Ntail  tail  clk   vss   vss  nmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ integration current, clock load kept near 0.6 fF
+Ntail  tail  clk   vss   vss  nmos_lvt  l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ a larger tail takes trim range, a smaller one slows ss_cold
 Ninp   xp    inp   tail  vss  nmos_lvt  l=21n nfin=8 nf=6 asej=4.277e-14 adej=4.277e-14 psej=1692n pdej=1692n  $ 48 fins for 3 sigma offset near 22 mV over the 20 seeds
 Ninn   xn    inn   tail  vss  nmos_lvt  l=21n nfin=8 nf=6 asej=4.277e-14 adej=4.277e-14 psej=1692n pdej=1692n  $ 48 fins for 3 sigma offset near 22 mV over the 20 seeds
-Nlatp  sn    rn    xp    vss  nmos_lvt  l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ 16 fins, its share of the offset is about 9 mV at 3 sigma
-Nlatn  rn    sn    xn    vss  nmos_lvt  l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ 16 fins, its share of the offset is about 9 mV at 3 sigma
+Nlatp  sn    rn    xp    vss  nmos_lvt  l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ reaches the input at about 0.4 of its own spread, so 16 fins
+Nlatn  rn    sn    xn    vss  nmos_lvt  l=21n nfin=8 nf=2 asej=1.426e-14 adej=1.426e-14 psej=564n pdej=564n  $ reaches the input at about 0.4 of its own spread, so 16 fins
 Nldp   sn    rn    vdd   vdd  pmos_lvt  l=21n nfin=3 nf=2 asej=5.346e-15 adej=5.346e-15 psej=294n pdej=294n  $ restores the high side in one phase
 Nldn   rn    sn    vdd   vdd  pmos_lvt  l=21n nfin=3 nf=2 asej=5.346e-15 adej=5.346e-15 psej=294n pdej=294n  $ restores the high side in one phase
 
@@ -40,7 +40,7 @@ Nqbp1  qb    s     uqb   vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-
 * Threshold trim
 * Each side has binary legs from its integration node to a leg node, a sign
 * switch and a shared foot on the clock. The foot keeps the trim current out
-* of the tail. A bank returning into the tail lost two thirds of its range
+* of the tail. A bank returning into the tail lost three quarters of its range
 * between 0.50 V and 0.61 V of input common mode, which the amplifier spans
 * over the corners. Both sign gates come from local inverters, because a gate
 * tied to vsign directly bounced with the tail.
@@ -54,9 +54,9 @@ Nstn   vst   vsb   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-
 * moved the threshold the wrong way once larger legs were on.
 Nbp0   xp    vos0  kp0   vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ LSB, rvt stack for about a quarter of bit 2
 Nbp0a  kp0   vdd   mp    vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
-Nbp1   xp    vos1  kp1   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ lvt stack for about half of bit 2
+Nbp1   xp    vos1  kp1   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ lvt stack for about 0.4 of bit 2
 Nbp1a  kp1   vdd   mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
-Nbp2   xp    vos2  mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, near 12 mV at ss
+Nbp2   xp    vos2  mp    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, about 10 mV at tt
 Nbp3   xp    vos3  mp    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ binary in fins
 Nbp4   xp    vos4  mp    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ binary in fins
 Nbp5   xp    vos5  mp    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ binary in fins
@@ -65,9 +65,9 @@ Nprmp  mp    clk   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-
 
 Nbn0   xn    vos0  kn0   vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ LSB, rvt stack for about a quarter of bit 2
 Nbn0a  kn0   vdd   mn    vss  nmos_rvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
-Nbn1   xn    vos1  kn1   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ lvt stack for about half of bit 2
+Nbn1   xn    vos1  kn1   vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ lvt stack for about 0.4 of bit 2
 Nbn1a  kn1   vdd   mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ always on
-Nbn2   xn    vos2  mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, near 12 mV at ss
+Nbn2   xn    vos2  mn    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one fin, about 10 mV at tt
 Nbn3   xn    vos3  mn    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ binary in fins
 Nbn4   xn    vos4  mn    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ binary in fins
 Nbn5   xn    vos5  mn    vss  nmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ binary in fins
