@@ -9,7 +9,7 @@ CONFIG   = signoff/lane.toml
 export PYTHONDONTWRITEBYTECODE = 1
 
 .PHONY: all deps lane model check test signoff pending build gmid channel plots \
-        bench-tx bench-hybrid bench-amp bench-deser bench-clock blocks clean \
+        bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset blocks clean \
         logic lint regs
 
 all: build
@@ -63,7 +63,10 @@ bench-deser:
 bench-clock:
 	$(PYTHON) benches/blocks/rx_clock.py --corner $(CORNER)
 
-blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock
+bench-offset:
+	$(PYTHON) benches/blocks/slicer_offset.py --corner $(CORNER)
+
+blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset
 
 # ============================================================================
 # Logic
