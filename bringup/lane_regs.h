@@ -108,6 +108,12 @@ extern "C" {
 #define LANE_REGS__SCALE__WINDOW_bw 4
 #define LANE_REGS__SCALE__WINDOW_reset 0x4
 
+// reg - lane_regs::guard
+#define LANE_REGS__GUARD__STEPS_bm 0x3f
+#define LANE_REGS__GUARD__STEPS_bp 0
+#define LANE_REGS__GUARD__STEPS_bw 6
+#define LANE_REGS__GUARD__STEPS_reset 0x12
+
 // addrmap - lane_regs
 typedef struct __attribute__ ((__packed__)) {
     uint16_t ctrl;
@@ -121,7 +127,8 @@ typedef struct __attribute__ ((__packed__)) {
     uint16_t errors;
     uint16_t lag;
     uint16_t scale;
-    uint8_t RESERVED_16_ff[0xea];
+    uint16_t guard;
+    uint8_t RESERVED_18_ff[0xe8];
 } lane_regs__stride100_t;
 
 // addrmap - link_regs

@@ -1473,6 +1473,34 @@ def _prbs_peak_to_peak(pulse, samples_per_ui):
 
 
 # ============================================================================
+# Guard of the echo trim
+# ============================================================================
+# The specification allows a residual echo of 20 % of the own pad swing
+# peak-to-peak, so 10 % either side. Step 4 holds the odd slicer that far
+# above its toggle point. The own swing at the slicer is the own pulse's peak
+# through the amplifier, the gain that the echo's main cursor sees, and the
+# count is rounded down so that the guard never sits above the limit.
+
+GUARD_SHARE = 0.10
+
+
+def guard_steps(params, codes):
+    """Largest allowed residual echo at the slicer input at codes.pk, in vos
+    steps, rounded down: GUARD_SHARE of the own swing there."""
+    _default_segments(codes)
+    own = slicer_pulse(params, codes.pk, "echo_quiet")
+    swing = float(own.max())
+    if swing <= -float(own.min()):
+        raise ModelError("echo_quiet_sub has no positive main cursor at the slicer, so there is "
+                         "no own swing to size the guard from")
+    steps = int(math.floor(GUARD_SHARE * swing / abs(params.vos_step) + 1e-9))
+    if steps > VOS_LIMIT:
+        raise ModelError(f"the guard of {GUARD_SHARE * swing * 1e3:.1f} mV is {steps} vos steps, "
+                         f"beyond the range of {VOS_LIMIT}")
+    return steps
+
+
+# ============================================================================
 # Far end's receiver
 # ============================================================================
 

@@ -64,6 +64,7 @@ module lane_ctrl (
     logic        prbs;
     logic [3:0]  timeout_scale;
     logic [3:0]  window_scale;
+    logic [5:0]  guard_steps;
     logic [3:0]  state;
     logic [7:0]  fail;
     logic [15:0] errors;
@@ -82,7 +83,7 @@ module lane_ctrl (
     lane_regs registers (
         .clk(wclk), .rst_n(wrst_n),
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re), .rdata(reg_rdata),
-        .start, .leader, .quiet, .prbs, .timeout_scale, .window_scale,
+        .start, .leader, .quiet, .prbs, .timeout_scale, .window_scale, .guard_steps,
         .state, .fail, .errors, .lag,
         .seg, .rep, .pk, .dly, .vos_even, .vos_odd,
         .rep_we, .rep_in, .pk_we, .pk_in, .dly_we, .dly_in,
@@ -205,7 +206,7 @@ module lane_ctrl (
 
     train_seq sequencer (
         .clk(wclk), .rst_n(wrst_n),
-        .start, .leader, .timeout_scale, .window_scale,
+        .start, .leader, .timeout_scale, .window_scale, .guard_steps,
         .far_step, .sb_out,
         .word_valid(checked_valid), .word(checked_word), .predicted,
         .errors(checked_errors), .locked, .flywheel, .tx_state, .align_locked,

@@ -22,6 +22,7 @@ module lane_regs (
     output logic        prbs,
     output logic [3:0]  timeout_scale,
     output logic [3:0]  window_scale,
+    output logic [5:0]  guard_steps,
 
     // Results
     input  logic [3:0]  state,
@@ -63,6 +64,7 @@ module lane_regs (
     localparam logic [7:0] ERRORS   = 8'h10;
     localparam logic [7:0] LAG      = 8'h12;
     localparam logic [7:0] SCALE    = 8'h14;
+    localparam logic [7:0] GUARD    = 8'h16;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -84,6 +86,7 @@ module lane_regs (
             vos_odd       <= '0;
             timeout_scale <= 4'd4;
             window_scale  <= 4'd4;
+            guard_steps   <= 6'd18;
         end else begin
             start <= 1'b0;
 
@@ -111,6 +114,7 @@ module lane_regs (
                         timeout_scale <= wdata[3:0];
                         window_scale  <= wdata[7:4];
                     end
+                    GUARD:    guard_steps <= wdata[5:0];
                     default: ;
                 endcase
             end
@@ -137,6 +141,7 @@ module lane_regs (
                 ERRORS:   rdata <= errors;
                 LAG:      rdata <= {9'd0, lag};
                 SCALE:    rdata <= {8'd0, window_scale, timeout_scale};
+                GUARD:    rdata <= {10'd0, guard_steps};
                 default:  rdata <= '0;
             endcase
         end

@@ -13,6 +13,7 @@ module train_seq
     input  logic        leader,
     input  logic [3:0]  timeout_scale,
     input  logic [3:0]  window_scale,
+    input  logic [5:0]  guard_steps,
 
     // Sideband
     input  logic [3:0]  far_step,
@@ -79,8 +80,8 @@ module train_seq
     localparam int TRIM_WORDS    = 64;
     localparam int TRIM_SETTLED  = 16;
     localparam int TRIM_PINNED   = 8;
-    localparam int GUARD_STEPS   = 8;
-    localparam int GUARD_TRIP    = 32;
+    localparam int LIVE_TRIP     = 96;      // odd hits of one own value in a window
+    localparam int RESIDUAL_TRIP = 2304;    // odd hits of a settled run
     localparam int MIN_RUN       = 4;
     localparam int WIDTH_MARGIN  = 3;
     localparam int MIN_EYE_STEPS = 6;
@@ -303,6 +304,7 @@ module train_seq
     logic [5:0]         span_high;
     logic               trim_steady;
     logic [4:0]         settled;
+    logic [15:0]        guard_hits;
     logic [3:0]         pinned;
     logic [5:0]         rep_next;
     logic               rep_up;
@@ -375,7 +377,7 @@ module train_seq
     assign eye_found  = errored && in_run && !run_open && run_length >= 8'(MIN_RUN);
 
     // Echo trim
-    assign far_live   = sum_odd_one > 16'(GUARD_TRIP) && sum_odd - sum_odd_one > 16'(GUARD_TRIP);
+    assign far_live   = sum_odd_one > 16'(LIVE_TRIP) && sum_odd - sum_odd_one > 16'(LIVE_TRIP);
     assign rep_up     = sum_vote > 16'sd0;
     assign rep_down   = sum_vote < 16'sd0;
     assign rep_pushed = (rep == 6'd63 && rep_up) || (rep == 6'd0 && rep_down);
@@ -570,6 +572,7 @@ module train_seq
             trim_low       <= '0;
             trim_high      <= '0;
             settled        <= '0;
+            guard_hits     <= '0;
             pinned         <= '0;
             centre_even    <= '0;
             centre_odd     <= '0;
@@ -668,8 +671,9 @@ module train_seq
                                 trim_low       <= rep;
                                 trim_high      <= rep;
                                 settled        <= '0;
+                                guard_hits     <= '0;
                                 pinned         <= '0;
-                                set_vos(centre_even, centre_odd - 9'(GUARD_STEPS));
+                                set_vos(centre_even, centre_odd - $signed({3'b000, guard_steps}));
                                 window(6'(SETTLE_STEP), 16'(TRIM_WORDS));
                                 phase          <= TRIM;
                             end
@@ -833,18 +837,27 @@ module train_seq
                     // --------------------------------------------------------
                     // Sign-sign update from the even slicer, which agrees with
                     // our own data at the lag while the replica is too weak.
-                    // The odd slicer sits GUARD_STEPS above its toggle point.
-                    // Our own residual crosses that level on bits of one own
-                    // value only, while the far end sending crosses it on
-                    // both, which trips the guard at once. A residual still
-                    // above the guard when rep has settled trips it too.
+                    // The odd slicer sits guard_steps above its toggle point,
+                    // at the largest allowed residual.
+                    //
+                    // Under that level no PRBS7 pattern fires the odd slicer
+                    // on more than half its bits, and the patterns of negative
+                    // residual hardly ever, so noise can make at most a
+                    // quarter of the odd bits fire (128 of a window's 512,
+                    // 2048 of a settled run's 8192), split at worst 64 to each
+                    // own value. The far end sending fires about half of them,
+                    // 128 on each own value in a window, and trips LIVE_TRIP
+                    // at once. A residual over the guard when rep has settled
+                    // trips RESIDUAL_TRIP. Each trip lies four standard
+                    // deviations of its count or more from what a residual
+                    // just under the guard gives.
                     TRIM: if (measured) begin
                         if (far_live) begin
                             give_up(CAUSE_GUARD);
                         end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
                             give_up(CAUSE_RANGE);
                         end else if (trim_steady && settled == 5'(TRIM_SETTLED - 1)) begin
-                            if (sum_odd > 16'(GUARD_TRIP)) begin
+                            if (guard_hits + sum_odd > 16'(RESIDUAL_TRIP)) begin
                                 give_up(CAUSE_GUARD);
                             end else begin
                                 set_vos(centre_even, centre_odd);
@@ -853,13 +866,15 @@ module train_seq
                         end else begin
                             pinned <= rep_pushed ? pinned + 4'd1 : '0;
                             if (trim_steady) begin
-                                settled   <= settled + 5'd1;
-                                trim_low  <= span_low;
-                                trim_high <= span_high;
+                                settled    <= settled + 5'd1;
+                                guard_hits <= guard_hits + sum_odd;
+                                trim_low   <= span_low;
+                                trim_high  <= span_high;
                             end else begin
-                                settled   <= '0;
-                                trim_low  <= rep_next;
-                                trim_high <= rep_next;
+                                settled    <= '0;
+                                guard_hits <= '0;
+                                trim_low   <= rep_next;
+                                trim_high  <= rep_next;
                             end
                             rep_we  <= 1'b1;
                             rep_out <= rep_next;

@@ -2,6 +2,7 @@
 # lanes.py  Two lane controllers around the lane model, for cocotb
 # ============================================================================
 
+import random
 import sys
 from collections import deque
 from pathlib import Path
@@ -22,6 +23,7 @@ STATE_FAILED  = 15
 CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check"}
 
 POLL_WORDS    = 16
+FORCED_SEED   = 7
 LIMIT_WORDS   = 80000
 MISSION_WORDS = 64
 PEAK_STEP     = 7
@@ -183,7 +185,8 @@ class Lane:
     """Steps a LaneView once each tclk cycle, on our tclk falling edge, with
     both ends' tx_d and codes, and drives their rx_d. Both ends are read from
     one vector and written in one, because each handle access costs about as
-    much as a tenth of the model step."""
+    much as a tenth of the model step. While far_forced is set the far end's
+    driver sends random bits whatever its controller asks."""
 
     def __init__(self, dut, view):
         self.dut = dut
@@ -193,6 +196,8 @@ class Lane:
         self.packed = {}
         self.history = deque(maxlen=HISTORY_CALLS)
         self.task = None
+        self.far_forced = False
+        self.forced_bits = random.Random(FORCED_SEED)
 
     def end_input(self, value):
         setting = self.settings.get(value & SETTING_MASK)
@@ -205,6 +210,13 @@ class Lane:
         if bits is None:
             bits = self.bits[tx_d] = tuple((tx_d >> i) & 1 for i in range(8))
         return EndInput(tx_bits=bits, quiet=setting[0], replica_quiet=setting[1], codes=setting[2])
+
+    def forced(self, far):
+        tx_d = self.forced_bits.getrandbits(8)
+        bits = self.bits.get(tx_d)
+        if bits is None:
+            bits = self.bits[tx_d] = tuple((tx_d >> i) & 1 for i in range(8))
+        return EndInput(tx_bits=bits, quiet=False, replica_quiet=False, codes=far.codes)
 
     def pack(self, bits):
         key = tuple(bits)
@@ -223,7 +235,10 @@ class Lane:
             await edge
             value = int(slices.value)
             keep(value)
-            ours, theirs = step(end_input(value & SLICE_MASK), end_input(value >> SLICE_BITS))
+            far = end_input(value >> SLICE_BITS)
+            if self.far_forced:
+                far = self.forced(far)
+            ours, theirs = step(end_input(value & SLICE_MASK), far)
             rx_pair.value = pack(ours) | (pack(theirs) << 8)
 
     def patterns(self):
@@ -304,11 +319,15 @@ async def collect(end, count):
 
 
 async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
-                keep_lane=False):
+                keep_lane=False, guard=None, until=None):
     """Resets both ends, starts first and then the other gap words later, and
     polls until both are in mission mode, either has failed, or LIMIT_WORDS
-    have passed. event(run, ends) is awaited at every poll. With keep_lane
-    the lane model goes on running (run.lane) for checks after training."""
+    have passed. event(run, ends) is awaited at every poll, and run.lane is
+    the lane model. With keep_lane the lane model goes on running for checks
+    after training. guard maps an end to the guard count written before the
+    start, or to a function that gives it from the pk register, as bring-up
+    software would. run.guard holds each end's guard register. until(run,
+    ends) ends the polling early when it returns true."""
     offsets = register_offsets()
     ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
     leader = {"near": True, "far": False}
@@ -323,12 +342,24 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     for name, end in ends.items():
         await end.configure(leader[name], timeout=timeout, window=window)
 
+    # Echo trim guard
+    guard_read = {}
+    for name, end in ends.items():
+        setting = (guard or {}).get(name)
+        if callable(setting):
+            setting = setting(await end.read("pk"))
+        if setting is not None:
+            await end.write("guard", setting)
+        guard_read[name] = await end.read("guard")
+
     # Starts
     second = "far" if first == "near" else "near"
     await ends[first].start(leader[first])
     started = {first: True, second: False}
     run = Run()
     run.window = window
+    run.guard = guard_read
+    run.lane = lane
     last = {"near": None, "far": None}
     walked = {"near": None, "far": None}
     both_searching = False
@@ -368,6 +399,8 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
 
         if event is not None:
             await event(run, ends)
+        if until is not None and until(run, ends):
+            break
         states = {name: end.state for name, end in ends.items()}
         if all(state == STATE_MISSION for state in states.values()):
             break
@@ -384,7 +417,6 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     run.final = {name: end.report() for name, end in ends.items()}
     run.live = {"near": int(dut.near_live.value), "far": int(dut.far_live.value)}
     run.offset = {name: end.aligner_offset for name, end in ends.items()}
-    run.lane = lane
     if not keep_lane:
         lane.stop()
     dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")

@@ -358,3 +358,124 @@ async def far_end_dead(dut):
     view = LaneView(model.synthetic(far_dead=True), model.synthetic(), seed=22)
     run = await train(dut, view, case)
     check_failure(case, run, "near", 0x62)
+
+
+# Echo trim guard
+# Five times the nominal far-pad reflection leaves up to 6.3 vos steps of
+# residual at the odd slicer after the trim (model at rep 27 and dly 57),
+# with 0.7 steps of noise and crosstalk. At a guard of 10 the model gives no
+# odd slicer hits. At a guard of 3 it gives 46 % of the odd bits, spread over
+# both own values, which the live check takes for a far end sending.
+
+GUARD_LANE  = dict(reflection=0.2)
+GUARD_ABOVE = 10
+GUARD_BELOW = 3
+
+
+def check_guard(case, run, expected):
+    record(case, "guard_registers", run.guard == expected, f"read {run.guard} against {expected}")
+
+
+@bench_case
+async def guard_above_residual(dut):
+    case = "guard_above_residual"
+    written = {"near": GUARD_ABOVE, "far": GUARD_ABOVE}
+    run = await train(dut, LaneView(model.synthetic(**GUARD_LANE), seed=23), case, guard=written)
+    check_guard(case, run, written)
+    check_mission(case, run)
+
+
+@bench_case
+async def guard_below_residual(dut):
+    case = "guard_below_residual"
+    written = {"near": GUARD_BELOW, "far": GUARD_ABOVE}
+    run = await train(dut, LaneView(model.synthetic(**GUARD_LANE), seed=24), case, guard=written)
+    check_guard(case, run, written)
+    check_failure(case, run, "near", 0x43)
+
+
+# A trim that leaves a main-cursor residual
+# The even slicer's threshold is written TRIM_OFFSET steps up once the trim
+# has begun, as an offset left after centring would be. The vote comes out
+# even once the residual at the lag is under that offset, so the loop stops
+# short of the least echo, near rep 43 on a lane that needs rep 54. The model
+# at dly 57 and rep 43 gives a residual of 5.6 to 7.4 steps on bits of one
+# own value and -5.6 steps or less on the others, so the odd slicer sees it
+# on one own value only and the live check stays quiet. A guard of 14 lies
+# over it and one of 4 under it.
+
+TRIM_LANE        = dict(echo_zero_rep=55.0)
+TRIM_OFFSET      = 8
+TRIM_GUARD_OVER  = 14
+TRIM_GUARD_UNDER = 4
+TRIM_WORDS       = 64
+TRIM_SETTLED     = 16
+
+
+def offset_in_trim():
+    async def event(run, ends):
+        near = ends["near"]
+        centred = run.leaving["near"].get(2)
+        if getattr(run, "offset_at", None) is not None or near.state != 4 or centred is None:
+            return
+        codes = near.codes
+        if codes.vos_odd != max(centred.vos_odd - run.guard["near"], -63):
+            return
+        raised = codes.vos_even - TRIM_OFFSET
+        await near.write("vos_even", (0x40 | -raised) if raised < 0 else raised)
+        run.offset_at = run.words
+    return event
+
+
+def past_trim(run, ends):
+    return ends["near"].state in range(5, 11)
+
+
+@bench_case
+async def trim_residual_under_guard(dut):
+    case = "trim_residual_under_guard"
+    written = {"near": TRIM_GUARD_OVER, "far": TRIM_GUARD_OVER}
+    run = await train(dut, LaneView(model.synthetic(**TRIM_LANE), seed=26), case, guard=written,
+                      event=offset_in_trim(), until=past_trim)
+    check_guard(case, run, written)
+    final = run.final["near"]
+    record(case, "near.offset_written", getattr(run, "offset_at", None) is not None,
+           f"at word {getattr(run, 'offset_at', None)}")
+    record(case, "near.trim_passed", final["fail"] == 0 and 5 in run.entered["near"],
+           f"states {run.states['near']}, failure {final['failure']}, rep {final['rep']}")
+
+
+@bench_case
+async def trim_residual_over_guard(dut):
+    case = "trim_residual_over_guard"
+    written = {"near": TRIM_GUARD_UNDER, "far": TRIM_GUARD_OVER}
+    run = await train(dut, LaneView(model.synthetic(**TRIM_LANE), seed=27), case, guard=written,
+                      event=offset_in_trim())
+    check_guard(case, run, written)
+    record(case, "near.offset_written", getattr(run, "offset_at", None) is not None,
+           f"at word {getattr(run, 'offset_at', None)}")
+    check_failure(case, run, "near", 0x43)
+    entered, failed = run.entered["near"].get(4), run.entered["near"].get(STATE_FAILED)
+    spent = None if entered is None or failed is None else failed - entered
+    record(case, "near.settled_run", spent is not None and spent >= TRIM_SETTLED * TRIM_WORDS,
+           f"{spent} words in step 4, a settled run takes {TRIM_SETTLED * TRIM_WORDS} or more")
+
+
+# The far end's driver is forced on through our whole trim, with the guard
+# set from the model as bring-up software sets it.
+
+@bench_case
+async def far_end_live_in_trim(dut):
+    case = "far_end_live_in_trim"
+    params = model.synthetic()
+
+    async def force(run, ends):
+        run.lane.far_forced = ends["near"].state == 4
+
+    def steps(pk):
+        return model.guard_steps(params, Codes(pk=pk))
+
+    run = await train(dut, LaneView(params, seed=25), case, event=force,
+                      guard={"near": steps, "far": steps})
+    check_guard(case, run, {"near": steps(8), "far": steps(8)})
+    check_failure(case, run, "near", 0x43)

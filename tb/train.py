@@ -26,9 +26,10 @@ def state_name(state):
     return STATE_NAMES.get(state, f"step {state}")
 
 
-def end_report(final):
+def end_report(final, guard, params):
     return {"state": state_name(final["state"]), "state_code": final["state"],
             "fail": final["fail"], "failure": final["failure"], "lag": final["lag"],
+            "guard_steps": guard, "guard_mv": round(guard * abs(params.vos_step) * 1e3, 2),
             "codes": {name: final[name] for name in
                       ("seg", "rep", "pk", "dly", "vos_even", "vos_odd")}}
 
@@ -40,8 +41,11 @@ def end_report(final):
 if os.environ.get("COCOTB_TEST_MODULES"):
     import cocotb
 
-    from fesduplex.model import LaneView, Parameters
+    from fesduplex.model import Codes, LaneView, Parameters, guard_steps
     from lanes import STATE_MISSION, successor, train
+
+    def guard_of(params):
+        return lambda pk: guard_steps(params, Codes(pk=pk))
 
     @cocotb.test()
     async def training(dut):
@@ -50,7 +54,8 @@ if os.environ.get("COCOTB_TEST_MODULES"):
         far = Parameters.load(far_path) if far_path else None
         view = LaneView(ours, far, seed=int(os.environ["TRAIN_SEED"]),
                         phase_ui=float(os.environ["TRAIN_PHASE_UI"]))
-        run = await train(dut, view, "training")
+        run = await train(dut, view, "training",
+                          guard={"near": guard_of(ours), "far": guard_of(far or ours)})
 
         trained = all(final["state"] == STATE_MISSION for final in run.final.values())
         words_as_sent = {}
@@ -58,7 +63,8 @@ if os.environ.get("COCOTB_TEST_MODULES"):
             words_as_sent[name] = bool(words) and all(
                 words[index] == successor(words[index - 1]) for index in range(1, len(words)))
         result = {"trained": trained, "words": run.words,
-                  "ours": end_report(run.final["near"]), "far": end_report(run.final["far"]),
+                  "ours": end_report(run.final["near"], run.guard["near"], ours),
+                  "far": end_report(run.final["far"], run.guard["far"], far or ours),
                   "mission_words_as_sent": words_as_sent}
         Path(os.environ["TRAIN_RESULT"]).write_text(json.dumps(result, indent=2) + "\n")
 
@@ -75,14 +81,14 @@ def rtl_sources():
 def run_training(params, far_params, seed, phase_ui, out):
     from cocotb_tools.runner import get_results, get_runner
 
-    from fesduplex.model import Parameters
+    from fesduplex.model import Codes, Parameters, guard_steps
 
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise TrainError(f"{tool} is not installed")
-    Parameters.load(params)
-    if far_params is not None:
-        Parameters.load(far_params)
+    for path in (params, far_params):
+        if path is not None:
+            guard_steps(Parameters.load(path), Codes())
 
     folder = out.parent / f"{out.stem}_sim"
     folder.mkdir(parents=True, exist_ok=True)
@@ -137,7 +143,8 @@ def main():
         return 1
     for name in ("ours", "far"):
         end = report[name]
-        print(f"{name}: {end['state']}, failure {end['failure']}, codes {end['codes']}")
+        print(f"{name}: {end['state']}, failure {end['failure']}, guard {end['guard_steps']} steps "
+              f"({end['guard_mv']} mV), codes {end['codes']}")
     return 0
 
 

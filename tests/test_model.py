@@ -875,6 +875,35 @@ def test_echo_split_by_hand():
     assert split["tail_pct"] == pytest.approx(2.0, rel=1e-6)
 
 
+def test_guard_steps_by_hand():
+    # Own swing 0.4 V at the subtractor, flat amplifier gain 1.1 + 0.2 pk,
+    # 3 mV a step: 10 % of 0.44, 1.3 and 1.64 V is 14.7, 30.7 and 54.7 steps
+    gains = {pk: np.full(65, 1.1 + 0.2 * pk, complex) for pk in range(16)}
+    params = hand(amp_h=gains, vos_step=-0.003)
+    assert model.guard_steps(params, Codes(pk=0)) == 14
+    assert model.guard_steps(params, Codes(pk=6)) == 30
+    assert model.guard_steps(params, Codes(pk=15)) == 54
+    assert model.guard_steps(hand(amp_h=gains, vos_step=0.003), Codes(pk=6)) == 30
+
+
+def test_guard_steps_of_nominal_lane():
+    # 10 % of 0.126 V times 3.2 at 2.2 mV a step, at every pk because the
+    # analytic amplifier's tap lies a whole UI behind the pulse's top
+    params = model.synthetic()
+    assert model.guard_steps(params, Codes()) == 18
+    assert model.guard_steps(params, Codes(pk=15)) == 18
+    assert model.guard_steps(model.synthetic(vos_step=-1.1e-3), Codes()) == 36
+
+
+def test_guard_steps_rejects_bad_input():
+    with pytest.raises(ModelError, match="beyond the range"):
+        model.guard_steps(model.synthetic(vos_step=-0.2e-3), Codes())
+    with pytest.raises(ModelError, match="no positive main cursor"):
+        model.guard_steps(hand(echo_quiet_sub=spike({SAMPLE_INDEX: -0.4})), Codes())
+    with pytest.raises(ModelError, match="default segment"):
+        model.guard_steps(model.synthetic(), Codes(seg=0x0F))
+
+
 def test_far_eye():
     # Our main 0.1 against the far end's own return of 0.02 and the adjacent
     # neighbours' NEXT at the far end of 0.005 each
