@@ -34,6 +34,12 @@ LISTED_MISSES = {
     ("clock_offset_tt_started_together", "far.pk"):
         "At this alignment of the two PRBS7 patterns the mean eyes at pk 6 and 7 differ by "
         "less than one vos step, so the search keeps pk 6 in about a third of runs",
+    ("eye_growing_with_pk", "near.pk"):
+        "The eye grows by less than one vos step a code near the top of the range (model means "
+        "25.5 and 26.3 steps at pk 14 and 15), so the search keeps pk 14 in about a third of runs",
+    ("eye_growing_with_pk", "far.pk"):
+        "The eye grows by less than one vos step a code near the top of the range (model means "
+        "25.4 and 26.1 steps at pk 14 and 15), so the search keeps pk 14 in about a third of runs",
 }
 LISTED_SEEN = {}
 
