@@ -673,6 +673,9 @@ module train_seq
                                 settled        <= '0;
                                 guard_hits     <= '0;
                                 pinned         <= '0;
+                                // A guard past the end of the vos range is
+                                // held at the end, which lowers it, so the
+                                // trim can only trip early.
                                 set_vos(centre_even, centre_odd - $signed({3'b000, guard_steps}));
                                 window(6'(SETTLE_STEP), 16'(TRIM_WORDS));
                                 phase          <= TRIM;
