@@ -169,6 +169,55 @@ A MOS-capacitor bank gave a singular matrix at the operating point, and a
 switched capacitor bank pumped its floating bottom plate below ground and
 turned the off switch on. The delay line uses tristate bypass cells instead.
 
+3.9 Slicer offset
+-----------------
+
+The 8-fin input pair and 4-fin latch NMOS of the first slicer gave 56.3 mV at
+3σ over the 20 fixed seeds at tt (``make bench-offset``), because the latch
+adds a share of its own spread and these seeds draw a large pair difference.
+The pair went to 48 fins and the latch NMOS to 16, which gives 22.0 mV.
+
+3.10 Decision memory
+--------------------
+
+The 2-fin precharge devices on the x nodes also charge the tail through the
+pair, so x reached only 0.66 V before the next edge and a constant 25 mV
+input gave the pattern 1, 0, 1, 0. The x precharge went to 12 fins, and the
+memory is now 0.01 mV.
+
+3.11 Threshold trim at the amplifier's common mode
+--------------------------------------------------
+
+The deserialiser bench measured the trim at 0.45 V of input common mode,
+but the amplifier's output sits at 0.48 to 0.64 V over corners and codes.
+There the first trim reached only ±40 to ±48 mV, and the model bench's vos
+run read a step of 1.39 mV at tt. A resistor bank into the tail stayed near
+±45 mV however strong it was made. The trim legs now sit on their own
+clocked foot with precharged leg nodes and stacked LSB legs, which gives
+±85 to ±121 mV over the corners at 3.4 to 5.0 mV a step. The plan's ±130 mV
+at 4 mV a step is still not met at every corner, because the trim current
+that ±130 mV needs at ss_hot comes close to the pair's own current. It stays
+open in ``signoff/pending``.
+
+3.12 Amplifier bandwidth with the larger slicer
+-----------------------------------------------
+
+The two 48-fin slicers doubled the second stage's load (4.9 to 9.5 fF). Both
+stages now run at twice the current and half the load resistance, with L_p
+and the segment switches re-sized so that code 6 at tt keeps m = 0.38 and
+C_p/C_L = 0.38 to 0.40. Every code meets the amplifier rows at every corner
+(``make bench-amp``).
+
+3.13 Operating points with several slicers
+------------------------------------------
+
+With four or more slicers in one deck the operating point fails on singular
+internal nodes. The offset loop takes one nominal slicer's operating point
+as the start of every copy and runs one warm-up decision. The model bench's
+AC, noise and pulse decks load the amplifier with the slicers' input
+devices, copied from the simulated netlist, because the operating point
+hangs with the latches in place.
+
 4. Lane bench
 =============
 
@@ -186,3 +235,111 @@ conditions (1.4).
 The far end's lumped replica ignored the 12 Ω of line resistance and left up
 to 32 mV of its own signal in its receiver. The replica now drives a copy of
 the channel with a matched near end.
+
+4.3 Energy without the clock inputs
+-----------------------------------
+
+The energy figure integrated only the slice's vdd, while the bench's 50 Ω
+sources charged the clock and data pins of tx_mux84 and tx_ser41. The bench
+now counts the charge that each of those sources delivers from the start of
+each rising edge to the next falling edge, which is what a CMOS buffer's
+pull-up would draw, times VDD. At tt that adds 0.0014 pJ/bit to the slice's
+0.2353 pJ/bit.
+
+4.4 Lane bench past the CI aim
+------------------------------
+
+One deck of 244 UI at a 1 ps step limit, with a 40-section ladder used twice
+(line and far-end replica), took 2094 CPU s at tt on this host (8.6 s a
+bit). The ladder went to 20 sections with six skin and three dielectric
+branches (its pulse still passes the FFT test), the decks run under KLU at a
+2 ps step limit (figures within 0.5 mV and 0.13 ps of the 1 ps run, echo
+0.5 % low), and the bits are split over two decks side by side that compare
+each PRBS7 position once in each direction. The bench now takes 13 to 14
+minutes of wall time.
+
+4.5 Start-up errors in the duplex deck
+--------------------------------------
+
+At ss_cold the receiver made errors at far bits 2 to 11 while the receive
+clocks and the deserialiser started. The compare window now opens at far
+bit 20, and errors beside the windows are printed on their own.
+
+4.6 Front-end start state
+-------------------------
+
+The run that settles the front end for the lane's start state carried a
+static replica and cost 124 CPU s. Only rx_bias and rx_fwdclk need
+settling, which costs about 6 CPU s.
+
+5. Logic
+========
+
+5.1 Sign of the threshold step
+------------------------------
+
+The offset search assumed that a positive vos code raises the threshold. In
+the slicer a set sign bit raises it, so the step is negative and the search
+ran to ±63. The search now keeps a trial bit where zeros outnumber ones.
+
+5.2 A dead far end passed as an eye
+-----------------------------------
+
+With a dead far end, our own residual echo is a clean PRBS7 at the checker
+and passed as an eye in the phase scan. The follower now sends PRBS7 and the
+marker complemented, and each checker is set for the far end's polarity.
+
+5.3 Phase edges read as clean
+-----------------------------
+
+With 256-bit windows, dly codes where the worst PRBS7 patterns fail once in
+1500 bits read as clean, and the centre came out 3 codes low. The edges are
+now walked with 4 windows a point and the slicers at ±3 steps.
+
+5.4 Echo trim that never settled
+--------------------------------
+
+The settle count was held against the first code of a run, so a dither over
+three codes (18, 19, 20) restarted it until the step timed out. A run now
+settles while its lowest and highest codes stay within two.
+
+5.5 Guard inside the residual
+-----------------------------
+
+On Parameters extracted at tt, training stopped at step 4 with 0x43. The
+guard was a fixed 8 vos steps, sized for about 2.4 mV a step. At the
+extracted 1.39 mV it sat at 11 mV, inside the noise and the residual. The
+guard is now a register that the training runner sizes from the model
+(10 % of the own swing at the slicer, in vos steps), and the trip rules
+count hits against bounds that noise under the guard cannot reach.
+
+5.6 Peaking search and the vos range
+------------------------------------
+
+On the tt extraction the peaking search tied at every pk code, because the
+eye at the slicer (about 300 mV) is taller than the vos trim can reach, so
+the walk stopped at both range ends and the lowest code won.
+
+5.7 Icarus cost
+---------------
+
+Automatic functions with loops (PRBS word step, bit counts) cost 30 to 60 µs
+a call in Icarus. They are vector operations now, and one lane went from 165
+to 65 µs a wclk cycle.
+
+6. Model bench
+==============
+
+6.1 Operating points with the real slicer
+-----------------------------------------
+
+The AC, noise and pulse decks hung in their operating point at ss_cold with
+the real slicers, whose SR latches and idle trim nodes have no unique DC
+state. They load the amplifier with the slicers' own input devices instead.
+
+6.2 Echo baselines after a code change
+--------------------------------------
+
+The replica's gate networks take about 2 UI to settle after a rep code
+change within one transient. With 1 UI of settling the echo baselines
+drifted by up to 100 mV, so each segment now waits 3 UI.
