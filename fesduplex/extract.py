@@ -2,6 +2,7 @@
 # extract.py  Deck writers and readers of the block extraction
 # ============================================================================
 
+import importlib.util
 import os
 import re
 from pathlib import Path
@@ -49,6 +50,17 @@ def environment(names=ENVIRONMENT):
     if not 0.3 < env["vdd"] < 1.2:
         raise ExtractError(f"SIGNOFF_VDD of {env['vdd']} V is not a supply of this kit")
     return env
+
+
+def load_script(path, name):
+    """A bench script loaded as a module, so that one bench can run another's steps."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"missing {path}")
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def logical_lines(text):
@@ -536,6 +548,14 @@ def end_state(columns, prefixes, rename=None, steady=0.05):
 
 SETTLE_STOP = 10e-9
 SETTLE_KEEP = 0.2e-9
+SETTLE_PORTS = ("iref",)   # nets that a parent passes in by port
+
+
+def nested(state, prefix, ports=SETTLE_PORTS):
+    """A start state moved into an instance: every net gets the prefix
+    (for example 'xlane.xrx.') except those the parent passes in by port,
+    which keep their top-level name."""
+    return {(name if name in ports else prefix + name): volts for name, volts in state.items()}
 
 
 def front_state(env, folder, prefix=""):
@@ -546,8 +566,7 @@ def front_state(env, folder, prefix=""):
     every deck that holds them. They are run here alone, with the forwarded
     clock running, and their end state becomes the other decks' initial
     conditions. The operating point is not used because it fails at
-    ss_cold. Keys are prefixed for the deck that uses them (for example
-    'xlane.xrx.')."""
+    ss_cold. The state is nested under prefix for the deck that uses it."""
     vdd = env["vdd"]
     clocks = (pulse("Vfckp", "fcp", 2 * UI, T0, vdd)
               + pulse("Vfckn", "fcn", 2 * UI, T0 + UI, vdd))
@@ -559,9 +578,8 @@ def front_state(env, folder, prefix=""):
     columns = ngspice.read_wrdata(Path(folder) / "settle.txt")
     if columns["time"][-1] < SETTLE_STOP * 0.999:
         raise ExtractError(f"the start-state run stopped at {columns['time'][-1]:.4e} s")
-    state = end_state(columns, ("xbias", "xfwd", "iref", "vbn"),
-                      rename=lambda name: prefix + name)
+    state = end_state(columns, ("xbias", "xfwd", "iref", "vbn"))
     for net in ("iref", "vbn"):
-        if prefix + net not in state:
+        if net not in state:
             raise ExtractError(f"the start-state run has no {net}")
-    return state, cpu
+    return nested(state, prefix), cpu

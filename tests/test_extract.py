@@ -120,6 +120,20 @@ def test_pwl_edges_are_centred_on_bit_boundaries():
     assert points[4] == pytest.approx((100e-12 + 3 * UI + EDGE / 2, 0.0))
 
 
+def test_pwl_quiet_bits_sit_at_mid_supply():
+    points = extract.pwl([0.5, 0.5, 1], 0.0, 0.0, 0.7)
+    assert points[0][1] == pytest.approx(0.35)
+    assert points[-1][1] == pytest.approx(0.7)
+
+
+def test_pulse_crosses_half_supply_at_its_delay():
+    text = extract.pulse("Vck", "ck", 125e-12, 200e-12, 0.7)
+    fields = text.split("pulse(")[1].split(")")[0].split()
+    delay, rise, width = float(fields[2]), float(fields[3]), float(fields[5])
+    assert delay + rise / 2 == pytest.approx(200e-12)
+    assert delay + rise + width + rise / 2 == pytest.approx(200e-12 + 62.5e-12)
+
+
 def test_steps_move_a_level_at_each_change():
     points = extract.steps([(200e-12, 0.7), (100e-12, 0.7), (300e-12, 0.0)], 0.0)
     want = [(0.0, 0.0), (100e-12 - EDGE / 2, 0.0), (100e-12 + EDGE / 2, 0.7),
@@ -154,6 +168,21 @@ def test_tx_words_need_whole_words():
     assert extract.tx_words(np.arange(16)).shape == (2, 8)
     with pytest.raises(ExtractError):
         extract.tx_words(np.zeros(12))
+
+
+# ============================================================================
+# Waveform readers
+# ============================================================================
+
+def test_crossings_find_each_edge_and_its_sense():
+    time = np.linspace(0.0, 1e-9, 10001)
+    wave = np.cos(2 * np.pi * 4e9 * time)
+    rising = extract.crossings(time, wave, 0.0, rising=True)
+    falling = extract.crossings(time, wave, 0.0, rising=False)
+    assert rising == pytest.approx([187.5e-12, 437.5e-12, 687.5e-12, 937.5e-12], abs=0.2e-12)
+    assert falling == pytest.approx([62.5e-12, 312.5e-12, 562.5e-12, 812.5e-12], abs=0.2e-12)
+    assert extract.crossings(time, wave, 0.5, rising=True)[0] == pytest.approx(
+        (1 - 1 / 6) * 250e-12, abs=0.2e-12)
 
 
 # ============================================================================
@@ -347,6 +376,13 @@ def test_end_state_fails_on_nan_or_nothing_kept():
         extract.end_state({"time": np.arange(2.0), "out": np.zeros(2)}, ("vbn",))
 
 
+def test_nested_state_keeps_port_nets_at_the_top():
+    state = {"iref": 0.3, "vbn": 0.29, "xfwd.vm": 0.35}
+    assert extract.nested(state, "xlane.xrx.") == {"iref": 0.3, "xlane.xrx.vbn": 0.29,
+                                                   "xlane.xrx.xfwd.vm": 0.35}
+    assert extract.nested(state, "") == state
+
+
 def test_state_lines_write_every_node():
     text = extract.state_lines({"b": 0.2, "a": 0.1}, ".nodeset")
     assert text == ".nodeset v(a)=0.100000 v(b)=0.200000\n"
@@ -380,23 +416,26 @@ def runner_json(state="mission", fail=0, **codes):
 
 
 def test_codes_of_our_end_are_read():
-    found = bench.parse_codes(runner_json(rep=30, pk=9, dly=70, vos_even=-3, vos_odd=4, seg=255))
-    assert (found["rep"], found["pk"], found["dly"], found["vose"], found["voso"], found["ok"]) == \
-        (30, 9, 70, -3, 4, 1)
+    found = bench.parse_codes(runner_json(rep=30, pk=9, dly=70, vos_even=-3, vos_odd=4, seg=0x7F))
+    assert (found["seg"], found["rep"], found["pk"], found["dly"], found["vose"], found["voso"],
+            found["ok"]) == (0x7F, 30, 9, 70, -3, 4, 1)
 
 
-def test_failed_training_falls_back_to_reset_codes():
-    found = bench.parse_codes(runner_json("failed", 0x42, rep=63))
-    assert (found["rep"], found["pk"], found["dly"], found["ok"], found["fail"]) == (63, 8, 64, 0, 0x42)
+def test_failed_training_keeps_its_codes_and_resets_the_rest():
+    found = bench.parse_codes(runner_json("failed", 0x42, rep=63, dly=20))
+    assert (found["seg"], found["rep"], found["pk"], found["dly"], found["ok"], found["fail"]) == \
+        (0xFF, 63, 8, 20, 0, 0x42)
 
 
 def test_codes_that_are_missing_or_out_of_range_fail():
     with pytest.raises(bench.BenchError):
         bench.parse_codes(runner_json(rep=30, pk=9))
     with pytest.raises(bench.BenchError):
-        bench.parse_codes(runner_json(rep=70, pk=9, dly=3, vos_even=0, vos_odd=0))
+        bench.parse_codes(runner_json(rep=30, pk=9, dly=3, vos_even=0, vos_odd=0, seg=256))
     with pytest.raises(bench.BenchError):
-        bench.parse_codes(runner_json(rep=30, pk=9.5, dly=3, vos_even=0, vos_odd=0))
+        bench.parse_codes(runner_json(rep=70, pk=9, dly=3, vos_even=0, vos_odd=0, seg=255))
+    with pytest.raises(bench.BenchError):
+        bench.parse_codes(runner_json(rep=30, pk=9.5, dly=3, vos_even=0, vos_odd=0, seg=255))
     with pytest.raises(bench.BenchError):
         bench.parse_codes({"rep": 30})
 
@@ -406,7 +445,7 @@ def test_codes_file_that_is_not_json_fails(tmp_path):
     path.write_text("rep = 30\n")
     with pytest.raises(bench.BenchError):
         bench.train(tmp_path / "params.npz", tmp_path, path)
-    path.write_text(json.dumps(runner_json(rep=30, pk=9, dly=3, vos_even=0, vos_odd=0)))
+    path.write_text(json.dumps(runner_json(rep=30, pk=9, dly=3, vos_even=0, vos_odd=0, seg=255)))
     assert bench.train(tmp_path / "params.npz", tmp_path, path)["dly"] == 3
 
 
@@ -426,3 +465,53 @@ def test_pulse_plan_keeps_segments_apart():
     for before, after in zip(plan, plan[1:]):
         assert after["change"] == pytest.approx(before["end"])
         assert after["launch"] - after["change"] == pytest.approx(bench.PRE * UI)
+
+
+# ============================================================================
+# Model eye on the lane decks' bits
+# ============================================================================
+
+def lane_decks(phase, first=20, count=40):
+    lane = extract.load_script(ROOT / "benches" / "lane" / "lane.py", "lane_bench")
+    decks = [dict(plan, eye_bits=(plan["quiet_bits"] + first, count))
+             for plan in lane.plans(offset=lane.far_offset(phase))]
+    return lane, decks
+
+
+def test_load_script_needs_the_file(tmp_path):
+    with pytest.raises(ExtractError, match="missing"):
+        extract.load_script(tmp_path / "absent.py", "absent")
+
+
+def test_lane_model_eye_of_one_deck_is_the_model_eye():
+    from fesduplex import model
+    params = model.synthetic()
+    codes = model.Codes(dly=model.eye_centre_dly(params, model.Codes()))
+    lane, decks = lane_decks(0.25)
+    streams = lane.model_streams(decks[1])
+    first, count = decks[1]["eye_bits"]
+    alone = model.model_eye(params, codes, first_bit=first, count=count, **streams)
+    folded = bench.lane_model_eye(lane, model, params, codes, [decks[1], decks[1]])
+    assert alone["height"] > 0.05
+    assert folded["height"] == pytest.approx(alone["height"], abs=1e-9)
+    assert folded["width_ui"] == pytest.approx(alone["width_ui"], abs=1e-9)
+
+
+def test_lane_model_eye_folds_to_the_smaller_deck_in_either_order():
+    from fesduplex import model
+    params = model.synthetic(isi=0.3)
+    codes = model.Codes(dly=model.eye_centre_dly(params, model.Codes()))
+    lane, decks = lane_decks(0.5)
+    heights = [bench.lane_model_eye(lane, model, params, codes, [deck])["height"] for deck in decks]
+    both = bench.lane_model_eye(lane, model, params, codes, decks)["height"]
+    reverse = bench.lane_model_eye(lane, model, params, codes, decks[::-1])["height"]
+    assert both == pytest.approx(reverse, abs=1e-12)
+    assert both <= min(heights) + 1e-12
+
+
+def test_lane_model_eye_fails_on_quiet_far_bits():
+    from fesduplex import model
+    params = model.synthetic()
+    lane, decks = lane_decks(0.25, first=-40)
+    with pytest.raises(model.ModelError):
+        bench.lane_model_eye(lane, model, params, model.Codes(), decks[:1])

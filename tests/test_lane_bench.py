@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fesduplex import measure
+from fesduplex import extract, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane" / "lane.py")
@@ -19,58 +19,70 @@ UI = lane.UI
 
 def nrz(bits, start, edge=15e-12, step=1e-12, tail=4):
     """Waveform of a PWL as ngspice would draw it, on a fine grid."""
-    points = lane.pwl(bits, start, -0.1, 0.1, edge=edge)
+    points = extract.pwl(bits, start, -0.1, 0.1, edge=edge)
     time = np.arange(0.0, start + (len(bits) + tail) * UI, step)
     knots = np.array(points + [(time[-1] + 1e-9, points[-1][1])])
     return time, np.interp(time, knots[:, 0], knots[:, 1])
 
 
 # ============================================================================
-# Sources
+# Phase of our data against the far end's
 # ============================================================================
 
-def test_pwl_edges_are_centred_on_bit_boundaries():
-    points = lane.pwl([0, 1, 1, 0], 100e-12, 0.0, 0.7)
-    assert points[0] == (0.0, 0.0)
-    assert points[1] == pytest.approx((100e-12 + UI - 7.5e-12, 0.0))
-    assert points[2] == pytest.approx((100e-12 + UI + 7.5e-12, 0.7))
-    assert points[3] == pytest.approx((100e-12 + 3 * UI - 7.5e-12, 0.7))
-    assert points[4] == pytest.approx((100e-12 + 3 * UI + 7.5e-12, 0.0))
+def test_own_bits_leave_one_word_after_capture():
+    # Word 0 is captured on the ck2 edge at T0 + 8 UI, and bit 0 leaves in
+    # the slot that p0 opens half a ck2 period later
+    assert lane.own_launch(0) == pytest.approx(lane.T0 + 12 * UI)
+    assert lane.own_launch(9) == pytest.approx(lane.T0 + 21 * UI)
 
 
-def test_pwl_quiet_bits_sit_at_mid_supply():
-    points = lane.pwl([0.5, 0.5, 1], 0.0, 0.0, 0.7)
-    assert points[0][1] == pytest.approx(0.35)
-    assert points[-1][1] == pytest.approx(0.7)
+@pytest.mark.parametrize("phase, offset", [(0.632, 23e-12), (0.75, 15.625e-12),
+                                           (0.25, 46.875e-12), (0.0, 0.0), (-0.25, 15.625e-12)])
+def test_far_offset_of_a_model_phase(phase, offset):
+    assert lane.far_offset(phase) == pytest.approx(offset, abs=1e-18)
+    assert lane.model_phase(offset) == pytest.approx(phase % 1.0, abs=1e-9)
 
 
-def test_pulse_crosses_half_supply_at_its_delay():
-    text = lane.pulse("Vck", "ck", 125e-12, 200e-12, 0.7)
-    fields = text.split("pulse(")[1].split(")")[0].split()
-    delay, rise, width = float(fields[2]), float(fields[3]), float(fields[5])
-    assert delay + rise / 2 == pytest.approx(200e-12)
-    assert delay + rise + width + rise / 2 == pytest.approx(200e-12 + 62.5e-12)
+def test_far_offset_round_trip_and_range():
+    for phase in np.arange(8) / 8:
+        offset = lane.far_offset(phase)
+        assert 0.0 <= offset < UI
+        assert lane.model_phase(offset) == pytest.approx(phase, abs=1e-9)
+    with pytest.raises(lane.BenchError):
+        lane.far_offset(1.5)
 
 
-def test_code_nets_put_bit_zero_first():
-    assert lane.code_nets(6, 4) == ["0", "vdd", "vdd", "0"]
-    assert lane.code_nets(1, 3) == ["vdd", "0", "0"]
+@pytest.mark.parametrize("phase, quiet", [(0.25, 3), (0.0, 4), (0.875, 3)])
+def test_model_streams_launch_our_bits_at_their_slots(phase, quiet):
+    plan = lane.plans(offset=lane.far_offset(phase))[1]
+    streams = lane.model_streams(plan)
+    assert streams["phase_ui"] == pytest.approx(phase, abs=1e-9)
+    own = streams["own_bits"]
+    assert np.all(own[:quiet] == 0.5)
+
+    # Model bit k launches at far_start + (k + phase) UI; our deck bit i must sit
+    # at the index whose launch is own_launch(i), word 0 sent twice before it
+    for index in (0, 5, 40):
+        k = quiet + lane.WORD_SLOTS + index
+        assert plan["far_start"] + (k + streams["phase_ui"]) * UI == pytest.approx(lane.own_launch(index))
+        assert own[k] == plan["own"][index]
+    assert np.array_equal(own[quiet:quiet + 8], plan["own"][:8])
+    assert streams["far_bits"] is plan["far"]
+    assert streams["neighbour_launch_ui"] == {name: pytest.approx(7 / 62.5) for name in plan["neighbours"]}
+
+
+def test_far_start_follows_the_offset():
+    for offset in (0.0, 23e-12, 60e-12):
+        decks = lane.plans(offset=offset)
+        assert all(deck["far_start"] == pytest.approx(lane.T0 + offset) for deck in decks)
+        for key in ("rx_positions", "far_positions"):
+            covered = sorted(p for deck in decks for p in lane.positions(deck[key]))
+            assert covered == list(range(127))
 
 
 # ============================================================================
 # Waveform helpers
 # ============================================================================
-
-def test_crossings_find_each_edge_and_its_sense():
-    time = np.linspace(0.0, 1e-9, 10001)
-    wave = np.cos(2 * np.pi * 4e9 * time)
-    rising = lane.crossings(time, wave, 0.0, rising=True)
-    falling = lane.crossings(time, wave, 0.0, rising=False)
-    assert rising == pytest.approx([187.5e-12, 437.5e-12, 687.5e-12, 937.5e-12], abs=0.2e-12)
-    assert falling == pytest.approx([62.5e-12, 312.5e-12, 562.5e-12, 812.5e-12], abs=0.2e-12)
-    assert lane.crossings(time, wave, 0.5, rising=True)[0] == pytest.approx(
-        (1 - 1 / 6) * 250e-12, abs=0.2e-12)
-
 
 def test_grid_fit_recovers_origin_and_step():
     instants = 40e-12 + UI * np.arange(20) + np.tile([0.3e-12, -0.3e-12], 10)
@@ -116,13 +128,6 @@ def test_recover_fails_without_enough_bits():
     time, wave = nrz(sent, 100e-12)
     with pytest.raises(lane.BenchError):
         lane.recover(time, wave, 0.0, sent, 100e-12, 40)
-
-
-def test_environment_must_come_from_signoff(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(lane.BenchError, match="missing"):
-        lane.environment()
 
 
 # ============================================================================

@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from fesduplex import measure, ngspice  # noqa: E402
+from fesduplex import extract, measure, ngspice  # noqa: E402
+from fesduplex.extract import RAMP, T0, UI, WORD_LAUNCH, ExtractError  # noqa: E402
+from fesduplex.extract import clock, code_nets, crossings, pulse, pwl, pwl_text  # noqa: E402
 
 # ============================================================================
 # Fixed codes
@@ -37,42 +38,27 @@ CODES = {
 # Timing
 # ============================================================================
 
-UI          = 62.5e-12
-EDGE        = 15e-12
-T0          = 200e-12      # TX clock origin: ck2 and p0 rise here
-WORD_LAUNCH = 380e-12      # d[7:0] change this long after ck2 rises, 120 ps before capture
-FAR_OFFSET  = 23e-12       # far-end bit edges against our TX grid
-RCLK_SAMPLE = 0.0          # rx_d changes after rclk rises and is read on its fall
-RAMP        = 100e-12      # supply ramp at power-up
-MAX_STEP    = 2e-12        # echo within 0.5%, eye and pad edges as at 1 ps, 30% less CPU
-LINE_DELAY  = 20e-12       # pad to far pad
+FAR_OFFSET     = 23e-12         # far-end bit edges after T0, unless a phase is given
+NEIGHBOUR_SKEW = 7e-12          # neighbours' bit edges after the far end's
+RCLK_SAMPLE    = 0.0            # rx_d changes after rclk rises and is read on its fall
+MAX_STEP       = 2e-12          # echo within 0.5%, eye and pad edges as at 1 ps, 30% less CPU
+LINE_DELAY     = 20e-12         # pad to far pad
 
 # Deck plan, in UI
-ECHO_FROM   = 12           # echo window opens this long after T0
-ECHO_BITS   = 40           # echo window, far end and neighbours quiet
-ECHO_GUARD  = 4            # quiet after the echo window
-LEAD_BITS   = 8            # far bits after the far end starts that are not compared
-START_BITS  = 20           # far bits of the duplex deck that fall in its start-up
-TX_LATENCY  = 14           # own bit j is at the pad about T0 + (j + TX_LATENCY) UI
-TAIL_BITS   = 20           # after the last compared far bit, for the receive pipeline
-MARGIN_BITS = 4            # sampled on each side of a compare window
-SEEDS       = {"own": 0x7F, "far": 0x35, "next_near": 0x4B, "next_far": 0x19,
-               "prev_near": 0x62, "prev_far": 0x0D}
+ECHO_FROM      = 12             # echo window opens this long after T0
+ECHO_BITS      = 40             # echo window, far end and neighbours quiet
+ECHO_GUARD     = 4              # quiet after the echo window
+LEAD_BITS      = 8              # far bits after the far end starts that are not compared
+START_BITS     = 20             # far bits of the duplex deck that fall in its start-up
+TX_LATENCY     = 14             # own bit j is at the pad about T0 + (j + TX_LATENCY) UI
+TAIL_BITS      = 20             # after the last compared far bit, for the receive pipeline
+MARGIN_BITS    = 4              # sampled on each side of a compare window
+SEEDS          = {"own": 0x7F, "far": 0x35, "next_near": 0x4B, "next_far": 0x19,
+                  "prev_near": 0x62, "prev_far": 0x0D}
 
 
 class BenchError(Exception):
     pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing {', '.join(missing)}: run through 'signoff sim' or 'signoff run'")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} points at {os.environ[name]}, which does not exist")
-    return {name: os.environ[name] for name in names}
 
 
 # ============================================================================
@@ -84,33 +70,18 @@ def lane_ports(path=ROOT / "spice" / "lane.sp"):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"missing {path}")
-    ports, inside = None, False
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        fields = line.split()
-        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == "lane":
-            ports, inside = fields[2:], True
-        elif inside and line.startswith("+"):
-            ports += line[1:].split()
-        elif inside:
-            break
-    if not ports:
-        raise BenchError(f"{path} holds no .subckt lane")
-    return ports
+    try:
+        return extract.ports(path.read_text(), "lane")
+    except ExtractError as error:
+        raise BenchError(f"{path} holds no .subckt lane") from error
 
 
 def code_widths(ports):
     """Bits of each code, counted from the lane's ports."""
-    widths = {}
-    for code in CODES:
-        indices = sorted(int(match.group(1)) for port in ports
-                         if (match := re.fullmatch(rf"{code}(\d+)", port)))
-        if not indices or indices != list(range(len(indices))):
-            raise BenchError(f"the lane's {code} ports are missing or not numbered from 0")
-        widths[code] = len(indices)
-    return widths
+    try:
+        return {code: extract.code_width(ports, code) for code in CODES}
+    except ExtractError as error:
+        raise BenchError(f"the lane's code ports: {error}") from error
 
 
 def check_codes(codes, widths):
@@ -131,10 +102,6 @@ def check_codes(codes, widths):
             raise BenchError(f"code {name} = {value} is outside {low}..{top}")
         checked[name] = int(value)
     return checked
-
-
-def code_nets(value, bits):
-    return [("vdd" if (value >> index) & 1 else "0") for index in range(bits)]
 
 
 def lane_instance(ports, codes, widths):
@@ -158,52 +125,57 @@ def lane_instance(ports, codes, widths):
 
 
 # ============================================================================
-# Sources
+# Sources and their phase
 # ============================================================================
-
-def pwl(bits, start, low, high, step=UI, edge=EDGE):
-    """Points of an NRZ PWL with linear edges centred on each bit boundary.
-
-    A bit of 0.5 parks the source at mid-supply (a quiet, terminated end)."""
-    points = [(0.0, low + (high - low) * bits[0])]
-    level = points[0][1]
-    for index, bit in enumerate(bits):
-        value = low + (high - low) * bit
-        if value != level:
-            edge_at = start + index * step
-            points.append((edge_at - edge / 2, level))
-            points.append((edge_at + edge / 2, value))
-            level = value
-    return points
-
-
-def pwl_text(name, plus, minus, points):
-    body = " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
-    lines, line = [], ""
-    for token in body.split(" "):
-        if len(line) > 90:
-            lines.append(line)
-            line = ""
-        line += token + " "
-    lines.append(line)
-    return f"{name} {plus} {minus} pwl(\n+ " + "\n+ ".join(lines) + ")\n"
-
-
-def pulse(name, node, period, delay, vdd, edge=EDGE):
-    width = period / 2 - edge
-    return (f"{name} {node} 0 pulse(0 {vdd} {delay - edge / 2:.4e} {edge:.4e} {edge:.4e} "
-            f"{width:.4e} {period:.4e})\n")
-
-
-def clock(name, node, period, delay, vdd):
-    return pulse(name, f"{node}_s", period, delay, vdd) + f"R{name[1:]} {node}_s {node} 50\n"
-
 
 # The TX pins that the bench drives from its own sources. The forwarded
 # clock's sources are the far end's and are left out of the energy.
 TX_SOURCES = ([(f"Vd{index}", f"d{index}_s") for index in range(8)]
               + [("Vck2", "ck2_s"), ("Vck2b", "ck2b_s")]
               + [(f"V{phase}", f"{phase}_s") for phase in ("p0", "p90", "p180", "p270")])
+
+# The deck's word w changes WORD_LAUNCH after ck2 rises and is captured on
+# the next ck2 edge, one word later than extract.tx_slot counts, so our bit
+# i leaves in slot i + WORD_SLOTS. Word 0 is on the pins from the start and
+# leaves twice, in slots 0 to 7 and 8 to 15.
+WORD_SLOTS = 8
+
+
+def own_launch(index):
+    """Launch of our bit index: the edge of the 4 GHz phase that opens its slot."""
+    return extract.tx_slot(index + WORD_SLOTS)
+
+
+def far_offset(phase_ui):
+    """Delay of the far end's bit edges after T0 that puts our bits phase_ui
+    after the far end's, on the model's references (our bit from its slot
+    edge, the far bit from the centre of its source's edge)."""
+    if not -1.0 <= phase_ui <= 1.0:
+        raise BenchError(f"phase {phase_ui} UI is outside -1..1")
+    grid = (own_launch(0) - T0) / UI
+    return float((grid - phase_ui) % 1.0) * UI
+
+
+def model_phase(offset):
+    """Phase of our bits after the far end's, in UI from 0 to 1, for a far offset."""
+    return float(((own_launch(0) - T0 - offset) / UI) % 1.0)
+
+
+def model_streams(plan):
+    """A deck's streams on the model's time axis, which starts at the launch
+    of the far end's first bit: the far bits as they are, our bits as the
+    serialiser sends them behind quiet bits up to the first slot, with the
+    phase left over, and the neighbours launched with their skew."""
+    lead = (extract.tx_slot(0) - plan["far_start"]) / UI
+    quiet = int(np.floor(lead + 1e-9))
+    if quiet < 0:
+        raise BenchError("the far end starts after our first slot")
+    sent = np.concatenate([plan["own"][:WORD_SLOTS], plan["own"]])
+    return {"own_bits": np.concatenate([np.full(quiet, 0.5), sent]),
+            "far_bits": plan["far"],
+            "neighbour_bits": dict(plan["neighbours"]),
+            "phase_ui": max(lead - quiet, 0.0),
+            "neighbour_launch_ui": {name: NEIGHBOUR_SKEW / UI for name in plan["neighbours"]}}
 
 
 # ============================================================================
@@ -216,8 +188,8 @@ def prbs_from(count, seed, position):
     return measure.prbs7(count + position, seed)[position:]
 
 
-def plans(split=None):
-    """The two decks of one corner.
+def plans(split=None, offset=FAR_OFFSET):
+    """The two decks of one corner, with the far end's bit edges offset after T0.
 
     The echo deck keeps the far end and the neighbours quiet through the
     echo window and then turns them on, with every stream starting at the
@@ -231,7 +203,7 @@ def plans(split=None):
         split = (period - (quiet + LEAD_BITS - START_BITS)) // 2
     if not 0 < split < period:
         raise BenchError(f"the echo deck's share {split} must lie inside 1..{period - 1}")
-    far_start = T0 + FAR_OFFSET
+    far_start = T0 + offset
     decks = []
     rx_position = own_position = None
     for name, quiet_bits, first, count in (("echo", quiet, LEAD_BITS, split),
@@ -257,6 +229,8 @@ def plans(split=None):
             "own": own,
             "far_prbs": far_prbs,
             "far": np.concatenate([np.full(quiet_bits, 0.5), far_prbs]),
+            "quiet_bits": quiet_bits,
+            "far_start": far_start,
             "neighbours": neighbours,
             "rx_window": (first, count),
             "far_window": (own_first, count),
@@ -329,7 +303,7 @@ def deck(env, plan, codes, start, ports=None):
         text.append(f"Xpad_{node} {node} 0 pad_esd\n")
 
     # Far end
-    far_start = T0 + FAR_OFFSET
+    far_start = plan["far_start"]
     text.append(pwl_text("Vfar", "farsrc", "0", pwl(plan["far"], far_start, 0.0, vdd)))
     text.append("Xfartx farsrc farpad vmid 0 farend_tx\n")
     text.append("Xfarrep farsrc farrep vmid 0 farend_replica\n")
@@ -342,13 +316,12 @@ def deck(env, plan, codes, start, ports=None):
 
     # Neighbours at both ends
     for name, bits in plan["neighbours"].items():
-        text.append(pwl_text(f"V{name}", f"{name}_src", "0", pwl(bits, far_start + 7e-12, 0.0, vdd)))
+        text.append(pwl_text(f"V{name}", f"{name}_src", "0",
+                             pwl(bits, far_start + NEIGHBOUR_SKEW, 0.0, vdd)))
         text.append(f"X{name}tx {name}_src {name} vmid 0 farend_tx\n")
 
     # Start state of the slow front-end nodes
-    items = [f"v({node})={volts:.5f}" for node, volts in sorted(start.items())]
-    for index in range(0, len(items), 4):
-        text.append(".ic " + " ".join(items[index:index + 4]) + "\n")
+    text.append(extract.state_lines(start))
 
     # Transient
     saves = (["v(pad)", "v(xlane.rep)", "v(farpad)", "v(farrep)", "v(rclk)",
@@ -366,91 +339,24 @@ def deck(env, plan, codes, start, ports=None):
 
 
 # ============================================================================
-# Front end at this corner
+# Start state and subtractor gain
 # ============================================================================
+# Both come from the model bench's runs, which the model bench hands over
+# when it goes on to the lane. On its own the lane runs them itself.
 
-FRONT_BLOCKS = {"xsub": "rx_sub", "xamp": "rx_amp", "xbias": "rx_bias", "xfwd": "rx_fwdclk"}
-FRONT_NETS   = ("subp", "subn", "outp", "outn", "vbn")
-FRONT_STOP   = 10e-9
-FRONT_STEP   = 9.5e-9
+def settle_run(env, folder):
+    return extract.front_state(dict(env, vdd=float(env["SIGNOFF_VDD"])), folder)
 
 
-def front_run(env, codes, folder):
-    """Subtractor gain and the settled front end, from a short run of the real blocks.
-
-    The bias filter, the forwarded clock's V_M and the duty corrector settle
-    over nanoseconds, which would cost hundreds of simulated bits in the lane.
-    The receive front end alone is run here until it has settled, and its node
-    voltages become the lane's initial conditions. The operating point is not
-    used because it fails at ss_cold. The pad steps by 40 mV near the end, with
-    the replica parked, to give the subtractor's gain.
-
-    Returns the gain figures, the start state and the run's usage."""
-    vdd = float(env["SIGNOFF_VDD"])
-    vmid = vdd / 2
-    pk = " ".join(code_nets(codes["pk"], code_widths(lane_ports())["pk"]))
-    text = (f"front end at {env['SIGNOFF_CORNER']}\n"
-            f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})\nIref vdd iref 20u\n"
-            f"Vpad pad 0 pwl(0 0 {RAMP:.3e} {vmid - 0.02:.5f} {FRONT_STEP:.4e} {vmid - 0.02:.5f} "
-            f"{FRONT_STEP + 10e-12:.4e} {vmid + 0.02:.5f})\n"
-            + pulse("Vfckp", "fcp", 2 * UI, 200e-12, vdd) + pulse("Vfckn", "fcn", 2 * UI, 200e-12 + UI, vdd)
-            + "Rfcp fcp ckp 50\nRfcn fcn ckn 50\n"
-            "Xpadp ckp 0 pad_esd\nXpadn ckn 0 pad_esd\n"
-            "Xrep vdd 0 0 0 0 0 vdd vdd rep vdd 0 tx_replica\n"
-            "Xsub pad rep subp subn vdd 0 rx_sub\n"
-            f"Xamp subp subn {pk} vbn outp outn vdd 0 rx_amp\n"
-            "Xbias iref vbn vdd 0 rx_bias\n"
-            "Xfwd ckp ckn vbn ck8 ck8b vdd 0 rx_fwdclk\n"
-            f".include {ROOT / 'benches' / 'models' / 'channel.sp'}\n"
-            ".options klu\n"
-            f".tran 1p {FRONT_STOP:.4e} {FRONT_STEP - 0.2e-9:.4e} 2p uic\n"
-            ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata front.txt all\n"
-            "quit\n.endc\n.end\n")
-    _, usage = ngspice.run_timed(text, folder, name="front")
-    column = ngspice.read_wrdata(Path(folder) / "front.txt")
-    for name in ("subp", "subn", "vbn", "iref"):
-        if name not in column:
-            raise BenchError(f"the front-end run has no {name}")
-    time = column["time"]
-
-    # Subtractor gain across the pad step
-    diff = column["subp"] - column["subn"]
-    before = np.interp(FRONT_STEP - 20e-12, time, diff)
-    after = np.interp(FRONT_STOP - 20e-12, time, diff)
-    gain = {"sub_gain": (after - before) / 0.04,
-            "sub_cm": float(np.interp(FRONT_STEP - 20e-12, time,
-                                      (column["subp"] + column["subn"]) / 2))}
-    if not 0.05 < gain["sub_gain"] < 1.0:
-        raise BenchError(f"subtractor gain {gain['sub_gain']:.3g} is not a working subtractor")
-
-    # Settled state before the step
-    row = np.argmin(abs(time - (FRONT_STEP - 20e-12)))
-    state = {}
-    for name, values in column.items():
-        if "#" in name or "(" in name or name.startswith(("l.", "v.")) or name == "time":
-            continue
-        prefix = name.split(".")[0]
-        if prefix in FRONT_BLOCKS or name in FRONT_NETS:
-            state[f"xlane.xrx.{name}"] = float(values[row])
-        elif name == "iref":
-            state["iref"] = float(values[row])
-    return gain, state, usage
+def gain_run(env, folder):
+    bench = extract.load_script(ROOT / "benches" / "model" / "model.py", "model_bench")
+    found = bench.job_front(dict(env, vdd=float(env["SIGNOFF_VDD"])), folder)
+    return found["sub_gain"], found["cpu"]
 
 
 # ============================================================================
 # Waveform analysis
 # ============================================================================
-
-def crossings(time, wave, level, rising=True):
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def recover(time, wave, threshold, sent, first, count, phases=np.arange(32) / 32, least=127):
     """Sample a serial waveform on a UI grid, find the phase and lag that fit the sent bits.
@@ -536,6 +442,9 @@ def analyse(wave, plan, vdd):
         first, bits = plan["echo"]
         sub = wave["v(xlane.xrx.subp)"] - wave["v(xlane.xrx.subn)"]
         result["residual"] = measure.peak_to_peak(time, sub, first, first + bits * UI)
+        inside = (time >= first) & (time <= first + bits * UI)
+        common = (wave["v(xlane.xrx.subp)"] + wave["v(xlane.xrx.subn)"]) / 2
+        result["sub_cm"] = float(np.mean(common[inside]))
         result.update(pad_figures(time, wave, plan["echo"], plan["own"], vdd))
 
     # Far end receives our data
@@ -584,6 +493,9 @@ def analyse(wave, plan, vdd):
     result["slicer_record"] = (time, slicer, grid_at, grid_known)
     result["grid_errors"] = grid_found["errors"]
 
+    # The eye's bits as indices of the far stream, for the model
+    result["eye_bits"] = (plan["quiet_bits"] + max(grid_found["lag"], 0), len(grid_known))
+
     # Energy with both directions on
     sent_bits = int((time[-1] - plan["window_at"]) / UI)
     window = (plan["window_at"], plan["window_at"] + sent_bits * UI)
@@ -596,7 +508,7 @@ def analyse(wave, plan, vdd):
     return result
 
 
-def join(results, gain, plan_list):
+def join(results, sub_gain, plan_list):
     """Figures of the corner from the decks' raw results."""
     echo = next(result for result in results if "residual" in result)
     rx = {key: sum(result["rx"][key] for result in results) for key in ("errors", "bits", "beside")}
@@ -613,7 +525,7 @@ def join(results, gain, plan_list):
     bits = sum(result["energy_bits"] for result in results)
     slice_energy = sum(result["slice_pj"] for result in results) / bits
     source_energy = sum(result["sources_pj"] for result in results) / bits
-    echo_pct = measure.echo_percent(echo["residual"], gain["sub_gain"], echo["pad_swing"])
+    echo_pct = measure.echo_percent(echo["residual"], sub_gain, echo["pad_swing"])
 
     return [
         ("errors", rx["errors"] + far["errors"]),
@@ -626,8 +538,7 @@ def join(results, gain, plan_list):
         ("echo_pct", echo_pct),
         ("echo_residual_mv", echo["residual"] * 1e3),
         ("pad_swing_mv", echo["pad_swing"] * 1e3),
-        ("sub_gain", gain["sub_gain"]),
-        ("sub_cm_v", gain["sub_cm"]),
+        ("sub_cm_v", echo["sub_cm"]),
         ("replica_skew_ps", echo["replica_skew"] * 1e12),
         ("eye_height_mv", eye_shape["height"] * 1e3),
         ("eye_width_ui", eye_shape["width_ui"]),
@@ -653,29 +564,50 @@ def run_deck(env, plan, codes, start, folder):
     return analyse(wave, plan, float(env["SIGNOFF_VDD"])), usage
 
 
-def run_lane(env, codes, folder, workers=2):
+def run_decks(env, codes, folder, workers=2, sub_gain=None, phase_ui=None, start=None):
     """Run the transistor lane at env's corner with the given codes.
 
     env holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER,
     codes holds seg, rep, pk, dly, vose and voso, and every run goes in its
-    own folder under folder. Returns the figures as a list of (name, value)."""
+    own folder under folder. phase_ui is our data's phase after the far
+    end's as the model counts it (default: the far end FAR_OFFSET after
+    T0). start is extract.front_state's state and sub_gain the model bench's
+    subtractor gain; the runs that give them are made here when they are
+    not handed in.
+
+    Returns the figures as a list of (name, value) and the decks' plans,
+    each with eye_bits, the (first, count) far bits of its slicer eye."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if not env.get(name):
             raise BenchError(f"env has no {name}")
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise BenchError(f"workers must be a positive integer, got {workers!r}")
     codes = check_codes(codes, code_widths(lane_ports()))
+    offset = FAR_OFFSET if phase_ui is None else far_offset(phase_ui)
     folder = Path(folder)
+    figures, cpu = [], 0.0
 
-    # Front end, then the decks side by side
-    gain, start, front_usage = front_run(env, codes, folder / "front")
-    plan_list = plans()
+    # Start state and gain, unless handed in
+    if start is None:
+        start, seconds = settle_run(env, folder / "settle")
+        figures.append(("cpu_s_settle", seconds))
+        cpu += seconds
+    if sub_gain is None:
+        sub_gain, seconds = gain_run(env, folder / "front")
+        figures = [("sub_gain", sub_gain)] + figures + [("cpu_s_front", seconds)]
+        cpu += seconds
+    if not 0.05 < sub_gain < 1.0:
+        raise BenchError(f"subtractor gain {sub_gain:.3g} is not a working subtractor")
+    start = extract.nested(start, "xlane.xrx.")
+
+    # Decks side by side
+    plan_list = plans(offset=offset)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(run_deck, env, plan, codes, start, folder / plan["name"])
                 for plan in plan_list]
         done = [job.result() for job in jobs]
     results = [result for result, _ in done]
-    figures = join(results, gain, plan_list)
+    figures = join(results, sub_gain, plan_list) + [("far_offset_ps", offset * 1e12)] + figures
 
     # Positions compared and cost, deck by deck
     for plan, (result, usage) in zip(plan_list, done):
@@ -689,11 +621,17 @@ def run_lane(env, codes, folder, workers=2):
                     (f"cpu_s_{name}", usage["cpu_s"]),
                     (f"cpu_s_per_bit_{name}", usage["cpu_s"] / simulated),
                     (f"memory_mb_{name}", usage["memory_mb"])]
-    cpu = front_usage["cpu_s"] + sum(usage["cpu_s"] for _, usage in done)
+    cpu += sum(usage["cpu_s"] for _, usage in done)
     simulated = sum(plan["tstop"] / UI for plan in plan_list)
-    figures += [("cpu_s_front", front_usage["cpu_s"]), ("cpu_s", cpu),
-                ("cpu_s_per_bit", cpu / simulated), ("simulated_bits", simulated)]
-    return figures
+    figures += [("cpu_s_lane", cpu), ("cpu_s_per_bit", cpu / simulated),
+                ("simulated_bits", simulated)]
+    decks = [dict(plan, eye_bits=result["eye_bits"]) for plan, result in zip(plan_list, results)]
+    return figures, decks
+
+
+def run_lane(env, codes, folder, workers=2, **options):
+    """run_decks without the plans: the figures alone."""
+    return run_decks(env, codes, folder, workers, **options)[0]
 
 
 def read_codes(text):
@@ -717,11 +655,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="PRBS7 both ways through the channel")
     parser.add_argument("--codes", help="JSON object of seg, rep, pk, dly, vose and voso, "
                                         "or a file holding one (default: the fixed codes)")
+    parser.add_argument("--phase-ui", type=float,
+                        help="our data's phase after the far end's, as the model counts it "
+                             f"(default: the far end {FAR_OFFSET * 1e12:g} ps after T0)")
     parser.add_argument("--workers", type=int, default=2, help="decks run side by side")
     args = parser.parse_args(argv)
-    env = environment()
-    figures = run_lane(env, read_codes(args.codes), Path(env["SIGNOFF_DIR"]), args.workers)
-    for name, value in figures:
+    env = extract.environment()
+    offset = FAR_OFFSET if args.phase_ui is None else far_offset(args.phase_ui)
+    figures = run_lane(env, read_codes(args.codes), Path(env["SIGNOFF_DIR"]), args.workers,
+                       phase_ui=args.phase_ui)
+    for name, value in figures + [("phase_ui", model_phase(offset))]:
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -729,6 +672,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ngspice.SimulationError, ValueError) as error:
+    except (BenchError, ExtractError, ngspice.SimulationError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import resource
 import subprocess
 import sys
 import time
@@ -16,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from fesduplex import extract, ngspice  # noqa: E402
+from fesduplex import extract, measure, ngspice  # noqa: E402
 from fesduplex.extract import CK2, DT, EDGE, RAMP, T0, UI, WORD_LAUNCH  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -474,12 +475,10 @@ def job_mismatch(env, folder):
     except ImportError as error:
         raise BenchError("the mismatch loop (fesduplex/mismatch.py) is not there, so the slicer "
                          "offset cannot be measured") from error
-    import resource
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     found = mismatch.slicer_offsets(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
                                     seeds=range(1, 21), workers=1)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return {"cpu": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+    return {"cpu": children_cpu() - before,
             "sigma": float(found["sigma_v"]), "three_sigma_mv": float(found["three_sigma_mv"]),
             "mean": float(found["mean_v"])}
 
@@ -609,9 +608,11 @@ def save_raw(path, fields, text, done):
 # Training
 # ============================================================================
 
-CODE_NAMES = {"rep": "rep", "pk": "pk", "dly": "dly", "vose": "vos_even", "voso": "vos_odd"}
-RESET_CODES = {"rep": 32, "pk": 8, "dly": 64, "vose": 0, "voso": 0}
-CODE_LIMITS = {"rep": (0, 63), "pk": (0, 15), "dly": (0, 127), "vose": (-63, 63), "voso": (-63, 63)}
+CODE_NAMES  = {"seg": "seg", "rep": "rep", "pk": "pk", "dly": "dly", "vose": "vos_even",
+               "voso": "vos_odd"}
+RESET_CODES = {"seg": 0xFF, "rep": 32, "pk": 8, "dly": 64, "vose": 0, "voso": 0}
+CODE_LIMITS = {"seg": (0, 255), "rep": (0, 63), "pk": (0, 15), "dly": (0, 127), "vose": (-63, 63),
+               "voso": (-63, 63)}
 
 
 def parse_codes(data):
@@ -646,6 +647,7 @@ def parse_codes(data):
 
 
 def train(params_path, folder, codes_path, phase_ui=0.0):
+    """Codes of our end from the training runner, or from a file standing in for it."""
     runner = ROOT / "tb" / "train.py"
     out = Path(folder) / "codes.json"
     if codes_path:
@@ -743,7 +745,10 @@ def model_figures(fields, text, folder, codes_path, noise):
         params = model.Parameters(**fields, notes=text)
         params.save(path)
         phase, _ = worst_phase(model, params)
+        started, before = time.monotonic(), children_cpu()
         codes = train(path, folder, codes_path, phase)
+        cost = [("cpu_s_training", children_cpu() - before),
+                ("wall_s_training", time.monotonic() - started)]
 
         # The eye uses the noise at the trained peaking code
         fields = dict(fields, noise_rms=noise_at(noise, codes["pk"]))
@@ -759,14 +764,62 @@ def model_figures(fields, text, folder, codes_path, noise):
         raise BenchError(f"the model rejected the extraction: {error}") from error
     figures = [("stat_eye_mv", eye["height_v"] * 1e3),
                ("stat_eye_width_ui", eye["width_ui"]),
-               ("far_eye_mv", far["height_v"] * 1e3),
+               ("far_eye_model_mv", far["height_v"] * 1e3),
                ("phase_ui", phase),
                ("echo_main_pct", split["main_pct"]),
                ("echo_reflection_pct", split["reflection_pct"]),
                ("echo_tail_pct", split["tail_pct"]),
                ("echo_total_pct", split["total_pct"]),
                ("noise_rms_mv", fields["noise_rms"] * 1e3)]
-    return codes, figures
+    return codes, figures, cost, (model, params, chosen, phase)
+
+
+# ============================================================================
+# Transistor lane at the trained codes
+# ============================================================================
+
+def lane_model_eye(lane, model, params, codes, decks):
+    """The model's noiseless eye at our slicer on the lane decks' own bits.
+
+    Each deck's far, own and neighbour streams go through the model at the
+    deck's phase, and its eye window is the far bits that the lane's slicer
+    eye covers, read around the model's sampling instant. The decks are
+    folded onto one UI as the lane folds outp - outn."""
+    records = []
+    sample = params.sample_time(codes.dly)
+    for deck in decks:
+        streams = lane.model_streams(deck)
+        first, count = deck["eye_bits"]
+        found = model.model_eye(params, codes, first_bit=first, count=count, **streams)
+        time_axis, wave = model.eye_waveform(params, codes, **streams)
+        known = streams["far_bits"][first - found["lag"]:first - found["lag"] + count]
+        records.append((time_axis, wave, first * UI + sample - UI / 2, known))
+    return measure.eye_union(records, UI)
+
+
+def lane_figures(env, folder, done, codes, handles, workers):
+    """The transistor lane at the trained codes and phase, and the model's
+    eye on the same bits beside it."""
+    model, params, chosen, phase = handles
+    lane = extract.load_script(ROOT / "benches" / "lane" / "lane.py", "lane_bench")
+    started = time.monotonic()
+    trained = {name: codes[name] for name in ("seg", "rep", "pk", "dly", "vose", "voso")}
+    rows, decks = lane.run_decks(env, trained, Path(folder) / "lane", min(workers, 2),
+                                 sub_gain=done["front"]["sub_gain"], phase_ui=phase,
+                                 start=done["settle"]["state"])
+    transistor = dict(rows)["eye_height_mv"]
+    eye = lane_model_eye(lane, model, params, chosen, decks)
+    if transistor == 0:
+        raise BenchError("the transistor eye height is exactly zero, so the model error has no scale")
+    return rows + [("eye_height_model_mv", eye["height"] * 1e3),
+                   ("eye_width_model_ui", eye["width_ui"]),
+                   ("model_error_pct", 100 * abs(eye["height"] * 1e3 - transistor) / abs(transistor)),
+                   ("wall_s_lane", time.monotonic() - started)]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def print_figures(figures):
@@ -793,6 +846,9 @@ def main():
                         help="slicer offset sigma to use instead of the mismatch loop")
     parser.add_argument("--far-transient", action="store_true",
                         help="also run the far-end pulse in transient, to check the AC one")
+    parser.add_argument("--lane", action="store_true",
+                        help="go on to the transistor lane at the trained codes and compare "
+                             "the model's eye with it")
     args = parser.parse_args()
     if not 1 <= args.workers <= 4:
         raise BenchError("--workers must be 1 to 4")
@@ -809,6 +865,7 @@ def main():
                      args.far_transient)
     done, failed = run_jobs(jobs, args.workers)
     figures = block_figures(done)
+    cost = [("wall_s_blocks", time.monotonic() - started)]
 
     # Slicer offset
     if "mismatch" in done:
@@ -826,7 +883,7 @@ def main():
         failed.setdefault("mismatch", "no slicer offset: the mismatch loop did not run")
 
     if failed:
-        print_figures(figures + cpu_figures(done, time.monotonic() - started))
+        print_figures(figures + cost + cpu_figures(done, time.monotonic() - started))
         for name, why in failed.items():
             print(f"model bench: {name} run failed: {why}", file=sys.stderr)
         return 1
@@ -838,9 +895,10 @@ def main():
 
     # Training and the model
     try:
-        codes, model_rows = model_figures(fields, text, folder, args.codes, done["noise"]["rms"])
+        codes, model_rows, training, handles = model_figures(fields, text, folder, args.codes,
+                                                             done["noise"]["rms"])
     except BenchError as error:
-        print_figures(figures + cpu_figures(done, time.monotonic() - started))
+        print_figures(figures + cost + cpu_figures(done, time.monotonic() - started))
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     amp = done["amp"]
@@ -848,9 +906,22 @@ def main():
     figures += [("amp_gain_db", rows["gain_db"]), ("amp_bw_ghz", rows["bw_ghz"]),
                 ("amp_gd_ripple_ps", rows["ripple_ps"])] + model_rows
     figures += [("training_ok", codes["ok"]), ("training_fail", codes["fail"]),
-                ("code_rep", codes["rep"]), ("code_pk", codes["pk"]),
+                ("code_seg", codes["seg"]), ("code_rep", codes["rep"]), ("code_pk", codes["pk"]),
                 ("code_dly", codes["dly"]), ("code_vose", codes["vose"]), ("code_voso", codes["voso"])]
-    print_figures(figures + cpu_figures(done, time.monotonic() - started))
+    cost += training
+
+    # Transistor lane, also when training failed, so that its rows show the cause
+    if args.lane:
+        print_figures(figures)
+        figures = []
+        try:
+            figures = lane_figures(env, folder, done, codes, handles, args.workers)
+        except Exception as error:
+            print_figures(cost + cpu_figures(done, time.monotonic() - started))
+            print(f"model bench: the transistor lane failed: {type(error).__name__}: {error}",
+                  file=sys.stderr)
+            return 1
+    print_figures(figures + cost + cpu_figures(done, time.monotonic() - started))
     return 0
 
 
