@@ -483,14 +483,19 @@ def test_load_script_needs_the_file(tmp_path):
         extract.load_script(tmp_path / "absent.py", "absent")
 
 
-def test_lane_model_eye_of_one_deck_is_the_model_eye():
+def test_lane_model_eye_of_one_deck_is_the_model_eye_on_the_same_bits():
     from fesduplex import model
-    params = model.synthetic()
+    params = model.synthetic(clock_offset_s=3 * UI)
     codes = model.Codes(dly=model.eye_centre_dly(params, model.Codes()))
     lane, decks = lane_decks(0.25)
     streams = lane.model_streams(decks[1])
     first, count = decks[1]["eye_bits"]
-    alone = model.model_eye(params, codes, first_bit=first, count=count, **streams)
+
+    # A clock three bits late makes the model decide bit k + 3 at bit k's
+    # instant, so the same bits are read three instants earlier
+    lag = model.model_eye(params, codes, first_bit=first, count=count, **streams)["lag"]
+    assert lag == -3
+    alone = model.model_eye(params, codes, first_bit=first + lag, count=count, **streams)
     folded = bench.lane_model_eye(lane, model, params, codes, [decks[1], decks[1]])
     assert alone["height"] > 0.05
     assert folded["height"] == pytest.approx(alone["height"], abs=1e-9)

@@ -782,18 +782,28 @@ def lane_model_eye(lane, model, params, codes, decks):
     """The model's noiseless eye at our slicer on the lane decks' own bits.
 
     Each deck's far, own and neighbour streams go through the model at the
-    deck's phase, and its eye window is the far bits that the lane's slicer
-    eye covers, read around the model's sampling instant. The decks are
-    folded onto one UI as the lane folds outp - outn."""
+    deck's phase, and the eye is read on exactly the far bits that the
+    lane's slicer eye covers, around the model's sampling instants. The
+    decks are folded onto one UI as the lane folds outp - outn."""
     records = []
     sample = params.sample_time(codes.dly)
     for deck in decks:
         streams = lane.model_streams(deck)
         first, count = deck["eye_bits"]
-        found = model.model_eye(params, codes, first_bit=first, count=count, **streams)
+
+        # cks_delay counts from the far bit whose forwarded-clock edge makes
+        # the cks edge, which can be whole bits before the one it decides.
+        # The model's lag says how many, and the instants move back by it.
+        lag = model.model_eye(params, codes, first_bit=first, count=count, **streams)["lag"]
+        if first + lag < 0:
+            raise BenchError(f"the {deck['name']} deck's eye starts {-lag} bits too early for the model")
+        found = model.model_eye(params, codes, first_bit=first + lag, count=count, **streams)
+        if found["lag"] != lag:
+            raise BenchError(f"the model's lag in the {deck['name']} deck moves from {lag} to "
+                             f"{found['lag']} with the window")
         time_axis, wave = model.eye_waveform(params, codes, **streams)
-        known = streams["far_bits"][first - found["lag"]:first - found["lag"] + count]
-        records.append((time_axis, wave, first * UI + sample - UI / 2, known))
+        records.append((time_axis, wave, (first + lag) * UI + sample - UI / 2,
+                        streams["far_bits"][first:first + count]))
     return measure.eye_union(records, UI)
 
 
