@@ -2,6 +2,7 @@
 # test_extract.py  Deck writers and readers of the block extraction
 # ============================================================================
 
+import dataclasses
 import importlib.util
 import json
 from pathlib import Path
@@ -500,6 +501,26 @@ def test_lane_model_eye_of_one_deck_is_the_model_eye_on_the_same_bits():
     assert alone["height"] > 0.05
     assert folded["height"] == pytest.approx(alone["height"], abs=1e-9)
     assert folded["width_ui"] == pytest.approx(alone["width_ui"], abs=1e-9)
+
+
+def test_lane_model_eye_reaches_a_clock_many_bits_late():
+    from fesduplex import model
+    params = model.synthetic(clock_offset_s=7 * UI)
+    codes = model.Codes(dly=model.eye_centre_dly(params, model.Codes()))
+    lane, decks = lane_decks(0.25)
+    streams = lane.model_streams(decks[1])
+    first, count = decks[1]["eye_bits"]
+
+    # Seven bits late is past model_eye's search, which then reads the wrong
+    # bits; the same table moved back by seven bits reads the right ones
+    late = model.model_eye(params, codes, first_bit=first, count=count, **streams)
+    moved = dataclasses.replace(params, cks_delay={code: delay - 7 * UI
+                                                   for code, delay in params.cks_delay.items()})
+    right = model.model_eye(moved, codes, first_bit=first, count=count, **streams)
+    assert right["lag"] == 0 and right["height"] > 0.05
+    assert late["height"] < 0
+    folded = bench.lane_model_eye(lane, model, params, codes, [decks[1]])
+    assert folded["height"] == pytest.approx(right["height"], abs=1e-9)
 
 
 def test_lane_model_eye_folds_to_the_smaller_deck_in_either_order():

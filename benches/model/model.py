@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import json
 import resource
 import subprocess
@@ -785,15 +786,22 @@ def lane_model_eye(lane, model, params, codes, decks):
     deck's phase, and the eye is read on exactly the far bits that the
     lane's slicer eye covers, around the model's sampling instants. The
     decks are folded onto one UI as the lane folds outp - outn."""
-    records = []
+    # cks_delay counts from the far bit whose forwarded-clock edge makes the
+    # cks edge, several bits before the one it decides at a long delay, and
+    # model_eye looks for the decided bit only 4 bits either side. The clock
+    # table moves by whole bits onto the far pulse's peak first.
+    peak = np.argmax(model.slicer_pulse(params, codes.pk, "far")) * params.dt
+    ahead = round((params.sample_time(codes.dly) - peak) / UI)
+    params = dataclasses.replace(params, cks_delay={code: delay - ahead * UI
+                                                    for code, delay in params.cks_delay.items()})
     sample = params.sample_time(codes.dly)
+
+    records = []
     for deck in decks:
         streams = lane.model_streams(deck)
         first, count = deck["eye_bits"]
 
-        # cks_delay counts from the far bit whose forwarded-clock edge makes
-        # the cks edge, which can be whole bits before the one it decides.
-        # The model's lag says how many, and the instants move back by it.
+        # The instants move by the model's lag so that they read the same bits
         lag = model.model_eye(params, codes, first_bit=first, count=count, **streams)["lag"]
         if first + lag < 0:
             raise BenchError(f"the {deck['name']} deck's eye starts {-lag} bits too early for the model")
