@@ -484,32 +484,33 @@ def test_load_script_needs_the_file(tmp_path):
         extract.load_script(tmp_path / "absent.py", "absent")
 
 
-def test_lane_model_eye_of_one_deck_is_the_model_eye_on_the_same_bits():
+def late_clock_case(bits):
+    """A synthetic lane whose clock is bits late, and the duplex deck's streams."""
     from fesduplex import model
-    params = model.synthetic(clock_offset_s=3 * UI)
+    params = model.synthetic(clock_offset_s=bits * UI)
     codes = model.Codes(dly=model.eye_centre_dly(params, model.Codes()))
     lane, decks = lane_decks(0.25)
-    streams = lane.model_streams(decks[1])
-    first, count = decks[1]["eye_bits"]
+    return model, params, codes, lane, decks[1], lane.model_streams(decks[1])
+
+
+def test_lane_model_eye_of_one_deck_is_the_model_eye_on_the_same_bits():
+    model, params, codes, lane, deck, streams = late_clock_case(3)
+    first, count = deck["eye_bits"]
 
     # A clock three bits late makes the model decide bit k + 3 at bit k's
     # instant, so the same bits are read three instants earlier
     lag = model.model_eye(params, codes, first_bit=first, count=count, **streams)["lag"]
     assert lag == -3
     alone = model.model_eye(params, codes, first_bit=first + lag, count=count, **streams)
-    folded = bench.lane_model_eye(lane, model, params, codes, [decks[1], decks[1]])
+    folded = bench.lane_model_eye(lane, model, params, codes, [deck, deck])
     assert alone["height"] > 0.05
     assert folded["height"] == pytest.approx(alone["height"], abs=1e-9)
     assert folded["width_ui"] == pytest.approx(alone["width_ui"], abs=1e-9)
 
 
 def test_lane_model_eye_reaches_a_clock_many_bits_late():
-    from fesduplex import model
-    params = model.synthetic(clock_offset_s=7 * UI)
-    codes = model.Codes(dly=model.eye_centre_dly(params, model.Codes()))
-    lane, decks = lane_decks(0.25)
-    streams = lane.model_streams(decks[1])
-    first, count = decks[1]["eye_bits"]
+    model, params, codes, lane, deck, streams = late_clock_case(7)
+    first, count = deck["eye_bits"]
 
     # Seven bits late is past model_eye's search, which then reads the wrong
     # bits; the same table moved back by seven bits reads the right ones
@@ -519,7 +520,7 @@ def test_lane_model_eye_reaches_a_clock_many_bits_late():
     right = model.model_eye(moved, codes, first_bit=first, count=count, **streams)
     assert right["lag"] == 0 and right["height"] > 0.05
     assert late["height"] < 0
-    folded = bench.lane_model_eye(lane, model, params, codes, [decks[1]])
+    folded = bench.lane_model_eye(lane, model, params, codes, [deck])
     assert folded["height"] == pytest.approx(right["height"], abs=1e-9)
 
 
