@@ -213,32 +213,7 @@ def eye(time, wave, ui, start, bits, threshold=0.0, phases=64):
         raise ValueError("bits must hold both ones and zeros")
     _inside(time, start, start + bits.size * ui, "eye window")
 
-    grid = np.linspace(0.0, 1.0, phases)
-    ones = bits == 1
-    lowest_one = np.empty(phases)
-    highest_zero = np.empty(phases)
-    for index, phase in enumerate(grid):
-        values = np.interp(start + (np.arange(bits.size) + phase) * ui, time, wave)
-        lowest_one[index] = values[ones].min()
-        highest_zero[index] = values[~ones].max()
-
-    opening = lowest_one - highest_zero
-    best = int(np.argmax(opening))
-    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
-
-    left = right = float(grid[best])
-    if margin[best] > 0:
-        low = best
-        while low > 0 and margin[low - 1] > 0:
-            low -= 1
-        high = best
-        while high < phases - 1 and margin[high + 1] > 0:
-            high += 1
-        left = float(grid[0]) if low == 0 else _crossing(grid, margin, low - 1, low)
-        right = float(grid[-1]) if high == phases - 1 else _crossing(grid, margin, high + 1, high)
-
-    return dict(height=float(opening[best]), width_ui=right - left,
-                best_phase_ui=float(grid[best]), left_ui=left, right_ui=right)
+    return eye_union([(time, wave, start, bits)], ui, threshold, phases)
 
 
 def peak_to_peak(time, wave, t0, t1):
