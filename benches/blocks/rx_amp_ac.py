@@ -13,13 +13,14 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from fesduplex import corners, netlist, ngspice  # noqa: E402
+from fesduplex.extract import RIPPLE_EDGE, ExtractError, bandwidth, group_delay, ripple  # noqa: E402
 
 CODES = range(16)
 M_TARGET = 0.37
 IREF = 20e-6
 SOURCE_OHMS = 360
 FIT_BAND = (1e9, 20e9)
-RIPPLE_EDGE = 8e9
+
 
 # The first operating-point iteration can be singular (the reference diode or
 # an internal BSIM-CMG node) until gmin stepping recovers. An operating point
@@ -178,32 +179,6 @@ def tran_deck(corner, code):
 # Measurements
 # ============================================================================
 
-def group_delay(freq, response):
-    """Group delay in seconds from a complex response on a rising frequency grid."""
-    phase = np.unwrap(np.angle(response))
-    return -np.gradient(phase, 2 * np.pi * freq)
-
-
-def ripple(freq, response, edge=RIPPLE_EDGE):
-    band = freq <= edge * (1 + 1e-9)
-    if band.sum() < 10:
-        raise BenchError(f"fewer than 10 points below {edge / 1e9:g} GHz")
-    delay = group_delay(freq, response)[band]
-    return delay.max() - delay.min()
-
-
-def bandwidth(freq, response):
-    """First -3 dB crossing against the lowest-frequency gain, log-interpolated."""
-    level = 20 * np.log10(np.abs(response) / np.abs(response[0]))
-    below = np.nonzero(level < -3.0103)[0]
-    if below.size == 0 or below[0] == 0:
-        raise BenchError("response never falls 3 dB inside the sweep")
-    k = below[0]
-    x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
-    y0, y1 = level[k - 1], level[k]
-    return float(np.exp(x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0)))
-
-
 def fit_slope(omega, value):
     """Least-squares slope through the origin."""
     return float(np.dot(omega, value) / np.dot(omega, omega))
@@ -339,7 +314,7 @@ def main():
         corners.corner(args.corner)
         rows = [run_code(args.corner, code, folder) for code in CODES]
         trans = {code: run_tran(args.corner, code, folder) for code in (0, 15)}
-    except (ngspice.SimulationError, corners.CornerError, BenchError) as error:
+    except (ngspice.SimulationError, corners.CornerError, BenchError, ExtractError) as error:
         print(f"rx_amp_ac: {error}", file=sys.stderr)
         return 1
 
