@@ -772,8 +772,9 @@ module train_seq
                     // Steps 3 and 6, phase scan from dly 0
                     // --------------------------------------------------------
                     // The first error-free run of MIN_RUN codes or more with
-                    // errors on both sides is kept. A run that starts at code
-                    // 0 has no early edge and is passed over.
+                    // errors on both sides is kept, in step 6 only when its
+                    // centre is also clean at the width margin. A run that
+                    // starts at code 0 has no early edge and is passed over.
                     SCAN: if (measured) begin
                         if (!errored && !in_run) begin
                             in_run    <= 1'b1;
@@ -952,8 +953,19 @@ module train_seq
 
                     // Across: the centre of the eye in dly. Step 6 hands over
                     // with it, and step 8 goes on to the vertical eye.
+                    //
+                    // A short window can pass a few codes on the slow early
+                    // edge of an eye, which then fail at the margin. Step 6
+                    // takes up its scan after that run rather than failing,
+                    // so it still fails only when no eye shows both edges.
                     EYE_DONE: if (across) begin
-                        if (eye_closed) begin
+                        if (eye_closed && step == 4'd6 && scan_code != 7'(LAST_CODE)) begin
+                            scan_code <= scan_code + 7'd1;
+                            set_dly(scan_code + 7'd1);
+                            set_vos(centre_even, centre_odd);
+                            window(6'(SETTLE_CODE), window_words);
+                            phase     <= SCAN;
+                        end else if (eye_closed) begin
                             give_up(CAUSE_RANGE);
                         end else begin
                             dly_guess_top    <= eye_top;
