@@ -920,11 +920,21 @@ def tallest_eye_pk(params, codes, phase_ui=0.0):
 # Where two pk codes differ by less than a step the search's choice is left
 # to the noise, so the search itself is played out many times on those
 # chances and the code kept most often is the answer.
+#
+# An eye taller than the vos range reaches both ends of it at every code, so
+# its height cannot rank the codes. Such a code is judged instead by the
+# vertical eyes at two side phases, the dly codes either side of the centre
+# where the first such eye closes at half the reach (SIDE_SHARE). There the
+# eye is about half the reach tall and its height follows the eye's opening,
+# a vos step at a time. A code judged at the sides ranks above every code
+# judged by height, because its eye reaches the range at the centre.
 
 PK_HOLD     = 8           # pk kept by the search when every eye is closed
 FIRST_GUESS = 16          # vos steps from the centre to each edge's first point
 CLEAN_SHARE = 0.5
 SEARCHES    = 4000
+SIDE_SHARE  = 2           # side phases where the eye closes at reach / SIDE_SHARE
+FIGURE_OVER = 1024        # figure added to a code judged at the sides
 
 
 def _period(bits, name):
@@ -948,12 +958,16 @@ def _circular(symbols, index, values):
     return symbols[rows] @ values
 
 
-def pattern_levels(params, codes, own_bits, far_bits, phase_ui=0.0):
+def pattern_levels(params, codes, own_bits, far_bits, phase_ui=0.0, dly=None):
     """Noiseless slicer input at each far bit of one period of two repeating
-    patterns, as LaneView forms it without neighbours, and the far symbols.
-    own_bits[k] and far_bits[k] share bit slot k, ours launched phase_ui
-    later. For the far end's receiver pass its own bits as own_bits, ours
-    as far_bits and -phase_ui."""
+    patterns, as LaneView forms it without neighbours, sampled at dly
+    (codes.dly by default), and the far symbols that those levels decide.
+    The decided bit is the one of the largest far cursor at codes.dly, so a
+    clock delay of several UI (as extracted) and a dly away from the centre
+    both keep the bit that the checker locked to. own_bits[k] and
+    far_bits[k] share bit slot k, ours launched phase_ui later. For the far
+    end's receiver pass its own bits as own_bits, ours as far_bits and
+    -phase_ui."""
     if not isinstance(codes, Codes):
         raise ModelError(f"codes must be Codes, got {type(codes).__name__}")
     _default_segments(codes)
@@ -964,22 +978,25 @@ def pattern_levels(params, codes, own_bits, far_bits, phase_ui=0.0):
         raise ModelError(f"own_bits ({own.size}) and far_bits ({far.size}) must be one period "
                          f"of equal length")
     ui, dt = params.ui, params.dt
-    sample = params.sample_time(codes.dly)
-    index, values = _cursors(slicer_pulse(params, codes.pk, "far"), dt, ui, sample)
+    pulse = slicer_pulse(params, codes.pk, "far")
+    index, values = _cursors(pulse, dt, ui, params.sample_time(codes.dly))
+    main = int(index[np.argmax(values)]) if index.size else 0
+    sample = params.sample_time(codes.dly if dly is None else dly)
+    index, values = _cursors(pulse, dt, ui, sample)
     levels = _circular(far, index, values)
     index, values = _cursors(slicer_pulse(params, codes.pk, "echo", codes.rep), dt, ui,
                              sample - phase_ui * ui)
-    return levels + _circular(own, index, values), far
+    return levels + _circular(own, index, values), np.roll(far, main)
 
 
-def _below(params, codes, phase_ui, noise, neighbours):
-    """P(crosstalk + noise <= u) as a function of u. The two neighbours on
-    each side send random bits, and each cursor is rounded to a lattice of
-    1/128 vos step."""
+def _below(params, codes, phase_ui, noise, neighbours, dly=None):
+    """P(crosstalk + noise <= u) as a function of u, sampled at dly
+    (codes.dly by default). The two neighbours on each side send random
+    bits, and each cursor is rounded to a lattice of 1/128 vos step."""
     size = abs(params.vos_step) / 128
     steps = np.zeros(0, dtype=int)
     if neighbours:
-        sample = params.sample_time(codes.dly)
+        sample = params.sample_time(codes.dly if dly is None else dly)
         parts = []
         for source, phase in (("next", phase_ui), ("fext", 0.0)):
             _, values = _cursors(slicer_pulse(params, codes.pk, source), params.dt, params.ui,
@@ -1016,20 +1033,10 @@ def _below(params, codes, phase_ui, noise, neighbours):
     return below
 
 
-def pattern_eye_steps(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,
-                      phase_ui=0.0, noise=True, neighbours=True):
-    """Vertical eye that the peaking search measures at one pk, in vos steps.
-
-    Both slicers start from their own centre codes (codes.vos_even and
-    codes.vos_odd) and move together, one code at a time, each window
-    holding window_bits decisions split evenly between them. offsets are the
-    slicers' (even, odd) offsets in V, by default the Parameters' own.
-    Returns top and bottom (clean codes above and below the centre, capped at
-    the vos range), height (top + bottom + 1, or 0 with errors at the centre
-    as the search counts it), expected_height (the mean of an outward walk
-    with the chances below) and points with clean, the chance that a window
-    at each point holds no error."""
+def _pattern_setup(params, codes, offsets, window_bits):
     window_bits = _integer(window_bits, "window_bits", 2, 1 << 24)
+    if not isinstance(codes, Codes):
+        raise ModelError(f"codes must be Codes, got {type(codes).__name__}")
     if offsets is None:
         if not params.offsets_v:
             raise ModelError("these Parameters carry no explicit slicer offsets, so offsets "
@@ -1039,37 +1046,105 @@ def pattern_eye_steps(params, codes, own_bits, far_bits, offsets=None, window_bi
     if len(offsets) != 2:
         raise ModelError(f"offsets must be (even, odd), got {len(offsets)} values")
     offsets = tuple(_real(value, "offset", -OFFSET_LIMIT_V, OFFSET_LIMIT_V, "V") for value in offsets)
-    levels, symbols = pattern_levels(params, codes, own_bits, far_bits, phase_ui)
-    below = _below(params, codes, phase_ui, noise, neighbours)
+    return offsets, window_bits
 
-    # Walk range of both slicers together
-    centres = (codes.vos_even, codes.vos_odd)
-    room_up = VOS_LIMIT - max(centres)
-    room_down = VOS_LIMIT + min(centres)
-    points = np.arange(-room_down, room_up + 1)
 
-    # Chance that no decision of a window errs at each point
+def _clean(params, levels, symbols, below, offsets, codes_even, codes_odd, window_bits):
+    """Chance that no decision of a window errs, with the even slicer at
+    codes_even and the odd one at codes_odd (one entry a point)."""
     weight = window_bits / (2 * symbols.size)
-    logs = np.zeros(points.size)
-    for offset, centre in zip(offsets, centres):
-        thresholds = offset + params.vos_step * (centre + points)
+    logs = 0.0
+    for offset, slicer_codes in zip(offsets, (codes_even, codes_odd)):
+        thresholds = offset + params.vos_step * np.asarray(slicer_codes, dtype=float)
         under = below(thresholds[:, None] - levels[None, :])
         wrong = np.where(symbols[None, :] > 0, under, 1.0 - under)
-        logs += weight * np.log(np.clip(1.0 - wrong, 1e-300, 1.0)).sum(axis=1)
-    clean = np.exp(logs)
+        logs = logs + weight * np.log(np.clip(1.0 - wrong, 1e-300, 1.0)).sum(axis=1)
+    return np.exp(logs)
+
+
+def _outward(chances):
+    """Clean points counted out from point 1 before the first below
+    CLEAN_SHARE, with chances[0] at the centre."""
+    beyond = chances[1:] >= CLEAN_SHARE
+    return int(np.argmin(beyond)) if not np.all(beyond) else beyond.size
+
+
+def vos_reach(codes):
+    """Largest vos step either side of the centres that both slicers reach
+    together, up and down."""
+    return int(min(VOS_LIMIT - max(codes.vos_even, codes.vos_odd),
+                   VOS_LIMIT + min(codes.vos_even, codes.vos_odd)))
+
+
+def pattern_eye_steps(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,
+                      phase_ui=0.0, noise=True, neighbours=True, dly=None):
+    """Vertical eye that the peaking search measures at one pk, in vos steps.
+
+    Both slicers start from their own centre codes (codes.vos_even and
+    codes.vos_odd) and move together, one code at a time, each window
+    holding window_bits decisions split evenly between them. offsets are the
+    slicers' (even, odd) offsets in V, by default the Parameters' own. The
+    eye is sampled at dly (codes.dly by default) against the bits decided at
+    codes.dly. Returns top and bottom (clean codes above and below the
+    centre, capped at the vos range), height (top + bottom + 1, or 0 with
+    errors at the centre as the search counts it), expected_height (the mean
+    of an outward walk with the chances below), over (top and bottom both
+    reach vos_reach, so that the search judges the code at the sides) and
+    points with clean, the chance that a window at each point holds no
+    error."""
+    offsets, window_bits = _pattern_setup(params, codes, offsets, window_bits)
+    levels, symbols = pattern_levels(params, codes, own_bits, far_bits, phase_ui, dly)
+    below = _below(params, codes, phase_ui, noise, neighbours, dly)
+
+    # Walk range of both slicers together
+    room_up = VOS_LIMIT - max(codes.vos_even, codes.vos_odd)
+    room_down = VOS_LIMIT + min(codes.vos_even, codes.vos_odd)
+    points = np.arange(-room_down, room_up + 1)
+    clean = _clean(params, levels, symbols, below, offsets, codes.vos_even + points,
+                   codes.vos_odd + points, window_bits)
 
     # Outward walks from the centre
     middle = room_down
-    upward = clean[middle + 1:]
-    downward = clean[middle - 1::-1] if middle else np.zeros(0)
-    top = int(np.argmin(upward >= CLEAN_SHARE)) if not np.all(upward >= CLEAN_SHARE) else upward.size
-    bottom = (int(np.argmin(downward >= CLEAN_SHARE)) if not np.all(downward >= CLEAN_SHARE)
-              else downward.size)
+    upward, downward = clean[middle:], clean[middle::-1]
+    top, bottom = _outward(upward), _outward(downward)
     opened = clean[middle] >= CLEAN_SHARE
-    expected = clean[middle] * (1.0 + np.cumprod(upward).sum() + np.cumprod(downward).sum())
+    reach = vos_reach(codes)
+    expected = clean[middle] * (1.0 + np.cumprod(upward[1:]).sum() + np.cumprod(downward[1:]).sum())
     return {"top": top if opened else 0, "bottom": bottom if opened else 0,
             "height": top + bottom + 1 if opened else 0,
-            "expected_height": float(expected), "points": points, "clean": clean}
+            "expected_height": float(expected),
+            "over": bool(opened and top >= reach and bottom >= reach),
+            "points": points, "clean": clean}
+
+
+def pattern_width_dly(params, codes, own_bits, far_bits, height, offsets=None, window_bits=1024,
+                      phase_ui=0.0, noise=True, neighbours=True, span=None):
+    """Eye width in dly at a height, as the peaking search walks it to find
+    its side phases: the even slicer height steps above its centre and the
+    odd one height steps below, dly moved from codes.dly. Returns top and
+    bottom (clean dly codes above and below codes.dly), width (top + bottom
+    + 1, or 0 with errors at codes.dly) and points with clean (dly codes and
+    the chance that a window there holds no error). Only the dly codes
+    within span of codes.dly are judged, by default one UI and one code,
+    because the bit decided at codes.dly is lost within a UI."""
+    offsets, window_bits = _pattern_setup(params, codes, offsets, window_bits)
+    height = _integer(height, "height", 0, 2 * VOS_LIMIT)
+    if span is None:
+        span = int(math.ceil(params.ui / params.dly_step(codes.dly) - 1e-6)) + 1
+    span = _integer(span, "span", 1, DLY_LIMIT)
+    points = np.arange(max(codes.dly - span, 0), min(codes.dly + span, DLY_LIMIT) + 1)
+    clean = np.zeros(points.size)
+    for index, dly in enumerate(points):
+        levels, symbols = pattern_levels(params, codes, own_bits, far_bits, phase_ui, int(dly))
+        below = _below(params, codes, phase_ui, noise, neighbours, int(dly))
+        clean[index] = _clean(params, levels, symbols, below, offsets, [codes.vos_even + height],
+                              [codes.vos_odd - height], window_bits)[0]
+    middle = int(np.flatnonzero(points == codes.dly)[0])
+    upward, downward = clean[middle:], clean[middle::-1]
+    top, bottom = _outward(upward), _outward(downward)
+    opened = clean[middle] >= CLEAN_SHARE
+    return {"top": top if opened else 0, "bottom": bottom if opened else 0,
+            "width": top + bottom + 1 if opened else 0, "points": points, "clean": clean}
 
 
 def _walk(chances, guesses, rng):
@@ -1091,6 +1166,16 @@ def _walk(chances, guesses, rng):
     return np.where(clean[np.arange(guesses.size), starts], outward, inward)
 
 
+def _vertical(eye, top_guess, bottom_guess, rng):
+    """One vertical eye a search: opened, top, bottom and height."""
+    middle = int(np.flatnonzero(eye["points"] == 0)[0])
+    upward, downward = eye["clean"][middle:], eye["clean"][middle::-1]
+    opened = rng.random(top_guess.size) < upward[0]
+    top = _walk(upward, top_guess, rng)
+    bottom = _walk(downward, bottom_guess, rng)
+    return opened, top, bottom, np.where(opened, top + bottom + 1, 0)
+
+
 def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,
                        phase_ui=0.0, noise=True, neighbours=True, searches=SEARCHES, seed=1):
     """Where the peaking search should land for the patterns the lane
@@ -1099,34 +1184,100 @@ def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_b
     The search is played out searches times with the chances of
     pattern_eye_steps. Each pk's walks start from the edges found at the
     code before (FIRST_GUESS at pk 0), an eye with errors at its centre
-    counts 0 and leaves the guesses, and a pk is kept only when its eye is
-    taller than every one before, so the lowest code wins a tie and PK_HOLD
-    stays when every eye is closed. Returns pk, the code kept most often,
-    with chance (the share of searches keeping each code), and the heights
-    and expected_heights of pattern_eye_steps."""
+    counts 0 and leaves the guesses, and a pk is kept only when its figure
+    is larger than every one before, so the lowest code wins a tie and
+    PK_HOLD stays when every eye is closed. The figure is the height, or for
+    a code whose eye reaches vos_reach both ways (over) FIGURE_OVER plus the
+    sum of the heights at the two side phases. The side phases are the dly
+    edges that pattern_width_dly finds at vos_reach // SIDE_SHARE, walked
+    out from codes.dly at the first code over, and again at the next code
+    over while that walk has errors at its centre. Each side's walks start
+    from the edges found at the side before, and at the width height first.
+    Returns pk, the code kept most often, with chance (the share of searches
+    keeping each code), over (the share judging each code at the sides),
+    sides (mean side phases found, as dly offsets up and down, or None),
+    figures (the mean figure of each code where judged at the sides, else
+    None), and the heights and expected_heights of pattern_eye_steps."""
     searches = _integer(searches, "searches", 1, 1 << 20)
-    eyes = [pattern_eye_steps(params, Codes(seg=codes.seg, rep=codes.rep, pk=pk, dly=codes.dly,
-                                            vos_even=codes.vos_even, vos_odd=codes.vos_odd),
-                              own_bits, far_bits, offsets, window_bits, phase_ui, noise, neighbours)
-            for pk in PK_CODES]
+    options = dict(own_bits=own_bits, far_bits=far_bits, offsets=offsets,
+                   window_bits=window_bits, phase_ui=phase_ui, noise=noise, neighbours=neighbours)
+
+    def at(pk):
+        return Codes(seg=codes.seg, rep=codes.rep, pk=pk, dly=codes.dly, vos_even=codes.vos_even,
+                     vos_odd=codes.vos_odd)
+
+    eyes = [pattern_eye_steps(params, at(pk), **options) for pk in PK_CODES]
+    reach = vos_reach(codes)
+    width_height = reach // SIDE_SHARE
+    widths, sides = {}, {}
+
+    def width(pk):
+        if pk not in widths:
+            widths[pk] = pattern_width_dly(params, at(pk), height=width_height, **options)
+        return widths[pk]
+
+    def side(pk, dly):
+        if (pk, dly) not in sides:
+            sides[pk, dly] = pattern_eye_steps(params, at(pk), dly=int(dly), **options)
+        return sides[pk, dly]
+
     rng = np.random.default_rng(_integer(seed, "seed", 0, 2**63 - 1))
     top_guess = np.full(searches, FIRST_GUESS)
     bottom_guess = np.full(searches, FIRST_GUESS)
+    side_guess = np.full((2, 2, searches), width_height)
+    found = np.zeros(searches, dtype=bool)
+    side_up = np.zeros(searches, dtype=int)
+    side_down = np.zeros(searches, dtype=int)
     best = np.zeros(searches, dtype=int)
     kept = np.full(searches, PK_HOLD)
+    over_share, figures = [], []
     for pk, eye in enumerate(eyes):
-        middle = int(np.flatnonzero(eye["points"] == 0)[0])
-        upward, downward = eye["clean"][middle:], eye["clean"][middle::-1]
-        opened = rng.random(searches) < upward[0]
-        top = _walk(upward, top_guess, rng)
-        bottom = _walk(downward, bottom_guess, rng)
-        height = np.where(opened, top + bottom + 1, 0)
+        opened, top, bottom, height = _vertical(eye, top_guess, bottom_guess, rng)
         top_guess = np.where(opened, top, top_guess)
         bottom_guess = np.where(opened, bottom, bottom_guess)
-        kept = np.where(height > best, pk, kept)
-        best = np.maximum(best, height)
+        over = opened & (top >= reach) & (bottom >= reach)
+        figure = height.copy()
+
+        # Side phases at the first code over
+        searching = over & ~found
+        if searching.any():
+            walk = width(pk)
+            middle = int(np.flatnonzero(walk["points"] == codes.dly)[0])
+            upward, downward = walk["clean"][middle:], walk["clean"][middle::-1]
+            start = np.zeros(searches, dtype=int)
+            centred = rng.random(searches) < upward[0]
+            up, down = _walk(upward, start, rng), _walk(downward, start, rng)
+            new = searching & centred
+            side_up = np.where(new, up, side_up)
+            side_down = np.where(new, down, side_down)
+            found = found | new
+
+        # Vertical eyes at both side phases
+        judged = over & found
+        figure = np.where(over, 0, figure)
+        for which, sign, offset in ((0, 1, side_up), (1, -1, side_down)):
+            for step in np.unique(offset[judged]):
+                group = judged & (offset == step)
+                if not group.any():
+                    continue
+                eye_side = side(pk, codes.dly + sign * int(step))
+                opened_side, top_side, bottom_side, height_side = _vertical(
+                    eye_side, side_guess[which, 0], side_guess[which, 1], rng)
+                keep = group & opened_side
+                side_guess[which, 0] = np.where(keep, top_side, side_guess[which, 0])
+                side_guess[which, 1] = np.where(keep, bottom_side, side_guess[which, 1])
+                figure = np.where(group, figure + height_side, figure)
+        figure = np.where(over, FIGURE_OVER + figure, figure)
+
+        over_share.append(float(over.mean()))
+        figures.append(float(figure[judged].mean() - FIGURE_OVER) if judged.any() else None)
+        kept = np.where(figure > best, pk, kept)
+        best = np.maximum(best, figure)
     chance = np.bincount(kept, minlength=len(PK_CODES)) / searches
-    return {"pk": int(np.argmax(chance)), "chance": chance,
+    return {"pk": int(np.argmax(chance)), "chance": chance, "over": over_share,
+            "sides": (float(side_up[found].mean()), float(side_down[found].mean()))
+            if found.any() else None,
+            "figures": figures,
             "heights": [eye["height"] for eye in eyes],
             "expected_heights": [eye["expected_height"] for eye in eyes]}
 

@@ -639,6 +639,137 @@ def test_pattern_eye_rejects_bad_input(change, message):
         model.pattern_eye_steps(**arguments)
 
 
+def test_pattern_levels_keep_the_bit_of_the_main_cursor():
+    # A clock two UI later takes the main cursor of the bit launched two
+    # slots after the one it is counted against, so the levels decide far bit
+    # j + 2. A dly one UI later (32 codes of one sample) moves every cursor a
+    # bit on and still decides that bit.
+    far = np.array([1, 0, 0, 1, 1, 1, 0])
+    far_s = 2 * far - 1
+    late = hand(cks_delay={0: 3.5 * UI, 127: 3.5 * UI + 127 * DT})
+    levels, symbols = model.pattern_levels(late, Codes(dly=0), far, far)
+    expected = [0.1 * far_s[(j + 2) % 7] + 0.03 * far_s[(j + 1) % 7] for j in range(7)]
+    assert np.allclose(levels, expected, atol=1e-9)
+    assert np.array_equal(symbols, np.roll(far_s, -2))
+    levels, symbols = model.pattern_levels(late, Codes(dly=0), far, far, dly=32)
+    expected = [0.1 * far_s[(j + 3) % 7] + 0.03 * far_s[(j + 2) % 7] for j in range(7)]
+    assert np.allclose(levels, expected, atol=1e-9)
+    assert np.array_equal(symbols, np.roll(far_s, -2))
+
+
+# ============================================================================
+# Eyes over the vos range
+# ============================================================================
+# The far pulse is a triangle of one UI with a peak of 0.2 (a cursor of
+# 0.1), and dly moves the clock by one sample a code, so at k codes from the
+# peak (dly 64) the only cursor is 0.1 (1 - |k| / 16) times the amplifier's
+# flat gain. At a 1 mV step the eye at the peak is 100 steps either side,
+# over the range, and at the reach's half (31 steps, 0.031 V) it closes past
+# |k| = 11.04.
+
+MV = -0.001
+
+
+def triangle_lane(gains=None, **changes):
+    index = np.arange(8 * SPU)
+    far = 0.2 * np.clip(1 - np.abs(index - SAMPLE_INDEX) / 16, 0.0, None)
+    amp_freq = np.linspace(0.0, 0.5 / DT, 65)
+    amp_h = {pk: np.full(65, (gains or {}).get(pk, 1.0), complex) for pk in range(16)}
+    fields = dict(far_sub=far, amp_freq=amp_freq, amp_h=amp_h, vos_step=MV,
+                  cks_delay={0: 1.5 * UI - 64 * DT, 127: 1.5 * UI + 63 * DT})
+    fields.update(changes)
+    return hand(**fields)
+
+
+def side_half(gain, k=11):
+    """Clean steps either side of the centre at k codes from the peak."""
+    return math.floor(0.1 * gain * (1 - k / 16) / -MV - 1e-9)
+
+
+def test_vos_reach():
+    assert model.vos_reach(Codes()) == 63
+    assert model.vos_reach(Codes(vos_even=2, vos_odd=-1)) == 61
+    assert model.vos_reach(Codes(vos_even=-14, vos_odd=-11)) == 49
+    assert model.vos_reach(Codes(vos_even=-11, vos_odd=-14)) == 49
+
+
+def test_pattern_eye_over_the_range():
+    params = triangle_lane()
+    found = model.pattern_eye_steps(params, Codes(dly=64), PRBS, PRBS, offsets=(0.0, 0.0))
+    assert (found["top"], found["bottom"], found["height"], found["over"]) == (63, 63, 127, True)
+    shifted = model.pattern_eye_steps(params, Codes(dly=64, vos_even=2, vos_odd=-1), PRBS, PRBS,
+                                      offsets=(0.0, 0.0))
+    assert (shifted["top"], shifted["bottom"], shifted["over"]) == (61, 62, True)
+    inside = model.pattern_eye_steps(triangle_lane(gains={0: 0.5}), Codes(pk=0, dly=64), PRBS,
+                                     PRBS, offsets=(0.0, 0.0))
+    assert (inside["top"], inside["bottom"], inside["over"]) == (49, 49, False)
+    side = model.pattern_eye_steps(params, Codes(dly=64), PRBS, PRBS, offsets=(0.0, 0.0), dly=53)
+    assert (side["top"], side["bottom"]) == (side_half(1.0), side_half(1.0)) == (31, 31)
+
+
+@pytest.mark.parametrize("height, edge", [(31, 11), (20, 12), (45, 8), (5, 15)])
+def test_pattern_width_dly_by_hand(height, edge):
+    # Clean while 0.1 (1 - |k| / 16) > height mV
+    assert edge == math.ceil(16 * (1 - height / 100)) - 1
+    found = model.pattern_width_dly(triangle_lane(), Codes(dly=64), PRBS, PRBS, height,
+                                    offsets=(0.0, 0.0))
+    assert (found["top"], found["bottom"], found["width"]) == (edge, edge, 2 * edge + 1)
+    assert found["points"][0] == 64 - 33 and found["points"][-1] == 64 + 33
+    clean = dict(zip(found["points"].tolist(), found["clean"]))
+    assert clean[64 + edge] == 1.0 and clean[64 + edge + 1] == 0.0
+    assert clean[64 + 32] == 0.0            # the next bit's eye, not the one locked to
+
+
+def test_pattern_width_dly_sees_an_offset():
+    # The even slicer sits 31 steps up, at -31 mV, where it judges the zeros.
+    # An offset of -5 mV on it closes the eye as 36 steps would, and the same
+    # offset on the odd slicer (at +31 mV, judging the ones) opens it.
+    closer = model.pattern_width_dly(triangle_lane(), Codes(dly=64), PRBS, PRBS, 31,
+                                     offsets=(-0.005, 0.0))
+    assert closer["top"] == closer["bottom"] == math.ceil(16 * (1 - 36 / 100)) - 1 == 10
+    wider = model.pattern_width_dly(triangle_lane(), Codes(dly=64), PRBS, PRBS, 31,
+                                    offsets=(-0.005, -0.005))
+    assert wider["top"] == wider["bottom"] == 10
+
+
+@pytest.mark.parametrize("gains, landing", [
+    ({5: 1.2, 9: 1.1}, 5),          # side figures 150 and 138 against 126
+    ({5: 1.1, 9: 1.2}, 9),
+    ({3: 1.2, 7: 1.2}, 3),          # a tie: the lower code stays
+    ({0: 0.505, 1: 0.505}, 2),      # 101 steps inside the range, then over
+    ({1: 0.505, 2: 0.505}, 0),      # over first, then inside
+])
+def test_pattern_tallest_pk_over_the_range(gains, landing):
+    params = triangle_lane(gains=gains)
+    found = model.pattern_tallest_pk(params, Codes(dly=64), PRBS, PRBS, offsets=(0.0, 0.0),
+                                     noise=False, neighbours=False, searches=200)
+    assert found["pk"] == landing and found["chance"][landing] == 1.0
+    assert found["sides"] == (11.0, 11.0)
+    for pk in range(16):
+        gain = gains.get(pk, 1.0)
+        if gain > 0.63:
+            assert found["over"][pk] == 1.0
+            assert found["figures"][pk] == pytest.approx(4 * side_half(gain) + 2)
+        else:
+            assert found["over"][pk] == 0.0 and found["figures"][pk] is None
+            assert found["heights"][pk] == 101
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(height=-1), "height"),
+    (dict(height=2.5), "height"),
+    (dict(span=0), "span"),
+    (dict(window_bits=1), "window_bits"),
+    (dict(offsets=(0.0,)), "even, odd"),
+    (dict(codes=Codes(seg=0x0F)), "seg"),
+])
+def test_pattern_width_dly_rejects_bad_input(change, message):
+    arguments = dict(params=triangle_lane(), codes=Codes(dly=64), own_bits=PRBS, far_bits=PRBS,
+                     height=31, offsets=(0.0, 0.0))
+    arguments.update(change)
+    with pytest.raises(ModelError, match=message):
+        model.pattern_width_dly(**arguments)
+
 # ============================================================================
 # Statistical eye
 # ============================================================================
