@@ -1177,7 +1177,8 @@ def _vertical(eye, top_guess, bottom_guess, rng):
 
 
 def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,
-                       phase_ui=0.0, noise=True, neighbours=True, searches=SEARCHES, seed=1):
+                       phase_ui=0.0, noise=True, neighbours=True, searches=SEARCHES, seed=1,
+                       sides=None):
     """Where the peaking search should land for the patterns the lane
     carries, at codes.dly, codes.rep and the vos centres of codes.
 
@@ -1193,12 +1194,20 @@ def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_b
     out from codes.dly at the first code over, and again at the next code
     over while that walk has errors at its centre. Each side's walks start
     from the edges found at the side before, and at the width height first.
+    sides, as (up, down) dly codes from codes.dly, fixes the side phases to
+    those a search found, so that the rest of it is played out on them.
     Returns pk, the code kept most often, with chance (the share of searches
     keeping each code), over (the share judging each code at the sides),
     sides (mean side phases found, as dly offsets up and down, or None),
     figures (the mean figure of each code where judged at the sides, else
     None), and the heights and expected_heights of pattern_eye_steps."""
     searches = _integer(searches, "searches", 1, 1 << 20)
+    if sides is not None:
+        sides = tuple(sides)
+        if len(sides) != 2:
+            raise ModelError(f"sides must be (up, down), got {len(sides)} values")
+        sides = (_integer(sides[0], "sides up", 0, DLY_LIMIT - codes.dly),
+                 _integer(sides[1], "sides down", 0, codes.dly))
     options = dict(own_bits=own_bits, far_bits=far_bits, offsets=offsets,
                    window_bits=window_bits, phase_ui=phase_ui, noise=noise, neighbours=neighbours)
 
@@ -1209,7 +1218,7 @@ def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_b
     eyes = [pattern_eye_steps(params, at(pk), **options) for pk in PK_CODES]
     reach = vos_reach(codes)
     width_height = reach // SIDE_SHARE
-    widths, sides = {}, {}
+    widths, side_eyes = {}, {}
 
     def width(pk):
         if pk not in widths:
@@ -1217,17 +1226,17 @@ def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_b
         return widths[pk]
 
     def side(pk, dly):
-        if (pk, dly) not in sides:
-            sides[pk, dly] = pattern_eye_steps(params, at(pk), dly=int(dly), **options)
-        return sides[pk, dly]
+        if (pk, dly) not in side_eyes:
+            side_eyes[pk, dly] = pattern_eye_steps(params, at(pk), dly=int(dly), **options)
+        return side_eyes[pk, dly]
 
     rng = np.random.default_rng(_integer(seed, "seed", 0, 2**63 - 1))
     top_guess = np.full(searches, FIRST_GUESS)
     bottom_guess = np.full(searches, FIRST_GUESS)
     side_guess = np.full((2, 2, searches), width_height)
-    found = np.zeros(searches, dtype=bool)
-    side_up = np.zeros(searches, dtype=int)
-    side_down = np.zeros(searches, dtype=int)
+    found = np.full(searches, sides is not None)
+    side_up = np.full(searches, sides[0] if sides else 0)
+    side_down = np.full(searches, sides[1] if sides else 0)
     best = np.zeros(searches, dtype=int)
     kept = np.full(searches, PK_HOLD)
     over_share, figures = [], []

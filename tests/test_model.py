@@ -755,6 +755,21 @@ def test_pattern_tallest_pk_over_the_range(gains, landing):
             assert found["heights"][pk] == 101
 
 
+def test_pattern_tallest_pk_on_given_sides():
+    # Side phases fixed 9 codes out, where the cursor is 0.04375 x gain
+    params = triangle_lane(gains={5: 1.2, 9: 1.1})
+    found = model.pattern_tallest_pk(params, Codes(dly=64), PRBS, PRBS, offsets=(0.0, 0.0),
+                                     noise=False, neighbours=False, searches=50, sides=(9, 9))
+    assert found["pk"] == 5 and found["sides"] == (9.0, 9.0)
+    assert found["figures"][0] == 4 * side_half(1.0, 9) + 2 == 174
+    assert found["figures"][5] == 4 * side_half(1.2, 9) + 2 == 210
+    assert found["figures"][9] == 4 * side_half(1.1, 9) + 2 == 194
+    for sides, message in (((9,), "up, down"), ((-1, 9), "sides up"), ((9, 65), "sides down")):
+        with pytest.raises(ModelError, match=message):
+            model.pattern_tallest_pk(params, Codes(dly=64), PRBS, PRBS, offsets=(0.0, 0.0),
+                                     searches=5, sides=sides)
+
+
 @pytest.mark.parametrize("change, message", [
     (dict(height=-1), "height"),
     (dict(height=2.5), "height"),
