@@ -70,6 +70,10 @@ module train_seq
     localparam logic [3:0] CAUSE_GUARD   = 4'd3;
     localparam logic [3:0] CAUSE_CHECK   = 4'd4;
 
+    localparam logic [1:0] AT_CENTRE = 2'd0;
+    localparam logic [1:0] AT_LATE   = 2'd1;
+    localparam logic [1:0] AT_EARLY  = 2'd2;
+
     localparam logic [3:0] STATE_IDLE    = 4'd0;
     localparam logic [3:0] STATE_MISSION = 4'd11;
     localparam logic [3:0] STATE_FAILED  = 4'd15;
@@ -120,18 +124,20 @@ module train_seq
         endcase
     endfunction
 
-    function automatic logic [12:0] timeout_base(input logic [3:0] code);
+    // Step 7 has the longest base, because an eye over the vos range is
+    // walked at three phases a code.
+    function automatic logic [13:0] timeout_base(input logic [3:0] code);
         case (code)
-            4'd1:    timeout_base = 13'd64;
-            4'd2:    timeout_base = 13'd4096;
-            4'd3:    timeout_base = 13'd512;
-            4'd4:    timeout_base = 13'd1024;
-            4'd5:    timeout_base = 13'd2048;
-            4'd6:    timeout_base = 13'd512;
-            4'd7:    timeout_base = 13'd4096;
-            4'd8:    timeout_base = 13'd4096;
-            4'd9:    timeout_base = 13'd1024;
-            default: timeout_base = 13'd256;
+            4'd1:    timeout_base = 14'd64;
+            4'd2:    timeout_base = 14'd4096;
+            4'd3:    timeout_base = 14'd512;
+            4'd4:    timeout_base = 14'd1024;
+            4'd5:    timeout_base = 14'd2048;
+            4'd6:    timeout_base = 14'd512;
+            4'd7:    timeout_base = 14'd8192;
+            4'd8:    timeout_base = 14'd4096;
+            4'd9:    timeout_base = 14'd1024;
+            default: timeout_base = 14'd256;
         endcase
     endfunction
 
@@ -242,7 +248,7 @@ module train_seq
     logic        timer_clear;
     logic [15:0] prescale;
     logic [15:0] prescale_mask;
-    logic [12:0] ticks;
+    logic [13:0] ticks;
     logic [3:0]  step;
     logic        timed_out;
 
@@ -259,7 +265,7 @@ module train_seq
         end else if (prescale == prescale_mask) begin
             prescale <= '0;
             if (!timed_out)
-                ticks <= ticks + 13'd1;
+                ticks <= ticks + 14'd1;
         end else begin
             prescale <= prescale + 16'd1;
         end
@@ -335,11 +341,31 @@ module train_seq
     logic [7:0]         eye_bottom;
     logic signed [8:0]  eye_height;
     logic signed [8:0]  eye_offset;
+    logic signed [8:0]  eye_shift;
+    logic               eye_over;
+    logic [7:0]         reach;
+    logic [7:0]         side_height;
+    logic [1:0]         side;
+    logic               sides_found;
+    logic [6:0]         side_late;
+    logic [6:0]         side_early;
+    logic [7:0]         late_top;
+    logic [7:0]         late_bottom;
+    logic [7:0]         early_top;
+    logic [7:0]         early_bottom;
+    logic [7:0]         vertical_top;
+    logic [7:0]         vertical_bottom;
+    logic [7:0]         across_top;
+    logic [7:0]         across_bottom;
     logic [3:0]         pk_index;
+    logic signed [8:0]  code_height;
+    logic signed [8:0]  code_offset;
+    logic               code_over;
+    logic [8:0]         code_figure;
     logic [3:0]         best_pk;
+    logic [9:0]         best_score;
     logic signed [8:0]  best_height;
     logic signed [8:0]  best_offset;
-    logic               taller;
 
     logic [6:0]         lag_copy;
     logic [6:0]         lag_target;
@@ -406,8 +432,8 @@ module train_seq
     assign eye_words  = window_words << 2;
     assign span_up    = across ? 8'(7'(LAST_CODE) - home) : room_up;
     assign span_down  = across ? {1'b0, home} : room_down;
-    assign start_up   = walk_start(across ? dly_guess_top : guess_top, span_up);
-    assign start_down = walk_start(across ? dly_guess_bottom : guess_bottom, span_down);
+    assign start_up   = walk_start(across ? across_top : vertical_top, span_up);
+    assign start_down = walk_start(across ? across_bottom : vertical_bottom, span_down);
     assign walk_room  = phase == EYE_DOWN ? span_down : span_up;
 
     always_comb begin
@@ -447,7 +473,33 @@ module train_seq
     assign room_down  = 8'(9'sd63 + (centre_even < centre_odd ? centre_even : centre_odd));
     assign eye_height = eye_closed ? 9'sd0 : $signed({1'b0, eye_top}) + $signed({1'b0, eye_bottom}) + 9'sd1;
     assign eye_offset = ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
-    assign taller     = eye_height > best_height;
+
+    // Eyes over the vos range
+    // An eye that reaches the largest height both slicers can take on both
+    // sides of the centres is over the range. Its height is then the range
+    // itself, and its centre is kept at the toggle points, because a walk
+    // that stopped at a range end says nothing of where the eye is centred.
+    assign reach       = room_up < room_down ? room_up : room_down;
+    assign side_height = reach >> 1;
+    assign eye_over    = !eye_closed && eye_top >= reach && eye_bottom >= reach;
+    assign eye_shift   = eye_over ? 9'sd0 : eye_offset;
+
+    // First points of the walks. In step 7 the dly walk that finds the side
+    // phases starts next to the centre, and each side's vertical walks start
+    // from the edges found there at the code before.
+    always_comb begin
+        across_top      = step == 4'd7 ? 8'd0 : dly_guess_top;
+        across_bottom   = step == 4'd7 ? 8'd0 : dly_guess_bottom;
+        vertical_top    = guess_top;
+        vertical_bottom = guess_bottom;
+        if (side == AT_LATE) begin
+            vertical_top    = late_top;
+            vertical_bottom = late_bottom;
+        end else if (side == AT_EARLY) begin
+            vertical_top    = early_top;
+            vertical_bottom = early_bottom;
+        end
+    end
 
     function automatic logic signed [8:0] offset_value(input logic [6:0] result);
         offset_value = $signed({2'b00, result}) - 9'sd64;
@@ -515,6 +567,46 @@ module train_seq
     // rather than by a rare noise sample.
     task automatic set_margin();
         set_vos(centre_even + 9'(WIDTH_MARGIN), centre_odd - 9'(WIDTH_MARGIN));
+    endtask
+
+    // Vertical eye of step 7 at one of the side phases
+    task automatic look(input logic [1:0] where, input logic [6:0] at);
+        side <= where;
+        set_dly(at);
+        set_vos(centre_even, centre_odd);
+        window(6'(SETTLE_CODE), eye_words);
+        phase <= EYE_CENTRE;
+    endtask
+
+    // Step 7 ranks a code over the range above every code inside it, by the
+    // sum of its side heights, and the others by their height. The lowest
+    // code wins a tie.
+    task automatic rank(input logic over, input logic [8:0] figure,
+                        input logic signed [8:0] height, input logic signed [8:0] offset);
+        side        <= AT_CENTRE;
+        code_figure <= figure;
+        set_dly(home);
+        if ({over, figure} > best_score) begin
+            best_pk     <= pk_index;
+            best_score  <= {over, figure};
+            best_height <= height;
+            best_offset <= offset;
+        end
+        if (pk_index != 4'd15) begin
+            pk_index <= pk_index + 4'd1;
+            pk_we    <= 1'b1;
+            pk_out   <= pk_index + 4'd1;
+            set_vos(centre_even, centre_odd);
+            window(6'(SETTLE_CODE), eye_words);
+            phase    <= EYE_CENTRE;
+        end else begin
+            pk_we  <= 1'b1;
+            pk_out <= {over, figure} > best_score ? pk_index : best_pk;
+            set_vos(centre_even + ({over, figure} > best_score ? offset : best_offset),
+                    centre_odd  + ({over, figure} > best_score ? offset : best_offset));
+            window(6'(SETTLE_CODE), window_words << 3);
+            phase  <= PEAK_CHECK;
+        end
     endtask
 
     // One point of an edge walk, above or below the centre
@@ -585,7 +677,20 @@ module train_seq
             eye_top        <= '0;
             eye_bottom     <= '0;
             pk_index       <= '0;
+            side           <= AT_CENTRE;
+            sides_found    <= 1'b0;
+            side_late      <= '0;
+            side_early     <= '0;
+            late_top       <= '0;
+            late_bottom    <= '0;
+            early_top      <= '0;
+            early_bottom   <= '0;
+            code_height    <= '0;
+            code_offset    <= '0;
+            code_over      <= 1'b0;
+            code_figure    <= '0;
             best_pk        <= '0;
+            best_score     <= '0;
             best_height    <= '0;
             best_offset    <= '0;
             lag_copy       <= '0;
@@ -697,18 +802,30 @@ module train_seq
                                 phase         <= SCAN;
                             end
                             4'd7: begin
-                                pk_index    <= '0;
-                                best_pk     <= 4'(MIDDLE_PK);
-                                best_height <= '0;
-                                best_offset <= '0;
+                                home         <= dly;
+                                pk_index     <= '0;
+                                best_pk      <= 4'(MIDDLE_PK);
+                                best_score   <= '0;
+                                best_height  <= '0;
+                                best_offset  <= '0;
+                                code_height  <= '0;
+                                code_offset  <= '0;
+                                code_over    <= 1'b0;
+                                code_figure  <= '0;
                                 guess_top    <= 8'd16;
                                 guess_bottom <= 8'd16;
+                                side         <= AT_CENTRE;
+                                sides_found  <= 1'b0;
+                                late_top     <= side_height;
+                                late_bottom  <= side_height;
+                                early_top    <= side_height;
+                                early_bottom <= side_height;
                                 across       <= 1'b0;
-                                pk_we       <= 1'b1;
-                                pk_out      <= '0;
+                                pk_we        <= 1'b1;
+                                pk_out       <= '0;
                                 set_vos(centre_even, centre_odd);
                                 window(6'(SETTLE_STEP), eye_words);
-                                phase       <= EYE_CENTRE;
+                                phase        <= EYE_CENTRE;
                             end
                             4'd8: begin
                                 home         <= dly;
@@ -958,7 +1075,7 @@ module train_seq
                     // edge of an eye, which then fail at the margin. Step 6
                     // takes up its scan after that run rather than failing,
                     // so it still fails only when no eye shows both edges.
-                    EYE_DONE: if (across) begin
+                    EYE_DONE: if (across && step != 4'd7) begin
                         if (eye_closed && step == 4'd6 && scan_code != 7'(LAST_CODE)) begin
                             scan_code <= scan_code + 7'd1;
                             set_dly(scan_code + 7'd1);
@@ -980,41 +1097,78 @@ module train_seq
                                 phase  <= EYE_CENTRE;
                             end
                         end
-                    end else begin
-                        // The tallest eye wins and the lowest code breaks a tie.
-                        if (step == 4'd7) begin
-                            if (taller) begin
-                                best_pk     <= pk_index;
-                                best_height <= eye_height;
-                                best_offset <= eye_offset;
-                            end
-                            if (!eye_closed) begin
-                                guess_top    <= eye_top;
-                                guess_bottom <= eye_bottom;
-                            end
-                            if (pk_index != 4'd15) begin
-                                pk_index <= pk_index + 4'd1;
-                                pk_we    <= 1'b1;
-                                pk_out   <= pk_index + 4'd1;
-                                set_vos(centre_even, centre_odd);
-                                window(6'(SETTLE_CODE), eye_words);
-                                phase    <= EYE_CENTRE;
-                            end else begin
-                                pk_we  <= 1'b1;
-                                pk_out <= taller ? pk_index : best_pk;
-                                set_vos(centre_even + (taller ? eye_offset : best_offset),
-                                        centre_odd  + (taller ? eye_offset : best_offset));
-                                window(6'(SETTLE_CODE), window_words << 3);
-                                phase  <= PEAK_CHECK;
-                            end
-                        end else if (eye_height < 9'(MIN_EYE_STEPS)) begin
-                            give_up(CAUSE_CHECK);
+
+                    // Step 7, side phases, found once at the first code over
+                    // the range. A centre that fails at side_height can only be
+                    // noise, because the vertical walk passed that height. The
+                    // code then ranks lowest among those over, and the next
+                    // code over tries again.
+                    end else if (across) begin
+                        across <= 1'b0;
+                        if (eye_closed) begin
+                            rank(code_over, '0, code_height, code_offset);
                         end else begin
-                            centre_even <= centre_even + eye_offset;
-                            centre_odd  <= centre_odd + eye_offset;
-                            set_vos(centre_even + eye_offset, centre_odd + eye_offset);
-                            advance(next_step(step, leader));
+                            sides_found <= 1'b1;
+                            side_late   <= 7'(eye_top);
+                            side_early  <= 7'(eye_bottom);
+                            look(AT_LATE, home + 7'(eye_top));
                         end
+
+                    // Step 7, one code
+                    // An eye inside the vos range is judged by its height at
+                    // the phase centre. An eye over the range is judged by its
+                    // heights at the side phases, the dly codes either side of
+                    // the centre where the first such eye closes at half the
+                    // reach. There the eye is inside the range, and its height
+                    // follows its opening a vos step at a time. A width at a
+                    // fixed height would move in whole dly codes, each worth
+                    // fifteen to twenty vos steps of opening on the tt lane.
+                    end else if (step == 4'd7) begin
+                        case (side)
+                            AT_CENTRE: begin
+                                if (!eye_closed) begin
+                                    guess_top    <= eye_top;
+                                    guess_bottom <= eye_bottom;
+                                end
+                                code_height <= eye_height;
+                                code_offset <= eye_shift;
+                                code_over   <= eye_over;
+                                if (!eye_over) begin
+                                    rank(1'b0, 9'(eye_height), eye_height, eye_shift);
+                                end else if (sides_found) begin
+                                    look(AT_LATE, home + side_late);
+                                end else begin
+                                    across <= 1'b1;
+                                    set_vos(centre_even + $signed({1'b0, side_height}),
+                                            centre_odd - $signed({1'b0, side_height}));
+                                    window(6'(SETTLE_CODE), eye_words);
+                                    phase  <= EYE_CENTRE;
+                                end
+                            end
+                            AT_LATE: begin
+                                if (!eye_closed) begin
+                                    late_top    <= eye_top;
+                                    late_bottom <= eye_bottom;
+                                end
+                                code_figure <= 9'(eye_height);
+                                look(AT_EARLY, home - side_early);
+                            end
+                            default: begin
+                                if (!eye_closed) begin
+                                    early_top    <= eye_top;
+                                    early_bottom <= eye_bottom;
+                                end
+                                rank(code_over, code_figure + 9'(eye_height), code_height, code_offset);
+                            end
+                        endcase
+
+                    end else if (eye_height < 9'(MIN_EYE_STEPS)) begin
+                        give_up(CAUSE_CHECK);
+                    end else begin
+                        centre_even <= centre_even + eye_shift;
+                        centre_odd  <= centre_odd + eye_shift;
+                        set_vos(centre_even + eye_shift, centre_odd + eye_shift);
+                        advance(next_step(step, leader));
                     end
 
                     // The kept eye must be open over the minimum height and

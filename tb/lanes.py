@@ -162,13 +162,23 @@ class End:
         return int(self.controller.lag.value)
 
     def peak_walk(self):
-        """pk under test in the peaking search and the last eye walked, as
-        (pk, height in vos steps). The eye stays in place until the next
-        code's centre window ends."""
+        """pk under test in the peaking search and the figure of the code
+        ranked last, as (pk, figure). The figure is the height in vos steps,
+        or for an eye over the vos range the sum of its side heights, written
+        with a leading "+". It stays in place until the next code is ranked."""
         sequencer = self.controller.sequencer
-        closed = int(sequencer.eye_closed.value)
-        height = int(sequencer.eye_top.value) + int(sequencer.eye_bottom.value) + 1
-        return int(sequencer.pk_index.value), 0 if closed else height
+        figure = int(sequencer.code_figure.value)
+        over = int(sequencer.code_over.value)
+        return int(sequencer.pk_index.value), f"+{figure}" if over else figure
+
+    def peak_sides(self):
+        """Side phases of the peaking search as dly codes (later, earlier)
+        from its centre, or None while no code over the vos range has found
+        them."""
+        sequencer = self.controller.sequencer
+        if not int(sequencer.sides_found.value):
+            return None
+        return int(sequencer.side_late.value), int(sequencer.side_early.value)
 
     def report(self):
         codes = self.codes
@@ -280,29 +290,32 @@ class Run:
     end held just after it last left every state. Every step writes its
     result as it hands over, and no step changes that code in its first
     POLL_WORDS words. patterns holds one period of the bits both ends sent
-    while both were in the peaking search (None when never seen), and heights
-    the eye each end measured at each pk, both from its last search."""
+    while both were in the peaking search (None when never seen), figures
+    the eye figure each end measured at each pk (End.peak_walk) and sides
+    the side phases each end found (End.peak_sides), all from its last
+    search."""
 
     def __init__(self):
         self.states = {"near": [], "far": []}
         self.leaving = {"near": {}, "far": {}}
         self.entered = {"near": {}, "far": {}}
         self.patterns = None
-        self.heights = {"near": {}, "far": {}}
+        self.figures = {"near": {}, "far": {}}
+        self.sides = {"near": None, "far": None}
         self.words = 0
 
 
-def watch_peak(end, state, last_walk, heights):
+def watch_peak(end, state, last_walk, figures):
     """Notes the eye of a pk once the search has moved past it, and returns
     what to compare with at the next poll."""
     if state != PEAK_STEP:
         if last_walk is not None:
-            heights[last_walk[0]] = end.peak_walk()[1]
+            figures[last_walk[0]] = end.peak_walk()[1]
         return None
-    pk, height = end.peak_walk()
+    pk, figure = end.peak_walk()
     if last_walk is not None and pk != last_walk[0]:
-        heights[last_walk[0]] = height
-    return pk, height
+        figures[last_walk[0]] = figure
+    return pk, figure
 
 
 async def collect(end, count):
@@ -384,9 +397,12 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
                 run.entered[name][state] = run.words
                 run.states[name].append((run.words, state))
                 if state == PEAK_STEP:
-                    run.heights[name] = {}
+                    run.figures[name] = {}
+                    run.sides[name] = None
                 last[name] = state
-            walked[name] = watch_peak(end, state, last_walk=walked[name], heights=run.heights[name])
+            walked[name] = watch_peak(end, state, last_walk=walked[name], figures=run.figures[name])
+            if state == PEAK_STEP:
+                run.sides[name] = end.peak_sides()
 
         # The kept calls lie inside the search when both ends were in it at
         # the poll before as well
@@ -419,5 +435,6 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     run.offset = {name: end.aligner_offset for name, end in ends.items()}
     if not keep_lane:
         lane.stop()
-    dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}")
+    dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}, "
+                  f"states near {run.states['near']}, far {run.states['far']}")
     return run

@@ -18,7 +18,7 @@ from fesduplex.model import Codes, LaneView
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 
 # Time-out base of each step in words, at scale 0 (train_seq.sv)
-TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 4096, 8: 4096, 9: 1024, 10: 256}
+TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 8192, 8: 4096, 9: 1024, 10: 256}
 
 # Eye walks judge each point over 4 scan windows of 16-bit words, and the
 # window field saturates at 8
@@ -139,12 +139,14 @@ def check_peak(case, run, params, name, offsets, after_offset, after_trim, after
     expected = model.pattern_tallest_pk(params, codes, run.patterns[name], run.patterns[other],
                                         offsets, eye_bits(run.window))
     kept = after_peak.pk
-    measured = run.heights[name]
+    measured = run.figures[name]
+    mean = [f"+{figure:.0f}" if figure is not None else round(height, 1)
+            for figure, height in zip(expected["figures"], expected["expected_heights"])]
     summary = (f"{kept} against {expected['pk']}, kept in {expected['chance'][kept]:.0%} of the "
                f"model's searches")
-    detail = (f"{summary} (worst case {model.tallest_eye_pk(params, codes)}); heights from pk 0 "
-              f"measured {[measured.get(pk) for pk in model.PK_CODES]}, model mean "
-              f"{[round(value, 1) for value in expected['expected_heights']]}")
+    detail = (f"{summary} (worst case {model.tallest_eye_pk(params, codes)}); figures from pk 0 "
+              f"measured {[measured.get(pk) for pk in model.PK_CODES]}, model mean {mean}, side "
+              f"phases found {run.sides[name]}")
     passed = kept == expected["pk"]
     reason = LISTED_MISSES.get((case, f"{name}.pk"))
     if passed or reason is None or expected["chance"][kept] < LISTED_CHANCE:
@@ -281,6 +283,35 @@ async def slicer_offsets_30mv(dut):
 @bench_case
 async def eye_growing_with_pk(dut):
     await loops_case(dut, "eye_growing_with_pk", model.synthetic(isi=0.7, reflection=0.0, tail=0.0), 4)
+
+
+# Eyes over the vos range
+# With a 1 mV vos step and a far main cursor of 120 mV every eye that stays
+# open reaches both ends of the vos range at the phase centre, so the search
+# judges those codes at the side phases. A tap of 0.08 a code makes the
+# figure peak sharply at pk 4 (kept in 92 % of the model's searches or more
+# at every alignment of the two patterns tried), while the worst-case eye
+# peaks at pk 5. Slicer offsets of 2 mV leave the reach at 61 steps, and the
+# scan window of 8 words halves the cost of the search. The guard is written
+# from the model, because the reset value of 18 steps sits at 18 mV with
+# this step.
+
+OVER_LANE = dict(main_v=0.12, vos_step=-1e-3, isi=0.4, peaking_step=0.08, offsets_v=(0.002, -0.002))
+OVER_WINDOW = 3
+
+
+@bench_case
+async def eye_over_vos_range(dut):
+    case = "eye_over_vos_range"
+    params = model.synthetic(**OVER_LANE)
+
+    def steps(pk):
+        return model.guard_steps(params, Codes(pk=pk))
+
+    view = LaneView(params, seed=8)
+    run = await train(dut, view, case, window=OVER_WINDOW, guard={"near": steps, "far": steps})
+    check_mission(case, run)
+    check_loops(case, run, params, view)
 
 
 def reset_when(victim, other, state):

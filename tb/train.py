@@ -41,11 +41,47 @@ def end_report(final, guard, params):
 if os.environ.get("COCOTB_TEST_MODULES"):
     import cocotb
 
+    from fesduplex import model
     from fesduplex.model import Codes, LaneView, Parameters, guard_steps
     from lanes import STATE_MISSION, successor, train
 
+    # Eye walks judge each point over four scan windows of 16-bit words
+    EYE_WINDOWS = 4
+    WORD_BITS   = 16
+
     def guard_of(params):
         return lambda pk: guard_steps(params, Codes(pk=pk))
+
+    def oracles(run, name, params, offsets, phase_ui):
+        """The model's pk at the codes the search held: the worst-case
+        tallest eye, and the pattern oracle's play of the search over the
+        bits both ends sent."""
+        leaving = run.leaving[name]
+        if any(leaving.get(step) is None for step in (2, 4, 6)) or run.patterns is None:
+            return None
+        other = "far" if name == "near" else "near"
+        codes = Codes(rep=leaving[4].rep, dly=leaving[6].dly, vos_even=leaving[2].vos_even,
+                      vos_odd=leaving[2].vos_odd)
+        arguments = (params, codes, run.patterns[name], run.patterns[other], offsets,
+                     EYE_WINDOWS * WORD_BITS << min(run.window, 8), phase_ui)
+        found = model.pattern_tallest_pk(*arguments)
+        kept = run.final[name]["pk"]
+        result = {"tallest_eye_pk": model.tallest_eye_pk(params, codes, phase_ui),
+                  "pattern_pk": found["pk"], "pattern_chance_of_kept": float(found["chance"][kept]),
+                  "vos_reach": model.vos_reach(codes), "sides_model": found["sides"],
+                  "sides_found": run.sides[name],
+                  "figures_measured": [run.figures[name].get(pk) for pk in model.PK_CODES],
+                  "figures_model": [None if figure is None else round(figure, 1)
+                                    for figure in found["figures"]]}
+
+        # The same play on the side phases this search found
+        if run.sides[name] is not None:
+            given = model.pattern_tallest_pk(*arguments, sides=run.sides[name])
+            result.update({"pattern_pk_on_sides": given["pk"],
+                           "pattern_chance_of_kept_on_sides": float(given["chance"][kept]),
+                           "figures_model_on_sides": [None if figure is None else round(figure, 1)
+                                                      for figure in given["figures"]]})
+        return result
 
     @cocotb.test()
     async def training(dut):
@@ -62,7 +98,9 @@ if os.environ.get("COCOTB_TEST_MODULES"):
         for name, words in (("ours", run.mission["near"]), ("far", run.mission["far"])):
             words_as_sent[name] = bool(words) and all(
                 words[index] == successor(words[index - 1]) for index in range(1, len(words)))
-        result = {"trained": trained, "words": run.words,
+        models = {"ours": oracles(run, "near", ours, view.offsets, view.phase_ui),
+                  "far": oracles(run, "far", far or ours, view.far_offsets, -view.phase_ui)}
+        result = {"trained": trained, "words": run.words, "model_pk": models,
                   "ours": end_report(run.final["near"], run.guard["near"], ours),
                   "far": end_report(run.final["far"], run.guard["far"], far or ours),
                   "mission_words_as_sent": words_as_sent}
@@ -145,6 +183,15 @@ def main():
         end = report[name]
         print(f"{name}: {end['state']}, failure {end['failure']}, guard {end['guard_steps']} steps "
               f"({end['guard_mv']} mV), codes {end['codes']}")
+        found = report["model_pk"][name]
+        if found is not None:
+            print(f"{name}: model pk {found['tallest_eye_pk']} (worst case), {found['pattern_pk']} "
+                  f"(patterns, keeps pk {end['codes']['pk']} in "
+                  f"{found['pattern_chance_of_kept']:.0%} of its searches)")
+            if "pattern_pk_on_sides" in found:
+                print(f"{name}: model pk {found['pattern_pk_on_sides']} on the side phases found "
+                      f"{found['sides_found']} (keeps pk {end['codes']['pk']} in "
+                      f"{found['pattern_chance_of_kept_on_sides']:.0%} of its searches)")
     return 0
 
 
