@@ -1122,7 +1122,7 @@ module train_seq
                     // reach. There the eye is inside the range, and its height
                     // follows its opening a vos step at a time. A width at a
                     // fixed height would move in whole dly codes, each worth
-                    // fifteen to twenty vos steps of opening on the tt lane.
+                    // more than ten vos steps of opening on the tt lane.
                     end else if (step == 4'd7) begin
                         case (side)
                             AT_CENTRE: begin
