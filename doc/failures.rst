@@ -318,9 +318,24 @@ count hits against bounds that noise under the guard cannot reach.
 
 On the tt extraction the peaking search tied at every pk code, because the
 eye at the slicer (about 300 mV) is taller than the vos trim can reach, so
-the walk stopped at both range ends and the lowest code won.
+the walk stopped at both range ends and the lowest code won (pk 0, 315 mV of
+worst-case eye against 340 mV at pk 3). An eye that reaches the range on
+both sides is now ranked by the sum of its heights at two side phases,
+where the eye closes to half the reach, and a code that reaches the range
+always ranks above one that does not. The tt extraction then keeps pk 2 to
+6, whose worst-case eyes lie within 4 mV of the best. Ranking by the width
+at a fixed height was tried and dropped, because the widths at pk 0, 3, 8
+and 15 differ by at most 1.3 dly codes.
 
-5.7 Icarus cost
+5.7 Phase scan stopped on the early edge
+----------------------------------------
+
+Run alone, the case whose eye grows with pk ended in 0x62. The phase scan
+took a short clean run on the slowly opening early edge of the eye, then
+failed the ±3-step check at its centre and gave up. The scan now goes on
+from the next dly code and fails only when no run passes before code 127.
+
+5.8 Icarus cost
 ---------------
 
 Automatic functions with loops (PRBS word step, bit counts) cost 30 to 60 µs
