@@ -19,7 +19,7 @@ all: build
 # ============================================================================
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	PYTHON=$(PYTHON) tools/install.sh
 
 # ============================================================================
 # Generated sources
@@ -78,7 +78,7 @@ REGS_HEADER ?= bringup/lane_regs.h
 lint:
 	verilator --lint-only -Wall --top-module link_top $(RTL)
 
-logic: lint
+logic: deps lint
 	$(PYTHON) tb/logic_bench.py
 
 # The header is written by peakrdl-cheader and committed with this banner.

@@ -9,7 +9,8 @@ fesduplex-lane: Review
 1. Findings on the plan
 =======================
 
-The plan was reviewed against the specification before design work. Each
+The plan was reviewed against the specification before design work, and the
+first lane was reviewed again from its netlists and sign-off figures. Each
 finding below gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it now. A run that is not built yet is
 named and marked so, and its item stands in ``signoff/pending``.
@@ -30,78 +31,147 @@ named and marked so, and its item stands in ``signoff/pending``.
      - high
      - rx_deser retimes the even stream on cksb and samples both streams on
        ck4 edges half a ck8 period from every transition.
-     - ``make bench-deser`` at tt: real slicers at 10 mV and 250 mV, bit
-       order right and 26.4 ps of margin (datasheet, section 4.4). The
-       ss_cold and ff_cold runs are not made yet.
+     - ``make bench-deser`` at tt, ss_cold and ff_cold: real slicers at their
+       smallest and largest input, bit order right (datasheet, section 4.4).
    * - 2
      - Echo alignment and trim run on uncancelled slicer offsets, so the trim
        settles where residual equals offset.
      - high
-     - Offset trim is the first training step. vos has sign and six bits,
-       at least ±130 mV.
-     - vos range and step in ``make bench-deser`` at tt. The logic bench case
-       with ±30 mV of model offset and the mismatch run are not built yet.
+     - Offset trim is the first training step, with every source quiet.
+       vos has sign and six bits. The model carries amplifier and slicer
+       offsets.
+     - Logic bench case ``slicer_offsets_30mv`` (±30 mV of model offset,
+       vos at the toggle point, residual echo after trim). The 20-seed
+       mismatch run in the model bench at tt (``offset_3sigma_mv``). The vos
+       range is ±85 to ±121 mV against the plan's ±130 mV
+       (``signoff/pending``, row vos_range).
    * - 3
      - A peaking search that rewards gain keeps a code that misses 14 GHz.
      - high
-     - The tail is switched with pk so that gain is held. R_L·C_L is sized so
-       that every code meets the amplifier rows at both slow corners.
-     - ``make bench-amp`` at tt: gain held within 1.6 dB, bandwidth 20.8 GHz
-       or more and ripple 0.79 ps or less at every pk code (datasheet,
-       section 4.3). The model bench rows are not built yet.
+     - The tail is switched with pk so that gain is held, R_L·C_L meets the
+       amplifier rows at every code at both slow corners, and the search
+       keeps the tallest error-free eye.
+     - ``make bench-amp`` at every corner and every pk code (datasheet,
+       section 4.3). The model bench prints the amplifier rows at the code
+       that training chose. Logic bench cases ``eye_growing_with_pk`` and
+       ``eye_over_vos_range``.
    * - 4
      - The clock path cannot track the data path over corners.
      - high
-     - rx_clkdly delays ck8 by a six-bit code.
-     - ``make bench-clock`` at tt: delay of all 64 codes, monotonic over
-       125 ps. The lane bench prints the sampling margin. The logic bench
-       case is not built yet.
+     - rx_clkdly delays ck8 by a seven-bit code, and training scans the phase
+       for both edges of one eye and keeps the centre.
+     - ``make bench-clock`` at every corner: range, largest step and
+       monotonicity over all 128 codes (datasheet, section 4.5). Logic bench
+       cases ``clock_offset_tt_started_together``,
+       ``clock_offset_ss_far_500_words_later`` and
+       ``clock_offset_ff_near_5000_words_later`` with the clock-to-data offset
+       of each corner in the model. The lane bench runs at the trained dly.
    * - 5
      - ck8's duty cycle follows an untrimmed single-ended offset.
      - medium
      - The forwarded clock is differential and rx_fwdclk holds ck8's duty
        cycle with a continuous corrector.
-     - ``make bench-clock`` at tt: ck8 duty error 1.06 ps. The mismatch run
-       and the ss_cold and ff_cold runs are not made yet.
+     - ``make bench-clock`` at every corner with the lane's pad and ESD load.
+       The rx_fwdclk mismatch run is not made yet.
    * - 6
      - The echo budget was sized from one edge, but peak-to-peak covers both
        polarities.
      - high
      - Every echo term is budgeted peak-to-peak. The own edge is held at
-       24 ps or slower at ss and the replica's skew at 0.5 ps or less.
-     - The lane bench prints echo_pct, the pad swing and the replica skew at
-       every corner. The row is unmet at ss (datasheet, section 6). The split
-       of the residual into main cursor, reflection and tail needs the model
-       and is not built yet.
+       24 ps or slower at ss and the replica is built from copies of the
+       driver's segments.
+     - The lane bench prints echo_pct, the pad swing, the replica skew and
+       our edge at every corner, and the model bench prints the echo split
+       into main cursor, reflection and tail.
    * - 7
      - Training steps cannot fail and the two ends are not coordinated.
      - medium
-     - Guarded echo trim, a peaking search that can fail, and a
-       leader/follower bit with fixed slots.
-     - Not built yet: the logic bench cases (a), (b) and (c).
+     - Guarded echo trim, a peaking search that can fail, a sideband
+       handshake before every slot and a failure code for each step.
+     - Logic bench cases ``far_end_live_in_trim`` (a), the three
+       ``clock_offset`` cases with the ends started 0, 500 and 5000 words
+       apart (b), and ``far_end_dead`` and ``replica_too_weak`` (c), each
+       ending in mission mode or its failure code before its time-out.
    * - 8
      - The planted driver fault (a segment resistor a decade low) would not
        be caught.
      - medium
      - The planted slip is the segment resistor a decade high.
-     - ``tests/faults/driver_segment_resistor.patch`` drops the return loss to
-       2.3 dB at ss_hot. Its [[fault]] entry is not in the sign-off configuration,
-       because the planted copy's AC operating point at ss_cold stalled
-       (``signoff/pending``).
+     - ``tests/faults/driver_segment_resistor.patch`` against the
+       return_loss row, a [[fault]] of the sign-off configuration.
    * - 9
      - CI time on two cores and the lane's time-out.
      - medium
-     - The lane is timed at ss_cold on one core before its bit count and
-       time-out are fixed.
-     - The lane at ss_cold on one core took 1384 CPU seconds (datasheet,
-       section 7), so the lane bench's ``minutes`` is 45.
+     - The lane bench simulates only the bits its rows need, as two decks
+       side by side, and its minutes come from its slowest corner with room
+       for a host 1.5 times slower.
+     - CPU time of each bench and CI's wall time in the datasheet,
+       section 7.
    * - 10
      - The reference's design point belongs to the other R_L–L_p order, so
        sizing from equation (1) misses 14 GHz by about half.
      - high
      - R_L·C_L is sized from equation (2), and the amplifier bench reports
        C_p/C_L and m at every code against both equations.
-     - ``make bench-amp`` at tt. The model's fit is not built yet.
+     - ``make bench-amp`` at every corner.
+   * - 11
+     - The replica's timing rests on resistors fitted at tt, so it is 3.7 to
+       7.4 ps off the pad at the other corners.
+     - high
+     - One replica leg for each driver segment, each a copy of that
+       segment's pre-driver and gate network with the same wire load. No
+       resistor sets a delay.
+     - ``make bench-hybrid`` at every corner: replica against pad on both
+       polarities and at rep codes 0, 32 and 63 (datasheet, section 4.2).
+       The echo_residual row.
+   * - 12
+     - Our edge settles over more than a UI at the slow corners, so the far
+       end cannot read us.
+     - high
+     - Pre-drivers of FinFET stages only, and segment resistors that carry
+       most of the 400 Ω.
+     - ``make bench-hybrid`` at every corner (20–80% time and settling). The
+       lane bench prints the far end's eye and our edge's settling at every
+       corner. The PRBS rows.
+   * - 13
+     - The replica trim could only add strength.
+     - high
+     - Fixed legs at 3/16 of the driver and trim legs adding up to 1/8, so
+       code 32 is the quarter scale.
+     - ``make bench-hybrid`` at every corner. The trained rep by corner in the
+       datasheet, section 5.
+   * - 14
+     - A marker sent inside the PRBS slot breaks the re-centring.
+     - high
+     - Word alignment is step 9, entered on the handshake, with each step's
+       pattern held until both ends show the next step.
+     - Logic bench, the three ``clock_offset`` cases with the ends started 0,
+       500 and 5000 words apart.
+   * - 15
+     - A 16-bit rotation cannot undo a bit offset.
+     - high
+     - The aligner takes 16 of the 32 bits of the previous and current words.
+     - Logic bench case ``word_offsets_all_sixteen``, a non-repeating word
+       pattern compared word by word at each offset.
+   * - 16
+     - The lane bench's serial chain alone runs past the CI aim.
+     - medium
+     - The model picks the phase and training runs once. The decks carry
+       only the bits the rows need, side by side.
+     - CPU time of each bench and CI's wall time in the datasheet,
+       section 7.
+   * - 17
+     - A reset of one end during training strands the other.
+     - medium
+     - An end that sees the far end at step 0 or 1 while past step 1 returns
+       to step 1.
+     - Logic bench cases ``far_reset_in_peaking_search`` and
+       ``near_reset_in_phase_scan``.
+   * - 18
+     - Six dly bits cannot reach 2 UI at 2 ps steps.
+     - medium
+     - dly has seven bits.
+     - ``make bench-clock`` at every corner, range and largest step.
 
 2. Cases from the second reading
 ================================
@@ -121,34 +191,40 @@ given with what holds for the design as built.
      - The two ends count training slots from their own start, so one end
        can trim while the other transmits, and the end that finishes first
        leaves the other's PRBS check without data.
-     - not built yet (listed)
-     - Each slot is entered only when both ends have signalled ready, and
-       PRBS stays on until both ends report done.
+     - built
+     - Each slot is entered on a two-way ready and done handshake. Logic
+       bench, the three ``clock_offset`` cases (ends started 0, 500 and 5000
+       words apart) and ``far_end_live_in_trim``.
    * - 2
      - Echo alignment and trim run before a sampling phase is chosen, so at
        some power-up phases the echo's own edge falls on the sampling instant.
-     - not built yet (listed)
+     - built
      - Step 3 scans dly for the centre of the own echo eye and holds it
-       through step 4.
+       through step 4. Logic bench, the dly check of every
+       ``clock_offset`` case. Model test ``test_echo_centre_dly``.
    * - 3
      - Codes frozen at one temperature or supply drift away at another.
      - still open (listed)
-     - The lane bench already runs every corner with one set of codes chosen
-       at tt. The cross-corner run with trained codes needs training.
+     - Every corner now runs with the codes that training found at that
+       corner. The lane with codes trained at another corner or supply is
+       not run.
    * - 4
      - Mission words arrive rotated by an unknown number of bits.
-     - not built yet (listed)
-     - A marker word after step 8 sets a per-lane 16-bit rotator, and the
-       logic bench compares mission words.
+     - built
+     - A marker word in step 9 sets the aligner's offset. Logic bench case
+       ``word_offsets_all_sixteen``.
    * - 5
      - The eye is judged at one arbitrary phase between our data and the far
        end's.
      - still open (listed)
      - The model sweeps our data phase over 1 UI and the transistor lane
-       runs at the worst phase found.
+       runs at the worst phase found. A second phase in the transistor lane
+       is not run.
    * - 6
      - The dly range reaches an eye centre but not both edges of one eye.
-     - still open (listed)
-     - rx_clkdly spans 125 ps (2 UI) at tt, but its steps at bit 3 are
-       4.1 ps and the range at the other corners is not measured. Step 6
-       must fail unless both edges of one eye are found.
+     - built
+     - Step 6 keeps a centre only between two edges of one eye and otherwise
+       ends in its failure code (rtl/train_seq.sv). The logic bench checks the
+       final dly against the model's eye centres in every ``clock_offset``
+       case. No case drives a lane whose dly range holds only one edge.
+       ``make bench-clock`` measures range and step at every corner.
