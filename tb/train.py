@@ -16,6 +16,7 @@ RTL = ROOT / "rtl"
 sys.path.insert(0, str(ROOT))
 
 STATE_NAMES = {0: "idle", 10: "done", 11: "mission", 15: "failed"}
+TRACE_FIELDS = ("word", "step", "rep", "dly", "pk", "vos_even", "vos_odd")
 
 
 class TrainError(Exception):
@@ -43,7 +44,7 @@ if os.environ.get("COCOTB_TEST_MODULES"):
 
     from fesduplex import model
     from fesduplex.model import Codes, LaneView, Parameters, guard_steps
-    from lanes import STATE_MISSION, successor, train
+    from lanes import POLL_WORDS, STATE_MISSION, successor, train
 
     # Eye walks judge each point over four scan windows of 16-bit words
     EYE_WINDOWS = 4
@@ -83,6 +84,19 @@ if os.environ.get("COCOTB_TEST_MODULES"):
                                                       for figure in given["figures"]]})
         return result
 
+    def tracer(trace):
+        """Poll hook that keeps the step and codes of both ends. It reads
+        only the handles the runner polls anyway, so the training itself and
+        its timing are the same with or without it."""
+        async def sample(run, ends):
+            for name, key in (("near", "ours"), ("far", "far")):
+                end = ends[name]
+                codes = end.codes
+                trace[key].append({"word": run.words, "step": end.state, "rep": codes.rep,
+                                   "dly": codes.dly, "pk": codes.pk,
+                                   "vos_even": codes.vos_even, "vos_odd": codes.vos_odd})
+        return sample
+
     @cocotb.test()
     async def training(dut):
         ours = Parameters.load(os.environ["TRAIN_PARAMS"])
@@ -90,8 +104,11 @@ if os.environ.get("COCOTB_TEST_MODULES"):
         far = Parameters.load(far_path) if far_path else None
         view = LaneView(ours, far, seed=int(os.environ["TRAIN_SEED"]),
                         phase_ui=float(os.environ["TRAIN_PHASE_UI"]))
+        trace_path = os.environ.get("TRAIN_TRACE")
+        trace = {"ours": [], "far": []}
         run = await train(dut, view, "training",
-                          guard={"near": guard_of(ours), "far": guard_of(far or ours)})
+                          guard={"near": guard_of(ours), "far": guard_of(far or ours)},
+                          event=tracer(trace) if trace_path else None)
 
         trained = all(final["state"] == STATE_MISSION for final in run.final.values())
         words_as_sent = {}
@@ -105,6 +122,11 @@ if os.environ.get("COCOTB_TEST_MODULES"):
                   "far": end_report(run.final["far"], run.guard["far"], far or ours),
                   "mission_words_as_sent": words_as_sent}
         Path(os.environ["TRAIN_RESULT"]).write_text(json.dumps(result, indent=2) + "\n")
+        if trace_path:
+            Path(trace_path).write_text(json.dumps(
+                {"corner": ours.corner, "far_corner": (far or ours).corner,
+                 "poll_words": POLL_WORDS, "fields": list(TRACE_FIELDS), "words": run.words,
+                 "ends": trace}) + "\n")
 
 
 # ============================================================================
@@ -116,7 +138,7 @@ def rtl_sources():
     return [package] + sorted(path for path in RTL.glob("*.sv") if path != package)
 
 
-def run_training(params, far_params, seed, phase_ui, out):
+def run_training(params, far_params, seed, phase_ui, out, trace=None):
     from cocotb_tools.runner import get_results, get_runner
 
     from fesduplex.model import Codes, Parameters, guard_steps
@@ -132,6 +154,8 @@ def run_training(params, far_params, seed, phase_ui, out):
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / "result.json"
     result.unlink(missing_ok=True)
+    traced = folder / "trace.json"
+    traced.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=rtl_sources() + [TB / "bench_top.sv"], hdl_toplevel="bench_top",
                  build_dir=folder, timescale=("1ps", "1ps"), build_args=["-g2012"], always=True)
@@ -140,6 +164,8 @@ def run_training(params, far_params, seed, phase_ui, out):
                    "PYTHONPATH": os.pathsep.join([str(ROOT), str(TB)])}
     if far_params is not None:
         environment["TRAIN_FAR_PARAMS"] = str(far_params)
+    if trace is not None:
+        environment["TRAIN_TRACE"] = str(traced)
     xml = runner.test(hdl_toplevel="bench_top", test_module="train", test_dir=TB,
                       build_dir=folder, results_xml=str(folder / "results.xml"),
                       log_file=folder / "training.log", extra_env=environment)
@@ -151,6 +177,15 @@ def run_training(params, far_params, seed, phase_ui, out):
     report.update({"params": str(params), "far_params": str(far_params) if far_params else None,
                    "seed": seed, "phase_ui": phase_ui})
     out.write_text(json.dumps(report, indent=2) + "\n")
+
+    # Trace, with the same run details as the codes
+    if trace is not None:
+        if not traced.exists():
+            raise TrainError(f"the training simulation wrote no trace; see {folder / 'training.log'}")
+        samples = json.loads(traced.read_text())
+        samples.update({"params": str(params), "far_params": str(far_params) if far_params else None,
+                        "seed": seed, "phase_ui": phase_ui})
+        trace.write_text(json.dumps(samples) + "\n")
     return report
 
 
@@ -164,6 +199,8 @@ def main():
     parser.add_argument("--seed", type=int, default=1, help="seed of noise, offsets and neighbours")
     parser.add_argument("--phase-ui", type=float, default=0.0,
                         help="phase of our data against the far end's, in UI")
+    parser.add_argument("--trace", type=Path,
+                        help="step and codes of both ends at every poll, as JSON")
     arguments = parser.parse_args()
 
     from fesduplex.model import ModelError
@@ -175,7 +212,8 @@ def main():
     try:
         report = run_training(arguments.params.resolve(),
                               arguments.far_params.resolve() if arguments.far_params else None,
-                              arguments.seed, arguments.phase_ui, arguments.out.resolve())
+                              arguments.seed, arguments.phase_ui, arguments.out.resolve(),
+                              arguments.trace.resolve() if arguments.trace else None)
     except (TrainError, ModelError, OSError) as error:
         print(f"train.py: {error}", file=sys.stderr)
         return 1
