@@ -9,6 +9,7 @@ CONFIG   = signoff/lane.toml
 export PYTHONDONTWRITEBYTECODE = 1
 
 .PHONY: all deps lane model check test signoff pending build gmid channel plots \
+        plot-channel plot-model plot-training plot-params \
         bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset blocks clean \
         logic lint regs
 
@@ -35,8 +36,35 @@ channel:
 gmid:
 	$(PYTHON) tools/gmid.py --out gmid
 
-plots:
-	$(PYTHON) tools/plot_channel.py --out doc/plots/channel_loss.png
+# ============================================================================
+# Datasheet plots
+# ============================================================================
+# The model plots and the training trace need PARAMS, the Parameters file
+# (.npz) the model bench wrote. The bench trains at the phase where the
+# smaller eye is worst and keeps it as phase_ui in its codes.json, so give
+# that as PHASE_UI to train as the bench did.
+
+PLOTS     = doc/plots
+PLOT_RUN  = build/plots
+PHASE_UI ?= 0.0
+
+plots: plot-params plot-channel plot-model plot-training
+
+plot-channel:
+	$(PYTHON) tools/plot_channel.py --out $(PLOTS)/channel_loss.png
+
+plot-params:
+	@test -n "$(PARAMS)" || { echo "plots: PARAMS=<Parameters file (.npz) of the model bench> is needed for the model plots and the training trace" >&2; exit 2; }
+	@test -f "$(PARAMS)" || { echo "plots: no Parameters file at $(PARAMS)" >&2; exit 2; }
+
+plot-model: plot-params
+	$(PYTHON) tools/plot_model.py $(PARAMS) --out $(PLOTS) --phase $(PHASE_UI)
+
+plot-training: plot-params
+	@mkdir -p $(PLOT_RUN)
+	$(PYTHON) tb/train.py --params $(PARAMS) --phase-ui $(PHASE_UI) \
+		--out $(PLOT_RUN)/codes.json --trace $(PLOT_RUN)/trace.json
+	$(PYTHON) tools/plot_training.py $(PLOT_RUN)/trace.json --out $(PLOTS)/training_trace.png
 
 # ============================================================================
 # Lane and block benches

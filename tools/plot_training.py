@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import io
 import json
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,6 +25,7 @@ PANELS = (("step", ("step",)), ("rep", ("rep",)), ("dly", ("dly",)), ("pk", ("pk
 COLOURS = {"step": "tab:blue", "rep": "tab:blue", "dly": "tab:blue", "pk": "tab:blue",
            "vos_even": "tab:blue", "vos_odd": "tab:green"}
 STYLES  = {"ours": "-", "far": "--"}
+PALETTE = 64
 
 
 class TraceError(Exception):
@@ -123,8 +126,14 @@ def plot(trace, columns, out):
     figure.tight_layout(h_pad=0.3, rect=(0, 0.03, 1, 1))
     figure.legend(*axes[-1].get_legend_handles_labels(), fontsize=6, ncol=4,
                   loc="lower center", frameon=False)
-    figure.savefig(out)
+
+    # A long training draws many code steps, and the antialiased RGBA image
+    # of one nears 80 kB. A palette image of a few colours is a quarter of it.
+    image = io.BytesIO()
+    figure.savefig(image, format="png")
     plt.close(figure)
+    image.seek(0)
+    Image.open(image).convert("RGB").quantize(PALETTE).save(out, format="png", optimize=True)
 
 
 def main(argv=None):
