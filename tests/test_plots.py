@@ -27,6 +27,9 @@ def tool(name):
 
 plot_training = tool("plot_training")
 plot_model = tool("plot_model")
+train_spec = importlib.util.spec_from_file_location("train", ROOT / "tb" / "train.py")
+train = importlib.util.module_from_spec(train_spec)
+train_spec.loader.exec_module(train)
 
 
 def small_png(path):
@@ -46,6 +49,10 @@ def write_trace(folder, trace):
     path = folder / "trace.json"
     path.write_text(json.dumps(trace))
     return path
+
+
+def test_trace_fields_as_written():
+    assert train.TRACE_FIELDS == plot_training.FIELDS
 
 
 def test_trace_case_columns():
