@@ -185,6 +185,7 @@ def run_training(params, far_params, seed, phase_ui, out, trace=None):
         samples = json.loads(traced.read_text())
         samples.update({"params": str(params), "far_params": str(far_params) if far_params else None,
                         "seed": seed, "phase_ui": phase_ui})
+        trace.parent.mkdir(parents=True, exist_ok=True)
         trace.write_text(json.dumps(samples) + "\n")
     return report
 
