@@ -655,7 +655,8 @@ def train(params_path, folder, codes_path, phase_ui=0.0):
         out = Path(codes_path)
     elif runner.is_file():
         done = subprocess.run([sys.executable, str(runner), "--params", str(params_path),
-                               "--out", str(out), "--phase-ui", f"{phase_ui:.4f}"],
+                               "--out", str(out), "--phase-ui", f"{phase_ui:.4f}",
+                               "--trace", str(Path(folder) / "trace.json")],
                               cwd=ROOT, capture_output=True, text=True)
         (Path(folder) / "train.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
