@@ -368,3 +368,64 @@ def pullup_charge(time, source, current, t0, t1):
         raise ValueError("the pull-up charge is negative, so the source current's sign was "
                          "probably not flipped from ngspice's convention")
     return charge
+
+
+# ============================================================================
+# Delay line by code
+# ============================================================================
+
+def delay_steps(codes, delays):
+    """Range, steps and monotonicity of a delay line measured at every code.
+
+    codes must run up by one from the first; delays are in seconds, one per
+    code. A step is the delay at a code less the delay at the code below.
+
+    Returns dict(range_s, step_max_s, step_min_s, code_max, code_min,
+    monotonic, steps_s), where code_max and code_min are the upper codes of
+    the largest and smallest steps."""
+    if codes is None:
+        raise ValueError("codes is missing")
+    codes = list(codes)
+    for code in codes:
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, numbers.Integral) or code < 0:
+            raise ValueError(f"codes must be integers from 0, got {code!r}")
+    delays = _array(delays, "delays")
+    if len(codes) != delays.size:
+        raise ValueError(f"{len(codes)} codes but {delays.size} delays")
+    if len(codes) < 2:
+        raise ValueError("a step needs at least two codes")
+    if any(later != earlier + 1 for earlier, later in zip(codes, codes[1:])):
+        raise ValueError("codes must run up by one with none missing")
+
+    # Delays above 1 us can only be figures given in ps by mistake
+    if np.max(np.abs(delays)) > 1e-6:
+        raise ValueError("delays must be in seconds")
+    steps = np.diff(delays)
+    top, bottom = int(np.argmax(steps)), int(np.argmin(steps))
+    return {"range_s": float(delays[-1] - delays[0]),
+            "step_max_s": float(steps[top]), "step_min_s": float(steps[bottom]),
+            "code_max": codes[top + 1], "code_min": codes[bottom + 1],
+            "monotonic": bool(np.all(steps > 0)),
+            "steps_s": steps}
+
+
+def delay_line_misses(summary, step_limit, range_limit):
+    """Names of the delay-line limits that a delay_steps() summary misses."""
+    try:
+        step_max = _number(summary["step_max_s"], "step_max_s")
+        span = _number(summary["range_s"], "range_s")
+        monotonic = summary["monotonic"]
+    except (TypeError, KeyError) as error:
+        raise ValueError("summary must be a result of delay_steps()") from error
+    step_limit = _positive(step_limit, "step_limit")
+    range_limit = _positive(range_limit, "range_limit")
+    if max(step_limit, range_limit) > 1e-6:
+        raise ValueError("limits must be in seconds")
+    misses = []
+    if step_max > step_limit:
+        misses.append("step")
+    if monotonic is not True:
+        misses.append("monotonic")
+    if span < range_limit:
+        misses.append("range")
+    return misses

@@ -8,7 +8,7 @@
 + pad ckp ckn iref pk0 pk1 pk2 pk3
 + vose0 vose1 vose2 vose3 vose4 vose5 vsigne
 + voso0 voso1 voso2 voso3 voso4 voso5 vsigno
-+ dly0 dly1 dly2 dly3 dly4 dly5
++ dly0 dly1 dly2 dly3 dly4 dly5 dly6
 + rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk vdd vss
 
 Xtx  d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b p0 p90 p180 p270
@@ -18,7 +18,7 @@ Xtx  d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b p0 p90 p180 p270
 Xrx  pad rep ckp ckn iref pk0 pk1 pk2 pk3
 +    vose0 vose1 vose2 vose3 vose4 vose5 vsigne
 +    voso0 voso1 voso2 voso3 voso4 voso5 vsigno
-+    dly0 dly1 dly2 dly3 dly4 dly5
++    dly0 dly1 dly2 dly3 dly4 dly5 dly6
 +    rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk vdd vss lane_rx
 
 Cw_ckp    ckp    vss {0.15f*wire}

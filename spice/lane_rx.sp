@@ -5,7 +5,7 @@
 .subckt lane_rx pad rep ckp ckn iref pk0 pk1 pk2 pk3
 + vose0 vose1 vose2 vose3 vose4 vose5 vsigne
 + voso0 voso1 voso2 voso3 voso4 voso5 vsigno
-+ dly0 dly1 dly2 dly3 dly4 dly5
++ dly0 dly1 dly2 dly3 dly4 dly5 dly6
 + rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk vdd vss
 
 * ----------------------------------------------------------------------------
@@ -26,7 +26,7 @@ Xdes    de do cks cksb ck4 ck4b rclk rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd
 * Receive clocks
 * ----------------------------------------------------------------------------
 Xfwd    ckp ckn vbn ck8 ck8b vdd vss                                    rx_fwdclk
-Xdly    ck8 ck8b dly0 dly1 dly2 dly3 dly4 dly5 cks cksb vdd vss         rx_clkdly
+Xdly    ck8 ck8b dly0 dly1 dly2 dly3 dly4 dly5 dly6 cks cksb vdd vss    rx_clkdly
 Xdiv    cks cksb ck4 ck4b rclk ck2b vdd vss                             rx_clkdiv
 
 * ----------------------------------------------------------------------------

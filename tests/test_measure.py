@@ -342,3 +342,61 @@ def test_pullup_charge_bad_input():
         measure.pullup_charge(time, source, current, 0.1e-9, 2e-9)
     with pytest.raises(ValueError):
         measure.pullup_charge(time, None, current, 0.1e-9, 0.9e-9)
+
+
+# ============================================================================
+# Delay line by code
+# ============================================================================
+
+def test_delay_steps_known_line():
+    # 1.5 ps a code from 80 ps, with one step of 1.9 ps into code 5
+    delays = 80e-12 + 1.5e-12 * np.arange(8)
+    delays[5:] += 0.4e-12
+    summary = measure.delay_steps(range(8), delays)
+    assert summary["range_s"] == pytest.approx(10.9e-12)
+    assert summary["step_max_s"] == pytest.approx(1.9e-12)
+    assert summary["code_max"] == 5
+    assert summary["step_min_s"] == pytest.approx(1.5e-12)
+    assert summary["monotonic"] is True
+    assert measure.delay_line_misses(summary, 2e-12, 10e-12) == []
+    assert measure.delay_line_misses(summary, 1.8e-12, 12e-12) == ["step", "range"]
+
+
+def test_delay_steps_worst_in_either_order():
+    # The large step first, then last, is found by position
+    early = measure.delay_steps(range(10, 14), [0.0, 3e-12, 4e-12, 5e-12])
+    late = measure.delay_steps(range(10, 14), [0.0, 1e-12, 2e-12, 5e-12])
+    assert (early["code_max"], early["step_max_s"]) == (11, pytest.approx(3e-12))
+    assert (late["code_max"], late["step_max_s"]) == (13, pytest.approx(3e-12))
+    assert (early["code_min"], late["code_min"]) == (12, 11)
+
+
+def test_delay_steps_backward_step_is_not_monotonic():
+    summary = measure.delay_steps(range(4), [10e-12, 11e-12, 10.8e-12, 12e-12])
+    assert summary["monotonic"] is False
+    assert summary["step_min_s"] == pytest.approx(-0.2e-12)
+    assert summary["code_min"] == 2
+    assert measure.delay_line_misses(summary, 2e-12, 1e-12) == ["monotonic"]
+
+
+def test_delay_steps_bad_input():
+    with pytest.raises(ValueError, match="run up by one"):
+        measure.delay_steps([0, 1, 3], [0.0, 1e-12, 2e-12])
+    with pytest.raises(ValueError, match="run up by one"):
+        measure.delay_steps([2, 1, 0], [0.0, 1e-12, 2e-12])
+    with pytest.raises(ValueError, match="codes but"):
+        measure.delay_steps(range(3), [0.0, 1e-12])
+    with pytest.raises(ValueError, match="seconds"):
+        measure.delay_steps(range(3), [80.0, 81.5, 83.0])
+    with pytest.raises(ValueError):
+        measure.delay_steps(range(3), [0.0, float("nan"), 2e-12])
+    with pytest.raises(ValueError):
+        measure.delay_steps(["0", "1"], [0.0, 1e-12])
+    with pytest.raises(ValueError):
+        measure.delay_steps(None, [0.0, 1e-12])
+    with pytest.raises(ValueError):
+        measure.delay_steps([0], [0.0])
+    with pytest.raises(ValueError, match="delay_steps"):
+        measure.delay_line_misses({"range_s": 1e-10}, 2e-12, 1e-10)
+    with pytest.raises(ValueError, match="seconds"):
+        measure.delay_line_misses(measure.delay_steps(range(2), [0.0, 1e-12]), 2.0, 125.0)

@@ -21,7 +21,7 @@ PORTS = {
     "rx_slicer":  "inp inn clk vos0 vos1 vos2 vos3 vos4 vos5 vsign q qb vdd vss",
     "rx_deser":   "de do cks cksb ck4 ck4b ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss",
     "rx_fwdclk":  "ckp ckn vbn ck8 ck8b vdd vss",
-    "rx_clkdly":  "ck8 ck8b dly0 dly1 dly2 dly3 dly4 dly5 cks cksb vdd vss",
+    "rx_clkdly":  "ck8 ck8b dly0 dly1 dly2 dly3 dly4 dly5 dly6 cks cksb vdd vss",
     "rx_clkdiv":  "cks cksb ck4 ck4b ck2 ck2b vdd vss",
     "rx_bias":    "iref vbn vdd vss",
 }

@@ -6,6 +6,7 @@
 import argparse
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,17 +14,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from fesduplex import corners, ngspice  # noqa: E402
+from fesduplex import corners, extract, measure, ngspice  # noqa: E402
 
-PERIOD = 125e-12
-HALF = PERIOD / 2
-T0 = 200e-12
-IREF = 20e-6
-SETTLE_STOP = 10e-9
+PERIOD        = 125e-12
+HALF          = PERIOD / 2
+T0            = 200e-12
+IREF          = 20e-6
+SETTLE_STOP   = 10e-9
 SETTLE_WINDOW = 2e-9
-CODE_STOP = 1.6e-9
-CODE_WINDOW = 0.75e-9
-KEY_CODES = (0, 16, 32, 48, 63)
+SWEEP_LEAD    = 0.8e-9         # from the settled state to the first timed code
+CODE_HOLD     = 2              # periods a code in the sweep
+MAX_STEP      = 2e-12
+WORKERS       = 2
+CHANNEL_OHMS  = 35             # about 260 mV a wire at the pads, as in the lane
+
+# Limits
+STEP_LIMIT    = 2e-12
+TWO_UI        = 125e-12
+
+# Pad crossing to cks rising at dly 0, from this bench at each corner
+# (make bench-clock CORNER=...). The corner spread of the clock path is the
+# largest less the smallest; the running corner uses its own live figure.
+CODE0_DELAY = {
+    "tt":      None,
+    "ss_hot":  None,
+    "ss_cold": None,
+    "ff_cold": None,
+}
 
 WAVES = ["v(ckp)", "v(ckn)", "v(ck8)", "v(ck8b)", "v(cks)", "v(cksb)",
          "i(vddf)", "i(vddd)"]
@@ -39,15 +56,37 @@ class BenchError(Exception):
 # Deck
 # ============================================================================
 
-def deck(corner, code, stop, wave, state=None):
-    levels = "\n".join(f"Vdly{bit}  dly{bit}  0  {{{'vdd' if code >> bit & 1 else 0}}}"
-                       for bit in range(6))
+def code_width(path=ROOT / "spice" / "rx_clkdly.sp"):
+    try:
+        return extract.code_width(extract.ports(Path(path).read_text(), "rx_clkdly"), "dly")
+    except (OSError, extract.ExtractError) as error:
+        raise BenchError(f"cannot read the dly ports of {path}: {error}") from error
+
+
+def code_sources(schedule, width, vdd):
+    """One PWL source a bit, stepping through (time, code) pairs."""
+    lines = []
+    for bit in range(width):
+        first = vdd * (schedule[0][1] >> bit & 1)
+        changes = [(when, vdd * (code >> bit & 1)) for when, code in schedule[1:]]
+        if not changes:
+            lines.append(f"Vdly{bit}  dly{bit}  0  {first:.5f}")
+            continue
+        points = extract.steps(changes, first)
+        lines.append(extract.pwl_text(f"Vdly{bit}", f"dly{bit}", "0", points).rstrip())
+    return "\n".join(lines)
+
+
+def deck(corner, schedule, width, stop, wave, state=None):
+    vdd = corners.corner(corner)["vdd"]
     initial = ""
     if state:
-        initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items())
+        initial = extract.state_lines(state)
     probes = " ".join(WAVES + [f"v({node})" for node in STATE])
-    return f"""rx_clock {corner} dly {code}
+    dly = " ".join(f"dly{bit}" for bit in range(width))
+    return f"""rx_clock {corner} dly {' '.join(str(code) for _, code in schedule)}
 {corners.header(corner)}
+.include {ROOT}/benches/models/channel.sp
 .include {ROOT}/spice/rx_bias.sp
 .include {ROOT}/spice/rx_fwdclk.sp
 .include {ROOT}/spice/rx_clkdly.sp
@@ -67,17 +106,18 @@ Vckn     srcn   0      pulse({{vdd}} 0 {T0} 15p 15p 47.5p 125p)
 Rsrcp    srcp   linep  50
 Rsrcn    srcn   linen  50
 
-* Channel stand-in, not the interposer line. The series resistor and pad
-* capacitance give about 260 mV per wire and 27 ps edges at the pads.
-Rchp     linep  ckp    5
-Rchn     linen  ckn    5
-Cpadp    ckp    0      1p
-Cpadn    ckn    0      1p
+* Channel stand-in, not the interposer line. The series resistors set the
+* swing at the pads, which carry the lane's pad and ESD load.
+Rchp     linep  ckp    {CHANNEL_OHMS}
+Rchn     linen  ckn    {CHANNEL_OHMS}
+Xpadp    ckp    0      pad_esd
+Xpadn    ckn    0      pad_esd
 
-{levels}
+* codes
+{code_sources(schedule, width, vdd)}
 
 Xfwd     ckp ckn vbn ck8 ck8b vddf 0 rx_fwdclk
-Xdly     ck8 ck8b dly0 dly1 dly2 dly3 dly4 dly5 cks cksb vddd 0 rx_clkdly
+Xdly     ck8 ck8b {dly} cks cksb vddd 0 rx_clkdly
 
 * slicers, deserialiser and divider stand-in
 Ccks     cks    0      12f
@@ -86,7 +126,8 @@ Ccksb    cksb   0      12f
 * The operating point of this netlist fails in ngspice (NaN from the OSDI
 * models), so the run starts from uic and the slow nodes get initial values.
 {initial}
-.tran 1p {stop} uic
+.options klu
+.tran {MAX_STEP} {stop} uic
 .control
 run
 set wr_singlescale
@@ -132,35 +173,23 @@ def duty_error(time, wave, level, start):
     return float(np.mean(highs)) - HALF
 
 
-def pad_crossings(data):
-    return crossings(data["time"], data["v(ckp)"] - data["v(ckn)"], 0.0, True)
+def pad_crossings(data, rising=True):
+    return crossings(data["time"], data["v(ckp)"] - data["v(ckn)"], 0.0, rising)
 
 
-def pad_to_rise(data, wave, level, start, floor=None):
-    """Delay from the pad crossing to a rising edge, periods included."""
+def pad_to_rise(data, wave, level, start):
+    """Delay from the pad crossing to a rising edge, whole periods included."""
     time = data["time"]
     pads = pad_crossings(data)
     rises = crossings(time, data[wave], level, True)
     if pads.size == 0:
         raise BenchError("no pad crossing")
-    late = window(rises, start)
-    folded = []
-    for rise in late:
-        before = pads[pads < rise]
-        if before.size == 0:
-            raise BenchError(f"{wave} rises before any pad crossing")
-        folded.append(rise - before[-1])
+    try:
+        folded = extract.folded_delay(window(rises, start), pads, PERIOD)
+    except extract.ExtractError as error:
+        raise BenchError(f"{wave}: {error}") from error
 
-    # Circular mean, because a delay near a whole period folds to both ends.
-    phase = np.angle(np.mean(np.exp(2j * np.pi * np.array(folded) / PERIOD)))
-    folded = float(phase % (2 * np.pi)) * PERIOD / (2 * np.pi)
-
-    # Long codes can leave power-up edges near the first pad edge, so the
-    # sweep unfolds each code against the code below it instead.
-    if floor is not None:
-        return folded + np.ceil((floor - folded) / PERIOD) * PERIOD
-
-    # Whole periods come from the first edge after the static start.
+    # Whole periods come from the first edge after the static start
     first_pad = pads[0]
     early = rises[(rises > T0 - 50e-12) & (rises <= first_pad)]
     if early.size:
@@ -172,8 +201,7 @@ def pad_to_rise(data, wave, level, start, floor=None):
     return folded + periods * PERIOD
 
 
-def pad_shape(data, start):
-    time, wave = data["time"], data["v(ckp)"]
+def edge_20_80(time, wave, start):
     kept = wave[time >= start]
     low, high = np.percentile(kept, 1), np.percentile(kept, 99)
     swing = high - low
@@ -195,23 +223,27 @@ def mean_power(data, current, vdd, start):
 # Runs
 # ============================================================================
 
-def simulate(corner, code, stop, folder, state=None, name=None):
-    folder = Path(folder) / (name or f"dly{code}")
+def simulate(corner, schedule, width, stop, folder, state=None):
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wave = folder / "wave.txt"
-    log = ngspice.run(deck(corner, code, stop, wave, state), folder)
+    log, usage = ngspice.run_timed(deck(corner, schedule, width, stop, wave, state), folder)
     if "no such vector" in log.lower():
         raise BenchError(f"missing waveform in {folder}")
     names = WAVES + [f"v({node})" for node in STATE]
-    return ngspice.read_wrdata(wave, names)
+    data = ngspice.read_wrdata(wave, names)
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"the run in {folder} stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
+    return data, usage["cpu_s"]
 
 
-def settle(corner, folder):
+def settle(corner, width, folder):
     vdd = corners.corner(corner)["vdd"]
-    data = simulate(corner, 0, SETTLE_STOP, folder, name="settle")
+    data, cpu = simulate(corner, [(0.0, 0)], width, SETTLE_STOP, Path(folder) / "settle")
     start = SETTLE_STOP - SETTLE_WINDOW
     time = data["time"]
-    swing, edge = pad_shape(data, start)
+    swing, edge = edge_20_80(time, data["v(ckp)"], start)
+    _, cks_edge = edge_20_80(time, data["v(cks)"], start)
     rises = window(crossings(time, data["v(cks)"], vdd / 2, True), start)
     falls_b = crossings(time, data["v(cksb)"], vdd / 2, False)
     rises_b = window(crossings(time, data["v(cksb)"], vdd / 2, True), start)
@@ -220,6 +252,7 @@ def settle(corner, folder):
     figures = {
         "pad_swing_mv": swing * 1e3,
         "pad_edge_20_80_ps": edge * 1e12,
+        "cks_edge_20_80_ps": cks_edge * 1e12,
         "ck8_duty_error_ps": duty_error(time, data["v(ck8)"], vdd / 2, start) * 1e12,
         "ck8b_duty_error_ps": duty_error(time, data["v(ck8b)"], vdd / 2, start) * 1e12,
         "cks_duty_error_ps": duty_error(time, data["v(cks)"], vdd / 2, start) * 1e12,
@@ -228,74 +261,139 @@ def settle(corner, folder):
         "cksb_rise_spacing_error_ps": spacing * 1e12,
         "fwdclk_power_mw": mean_power(data, "i(vddf)", vdd, start) * 1e3,
         "clkdly_power_mw": mean_power(data, "i(vddd)", vdd, start) * 1e3,
+        "pad_to_ck8_ps": pad_to_rise(data, "v(ck8)", vdd / 2, start) * 1e12,
+        "pad_to_cks_dly0_ps": pad_to_rise(data, "v(cks)", vdd / 2, start) * 1e12,
     }
     end = time[-1] - PERIOD
     state = {}
     for node in STATE:
         kept = data[f"v({node})"][time >= end]
         state[node] = float(np.mean(kept))
-    return figures, state
+    return figures, state, cpu
 
 
-def sweep(corner, codes, folder, state):
+def sweep_deck(corner, codes, width, folder, state):
+    """Folded cks and cksb delays of consecutive codes in one run."""
     vdd = corners.corner(corner)["vdd"]
-    delays, previous = {}, None
-    for code in codes:
-        data = simulate(corner, code, CODE_STOP, folder, state)
-        start = CODE_STOP - CODE_WINDOW
-        if code == codes[0]:
-            ck8 = pad_to_rise(data, "v(ck8)", vdd / 2, start)
-            print(f"pad_to_ck8_ps {ck8 * 1e12:.2f}", flush=True)
-        floor = None if previous is None else delays[previous] - 10e-12
-        delays[code] = pad_to_rise(data, "v(cks)", vdd / 2, start, floor)
-        previous = code
-        print(f"pad_to_cks_ps[{code}] {delays[code] * 1e12:.2f}", flush=True)
-    return delays
+
+    # Codes change a quarter period after the pad's rising crossing
+    first = T0 + np.ceil((SWEEP_LEAD - T0) / PERIOD) * PERIOD + PERIOD / 4
+    schedule = [(0.0, codes[0])] + [(first + index * CODE_HOLD * PERIOD, code)
+                                    for index, code in enumerate(codes[1:])]
+    stop = first + (len(codes) - 1) * CODE_HOLD * PERIOD + CODE_HOLD * PERIOD
+    data, cpu = simulate(corner, schedule, width, stop, folder, state)
+    time = data["time"]
+    rises = crossings(time, data["v(cks)"], vdd / 2, True)
+    rises_b = crossings(time, data["v(cksb)"], vdd / 2, True)
+    pads, pads_b = pad_crossings(data, True), pad_crossings(data, False)
+    ends = [when for when, _ in schedule[1:]] + [stop]
+    cks, cksb = [], []
+    for end in ends:
+        try:
+            cks.append(extract.folded_delay(rises[(rises > end - PERIOD) & (rises <= end)],
+                                            pads, PERIOD))
+            cksb.append(extract.folded_delay(rises_b[(rises_b > end - PERIOD) & (rises_b <= end)],
+                                             pads_b, PERIOD))
+        except extract.ExtractError as error:
+            raise BenchError(f"{folder}: {error}") from error
+    return cks, cksb, cpu
+
+
+def sweep(corner, codes, width, folder, state, code0_delay, workers):
+    size = -(-len(codes) // workers)
+    groups = [codes[index:index + size] for index in range(0, len(codes), size)]
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = [pool.submit(sweep_deck, corner, group, width, Path(folder) / f"sweep{index}", state)
+                for index, group in enumerate(groups)]
+        results = [job.result() for job in jobs]
+    folded = [value for cks, _, _ in results for value in cks]
+    folded_b = [value for _, cksb, _ in results for value in cksb]
+    cpu = sum(result[2] for result in results)
+
+    # The settle run gives the whole periods of the lowest code
+    first = folded[0] + round((code0_delay - folded[0]) / PERIOD) * PERIOD
+    if codes[0] == 0 and abs(first - code0_delay) > 1e-12:
+        raise BenchError(f"dly 0 is {first * 1e12:.2f} ps in the sweep and "
+                         f"{code0_delay * 1e12:.2f} ps in the settle run")
+    delays = extract.unfold(folded, first, PERIOD, 10e-12)
+    skews = [((late - early + HALF) % PERIOD) - HALF for early, late in zip(folded, folded_b)]
+    return delays, skews, cpu
 
 
 # ============================================================================
 # Main
 # ============================================================================
 
+def spread(corner, live):
+    table = dict(CODE0_DELAY, **{corner: live})
+    missing = sorted(name for name, value in table.items() if value is None)
+    if missing:
+        raise BenchError(f"no dly 0 delay recorded for {', '.join(missing)}, so the range "
+                         "limit is unknown; run those corners and fill CODE0_DELAY")
+    return max(table.values()) - min(table.values())
+
+
+def parse_codes(text, width):
+    top = 2 ** width - 1
+    if text == "all":
+        return list(range(top + 1))
+    try:
+        low, high = (int(part) for part in text.split("-"))
+    except ValueError as error:
+        raise BenchError(f"codes must be 'all' or a range such as 0-15: {text}") from error
+    if not 0 <= low < high <= top:
+        raise BenchError(f"codes must lie in 0..{top}: {text}")
+    return list(range(low, high + 1))
+
+
 def main():
     parser = argparse.ArgumentParser(description="rx_fwdclk and rx_clkdly bench")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--codes", default="all",
-                        help="'all', 'key' (0 16 32 48 63) or a comma list")
+    parser.add_argument("--codes", default="all", help="'all' or a range such as 0-15")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (1 or 2)")
     parser.add_argument("--work", default=None, help="run folder")
     args = parser.parse_args()
+    if args.workers not in (1, 2):
+        raise BenchError("--workers must be 1 or 2")
 
-    if args.codes == "all":
-        codes = list(range(64))
-    elif args.codes == "key":
-        codes = list(KEY_CODES)
-    else:
-        codes = sorted({int(text) for text in args.codes.split(",")})
-    if not codes or min(codes) < 0 or max(codes) > 63:
-        raise BenchError(f"codes must lie in 0..63: {args.codes}")
+    width = code_width()
+    codes = parse_codes(args.codes, width)
     folder = Path(args.work or tempfile.mkdtemp(prefix="rx_clock_"))
 
-    figures, state = settle(args.corner, folder)
+    figures, state, cpu_settle = settle(args.corner, width, folder)
     for name, value in figures.items():
         print(f"{name} {value:.3f}", flush=True)
-    delays = sweep(args.corner, codes, folder, state)
+    code0 = figures["pad_to_cks_dly0_ps"] * 1e-12
+    delays, skews, cpu_sweep = sweep(args.corner, codes, width, folder, state,
+                                     code0 if codes[0] == 0 else None, args.workers)
+    for code, delay in zip(codes, delays):
+        print(f"pad_to_cks_ps[{code}] {delay * 1e12:.2f}")
 
-    steps = {code: delays[code] - delays[previous]
-             for previous, code in zip(codes, codes[1:]) if code == previous + 1}
-    for code, step in steps.items():
-        print(f"step_ps[{code}] {step * 1e12:.3f}")
-    if steps:
-        print(f"step_max_ps {max(steps.values()) * 1e12:.3f}")
-        print(f"step_min_ps {min(steps.values()) * 1e12:.3f}")
-        print(f"monotonic {int(min(steps.values()) > 0)}")
-    print(f"range_ps {(delays[codes[-1]] - delays[codes[0]]) * 1e12:.2f}"
-          f" (codes {codes[0]} to {codes[-1]})")
-    return 0
+    summary = measure.delay_steps(codes, delays)
+    print(f"range_ps {summary['range_s'] * 1e12:.2f} (codes {codes[0]} to {codes[-1]})")
+    print(f"step_max_ps {summary['step_max_s'] * 1e12:.3f} (to code {summary['code_max']})")
+    print(f"step_min_ps {summary['step_min_s'] * 1e12:.3f} (to code {summary['code_min']})")
+    print(f"monotonic {'yes' if summary['monotonic'] else 'no'}")
+    print(f"cksb_skew_ps_worst {max(skews, key=abs) * 1e12:.3f}")
+    print(f"cpu_s_settle {cpu_settle:.1f}")
+    print(f"cpu_s_sweep {cpu_sweep:.1f}")
+
+    if codes != list(range(2 ** width)):
+        print("partial sweep: limits not checked")
+        return 0
+    corner_spread = spread(args.corner, code0)
+    range_limit = TWO_UI + corner_spread
+    print(f"corner_spread_ps {corner_spread * 1e12:.2f}")
+    print(f"range_limit_ps {range_limit * 1e12:.2f}")
+    misses = measure.delay_line_misses(summary, STEP_LIMIT, range_limit)
+    for miss in misses:
+        print(f"rx_clock: {miss} limit missed", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ngspice.SimulationError, corners.CornerError) as error:
+    except (BenchError, ngspice.SimulationError, corners.CornerError, ValueError) as error:
         print(f"rx_clock: {error}", file=sys.stderr)
         sys.exit(1)
