@@ -118,26 +118,24 @@ Nnk1 xc xt vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pd
 Npk2 xt xc vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weakest, see above
 Nnk2 xt xc vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ weakest, see above
 
-* True output
-Npt1 xtm  xt  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
-Nnt1 xtm  xt  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
-Npt2 dout xtm vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into tx_driver input, 8/8 fins
-Nnt2 dout xtm vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into tx_driver input, 8/8 fins
-
-* Complement output
-* The trim load evens out the wire load, which does not scale with the fins.
-Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as true side, xt and xc load alike
-Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same as true side, xt and xc load alike
-Nnc3 vss   xcm vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ trim load, sets dout/doutb skew
-Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ into tx_replica input, 2/2 fins
-Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ into tx_replica input, 2/2 fins
+* Output stages
+* The complement is an exact copy of the true side, and tx_driver and
+* tx_replica load dout and doutb alike, so that the two edges track over the
+* corners without a trim.
+Npt1 xtm   xt  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
+Nnt1 xtm   xt  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ fanout four into the final stage
+Npt2 dout  xtm vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into an 8/8-fin input
+Nnt2 dout  xtm vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into an 8/8-fin input
+Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ copy of Npt1
+Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ copy of Nnt1
+Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of Npt2
+Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of Nnt2
 
 * Output cross-coupled pair
-* Sized 2:1 like the output stages that it joins.
 Npo1 doutb dout  vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ pulls the dout and doutb crossings together
 Nno1 doutb dout  vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ pulls the dout and doutb crossings together
-Npo2 dout  doutb vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ pulls the dout and doutb crossings together
-Nno2 dout  doutb vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ pulls the dout and doutb crossings together
+Npo2 dout  doutb vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ copy of Npo1
+Nno2 dout  doutb vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ copy of Nno1
 
 * Wire load
 Cw_q0    q0    vss {0.15f*wire}

@@ -110,26 +110,19 @@ def deck(corner, bits, folder, stop_time):
     lines.append("Xmux d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b q0 q1 q2 q3 vdd_mux 0 tx_mux84")
     lines.append("Xser q0 q1 q2 q3 p0 p90 p180 p270 dout doutb vdd_ser 0 tx_ser41")
 
-    # The loads copy the input inverters of tx_driver (8/8 fins) and tx_replica
-    # (2/2 fins) with their junctions and 0.15 fF of wire, and each drives a
-    # copy of itself.
-    lines.append("""
-* Next-stage loads
-Npd1 ld  dout  vdd_load vdd_load pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
-Nnd1 ld  dout  0        0        nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
-Npd2 ld2 ld    vdd_load vdd_load pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
-Nnd2 ld2 ld    0        0        nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n
-Cw_din dout 0 {0.15f*wire}
-Cw_ld  ld  0 {0.15f*wire}
-Cw_ld2 ld2 0 {0.15f*wire}
-Npr1 lr  doutb vdd_load vdd_load pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
-Nnr1 lr  doutb 0        0        nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
-Npr2 lr2 lr    vdd_load vdd_load pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
-Nnr2 lr2 lr    0        0        nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n
-Cw_dinb doutb 0 {0.15f*wire}
-Cw_lr  lr  0 {0.15f*wire}
-Cw_lr2 lr2 0 {0.15f*wire}
-""")
+    # dout and doutb carry equal loads, a copy of the 8/8-fin input inverter
+    # of tx_driver and tx_replica with its junctions and 0.15 fF of wire,
+    # each driving a copy of itself.
+    lines.append("\n* Next-stage loads")
+    for pin, first, second in (("dout", "ld", "ld2"), ("doutb", "lr", "lr2")):
+        for drain, gate in ((first, pin), (second, first)):
+            lines.append(f"Np_{drain} {drain} {gate} vdd_load vdd_load pmos_lvt l=21n nfin=8 "
+                         "asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n")
+            lines.append(f"Nn_{drain} {drain} {gate} 0 0 nmos_lvt l=21n nfin=8 "
+                         "asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n")
+        for net in (pin, first, second):
+            lines.append(f"Cw_load_{net} {net} 0 {{0.15f*wire}}")
+    lines.append("")
 
     start, stop = T0 + FIRST * CK2, T0 + (len(bits) - 1) * CK2
     probes = " ".join(f"v({name})" for name in PROBES)
@@ -261,6 +254,23 @@ def skew(true_edges, complement_edges):
     return np.array(values)
 
 
+def grid_timing(rising, falling, delay, span, pin):
+    """Peak-to-peak offset of the edges from the UI grid that starts at
+    T0 + delay, and the mean rising minus the mean falling offset."""
+    offsets = []
+    for edges in (rising, falling):
+        inside = edges[(edges > span[0]) & (edges < span[1])]
+        if inside.size < 10:
+            raise BenchError(f"{pin} has only {inside.size} edges of one polarity in the window")
+        offset = (inside - T0 - delay + UI / 2) % UI - UI / 2
+        if np.abs(offset).max() > UI / 4:
+            raise BenchError(f"{pin} edges are up to {np.abs(offset).max() * 1e12:.1f} ps "
+                             "off the expected grid")
+        offsets.append(offset)
+    both = np.concatenate(offsets)
+    return float(both.max() - both.min()), float(np.mean(offsets[0]) - np.mean(offsets[1]))
+
+
 # ============================================================================
 # Checks
 # ============================================================================
@@ -292,15 +302,11 @@ def check(waves, bits, vdd, span):
              + cause_delay(edge["xser.xt"], edge["dout"], span))
     results["output_delay"] = delay
 
-    # Every dout edge must sit near the grid that this delay predicts
-    out = edge["dout"]
-    out = out[(out > span[0]) & (out < span[1])]
-    if out.size < 20:
-        raise BenchError(f"dout has only {out.size} edges in the window")
-    offset = (out - T0 - delay + UI / 2) % UI - UI / 2
-    if np.abs(offset).max() > UI / 4:
-        raise BenchError(f"dout edges are up to {np.abs(offset).max() * 1e12:.1f} ps off the expected grid")
-    results["jitter"] = offset.max() - offset.min()
+    # Every output edge must sit near the grid that this delay predicts
+    for pin in ("dout", "doutb"):
+        jitter, duty = grid_timing(rise[pin], fall[pin], delay, span, pin)
+        results[f"jitter_{pin}"] = jitter
+        results[f"dcd_{pin}"] = duty
 
     # Serial order, d0 first
     times = sample_times(len(bits), delay)
@@ -382,7 +388,7 @@ def main():
         bits = word_bits(args.words)
         stop_time = T0 + (args.words + 1) * CK2
         text, vdd, span = deck(args.corner, bits, folder, stop_time)
-        log = ngspice.run(text, folder, name="tx_serialiser")
+        log, usage = ngspice.run_timed(text, folder, name="tx_serialiser")
         current = ngspice.measures(log, ["imux", "iser"])
         waves = ngspice.read_wrdata(folder / "waves.txt", [f"v({name})" for name in PROBES])
         results = check(waves, bits, vdd, span)
@@ -413,12 +419,16 @@ def main():
     print(f"edge_dout_ps        = {results['edge_dout'][0] * ps:.2f} rise, {results['edge_dout'][1] * ps:.2f} fall")
     print(f"edge_doutb_ps       = {results['edge_doutb'][0] * ps:.2f} rise, {results['edge_doutb'][1] * ps:.2f} fall")
     print(f"output_delay_ps     = {delay * ps:.1f} from the phase edge start to dout")
-    print(f"dout_jitter_ps      = {results['jitter'] * ps:.1f} peak to peak, data-dependent")
+    print(f"dout_jitter_ps      = {results['jitter_dout'] * ps:.1f} peak to peak, data-dependent")
+    print(f"doutb_jitter_ps     = {results['jitter_doutb'] * ps:.1f} peak to peak, data-dependent")
+    print(f"dout_duty_ps        = {results['dcd_dout'] * ps:+.2f} rising minus falling crossing")
+    print(f"doutb_duty_ps       = {results['dcd_doutb'] * ps:+.2f} rising minus falling crossing")
     print(f"latency_ps          = {(CK2 - LAUNCH + CK4 + delay) * ps:.1f} from word launch to the d0 edge at dout")
     print(f"power_mux84_mw      = {power_mux * 1e3:.3f}")
     print(f"power_ser41_mw      = {power_ser * 1e3:.3f}")
     print(f"power_mw            = {power * 1e3:.3f}")
     print(f"energy_pj_per_bit   = {power / 16e9 * 1e12:.4f}")
+    print(f"ngspice_cpu_s       = {usage['cpu_s']:.1f}")
 
     failures = []
     if results["errors"]:

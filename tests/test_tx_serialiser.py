@@ -1,0 +1,118 @@
+# ============================================================================
+# test_tx_serialiser.py  Output timing helpers of the serialiser bench
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("tx_serialiser",
+                                              ROOT / "benches" / "blocks" / "tx_serialiser.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+UI = bench.UI
+VDD = 0.7
+
+
+def pair(bits, delay, late=0.0, rise=20e-12, step=0.25e-12):
+    """dout and doutb as linear ramps, doutb crossing late after dout."""
+    time = np.arange(0.0, (len(bits) + 2) * UI, step)
+    knots_true, knots_complement = [(0.0, bits[0] * VDD)], [(0.0, (1 - bits[0]) * VDD)]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        centre = index * UI + delay
+        for knots, level, shift in ((knots_true, bits[index], 0.0),
+                                    (knots_complement, 1 - bits[index], late)):
+            knots.append((centre + shift - rise / 2, (1 - level) * VDD))
+            knots.append((centre + shift + rise / 2, level * VDD))
+    waves = []
+    for knots in (knots_true, knots_complement):
+        points = np.array(knots + [(time[-1] + 1.0, knots[-1][1])])
+        waves.append(np.interp(time, points[:, 0], points[:, 1]))
+    return time, waves[0], waves[1]
+
+
+BITS = np.array([0, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1] * 4)
+
+
+# ============================================================================
+# Skew and edges
+# ============================================================================
+
+@pytest.mark.parametrize("late", [0.8e-12, -0.3e-12])
+def test_skew_sign_and_size(late):
+    time, true, complement = pair(BITS, 10e-12, late=late)
+    half = VDD / 2
+    rising = bench.skew(bench.crossings(time, true, half, +1), bench.crossings(time, complement, half, -1))
+    falling = bench.skew(bench.crossings(time, true, half, -1), bench.crossings(time, complement, half, +1))
+    assert rising == pytest.approx(np.full(rising.size, -late), abs=1e-15)
+    assert falling == pytest.approx(np.full(falling.size, -late), abs=1e-15)
+
+
+def test_skew_without_a_complement_edge_fails():
+    with pytest.raises(bench.BenchError):
+        bench.skew(np.array([100e-12]), np.array([100e-12 + 0.6 * UI]))
+
+
+def test_edge_times_of_a_ramp():
+    time, true, _ = pair(BITS, 10e-12, rise=20e-12)
+    rise, fall = bench.edge_times(time, true, VDD)
+    assert rise == pytest.approx(12e-12, rel=1e-3)
+    assert fall == pytest.approx(12e-12, rel=1e-3)
+
+
+# ============================================================================
+# Grid jitter and duty
+# ============================================================================
+
+def edges_on_grid(count, delay, shift_rising=0.0, shift_falling=0.0):
+    grid = bench.T0 + delay + np.arange(count) * UI
+    return grid[0::2] + shift_rising, grid[1::2] + shift_falling
+
+
+@pytest.mark.parametrize("shift", [(1.5e-12, -0.5e-12), (-0.5e-12, 1.5e-12)])
+def test_duty_and_jitter_from_shifted_edges(shift):
+    rising, falling = edges_on_grid(40, 30e-12, *shift)
+    jitter, duty = bench.grid_timing(rising, falling, 30e-12, (0.0, 1.0), "dout")
+    assert duty == pytest.approx(shift[0] - shift[1], abs=1e-15)
+    assert jitter == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_grid_timing_follows_the_delay():
+    rising, falling = edges_on_grid(40, 30e-12)
+    jitter, duty = bench.grid_timing(rising, falling, 28e-12, (0.0, 1.0), "dout")
+    assert jitter == pytest.approx(0.0, abs=1e-15)
+    assert duty == pytest.approx(0.0, abs=1e-15)
+
+
+def test_grid_timing_fails_off_the_grid_and_without_edges():
+    rising, falling = edges_on_grid(40, 30e-12, shift_rising=0.4 * UI)
+    with pytest.raises(bench.BenchError, match="off the expected grid"):
+        bench.grid_timing(rising, falling, 30e-12, (0.0, 1.0), "dout")
+    rising, falling = edges_on_grid(40, 30e-12)
+    with pytest.raises(bench.BenchError, match="edges of one polarity"):
+        bench.grid_timing(rising, falling[:3], 30e-12, (0.0, 1.0), "doutb")
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def test_outputs_carry_equal_loads(tmp_path):
+    text, _, _ = bench.deck("tt", bench.word_bits(6), tmp_path, 4e-9)
+    load = text[text.index("* Next-stage loads"):text.index("* Analysis")]
+    lines = [line.split() for line in load.splitlines() if line.startswith("N")]
+    on_true = [line[5:] for line in lines if line[2] in ("dout", "ld")]
+    on_complement = [line[5:] for line in lines if line[2] in ("doutb", "lr")]
+    assert len(on_true) == 4
+    assert on_true == on_complement
+    assert load.count("Cw_load_dout ") == load.count("Cw_load_doutb ") == 1
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(bench.corners.CornerError):
+        bench.deck("nokit_corner", bench.word_bits(6), tmp_path, 4e-9)
