@@ -273,6 +273,68 @@ def echo_percent(residual_pp, sub_gain, pad_swing_pp):
 
 
 # ============================================================================
+# Edge timing
+# ============================================================================
+
+def _first_crossing(times, values, level, after):
+    """First time at or after `after` at which values rises through level."""
+    above = values >= level
+    hits = np.flatnonzero(~above[:-1] & above[1:])
+    hits = hits[times[hits + 1] >= after]
+    if hits.size == 0:
+        return None
+    index = hits[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return float(max(times[index] + share * (times[index + 1] - times[index]), after))
+
+
+def edge_timing(time, wave, t0, t1, rising, band=0.05):
+    """20-80% time and settling time of one edge inside [t0, t1].
+
+    The wave must rest on its old level at t0 and on its new level at t1,
+    which are taken as the 0% and 100% points. The 20%, 50% and 80% times
+    are the first crossings of those levels. settle is the time from the
+    50% crossing until the wave stays within band times the swing of its
+    new level. Raises when the edge has the other polarity, when the swing
+    is nil, or when the wave leaves the band in the last quarter of the
+    window, because then t1 does not show the settled level.
+
+    Returns dict(t20_80, settle, t50, swing), times in the unit of time."""
+    time, wave = _waveform(time, wave)
+    band = _positive(band, "band")
+    if band >= 0.5:
+        raise ValueError(f"band must be below 0.5 of the swing, got {band}")
+    times, values = _window(time, wave, t0, t1)
+    start, end = float(values[0]), float(values[-1])
+    swing = end - start
+    scale = max(float(np.max(np.abs(values))), 1e-30)
+    if abs(swing) <= 1e-6 * scale:
+        raise ValueError("the wave holds no edge: its levels at t0 and t1 are equal")
+    if (swing > 0) != bool(rising):
+        kind = "rising" if rising else "falling"
+        raise ValueError(f"asked for a {kind} edge, but the wave goes from {start:.6g} to {end:.6g}")
+
+    # Normalised so that the edge rises from 0 to 1
+    norm = (values - start) / swing
+    t20 = _first_crossing(times, norm, 0.2, times[0])
+    t50 = _first_crossing(times, norm, 0.5, times[0])
+    t80 = None if t20 is None else _first_crossing(times, norm, 0.8, t20)
+    if t20 is None or t50 is None or t80 is None:
+        raise ValueError("the edge does not cross its 20%, 50% and 80% levels inside the window")
+
+    # Last excursion outside the band, then the instant it comes back in
+    error = np.abs(norm - 1.0)
+    outside = np.flatnonzero((error > band) & (times >= t50))
+    last = outside[-1]
+    if times[last] >= times[0] + 0.75 * (times[-1] - times[0]):
+        raise ValueError("the wave has not settled within the band by t1")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    settled = times[last] + share * (times[last + 1] - times[last])
+    return dict(t20_80=float(t80 - t20), settle=float(max(settled, t50) - t50),
+                t50=t50, swing=float(swing))
+
+
+# ============================================================================
 # Eye over several runs
 # ============================================================================
 

@@ -3,171 +3,176 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Segment control, static
+* Tap chain
 * ----------------------------------------------------------------------------
-* upoff  pull-up held off        upon   pull-up forced on
-* dnen   pull-down follows data  dnonb  pull-down forced on (low)
-.subckt tx_driver_ctl en qup qdn upoff upon dnen dnonb vdd vss
-Nen_p    enb   en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nen_n    enb   en    vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nqu_p    qupb  qup   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nqu_n    qupb  qup   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nqd_p    qdnb  qdn   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nqd_n    qdnb  qdn   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+* Two segments hang on each tap, and each tap is two inverters after
+* the one before it, so the pad edge is spread by FinFET delay alone.
+.subckt tx_driver_chain in t0 t1 t2 t3 vdd vss
+Nin_p    x1       in       vdd      vdd  pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ input load, same on din and dinb
+Nin_n    x1       in       vss      vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ input load, same on din and dinb
+Nx_p     x2       x1       vdd      vdd  pmos_lvt l=21n nfin=18 asej=1.604e-14 adej=1.604e-14 psej=552n pdej=552n  $ taper to the first tap
+Nx_n     x2       x1       vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ taper to the first tap
+Nt0_p    t0       x2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
+Nt0_n    t0       x2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
+Nm1_p    m1       t0       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ sets half the tap step
+Nm1_n    m1       t0       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ sets half the tap step
+Nt1_p    t1       m1       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
+Nt1_n    t1       m1       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
+Nm2_p    m2       t1       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ sets half the tap step
+Nm2_n    m2       t1       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ sets half the tap step
+Nt2_p    t2       m2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
+Nt2_n    t2       m2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
+Nm3_p    m3       t2       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ sets half the tap step
+Nm3_n    m3       t2       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ sets half the tap step
+Nt3_p    t3       m3       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
+Nt3_n    t3       m3       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
 
-* upoff = nand(en, qdnb)
-Nuf_p1   upoff en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nuf_p2   upoff qdnb  vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nuf_n1   upoff en    uf_s  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nuf_n2   uf_s  qdnb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-
-* upon = nor(enb, qupb)
-Nun_p1   un_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nun_p2   upon  qupb  un_s  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nun_n1   upon  enb   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nun_n2   upon  qupb  vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-
-* dnen = nor(enb, qup)
-Nde_p1   de_s  enb   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nde_p2   dnen  qup   de_s  vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nde_n1   dnen  enb   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Nde_n2   dnen  qup   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-
-* dnonb = nand(en, qdn)
-Ndo_p1   dnonb en    vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Ndo_p2   dnonb qdn   vdd   vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Ndo_n1   dnonb en    do_s  vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-Ndo_n2   do_s  qdn   vss   vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
-
-Cw_enb   enb   vss {0.15f*wire}
-Cw_qupb  qupb  vss {0.15f*wire}
-Cw_qdnb  qdnb  vss {0.15f*wire}
-Cw_uf_s  uf_s  vss {0.15f*wire}
-Cw_un_s  un_s  vss {0.15f*wire}
-Cw_de_s  de_s  vss {0.15f*wire}
-Cw_do_s  do_s  vss {0.15f*wire}
-.ends tx_driver_ctl
+Cw_x1  x1  vss {0.15f*wire}
+Cw_x2  x2  vss {0.15f*wire}
+Cw_m1  m1  vss {0.15f*wire}
+Cw_m2  m2  vss {0.15f*wire}
+Cw_m3  m3  vss {0.15f*wire}
+.ends tx_driver_chain
 
 * ----------------------------------------------------------------------------
-* One 400 ohm segment with its pre-driver
+* Segment pre-driver
 * ----------------------------------------------------------------------------
-* x carries the inverted data, gp = nor(nor(x, upoff), upon) and
-* gn = nand(nand(x, dnen), dnonb), so both gates follow x when enabled.
-.subckt tx_driver_seg x upoff upon dnen dnonb gpo gno gp gn pad vdd vss
+* The tap carries inverted data. a = oai21(tap, pblk, fub) and
+* b = aoi21(tap, nok, fdn) follow the data when the static inputs
+* are at their data levels, and the final inverters drive the
+* output gates. Every segment and every replica leg uses this cell.
+.subckt tx_driver_pre tap pblk fub nok fdn gp gn vdd vss
+Na_p1    a_s      pblk     vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
+Na_p2    a        tap      a_s      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
+Na_p3    a        fub      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ forces a high
+Na_n1    a        tap      a_n      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
+Na_n2    a        pblk     a_n      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ holds a low with the pull-up blocked
+Na_n3    a_n      fub      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
+Nb_n1    b        tap      b_s      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
+Nb_n2    b_s      nok      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
+Nb_n3    b        fdn      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ forces b low
+Nb_p1    b_p      tap      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
+Nb_p2    b_p      nok      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ holds b high with the pull-down blocked
+Nb_p3    b        fdn      b_p      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
 
-* first stage
-Na_p1    a_s   upoff vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the NMOS
-Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the NMOS
-Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 16 fins of load on x a segment
-Na_n2    ya    upoff vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Na_n1
-Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the PMOS
-Nb_n2    b_s   dnen  vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ series pair, 2x the PMOS
-Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ 16 fins of load on x a segment
-Nb_p2    yb    dnen  vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Nb_p1
+Ngp_p    gp       a        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output PMOS turn-off
+Ngp_n    gp       a        vss      vss  nmos_lvt l=21n nfin=36 asej=3.208e-14 adej=3.208e-14 psej=1038n pdej=1038n  $ output PMOS turn-on, pad rise
+Ngn_p    gn       b        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output NMOS turn-on, pad fall
+Ngn_n    gn       b        vss      vss  nmos_lvt l=21n nfin=24 asej=2.138e-14 adej=2.138e-14 psej=714n pdej=714n  $ output NMOS turn-off
 
-* gate drivers
-Nc_p1    c_s   upon  vdd   vdd  pmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ series pair sets the PMOS turn-off
-Nc_p2    gpo   ya    c_s   vdd  pmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ series pair sets the PMOS turn-off
-Nc_n1    gpo   ya    vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ sets the PMOS turn-on, pad rise
-Nc_n2    gpo   upon  vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Nc_n1
-Nd_n1    gno   yb    d_s   vss  nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ series pair sets the NMOS turn-off
-Nd_n2    d_s   dnonb vss   vss  nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ series pair sets the NMOS turn-off
-Nd_p1    gno   yb    vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ sets the NMOS turn-on, pad fall
-Nd_p2    gno   dnonb vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matches Nd_p1
-
-* output devices
-Nup      up    gp    vdd   vdd  pmos_lvt l=21n nfin=64 asej=5.702e-14 adej=5.702e-14 psej=1794n pdej=1794n  $ 125 ohm at tt, rest is Rup
-Ndn      dn    gn    vss   vss  nmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ 125 ohm at tt, rest is Rdn
-Rup      up    pad   {275*kr}
-Rdn      dn    pad   {275*kr}
-
-Cw_a_s   a_s   vss {0.15f*wire}
-Cw_b_s   b_s   vss {0.15f*wire}
-Cw_c_s   c_s   vss {0.15f*wire}
-Cw_d_s   d_s   vss {0.15f*wire}
-Cw_ya    ya    vss {0.15f*wire}
-Cw_yb    yb    vss {0.15f*wire}
-Cw_up    up    vss {0.15f*wire}
-Cw_dn    dn    vss {0.15f*wire}
-.ends tx_driver_seg
-
-* ----------------------------------------------------------------------------
-* Dummy first stage
-* ----------------------------------------------------------------------------
-.subckt tx_driver_dummy x vdd vss
-Na_p1    a_s   vss   vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Na_p2    ya    x     a_s   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Na_n1    ya    x     vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Na_n2    ya    vss   vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Nb_n1    yb    x     b_s   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Nb_n2    b_s   vdd   vss   vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Nb_p1    yb    x     vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-Nb_p2    yb    vdd   vdd   vdd  pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of the segment first stage
-
-Cw_a_s   a_s   vss {0.15f*wire}
-Cw_b_s   b_s   vss {0.15f*wire}
-Cw_ya    ya    vss {0.15f*wire}
-Cw_yb    yb    vss {0.15f*wire}
-.ends tx_driver_dummy
+Cw_a_s a_s vss {0.15f*wire}
+Cw_a_n a_n vss {0.15f*wire}
+Cw_b_s b_s vss {0.15f*wire}
+Cw_b_p b_p vss {0.15f*wire}
+Cw_a   a   vss {0.15f*wire}
+Cw_b   b   vss {0.15f*wire}
+.ends tx_driver_pre
 
 * ----------------------------------------------------------------------------
 * Driver
 * ----------------------------------------------------------------------------
 .subckt tx_driver din seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 quiet pad vdd vss
 
-* data input
-Nin_p    xi    din   vdd   vdd  pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ fixed input load for tx_ser41
-Nin_n    xi    din   vss   vss  nmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ fixed input load for tx_ser41
+* taps
+Xch  din t0 t1 t2 t3 vdd vss  tx_driver_chain
 
-* Rx delays the driver to meet the replica, whose quarter-size pre-driver is
-* slowed by the fixed wire load on its nets.
-Rx       xi    x     {1500*kr}
+* static levels
+Nq_p     quietb   quiet    vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Nq_n     quietb   quiet    vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns0_p    segb0    seg0     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns0_n    segb0    seg0     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns1_p    segb1    seg1     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns1_n    segb1    seg1     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns2_p    segb2    seg2     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns2_n    segb2    seg2     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns3_p    segb3    seg3     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns3_n    segb3    seg3     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns4_p    segb4    seg4     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns4_n    segb4    seg4     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns5_p    segb5    seg5     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns5_n    segb5    seg5     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns6_p    segb6    seg6     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns6_n    segb6    seg6     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns7_p    segb7    seg7     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
+Ns7_n    segb7    seg7     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
-* quiet parks even segments high and odd segments low
-Xc0  seg0 quiet vss   upoff0 upon0 dnen0 dnonb0 vdd vss  tx_driver_ctl
-Xc1  seg1 vss   quiet upoff1 upon1 dnen1 dnonb1 vdd vss  tx_driver_ctl
-Xc2  seg2 quiet vss   upoff2 upon2 dnen2 dnonb2 vdd vss  tx_driver_ctl
-Xc3  seg3 vss   quiet upoff3 upon3 dnen3 dnonb3 vdd vss  tx_driver_ctl
-Xc4  seg4 quiet vss   upoff4 upon4 dnen4 dnonb4 vdd vss  tx_driver_ctl
-Xc5  seg5 vss   quiet upoff5 upon5 dnen5 dnonb5 vdd vss  tx_driver_ctl
-Xc6  seg6 quiet vss   upoff6 upon6 dnen6 dnonb6 vdd vss  tx_driver_ctl
-Xc7  seg7 vss   quiet upoff7 upon7 dnen7 dnonb7 vdd vss  tx_driver_ctl
+* pre-drivers, quiet parks even segments high and odd segments low
+Xp0  t0 vss   quietb quietb vss   gp0 gn0 vdd vss  tx_driver_pre
+Xp1  t0 quiet vdd    vdd    quiet gp1 gn1 vdd vss  tx_driver_pre
+Xp2  t1 vss   quietb quietb vss   gp2 gn2 vdd vss  tx_driver_pre
+Xp3  t1 quiet vdd    vdd    quiet gp3 gn3 vdd vss  tx_driver_pre
+Xp4  t2 vss   quietb quietb vss   gp4 gn4 vdd vss  tx_driver_pre
+Xp5  t2 quiet vdd    vdd    quiet gp5 gn5 vdd vss  tx_driver_pre
+Xp6  t3 vss   quietb quietb vss   gp6 gn6 vdd vss  tx_driver_pre
+Xp7  t3 quiet vdd    vdd    quiet gp7 gn7 vdd vss  tx_driver_pre
 
-* segments
-Xs0  x upoff0 upon0 dnen0 dnonb0 gpo0 gno0 gp0 gn0 pad vdd vss  tx_driver_seg
-Xs1  x upoff1 upon1 dnen1 dnonb1 gpo1 gno1 gp1 gn1 pad vdd vss  tx_driver_seg
-Xs2  x upoff2 upon2 dnen2 dnonb2 gpo2 gno2 gp2 gn2 pad vdd vss  tx_driver_seg
-Xs3  x upoff3 upon3 dnen3 dnonb3 gpo3 gno3 gp3 gn3 pad vdd vss  tx_driver_seg
-Xs4  x upoff4 upon4 dnen4 dnonb4 gpo4 gno4 gp4 gn4 pad vdd vss  tx_driver_seg
-Xs5  x upoff5 upon5 dnen5 dnonb5 gpo5 gno5 gp5 gn5 pad vdd vss  tx_driver_seg
-Xs6  x upoff6 upon6 dnen6 dnonb6 gpo6 gno6 gp6 gn6 pad vdd vss  tx_driver_seg
-Xs7  x upoff7 upon7 dnen7 dnonb7 gpo7 gno7 gp7 gn7 pad vdd vss  tx_driver_seg
-
-* The replica input drives ten pre-drivers, so two dummy first stages bring x
-* to the same fanout and hold the replica skew.
-Xd0  x vdd vss  tx_driver_dummy
-Xd1  x vdd vss  tx_driver_dummy
-
-* gate resistors
-* The segments turn on one after another through gate resistors stepped from
-* 2k to 16k. The stagger sets the pad edge, and it follows kr more than device
-* speed, which keeps the slow corners at 24 ps or slower and every corner under 30 ps.
-Rgp0  gpo0  gp0  {2000*kr}
-Rgn0  gno0  gn0  {2000*kr}
-Rgp1  gpo1  gp1  {4000*kr}
-Rgn1  gno1  gn1  {4000*kr}
-Rgp2  gpo2  gp2  {6000*kr}
-Rgn2  gno2  gn2  {6000*kr}
-Rgp3  gpo3  gp3  {8000*kr}
-Rgn3  gno3  gn3  {8000*kr}
-Rgp4  gpo4  gp4  {10000*kr}
-Rgn4  gno4  gn4  {10000*kr}
-Rgp5  gpo5  gp5  {12000*kr}
-Rgn5  gno5  gn5  {12000*kr}
-Rgp6  gpo6  gp6  {14000*kr}
-Rgn6  gno6  gn6  {14000*kr}
-Rgp7  gpo7  gp7  {16000*kr}
-Rgn7  gno7  gn7  {16000*kr}
+* output devices
+* seg switches a segment off at the sources of its output devices.
+Nue0     us0      segb0    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup0     up0      gp0      us0      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk0     up0      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde0     ds0      seg0     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn0     dn0      gn0      ds0      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk0     dn0      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue1     us1      segb1    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup1     up1      gp1      us1      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk1     up1      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde1     ds1      seg1     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn1     dn1      gn1      ds1      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk1     dn1      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue2     us2      segb2    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup2     up2      gp2      us2      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk2     up2      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde2     ds2      seg2     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn2     dn2      gn2      ds2      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk2     dn2      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue3     us3      segb3    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup3     up3      gp3      us3      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk3     up3      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde3     ds3      seg3     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn3     dn3      gn3      ds3      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk3     dn3      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue4     us4      segb4    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup4     up4      gp4      us4      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk4     up4      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde4     ds4      seg4     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn4     dn4      gn4      ds4      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk4     dn4      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue5     us5      segb5    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup5     up5      gp5      us5      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk5     up5      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde5     ds5      seg5     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn5     dn5      gn5      ds5      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk5     dn5      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue6     us6      segb6    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup6     up6      gp6      us6      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk6     up6      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde6     ds6      seg6     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn6     dn6      gn6      ds6      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk6     dn6      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+Nue7     us7      segb7    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup7     up7      gp7      us7      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
+Nuk7     up7      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
+Nde7     ds7      seg7     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn7     dn7      gn7      ds7      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
+Ndk7     dn7      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
+* The resistors carry 350 of each segment's 400 ohm, so the driver follows kr.
+Rup0     up0      pad      {350*kr}
+Rdn0     dn0      pad      {350*kr}
+Rup1     up1      pad      {350*kr}
+Rdn1     dn1      pad      {350*kr}
+Rup2     up2      pad      {350*kr}
+Rdn2     dn2      pad      {350*kr}
+Rup3     up3      pad      {350*kr}
+Rdn3     dn3      pad      {350*kr}
+Rup4     up4      pad      {350*kr}
+Rdn4     dn4      pad      {350*kr}
+Rup5     up5      pad      {350*kr}
+Rdn5     dn5      pad      {350*kr}
+Rup6     up6      pad      {350*kr}
+Rdn6     dn6      pad      {350*kr}
+Rup7     up7      pad      {350*kr}
+Rdn7     dn7      pad      {350*kr}
 
 * local wire load
 Cw_din     din     vss {0.15f*wire}
@@ -179,72 +184,67 @@ Cw_seg4    seg4    vss {0.15f*wire}
 Cw_seg5    seg5    vss {0.15f*wire}
 Cw_seg6    seg6    vss {0.15f*wire}
 Cw_seg7    seg7    vss {0.15f*wire}
+Cw_segb0   segb0   vss {0.15f*wire}
+Cw_segb1   segb1   vss {0.15f*wire}
+Cw_segb2   segb2   vss {0.15f*wire}
+Cw_segb3   segb3   vss {0.15f*wire}
+Cw_segb4   segb4   vss {0.15f*wire}
+Cw_segb5   segb5   vss {0.15f*wire}
+Cw_segb6   segb6   vss {0.15f*wire}
+Cw_segb7   segb7   vss {0.15f*wire}
 Cw_quiet   quiet   vss {0.15f*wire}
+Cw_quietb  quietb  vss {0.15f*wire}
 Cw_pad     pad     vss {0.15f*wire}
-Cw_x       x       vss {0.15f*wire}
-Cw_xi      xi      vss {0.15f*wire}
-Cw_upoff0  upoff0  vss {0.15f*wire}
-Cw_upoff1  upoff1  vss {0.15f*wire}
-Cw_upoff2  upoff2  vss {0.15f*wire}
-Cw_upoff3  upoff3  vss {0.15f*wire}
-Cw_upoff4  upoff4  vss {0.15f*wire}
-Cw_upoff5  upoff5  vss {0.15f*wire}
-Cw_upoff6  upoff6  vss {0.15f*wire}
-Cw_upoff7  upoff7  vss {0.15f*wire}
-Cw_upon0   upon0   vss {0.15f*wire}
-Cw_upon1   upon1   vss {0.15f*wire}
-Cw_upon2   upon2   vss {0.15f*wire}
-Cw_upon3   upon3   vss {0.15f*wire}
-Cw_upon4   upon4   vss {0.15f*wire}
-Cw_upon5   upon5   vss {0.15f*wire}
-Cw_upon6   upon6   vss {0.15f*wire}
-Cw_upon7   upon7   vss {0.15f*wire}
-Cw_dnen0   dnen0   vss {0.15f*wire}
-Cw_dnen1   dnen1   vss {0.15f*wire}
-Cw_dnen2   dnen2   vss {0.15f*wire}
-Cw_dnen3   dnen3   vss {0.15f*wire}
-Cw_dnen4   dnen4   vss {0.15f*wire}
-Cw_dnen5   dnen5   vss {0.15f*wire}
-Cw_dnen6   dnen6   vss {0.15f*wire}
-Cw_dnen7   dnen7   vss {0.15f*wire}
-Cw_dnonb0  dnonb0  vss {0.15f*wire}
-Cw_dnonb1  dnonb1  vss {0.15f*wire}
-Cw_dnonb2  dnonb2  vss {0.15f*wire}
-Cw_dnonb3  dnonb3  vss {0.15f*wire}
-Cw_dnonb4  dnonb4  vss {0.15f*wire}
-Cw_dnonb5  dnonb5  vss {0.15f*wire}
-Cw_dnonb6  dnonb6  vss {0.15f*wire}
-Cw_dnonb7  dnonb7  vss {0.15f*wire}
-Cw_gpo0  gpo0  vss {0.15f*wire}
-Cw_gpo1  gpo1  vss {0.15f*wire}
-Cw_gpo2  gpo2  vss {0.15f*wire}
-Cw_gpo3  gpo3  vss {0.15f*wire}
-Cw_gpo4  gpo4  vss {0.15f*wire}
-Cw_gpo5  gpo5  vss {0.15f*wire}
-Cw_gpo6  gpo6  vss {0.15f*wire}
-Cw_gpo7  gpo7  vss {0.15f*wire}
-Cw_gno0  gno0  vss {0.15f*wire}
-Cw_gno1  gno1  vss {0.15f*wire}
-Cw_gno2  gno2  vss {0.15f*wire}
-Cw_gno3  gno3  vss {0.15f*wire}
-Cw_gno4  gno4  vss {0.15f*wire}
-Cw_gno5  gno5  vss {0.15f*wire}
-Cw_gno6  gno6  vss {0.15f*wire}
-Cw_gno7  gno7  vss {0.15f*wire}
-Cw_gp0  gp0  vss {0.15f*wire}
-Cw_gp1  gp1  vss {0.15f*wire}
-Cw_gp2  gp2  vss {0.15f*wire}
-Cw_gp3  gp3  vss {0.15f*wire}
-Cw_gp4  gp4  vss {0.15f*wire}
-Cw_gp5  gp5  vss {0.15f*wire}
-Cw_gp6  gp6  vss {0.15f*wire}
-Cw_gp7  gp7  vss {0.15f*wire}
-Cw_gn0  gn0  vss {0.15f*wire}
-Cw_gn1  gn1  vss {0.15f*wire}
-Cw_gn2  gn2  vss {0.15f*wire}
-Cw_gn3  gn3  vss {0.15f*wire}
-Cw_gn4  gn4  vss {0.15f*wire}
-Cw_gn5  gn5  vss {0.15f*wire}
-Cw_gn6  gn6  vss {0.15f*wire}
-Cw_gn7  gn7  vss {0.15f*wire}
+Cw_t0      t0      vss {0.15f*wire}
+Cw_t1      t1      vss {0.15f*wire}
+Cw_t2      t2      vss {0.15f*wire}
+Cw_t3      t3      vss {0.15f*wire}
+Cw_gp0     gp0     vss {0.15f*wire}
+Cw_gp1     gp1     vss {0.15f*wire}
+Cw_gp2     gp2     vss {0.15f*wire}
+Cw_gp3     gp3     vss {0.15f*wire}
+Cw_gp4     gp4     vss {0.15f*wire}
+Cw_gp5     gp5     vss {0.15f*wire}
+Cw_gp6     gp6     vss {0.15f*wire}
+Cw_gp7     gp7     vss {0.15f*wire}
+Cw_gn0     gn0     vss {0.15f*wire}
+Cw_gn1     gn1     vss {0.15f*wire}
+Cw_gn2     gn2     vss {0.15f*wire}
+Cw_gn3     gn3     vss {0.15f*wire}
+Cw_gn4     gn4     vss {0.15f*wire}
+Cw_gn5     gn5     vss {0.15f*wire}
+Cw_gn6     gn6     vss {0.15f*wire}
+Cw_gn7     gn7     vss {0.15f*wire}
+Cw_us0     us0     vss {0.15f*wire}
+Cw_up0     up0     vss {0.15f*wire}
+Cw_ds0     ds0     vss {0.15f*wire}
+Cw_dn0     dn0     vss {0.15f*wire}
+Cw_us1     us1     vss {0.15f*wire}
+Cw_up1     up1     vss {0.15f*wire}
+Cw_ds1     ds1     vss {0.15f*wire}
+Cw_dn1     dn1     vss {0.15f*wire}
+Cw_us2     us2     vss {0.15f*wire}
+Cw_up2     up2     vss {0.15f*wire}
+Cw_ds2     ds2     vss {0.15f*wire}
+Cw_dn2     dn2     vss {0.15f*wire}
+Cw_us3     us3     vss {0.15f*wire}
+Cw_up3     up3     vss {0.15f*wire}
+Cw_ds3     ds3     vss {0.15f*wire}
+Cw_dn3     dn3     vss {0.15f*wire}
+Cw_us4     us4     vss {0.15f*wire}
+Cw_up4     up4     vss {0.15f*wire}
+Cw_ds4     ds4     vss {0.15f*wire}
+Cw_dn4     dn4     vss {0.15f*wire}
+Cw_us5     us5     vss {0.15f*wire}
+Cw_up5     up5     vss {0.15f*wire}
+Cw_ds5     ds5     vss {0.15f*wire}
+Cw_dn5     dn5     vss {0.15f*wire}
+Cw_us6     us6     vss {0.15f*wire}
+Cw_up6     up6     vss {0.15f*wire}
+Cw_ds6     ds6     vss {0.15f*wire}
+Cw_dn6     dn6     vss {0.15f*wire}
+Cw_us7     us7     vss {0.15f*wire}
+Cw_up7     up7     vss {0.15f*wire}
+Cw_ds7     ds7     vss {0.15f*wire}
+Cw_dn7     dn7     vss {0.15f*wire}
 .ends tx_driver

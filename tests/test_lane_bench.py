@@ -123,6 +123,36 @@ def test_recover_counts_planted_errors():
     assert found["lag"] == 5
 
 
+def own_echo(edge, skew, tau=None, vdd=0.7):
+    """Pad and inverted replica of our own bits, the replica skew later."""
+    sent = measure.prbs7(200, 0x7F)
+    time, wave = nrz(sent[9:], 100e-12, edge=edge, step=0.25e-12)
+    late = np.interp(time - skew, time, wave)
+    if tau is not None:
+        # A single pole behind the ramp leaves a slow tail on every edge
+        step = time[1] - time[0]
+        share = step / tau
+        for index in range(1, wave.size):
+            wave[index] = wave[index - 1] + share * (wave[index] - wave[index - 1])
+    return time, {"v(pad)": vdd / 2 + wave, "v(xlane.rep)": vdd / 2 - late}, sent
+
+
+def test_pad_figures_read_edge_settling_and_skew():
+    time, wave, sent = own_echo(edge=15e-12, skew=2e-12)
+    found = lane.pad_figures(time, wave, (100e-12 + 10 * UI, 40), sent, 0.7)
+    assert found["pad_swing"] == pytest.approx(0.2, rel=1e-3)
+    assert found["replica_skew"] == pytest.approx(2e-12, abs=0.05e-12)
+    # A 15 ps linear edge: 20-80% in 9 ps, within 5% 6.75 ps after the 50% point
+    assert found["pad_edge"] == pytest.approx(9e-12, abs=0.05e-12)
+    assert found["pad_settle"] == pytest.approx(6.75e-12, abs=0.05e-12)
+
+
+def test_pad_figures_fail_on_an_edge_that_does_not_settle():
+    time, wave, sent = own_echo(edge=15e-12, skew=0.0, tau=35e-12)
+    with pytest.raises(lane.BenchError, match="settled"):
+        lane.pad_figures(time, wave, (100e-12 + 10 * UI, 40), sent, 0.7)
+
+
 def test_recover_fails_without_enough_bits():
     sent = measure.prbs7(200, 0x35)
     time, wave = nrz(sent, 100e-12)

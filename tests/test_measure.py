@@ -342,3 +342,91 @@ def test_pullup_charge_bad_input():
         measure.pullup_charge(time, source, current, 0.1e-9, 2e-9)
     with pytest.raises(ValueError):
         measure.pullup_charge(time, None, current, 0.1e-9, 0.9e-9)
+
+
+# ============================================================================
+# Edge timing
+# ============================================================================
+
+def ramp_edge(rising, start=20e-12, length=10e-12, low=0.2, high=0.5):
+    time = np.linspace(0.0, 100e-12, 20001)
+    share = np.clip((time - start) / length, 0.0, 1.0)
+    return time, (low + (high - low) * share) if rising else (high - (high - low) * share)
+
+
+def rc_edge(rising, tau, start=20e-12, low=0.2, high=0.5):
+    time = np.linspace(0.0, 150e-12, 30001)
+    share = np.where(time < start, 0.0, 1.0 - np.exp(-(time - start) / tau))
+    return time, (low + (high - low) * share) if rising else (high - (high - low) * share)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_timing_of_a_ramp(rising):
+    time, wave = ramp_edge(rising)
+    found = measure.edge_timing(time, wave, 0.0, 100e-12, rising)
+    assert found["t20_80"] == pytest.approx(6e-12, rel=1e-3)
+    assert found["settle"] == pytest.approx(4.5e-12, rel=1e-3)
+    assert found["t50"] == pytest.approx(25e-12, rel=1e-3)
+    assert found["swing"] == pytest.approx(0.3 if rising else -0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_timing_of_a_single_pole(rising):
+    tau = 6e-12
+    time, wave = rc_edge(rising, tau)
+    found = measure.edge_timing(time, wave, 0.0, 150e-12, rising)
+    assert found["t20_80"] == pytest.approx(tau * np.log(4.0), rel=2e-3)
+    assert found["settle"] == pytest.approx(tau * np.log(10.0), rel=2e-3)
+
+
+@pytest.mark.parametrize("taus", [(8e-12, 4e-12), (4e-12, 8e-12)])
+def test_edge_timing_reads_each_edge_in_its_own_window(taus):
+    time = np.linspace(0.0, 400e-12, 40001)
+    up = np.where(time < 50e-12, 0.0, 1.0 - np.exp(-(time - 50e-12) / taus[0]))
+    down = np.where(time < 250e-12, 0.0, 1.0 - np.exp(-(time - 250e-12) / taus[1]))
+    wave = 0.2 + 0.3 * (up - down)
+    rise = measure.edge_timing(time, wave, 0.0, 200e-12, True)
+    fall = measure.edge_timing(time, wave, 200e-12, 400e-12, False)
+    assert rise["settle"] == pytest.approx(taus[0] * np.log(10.0), rel=5e-3)
+    assert fall["settle"] == pytest.approx(taus[1] * np.log(10.0), rel=5e-3)
+    assert fall["t50"] - rise["t50"] == pytest.approx(200e-12 + (taus[1] - taus[0]) * np.log(2.0), rel=1e-3)
+
+
+def test_edge_timing_counts_a_late_tail():
+    time, wave = ramp_edge(True)
+    tail = np.where(time > 40e-12, 0.03 * np.exp(-(time - 40e-12) / 10e-12), 0.0)
+    found = measure.edge_timing(time, wave - tail, 0.0, 100e-12, True)
+    # 0.03 V of 0.3 V is 10%, so the tail stays outside the 5% band until ln 2 tau
+    assert found["settle"] == pytest.approx(40e-12 + 10e-12 * np.log(2.0) - 25e-12, rel=1e-3)
+
+
+def test_edge_timing_rejects_the_other_polarity():
+    time, wave = ramp_edge(False)
+    with pytest.raises(ValueError, match="rising edge"):
+        measure.edge_timing(time, wave, 0.0, 100e-12, True)
+
+
+def test_edge_timing_rejects_an_unsettled_window():
+    time, wave = rc_edge(True, 6e-12)
+    with pytest.raises(ValueError, match="settled"):
+        measure.edge_timing(time, wave, 0.0, 30e-12, True)
+
+
+@pytest.mark.parametrize("change", ["missing", "flat", "nan", "short", "band", "outside"])
+def test_edge_timing_bad_input(change):
+    time, wave = ramp_edge(True)
+    args = dict(time=time, wave=wave, t0=0.0, t1=100e-12, rising=True)
+    if change == "missing":
+        args["wave"] = None
+    elif change == "flat":
+        args["wave"] = np.full(time.size, 0.35)
+    elif change == "nan":
+        args["wave"] = np.where(time > 50e-12, np.nan, wave)
+    elif change == "short":
+        args["wave"] = wave[:-5]
+    elif change == "band":
+        args["band"] = 0.5
+    else:
+        args["t1"] = 200e-12
+    with pytest.raises(ValueError):
+        measure.edge_timing(**args)

@@ -410,8 +410,8 @@ def grid_fit(instants):
 def pad_figures(time, wave, window, own, vdd):
     """Figures measured on our own pad and replica while the far end is quiet."""
     first, bits = window
-    _, pad_eye, pad_first, pad_known = recover(time, wave["v(pad)"], vdd / 2, own, first,
-                                               bits, least=bits - 8)
+    pad_found, pad_eye, pad_first, pad_known = recover(time, wave["v(pad)"], vdd / 2, own, first,
+                                                       bits, least=bits - 8)
     centres = pad_first + (np.arange(len(pad_known)) + pad_eye["best_phase_ui"]) * UI
     pad_values = np.interp(centres, time, wave["v(pad)"])
     swing = pad_values[pad_known == 1].mean() - pad_values[pad_known == 0].mean()
@@ -426,7 +426,35 @@ def pad_figures(time, wave, window, own, vdd):
             raise BenchError("no edges at the pad or the replica in the echo window")
         nearest = np.array([rep_edges[np.argmin(abs(rep_edges - edge))] - edge for edge in pad_edges])
         skews.append(float(np.median(nearest)))
-    return {"pad_swing": swing, "replica_skew": max(skews, key=abs)}
+
+    # Own edge shape on edges between runs of two bits or more. Bit k was
+    # sampled without error at pad_first + (k + phase) UI, so a VDD/2 crossing
+    # between two sampling instants belongs to the boundary before the later bit.
+    shapes = {True: [], False: []}
+    found = [(float(edge), rising) for rising in (True, False)
+             for edge in crossings(time[inside], wave["v(pad)"][inside], vdd / 2, rising)]
+    for edge, rising in found:
+        boundary = int(np.ceil((edge - pad_first) / UI - pad_found["phase"]))
+        if not 2 <= boundary <= len(pad_known) - 2:
+            continue
+        if bool(pad_known[boundary]) != rising or pad_known[boundary - 1] == pad_known[boundary]:
+            raise BenchError(f"the pad crossing at {edge:.4e} s does not match our bits")
+        if pad_known[boundary - 2] != pad_known[boundary - 1] or pad_known[boundary + 1] != pad_known[boundary]:
+            continue
+        run = 2
+        while boundary + run < len(pad_known) and pad_known[boundary + run] == pad_known[boundary]:
+            run += 1
+        try:
+            shapes[rising].append(measure.edge_timing(time, wave["v(pad)"], edge - UI / 2,
+                                                      edge + (run - 0.5) * UI, rising))
+        except ValueError as error:
+            raise BenchError(f"pad edge at {edge:.4e} s: {error}") from error
+    if not shapes[True] or not shapes[False]:
+        raise BenchError("the echo window holds no isolated pad edge of one polarity")
+    return {"pad_swing": swing, "replica_skew": max(skews, key=abs),
+            "pad_edge": max(float(np.median([shape["t20_80"] for shape in shapes[rising]]))
+                            for rising in (True, False)),
+            "pad_settle": max(shape["settle"] for rising in (True, False) for shape in shapes[rising])}
 
 
 def analyse(wave, plan, vdd):
@@ -540,6 +568,8 @@ def join(results, sub_gain, plan_list):
         ("pad_swing_mv", echo["pad_swing"] * 1e3),
         ("sub_cm_v", echo["sub_cm"]),
         ("replica_skew_ps", echo["replica_skew"] * 1e12),
+        ("pad_edge_20_80_ps", echo["pad_edge"] * 1e12),
+        ("pad_settle_ps", echo["pad_settle"] * 1e12),
         ("eye_height_mv", eye_shape["height"] * 1e3),
         ("eye_width_ui", eye_shape["width_ui"]),
         ("sampling_margin_ps", measure.sampling_margin_ps(eye_shape, 0.5, UI)),
