@@ -5,27 +5,27 @@
 * ----------------------------------------------------------------------------
 * Tap chain
 * ----------------------------------------------------------------------------
-* Two segments hang on each tap, and each tap is two inverters after
-* the one before it, so the pad edge is spread by FinFET delay alone.
+* Two segments hang on each tap and each tap is two inverters after the
+* one before it, so FinFET delay alone spreads the pad edge.
 .subckt tx_driver_chain in t0 t1 t2 t3 vdd vss
-Nin_p    x1       in       vdd      vdd  pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ input load, same on din and dinb
+Nin_p    x1       in       vdd      vdd  pmos_lvt l=21n nfin=9 asej=8.019e-15 adej=8.019e-15 psej=309n pdej=309n  $ 9:4 evens rise and fall over corners
 Nin_n    x1       in       vss      vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ input load, same on din and dinb
-Nx_p     x2       x1       vdd      vdd  pmos_lvt l=21n nfin=18 asej=1.604e-14 adej=1.604e-14 psej=552n pdej=552n  $ taper to the first tap
-Nx_n     x2       x1       vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ taper to the first tap
-Nt0_p    t0       x2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
-Nt0_n    t0       x2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
-Nm1_p    m1       t0       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ sets half the tap step
-Nm1_n    m1       t0       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ sets half the tap step
-Nt1_p    t1       m1       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
-Nt1_n    t1       m1       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
-Nm2_p    m2       t1       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ sets half the tap step
-Nm2_n    m2       t1       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ sets half the tap step
-Nt2_p    t2       m2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
-Nt2_n    t2       m2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
-Nm3_p    m3       t2       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ sets half the tap step
-Nm3_n    m3       t2       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ sets half the tap step
-Nt3_p    t3       m3       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ drives two pre-drivers and the next stage
-Nt3_n    t3       m3       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ drives two pre-drivers and the next stage
+Nx_p     x2       x1       vdd      vdd  pmos_lvt l=21n nfin=30 asej=2.673e-14 adej=2.673e-14 psej=876n pdej=876n  $ taper to the tap driver
+Nx_n     x2       x1       vss      vss  nmos_lvt l=21n nfin=20 asej=1.782e-14 adej=1.782e-14 psej=606n pdej=606n  $ taper to the tap driver
+Nt0_p    t0       x2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
+Nt0_n    t0       x2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
+Nm1_p    m1       t0       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ with Nt, a tap step of 8 ps at tt
+Nm1_n    m1       t0       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ with Nt, a tap step of 8 ps at tt
+Nt1_p    t1       m1       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
+Nt1_n    t1       m1       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
+Nm2_p    m2       t1       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ with Nt, a tap step of 8 ps at tt
+Nm2_n    m2       t1       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ with Nt, a tap step of 8 ps at tt
+Nt2_p    t2       m2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
+Nt2_n    t2       m2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
+Nm3_p    m3       t2       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ with Nt, a tap step of 8 ps at tt
+Nm3_n    m3       t2       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ with Nt, a tap step of 8 ps at tt
+Nt3_p    t3       m3       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
+Nt3_n    t3       m3       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
 
 Cw_x1  x1  vss {0.15f*wire}
 Cw_x2  x2  vss {0.15f*wire}
@@ -38,27 +38,26 @@ Cw_m3  m3  vss {0.15f*wire}
 * Segment pre-driver
 * ----------------------------------------------------------------------------
 * The tap carries inverted data. a = oai21(tap, pblk, fub) and
-* b = aoi21(tap, nok, fdn) follow the data when the static inputs
-* are at their data levels, and the final inverters drive the
-* output gates. Every segment and every replica leg uses this cell.
+* b = aoi21(tap, nok, fdn) follow it at the data levels of the static
+* inputs, and quiet forces them through pblk, fub, nok and fdn.
 .subckt tx_driver_pre tap pblk fub nok fdn gp gn vdd vss
-Na_p1    a_s      pblk     vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
-Na_p2    a        tap      a_s      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
-Na_p3    a        fub      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ forces a high
-Na_n1    a        tap      a_n      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
-Na_n2    a        pblk     a_n      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ holds a low with the pull-up blocked
-Na_n3    a_n      fub      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
-Nb_n1    b        tap      b_s      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
-Nb_n2    b_s      nok      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, as strong as one inverter
-Nb_n3    b        fdn      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ forces b low
-Nb_p1    b_p      tap      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
-Nb_p2    b_p      nok      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ holds b high with the pull-down blocked
-Nb_p3    b        fdn      b_p      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, as strong as one inverter
+Na_p1    a_s      pblk     vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, drives the final inverter
+Na_p2    a        tap      a_s      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, drives the final inverter
+Na_p3    a        fub      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ quiet forcing
+Na_n1    a        tap      a_n      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, drives the final inverter
+Na_n2    a        pblk     a_n      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ quiet forcing
+Na_n3    a_n      fub      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, drives the final inverter
+Nb_n1    b        tap      b_s      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, drives the final inverter
+Nb_n2    b_s      nok      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ stack of two, drives the final inverter
+Nb_n3    b        fdn      vss      vss  nmos_lvt l=21n nfin=12 asej=1.069e-14 adej=1.069e-14 psej=390n pdej=390n  $ quiet forcing
+Nb_p1    b_p      tap      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, drives the final inverter
+Nb_p2    b_p      nok      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ quiet forcing
+Nb_p3    b        fdn      b_p      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, drives the final inverter
 
-Ngp_p    gp       a        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output PMOS turn-off
-Ngp_n    gp       a        vss      vss  nmos_lvt l=21n nfin=36 asej=3.208e-14 adej=3.208e-14 psej=1038n pdej=1038n  $ output PMOS turn-on, pad rise
-Ngn_p    gn       b        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output NMOS turn-on, pad fall
-Ngn_n    gn       b        vss      vss  nmos_lvt l=21n nfin=24 asej=2.138e-14 adej=2.138e-14 psej=714n pdej=714n  $ output NMOS turn-off
+Ngp_p    gp       a        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output PMOS off, pad fall
+Ngp_n    gp       a        vss      vss  nmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ output PMOS on, sized with Ngn_n to even the edges
+Ngn_p    gn       b        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output NMOS on, pad fall
+Ngn_n    gn       b        vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ output NMOS off, sized with Ngp_n to even the edges
 
 Cw_a_s a_s vss {0.15f*wire}
 Cw_a_n a_n vss {0.15f*wire}
@@ -67,6 +66,28 @@ Cw_b_p b_p vss {0.15f*wire}
 Cw_a   a   vss {0.15f*wire}
 Cw_b   b   vss {0.15f*wire}
 .ends tx_driver_pre
+
+* ----------------------------------------------------------------------------
+* Segment output stage
+* ----------------------------------------------------------------------------
+* The resistors carry 350 of the segment's 400 ohm, so the driver's
+* resistance follows kr. The park devices stay off here and give the
+* drains the load of the replica's branches, which park with them.
+.subckt tx_driver_out gp gn en enb pad vdd vss
+Nue      us       enb      vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
+Nup      up       gp       us       vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ 40 ohm at tt with its enable
+Nuk      up       vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, about the stack's resistance
+Nde      ds       en       vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
+Ndn      dn       gn       ds       vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ 40 ohm at tt with its enable
+Ndk      dn       vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, about the stack's resistance
+Rup      up       pad      {350*kr}
+Rdn      dn       pad      {350*kr}
+
+Cw_us  us  vss {0.15f*wire}
+Cw_up  up  vss {0.15f*wire}
+Cw_ds  ds  vss {0.15f*wire}
+Cw_dn  dn  vss {0.15f*wire}
+.ends tx_driver_out
 
 * ----------------------------------------------------------------------------
 * Driver
@@ -96,7 +117,9 @@ Ns6_n    segb6    seg6     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 ade
 Ns7_p    segb7    seg7     vdd      vdd  pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 Ns7_n    segb7    seg7     vss      vss  nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static level
 
-* pre-drivers, quiet parks even segments high and odd segments low
+* pre-drivers
+* Quiet parks even segments high and odd segments low, 50 ohm to V_M
+* with every segment on. seg turns a segment off at its output sources.
 Xp0  t0 vss   quietb quietb vss   gp0 gn0 vdd vss  tx_driver_pre
 Xp1  t0 quiet vdd    vdd    quiet gp1 gn1 vdd vss  tx_driver_pre
 Xp2  t1 vss   quietb quietb vss   gp2 gn2 vdd vss  tx_driver_pre
@@ -106,73 +129,15 @@ Xp5  t2 quiet vdd    vdd    quiet gp5 gn5 vdd vss  tx_driver_pre
 Xp6  t3 vss   quietb quietb vss   gp6 gn6 vdd vss  tx_driver_pre
 Xp7  t3 quiet vdd    vdd    quiet gp7 gn7 vdd vss  tx_driver_pre
 
-* output devices
-* seg switches a segment off at the sources of its output devices.
-Nue0     us0      segb0    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup0     up0      gp0      us0      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk0     up0      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde0     ds0      seg0     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn0     dn0      gn0      ds0      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk0     dn0      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue1     us1      segb1    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup1     up1      gp1      us1      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk1     up1      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde1     ds1      seg1     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn1     dn1      gn1      ds1      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk1     dn1      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue2     us2      segb2    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup2     up2      gp2      us2      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk2     up2      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde2     ds2      seg2     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn2     dn2      gn2      ds2      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk2     dn2      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue3     us3      segb3    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup3     up3      gp3      us3      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk3     up3      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde3     ds3      seg3     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn3     dn3      gn3      ds3      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk3     dn3      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue4     us4      segb4    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup4     up4      gp4      us4      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk4     up4      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde4     ds4      seg4     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn4     dn4      gn4      ds4      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk4     dn4      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue5     us5      segb5    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup5     up5      gp5      us5      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk5     up5      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde5     ds5      seg5     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn5     dn5      gn5      ds5      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk5     dn5      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue6     us6      segb6    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup6     up6      gp6      us6      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk6     up6      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde6     ds6      seg6     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn6     dn6      gn6      ds6      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk6     dn6      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-Nue7     us7      segb7    vdd      vdd  pmos_lvt l=21n nfin=768 asej=6.843e-13 adej=6.843e-13 psej=20802n pdej=20802n  $ enable, a quarter of the data device's resistance
-Nup7     up7      gp7      us7      vdd  pmos_lvt l=21n nfin=192 asej=1.711e-13 adej=1.711e-13 psej=5250n pdej=5250n  $ data device, 40 ohm at tt with its enable
-Nuk7     up7      vdd      vdd      vdd  pmos_lvt l=21n nfin=144 asej=1.283e-13 adej=1.283e-13 psej=3954n pdej=3954n  $ park, as strong as the stack
-Nde7     ds7      seg7     vss      vss  nmos_lvt l=21n nfin=512 asej=4.562e-13 adej=4.562e-13 psej=13890n pdej=13890n  $ enable, a quarter of the data device's resistance
-Ndn7     dn7      gn7      ds7      vss  nmos_lvt l=21n nfin=128 asej=1.14e-13 adej=1.14e-13 psej=3522n pdej=3522n  $ data device, 40 ohm at tt with its enable
-Ndk7     dn7      vss      vss      vss  nmos_lvt l=21n nfin=96 asej=8.554e-14 adej=8.554e-14 psej=2658n pdej=2658n  $ park, as strong as the stack
-* The resistors carry 350 of each segment's 400 ohm, so the driver follows kr.
-Rup0     up0      pad      {350*kr}
-Rdn0     dn0      pad      {350*kr}
-Rup1     up1      pad      {350*kr}
-Rdn1     dn1      pad      {350*kr}
-Rup2     up2      pad      {350*kr}
-Rdn2     dn2      pad      {350*kr}
-Rup3     up3      pad      {350*kr}
-Rdn3     dn3      pad      {350*kr}
-Rup4     up4      pad      {350*kr}
-Rdn4     dn4      pad      {350*kr}
-Rup5     up5      pad      {350*kr}
-Rdn5     dn5      pad      {350*kr}
-Rup6     up6      pad      {350*kr}
-Rdn6     dn6      pad      {350*kr}
-Rup7     up7      pad      {350*kr}
-Rdn7     dn7      pad      {350*kr}
+* output stages
+Xo0  gp0 gn0 seg0 segb0 pad vdd vss  tx_driver_out
+Xo1  gp1 gn1 seg1 segb1 pad vdd vss  tx_driver_out
+Xo2  gp2 gn2 seg2 segb2 pad vdd vss  tx_driver_out
+Xo3  gp3 gn3 seg3 segb3 pad vdd vss  tx_driver_out
+Xo4  gp4 gn4 seg4 segb4 pad vdd vss  tx_driver_out
+Xo5  gp5 gn5 seg5 segb5 pad vdd vss  tx_driver_out
+Xo6  gp6 gn6 seg6 segb6 pad vdd vss  tx_driver_out
+Xo7  gp7 gn7 seg7 segb7 pad vdd vss  tx_driver_out
 
 * local wire load
 Cw_din     din     vss {0.15f*wire}
@@ -215,36 +180,4 @@ Cw_gn4     gn4     vss {0.15f*wire}
 Cw_gn5     gn5     vss {0.15f*wire}
 Cw_gn6     gn6     vss {0.15f*wire}
 Cw_gn7     gn7     vss {0.15f*wire}
-Cw_us0     us0     vss {0.15f*wire}
-Cw_up0     up0     vss {0.15f*wire}
-Cw_ds0     ds0     vss {0.15f*wire}
-Cw_dn0     dn0     vss {0.15f*wire}
-Cw_us1     us1     vss {0.15f*wire}
-Cw_up1     up1     vss {0.15f*wire}
-Cw_ds1     ds1     vss {0.15f*wire}
-Cw_dn1     dn1     vss {0.15f*wire}
-Cw_us2     us2     vss {0.15f*wire}
-Cw_up2     up2     vss {0.15f*wire}
-Cw_ds2     ds2     vss {0.15f*wire}
-Cw_dn2     dn2     vss {0.15f*wire}
-Cw_us3     us3     vss {0.15f*wire}
-Cw_up3     up3     vss {0.15f*wire}
-Cw_ds3     ds3     vss {0.15f*wire}
-Cw_dn3     dn3     vss {0.15f*wire}
-Cw_us4     us4     vss {0.15f*wire}
-Cw_up4     up4     vss {0.15f*wire}
-Cw_ds4     ds4     vss {0.15f*wire}
-Cw_dn4     dn4     vss {0.15f*wire}
-Cw_us5     us5     vss {0.15f*wire}
-Cw_up5     up5     vss {0.15f*wire}
-Cw_ds5     ds5     vss {0.15f*wire}
-Cw_dn5     dn5     vss {0.15f*wire}
-Cw_us6     us6     vss {0.15f*wire}
-Cw_up6     up6     vss {0.15f*wire}
-Cw_ds6     ds6     vss {0.15f*wire}
-Cw_dn6     dn6     vss {0.15f*wire}
-Cw_us7     us7     vss {0.15f*wire}
-Cw_up7     up7     vss {0.15f*wire}
-Cw_ds7     ds7     vss {0.15f*wire}
-Cw_dn7     dn7     vss {0.15f*wire}
 .ends tx_driver
