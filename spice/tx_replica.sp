@@ -10,20 +10,20 @@
 .subckt tx_replica_chain in t0 t1 t2 t3 vdd vss
 Nin_p    x1       in       vdd      vdd  pmos_lvt l=21n nfin=9 asej=8.019e-15 adej=8.019e-15 psej=309n pdej=309n  $ 9:4 evens rise and fall over corners
 Nin_n    x1       in       vss      vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ input load, same on din and dinb
-Nx_p     x2       x1       vdd      vdd  pmos_lvt l=21n nfin=30 asej=2.673e-14 adej=2.673e-14 psej=876n pdej=876n  $ taper to the tap driver
-Nx_n     x2       x1       vss      vss  nmos_lvt l=21n nfin=20 asej=1.782e-14 adej=1.782e-14 psej=606n pdej=606n  $ taper to the tap driver
+Nx_p     x2       x1       vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ taper to the tap driver
+Nx_n     x2       x1       vss      vss  nmos_lvt l=21n nfin=19 asej=1.693e-14 adej=1.693e-14 psej=579n pdej=579n  $ taper to the tap driver
 Nt0_p    t0       x2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
 Nt0_n    t0       x2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
-Nm1_p    m1       t0       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ with Nt, a tap step of 8 ps at tt
-Nm1_n    m1       t0       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ with Nt, a tap step of 8 ps at tt
+Nm1_p    m1       t0       vdd      vdd  pmos_lvt l=21n nfin=20 asej=1.782e-14 adej=1.782e-14 psej=606n pdej=606n  $ with Nt, sets the tap step
+Nm1_n    m1       t0       vss      vss  nmos_lvt l=21n nfin=13 asej=1.158e-14 adej=1.158e-14 psej=417n pdej=417n  $ with Nt, sets the tap step
 Nt1_p    t1       m1       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
 Nt1_n    t1       m1       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
-Nm2_p    m2       t1       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ with Nt, a tap step of 8 ps at tt
-Nm2_n    m2       t1       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ with Nt, a tap step of 8 ps at tt
+Nm2_p    m2       t1       vdd      vdd  pmos_lvt l=21n nfin=20 asej=1.782e-14 adej=1.782e-14 psej=606n pdej=606n  $ with Nt, sets the tap step
+Nm2_n    m2       t1       vss      vss  nmos_lvt l=21n nfin=13 asej=1.158e-14 adej=1.158e-14 psej=417n pdej=417n  $ with Nt, sets the tap step
 Nt2_p    t2       m2       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
 Nt2_n    t2       m2       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
-Nm3_p    m3       t2       vdd      vdd  pmos_lvt l=21n nfin=26 asej=2.317e-14 adej=2.317e-14 psej=768n pdej=768n  $ with Nt, a tap step of 8 ps at tt
-Nm3_n    m3       t2       vss      vss  nmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ with Nt, a tap step of 8 ps at tt
+Nm3_p    m3       t2       vdd      vdd  pmos_lvt l=21n nfin=20 asej=1.782e-14 adej=1.782e-14 psej=606n pdej=606n  $ with Nt, sets the tap step
+Nm3_n    m3       t2       vss      vss  nmos_lvt l=21n nfin=13 asej=1.158e-14 adej=1.158e-14 psej=417n pdej=417n  $ with Nt, sets the tap step
 Nt3_p    t3       m3       vdd      vdd  pmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ two pre-drivers and the next stage
 Nt3_n    t3       m3       vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ two pre-drivers and the next stage
 
@@ -55,9 +55,9 @@ Nb_p2    b_p      nok      vdd      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 a
 Nb_p3    b        fdn      b_p      vdd  pmos_lvt l=21n nfin=16 asej=1.426e-14 adej=1.426e-14 psej=498n pdej=498n  $ stack of two, drives the final inverter
 
 Ngp_p    gp       a        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output PMOS off, pad fall
-Ngp_n    gp       a        vss      vss  nmos_lvt l=21n nfin=48 asej=4.277e-14 adej=4.277e-14 psej=1362n pdej=1362n  $ output PMOS on, sized with Ngn_n to even the edges
-Ngn_p    gn       b        vdd      vdd  pmos_lvt l=21n nfin=28 asej=2.495e-14 adej=2.495e-14 psej=822n pdej=822n  $ output NMOS on, pad fall
-Ngn_n    gn       b        vss      vss  nmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ output NMOS off, sized with Ngp_n to even the edges
+Ngp_n    gp       a        vss      vss  nmos_lvt l=21n nfin=34 asej=3.029e-14 adej=3.029e-14 psej=984n pdej=984n  $ output PMOS on, sized with Ngn_n to even the edges
+Ngn_p    gn       b        vdd      vdd  pmos_lvt l=21n nfin=32 asej=2.851e-14 adej=2.851e-14 psej=930n pdej=930n  $ output NMOS on, pad fall
+Ngn_n    gn       b        vss      vss  nmos_lvt l=21n nfin=44 asej=3.92e-14 adej=3.92e-14 psej=1254n pdej=1254n  $ output NMOS off, sized with Ngp_n to even the edges
 
 Cw_a_s a_s vss {0.15f*wire}
 Cw_a_n a_n vss {0.15f*wire}
