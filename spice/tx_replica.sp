@@ -5,8 +5,7 @@
 * ----------------------------------------------------------------------------
 * Tap chain
 * ----------------------------------------------------------------------------
-* Two segments hang on each tap and each tap is two inverters after the
-* one before it, so FinFET delay alone spreads the pad edge.
+* A copy of the driver's chain, so each leg turns on with its segment.
 .subckt tx_replica_chain in t0 t1 t2 t3 vdd vss
 Nin_p    x1       in       vdd      vdd  pmos_lvt l=21n nfin=9 asej=8.019e-15 adej=8.019e-15 psej=309n pdej=309n  $ 9:4 evens rise and fall over corners
 Nin_n    x1       in       vss      vss  nmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ input load, same on din and dinb
