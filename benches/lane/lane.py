@@ -27,7 +27,7 @@ from fesduplex.extract import clock, code_nets, crossings, pulse, pwl, pwl_text 
 
 CODES = {
     "seg":  0xFF,
-    "rep":  34,
+    "rep":  32,
     "pk":   6,
     "dly":  15,
     "vose": 0,
