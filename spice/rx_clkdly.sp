@@ -7,38 +7,48 @@
 * ============================================================================
 
 .subckt rx_clkdly_stage a y vdd vss
-Np1      m      a      vdd    vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ light input, so a tap sees little load
-Nn1      m      a      vss    vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ light input, so a tap sees little load
+Np1      m      a      vdd    vdd  pmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ with Np2, about 12 ps a stage at ss_hot
+Nn1      m      a      vss    vss  nmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ with Np2, about 12 ps a stage at ss_hot
 Np2      y      m      vdd    vdd  pmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ drives the next stage and one mux leg
 Nn2      y      m      vss    vss  nmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the next stage and one mux leg
 Cw_m     m      vss    {0.15f*wire}
 .ends rx_clkdly_stage
 
 .subckt rx_clkdly_load a vdd vss
-Np       m      a      vdd    vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ input of a stage
-Nn       m      a      vss    vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ input of a stage
+Np       m      a      vdd    vdd  pmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ same load on t16 as on every other tap
+Nn       m      a      vss    vss  nmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same load on t16 as on every other tap
 Cw_m     m      vss    {0.15f*wire}
 .ends rx_clkdly_load
 
 * Tristate inverter, driving y while en is high
 .subckt rx_clkdly_mux a en enb y vdd vss
-Npa      pm     a      vdd    vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ slow bus edge for the interpolator
-Npe      y      enb    pm     vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same size as Npa
-Nne      y      en     nm     vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ same size as Nna
-Nna      nm     a      vss    vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ slow bus edge for the interpolator
+Npa      pm     a      vdd    vdd  pmos_slvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ bus swings fully inside half a period at ss_hot
+Npe      y      enb    pm     vdd  pmos_slvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ same size as Npa
+Nne      y      en     nm     vss  nmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ same size as Nna
+Nna      nm     a      vss    vss  nmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ bus swings fully inside half a period at ss_hot
 Cw_pm    pm     vss    {0.15f*wire}
 Cw_nm    nm     vss    {0.15f*wire}
 .ends rx_clkdly_mux
 
 * Tristate inverter, driving y while en is high
 .subckt rx_clkdly_mix a en enb y vdd vss
-Npa      pm     a      vdd    vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one eighth of the interpolator
+Npa      pm     a      vdd    vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one eighth; the slow edge keeps the steps even
 Npe      y      enb    pm     vdd  pmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same size as Npa
 Nne      y      en     nm     vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ same size as Nna
-Nna      nm     a      vss    vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one eighth of the interpolator
+Nna      nm     a      vss    vss  nmos_slvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ one eighth; the slow edge keeps the steps even
 Cw_pm    pm     vss    {0.15f*wire}
 Cw_nm    nm     vss    {0.15f*wire}
 .ends rx_clkdly_mix
+
+* Tristate inverter, driving y while en is high
+.subckt rx_clkdly_mixw a en enb y vdd vss
+Npa      pm     a      vdd    vdd  pmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ wider last unit evens out the steps
+Npe      y      enb    pm     vdd  pmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ same size as Npa
+Nne      y      en     nm     vss  nmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ same size as Nna
+Nna      nm     a      vss    vss  nmos_slvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ wider last unit evens out the steps
+Cw_pm    pm     vss    {0.15f*wire}
+Cw_nm    nm     vss    {0.15f*wire}
+.ends rx_clkdly_mixw
 
 * ============================================================================
 * Decode cells
@@ -48,6 +58,11 @@ Cw_nm    nm     vss    {0.15f*wire}
 Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static code
 Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static code
 .ends rx_clkdly_inv
+
+.subckt rx_clkdly_drv a y vdd vss
+Np       y      a      vdd    vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the enable gates of both paths
+Nn       y      a      vss    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the enable gates of both paths
+.ends rx_clkdly_drv
 
 .subckt rx_clkdly_nand2 a b y vdd vss
 Npa      y      a      vdd    vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ static code, least size
@@ -128,14 +143,14 @@ Cw_u     u      vss    {0.15f*wire}
 
 * Static codes only, so transmission gates may pass t or tb
 .subckt rx_clkdly_xor t tb c cb x xb vdd vss
-Nn1      x      cb     t      vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ x is t while c is low
-Np1      x      c      t      vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ x is t while c is low
-Nn2      x      c      tb     vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ x is tb while c is high
-Np2      x      cb     tb     vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ x is tb while c is high
-Nn3      xb     cb     tb     vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ complement of x
-Np3      xb     c      tb     vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ complement of x
-Nn4      xb     c      t      vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ complement of x
-Np4      xb     cb     t      vdd  pmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ complement of x
+Nn1      x      cb     t      vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Np1      x      c      t      vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Nn2      x      c      tb     vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Np2      x      cb     tb     vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Nn3      xb     cb     tb     vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Np3      xb     c      tb     vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Nn4      xb     c      t      vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
+Np4      xb     cb     t      vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ passes to the enable gates of both paths
 .ends rx_clkdly_xor
 
 * ============================================================================
@@ -212,12 +227,12 @@ Xio6     bo     x6     xb6    mix    vdd    vss  rx_clkdly_mix
 Xie6     be     xb6    x6     mix    vdd    vss  rx_clkdly_mix
 Xio7     bo     x7     xb7    mix    vdd    vss  rx_clkdly_mix
 Xie7     be     xb7    x7     mix    vdd    vss  rx_clkdly_mix
-Xio8     bo     x8     xb8    mix    vdd    vss  rx_clkdly_mix
-Xie8     be     xb8    x8     mix    vdd    vss  rx_clkdly_mix
+Xio8     bo     x8     xb8    mix    vdd    vss  rx_clkdly_mixw
+Xie8     be     xb8    x8     mix    vdd    vss  rx_clkdly_mixw
 
 * pre-driver
-Npp      pre    mix    vdd    vdd  pmos_slvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ fanout of about three into the driver
-Npn      pre    mix    vss    vss  nmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ fanout of about three into the driver
+Npp      pre    mix    vdd    vdd  pmos_slvt l=21n nfin=5 asej=4.455e-15 adej=4.455e-15 psej=201n pdej=201n  $ strong pull-up trims the cks duty
+Npn      pre    mix    vss    vss  nmos_slvt l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ strong pull-up trims the cks duty
 
 * wire load
 Cw_in    in     vss    {0.15f*wire}
@@ -268,14 +283,14 @@ Xso4     dlb4   dlb5   dly6   sob4   vdd    vss  rx_clkdly_nand3
 Xso5     dly4   dlb5   dly6   sob5   vdd    vss  rx_clkdly_nand3
 Xso6     dlb4   dly5   dly6   sob6   vdd    vss  rx_clkdly_nand3
 Xso7     dly4   dly5   dly6   sob7   vdd    vss  rx_clkdly_nand3
-Xsoi0    sob0   so0    vdd    vss  rx_clkdly_inv
-Xsoi1    sob1   so1    vdd    vss  rx_clkdly_inv
-Xsoi2    sob2   so2    vdd    vss  rx_clkdly_inv
-Xsoi3    sob3   so3    vdd    vss  rx_clkdly_inv
-Xsoi4    sob4   so4    vdd    vss  rx_clkdly_inv
-Xsoi5    sob5   so5    vdd    vss  rx_clkdly_inv
-Xsoi6    sob6   so6    vdd    vss  rx_clkdly_inv
-Xsoi7    sob7   so7    vdd    vss  rx_clkdly_inv
+Xsoi0    sob0   so0    vdd    vss  rx_clkdly_drv
+Xsoi1    sob1   so1    vdd    vss  rx_clkdly_drv
+Xsoi2    sob2   so2    vdd    vss  rx_clkdly_drv
+Xsoi3    sob3   so3    vdd    vss  rx_clkdly_drv
+Xsoi4    sob4   so4    vdd    vss  rx_clkdly_drv
+Xsoi5    sob5   so5    vdd    vss  rx_clkdly_drv
+Xsoi6    sob6   so6    vdd    vss  rx_clkdly_drv
+Xsoi7    sob7   so7    vdd    vss  rx_clkdly_drv
 
 * even bus select, tap 2e with e = o + dly3
 Xse0     dlb3   so0    seb0   vdd    vss  rx_clkdly_nand2
@@ -287,15 +302,15 @@ Xse5     dlb3   so5    dly3   so4    seb5   vdd    vss  rx_clkdly_aoi22
 Xse6     dlb3   so6    dly3   so5    seb6   vdd    vss  rx_clkdly_aoi22
 Xse7     dlb3   so7    dly3   so6    seb7   vdd    vss  rx_clkdly_aoi22
 Xse8     dly3   so7    seb8   vdd    vss  rx_clkdly_nand2
-Xsei0    seb0   se0    vdd    vss  rx_clkdly_inv
-Xsei1    seb1   se1    vdd    vss  rx_clkdly_inv
-Xsei2    seb2   se2    vdd    vss  rx_clkdly_inv
-Xsei3    seb3   se3    vdd    vss  rx_clkdly_inv
-Xsei4    seb4   se4    vdd    vss  rx_clkdly_inv
-Xsei5    seb5   se5    vdd    vss  rx_clkdly_inv
-Xsei6    seb6   se6    vdd    vss  rx_clkdly_inv
-Xsei7    seb7   se7    vdd    vss  rx_clkdly_inv
-Xsei8    seb8   se8    vdd    vss  rx_clkdly_inv
+Xsei0    seb0   se0    vdd    vss  rx_clkdly_drv
+Xsei1    seb1   se1    vdd    vss  rx_clkdly_drv
+Xsei2    seb2   se2    vdd    vss  rx_clkdly_drv
+Xsei3    seb3   se3    vdd    vss  rx_clkdly_drv
+Xsei4    seb4   se4    vdd    vss  rx_clkdly_drv
+Xsei5    seb5   se5    vdd    vss  rx_clkdly_drv
+Xsei6    seb6   se6    vdd    vss  rx_clkdly_drv
+Xsei7    seb7   se7    vdd    vss  rx_clkdly_drv
+Xsei8    seb8   se8    vdd    vss  rx_clkdly_drv
 
 * fine thermometer, tk high while dly0 to dly2 reach k
 Xth1     dly0   dly1   dly2   tb1    vdd    vss  rx_clkdly_nor3

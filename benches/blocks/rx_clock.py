@@ -22,8 +22,9 @@ T0            = 200e-12
 IREF          = 20e-6
 SETTLE_STOP   = 10e-9
 SETTLE_WINDOW = 2e-9
-SWEEP_LEAD    = 0.8e-9         # from the settled state to the first timed code
-CODE_HOLD     = 2              # periods a code in the sweep
+SWEEP_LEAD    = 1.5e-9         # from the settled state to the first timed code
+CODE_HOLD     = 3              # periods a code in the sweep, of which the last is timed
+COARSE_HOLD   = 5              # periods after a change of the coarse code
 MAX_STEP      = 2e-12
 WORKERS       = 2
 CHANNEL_OHMS  = 35             # about 260 mV a wire at the pads, as in the lane
@@ -177,15 +178,16 @@ def pad_crossings(data, rising=True):
     return crossings(data["time"], data["v(ckp)"] - data["v(ckn)"], 0.0, rising)
 
 
-def pad_to_rise(data, wave, level, start):
+def pad_to_rise(data, wave, level, start, stop):
     """Delay from the pad crossing to a rising edge, whole periods included."""
     time = data["time"]
     pads = pad_crossings(data)
     rises = crossings(time, data[wave], level, True)
     if pads.size == 0:
         raise BenchError("no pad crossing")
+    timed = rises[(rises > start) & (rises <= stop)]
     try:
-        folded = extract.folded_delay(window(rises, start), pads, PERIOD)
+        folded = extract.folded_delay(timed, pads, PERIOD)
     except extract.ExtractError as error:
         raise BenchError(f"{wave}: {error}") from error
 
@@ -261,8 +263,6 @@ def settle(corner, width, folder):
         "cksb_rise_spacing_error_ps": spacing * 1e12,
         "fwdclk_power_mw": mean_power(data, "i(vddf)", vdd, start) * 1e3,
         "clkdly_power_mw": mean_power(data, "i(vddd)", vdd, start) * 1e3,
-        "pad_to_ck8_ps": pad_to_rise(data, "v(ck8)", vdd / 2, start) * 1e12,
-        "pad_to_cks_dly0_ps": pad_to_rise(data, "v(cks)", vdd / 2, start) * 1e12,
     }
     end = time[-1] - PERIOD
     state = {}
@@ -276,11 +276,16 @@ def sweep_deck(corner, codes, width, folder, state):
     """Folded cks and cksb delays of consecutive codes in one run."""
     vdd = corners.corner(corner)["vdd"]
 
-    # Codes change a quarter period after the pad's rising crossing
-    first = T0 + np.ceil((SWEEP_LEAD - T0) / PERIOD) * PERIOD + PERIOD / 4
-    schedule = [(0.0, codes[0])] + [(first + index * CODE_HOLD * PERIOD, code)
-                                    for index, code in enumerate(codes[1:])]
-    stop = first + (len(codes) - 1) * CODE_HOLD * PERIOD + CODE_HOLD * PERIOD
+    # Codes change a quarter period after the pad's rising crossing. A change
+    # of the coarse code races in the select decode and can drop a bus for
+    # one edge, and the slow buses at ss_hot carry it over two more periods,
+    # so those codes are held longer before they are timed.
+    when = T0 + np.ceil((SWEEP_LEAD - T0) / PERIOD) * PERIOD + PERIOD / 4
+    schedule = [(0.0, codes[0])]
+    for code in codes[1:]:
+        schedule.append((when, code))
+        when += (COARSE_HOLD if code % 8 == 0 else CODE_HOLD) * PERIOD
+    stop = when
     data, cpu = simulate(corner, schedule, width, stop, folder, state)
     time = data["time"]
     rises = crossings(time, data["v(cks)"], vdd / 2, True)
@@ -296,28 +301,29 @@ def sweep_deck(corner, codes, width, folder, state):
                                              pads_b, PERIOD))
         except extract.ExtractError as error:
             raise BenchError(f"{folder}: {error}") from error
-    return cks, cksb, cpu
+
+    # Whole periods of the first code, which the run starts from the settled state
+    first_end = ends[0]
+    absolute = {name: pad_to_rise(data, f"v({name})", vdd / 2, first_end - PERIOD, first_end)
+                for name in ("ck8", "cks")}
+    return cks, cksb, absolute, cpu
 
 
-def sweep(corner, codes, width, folder, state, code0_delay, workers):
+def sweep(corner, codes, width, folder, state, workers):
     size = -(-len(codes) // workers)
     groups = [codes[index:index + size] for index in range(0, len(codes), size)]
     with ThreadPoolExecutor(workers) as pool:
         jobs = [pool.submit(sweep_deck, corner, group, width, Path(folder) / f"sweep{index}", state)
                 for index, group in enumerate(groups)]
         results = [job.result() for job in jobs]
-    folded = [value for cks, _, _ in results for value in cks]
-    folded_b = [value for _, cksb, _ in results for value in cksb]
-    cpu = sum(result[2] for result in results)
-
-    # The settle run gives the whole periods of the lowest code
-    first = folded[0] + round((code0_delay - folded[0]) / PERIOD) * PERIOD
-    if codes[0] == 0 and abs(first - code0_delay) > 1e-12:
-        raise BenchError(f"dly 0 is {first * 1e12:.2f} ps in the sweep and "
-                         f"{code0_delay * 1e12:.2f} ps in the settle run")
+    folded = [value for cks, _, _, _ in results for value in cks]
+    folded_b = [value for _, cksb, _, _ in results for value in cksb]
+    cpu = sum(result[3] for result in results)
+    absolute = results[0][2]
+    first = folded[0] + round((absolute["cks"] - folded[0]) / PERIOD) * PERIOD
     delays = extract.unfold(folded, first, PERIOD, 10e-12)
     skews = [((late - early + HALF) % PERIOD) - HALF for early, late in zip(folded, folded_b)]
-    return delays, skews, cpu
+    return delays, skews, absolute["ck8"], cpu
 
 
 # ============================================================================
@@ -363,9 +369,8 @@ def main():
     figures, state, cpu_settle = settle(args.corner, width, folder)
     for name, value in figures.items():
         print(f"{name} {value:.3f}", flush=True)
-    code0 = figures["pad_to_cks_dly0_ps"] * 1e-12
-    delays, skews, cpu_sweep = sweep(args.corner, codes, width, folder, state,
-                                     code0 if codes[0] == 0 else None, args.workers)
+    delays, skews, ck8, cpu_sweep = sweep(args.corner, codes, width, folder, state, args.workers)
+    print(f"pad_to_ck8_ps {ck8 * 1e12:.2f}")
     for code, delay in zip(codes, delays):
         print(f"pad_to_cks_ps[{code}] {delay * 1e12:.2f}")
 
@@ -381,7 +386,7 @@ def main():
     if codes != list(range(2 ** width)):
         print("partial sweep: limits not checked")
         return 0
-    corner_spread = spread(args.corner, code0)
+    corner_spread = spread(args.corner, delays[0])
     range_limit = TWO_UI + corner_spread
     print(f"corner_spread_ps {corner_spread * 1e12:.2f}")
     print(f"range_limit_ps {range_limit * 1e12:.2f}")
