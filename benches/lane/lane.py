@@ -25,11 +25,14 @@ from fesduplex.extract import clock, code_nets, crossings, pulse, pwl, pwl_text 
 # The command line runs with these unless --codes is given. They come from
 # block runs at tt (datasheet, section on fixed codes).
 
+# dly 73 puts cks rising 199.9 ps after the forwarded clock's pad crossing
+# at tt, which is the data centre at the pad plus 3 UI and about 12 ps for
+# the data path and the slicer aperture, as code 15 did on the six-bit line.
 CODES = {
     "seg":  0xFF,
     "rep":  34,
     "pk":   6,
-    "dly":  15,
+    "dly":  73,
     "vose": 0,
     "voso": 0,
 }
