@@ -160,6 +160,8 @@ Np4      xb     cb     t      vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.
 * 2e and the odd bus tap 2o+1, and eight interpolator units split between
 * them. A coarse step moves only the bus whose weight is zero, so no code
 * change jumps the delay and every step is an eighth of the same stage.
+* The decode is static, and a change of the coarse code races in it and can
+* drop the live bus for one edge, so a cks edge may be lost while dly moves.
 
 .subckt rx_clkdly_path in
 + se0 se1 se2 se3 se4 se5 se6 se7 se8
