@@ -22,7 +22,7 @@ T0            = 200e-12
 IREF          = 20e-6
 SETTLE_STOP   = 10e-9
 SETTLE_WINDOW = 2e-9
-SWEEP_LEAD    = 1.5e-9         # from the settled state to the first timed code
+SWEEP_LEAD    = 3e-9           # from the settled state to the first timed code
 CODE_HOLD     = 3              # periods a code in the sweep, of which the last is timed
 COARSE_HOLD   = 5              # periods after a change of the coarse code
 MAX_STEP      = 2e-12
@@ -37,10 +37,10 @@ TWO_UI        = 125e-12
 # (make bench-clock CORNER=...). The corner spread of the clock path is the
 # largest less the smallest; the running corner uses its own live figure.
 CODE0_DELAY = {
-    "tt":      None,
-    "ss_hot":  None,
-    "ss_cold": None,
-    "ff_cold": None,
+    "tt":      115.36e-12,
+    "ss_hot":  142.39e-12,
+    "ss_cold": 132.77e-12,
+    "ff_cold": 97.54e-12,
 }
 
 WAVES = ["v(ckp)", "v(ckn)", "v(ck8)", "v(ck8b)", "v(cks)", "v(cksb)",
