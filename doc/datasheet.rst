@@ -189,26 +189,58 @@ input devices.
 
 The 8:4 rank captures d0..d3 on ck2 rising and d4..d7 on ck2 falling. The
 4:1 stage retimes each q_i on a 4 GHz phase and selects it with three-stack
-slot gates. The serialiser bench (``make bench-tx``) sends 62 PRBS7 words and
-gives the figures below.
+slot gates. The doutb stage is a copy of the dout stage, and the bench loads
+dout and doutb with equal copies of the 8/8-fin input of the driver and the
+replica. The serialiser bench (``make bench-tx``) sends 62 PRBS7 words and
+gives the figures below at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - Bit errors over 472 bits, serial order d0 first
+     - 0
+     - 0
+     - 0
      - 0
    * - Retiming margin (budget 10 ps or more)
      - 76.3 ps
-   * - dout against doutb skew, rising and falling dout
-     - −0.15 ps and +0.28 ps (worst 0.49 ps)
+     - 80.6 ps
+     - 79.3 ps
+     - 73.2 ps
+   * - dout against inverted doutb skew, worst rising and falling dout
+     - −0.36 ps and +0.28 ps
+     - +1.51 ps and −1.69 ps
+     - +0.37 ps and −0.55 ps
+     - −0.90 ps and +0.75 ps
    * - Data-dependent jitter on dout, peak to peak
-     - 5.1 ps
+     - 4.8 ps
+     - 10.0 ps
+     - 6.2 ps
+     - 3.7 ps
+   * - Duty error on dout, rising minus falling crossing
+     - −0.10 ps
+     - +1.14 ps
+     - +0.10 ps
+     - −0.66 ps
    * - Latency from word launch to the d0 edge at dout
-     - 419.5 ps
+     - 418.9 ps
+     - 431.7 ps
+     - 426.3 ps
+     - 410.3 ps
    * - Power of tx_mux84 and tx_ser41 with clock buffers
-     - 0.100 mW
+     - 0.101 mW
+     - 0.087 mW
+     - 0.081 mW
+     - 0.124 mW
+
+The skew misses ±1 ps at ss_hot. Because dout rises through a PMOS while
+doutb falls through an NMOS, the rise and fall balance set at tt moves with
+the corner's P/N ratio.
 
 4.2 Driver, replica and subtractor
 ----------------------------------
@@ -633,7 +665,7 @@ as signoff uses.
      - about 1320 s
      - lane deck 1258 s (5.16 s a bit)
    * - rl bench, each corner
-     - under 10 s
+     - about 10 s
      -
    * - amplifier bench, each corner
      - about 25 s
@@ -641,8 +673,8 @@ as signoff uses.
    * - clock bench, tt, all 64 codes
      - about 14 min
      - five codes at another corner take about 2.5 min
-   * - serialiser bench, tt
-     - about 10 min
+   * - serialiser bench, each corner
+     - about 850 s
      -
    * - hybrid bench, tt, one code
      - about 9 min
