@@ -121,16 +121,18 @@ Nnk2 xt xc vss vss nmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pd
 * Output stages
 * The complement is an exact copy of the true side, and tx_driver and
 * tx_replica load dout and doutb alike, so that the two edges track over the
-* corners without a trim. dout/doutb skew is then the gap between the rising
-* and falling delays of one side, which the fifth NMOS fin closes.
-Npt1 xtm   xt  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the 9-fin final stage
-Nnt1 xtm   xt  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the 9-fin final stage
-Npt2 dout  xtm vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ into an 8/8-fin input
-Nnt2 dout  xtm vss vss nmos_lvt l=21n nfin=5 asej=4.455e-15 adej=4.455e-15 psej=201n pdej=201n  $ one over the PMOS, rise and fall cross alike at tt
+* corners without a trim. dout rises through a PMOS while doutb falls through
+* an NMOS, so the skew moves with the P/N ratio. The final stage is as large
+* as the input that it drives, which keeps its share of the delay, and of that
+* drift, small.
+Npt1 xtm   xt  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the 18-fin final stage
+Nnt1 xtm   xt  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives the 18-fin final stage
+Npt2 dout  xtm vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ into an 8/8-fin input, see above
+Nnt2 dout  xtm vss vss nmos_lvt l=21n nfin=10 asej=8.91e-15 adej=8.91e-15 psej=336n pdej=336n  $ 5:4 over the PMOS, rise and fall cross alike at tt
 Npc1 xcm   xc  vdd vdd pmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ copy of Npt1
 Nnc1 xcm   xc  vss vss nmos_lvt l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ copy of Nnt1
-Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ copy of Npt2
-Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=5 asej=4.455e-15 adej=4.455e-15 psej=201n pdej=201n  $ copy of Nnt2
+Npc2 doutb xcm vdd vdd pmos_lvt l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ copy of Npt2
+Nnc2 doutb xcm vss vss nmos_lvt l=21n nfin=10 asej=8.91e-15 adej=8.91e-15 psej=336n pdej=336n  $ copy of Nnt2
 
 * Output cross-coupled pair
 Npo1 doutb dout  vdd vdd pmos_lvt l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ pulls the dout and doutb crossings together
