@@ -213,34 +213,34 @@ gives the figures below at each corner.
      - 79.3 ps
      - 73.2 ps
    * - dout against inverted doutb skew, worst rising and falling dout
-     - −0.36 ps and +0.28 ps
-     - +1.51 ps and −1.69 ps
-     - +0.37 ps and −0.55 ps
-     - −0.90 ps and +0.75 ps
+     - −0.83 ps and +0.74 ps
+     - +0.75 ps and −0.87 ps
+     - −0.76 ps and +0.72 ps
+     - −1.11 ps and +0.94 ps
    * - Data-dependent jitter on dout, peak to peak
-     - 4.8 ps
-     - 10.0 ps
-     - 6.2 ps
-     - 3.7 ps
+     - 5.3 ps
+     - 9.7 ps
+     - 6.7 ps
+     - 3.9 ps
    * - Duty error on dout, rising minus falling crossing
-     - −0.10 ps
-     - +1.14 ps
-     - +0.10 ps
-     - −0.66 ps
+     - −0.53 ps
+     - +0.29 ps
+     - −0.43 ps
+     - −0.86 ps
    * - Latency from word launch to the d0 edge at dout
-     - 418.9 ps
-     - 431.7 ps
-     - 426.3 ps
-     - 410.3 ps
+     - 420.7 ps
+     - 434.0 ps
+     - 428.2 ps
+     - 411.9 ps
    * - Power of tx_mux84 and tx_ser41 with clock buffers
-     - 0.101 mW
-     - 0.087 mW
-     - 0.081 mW
-     - 0.124 mW
+     - 0.105 mW
+     - 0.090 mW
+     - 0.083 mW
+     - 0.128 mW
 
-The skew misses ±1 ps at ss_hot. Because dout rises through a PMOS while
-doutb falls through an NMOS, the rise and fall balance set at tt moves with
-the corner's P/N ratio.
+The skew misses ±1 ps at ff_cold by 0.11 ps. Because dout rises through a
+PMOS while doutb falls through an NMOS, the rise and fall balance set at tt
+moves with the corner's P/N ratio.
 
 4.2 Driver, replica and subtractor
 ----------------------------------
@@ -674,7 +674,7 @@ as signoff uses.
      - about 14 min
      - five codes at another corner take about 2.5 min
    * - serialiser bench, each corner
-     - about 850 s
+     - about 760 s
      -
    * - hybrid bench, tt, one code
      - about 9 min
