@@ -75,9 +75,15 @@ the jitter rose to 16.1 ps. The keeper went to one fin and the slot gates to
 2.3 dout and doutb skew
 -----------------------
 
-A weaker keeper let xt and xc cross apart, and the doutb path drifted by
-about 1.4 ps. The doutb pull-up and the trim load on xcm were re-sized, which
-holds the skew within 0.5 ps at tt.
+The complement output stage was half the true one, with a 1-fin trim device
+on xcm and a 2:1 output pair, fitted at tt against a small replica input.
+The complement is now a copy of the true stage with the trim removed, and
+both outputs drive equal inputs. The remaining skew was the gap between the
+rising and falling delay of one side (−1.1 and +0.9 ps at tt). A fifth NMOS
+fin in both final stages closed it at tt, but the balance moved with the
+P/N ratio to 1.69 ps at ss_hot. The final stages were doubled to 8P/10N,
+which leaves 0.76 to 0.87 ps at tt, ss_hot and ss_cold and 1.11 ps at
+ff_cold (serialiser bench, 62 words, each corner).
 
 2.4 A net named gnd
 -------------------
@@ -91,17 +97,77 @@ renamed.
 
 Plain pre-drivers gave 9 ps edges, far below the 24 ps needed at ss. One gate
 resistor per segment made the edge slower at tt than at ss_cold. Gate
-resistors stepped from 2 kΩ to 16 kΩ across the eight segments now set the
-edge, which follows kr rather than device speed.
+resistors stepped from 2 kΩ to 16 kΩ across the eight segments then set the
+edge, which followed kr rather than device speed and settled late at the
+slow corners (2.8).
 
 2.6 Replica timing
 ------------------
 
 The fixed 0.15 fF on every net is large against the quarter-size
-pre-driver, so the replica came out 8 ps late. A 1.5 kΩ resistor delays the
-driver's input node, the replica's gate resistors were fitted gate by gate
-with the replica's pull-down matched to the driver's pull-up (rep carries
-inverted data), and two dummy first stages even out the fanout.
+pre-driver, so the replica came out 8 ps late. A 1.5 kΩ resistor then
+delayed the driver's input node, the replica's gate resistors were fitted
+gate by gate with the replica's pull-down matched to the driver's pull-up
+(rep carries inverted data), and two dummy first stages evened out the
+fanout. This held at tt only (2.7).
+
+2.7 Replica timing from fitted gate resistors
+---------------------------------------------
+
+The replica's twenty gate resistors were fitted at tt against quarter-size
+pre-drivers, and passive RC and FinFET delay part over the corners. In the
+lane the replica was 3.7 ps late at ss_cold, 5.2 ps late at ss_hot and
+7.4 ps early at ff_cold. The replica is now a copy of the driver's tap chain
+and pre-drivers with the same wire loads, one leg for each segment, with
+scaled output branches and dummy gate load, and no resistor sets a delay.
+The hybrid bench puts it within 0.95 ps of the pad at every corner.
+
+2.8 Late segments at the slow corners
+-------------------------------------
+
+The stagger through 2 to 16 kΩ gate resistors turned the last segments on
+so late that the pad reached 285 of its 341 mV by the eye centre at ss_hot.
+The stagger now comes from four taps of an inverter chain, two segments a
+tap, and the segment resistors carry 350 of the 400 Ω. The pad settles to
+5% of its swing 24.5 ps after its crossing at ss_hot, with 20–80% times of
+24.5 to 29.2 ps at ss (hybrid bench).
+
+2.9 Trim moved the replica's edge
+---------------------------------
+
+In the first rebuild a trim branch that was off was cut off, so the
+resistance at rep, and with it the RC of rep, changed with the code. The
+edge moved 0.5 to 0.7 ps between codes 0, 32 and 63. An off trim branch now
+parks on a rail (even legs high, odd legs low), so rep sees the same
+resistance at every code, and no edge moves by more than 0.18 ps.
+
+2.10 Replica late from capacitance behind its branch resistors
+--------------------------------------------------------------
+
+The scaled branches carry the fixed 0.15 fF net loads and, with the parked
+trims, more drain capacitance behind their resistors than a quarter of the
+driver's, so the replica was about 1 ps late at every corner. The load
+capacitance is now a quarter of the pad's less that share, a FinFET gate
+pair of about 18 fF. Its size was set at tt and checked at every corner. A
+FinFET gate's capacitance falls at ss as kr rises, so the time constant of
+rep follows the pad's, where a kc capacitor would grow as kr times kc.
+
+2.11 Pad rise and fall apart over the corners
+---------------------------------------------
+
+The replica carries inverted data, so its NMOS-driven falling edge must meet
+the pad's PMOS-driven rising edge. The pad's rise-fall difference moved from
+−1.9 ps at ss_hot to +0.9 ps at ff_cold. The input inverter (9:4), the taper
+and the final inverters were sized to hold it within ±0.6 ps over the four
+corners.
+
+2.12 Skew read from rest levels
+-------------------------------
+
+rx_sub's 1.5 kΩ from each input to subp at 0.45 V lifts rep four times as
+much as the pad (6.7 against 1.6 mV), which read as ±0.8 ps of skew at V_M
+crossings. The replica's load resistors to vdd and vss are unequal (655 and
+568 Ω·kr), so that rep rests below V_M by the pad's own lift.
 
 3. Receive
 ==========
@@ -218,6 +284,59 @@ AC, noise and pulse decks load the amplifier with the slicers' input
 devices, copied from the simulated netlist, because the operating point
 hangs with the latches in place.
 
+3.14 Delay line with RC bits
+----------------------------
+
+The six-bit delay line took bits 0 to 2 from RC delays with resistors fitted
+at tt and bits 3 to 5 from inverter pairs, so the binary weights moved apart
+with the corner and the step where bit 3 changes was 4.1 to 4.3 ps. The
+seven-bit line takes every step as an eighth of one chain stage, by an
+interpolator between adjacent taps of a chain of 16 equal stages.
+
+3.15 Interpolator steps shrinking towards the later tap
+-------------------------------------------------------
+
+Tristate legs with a 1-fin PMOS against a 1-fin NMOS let a rising mix node
+fight the late side's stronger pull-down, and the steps ran from 0.96 to
+1.76 ps at tt. Legs of two PMOS fins and one NMOS fin and a slow bus gave
+1.26 to 1.45 ps.
+
+3.16 Bus short of the rails
+---------------------------
+
+With 2/1 mux legs the buses swung only 0.25 to 0.68 V at tt and 0.12 to
+0.60 V at ss_hot, so each period started from the last one's leftovers and
+a code change disturbed the next two or three edges by up to 26 ps. The mux
+legs went to 4/3, with the interpolator's own legs kept slow for linearity.
+
+3.17 Lost cks edge after a coarse code change
+---------------------------------------------
+
+1-fin decode gates drove the enable gates of both paths and settled about
+120 ps after the code at ss_hot, so a select dropped out while a tap edge
+was on the bus and cks lost an edge (codes 15 to 16 at tt and ss_hot). The
+enable drivers went to two fins with transmission gates, and the benches
+hold each code for several periods. A change of the upper bits can still
+drop one edge, which is listed as open.
+
+3.18 Absolute delay from the settle run
+---------------------------------------
+
+The clock bench counted whole periods from the first edge of its 10 ns
+settle run, in which the forwarded clock receiver starts up over about 3 ns,
+and gave 3298 ps. The whole periods now come from the first sweep deck,
+which starts from the settled state.
+
+3.19 Range against step over the corners
+----------------------------------------
+
+Every step of the line is a fraction of a FinFET stage, which is 1.57 to
+1.66 times slower at ss_hot than at ff_cold. A stage of 2/1 plus 4/3 fins
+gave steps up to 2.27 ps at ss_hot, and one of 3/2 plus 4/3 gave a range of
+about 114 ps at ff_cold. With the largest step held to 2 ps at ss_hot, the
+range at ff_cold cannot exceed about 137 to 148 ps. The built line reaches
+119.8 ps there, and the range row is listed as unmet.
+
 4. Lane bench
 =============
 
@@ -271,6 +390,16 @@ bit 20, and errors beside the windows are printed on their own.
 The run that settles the front end for the lane's start state carried a
 static replica and cost 124 CPU s. Only rx_bias and rx_fwdclk need
 settling, which costs about 6 CPU s.
+
+4.7 Return-loss operating point at ss_cold
+------------------------------------------
+
+Newton, gmin and source stepping all failed for the rl deck at ss_cold, with
+or without the planted driver fault, and ngspice's fallback transient then
+ran for minutes or ended in "Transient op failed, timestep too small". The
+deck now takes its operating point from a 50 ns transient from zero
+(``optran``), about 10 s at every corner, and its figures at the other
+corners are unchanged to 1e-4 dB.
 
 5. Logic
 ========
