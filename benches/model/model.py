@@ -853,8 +853,8 @@ def print_figures(figures):
 
 # Slicer offset sigma at tt, from the mismatch loop at the typical corner. The
 # other corners use it as it stands, because the loop runs only at tt.
-OFFSET_SIGMA_TT = None
-OFFSET_RUN      = None
+OFFSET_SIGMA_TT = 21.9641e-3 / 3
+OFFSET_RUN      = "model bench at tt on commit 3e0b729, 20 seeds, 3 sigma 21.96 mV"
 
 
 def main():
