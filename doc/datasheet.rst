@@ -21,8 +21,13 @@ data. A 1:4 deserialiser per slicer hands eight bits at 2 GHz to the logic.
 
 The design is pre-layout on the predictive ASAP7 FinFET models through
 BSIM-CMG in ngspice 45. One bit of one end is built in transistors. The
-training logic, the statistical model and the bring-up program are not
-built yet (section 8).
+logic for 16 lanes (training sequencer, PRBS7, word aligner and register
+block) is SystemVerilog, and a statistical model in Python gives the eye at
+1e-15 from pulse responses that ngspice extracts at each corner. At every
+corner the lane bench trains the RTL on the model and then runs the
+transistor lane with the codes that training found. The lane controller has
+not been through the OpenROAD flow, and the bring-up program is not built
+(section 10).
 
 2. Conditions
 =============
@@ -94,7 +99,7 @@ finger, and adds about 13 aF per fin and 30 aF per finger at vdd/2.
 The channel is the project's coupled RLGC ladder (``fesduplex/channel.py``,
 written to ``benches/models/channel.sp``). It has Z0 = 50 Ω, 6.67 ps/mm,
 4 Ω/mm at DC and 8.12 Ω/mm at 8 GHz, tan δ = 0.005, and adjacent coupling of
-k_C = 0.05 and k_L = 0.08, over 40 sections of 0.5 ps. The trace alone gives
+k_C = 0.05 and k_L = 0.08, over 20 sections of 1 ps. The trace alone gives
 −2.00 dB at 8 GHz between 50 Ω ports, and −2.51 dB with both 120 fF pads.
 Its pulse matches an FFT of S21 computed from the same values within 1 mV per
 volt of source (``tests/test_channel.py``). The channel and the pads do not
@@ -126,7 +131,7 @@ Codes are static CMOS levels, bit 0 first.
      - eight 400 Ω SST segments with pre-drivers and quiet mode
      - din seg0..seg7 quiet pad vdd vss
    * - tx_replica
-     - quarter-scale driver from doutb, six-bit trim, replica load
+     - one leg for each driver segment, 3/16 fixed and 1/8 binary trim, replica load
      - dinb rep0..rep5 quiet rep vdd vss
    * - rx_sub
      - resistive summer of pad and rep with a matched reference
@@ -144,8 +149,8 @@ Codes are static CMOS levels, bit 0 first.
      - 50 Ω terminations, level shift, CML input stage, CMOS buffers, duty corrector
      - ckp ckn vbn ck8 ck8b vdd vss
    * - rx_clkdly
-     - six-bit delay of ck8 and ck8b
-     - ck8 ck8b dly0..dly5 cks cksb vdd vss
+     - seven-bit delay of ck8 and ck8b, 16 stages with an interpolator
+     - ck8 ck8b dly0..dly6 cks cksb vdd vss
    * - rx_clkdiv
      - ÷2 and ÷2 from cks
      - cks cksb ck4 ck4b ck2 ck2b vdd vss
@@ -178,9 +183,9 @@ The lane's interface timing, which the lane bench follows, is below.
 4. Block figures
 ================
 
-The figures below come from the block benches at tt on the schematic, each
-run with ``make bench-NAME CORNER=tt`` on the netlists of this release, one
-ngspice run at a time. Clock and data inputs come from 15 ps edges through
+The figures below come from the block benches on the schematic, each run
+with ``make bench-NAME CORNER=...``, one ngspice run at a time. Each table
+names the corners and the run. Clock and data inputs come from 15 ps edges through
 50 Ω, and each block is loaded by its next stage or a copy of that stage's
 input devices.
 
@@ -245,42 +250,107 @@ moves with the corner's P/N ratio.
 4.2 Driver, replica and subtractor
 ----------------------------------
 
-Eight 400 Ω SST segments give 49 Ω at tt. Gate resistors stepped across the
-segments set the pad edge, so that it follows kr rather than device speed.
-The replica is a quarter-scale copy whose gate resistors are fitted to the
-driver's, with a six-bit strength trim of 1/128 of nominal a step (code 32
-is nominal). The subtractor sums pad and rep through 1.5 kΩ each with a
-1.923 kΩ pull-up. The hybrid bench (``make bench-hybrid``) terminates the
-pad in 50 Ω with its 120 fF, so the far-pad reflection and the line tail
-appear only in the lane.
+Eight 400 Ω SST segments, each 350 Ω·kr of resistor behind its output
+devices, give 50 Ω at tt. The seg code switches enable devices at the
+sources of each segment's output devices. A four-tap inverter chain spreads
+the segments' turn-on, two segments a tap, which sets the pad edge from
+FinFET stages alone. The replica copies the chain and all eight pre-drivers
+with the same wire loads, one leg for each segment. Its output branches are
+scaled copies of the driver's, and dummy gate load fills each gate net to
+the driver's size. The fixed branches carry 3/16 of the driver and the
+binary trim branches add up to 1/8, so code 32 is the quarter scale. A trim
+branch that is off parks on a rail, so the replica's resistance and edge do
+not change with the code. The replica's load is a resistor pair (655 and
+568 Ω·kr, which rest rep below V_M by the subtractor's lift of the pad) and
+a FinFET gate pair of about 18 fF, a quarter of the pad's capacitance less
+what the branches already carry. That capacitance was sized at tt and
+checked at every corner. The subtractor sums pad and rep through 1.5 kΩ each
+with a 1.923 kΩ pull-up.
+
+The hybrid bench (``make bench-hybrid``) drives din and dinb with ideal
+complementary edges and terminates the pad in 50 Ω with its 120 fF, so the
+far-pad reflection and the line tail appear only in the lane. It trims rep
+for the least residual, then times the replica against the pad at rep codes
+0, 32 and 63. Skew is the replica's V_M crossing less the pad's, for the
+replica's inverted edge. The figures below are from one run at each corner
+on commit 3e0b729.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - Own pad swing
-     - 348.9 mV pk-pk
-   * - Pad edge, 20–80 %, rising and falling
-     - 23.1 ps and 25.6 ps
-   * - Subtractor gain, pad to subp − subn
-     - 0.3686
-   * - subp and subn common mode
-     - 0.450 V
-   * - Replica against driver skew, rising and falling
-     - −0.36 ps and +0.45 ps
-   * - Residual echo at rep = 34, lumped load
-     - 11.8 mV pk-pk (9.2 %)
-   * - Power: driver, replica with its load, subtractor
-     - 1.26 mW, 0.91 mW, 0.30 mW
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - rep code of least residual
+     - 32
+     - 22
+     - 23
+     - 42
+     -
+   * - Skew, pad rising, rep 0 / 32 / 63 (ps)
+     - 0.23 / 0.16 / 0.07
+     - −0.42 / −0.45 / −0.47
+     - −0.28 / −0.26 / −0.27
+     - 0.81 / 0.69 / 0.52
+     - ±1
+   * - Skew, pad falling, rep 0 / 32 / 63 (ps)
+     - 0.14 / −0.02 / −0.07
+     - 0.95 / 0.76 / 0.74
+     - 0.47 / 0.36 / 0.39
+     - −0.32 / −0.48 / −0.57
+     - ±1
+   * - Largest edge move over rep 0, 32, 63 (ps)
+     - 0.16
+     - 0.18
+     - 0.11
+     - 0.17
+     - 0.5
+   * - Pad edge 20–80 %, rising / falling (ps)
+     - 21.8 / 22.9
+     - 28.4 / 29.2
+     - 24.5 / 25.7
+     - 18.0 / 19.1
+     - 24 to 30 at ss, 30 elsewhere
+   * - Settling to 5 % after the crossing (ps)
+     - 17.7 / 20.3
+     - 21.8 / 24.5
+     - 19.5 / 22.2
+     - 15.2 / 17.6
+     - 62.5
+   * - Driver resistance, pull-up / pull-down (Ω)
+     - 49.8 / 50.3
+     - 59.3 / 59.3
+     - 57.6 / 58.0
+     - 40.6 / 42.5
+     - 40 to 60
+   * - Own pad swing, PRBS7 (mV pk-pk)
+     - 350.3
+     - 303.4
+     - 310.1
+     - 400.4
+     -
+   * - Residual echo at the trained code
+     - 5.7 %
+     - 8.4 %
+     - 8.6 %
+     - 5.9 %
+     -
+   * - Power, driver / replica with its load (mW)
+     - 2.31 / 1.67
+     - 1.90 / 1.36
+     - 1.86 / 1.32
+     - 2.86 / 2.09
+     -
 
-At ss_cold the same bench gives a replica 4.9 ps late on rising and 4.3 ps
-late on falling edges, and 26.8 % of echo at its best code (22). At ss_hot
-the replica is 9.1 ps late on rising edges and the echo is 36.6 % at code 22.
-The driver's delay toward the replica comes from a resistor, while the
-replica's extra delay comes from its small pre-driver and the fixed wire
-load, which slow much more at ss. A replica timing that tracks the corners is
-open work (section 8).
+The residual here is the replica's share alone. In quiet mode the pad sits
+at 50.3 Ω (tt), 60.0 Ω (ss_hot) and 42.0 Ω (ff_cold), from an operating
+point at each. din and dinb each load tx_ser41 with one inverter of 9 PMOS
+and 4 NMOS fins, 0.86 fF with the input low and 0.63 fF high at tt, wire
+included. The driver has 212 devices and the replica 346, of which 18 and
+14 decode static codes.
 
 The return-loss deck (``benches/rl.sp``, run by signoff as bench rl) gives
 the smallest return loss from 10 MHz to 8 GHz at the default code, the worse
@@ -434,31 +504,112 @@ junction areas were added.
 rx_fwdclk terminates each wire in 50 Ω to an on-chip V_M, shifts the input
 resistively to about 0.47 V, and feeds a CML pair on vbn, two CMOS chains
 with keepers and a continuous duty corrector that averages ck8 and ck8b.
-rx_clkdly has two matched paths of six binary bypass cells. The clock bench
-(``make bench-clock``) drives the pair through 50 Ω onto 1 pF pads, which
-gives 259 mV and 26.6 ps edges at the pads.
+rx_clkdly has two copies of one path, for cks and cksb, with one shared
+static decoder. Each path is a chain of 16 equal stages (one inverter pair
+each) with an interpolator of eight units between adjacent taps. The even
+bus carries an even tap and the odd bus the next odd tap, and dly[2:0]
+moves the units from one bus to the other in a direction that dly[3] turns,
+so a change of the upper bits moves only the bus whose weight is zero. Every
+step is an eighth of one chain stage, so the steps follow the corner
+together and the line is monotonic by construction. rx_clkdly has 684
+devices, 256 of them static decode.
+
+The clock bench (``make bench-clock``) drives the pair through 50 Ω and a
+35 Ω stand-in series resistor onto the lane's pad and ESD load (120 fF),
+which gives about 258 mV and 10 ps edges at the pads at tt. It holds each
+code for three periods (five after a change of the upper bits) and times the
+last cks edge. The figures below are from one run at each corner (run 2 of
+the clock branch, on the netlist of commit 3e0b729). tt and ss_cold were
+swept over codes 0 to 16 only.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - ck8 duty error
-     - 1.06 ps
-   * - cks and cksb crossing skew
-     - 2.93 ps
-   * - Pad crossing to ck8 rising
-     - 55.8 ps
-   * - Pad crossing to cks rising, code 0 / 16 / 32 / 48 / 63
-     - 169.4 / 202.4 / 233.7 / 266.1 / 294.8 ps
-   * - Range and step, all 64 codes
-     - 125.4 ps, 1.63 to 4.26 ps, monotonic
-   * - Power of rx_fwdclk and rx_clkdly
-     - 0.33 mW and 0.27 mW
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Codes swept
+     - 0–16
+     - 0–127
+     - 0–16
+     - 0–127
+   * - Range (ps)
+     - 19.0 (16 steps)
+     - 189.4
+     - 21.5 (16 steps)
+     - 119.8
+   * - Largest step, codes 5 and up / all codes (ps)
+     - 1.44 / 1.58
+     - 1.77 / 2.92
+     - 1.85 (all)
+     - 1.15 / 1.15
+   * - Smallest step (ps)
+     - 0.98
+     - 1.07
+     - 1.12
+     - 0.79
+   * - Monotonic
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Clock pads to ck8 (ps)
+     - 48.3
+     - 61.6
+     - 55.7
+     - 44.5
+   * - Clock pads to cks at dly 0 (ps)
+     - 115.4
+     - 142.4
+     - 132.8
+     - 97.5
+   * - ck8 duty error (ps)
+     - 1.12
+     - 1.82
+     - 1.61
+     - 0.80
+   * - cks duty error (ps)
+     - 5.3
+     - 11.6
+     - 8.8
+     - 3.9
+   * - cksb rising edge from half a period after cks, settled / worst code (ps)
+     - 0.00 / 1.22
+     - 0.66 / 5.51
+     - 1.14 / 1.52
+     - 0.00 / 0.02
+   * - cks edge, 20–80 % (ps)
+     - 23.8
+     - 30.5
+     - 27.9
+     - 17.4
+   * - Power of rx_fwdclk / rx_clkdly (mW)
+     - 0.33 / 0.50
+     - 0.28 / 0.42
+     - 0.27 / 0.40
+     - 0.40 / 0.61
 
-The steps where bit 3 of dly changes are 4.1 to 4.3 ps, above the 2 ps
-that the scan needs. They grew when junction areas were added, and are open
-work (section 8).
+The steps at codes 1 to 4 are larger at every corner (2.92, 2.46, 1.87 and
+1.72 ps at ss_hot, against 1.58 to 1.67 ps at the same interpolator
+positions of codes 17 to 20). This is start-up drift of the forwarded clock
+receiver after the 1.5 ns lead of that run. The committed bench leads by
+3 ns, and that version was not run.
+
+The range misses the plan at ff_cold. Clock pads to cks at dly 0 spreads by
+44.9 ps over the corners, so the plan asks for 170 ps, and ff_cold has
+119.8 ps, just short of 2 UI. Every step is a fraction of a FinFET stage,
+which is 1.57 to 1.66 times slower at ss_hot than at ff_cold, so with the
+largest step held to 2 ps at ss_hot no such line exceeds about 140 ps at
+ff_cold. A step locked to the clock period (a DLL that locks the 16 stages to
+1.5 periods) would give about 1.5 ps steps and 186 ps at every corner. It
+is not built. The sampling edges (cks and cksb rising) are within 1.2 ps of
+half a period apart except at one code at ss_hot, but cks's duty is off by
+up to 11.6 ps, because the buses rise and fall at different rates. The
+slicers and the divider use rising edges only. A change of the upper code
+bits can still drop one cks edge while the decoder settles, which can slip
+the divider's phase while training steps dly.
 
 5. Fixed codes
 ==============
