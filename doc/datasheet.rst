@@ -793,7 +793,116 @@ at our slicer is 0.48 UI. The echo is over 20 % at both slow corners because
 the replica's timing is fitted at tt. These rows stay on the pending list,
 and tuning for the slow and fast corners is the next piece of work.
 
-7. Simulation cost
+7. Logic
+========
+
+The logic is SystemVerilog in ``rtl/``, one module a file, clean under
+``verilator --lint-only -Wall``. ``link_top`` holds 16 lane controllers and
+the shared register decode. Each lane controller turns 16-bit words at
+1 GHz (wclk) into tx_d[7:0] on the 2 GHz tclk, collects rx_d[7:0] into
+16-bit words in rclk with a write enable, and crosses them to wclk in an
+8-deep FIFO with Gray pointers. PRBS7 generator and self-synchronising
+checker run on 16-bit words. The word aligner takes 16 of the 32 bits of
+the previous and current words at the offset that the marker word showed.
+
+Training runs the nine steps of the plan, each entered on a two-way
+handshake over the sideband (sb_out[3:0] and sb_in[3:0] through a two-flop
+synchroniser), with a time-out counted in words and a failure code of step
+and cause. An end that sees the far end at step 0 or 1 while it is past
+step 1 returns to step 1. The steps are: wait for words, slicer offsets
+with every source quiet, echo alignment (dly scanned for the centre of our
+own echo eye and held), echo trim (sign-sign update of rep with the odd
+slicer as guard), a quiet slot for the far end's trim, phase scan (both
+edges of one eye or a failure), peaking search (tallest error-free eye over
+the vos range), re-centring of dly and vos, and word alignment.
+
+The registers are 16 bits on a synchronous bus in wclk, and addr[11:8]
+selects the lane. The map is written once in SystemRDL
+(``rtl/lane_regs.rdl``), and ``make regs`` writes ``bringup/lane_regs.h``
+from it with peakrdl-cheader. The register block is written by hand, and
+``tests/test_registers.py`` checks every address, width and reset value
+against the SystemRDL. A write overrides a trained code. The registers of
+one lane are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields (reset)
+   * - 0x00
+     - ctrl
+     - start (pulse), leader, quiet, prbs (0)
+   * - 0x02
+     - status
+     - state[3:0], fail[11:4] (read only)
+   * - 0x04
+     - seg
+     - seg[7:0] (0xFF)
+   * - 0x06
+     - rep
+     - rep[5:0] (32)
+   * - 0x08
+     - pk
+     - pk[3:0] (8)
+   * - 0x0A
+     - dly
+     - dly[6:0] (64)
+   * - 0x0C, 0x0E
+     - vos_even, vos_odd
+     - magnitude[5:0], sign[6] (0)
+   * - 0x10
+     - errors
+     - PRBS7 errors in mission mode, held at the top (read only)
+   * - 0x12
+     - lag
+     - own data to its echo, bits modulo 127 (read only)
+   * - 0x14
+     - scale
+     - timeout[3:0] (4), window[7:4] (4)
+   * - 0x16
+     - guard
+     - odd slicer's threshold above its toggle point in the echo trim
+
+The logic bench (bench logic, ``python3 tb/logic_bench.py``) runs cocotb on
+Icarus with two lane controllers, ours and the far end's, joined by their
+sidebands and by the model's lane view. It checks by count that each loop
+lands where the model says (vos at the toggle point, dly at the echo eye's
+centre and at an eye centre, rep within one step of the least echo, pk at
+the model's tallest eye), that two ends started 0, 500 and 5000 words apart
+never trim on a live signal, that a non-repeating word pattern arrives as
+sent at each of the 16 offsets, that a reset of either end in training
+restarts both, and that a replica too weak for any rep code and a dead far
+end end in their failure codes before their time-outs. The reset test
+starts every input at X and counts output bits that are X or Z after reset.
+A case whose pk search lands on a code that the model gives about a third of
+the time, where two eyes differ by less than one vos step, is reported as a
+listed miss and does not count as a failure. The figures are in section 6.
+
+8. Model
+========
+
+The model (``fesduplex/model.py`` and ``fesduplex/stateye.py``) takes every
+parameter from block runs at the same corner, made by the model bench:
+the far end's pulse through the channel, pads, rx_sub and rx_amp at every
+pk code, our driver's pulse at the far end's receiver and the far end's own
+edges returned from our pad, our echo's pulse at rep 0, 32 and 63 (linear in
+between), NEXT and FEXT, the clock path's delay at five dly codes, the
+front end's noise from .noise, the vos step, and the slicer offset from the
+20-seed mismatch loop at tt. It states its jitter: 0.3 ps rms of random
+clock jitter and no added deterministic jitter, because ISI, echo and
+crosstalk come from the pulses. A threshold error of half a vos step and a
+phase error of half a dly step are added. The statistical eye is that of a
+lane in a row of 16, at 1e-15. The model sweeps our data phase against the
+far end's over one UI, keeps the phase worst for the smaller eye of the two
+directions, and trains and runs the lane there. Its tests are known answers
+(``tests/test_model.py``): one cursor with Gaussian noise gives
+A − 7.94σ at 1e-15, a two-cursor case by hand, and garbled files that must
+fail. Run without noise, jitter or offset on the bits, codes and phase of the
+transistor lane, it gives the model's eye height at the slicer input, which
+the lane bench compares with the transistor eye as model_error_pct.
+
+9. Simulation cost
 ==================
 
 The lane costs about 5 CPU seconds per simulated bit, five times the 1 s
@@ -841,8 +950,8 @@ CI runs the tests and ``signoff run``, which runs the lane and the rl deck
 at the four corners in parallel. On eight cores the lane sets the wall time. The block benches
 are make targets outside CI.
 
-8. Open items
-=============
+10. Open items
+==============
 
 The items below are open, each with its row or key in ``signoff/pending``,
 which CI prints after every sign-off run.
