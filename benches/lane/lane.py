@@ -433,6 +433,9 @@ def pad_figures(time, wave, window, own, vdd):
     # Own edge shape on edges between runs of two bits or more. Bit k was
     # sampled without error at pad_first + (k + phase) UI, so a VDD/2 crossing
     # between two sampling instants belongs to the boundary before the later bit.
+    # The level one UI after the crossing is the settled one. A later point
+    # would take in the line's resistive tail, which belongs to the echo, and
+    # at ss_hot the next edge of a two-bit run starts 1.4 UI after this one.
     shapes = {True: [], False: []}
     found = [(float(edge), rising) for rising in (True, False)
              for edge in crossings(time[inside], wave["v(pad)"][inside], vdd / 2, rising)]
@@ -444,12 +447,9 @@ def pad_figures(time, wave, window, own, vdd):
             raise BenchError(f"the pad crossing at {edge:.4e} s does not match our bits")
         if pad_known[boundary - 2] != pad_known[boundary - 1] or pad_known[boundary + 1] != pad_known[boundary]:
             continue
-        run = 2
-        while boundary + run < len(pad_known) and pad_known[boundary + run] == pad_known[boundary]:
-            run += 1
         try:
             shapes[rising].append(measure.edge_timing(time, wave["v(pad)"], edge - UI / 2,
-                                                      edge + (run - 0.5) * UI, rising))
+                                                      edge + UI, rising))
         except ValueError as error:
             raise BenchError(f"pad edge at {edge:.4e} s: {error}") from error
     if not shapes[True] or not shapes[False]:
