@@ -28,11 +28,14 @@ HERE = Path(__file__).resolve().parent
 # ============================================================================
 
 # Pulses run: one segment a pulse. A segment changes the replica code, waits
-# three UI for the replica's gate networks to settle, fits its baseline over
-# two, launches its bit and keeps WINDOW UI of the pulse. The far-end segment,
-# when it is run, comes last so that the start-up has died away.
+# twelve UI for the replica's rest level to settle, fits its baseline over
+# two, launches its bit and keeps WINDOW UI of the pulse. The rest level moves
+# with the code (parked trim branches) and took about 6 UI to settle after a
+# change to rep 0 at tt, and a baseline fitted on that slope put a ramp of up
+# to 36 mV into the pulse. The far-end segment, when it is run, comes last so
+# that the start-up has died away.
 FIRST_SLOT  = 6            # TX data are valid from slot 4 at tt
-PRE         = 5
+PRE         = 14
 BASELINE    = 2
 WINDOW      = 9
 SEGMENT     = PRE + WINDOW
