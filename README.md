@@ -6,8 +6,12 @@ the far end's 16 Gb/s on the same wire at the same time. The far end forwards
 an 8 GHz clock on a differential pair, centred on its data, and the receiver
 samples at half rate on both phases of that clock. The design is pre-layout
 on the predictive ASAP7 FinFET models at 0.7 V. One bit of one end is built
-in transistors (hand-written SPICE in `spice/`), and the benches, the channel
-and the measurement code are Python with numpy, scipy and scikit-rf.
+in transistors (hand-written SPICE in `spice/`). The logic for 16 lanes, with
+its training sequencer and register block, is SystemVerilog in `rtl/`. The
+statistical model, the benches, the channel and the measurement code are
+Python with numpy, scipy and scikit-rf. At every corner the lane bench trains
+the RTL on the model in Icarus and runs the transistor lane with the codes
+that training found.
 
 ```
            d[7:0] @2G        q[3:0] @4G       dout       pad (3 mm coupled RLGC, 120 fF each end)
@@ -17,7 +21,7 @@ and the measurement code are Python with numpy, scipy and scikit-rf.
                                         +--> tx_replica -+-> rx_sub -> rx_amp -+-> rx_slicer even --+
                                              rep[5:0]        subp/n   pk[3:0]  +-> rx_slicer odd  --+-> rx_deser -> rx_d[7:0] @2G
   forwarded clock pair -> rx_fwdclk -> ck8/ck8b -> rx_clkdly -> cks/cksb -> slicers, rx_deser, rx_clkdiv -> ck4, ck2 (rclk)
-                          vbn from rx_bias           dly[5:0]
+                          vbn from rx_bias           dly[6:0]
 ```
 
 ## Results
@@ -54,8 +58,11 @@ The project needs, on the machine:
   is on `signoff/pending`.
 - ngspice 45 with the BSIM-CMG OSDI model, and the ASAP7 kit under
   `$PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest, which the
-  make targets install from `requirements.txt`.
+- Python 3.11. `tools/install.sh`, which every make target that needs it
+  runs, installs the packages of `requirements.txt` (numpy, scipy,
+  scikit-rf, matplotlib, pytest, cocotb, systemrdl-compiler,
+  peakrdl-cheader) and takes Icarus Verilog, Verilator and patch from the
+  distribution where the machine lacks them.
 
 ## Use
 
@@ -71,6 +78,9 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make lane CORNER=ss_cold` runs another corner. The block benches are
-`make bench-tx`, `bench-hybrid`, `bench-amp`, `bench-deser` and `bench-clock`,
-each with `CORNER=`.
+`make lane CORNER=ss_cold` runs another corner, and `make model` runs the
+model bench alone. The block benches are `make bench-tx`, `bench-hybrid`,
+`bench-amp`, `bench-deser`, `bench-clock` and `bench-offset`, each with
+`CORNER=`. `make logic` lints the RTL and runs the logic bench, and
+`make plots PARAMS=... PHASE_UI=...` draws the model's eye, bathtub and training trace
+from a model bench's Parameters file.
