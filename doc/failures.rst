@@ -487,3 +487,15 @@ state. They load the amplifier with the slicers' own input devices instead.
 The replica's gate networks take about 2 UI to settle after a rep code
 change within one transient. With 1 UI of settling the echo baselines
 drifted by up to 100 mV, so each segment now waits 3 UI.
+
+6.3 Echo baselines of the rebuilt replica
+-----------------------------------------
+
+The rebuilt replica parks its trim branches that are off, so its rest level
+moves with the rep code, and after a change to rep 0 it took about 6 UI to
+settle. The pulses run fitted each echo's baseline over 2 UI that began
+3 UI after the change, on that slope, and the extrapolated line put a ramp
+of up to 36 mV into the 9 UI pulses. At ss_cold the model's echo at the
+trained code came out at 57.8 % against 14.3 % in the transistor lane, and
+model_error_pct was 30.7 %. Each segment now waits 12 UI, and the echo pulses
+decay to below 0.7 mV by their fourth UI at every corner.
