@@ -497,5 +497,6 @@ settle. The pulses run fitted each echo's baseline over 2 UI that began
 3 UI after the change, on that slope, and the extrapolated line put a ramp
 of up to 36 mV into the 9 UI pulses. At ss_cold the model's echo at the
 trained code came out at 57.8 % against 14.3 % in the transistor lane, and
-model_error_pct was 30.7 %. Each segment now waits 12 UI, and the echo pulses
-decay to below 0.7 mV by their fourth UI at every corner.
+model_error_pct was 30.7 %. Each segment now waits 12 UI, and the echo pulses'
+means over each UI stay within 0.7 mV from their fifth UI on, at every
+corner of the lane runs that followed.
