@@ -611,57 +611,85 @@ slicers and the divider use rising edges only. A change of the upper code
 bits can still drop one cks edge while the decoder settles, which can slip
 the divider's phase while training steps dly.
 
-5. Fixed codes
-==============
+5. Trained codes
+================
 
-Training does not exist yet, so the lane runs with the codes below at every
-corner. Each was chosen from block runs at tt.
+At every corner the lane bench trains both ends' RTL on that corner's model
+in Icarus, and the transistor lane runs with the codes that our end found.
+The codes below are from the lane bench at each corner (``signoff sim
+signoff/lane.toml lane --corner ...`` on commit bd77f47). Every run ended in
+mission mode. The phase is that of our data against the far end's, the one
+the model finds worst for the smaller eye of the two directions.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Value
-     - How it was chosen
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - seg
-     - all on
-     - the register block's reset value, 49 Ω at tt
+     - 0xFF
+     - 0xFF
+     - 0xFF
+     - 0xFF
    * - rep
-     - 34
-     - least residual echo in the hybrid bench at tt (codes 32 and 34)
+     - 43
+     - 30
+     - 31
+     - 53
    * - pk
-     - 6
-     - the code whose m is nearest 0.37 in the amplifier bench at tt
+     - 4
+     - 3
+     - 3
+     - 2
    * - dly
-     - 15
-     - puts cks rising about 12 ps after the data centre at the pad, which is
-       the data path's delay (subtractor and amplifier, about 10 ps) plus the
-       slicer's aperture, from the clock bench's pad-to-cks table at tt
-   * - vos (even, odd)
-     - 0, 0
-     - the nominal slicer has 0.06 mV of systematic offset at tt
+     - 25
+     - 42
+     - 58
+     - 46
+   * - vos even, odd
+     - 1, 3
+     - 1, 3
+     - 1, 4
+     - 1, 3
+   * - Phase of our data (UI)
+     - 0.75
+     - 0.75
+     - 0.875
+     - 0.375
+
+rep lands about 11 codes above the hybrid bench's least-residual code at
+each corner (32, 22, 23 and 42), because the lane's line carries the
+resistive tail that the hybrid's 50 Ω load lacks. The command line of
+``benches/lane/lane.py`` runs alone with rep 32, pk 6 and dly 73, the tt
+figures of the block benches.
 
 6. Lane
 =======
 
-The lane bench (``benches/lane/lane.py``, bench lane of
-``signoff/lane.toml``) runs one deck per corner: the slice in transistors
-(``spice/lane.sp`` with all twelve blocks), the coupled channel with 120 fF
-pads at both ends of every wire, the far end's 50 Ω source with 15 ps edges
-and its replica, the forwarded clock pair launched a quarter period after the
-far data, and neighbour sources with their own PRBS7 seeds at both ends of
-both neighbour wires. Our data enters as d[7:0] words and the TX clocks from
-15 ps edges through 50 Ω. The far end and the neighbours are quiet (parked at
-V_M through 50 Ω) for the first 56 UI, which give the echo figures, and then
-send PRBS7 for 176 UI while our side keeps sending.
+The lane bench (bench lane of ``signoff/lane.toml``, ``python3
+benches/model/model.py --lane``) is the model bench run on to the
+transistor lane. At its corner it runs the block simulations, builds the
+model, trains both ends' RTL on the model in Icarus at the phase of our data
+that the model finds worst, and then runs the slice in transistors
+(``spice/lane.sp`` with all twelve blocks) with the codes that training
+found. The slice sits on the coupled channel with 120 fF pads at both ends
+of every wire, the far end's 50 Ω source with 15 ps edges and its ideal
+replica, the forwarded clock pair launched a quarter period after the far
+data, and neighbour sources with their own PRBS7 seeds at both ends of both
+neighbour wires. Our data enters as d[7:0] words and the TX clocks come from
+15 ps edges through 50 Ω. The decks start from the front end's settled state
+and run with KLU at a 2 ps step.
 
-Before the lane deck, the bench runs the receive front end alone for 10 ns
-at the same corner. Its settled node voltages become the lane's initial
-conditions, and a 40 mV pad step at its end gives the subtractor's gain. Bits
-are compared each way after an alignment search: rx_d[7:0] read on the
-falling edge of rclk against the far end's PRBS7, and the far end's
-v(pad) − v(rep) sampled at its eye centre against ours. The figures are
-defined as follows.
+The bits are split over two decks that run side by side. In the echo deck
+the far end and the neighbours stay quiet for 40 UI, which give the echo
+figures and our own edge, and then send. In the duplex deck both directions
+run from the start. Between them the decks compare 127 PRBS7 positions in
+each direction after an alignment search: rx_d[7:0] read on the falling
+edge of rclk against the far end's PRBS7, and the far end's v(pad) − v(rep)
+sampled at its eye centre against ours. The figures are defined below.
 
 .. list-table::
    :header-rows: 1
@@ -671,26 +699,34 @@ defined as follows.
    * - errors, bits
      - errors of both directions summed, and the smaller count of bits compared
    * - echo_pct
-     - 100 × residual pk-pk of subp − subn over 40 UI with the far end quiet, over
-       (subtractor gain × own pad swing), the swing taken between the mean
-       high and low pad levels at the eye centre
+     - 100 × residual pk-pk of subp − subn over 40 UI with the far end quiet,
+       over (subtractor gain × own pad swing), the swing taken between the
+       mean high and low pad levels at the eye centre
    * - replica_skew_ps
      - median rep crossing against pad crossing at V_M, the worse edge
+   * - pad_edge_20_80_ps, pad_settle_ps
+     - our pad's 20–80 % time (median) and the longest time from a V_M
+       crossing to within 5 % of the level one UI later, on edges between
+       runs of two bits or more, far end quiet
    * - eye_height_mv, eye_width_ui
      - eye of outp − outn folded on the sampling grid that cks and cksb set,
-       with the far end's known bits
-   * - sampling_margin_ps
-     - distance from the sampling instant to the nearer eye edge
+       with the far end's known bits, over both decks
+   * - far_eye_mv
+     - eye of the far end's bench receiver (pad less its own ideal
+       transmission) at its sampling instants
    * - energy_pj_per_bit
      - charge from the slice's vdd over the window with both directions on,
-       times VDD, over the bits sent in it. The bench's sources supply the
-       charge into the TX clock and data pins, which is not counted
+       plus the charge that each bench source puts into its TX clock or
+       data pin on rising edges, times VDD, over the bits sent in the window
+   * - model_error_pct
+     - 100 × |model − transistor| / transistor eye height at the slicer
+       input, the model run without noise, jitter or offset on the same
+       bits, codes and phase
 
-The table below gives the lane's figures at each corner from
-``signoff run signoff/lane.toml`` on a clean clone of commit f3bad85, on the
-transistor schematic (the later commits change no netlist). Each corner
-simulated 244 UI, of which 176 with both directions on. Limits are the
-specification's, at the corners its rows name.
+The table below gives the lane's figures from the same runs. Each corner
+simulated about 258 UI in its two decks. Limits are the specification's, at
+the corners its rows name. Every figure is from the transistor schematic
+except the model's, and no layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -701,97 +737,191 @@ specification's, at the corners its rows name.
      - ss_cold
      - ff_cold
      - Limit
-   * - Bit errors, both directions
+   * - Bit errors, our receiver / far end
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      - 0
-     - 4
-     - 0
-     - 0
-     - 0
-   * - Bits compared, weaker direction
-     - 160
-     - 160
-     - 160
-     - 160
+   * - Bits compared each way
+     - 127
+     - 127
+     - 127
+     - 127
      - 127 or more
-   * - Errors at our receiver / at the far end
-     - 0 / 0
-     - 0 / 4
-     - 0 / 0
-     - 0 / 0
-     -
    * - Residual echo (far end quiet)
-     - 20.4 %
-     - 30.6 %
-     - 23.8 %
-     - 42.7 %
+     - 13.4 %
+     - 15.8 %
+     - 16.1 %
+     - 14.3 %
      - 20 % at ss
    * - Own pad swing
-     - 360 mV
-     - 285 mV
-     - 310 mV
-     - 423 mV
+     - 377 mV
+     - 318 mV
+     - 332 mV
+     - 417 mV
      -
-   * - Replica skew against the driver in the lane
-     - −2.3 ps
-     - +5.2 ps
-     - +3.7 ps
-     - −7.4 ps
+   * - Replica skew against the pad
+     - −1.50 ps
+     - −3.46 ps
+     - −2.31 ps
+     - −2.10 ps
+     -
+   * - Own pad edge 20–80 % / settling
+     - 24.9 / 31.3 ps
+     - 31.2 / 33.5 ps
+     - 27.7 / 33.1 ps
+     - 21.1 / 28.3 ps
      -
    * - Eye height at the slicer input
-     - 323 mV
-     - 305 mV
-     - 426 mV
-     - 268 mV
+     - 327 mV
+     - 261 mV
+     - 394 mV
+     - 362 mV
      - 70 mV at ss
    * - Eye width at the slicer input
-     - 0.68 UI
-     - 0.48 UI
-     - 0.71 UI
-     - 0.60 UI
+     - 0.86 UI
+     - 0.90 UI
+     - 0.90 UI
+     - 0.91 UI
      - 0.5 UI at ss
    * - Sampling margin
-     - 11.2 ps
-     - −1.4 ps
-     - 13.0 ps
-     - 6.5 ps
+     - 26.4 ps
+     - 28.1 ps
+     - 27.5 ps
+     - 27.7 ps
      -
-   * - Far end's eye (bench receiver)
-     - 137 mV
-     - −74 mV
-     - 22 mV
-     - 246 mV
+   * - Far end's eye (bench receiver, at its pad)
+     - 230 mV
+     - 15.7 mV
+     - 184 mV
+     - 253 mV
      -
-   * - Energy per transmitted bit
-     - 0.23 pJ
-     - 0.19 pJ
-     - 0.18 pJ
-     - 0.30 pJ
+   * - Energy per bit, slice / sources / total
+     - 0.374 / 0.001 / 0.375 pJ
+     - 0.312 / 0.001 / 0.313 pJ
+     - 0.303 / 0.001 / 0.304 pJ
+     - 0.456 / 0.002 / 0.458 pJ
      - 1.5 pJ at tt
    * - Subtractor gain
-     - 0.369
-     - 0.369
+     - 0.368
      - 0.369
      - 0.368
+     - 0.368
      -
-   * - CPU time of the lane deck
-     - 1414 s
-     - 1326 s
-     - 1374 s
-     - 1477 s
+   * - Model eye height, same bits and codes
+     - 380 mV
+     - 305 mV
+     - 480 mV
+     - 375 mV
      -
+   * - model_error_pct
+     - 16.4 %
+     - 16.8 %
+     - 21.8 %
+     - 3.5 %
+     - 20 %
 
-At tt the lane carries PRBS7 both ways with no error over 160 bits at our
-receiver and 168 at the far end, on transistors in all twelve blocks, which
-meets prbs_tt_errors and prbs_tt_bits. A short run proves no low error rate,
-and ngspice's devices are silent in transient, so these counts say only that
-the bits simulated were right. The energy is low against the 0.96 pJ budget
-because the blocks came in well under their shares (section 4) and the
-bench's sources supply the charge into the TX clock and data pins.
+The lane carries PRBS7 both ways at every corner with no error over 127
+positions each way, with the codes that training found. A short run proves
+no low error rate, and ngspice's devices are silent in transient, so these
+counts say only that the bits simulated were right. The edge figures are
+measured with the far end quiet, so the line's reflection and resistive tail
+are in them, and the settling is taken against the level one UI after the
+crossing.
 
-At ss_hot the far end's eye closes and it sees 4 errors, and the eye width
-at our slicer is 0.48 UI. The echo is over 20 % at both slow corners because
-the replica's timing is fitted at tt. These rows stay on the pending list,
-and tuning for the slow and fast corners is the next piece of work.
+Two figures stand out. At ss_hot the far end's bench receiver sees only
+15.7 mV of eye at its pad, against 184 to 253 mV at the other corners, with
+our driver at 59 Ω and 31 ps edges. It makes no error in 127 bits, but the
+far direction is the weaker one there. The model runs above the transistor
+eye at every corner, by 3.5 % at ff_cold to 21.8 % at ss_cold, most where the
+amplifier's gain is highest (14.5 dB at ss_cold). Compression in rx_amp,
+which the linear model does not carry, is the likely cause, and
+model_agreement is unmet at ss_cold. Both are on ``signoff/pending``.
+
+The model bench's own figures at each corner come from the same runs and
+are below. The statistical eye is an estimate at 1e-15 for a lane in a row
+of 16. The echo parts are in percent of the own swing and are the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Statistical eye height (stat_eye_mv)
+     - 252 mV
+     - 189 mV
+     - 331 mV
+     - 228 mV
+     - 35 mV
+   * - Statistical eye width
+     - 0.77 UI
+     - 0.78 UI
+     - 0.77 UI
+     - 0.81 UI
+     -
+   * - Far end's eye in the model
+     - 204 mV
+     - 139 mV
+     - 158 mV
+     - 225 mV
+     -
+   * - Echo: main cursor / reflection / tail / total
+     - 0.9 / 13.0 / 2.2 / 14.8 %
+     - 2.7 / 13.8 / 1.9 / 14.7 %
+     - 0.2 / 14.0 / 2.3 / 15.4 %
+     - 0.8 / 13.9 / 2.4 / 14.5 %
+     -
+   * - Amplifier gain at the trained pk
+     - 12.4 dB
+     - 10.6 dB
+     - 14.5 dB
+     - 13.1 dB
+     - 6 dB at ss
+   * - Amplifier bandwidth at the trained pk
+     - 25.3 GHz
+     - 22.6 GHz
+     - 21.5 GHz
+     - 25.7 GHz
+     - 14 GHz at ss
+   * - Group delay ripple at the trained pk
+     - 0.49 ps
+     - 0.65 ps
+     - 0.75 ps
+     - 0.53 ps
+     - 3 ps at ss
+   * - Front-end noise at the slicer, rms
+     - 4.16 mV
+     - 4.11 mV
+     - 4.51 mV
+     - 3.70 mV
+     -
+   * - Slicer offset, 3σ of 20 seeds (tt)
+     - 21.96 mV
+     -
+     -
+     -
+     - 30 mV at tt
+
+The mismatch loop runs at tt only, and the other corners take its σ. The
+threshold trim's step is 1.66 to 2.12 mV over the corners, and its range at
+codes ±63, scaled from the thresholds at ±32, is about ±117 mV at tt,
+±134 mV at ss_hot, ±104 mV at ss_cold and ±123 mV at ff_cold, against the
+plan's ±130 mV.
+
+.. image:: plots/stat_eye_tt.png
+
+.. image:: plots/bathtub_tt.png
+
+The training trace of the tt run is below. The far end trains on its own
+copy of the model, and the steps of the two ends interleave on the
+handshake.
+
+.. image:: plots/training_trace.png
 
 7. Logic
 ========
@@ -905,11 +1035,12 @@ the lane bench compares with the transistor eye as model_error_pct.
 9. Simulation cost
 ==================
 
-The lane costs about 5 CPU seconds per simulated bit, five times the 1 s
-that the plan assumed, because the slice has about 2,000 BSIM-CMG instances
-and device evaluation takes 80 % of the time. The lane was timed at ss_cold
-on one core, with the bench run by hand through the same script and header
-as signoff uses.
+The lane costs 5.0 to 5.3 CPU seconds per simulated bit at tt, ss_hot and
+ff_cold and 6.6 s at ss_cold, where it ran with three other lane benches on
+eight cores. The slice has about 2,400 BSIM-CMG instances, of which the
+delay line adds 508 (256 of them static decode). The figures below are the
+CPU time of one run of each bench, on the commit that each names, with the
+machine as loaded as the note says.
 
 .. list-table::
    :header-rows: 1
@@ -917,38 +1048,36 @@ as signoff uses.
    * - Run
      - CPU time
      - Notes
-   * - lane bench, ss_cold, one core
-     - 1384 s
-     - 1324 s of it the lane deck (244 simulated bits, 5.44 s a bit), 60 s
-       the front-end run, 2.0 GB of memory
-   * - lane bench, tt
-     - about 1320 s
-     - lane deck 1258 s (5.16 s a bit)
+   * - lane bench, each corner (bd77f47, four corners at once)
+     - 1627 to 2022 s
+     - decks 1293 to 1711 s for about 258 UI, block runs 312 to 425 s
+       (clock 147 s, pulses 109 s, mismatch 78 s at tt), training 57 to
+       70 s, wall time 956 to 1114 s
+   * - model bench, tt (3e0b729)
+     - 456 s
+     - 270 s of wall time with two workers, with six other runs on the machine
    * - rl bench, each corner
      - about 10 s
-     -
-   * - amplifier bench, each corner
-     - about 25 s
-     -
-   * - clock bench, tt, all 64 codes
-     - about 14 min
-     - five codes at another corner take about 2.5 min
-   * - serialiser bench, each corner
-     - about 760 s
-     -
-   * - hybrid bench, tt, one code
-     - about 9 min
-     - the trim search without ``--rep`` takes about 12 min
-   * - deserialiser bench, tt, both input sizes
-     - about 15 min
-     - the threshold check adds about 5.5 min
+     - with or without the driver fault
+   * - logic bench
+     - about 5 min
+     - one core, Icarus
+   * - hybrid bench, each corner (tx branch)
+     - 499 to 544 s
+     - five runs (gain, three edge patterns, PRBS at the trained code)
+   * - clock bench, each corner (clock branch)
+     - about 340 s for 17 codes, 1250 s for all 128
+     - settle run about 175 s
+   * - serialiser bench, each corner (ser branch)
+     - 743 to 786 s
+     - 62 words
    * - tests (pytest)
-     - about 6 s
-     -
+     - about 40 s
+     - a few small ngspice decks included
 
-CI runs the tests and ``signoff run``, which runs the lane and the rl deck
-at the four corners in parallel. On eight cores the lane sets the wall time. The block benches
-are make targets outside CI.
+CI runs the tests and ``signoff run``, which runs the lane, model, rl and
+logic benches and the three faults. The block benches are make targets
+outside CI.
 
 10. Open items
 ==============
@@ -956,21 +1085,25 @@ are make targets outside CI.
 The items below are open, each with its row or key in ``signoff/pending``,
 which CI prints after every sign-off run.
 
-- The codes are fixed at their tt values. The SystemVerilog logic with its
-  training sequencer, PRBS checker and register block, its bench, reset test
-  and flow, and the C++ bring-up program are not built yet, so the training
-  rules of the second reading of the plan (two-way slot handshake, echo
-  alignment at the own echo eye's centre, marker-word alignment, both eye
-  edges in the phase scan) are not built yet either.
-- The statistical model is not built yet, so the model rows, the amplifier
-  rows at the trained code, the slicer offset of the 20-seed mismatch run,
-  the model agreement and the split of the echo into its parts are open.
-- The replica's delay does not track the driver's over corners, so the echo
-  row is unmet at both slow corners.
-- The delay line's steps at bit 3 are 4.1 to 4.3 ps against 2 ps or finer.
-- The margins with every wire load doubled (wire = 2) are not run.
-- Three of the four planted faults need parts that are not built yet. The
-  driver fault (segment resistor a decade high) drops the return loss to
-  2.3 dB at ss_hot, but its planted copy's AC operating point stalled at
-  ss_cold in a sign-off run, so its entry is out of the sign-off until the
-  rl deck converges there.
+- The lane controller has not been through the OpenROAD flow, so the flow
+  rows and the planted SDC fault are not built, and the C++ bring-up program
+  does not exist.
+- model_agreement is unmet at ss_cold (21.8 %). The linear model does not
+  carry the amplifier's compression.
+- The far end's eye at ss_hot is 15.7 mV at its pad, without errors.
+- The delay line spans 119.8 ps at ff_cold against the plan's 2 UI plus the
+  corner spread, a change of its upper bits can drop one cks edge, cksb's
+  spacing from cks reaches 5.51 ps at one code at ss_hot, and its step is
+  measured over all codes at ss_hot and ff_cold only.
+- The threshold trim reaches about ±104 to ±123 mV at three corners
+  against ±130 mV.
+- The serialiser's dout against doutb skew is 1.11 ps at ff_cold, and its
+  bench loads the outputs with 8/8-fin inverters instead of the driver's
+  and replica's 9/4-fin inputs.
+- The echo is measured over 40 of the 127 positions, and the transistor
+  lane runs at one phase of our data only (review case 5). The lane with
+  codes trained at one corner and run at another (review case 3), the
+  crossed corners, and the margins with every wire load doubled (wire = 2)
+  are not run.
+- The logic bench's case eye_growing_with_pk keeps pk 14 against the model's
+  15 at both ends, a listed miss.
