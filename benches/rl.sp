@@ -53,12 +53,13 @@ Eb2    h2 0  src2 0 -1
 * for vdb on its own.
 .save v(g1) v(g2)
 
-* The operating point comes from a 50 ns transient from zero, with Newton,
+* The operating point comes from a short transient from zero, with Newton,
 * gmin and source stepping skipped, because these fail at ss_cold and ngspice's
-* own fallback then runs for minutes at 100 ns steps. Keep the step at 1 ns,
-* since a 2 ns step over 200 ns ran for minutes as well.
+* own fallback then runs for minutes at 100 ns steps. The step is 10 ps: the
+* rebuilt replica's parked branches leave nodes between two off devices, and
+* 1 ns steps over 50 ns ran for minutes at tt.
 .control
-optran 0 0 0 1n 50n 0
+optran 0 0 0 10p 2n 0
 .endc
 .ac dec 40 10meg 8g
 .measure ac gamma1_db max vdb(g1) from=10meg to=8g

@@ -397,9 +397,14 @@ settling, which costs about 6 CPU s.
 Newton, gmin and source stepping all failed for the rl deck at ss_cold, with
 or without the planted driver fault, and ngspice's fallback transient then
 ran for minutes or ended in "Transient op failed, timestep too small". The
-deck now takes its operating point from a 50 ns transient from zero
-(``optran``), about 10 s at every corner, and its figures at the other
-corners are unchanged to 1e-4 dB.
+deck was given its operating point from a 50 ns transient from zero
+(``optran``) at 1 ns steps, about 10 s at every corner with the first
+driver. With the rebuilt replica, whose parked branches leave nodes between
+two off devices, that transient ran past the bench's two minutes at tt and
+ss_cold in a clean-clone sign-off, so the fault could catch nothing. The
+transient now takes 10 ps steps over 2 ns. The four corners take 13 s
+together, the figure at ss_cold moves by 0.004 dB against a 5 ns run, and
+the planted fault gives 2.0 to 2.8 dB at every corner.
 
 5. Logic
 ========
