@@ -354,7 +354,9 @@ included. The driver has 212 devices and the replica 346, of which 18 and
 
 The return-loss deck (``benches/rl.sp``, run by signoff as bench rl) gives
 the smallest return loss from 10 MHz to 8 GHz at the default code, the worse
-of din high and din low. The figures are from the sign-off run of section 6.
+of din high and din low. Its operating point comes from a 2 ns transient
+from zero. The figures are from ``signoff sim signoff/lane.toml rl`` at the
+four corners on commit e88f69f.
 
 .. list-table::
    :header-rows: 1
@@ -365,10 +367,13 @@ of din high and din low. The figures are from the sign-off run of section 6.
      - ss_cold
      - ff_cold
    * - rl_db
-     - 16.1
-     - 14.0
-     - 15.2
-     - 14.7
+     - 13.49
+     - 12.66
+     - 12.87
+     - 13.16
+
+The row's 10 dB at the slow corners is met. The 13 dB stretch goal is missed
+at both slow corners, where the driver sits at 58 to 59 Ω.
 
 4.3 Amplifier
 -------------
@@ -386,8 +391,10 @@ device of the needed conductance has too little capacitance for C_p.
 
 The amplifier bench (``make bench-amp``) extracts R_L, L_p, C_p and C_L of
 each stage from AC runs and gives the bandwidth and ripple that equations
-(1) and (2) predict from them. The table below is tt, with per-stage values
-for stage 1 / stage 2.
+(1) and (2) predict from them. The table below is from one run at tt on
+commit e88f69f, with per-stage values for stage 1 / stage 2. The stages run
+at twice their first current and half their first load, to drive the 48-fin
+slicer inputs.
 
 .. list-table::
    :header-rows: 1
@@ -401,74 +408,117 @@ for stage 1 / stage 2.
      - Eq. (1) BW (GHz)
      - Eq. (2) BW (GHz)
    * - 0
-     - 11.96
-     - 21.1
-     - 0.76
-     - 0.24 / 0.21
-     - 0.23 / 0.22
-     - 28.4
-     - 19.2
+     - 11.97
+     - 20.5
+     - 0.85
+     - 0.23 / 0.21
+     - 0.24 / 0.22
+     - 26.9
+     - 18.3
    * - 3
-     - 12.63
-     - 21.4
-     - 0.73
-     - 0.36 / 0.33
-     - 0.30 / 0.30
-     - 40.4
-     - 19.7
+     - 12.56
+     - 21.3
+     - 0.75
+     - 0.34 / 0.32
+     - 0.31 / 0.29
+     - 38.5
+     - 19.1
    * - 6
-     - 12.51
-     - 23.7
-     - 0.56
-     - 0.39 / 0.39
-     - 0.37 / 0.37
-     - 58.9
-     - 21.7
+     - 12.38
+     - 23.4
+     - 0.60
+     - 0.38 / 0.40
+     - 0.38 / 0.38
+     - 56.7
+     - 20.9
    * - 9
-     - 12.07
-     - 25.8
-     - 0.47
-     - 0.46 / 0.46
-     - 0.45 / 0.46
-     - 68.3
-     - 23.6
+     - 11.91
+     - 25.4
+     - 0.51
+     - 0.45 / 0.47
+     - 0.46 / 0.47
+     - 65.0
+     - 22.7
    * - 12
-     - 11.57
-     - 28.5
-     - 0.39
-     - 0.49 / 0.52
-     - 0.53 / 0.56
-     - 71.8
-     - 26.0
+     - 11.36
+     - 27.6
+     - 0.44
+     - 0.49 / 0.56
+     - 0.55 / 0.57
+     - 67.9
+     - 24.7
    * - 15
-     - 11.04
-     - 28.0
-     - 0.43
-     - 0.60 / 0.64
-     - 0.63 / 0.67
-     - 72.2
-     - 26.0
+     - 10.79
+     - 27.9
+     - 0.46
+     - 0.59 / 0.67
+     - 0.65 / 0.69
+     - 68.5
+     - 25.2
 
-Equation (2) tracks the measured bandwidth within about 2.5 GHz, while
+Equation (2) tracks the measured bandwidth within about 3 GHz, while
 equation (1) predicts two to three times the bandwidth, which is the error
-that sizing from equation (1) would make. At the nominal code 6, R_L·C_L is
-3.7 ps and 4.5 ps for the two stages, and the amplifier draws 0.41 mW. Over
-all 16 codes at tt the bandwidth is 20.8 GHz or more and the ripple 0.79 ps
-or less, and the output common mode is 0.527 V or more. The same bench at the
-slow corners, run while the amplifier was re-sized, gave 18.1 GHz or more and
-1.15 ps or less over every code, gain of 9.3 dB or more, and m from 0.20 to
-0.58.
+that sizing from equation (1) would make. At the middle code 6, R_L·C_L is
+3.8 ps and 4.7 ps for the two stages, and the amplifier draws 0.82 mW. The
+same bench over all 16 codes at each corner (same commit) gives the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, all 16 codes
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain (dB)
+     - 10.8 to 12.6
+     - 9.0 to 10.6
+     - 12.2 to 14.5
+     - 11.6 to 13.2
+   * - Smallest bandwidth (GHz)
+     - 20.5
+     - 19.3
+     - 18.3
+     - 22.0
+   * - Largest group delay ripple (ps)
+     - 0.85
+     - 0.98
+     - 1.15
+     - 0.72
+   * - m
+     - 0.22 to 0.69
+     - 0.22 to 0.63
+     - 0.21 to 0.64
+     - 0.22 to 0.73
+   * - Output common mode at pk 15, lowest (V)
+     - 0.530
+     - 0.475
+     - 0.476
+     - 0.585
+   * - Largest power (mW)
+     - 1.31
+     - 1.18
+     - 1.17
+     - 1.41
 
 4.4 Slicer, deserialiser and divider
 ------------------------------------
 
-The slicer is a StrongARM latch with an inverter on each output and a NOR SR
-latch. Its threshold trim adds one resistor and switch per bit to each
-integration node, with a sign switch that picks the side. vsign = 1 raises
-the threshold. The divider is two C2MOS toggle flops. The deserialiser
-retimes the even stream on cksb, samples both streams on both ck4 edges and
-retimes the words on ck2. The deserialiser bench (``make bench-deser``)
-drives two real slicers through 360 Ω at 10 mV and at 250 mV differential.
+The slicer is a StrongARM latch with a 48-fin input pair, an inverter on
+each output and a NOR SR latch. Its threshold trim has binary legs from each
+integration node to a leg node, a sign switch and a shared foot on the
+clock, which keeps the trim current out of the tail. vsign = 1 raises the
+threshold. The divider is two C2MOS toggle flops. The deserialiser retimes
+the even stream on cksb, samples both streams on both ck4 edges and retimes
+the words on ck2. The deserialiser bench (``make bench-deser``) drives two
+real slicers through 360 Ω at 10 mV and at 250 mV differential.
+
+The table below was measured with the first, 8-fin slicer. The bench was
+run again with the 48-fin slicer at tt, ss_cold and ff_cold with no bit
+error, but its margins were not recorded, so they are listed as open. The
+slicer offset and the trim's range and step with the 48-fin slicer are in
+section 6.
 
 .. list-table::
    :header-rows: 1
@@ -492,11 +542,7 @@ drives two real slicers through 360 Ω at 10 mV and at 250 mV differential.
      - 81.6 ps
      - 81.6 ps
 
-rx_d[7:0] change 28 to 35 ps after ck2 rises. The slicers draw 0.063 mW, the
-deserialiser 0.052 mW and the divider 0.034 mW, without the clock charge that
-the bench's sources supply. The threshold trim spans −164 mV to +162 mV at
-codes ±63 with a mean step of 2.6 mV, measured at ten codes before the
-junction areas were added.
+rx_d[7:0] changed 28 to 35 ps after ck2 rose with the first slicer.
 
 4.5 Forwarded clock and delay line
 ----------------------------------
