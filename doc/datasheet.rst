@@ -663,8 +663,9 @@ the divider's phase while training steps dly.
 At every corner the lane bench trains both ends' RTL on that corner's model
 in Icarus, and the transistor lane runs with the codes that our end found.
 The codes below are from the lane bench at each corner (``signoff sim
-signoff/lane.toml lane --corner ...`` on commit bd77f47). Every run ended in
-mission mode. The phase is that of our data against the far end's, the one
+signoff/lane.toml lane --corner ...`` on commit bd77f47). The sign-off run on
+a clean clone of commit c6eb307, which has the same netlists and benches,
+gave the same codes and figures. Every run ended in mission mode. The phase is that of our data against the far end's, the one
 the model finds worst for the smaller eye of the two directions.
 
 .. list-table::
@@ -1053,7 +1054,10 @@ end end in their failure codes before their time-outs. The reset test
 starts every input at X and counts output bits that are X or Z after reset.
 A case whose pk search lands on a code that the model gives about a third of
 the time, where two eyes differ by less than one vos step, is reported as a
-listed miss and does not count as a failure. The figures are in section 6.
+listed miss and does not count as a failure. In the sign-off run on a clean
+clone of commit c6eb307 the logic bench gave 0 failures and 2 listed misses
+(pk 14 against the model's 15 at both ends of eye_growing_with_pk), and the
+reset test 0 unknown outputs.
 
 8. Model
 ========
