@@ -26,28 +26,27 @@ that training found.
 
 ## Results
 
-The figures below are from `signoff run signoff/lane.toml` on clean clones
-of commits f3bad85 (lane) and 7644db1 (return loss), which have the same
-netlists, on the transistor schematic of all twelve blocks (no layout
-exists). The datasheet has the other corners.
+The figures below are from the lane bench at each corner on the transistor
+schematic of all twelve blocks, with the codes that the RTL found by
+training on the model at that corner (`signoff sim` on commit bd77f47, and
+the same figures in `signoff run` on a clean clone of c6eb307). No layout
+exists. The datasheet has every corner and the block figures.
 
 | Figure | tt | Worst other corner | Limit | Status |
 |---|---|---|---|---|
-| PRBS7 bit errors, both directions at once | 0 | 4 (ss_hot) | 0 | met at tt, open elsewhere |
-| PRBS7 bits compared, weaker direction | 160 | 160 | 127 or more | met |
-| Residual echo, far end quiet | 20.4 % | 30.6 % (ss_hot) | 20 % at ss | open |
-| Eye height at the slicer input | 323 mV | 268 mV (ff_cold) | 70 mV at ss | met |
-| Eye width at the slicer input | 0.68 UI | 0.48 UI (ss_hot) | 0.5 UI at ss | open |
-| Energy per transmitted bit | 0.23 pJ | | 1.5 pJ at tt | met |
-| Pad return loss, DC to 8 GHz | 16.1 dB | 14.0 dB (ss_hot) | 10 dB at ss | met |
+| PRBS7 bit errors, both directions at once | 0 | 0 | 0 | met |
+| PRBS7 bits compared, each direction | 127 | 127 | 127 or more | met |
+| Residual echo, far end quiet | 13.4 % | 16.1 % (ss_cold) | 20 % at ss | met |
+| Eye height at the slicer input | 327 mV | 261 mV (ss_hot) | 70 mV at ss | met |
+| Eye width at the slicer input | 0.86 UI | 0.90 UI (ss_hot) | 0.5 UI at ss | met |
+| Energy per transmitted bit | 0.375 pJ | | 1.5 pJ at tt | met |
+| Statistical eye at 1e-15 (model) | 252 mV | 189 mV (ss_hot) | 35 mV | met |
+| Model against transistor eye | 16.4 % | 21.8 % (ss_cold) | 20 % | open at ss_cold |
+| Pad return loss, DC to 8 GHz | 13.5 dB | 12.7 dB (ss_hot) | 10 dB at ss | met |
+| Slicer offset, 3σ of 20 seeds | 22.0 mV | | 30 mV at tt | met |
 
-The rows whose benches are not built yet stand on the pending list: the
-model bench (which prints the amplifier and slicer-offset rows), the
-statistical model, the logic, the flow and the bring-up program.
-
-The datasheet (`doc/datasheet.rst`) has the block figures, the fixed codes and
-the simulation cost. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+The flow rows and the bring-up program are not built yet. What is not met or
+not built is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
