@@ -1126,8 +1126,14 @@ machine as loaded as the note says.
      - a few small ngspice decks included
 
 CI runs the tests and ``signoff run``, which runs the lane, model, rl and
-logic benches and the three faults. The block benches are make targets
-outside CI.
+logic benches at their corners together and then the three faults. On a
+clean clone of commit e88f69f on this machine (eight cores, empty HOME),
+``.ci/run`` took 2049 s: 38 s of tests, 1506 s of benches and 497 s of
+faults. That is 34.1 minutes, 4.1 minutes over the 30-minute aim. The lane
+bench set the bench time: with every corner's lane, model and logic bench
+running at once, a lane corner took 1279 to 1505 s of wall time and the
+lane decks 1423 to 1950 CPU s (ss_cold the longest). The block benches are
+make targets outside CI.
 
 10. Open items
 ==============
