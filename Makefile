@@ -142,3 +142,41 @@ check: test
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Study corners with every wire load doubled
+# ============================================================================
+# Outside CI. The lane bench repeats the model bench's block runs and prints
+# the same figures, so it runs alone here and margin_table.py reads the
+# model rows from its log. Each lane run keeps two simulations going, so the
+# default of two corners at once takes about four cores.
+
+STUDIES        = signoff/studies.toml
+WIRE2_CORNERS  = tt_w2 ss_hot_w2 ss_cold_w2 ff_cold_w2
+WIRE2_BENCHES ?= lane rl
+WIRE2_JOBS    ?= 2
+WIRE2_RUN     ?= build/wire2
+WIRE1_RUN     ?= build/signoff/lane
+MARGINS       ?= $(WIRE2_RUN)/margins.rst
+
+.PHONY: wire2 wire2-runs $(addprefix wire2-,$(WIRE2_CORNERS)) margin-table
+
+wire2: deps build
+	$(MAKE) -k -j $(WIRE2_JOBS) wire2-runs
+
+wire2-runs: $(addprefix wire2-,$(WIRE2_CORNERS))
+
+# The exit status and wall time are kept beside each run's log, so a corner
+# that failed still leaves its record while the others go on.
+$(addprefix wire2-,$(WIRE2_CORNERS)): wire2-%:
+	@mkdir -p $(WIRE2_RUN)
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(STUDIES) $(WIRE2_BENCHES) -j 1 --corner $* --out $(WIRE2_RUN)/$* \
+		> $(WIRE2_RUN)/$*.log 2>&1; status=$$?; \
+	echo "corner $* folder $(WIRE2_RUN)/$* exit $$status wall_s $$(( $$(date +%s) - start ))" \
+		| tee $(WIRE2_RUN)/$*.status; \
+	exit $$status
+
+margin-table:
+	$(PYTHON) tools/margin_table.py --wire1 $(WIRE1_RUN) \
+		--wire2 $(addprefix $(WIRE2_RUN)/,$(WIRE2_CORNERS)) --out $(MARGINS)
