@@ -180,3 +180,19 @@ $(addprefix wire2-,$(WIRE2_CORNERS)): wire2-%:
 margin-table:
 	$(PYTHON) tools/margin_table.py --wire1 $(WIRE1_RUN) \
 		--wire2 $(addprefix $(WIRE2_RUN)/,$(WIRE2_CORNERS)) --out $(MARGINS)
+
+# ============================================================================
+# Corner plots of the model
+# ============================================================================
+# RUN is a bench folder with one folder per corner, each holding the
+# params.npz and codes.json of that corner (spec/lane or spec/model of a
+# sign-off run). Give CORNER_LIST and PLOT_SUFFIX for the study corners.
+
+CORNER_LIST ?= tt ss_hot ss_cold ff_cold
+PLOT_SUFFIX ?=
+
+.PHONY: plots-corners
+
+plots-corners:
+	@test -n "$(RUN)" || { echo "plots-corners: RUN=<bench folder with <corner>/params.npz> is needed" >&2; exit 2; }
+	$(PYTHON) tools/plot_corners.py $(RUN) --corners $(CORNER_LIST) --out $(PLOTS) --suffix "$(PLOT_SUFFIX)"

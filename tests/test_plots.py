@@ -27,6 +27,7 @@ def tool(name):
 
 plot_training = tool("plot_training")
 plot_model = tool("plot_model")
+plot_corners = tool("plot_corners")
 train_spec = importlib.util.spec_from_file_location("train", ROOT / "tb" / "train.py")
 train = importlib.util.module_from_spec(train_spec)
 train_spec.loader.exec_module(train)
@@ -157,3 +158,102 @@ def test_model_garbled_file(synthetic_file, tmp_path, capsys, cut):
     assert plot_model.main([str(path), "--out", str(tmp_path)]) == 1
     assert "not a readable Parameters file" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+# ============================================================================
+# Corner plots
+# ============================================================================
+
+CORNERS = ("hand_a", "hand_b")
+
+
+def write_corner(folder, corner, params, codes, phase_ui=0.25, log=""):
+    where = folder / corner
+    where.mkdir(parents=True, exist_ok=True)
+    params.save(where / "params.npz")
+    data = {"ours": {"state": "mission", "codes": {"seg": codes.seg, "rep": codes.rep, "pk": codes.pk,
+                                                   "dly": codes.dly, "vos_even": codes.vos_even,
+                                                   "vos_odd": codes.vos_odd}},
+            "phase_ui": phase_ui}
+    (where / "codes.json").write_text(json.dumps(data))
+    (where / "command.log").write_text(log)
+    return where
+
+
+@pytest.fixture(scope="module")
+def corner_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("run")
+    params = model.synthetic(corner="hand")
+    codes = plot_model.landing_codes(params, 0.25)
+    height_mv = model.stat_eye(params, codes, 0.25)["height_v"] * 1e3
+    for corner in CORNERS:
+        write_corner(folder, corner, params, codes, log=f"stat_eye_mv = {height_mv:.6g}\nphase_ui = 0.25\n")
+    return folder, params, codes, height_mv
+
+
+def corner_args(folder, out, corners=CORNERS):
+    return [str(folder), "--corners", *corners, "--out", str(out)]
+
+
+def test_corners_plots(corner_case, tmp_path):
+    folder = corner_case[0]
+    assert plot_corners.main(corner_args(folder, tmp_path) + ["--suffix", "_w2"]) == 0
+    for name in ("stat_eye_corners_w2.png", "bathtub_corners_w2.png"):
+        assert small_png(tmp_path / name)
+
+
+def test_corners_missing_params(corner_case, tmp_path, capsys):
+    folder = corner_case[0]
+    assert plot_corners.main(corner_args(folder, tmp_path, CORNERS + ("none",))) == 1
+    assert "no Parameters file" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_corners_missing_run(tmp_path, capsys):
+    assert plot_corners.main(corner_args(tmp_path / "none", tmp_path)) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_corners_eye_against_bench(corner_case, tmp_path, scale):
+    _, params, codes, height_mv = corner_case
+    write_corner(tmp_path, "hand", params, codes, log=f"stat_eye_mv = {scale * height_mv:.6g}\n")
+    entry = plot_corners.load_corner(tmp_path, "hand")
+    with pytest.raises(plot_corners.CornerError, match="not the bench's"):
+        plot_corners.evaluate(entry)
+
+
+def test_corners_phase_from_log(corner_case, tmp_path):
+    _, params, codes, _ = corner_case
+    where = write_corner(tmp_path, "hand", params, codes, log="phase_ui = 0.625\n")
+    data = json.loads((where / "codes.json").read_text())
+    del data["phase_ui"]
+    (where / "codes.json").write_text(json.dumps(data))
+    assert plot_corners.load_corner(tmp_path, "hand")["phase_ui"] == 0.625
+
+
+@pytest.mark.parametrize("log, message", [("phase_ui = 0.5\n", "0.25 in codes.json and 0.5"),
+                                          ("phase_ui = early\n", "not a number")])
+def test_corners_phase_disagrees(corner_case, tmp_path, log, message):
+    _, params, codes, _ = corner_case
+    write_corner(tmp_path, "hand", params, codes, log=log)
+    with pytest.raises(plot_corners.CornerError, match=message):
+        plot_corners.load_corner(tmp_path, "hand")
+
+
+def test_corners_codes_lack_key(corner_case, tmp_path):
+    _, params, codes, _ = corner_case
+    where = write_corner(tmp_path, "hand", params, codes)
+    data = json.loads((where / "codes.json").read_text())
+    del data["ours"]["codes"]["dly"]
+    (where / "codes.json").write_text(json.dumps(data))
+    with pytest.raises(plot_corners.CornerError, match="lacks the codes dly"):
+        plot_corners.load_corner(tmp_path, "hand")
+
+
+def test_corners_codes_garbled(corner_case, tmp_path):
+    _, params, codes, _ = corner_case
+    where = write_corner(tmp_path, "hand", params, codes)
+    (where / "codes.json").write_text((where / "codes.json").read_text()[:40])
+    with pytest.raises(plot_corners.CornerError, match="not JSON"):
+        plot_corners.load_corner(tmp_path, "hand")
