@@ -310,11 +310,12 @@ def render(command, corners, rows, wire1, wire2, top=TOP):
                "of the limit in parentheses where the limit is not zero, and is negative where the "
                "row is missed. A row is given at its own corners, each with wire = 2 at the study "
                f"corner of the same name ending in {SUFFIX}.")
-    if wire1.from_lane or wire2.from_lane:
-        names = ", ".join(sorted(wire1.from_lane | wire2.from_lane))
-        out.append("")
-        out.append(f"No model bench ran for {names} in some runs, so these were read from the lane "
-                   "bench's log, which repeats the model bench's block runs and prints the same figures.")
+    for wire, run in (("wire = 1", wire1), ("wire = 2", wire2)):
+        if run.from_lane:
+            out.append("")
+            out.append(f"The model bench did not run at {wire}, so {', '.join(sorted(run.from_lane))} "
+                       "were read from the lane bench's log there. The lane bench repeats the model "
+                       "bench's block runs and prints the same figures.")
     out.append("")
     out += list_table("Margins at wire = 1 and wire = 2",
                       ["Row", "Corner", "Limit", "Unit", "Wire = 1", "Margin", "Wire = 2", "Margin"],
