@@ -11,7 +11,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 .PHONY: all deps lane model check test signoff pending build gmid channel plots \
         plot-channel plot-model plot-training plot-params \
         bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset blocks clean \
-        logic lint regs
+        logic lint regs drift drift-lane
 
 all: build
 
@@ -95,6 +95,49 @@ bench-offset:
 	$(PYTHON) benches/blocks/slicer_offset.py --corner $(CORNER)
 
 blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset
+
+# ============================================================================
+# Drift after training
+# ============================================================================
+# Codes trained at one corner are run at another and at the ends of the
+# supply. The model bench runs at tt_lv and tt_hv here. The locked corners'
+# Parameters and codes come from a sign-off run folder, DRIFT_RUN. A study
+# corner already copied to build/drift is not run again.
+
+STUDIES     = signoff/studies.toml
+DRIFT_RUN  ?= build/signoff/lane/spec/model
+DRIFT       = build/drift
+STUDY_MODEL = build/signoff/studies.sim.model/spec/model
+
+define drift_case
+	$(PYTHON) benches/studies/drift.py --params $(1)/params.npz --codes $(2)/codes.json \
+		--own-codes $(1)/codes.json > $(DRIFT)/$(3).part
+	mv $(DRIFT)/$(3).part $(DRIFT)/$(3).txt
+endef
+
+drift: $(DRIFT)/tt_lv/params.npz $(DRIFT)/tt_hv/params.npz
+	@for corner in tt ss_hot ss_cold; do \
+	  for name in params.npz codes.json; do \
+	    test -f $(DRIFT_RUN)/$$corner/$$name || { echo "drift: no $$name of $$corner in $(DRIFT_RUN)" >&2; exit 2; }; \
+	  done; \
+	done
+	@mkdir -p $(DRIFT)
+	$(call drift_case,$(DRIFT_RUN)/ss_hot,$(DRIFT_RUN)/ss_cold,ss_cold_codes_at_ss_hot)
+	$(call drift_case,$(DRIFT_RUN)/ss_cold,$(DRIFT_RUN)/ss_hot,ss_hot_codes_at_ss_cold)
+	$(call drift_case,$(DRIFT)/tt_lv,$(DRIFT_RUN)/tt,tt_codes_at_tt_lv)
+	$(call drift_case,$(DRIFT)/tt_hv,$(DRIFT_RUN)/tt,tt_codes_at_tt_hv)
+	@grep -H -E "^(drift_ps|margin_early_ps|margin_late_ps|stat_eye_mv|over_margin) " $(DRIFT)/*.txt
+
+$(DRIFT)/%/params.npz:
+	$(SIGNOFF) sim $(STUDIES) model --corner $*
+	@mkdir -p $(@D)
+	cp $(STUDY_MODEL)/$*/params.npz $(STUDY_MODEL)/$*/codes.json $(STUDY_MODEL)/$*/command.log $(@D)/
+
+# The transistor lane at DRIFT_CORNER with the codes of another corner
+drift-lane:
+	@test -f "$(DRIFT_CODES)" || { echo "drift-lane: DRIFT_CODES=<codes JSON of the trained corner> is needed" >&2; exit 2; }
+	@test -n "$(DRIFT_CORNER)" || { echo "drift-lane: DRIFT_CORNER=<corner to run at> is needed" >&2; exit 2; }
+	$(SIGNOFF) sim $(STUDIES) lane --corner $(DRIFT_CORNER) -D lane_args="--codes $(abspath $(DRIFT_CODES))"
 
 # ============================================================================
 # Logic

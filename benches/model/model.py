@@ -69,7 +69,7 @@ CLOCK_LEAD  = 8            # periods for the duty corrector to settle on the cha
 PERIOD      = 2 * UI
 
 # Model
-PHASES      = 8            # phases of our data against the far end's, over one UI
+PHASES      = 16           # phases of our data against the far end's, over one UI
 JITTER_RMS  = 0.3e-12
 TT_CORNER   = "tt"
 
@@ -722,20 +722,42 @@ def cpu_figures(done, wall):
 
 def worst_phase(model, params):
     """Phase of our data against the far end's where the smaller eye of the
-    two directions is smallest, at the codes the oracles give at phase 0."""
+    two directions is smallest, at the codes the oracles give at phase 0,
+    with the worst-case eye of both directions at every phase."""
     start = model.Codes()
     dly = model.eye_centre_dly(params, start)
     if dly is None:
-        return 0.0, start
+        return 0.0, start, []
     codes = model.Codes(dly=dly)
     codes = model.Codes(dly=dly, rep=model.least_echo_rep(params, codes))
     codes = model.Codes(dly=dly, rep=codes.rep, pk=model.tallest_eye_pk(params, codes))
-    heights = []
+    table = []
     for phase in np.arange(PHASES) / PHASES:
-        ours = model.worst_eye_v(params, codes, phase)
-        far = model.far_eye(params, codes, phase)["height_v"]
-        heights.append(min(ours, far))
-    return float(np.argmin(heights) / PHASES), codes
+        table.append({"phase_ui": float(phase),
+                      "ours_mv": 1e3 * model.worst_eye_v(params, codes, phase),
+                      "far_mv": 1e3 * model.far_eye(params, codes, phase)["height_v"]})
+    worst = min(table, key=lambda row: min(row["ours_mv"], row["far_mv"]))
+    return worst["phase_ui"], codes, table
+
+
+def phase_figures(table, codes, path):
+    """Both eyes at the worst phase and each at its own worst phase, with the
+    sweep written out as JSON. With no far eye at phase 0 the table is empty
+    and the bench goes on at phase 0, so that training shows the failure."""
+    record = {"eye": "worst-case eye height, model, at the codes below",
+              "codes": dataclasses.asdict(codes), "phases": table}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    if not table:
+        return []
+    worst = min(table, key=lambda row: min(row["ours_mv"], row["far_mv"]))
+    ours = min(table, key=lambda row: row["ours_mv"])
+    far = min(table, key=lambda row: row["far_mv"])
+    return [("sweep_eye_mv", worst["ours_mv"]),
+            ("sweep_far_eye_mv", worst["far_mv"]),
+            ("sweep_eye_worst_mv", ours["ours_mv"]),
+            ("sweep_eye_worst_phase_ui", ours["phase_ui"]),
+            ("sweep_far_eye_worst_mv", far["far_mv"]),
+            ("sweep_far_eye_worst_phase_ui", far["phase_ui"])]
 
 
 def model_figures(fields, text, folder, codes_path, noise):
@@ -749,11 +771,14 @@ def model_figures(fields, text, folder, codes_path, noise):
     try:
         params = model.Parameters(**fields, notes=text)
         params.save(path)
-        phase, _ = worst_phase(model, params)
+        swept = time.process_time()
+        phase, sweep_codes, table = worst_phase(model, params)
+        sweep = phase_figures(table, sweep_codes, Path(folder) / "phase_sweep.json")
+        sweep_cost = [("cpu_s_phase_sweep", time.process_time() - swept)]
         started, before = time.monotonic(), children_cpu()
         codes = train(path, folder, codes_path, phase)
-        cost = [("cpu_s_training", children_cpu() - before),
-                ("wall_s_training", time.monotonic() - started)]
+        cost = sweep_cost + [("cpu_s_training", children_cpu() - before),
+                             ("wall_s_training", time.monotonic() - started)]
 
         # The eye uses the noise at the trained peaking code
         fields = dict(fields, noise_rms=noise_at(noise, codes["pk"]))
@@ -770,7 +795,7 @@ def model_figures(fields, text, folder, codes_path, noise):
     figures = [("stat_eye_mv", eye["height_v"] * 1e3),
                ("stat_eye_width_ui", eye["width_ui"]),
                ("far_eye_model_mv", far["height_v"] * 1e3),
-               ("phase_ui", phase),
+               ("phase_ui", phase)] + sweep + [
                ("echo_main_pct", split["main_pct"]),
                ("echo_reflection_pct", split["reflection_pct"]),
                ("echo_tail_pct", split["tail_pct"]),
