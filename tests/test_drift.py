@@ -2,6 +2,7 @@
 # test_drift.py  Sampling drift with codes trained at another corner
 # ============================================================================
 
+import functools
 import subprocess
 import sys
 from pathlib import Path
@@ -37,6 +38,11 @@ def params_file(tmp_path_factory, lane):
     return path
 
 
+@functools.lru_cache(maxsize=None)
+def compared(trained, own):
+    return dict(drift.compare(model.synthetic(), codes(trained), codes(own), PHASE))
+
+
 def rows_of(text):
     return dict(line.split(" = ", 1) for line in text.splitlines())
 
@@ -67,15 +73,15 @@ def test_late_clock_reads_as_late_shift():
 
 @pytest.mark.parametrize("trained, own, expected", [(56, 48, 8 * STEP_PS), (48, 56, -8 * STEP_PS),
                                                     (46, 48, -2 * STEP_PS)])
-def test_drift_is_the_clock_move_at_the_run_corner(lane, trained, own, expected):
-    rows = dict(drift.compare(lane, codes(trained), codes(own), PHASE))
+def test_drift_is_the_clock_move_at_the_run_corner(trained, own, expected):
+    rows = compared(trained, own)
     assert rows["drift_ps"] == pytest.approx(expected, abs=0.05)
     assert rows["code_dly"] == trained and rows["own_code_dly"] == own
 
 
-def test_verdict_against_the_allowance(lane):
-    far_off = dict(drift.compare(lane, codes(56), codes(48), PHASE))
-    near = dict(drift.compare(lane, codes(46), codes(48), PHASE))
+def test_verdict_against_the_allowance():
+    far_off = compared(56, 48)
+    near = compared(46, 48)
     assert far_off["over_margin"] == 1
     assert near["over_margin"] == 0
     assert far_off["margin_late_ps"] < far_off["own_margin_late_ps"] - 10
