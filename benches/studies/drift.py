@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from fesduplex import extract, model  # noqa: E402
 
-# Timing budget at the slicer (UI = 62.5 ps). The dly scan leaves up to
-# PHASE_ERROR_PS, and the eye width kept above the row adds half its excess
-# on each side, so the sampling instant may sit ALLOWANCE_PS off the centre.
+# Timing budget at the slicer. The dly scan may leave PHASE_ERROR_PS, and
+# the budgeted eye width exceeds the row by a margin that drift may take half
+# of on each side. allowance_ps() is the sum, 5.125 ps at 62.5 ps a UI.
 PHASE_ERROR_PS  = 2.0
 WIDTH_BUDGET_UI = 0.6
 WIDTH_ROW_UI    = 0.5
@@ -78,12 +78,12 @@ def timing(params, codes, phase_ui):
     ui_ps = params.ui * 1e12
     early = -eye["left_ui"] * ui_ps
     late = eye["right_ui"] * ui_ps
-    return {"shift_ps":        (early - late) / 2,
-            "margin_early_ps": early,
-            "margin_late_ps":  late,
-            "stat_eye_mv":     eye["height_v"] * 1e3,
+    return {"shift_ps":          (early - late) / 2,
+            "margin_early_ps":   early,
+            "margin_late_ps":    late,
+            "stat_eye_mv":       eye["height_v"] * 1e3,
             "stat_eye_width_ui": eye["width_ui"],
-            "far_eye_model_mv": far["height_v"] * 1e3}
+            "far_eye_model_mv":  far["height_v"] * 1e3}
 
 
 def compare(params, codes, own, phase_ui):
