@@ -114,7 +114,7 @@ define drift_case
 	mv $(DRIFT)/$(3).part $(DRIFT)/$(3).txt
 endef
 
-drift: $(DRIFT)/tt_lv/params.npz $(DRIFT)/tt_hv/params.npz
+drift: deps build $(DRIFT)/tt_lv/params.npz $(DRIFT)/tt_hv/params.npz
 	@for corner in tt ss_hot ss_cold; do \
 	  for name in params.npz codes.json; do \
 	    test -f $(DRIFT_RUN)/$$corner/$$name || { echo "drift: no $$name of $$corner in $(DRIFT_RUN)" >&2; exit 2; }; \
@@ -142,7 +142,7 @@ $(DRIFT)/%/params.npz:
 	  $(DRIFT)/sim-$*/spec/model/$*/command.log $(@D)/
 
 # The transistor lane at DRIFT_CORNER with the codes of another corner
-drift-lane:
+drift-lane: deps build
 	@test -f "$(DRIFT_CODES)" || { echo "drift-lane: DRIFT_CODES=<codes JSON of the trained corner> is needed" >&2; exit 2; }
 	@test -n "$(DRIFT_CORNER)" || { echo "drift-lane: DRIFT_CORNER=<corner to run at> is needed" >&2; exit 2; }
 	$(SIGNOFF) sim $(STUDIES) lane --corner $(DRIFT_CORNER) -D lane_args="--codes $(abspath $(DRIFT_CODES))"
