@@ -31,6 +31,10 @@ extern "C" {
 #define LANE_REGS__CTRL__PRBS_bp 3
 #define LANE_REGS__CTRL__PRBS_bw 1
 #define LANE_REGS__CTRL__PRBS_reset 0x0
+#define LANE_REGS__CTRL__RECENTRE_bm 0x10
+#define LANE_REGS__CTRL__RECENTRE_bp 4
+#define LANE_REGS__CTRL__RECENTRE_bw 1
+#define LANE_REGS__CTRL__RECENTRE_reset 0x0
 
 // reg - lane_regs::status
 #define LANE_REGS__STATUS__STATE_bm 0xf
@@ -114,6 +118,18 @@ extern "C" {
 #define LANE_REGS__GUARD__STEPS_bw 6
 #define LANE_REGS__GUARD__STEPS_reset 0x12
 
+// reg - lane_regs::interval
+#define LANE_REGS__INTERVAL__INTERVAL_bm 0x1f
+#define LANE_REGS__INTERVAL__INTERVAL_bp 0
+#define LANE_REGS__INTERVAL__INTERVAL_bw 5
+#define LANE_REGS__INTERVAL__INTERVAL_reset 0x14
+
+// reg - lane_regs::recentres
+#define LANE_REGS__RECENTRES__COUNT_bm 0xffff
+#define LANE_REGS__RECENTRES__COUNT_bp 0
+#define LANE_REGS__RECENTRES__COUNT_bw 16
+#define LANE_REGS__RECENTRES__COUNT_reset 0x0
+
 // addrmap - lane_regs
 typedef struct __attribute__ ((__packed__)) {
     uint16_t ctrl;
@@ -128,7 +144,9 @@ typedef struct __attribute__ ((__packed__)) {
     uint16_t lag;
     uint16_t scale;
     uint16_t guard;
-    uint8_t RESERVED_18_ff[0xe8];
+    uint16_t interval;
+    uint16_t recentres;
+    uint8_t RESERVED_1c_ff[0xe4];
 } lane_regs__stride100_t;
 
 // addrmap - link_regs

@@ -62,6 +62,9 @@ module lane_ctrl (
     logic        leader;
     logic        quiet;
     logic        prbs;
+    logic        recentre;
+    logic [4:0]  interval;
+    logic [15:0] recentres;
     logic [3:0]  timeout_scale;
     logic [3:0]  window_scale;
     logic [5:0]  guard_steps;
@@ -83,8 +86,9 @@ module lane_ctrl (
     lane_regs registers (
         .clk(wclk), .rst_n(wrst_n),
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re), .rdata(reg_rdata),
-        .start, .leader, .quiet, .prbs, .timeout_scale, .window_scale, .guard_steps,
-        .state, .fail, .errors, .lag,
+        .start, .leader, .quiet, .prbs, .recentre, .interval,
+        .timeout_scale, .window_scale, .guard_steps,
+        .state, .fail, .errors, .lag, .recentres,
         .seg, .rep, .pk, .dly, .vos_even, .vos_odd,
         .rep_we, .rep_in, .pk_we, .pk_in, .dly_we, .dly_in,
         .vos_even_we, .vos_even_in, .vos_odd_we, .vos_odd_in
@@ -206,14 +210,14 @@ module lane_ctrl (
 
     train_seq sequencer (
         .clk(wclk), .rst_n(wrst_n),
-        .start, .leader, .timeout_scale, .window_scale, .guard_steps,
+        .start, .leader, .recentre, .interval, .timeout_scale, .window_scale, .guard_steps,
         .far_step, .sb_out,
         .word_valid(checked_valid), .word(checked_word), .predicted,
         .errors(checked_errors), .locked, .flywheel, .tx_state, .align_locked,
-        .rep, .dly,
+        .rep, .dly, .vos_even, .vos_odd,
         .rep_we, .rep_out(rep_in), .pk_we, .pk_out(pk_in), .dly_we, .dly_out(dly_in),
         .vos_even_we, .vos_even_out(vos_even_in), .vos_odd_we, .vos_odd_out(vos_odd_in),
-        .state, .fail, .lag,
+        .state, .fail, .lag, .recentres,
         .pattern, .replica_quiet(training_replica_quiet), .own_check, .relock, .align_search
     );
 
@@ -221,23 +225,36 @@ module lane_ctrl (
     // Mission
     // ------------------------------------------------------------------------
 
-    logic counting;
+    // The error count holds through a re-centre, and each return to mission
+    // mode waits out the far end's last marker words before counting again.
 
-    assign mission  = state == 4'd11;
-    assign counting = mission && prbs;
+    localparam int COUNT_SETTLE = 31;
+
+    logic       counting;
+    logic       recentring;
+    logic [4:0] mission_age;
+
+    assign mission    = state == 4'd11;
+    assign recentring = state == 4'd12 || state == 4'd13;
+    assign counting   = mission && prbs && mission_age == 5'(COUNT_SETTLE);
 
     always_ff @(posedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
-            rx_word  <= '0;
-            rx_valid <= 1'b0;
-            errors   <= '0;
+            rx_word     <= '0;
+            rx_valid    <= 1'b0;
+            errors      <= '0;
+            mission_age <= '0;
         end else begin
             rx_valid <= aligned_valid && mission;
             if (aligned_valid && mission)
                 rx_word <= aligned_word;
-            if (!counting)
+            if (!mission)
+                mission_age <= '0;
+            else if (mission_age != 5'(COUNT_SETTLE))
+                mission_age <= mission_age + 5'd1;
+            if (!prbs || !(mission || recentring))
                 errors <= '0;
-            else if (checked_valid && errors != 16'hFFFF)
+            else if (counting && checked_valid && errors != 16'hFFFF)
                 errors <= (errors > 16'hFFFF - 16'(checked_errors)) ? 16'hFFFF
                                                                    : errors + 16'(checked_errors);
         end

@@ -20,6 +20,8 @@ module lane_regs (
     output logic        leader,
     output logic        quiet,
     output logic        prbs,
+    output logic        recentre,
+    output logic [4:0]  interval,
     output logic [3:0]  timeout_scale,
     output logic [3:0]  window_scale,
     output logic [5:0]  guard_steps,
@@ -29,6 +31,7 @@ module lane_regs (
     input  logic [7:0]  fail,
     input  logic [15:0] errors,
     input  logic [6:0]  lag,
+    input  logic [15:0] recentres,
 
     // Codes, written by training or by the bus
     output logic [7:0]  seg,
@@ -65,6 +68,8 @@ module lane_regs (
     localparam logic [7:0] LAG      = 8'h12;
     localparam logic [7:0] SCALE    = 8'h14;
     localparam logic [7:0] GUARD    = 8'h16;
+    localparam logic [7:0] INTERVAL = 8'h18;
+    localparam logic [7:0] COUNT    = 8'h1A;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -78,6 +83,8 @@ module lane_regs (
             leader        <= 1'b0;
             quiet         <= 1'b0;
             prbs          <= 1'b0;
+            recentre      <= 1'b0;
+            interval      <= 5'd20;
             seg           <= 8'hFF;
             rep           <= 6'd32;
             pk            <= 4'd8;
@@ -88,7 +95,8 @@ module lane_regs (
             window_scale  <= 4'd4;
             guard_steps   <= 6'd18;
         end else begin
-            start <= 1'b0;
+            start    <= 1'b0;
+            recentre <= 1'b0;
 
             if (rep_we)      rep      <= rep_in;
             if (pk_we)       pk       <= pk_in;
@@ -99,10 +107,11 @@ module lane_regs (
             if (we) begin
                 case (addr)
                     CTRL: begin
-                        start  <= wdata[0];
-                        leader <= wdata[1];
-                        quiet  <= wdata[2];
-                        prbs   <= wdata[3];
+                        start    <= wdata[0];
+                        leader   <= wdata[1];
+                        quiet    <= wdata[2];
+                        prbs     <= wdata[3];
+                        recentre <= wdata[4];
                     end
                     SEG:      seg      <= wdata[7:0];
                     REP:      rep      <= wdata[5:0];
@@ -115,6 +124,7 @@ module lane_regs (
                         window_scale  <= wdata[7:4];
                     end
                     GUARD:    guard_steps <= wdata[5:0];
+                    INTERVAL: interval    <= wdata[4:0];
                     default: ;
                 endcase
             end
@@ -142,6 +152,8 @@ module lane_regs (
                 LAG:      rdata <= {9'd0, lag};
                 SCALE:    rdata <= {8'd0, window_scale, timeout_scale};
                 GUARD:    rdata <= {10'd0, guard_steps};
+                INTERVAL: rdata <= {11'd0, interval};
+                COUNT:    rdata <= recentres;
                 default:  rdata <= '0;
             endcase
         end

@@ -11,6 +11,8 @@ module train_seq
     // Control
     input  logic        start,
     input  logic        leader,
+    input  logic        recentre,
+    input  logic [4:0]  interval,
     input  logic [3:0]  timeout_scale,
     input  logic [3:0]  window_scale,
     input  logic [5:0]  guard_steps,
@@ -32,6 +34,8 @@ module train_seq
     // Codes
     input  logic [5:0]  rep,
     input  logic [6:0]  dly,
+    input  logic [6:0]  vos_even,
+    input  logic [6:0]  vos_odd,
     output logic        rep_we,
     output logic [5:0]  rep_out,
     output logic        pk_we,
@@ -47,6 +51,7 @@ module train_seq
     output logic [3:0]  state,
     output logic [7:0]  fail,
     output logic [6:0]  lag,
+    output logic [15:0] recentres,
 
     // Pattern and receive path
     output logic [1:0]  pattern,
@@ -78,6 +83,10 @@ module train_seq
     localparam logic [3:0] STATE_MISSION = 4'd11;
     localparam logic [3:0] STATE_FAILED  = 4'd15;
 
+    localparam logic [3:0] STEP_DONE        = 4'd10;
+    localparam logic [3:0] STEP_SCAN_AGAIN  = 4'd12;
+    localparam logic [3:0] STEP_ALIGN_AGAIN = 4'd13;
+
     localparam int READY_WORDS   = 16;
     localparam int SETTLE_CODE   = 16;
     localparam int SETTLE_STEP   = 32;
@@ -98,7 +107,8 @@ module train_seq
     // The leader trims its echo in the first echo slot while the follower
     // sits in its quiet step 5, and the roles swap in the second. Both ends
     // compare slots, not steps, so the follower's step 5 meets the leader's
-    // steps 3 and 4.
+    // steps 3 and 4. The re-centre's steps 12 and 13 take the slots after
+    // step 10 and hand back to it.
 
     function automatic logic [3:0] slot_of(input logic [3:0] code, input logic lead);
         case (code)
@@ -111,6 +121,8 @@ module train_seq
             4'd8:       slot_of = 4'd7;
             4'd9:       slot_of = 4'd8;
             4'd10:      slot_of = 4'd9;
+            4'd12:      slot_of = 4'd10;
+            4'd13:      slot_of = 4'd11;
             default:    slot_of = 4'd0;
         endcase
     endfunction
@@ -137,6 +149,8 @@ module train_seq
             4'd7:    timeout_base = 14'd8192;
             4'd8:    timeout_base = 14'd4096;
             4'd9:    timeout_base = 14'd1024;
+            4'd12:   timeout_base = 14'd512;
+            4'd13:   timeout_base = 14'd1024;
             default: timeout_base = 14'd256;
         endcase
     endfunction
@@ -154,6 +168,10 @@ module train_seq
             vos_code = {1'b1, 6'(-value)};
         else
             vos_code = {1'b0, 6'(value)};
+    endfunction
+
+    function automatic logic signed [8:0] vos_value(input logic [6:0] code);
+        vos_value = code[6] ? -$signed({3'b000, code[5:0]}) : $signed({3'b000, code[5:0]});
     endfunction
 
     // ------------------------------------------------------------------------
@@ -272,6 +290,24 @@ module train_seq
     end
 
     // ------------------------------------------------------------------------
+    // Re-centre timer
+    // ------------------------------------------------------------------------
+
+    logic [31:0] mission_words;
+    logic        timer_due;
+
+    assign timer_due = interval != '0 && mission_words >= (32'd1 << interval) - 32'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            mission_words <= '0;
+        else if (phase != MISSION || !leader)
+            mission_words <= '0;
+        else if (!timer_due)
+            mission_words <= mission_words + 32'd1;
+    end
+
+    // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
 
@@ -279,7 +315,9 @@ module train_seq
     logic [3:0]         my_slot;
     logic [3:0]         far_slot;
     logic               far_left;
+    logic               phase_scan;
     logic [4:0]         ready_count;
+    logic               recentring;
 
     logic [6:0]         scan_code;
     logic [6:0]         home;
@@ -377,8 +415,12 @@ module train_seq
 
     // The far end has left the sequence (reset, failure or restart) when it
     // shows step 0 or 1, or falls two slots behind, once both ends have met
-    // in step 2.
-    assign far_left = joined && (far_slot <= 4'd1 || far_slot + 4'd1 < my_slot);
+    // in step 2. An end back at step 10 from the re-centre's alignment is
+    // ahead, not behind.
+    assign far_left = joined && (far_slot <= 4'd1 ||
+                                 (far_slot + 4'd1 < my_slot &&
+                                  !(step == STEP_ALIGN_AGAIN && far_step == STEP_DONE)));
+    assign phase_scan = step == 4'd6 || step == STEP_SCAN_AGAIN;
 
     // Offset search
     // A lower code raises the threshold (the slicer's vsign), so a window with
@@ -518,6 +560,15 @@ module train_seq
         timer_clear <= 1'b1;
     endtask
 
+    // Steps 12 and 13 run the phase scan and word alignment again from
+    // mission mode. rep, pk and vos are kept, and the aligner lets go so that
+    // it searches afresh, because the new eye may be a bit over.
+    task automatic recentre_begin();
+        advance(STEP_SCAN_AGAIN);
+        recentring   <= 1'b1;
+        align_search <= 1'b0;
+    endtask
+
     task automatic give_up(input logic [3:0] cause);
         phase         <= FAILED;
         state         <= STATE_FAILED;
@@ -540,6 +591,7 @@ module train_seq
         align_search  <= 1'b0;
         timer_clear   <= 1'b1;
         ready_count   <= '0;
+        recentring    <= 1'b0;
     endtask
 
     task automatic window(input logic [5:0] settle, input logic [15:0] words);
@@ -628,6 +680,8 @@ module train_seq
             fail           <= '0;
             sb_out         <= '0;
             lag            <= '0;
+            recentres      <= '0;
+            recentring     <= 1'b0;
             joined         <= 1'b0;
             ready_count    <= '0;
             pattern        <= PATTERN_QUIET;
@@ -706,7 +760,8 @@ module train_seq
             vos_odd_we  <= 1'b0;
 
             if (start) begin
-                fail <= '0;
+                fail      <= '0;
+                recentres <= '0;
                 restart();
             end else if (phase != IDLE && phase != FAILED && far_left) begin
                 restart();
@@ -730,12 +785,18 @@ module train_seq
                     // --------------------------------------------------------
                     // Handshake
                     // --------------------------------------------------------
+                    // A leader that starts a re-centre at once may leave step
+                    // 10 before the follower has seen it, and its step 12
+                    // then stands for it.
                     WAIT: begin
-                        if (far_slot == my_slot) begin
-                            if (step == 4'd10) begin
-                                phase   <= MISSION;
-                                state   <= STATE_MISSION;
-                                pattern <= PATTERN_MISSION;
+                        if (far_slot == my_slot || (step == STEP_DONE && far_step == STEP_SCAN_AGAIN)) begin
+                            if (step == STEP_DONE) begin
+                                phase      <= MISSION;
+                                state      <= STATE_MISSION;
+                                pattern    <= PATTERN_MISSION;
+                                recentring <= 1'b0;
+                                if (recentring && recentres != 16'hFFFF)
+                                    recentres <= recentres + 16'd1;
                             end else begin
                                 phase <= BEGIN;
                             end
@@ -796,6 +857,16 @@ module train_seq
                                 replica_quiet <= 1'b0;
                                 pk_we         <= 1'b1;
                                 pk_out        <= 4'(MIDDLE_PK);
+                                scan_code     <= '0;
+                                in_run        <= 1'b0;
+                                set_dly('0);
+                                phase         <= SCAN;
+                            end
+                            STEP_SCAN_AGAIN: begin
+                                pattern       <= PATTERN_PRBS;
+                                replica_quiet <= 1'b0;
+                                centre_even   <= vos_value(vos_even);
+                                centre_odd    <= vos_value(vos_odd);
                                 scan_code     <= '0;
                                 in_run        <= 1'b0;
                                 set_dly('0);
@@ -886,11 +957,11 @@ module train_seq
                     end
 
                     // --------------------------------------------------------
-                    // Steps 3 and 6, phase scan from dly 0
+                    // Steps 3, 6 and 12, phase scan from dly 0
                     // --------------------------------------------------------
                     // The first error-free run of MIN_RUN codes or more with
-                    // errors on both sides is kept, in step 6 only when its
-                    // centre is also clean at the width margin. A run that
+                    // errors on both sides is kept, in steps 6 and 12 only
+                    // when its centre is also clean at the width margin. A run that
                     // starts at code 0 has no early edge and is passed over.
                     SCAN: if (measured) begin
                         if (!errored && !in_run) begin
@@ -1068,15 +1139,16 @@ module train_seq
                         end
                     end
 
-                    // Across: the centre of the eye in dly. Step 6 hands over
-                    // with it, and step 8 goes on to the vertical eye.
+                    // Across: the centre of the eye in dly. Steps 6 and 12
+                    // hand over with it, and step 8 goes on to the vertical
+                    // eye.
                     //
                     // A short window can pass a few codes on the slow early
-                    // edge of an eye, which then fail at the margin. Step 6
-                    // takes up its scan after that run rather than failing,
+                    // edge of an eye, which then fail at the margin. The scan
+                    // is taken up after that run rather than failing,
                     // so it still fails only when no eye shows both edges.
                     EYE_DONE: if (across && step != 4'd7) begin
-                        if (eye_closed && step == 4'd6 && scan_code != 7'(LAST_CODE)) begin
+                        if (eye_closed && phase_scan && scan_code != 7'(LAST_CODE)) begin
                             scan_code <= scan_code + 7'd1;
                             set_dly(scan_code + 7'd1);
                             set_vos(centre_even, centre_odd);
@@ -1089,7 +1161,7 @@ module train_seq
                             dly_guess_bottom <= eye_bottom;
                             set_dly(7'($signed({2'b00, home}) + eye_offset));
                             set_vos(centre_even, centre_odd);
-                            if (step == 4'd6) begin
+                            if (phase_scan) begin
                                 advance(next_step(step, leader));
                             end else begin
                                 across <= 1'b0;
@@ -1184,11 +1256,21 @@ module train_seq
                     end
 
                     // --------------------------------------------------------
-                    // Step 9, word alignment
+                    // Steps 9 and 13, word alignment
                     // --------------------------------------------------------
                     ALIGN: begin
                         if (align_locked)
-                            advance(4'd10);
+                            advance(STEP_DONE);
+                    end
+
+                    // --------------------------------------------------------
+                    // Mission
+                    // --------------------------------------------------------
+                    // The leader starts a re-centre on its timer or on the
+                    // command, and the follower joins when it sees step 12.
+                    MISSION: begin
+                        if (leader ? recentre || timer_due : far_step == STEP_SCAN_AGAIN)
+                            recentre_begin();
                     end
 
                     default: begin

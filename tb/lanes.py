@@ -9,16 +9,19 @@ from pathlib import Path
 
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fesduplex.model import Codes, EndInput  # noqa: E402
+from fesduplex.model import Codes, EndInput, LaneView, ModelError  # noqa: E402
 
 RDL = ROOT / "rtl" / "lane_regs.rdl"
 
-STATE_MISSION = 11
-STATE_FAILED  = 15
+STATE_MISSION     = 11
+STATE_SCAN_AGAIN  = 12
+STATE_ALIGN_AGAIN = 13
+STATE_FAILED      = 15
 
 CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check"}
 
@@ -28,6 +31,7 @@ LIMIT_WORDS   = 80000
 MISSION_WORDS = 64
 PEAK_STEP     = 7
 PRBS7_PERIOD  = 127
+WORD_PS       = 1000
 
 # The lane calls kept for the patterns of the peaking search cover two PRBS7
 # periods (256 bits) and fit inside one poll interval
@@ -141,6 +145,9 @@ class End:
     async def start(self, leader):
         await self.write("ctrl", (int(leader) << 1) | 1)
 
+    async def recentre(self, leader):
+        await self.write("ctrl", (int(leader) << 1) | (1 << 4))
+
     @property
     def state(self):
         return int(self.controller.state.value)
@@ -196,7 +203,8 @@ class Lane:
     both ends' tx_d and codes, and drives their rx_d. Both ends are read from
     one vector and written in one, because each handle access costs about as
     much as a tenth of the model step. While far_forced is set the far end's
-    driver sends random bits whatever its controller asks."""
+    driver sends random bits whatever its controller asks. drift() puts a
+    new view in place between two steps."""
 
     def __init__(self, dut, view):
         self.dut = dut
@@ -239,7 +247,7 @@ class Lane:
         dut = self.dut
         edge = FallingEdge(dut.near_tclk)
         slices, rx_pair = dut.slices, dut.rx_pair
-        step, end_input, pack = self.view.step, self.end_input, self.pack
+        end_input, pack = self.end_input, self.pack
         keep = self.history.append
         while True:
             await edge
@@ -248,7 +256,7 @@ class Lane:
             far = end_input(value >> SLICE_BITS)
             if self.far_forced:
                 far = self.forced(far)
-            ours, theirs = step(end_input(value & SLICE_MASK), far)
+            ours, theirs = self.view.step(end_input(value & SLICE_MASK), far)
             rx_pair.value = pack(ours) | (pack(theirs) << 8)
 
     def patterns(self):
@@ -266,6 +274,10 @@ class Lane:
                 return None
         return {name: bits[:PRBS7_PERIOD] for name, bits in sent.items()}
 
+    def drift(self, params_ours, params_far=None, seed=1):
+        self.view = drifted(self.view, params_ours, params_far, seed)
+        return self.view
+
     def start(self):
         self.task = cocotb.start_soon(self.run())
         return self
@@ -274,6 +286,28 @@ class Lane:
         if self.task is not None:
             self.task.cancel()
             self.task = None
+
+
+def drifted(view, params_ours, params_far=None, seed=1):
+    """A LaneView on new Parameters that carries on from view: the same
+    slicer offsets, phase and noise settings, the same latency and the bits
+    already on the wire, so the switch itself makes no burst of errors.
+    The latency is held because a change of it would slip the word boundary,
+    which a drift of the clock path alone never does."""
+    options = dict(phase_ui=view.phase_ui, offsets=view.offsets, far_offsets=view.far_offsets,
+                   noise=view.noise, neighbours=view.neighbours)
+    probe = LaneView(params_ours, params_far, seed=seed, **options)
+    extra = view.latency - probe.intrinsic_bits
+    if extra < 0:
+        raise ModelError(f"the new Parameters need a latency of {probe.intrinsic_bits} bits, "
+                         f"more than the {view.latency} of the running lane; train with "
+                         f"latency_bits of {probe.intrinsic_bits - view.intrinsic_bits} or more")
+    new = LaneView(params_ours, params_far, seed=seed, latency_bits=extra, **options)
+
+    # History, newest bits last. The model keeps it in a private buffer.
+    kept = min(view._buffer.shape[1], new._buffer.shape[1])
+    new._buffer[:, -kept:] = view._buffer[:, -kept:]
+    return new
 
 
 # ============================================================================
@@ -332,7 +366,7 @@ async def collect(end, count):
 
 
 async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
-                keep_lane=False, guard=None, until=None):
+                keep_lane=False, guard=None, until=None, interval=None):
     """Resets both ends, starts first and then the other gap words later, and
     polls until both are in mission mode, either has failed, or LIMIT_WORDS
     have passed. event(run, ends) is awaited at every poll, and run.lane is
@@ -340,7 +374,8 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     after training. guard maps an end to the guard count written before the
     start, or to a function that gives it from the pk register, as bring-up
     software would. run.guard holds each end's guard register. until(run,
-    ends) ends the polling early when it returns true."""
+    ends) ends the polling early when it returns true. interval, when given,
+    is written to both ends' re-centre interval before the start."""
     offsets = register_offsets()
     ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
     leader = {"near": True, "far": False}
@@ -354,6 +389,8 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     lane = Lane(dut, view).start()
     for name, end in ends.items():
         await end.configure(leader[name], timeout=timeout, window=window)
+        if interval is not None:
+            await end.write("interval", interval)
 
     # Echo trim guard
     guard_read = {}
@@ -438,3 +475,69 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     dut._log.info(f"{case}: {run.words} words, near {run.final['near']}, far {run.final['far']}, "
                   f"states near {run.states['near']}, far {run.states['far']}")
     return run
+
+
+# ============================================================================
+# Re-centre in mission mode
+# ============================================================================
+
+class MissionWatch:
+    """Word times at which each end's mission output rose and fell, from its
+    edges, so a gap is exact to the word."""
+
+    def __init__(self, dut):
+        self.rises = {"near": [], "far": []}
+        self.falls = {"near": [], "far": []}
+        self.tasks = [cocotb.start_soon(self.watch(getattr(dut, f"{name}_mission"), name))
+                      for name in self.rises]
+
+    @staticmethod
+    def now():
+        return round(get_sim_time(unit="ps") / WORD_PS)
+
+    async def watch(self, signal, name):
+        while True:
+            if int(signal.value):
+                await FallingEdge(signal)
+                self.falls[name].append(self.now())
+            else:
+                await RisingEdge(signal)
+                self.rises[name].append(self.now())
+
+    def gaps(self, name):
+        """(fall, words out of mission mode) of each gap that has ended."""
+        found = []
+        for fall in self.falls[name]:
+            later = [rise for rise in self.rises[name] if rise > fall]
+            if later:
+                found.append((fall, later[0] - fall))
+        return found
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+
+async def await_recentre(dut, ends, limit):
+    """Polls until both ends have left mission mode and are back in it, one
+    has failed, or limit words have passed. Returns the words polled and the
+    state changes of each end."""
+    words = 0
+    left = {name: False for name in ends}
+    states = {name: [] for name in ends}
+    while words < limit:
+        await ClockCycles(dut.near_wclk, POLL_WORDS)
+        words += POLL_WORDS
+        for name, end in ends.items():
+            state = end.state
+            if not states[name] or states[name][-1][1] != state:
+                states[name].append((words, state))
+            if state != STATE_MISSION:
+                left[name] = True
+        current = [end.state for end in ends.values()]
+        if STATE_FAILED in current:
+            break
+        if all(left.values()) and all(state == STATE_MISSION for state in current):
+            break
+    return words, states
+

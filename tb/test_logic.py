@@ -10,8 +10,8 @@ import cocotb
 
 from cocotb.triggers import ClockCycles
 
-from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, failure_name,
-                   register_offsets, successor, train)
+from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, MissionWatch, await_recentre,
+                   collect, failure_name, register_offsets, successor, train)
 from fesduplex import model
 from fesduplex.model import Codes, LaneView
 
@@ -516,3 +516,122 @@ async def far_end_live_in_trim(dut):
                       guard={"near": steps, "far": steps})
     check_guard(case, run, {"near": steps(8), "far": steps(8)})
     check_failure(case, run, "near", 0x43)
+
+
+# ============================================================================
+# Drift after training and the re-centre
+# ============================================================================
+# Both ends train at the ss case's clock offset of 20 ps and the offset then
+# moves by the +24 ps that the model gives for ss_cold codes run at ss_hot,
+# or the other way. The trained dly then sits at the edge of the new eye. The
+# first case waits for the leader's timer, the second uses the command, first
+# at the follower (which must ignore it) and then at the leader. The drifted
+# lane needs one bit more latency than the 20 ps one, so the 20 ps lane
+# trains with a spare bit.
+
+DRIFT_LANE       = dict(corner="ss", echo_zero_rep=15.0)
+DRIFT_EARLY      = 20e-12
+DRIFT_LATE       = 44e-12
+DRIFT_INTERVAL   = 12
+DRIFT_LIMIT      = 20000
+DRIFT_TOLERANCE  = 1
+IGNORED_WORDS    = 512
+TIMER_SLACK      = 8
+
+
+def out_of_sequence(words):
+    return sum(1 for index in range(1, len(words)) if words[index] != successor(words[index - 1]))
+
+
+async def mission_words(ends):
+    near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
+    far_words = await collect(ends["far"], MISSION_WORDS)
+    return {"near": await near_words, "far": far_words}
+
+
+async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer):
+    params = model.synthetic(clock_offset_s=trained_at, **DRIFT_LANE)
+    later = model.synthetic(clock_offset_s=drifted_to, **DRIFT_LANE)
+    watch = MissionWatch(dut)
+    view = LaneView(params, seed=seed, latency_bits=latency)
+    run = await train(dut, view, case, keep_lane=True,
+                      interval=DRIFT_INTERVAL if by_timer else 0)
+    check_mission(case, run)
+    if not all(final["state"] == STATE_MISSION for final in run.final.values()):
+        run.lane.stop()
+        watch.stop()
+        return
+    trained = {name: run.final[name] for name in ("near", "far")}
+    for name, final in trained.items():
+        centres = model.eye_centres_dly(params, Codes(pk=final["pk"], rep=final["rep"]))
+        within(case, f"{name}.trained_dly", final["dly"], nearest(final["dly"], centres), DRIFT_TOLERANCE)
+
+    # Drift in mission mode
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    run.lane.drift(later, seed=seed + 100)
+    drifted = await mission_words(ends)
+    for name, final in trained.items():
+        centres = model.eye_centres_dly(later, Codes(pk=final["pk"], rep=final["rep"]))
+        centre = nearest(final["dly"], centres)
+        away = None if centre is None else abs(final["dly"] - centre)
+        record(case, f"{name}.drift_seen", away is not None and away > DRIFT_TOLERANCE,
+               f"dly {final['dly']} is {away} codes from the nearest centre {centre} after the "
+               f"drift, {out_of_sequence(drifted[name])} of {len(drifted[name])} words out of "
+               f"sequence")
+
+    # Trigger
+    if not by_timer:
+        await ends["far"].recentre(False)
+        await ClockCycles(dut.near_wclk, IGNORED_WORDS)
+        states = {name: end.state for name, end in ends.items()}
+        record(case, "far.command_ignored", all(state == STATE_MISSION for state in states.values()),
+               f"states {states} {IGNORED_WORDS} words after the follower's command")
+        await ends["near"].recentre(True)
+    words, states = await await_recentre(dut, ends, DRIFT_LIMIT)
+    if all(end.state == STATE_MISSION for end in ends.values()):
+        await ClockCycles(dut.near_wclk, 32)
+    after = await mission_words(ends)
+
+    # Results
+    for name, end in ends.items():
+        report = end.report()
+        record(case, f"{name}.recentred", report["state"] == STATE_MISSION,
+               f"state {report['state']}, failure {report['failure']} after {words} words, "
+               f"states {states[name]}")
+        codes = Codes(pk=report["pk"], rep=report["rep"])
+        within(case, f"{name}.recentred_dly", report["dly"], model.eye_centre_dly(later, codes),
+               DRIFT_TOLERANCE)
+        kept = {key: (trained[name][key], report[key]) for key in ("rep", "pk", "vos_even", "vos_odd")}
+        record(case, f"{name}.codes_kept", all(old == new for old, new in kept.values()),
+               f"(trained, re-centred) {kept}")
+        count = await end.read("recentres")
+        record(case, f"{name}.recentre_count", count == 1, f"{count} re-centres counted")
+        words_after = after[name]
+        record(case, f"{name}.words_after", len(words_after) == MISSION_WORDS
+               and out_of_sequence(words_after) == 0,
+               f"{len(words_after)} words, {out_of_sequence(words_after)} out of sequence, "
+               f"offset {end.aligner_offset}")
+        gaps = watch.gaps(name)
+        record(case, f"{name}.recentre_words", len(gaps) == 1,
+               f"out of mission mode for {[length for _, length in gaps]} words")
+    if by_timer:
+        entered = watch.rises["near"][0] if watch.rises["near"] else None
+        gaps = watch.gaps("near")
+        waited = None if entered is None or not gaps else gaps[0][0] - entered
+        expected = 1 << DRIFT_INTERVAL
+        record(case, "near.timer_interval", waited is not None and 0 <= waited - expected <= TIMER_SLACK,
+               f"re-centre began {waited} words into mission mode against {expected}")
+    watch.stop()
+    run.lane.stop()
+
+
+@bench_case
+async def drift_late_recentred_by_timer(dut):
+    await drift_case(dut, "drift_late_recentred_by_timer", DRIFT_EARLY, DRIFT_LATE, 1, 31, True)
+
+
+@bench_case
+async def drift_early_recentred_by_command(dut):
+    await drift_case(dut, "drift_early_recentred_by_command", DRIFT_LATE, DRIFT_EARLY, 0, 32, False)
+

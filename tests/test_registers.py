@@ -47,7 +47,7 @@ def register_map():
 
 def test_map_is_sixteen_lanes_of_sixteen_bit_registers():
     registers = register_map()
-    assert len(registers) == 16 * 12
+    assert len(registers) == 16 * 14
     addresses = [address for address, *_ in registers]
     assert len(set(addresses)) == len(addresses)
     assert all(address % 2 == 0 and address < 0x1000 for address in addresses)
