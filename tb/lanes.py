@@ -497,7 +497,7 @@ class MissionWatch:
 
     async def watch(self, signal, name):
         while True:
-            if int(signal.value):
+            if str(signal.value) == "1":
                 await FallingEdge(signal)
                 self.falls[name].append(self.now())
             else:
@@ -505,9 +505,13 @@ class MissionWatch:
                 self.rises[name].append(self.now())
 
     def gaps(self, name):
-        """(fall, words out of mission mode) of each gap that has ended."""
+        """(fall, words out of mission mode) of each gap that has ended,
+        from the first rise on. An earlier fall is the reset of a lane left
+        in mission mode by the case before."""
         found = []
-        for fall in self.falls[name]:
+        if not self.rises[name]:
+            return found
+        for fall in (fall for fall in self.falls[name] if fall > self.rises[name][0]):
             later = [rise for rise in self.rises[name] if rise > fall]
             if later:
                 found.append((fall, later[0] - fall))
@@ -518,16 +522,18 @@ class MissionWatch:
             task.cancel()
 
 
-async def await_recentre(dut, ends, limit):
+async def await_recentre(dut, ends, limit, event=None):
     """Polls until both ends have left mission mode and are back in it, one
     has failed, or limit words have passed. Returns the words polled and the
-    state changes of each end."""
+    state changes of each end. event(words, ends) is awaited at every poll."""
     words = 0
     left = {name: False for name in ends}
     states = {name: [] for name in ends}
     while words < limit:
         await ClockCycles(dut.near_wclk, POLL_WORDS)
         words += POLL_WORDS
+        if event is not None:
+            await event(words, ends)
         for name, end in ends.items():
             state = end.state
             if not states[name] or states[name][-1][1] != state:

@@ -18,7 +18,8 @@ from fesduplex.model import Codes, LaneView
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 
 # Time-out base of each step in words, at scale 0 (train_seq.sv)
-TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 8192, 8: 4096, 9: 1024, 10: 256}
+TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 8192, 8: 4096, 9: 1024, 10: 256,
+                12: 512, 13: 1024}
 
 # Eye walks judge each point over 4 scan windows of 16-bit words, and the
 # window field saturates at 8
@@ -525,11 +526,14 @@ async def far_end_live_in_trim(dut):
 # moves by the +24 ps that the model gives for ss_cold codes run at ss_hot,
 # or the other way. The trained dly then sits at the edge of the new eye. The
 # first case waits for the leader's timer, the second uses the command, first
-# at the follower (which must ignore it) and then at the leader. The drifted
-# lane needs one bit more latency than the 20 ps one, so the 20 ps lane
-# trains with a spare bit.
+# at the follower (which must ignore it) and then at the leader.
+#
+# The eye centre without offset is moved from dly 48 to 60, which keeps the
+# first eye's early edge at dly 14 or above at both offsets. A run that
+# starts at dly 0 or 1 is passed over by the scan when its first codes happen
+# to be clean, while the model names it as the first eye.
 
-DRIFT_LANE       = dict(corner="ss", echo_zero_rep=15.0)
+DRIFT_LANE       = dict(corner="ss", echo_zero_rep=15.0, centre_dly=60)
 DRIFT_EARLY      = 20e-12
 DRIFT_LATE       = 44e-12
 DRIFT_INTERVAL   = 12
@@ -571,14 +575,17 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
     ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
     run.lane.drift(later, seed=seed + 100)
     drifted = await mission_words(ends)
+    eyes = {}
     for name, final in trained.items():
-        centres = model.eye_centres_dly(later, Codes(pk=final["pk"], rep=final["rep"]))
-        centre = nearest(final["dly"], centres)
+        codes = Codes(pk=final["pk"], rep=final["rep"], dly=final["dly"])
+        centre = nearest(final["dly"], model.eye_centres_dly(later, codes))
         away = None if centre is None else abs(final["dly"] - centre)
+        eyes[name] = (model.worst_eye_v(params, codes), model.worst_eye_v(later, codes))
         record(case, f"{name}.drift_seen", away is not None and away > DRIFT_TOLERANCE,
                f"dly {final['dly']} is {away} codes from the nearest centre {centre} after the "
-               f"drift, {out_of_sequence(drifted[name])} of {len(drifted[name])} words out of "
-               f"sequence")
+               f"drift, worst-case eye {eyes[name][0] * 1e3:.1f} mV before and "
+               f"{eyes[name][1] * 1e3:.1f} mV after it, {out_of_sequence(drifted[name])} of "
+               f"{len(drifted[name])} words out of sequence")
 
     # Trigger
     if not by_timer:
@@ -599,9 +606,13 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
         record(case, f"{name}.recentred", report["state"] == STATE_MISSION,
                f"state {report['state']}, failure {report['failure']} after {words} words, "
                f"states {states[name]}")
-        codes = Codes(pk=report["pk"], rep=report["rep"])
+        codes = Codes(pk=report["pk"], rep=report["rep"], dly=report["dly"])
         within(case, f"{name}.recentred_dly", report["dly"], model.eye_centre_dly(later, codes),
                DRIFT_TOLERANCE)
+        restored = model.worst_eye_v(later, codes)
+        record(case, f"{name}.eye_restored", restored > eyes[name][1],
+               f"worst-case eye {restored * 1e3:.1f} mV at the re-centred dly against "
+               f"{eyes[name][1] * 1e3:.1f} mV at the trained one")
         kept = {key: (trained[name][key], report[key]) for key in ("rep", "pk", "vos_even", "vos_odd")}
         record(case, f"{name}.codes_kept", all(old == new for old, new in kept.values()),
                f"(trained, re-centred) {kept}")
@@ -634,4 +645,34 @@ async def drift_late_recentred_by_timer(dut):
 @bench_case
 async def drift_early_recentred_by_command(dut):
     await drift_case(dut, "drift_early_recentred_by_command", DRIFT_LATE, DRIFT_EARLY, 0, 32, False)
+
+
+# A far end that stops sending in mission mode leaves the re-centre's scan
+# without an eye, and our end must fail in step 12 for range inside its
+# time-out, as the phase scan of training does.
+
+@bench_case
+async def recentre_without_far_end(dut):
+    case = "recentre_without_far_end"
+    params = model.synthetic()
+    run = await train(dut, LaneView(params, seed=33), case, keep_lane=True, interval=0)
+    check_mission(case, run)
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    run.lane.drift(model.synthetic(far_dead=True), params, seed=133)
+    await ends["near"].recentre(True)
+    words, states = await await_recentre(dut, ends, DRIFT_LIMIT)
+    near = ends["near"].report()
+    record(case, "near.failure_code", near["fail"] == 0xC2,
+           f"{failure_name(near['fail'])} ({near['fail']:#04x}) against {failure_name(0xC2)} (0xc2), "
+           f"states {states['near']}")
+    entered = next((at for at, state in states["near"] if state == 12), None)
+    failed = next((at for at, state in states["near"] if state == STATE_FAILED), None)
+    spent = None if entered is None or failed is None else failed - entered
+    limit = TIMEOUT_BASE[12] << 4
+    record(case, "near.before_timeout", spent is not None and spent < limit,
+           f"{spent} words in step 12 against its time-out of {limit}")
+    count = await ends["near"].read("recentres")
+    record(case, "near.recentre_count", count == 0, f"{count} re-centres counted")
+    run.lane.stop()
 

@@ -9,6 +9,7 @@ import os
 import shutil
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
@@ -41,10 +42,17 @@ def end_report(final, guard, params):
 
 if os.environ.get("COCOTB_TEST_MODULES"):
     import cocotb
+    from cocotb.triggers import ClockCycles
 
     from fesduplex import model
     from fesduplex.model import Codes, LaneView, Parameters, guard_steps
-    from lanes import POLL_WORDS, STATE_MISSION, successor, train
+    from lanes import (MISSION_WORDS, POLL_WORDS, STATE_MISSION, End, MissionWatch,
+                       await_recentre, collect, register_offsets, successor, train)
+
+    # Mission words before the drift's re-centre is commanded, and the most
+    # it may take
+    DRIFT_WORDS    = 256
+    RECENTRE_LIMIT = 20000
 
     # Eye walks judge each point over four scan windows of 16-bit words
     EYE_WINDOWS = 4
@@ -84,6 +92,25 @@ if os.environ.get("COCOTB_TEST_MODULES"):
                                                       for figure in given["figures"]]})
         return result
 
+    def drift_report(recentred, drift, phase_ui):
+        """Codes before the drift, the re-centre's length in words at each
+        end and the model's first eye centre at the re-centred codes."""
+        if recentred is None:
+            return {"recentred": False, "reason": "training did not reach mission mode"}
+        report = {"recentred": recentred["back"], "poll_words": recentred["words"],
+                  "states": {key: recentred["states"][name] for name, key in
+                             (("near", "ours"), ("far", "far"))}}
+        for name, key, phase in (("near", "ours", phase_ui), ("far", "far", -phase_ui)):
+            before = recentred["trained"][name]
+            after = recentred["final"][name]
+            codes = Codes(pk=after["pk"], rep=after["rep"])
+            report[key] = {"trained_codes": {field: before[field] for field in
+                                             ("seg", "rep", "pk", "dly", "vos_even", "vos_odd")},
+                           "recentre_words": recentred["gaps"][name],
+                           "model_centre_dly": model.eye_centre_dly(drift, codes, phase),
+                           "model_centres_dly": model.eye_centres_dly(drift, codes, phase)}
+        return report
+
     def tracer(trace):
         """Poll hook that keeps the step and codes of both ends. It reads
         only the handles the runner polls anyway, so the training itself and
@@ -97,30 +124,89 @@ if os.environ.get("COCOTB_TEST_MODULES"):
                                    "vos_even": codes.vos_even, "vos_odd": codes.vos_odd})
         return sample
 
+    def words_in_order(words):
+        return bool(words) and all(words[index] == successor(words[index - 1])
+                                   for index in range(1, len(words)))
+
+    async def recentre_after_drift(dut, run, drift, seed, trace, watch):
+        """Switches both ends' models to the drift Parameters in mission
+        mode, commands a re-centre at the leader once DRIFT_WORDS words have
+        passed, and waits for both ends to be back in mission mode."""
+        offsets = register_offsets()
+        ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+        sample = tracer(trace) if trace is not None else None
+        base = run.words
+
+        async def event(words, polled):
+            if sample is not None:
+                await sample(SimpleNamespace(words=base + words), polled)
+
+        trained = {name: end.report() for name, end in ends.items()}
+        run.lane.drift(drift, seed=seed + 100)
+        await ClockCycles(dut.near_wclk, DRIFT_WORDS)
+        base += DRIFT_WORDS
+        await ends["near"].recentre(True)
+        words, states = await await_recentre(dut, ends, RECENTRE_LIMIT, event)
+        run.words = base + words
+        back = all(end.state == STATE_MISSION for end in ends.values())
+        mission = {"near": [], "far": []}
+        if back:
+            await ClockCycles(dut.near_wclk, 32)
+            near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
+            mission["far"] = await collect(ends["far"], MISSION_WORDS)
+            mission["near"] = await near_words
+        return {"back": back, "words": words, "states": states, "trained": trained,
+                "mission": mission, "gaps": {name: [length for _, length in watch.gaps(name)]
+                                             for name in ends},
+                "final": {name: end.report() for name, end in ends.items()}}
+
     @cocotb.test()
     async def training(dut):
         ours = Parameters.load(os.environ["TRAIN_PARAMS"])
         far_path = os.environ.get("TRAIN_FAR_PARAMS")
         far = Parameters.load(far_path) if far_path else None
-        view = LaneView(ours, far, seed=int(os.environ["TRAIN_SEED"]),
-                        phase_ui=float(os.environ["TRAIN_PHASE_UI"]))
+        drift_path = os.environ.get("TRAIN_DRIFT_PARAMS")
+        drift = Parameters.load(drift_path) if drift_path else None
+        seed = int(os.environ["TRAIN_SEED"])
+        phase_ui = float(os.environ["TRAIN_PHASE_UI"])
+
+        # A drifted lane that needs more latency gets it from the start, so
+        # the switch slips no bits
+        latency_bits = 0
+        if drift is not None:
+            needed = LaneView(drift, seed=seed, phase_ui=phase_ui).intrinsic_bits
+            latency_bits = max(0, needed - LaneView(ours, far, seed=seed, phase_ui=phase_ui).intrinsic_bits)
+        view = LaneView(ours, far, seed=seed, phase_ui=phase_ui, latency_bits=latency_bits)
         trace_path = os.environ.get("TRAIN_TRACE")
         trace = {"ours": [], "far": []}
+        watch = MissionWatch(dut) if drift is not None else None
         run = await train(dut, view, "training",
                           guard={"near": guard_of(ours), "far": guard_of(far or ours)},
-                          event=tracer(trace) if trace_path else None)
+                          event=tracer(trace) if trace_path else None, keep_lane=drift is not None)
+        recentred = None
+        if drift is not None:
+            if all(final["state"] == STATE_MISSION for final in run.final.values()):
+                recentred = await recentre_after_drift(dut, run, drift, seed,
+                                                       trace if trace_path else None, watch)
+            run.lane.stop()
+            watch.stop()
 
         trained = all(final["state"] == STATE_MISSION for final in run.final.values())
-        words_as_sent = {}
-        for name, words in (("ours", run.mission["near"]), ("far", run.mission["far"])):
-            words_as_sent[name] = bool(words) and all(
-                words[index] == successor(words[index - 1]) for index in range(1, len(words)))
+        words_as_sent = {"ours": words_in_order(run.mission["near"]),
+                         "far": words_in_order(run.mission["far"])}
         models = {"ours": oracles(run, "near", ours, view.offsets, view.phase_ui),
                   "far": oracles(run, "far", far or ours, view.far_offsets, -view.phase_ui)}
+        final = run.final
+        if recentred is not None:
+            final = recentred["final"]
+            words_as_sent = {"ours": words_in_order(recentred["mission"]["near"]),
+                             "far": words_in_order(recentred["mission"]["far"])}
         result = {"trained": trained, "words": run.words, "model_pk": models,
-                  "ours": end_report(run.final["near"], run.guard["near"], ours),
-                  "far": end_report(run.final["far"], run.guard["far"], far or ours),
+                  "ours": end_report(final["near"], run.guard["near"], ours),
+                  "far": end_report(final["far"], run.guard["far"], far or ours),
                   "mission_words_as_sent": words_as_sent}
+        if drift is not None:
+            result["drift"] = drift_report(recentred, drift, phase_ui)
         Path(os.environ["TRAIN_RESULT"]).write_text(json.dumps(result, indent=2) + "\n")
         if trace_path:
             Path(trace_path).write_text(json.dumps(
@@ -138,7 +224,7 @@ def rtl_sources():
     return [package] + sorted(path for path in RTL.glob("*.sv") if path != package)
 
 
-def run_training(params, far_params, seed, phase_ui, out, trace=None):
+def run_training(params, far_params, seed, phase_ui, out, trace=None, drift=None):
     from cocotb_tools.runner import get_results, get_runner
 
     from fesduplex.model import Codes, Parameters, guard_steps
@@ -146,7 +232,7 @@ def run_training(params, far_params, seed, phase_ui, out, trace=None):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise TrainError(f"{tool} is not installed")
-    for path in (params, far_params):
+    for path in (params, far_params, drift):
         if path is not None:
             guard_steps(Parameters.load(path), Codes())
 
@@ -166,6 +252,8 @@ def run_training(params, far_params, seed, phase_ui, out, trace=None):
         environment["TRAIN_FAR_PARAMS"] = str(far_params)
     if trace is not None:
         environment["TRAIN_TRACE"] = str(traced)
+    if drift is not None:
+        environment["TRAIN_DRIFT_PARAMS"] = str(drift)
     xml = runner.test(hdl_toplevel="bench_top", test_module="train", test_dir=TB,
                       build_dir=folder, results_xml=str(folder / "results.xml"),
                       log_file=folder / "training.log", extra_env=environment)
@@ -176,6 +264,8 @@ def run_training(params, far_params, seed, phase_ui, out, trace=None):
     report = json.loads(result.read_text())
     report.update({"params": str(params), "far_params": str(far_params) if far_params else None,
                    "seed": seed, "phase_ui": phase_ui})
+    if drift is not None:
+        report["drift_params"] = str(drift)
     out.write_text(json.dumps(report, indent=2) + "\n")
 
     # Trace, with the same run details as the codes
@@ -184,9 +274,20 @@ def run_training(params, far_params, seed, phase_ui, out, trace=None):
             raise TrainError(f"the training simulation wrote no trace; see {folder / 'training.log'}")
         samples = json.loads(traced.read_text())
         samples.update({"params": str(params), "far_params": str(far_params) if far_params else None,
+                        "drift_params": str(drift) if drift else None,
                         "seed": seed, "phase_ui": phase_ui})
         trace.parent.mkdir(parents=True, exist_ok=True)
         trace.write_text(json.dumps(samples) + "\n")
+
+    # A drift run whose re-centre did not come back has no codes to give
+    if drift is not None:
+        if not report["trained"]:
+            raise TrainError(f"training on {params} did not reach mission mode, so no drift was "
+                             f"run; codes in {out}")
+        if not report["drift"]["recentred"]:
+            raise TrainError(f"the re-centre after the drift to {drift} did not end in mission mode "
+                             f"(ours {report['ours']['state']}, {report['ours']['failure']}; far "
+                             f"{report['far']['state']}, {report['far']['failure']}); see {out}")
     return report
 
 
@@ -202,11 +303,14 @@ def main():
                         help="phase of our data against the far end's, in UI")
     parser.add_argument("--trace", type=Path,
                         help="step and codes of both ends at every poll, as JSON")
+    parser.add_argument("--drift", type=Path,
+                        help="Parameters file that both ends' models switch to in mission mode, "
+                             "after which the leader re-centres and the re-centred codes are written")
     arguments = parser.parse_args()
 
     from fesduplex.model import ModelError
 
-    for path in (arguments.params, arguments.far_params):
+    for path in (arguments.params, arguments.far_params, arguments.drift):
         if path is not None and not path.is_file():
             print(f"train.py: no Parameters file at {path}", file=sys.stderr)
             return 2
@@ -214,7 +318,8 @@ def main():
         report = run_training(arguments.params.resolve(),
                               arguments.far_params.resolve() if arguments.far_params else None,
                               arguments.seed, arguments.phase_ui, arguments.out.resolve(),
-                              arguments.trace.resolve() if arguments.trace else None)
+                              arguments.trace.resolve() if arguments.trace else None,
+                              arguments.drift.resolve() if arguments.drift else None)
     except (TrainError, ModelError, OSError) as error:
         print(f"train.py: {error}", file=sys.stderr)
         return 1
@@ -222,6 +327,11 @@ def main():
         end = report[name]
         print(f"{name}: {end['state']}, failure {end['failure']}, guard {end['guard_steps']} steps "
               f"({end['guard_mv']} mV), codes {end['codes']}")
+        if "drift" in report:
+            drifted = report["drift"][name]
+            print(f"{name}: trained dly {drifted['trained_codes']['dly']}, re-centred dly "
+                  f"{end['codes']['dly']} (model {drifted['model_centre_dly']}), out of mission "
+                  f"mode for {drifted['recentre_words']} words")
         found = report["model_pk"][name]
         if found is not None:
             print(f"{name}: model pk {found['tallest_eye_pk']} (worst case), {found['pattern_pk']} "
