@@ -205,9 +205,13 @@ given with what holds for the design as built.
    * - 3
      - Codes frozen at one temperature or supply drift away at another.
      - still open (listed)
-     - Every corner now runs with the codes that training found at that
-       corner. The lane with codes trained at another corner or supply is
-       not run.
+     - The leader re-centres the sampling phase in mission mode on its timer
+       (2^20 words at reset) or on command, and both ends run the phase scan
+       and word alignment again (steps 12 and 13) with rep, pk and vos kept.
+       Logic bench cases ``drift_late_recentred_by_timer``,
+       ``drift_early_recentred_by_command`` and ``recentre_without_far_end``.
+       ``tb/train.py --drift`` gives the re-centred codes on another corner's
+       Parameters. The transistor lane at re-centred codes is not run.
    * - 4
      - Mission words arrive rotated by an unknown number of bits.
      - built

@@ -561,8 +561,8 @@ module train_seq
     endtask
 
     // Steps 12 and 13 run the phase scan and word alignment again from
-    // mission mode. rep, pk and vos are kept, and the aligner lets go so that
-    // it searches afresh, because the new eye may be a bit over.
+    // mission mode. rep, pk and vos are kept. The aligner lets go and
+    // searches afresh, because the new eye may lie a whole bit from the old.
     task automatic recentre_begin();
         advance(STEP_SCAN_AGAIN);
         recentring   <= 1'b1;
@@ -789,7 +789,8 @@ module train_seq
                     // 10 before the follower has seen it, and its step 12
                     // then stands for it.
                     WAIT: begin
-                        if (far_slot == my_slot || (step == STEP_DONE && far_step == STEP_SCAN_AGAIN)) begin
+                        if (far_slot == my_slot ||
+                            (step == STEP_DONE && far_step == STEP_SCAN_AGAIN)) begin
                             if (step == STEP_DONE) begin
                                 phase      <= MISSION;
                                 state      <= STATE_MISSION;
@@ -961,8 +962,9 @@ module train_seq
                     // --------------------------------------------------------
                     // The first error-free run of MIN_RUN codes or more with
                     // errors on both sides is kept, in steps 6 and 12 only
-                    // when its centre is also clean at the width margin. A run that
-                    // starts at code 0 has no early edge and is passed over.
+                    // when its centre is also clean at the width margin. A
+                    // run that starts at code 0 has no early edge and is
+                    // passed over.
                     SCAN: if (measured) begin
                         if (!errored && !in_run) begin
                             in_run    <= 1'b1;
@@ -1145,8 +1147,8 @@ module train_seq
                     //
                     // A short window can pass a few codes on the slow early
                     // edge of an eye, which then fail at the margin. The scan
-                    // is taken up after that run rather than failing,
-                    // so it still fails only when no eye shows both edges.
+                    // is taken up after that run rather than failing, so it
+                    // still fails only when no eye shows both edges.
                     EYE_DONE: if (across && step != 4'd7) begin
                         if (eye_closed && phase_scan && scan_code != 7'(LAST_CODE)) begin
                             scan_code <= scan_code + 7'd1;
