@@ -225,18 +225,22 @@ module lane_ctrl (
     // Mission
     // ------------------------------------------------------------------------
 
-    // The error count holds through a re-centre, and each return to mission
-    // mode waits out the far end's last marker words before counting again.
+    // Each entry to mission mode waits out the far end's last marker words,
+    // which are still in the lane for a few words after the handshake,
+    // before words are passed on or counted. The error count holds through
+    // a re-centre.
 
-    localparam int COUNT_SETTLE = 31;
+    localparam int SETTLE_WORDS = 31;
 
+    logic       settled;
     logic       counting;
     logic       recentring;
     logic [4:0] mission_age;
 
     assign mission    = state == 4'd11;
     assign recentring = state == 4'd12 || state == 4'd13;
-    assign counting   = mission && prbs && mission_age == 5'(COUNT_SETTLE);
+    assign settled    = mission && mission_age == 5'(SETTLE_WORDS);
+    assign counting   = settled && prbs;
 
     always_ff @(posedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
@@ -245,12 +249,12 @@ module lane_ctrl (
             errors      <= '0;
             mission_age <= '0;
         end else begin
-            rx_valid <= aligned_valid && mission;
-            if (aligned_valid && mission)
+            rx_valid <= aligned_valid && settled;
+            if (aligned_valid && settled)
                 rx_word <= aligned_word;
             if (!mission)
                 mission_age <= '0;
-            else if (mission_age != 5'(COUNT_SETTLE))
+            else if (mission_age != 5'(SETTLE_WORDS))
                 mission_age <= mission_age + 5'd1;
             if (!prbs || !(mission || recentring))
                 errors <= '0;

@@ -8,7 +8,7 @@ import time
 
 import cocotb
 
-from cocotb.triggers import ClockCycles
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, MissionWatch, await_recentre,
                    collect, failure_name, register_offsets, successor, train)
@@ -553,6 +553,15 @@ async def mission_words(ends):
     return {"near": await near_words, "far": far_words}
 
 
+async def first_words(dut, end):
+    """The first MISSION_WORDS words an end passes on after it next leaves
+    mission mode and comes back."""
+    signal = getattr(dut, f"{end.name}_mission")
+    await FallingEdge(signal)
+    await RisingEdge(signal)
+    return await collect(end, MISSION_WORDS)
+
+
 async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer):
     params = model.synthetic(clock_offset_s=trained_at, **DRIFT_LANE)
     later = model.synthetic(clock_offset_s=drifted_to, **DRIFT_LANE)
@@ -588,6 +597,7 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
                f"{len(drifted[name])} words out of sequence")
 
     # Trigger
+    returning = {name: cocotb.start_soon(first_words(dut, end)) for name, end in ends.items()}
     if not by_timer:
         await ends["far"].recentre(False)
         await ClockCycles(dut.near_wclk, IGNORED_WORDS)
@@ -596,9 +606,14 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
                f"states {states} {IGNORED_WORDS} words after the follower's command")
         await ends["near"].recentre(True)
     words, states = await await_recentre(dut, ends, DRIFT_LIMIT)
-    if all(end.state == STATE_MISSION for end in ends.values()):
+    back = all(end.state == STATE_MISSION for end in ends.values())
+    if back:
         await ClockCycles(dut.near_wclk, 32)
     after = await mission_words(ends)
+    returned = {}
+    for name, task in returning.items():
+        returned[name] = task.result() if back and task.done() else []
+        task.cancel()
 
     # Results
     for name, end in ends.items():
@@ -623,6 +638,10 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
                and out_of_sequence(words_after) == 0,
                f"{len(words_after)} words, {out_of_sequence(words_after)} out of sequence, "
                f"offset {end.aligner_offset}")
+        record(case, f"{name}.first_words_back", len(returned[name]) == MISSION_WORDS
+               and out_of_sequence(returned[name]) == 0,
+               f"first {len(returned[name])} words passed on after the return, "
+               f"{out_of_sequence(returned[name])} out of sequence")
         gaps = watch.gaps(name)
         record(case, f"{name}.recentre_words", len(gaps) == 1,
                f"out of mission mode for {[length for _, length in gaps]} words")
@@ -674,5 +693,44 @@ async def recentre_without_far_end(dut):
            f"{spent} words in step 12 against its time-out of {limit}")
     count = await ends["near"].read("recentres")
     record(case, "near.recentre_count", count == 0, f"{count} re-centres counted")
+    run.lane.stop()
+
+
+# A reset of the follower in the middle of a re-centre must bring both ends
+# back through training, as a reset in training does.
+
+RESET_LIMIT = 80000
+
+
+@bench_case
+async def far_reset_in_recentre(dut):
+    case = "far_reset_in_recentre"
+    run = await train(dut, LaneView(model.synthetic(), seed=34), case, keep_lane=True, interval=0)
+    check_mission(case, run)
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    await ends["near"].recentre(True)
+    reset = []
+
+    async def event(words, polled):
+        if not reset and polled["far"].state == 12:
+            reset.append(words)
+            await polled["far"].reset()
+            await polled["far"].configure(False)
+            await polled["far"].start(False)
+
+    words, states = await await_recentre(dut, ends, RESET_LIMIT, event)
+    after = [state for at, state in states["near"] if reset and at > reset[0]]
+    record(case, "near.restarted", bool(reset) and bool(after) and min(after) <= 2,
+           f"far reset at word {reset[0] if reset else None}, near states after it {after[:6]}")
+    for name, end in ends.items():
+        record(case, f"{name}.mission_again", end.state == STATE_MISSION,
+               f"state {end.state}, failure {failure_name(end.fail)} after {words} words")
+    await ClockCycles(dut.near_wclk, 32)
+    words_after = await mission_words(ends)
+    for name in ends:
+        record(case, f"{name}.words_after", len(words_after[name]) == MISSION_WORDS
+               and out_of_sequence(words_after[name]) == 0,
+               f"{len(words_after[name])} words, {out_of_sequence(words_after[name])} out of sequence")
     run.lane.stop()
 
