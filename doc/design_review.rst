@@ -209,7 +209,8 @@ given with what holds for the design as built.
        (2^20 words at reset) or on command, and both ends run the phase scan
        and word alignment again (steps 12 and 13) with rep, pk and vos kept.
        Logic bench cases ``drift_late_recentred_by_timer``,
-       ``drift_early_recentred_by_command`` and ``recentre_without_far_end``.
+       ``drift_early_recentred_by_command``, ``recentre_without_far_end`` and
+       ``far_reset_in_recentre``.
        ``tb/train.py --drift`` gives the re-centred codes on another corner's
        Parameters. The transistor lane at re-centred codes is not run.
    * - 4
