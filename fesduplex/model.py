@@ -27,7 +27,7 @@ REP_LIMIT       = 63
 DLY_LIMIT       = 127
 VOS_LIMIT       = 63
 SEG_DEFAULT     = 0xFF
-FORMAT          = "fesduplex-model-1"
+FORMAT          = "fesduplex-model-2"
 
 PULSES = ("far_sub", "echo_quiet_sub", "next_sub", "fext_sub",
           "own_far", "far_return", "next_far", "fext_far")
@@ -46,6 +46,7 @@ PULSE_LIMIT_V   = 2.0
 GAIN_LIMIT      = 100.0
 DELAY_LIMIT_S   = (-1e-9, 2e-9)
 OFFSET_LIMIT_V  = 0.2
+CURVE_POINTS    = 5
 
 
 class ModelError(Exception):
@@ -132,6 +133,8 @@ class Parameters:
     fext_sub:       np.ndarray
     amp_freq:       np.ndarray
     amp_h:          dict
+    amp_dc_in:      np.ndarray
+    amp_dc_out:     dict
     own_far:        np.ndarray
     far_return:     np.ndarray
     next_far:       np.ndarray
@@ -192,6 +195,27 @@ class Parameters:
                                  f"probably in dB")
             self.amp_h[code] = gain
 
+        # Large-signal transfer
+        self.amp_dc_in = _vector(self.amp_dc_in, "amp_dc_in", minimum=CURVE_POINTS)
+        if np.any(np.diff(self.amp_dc_in) <= 0) or not self.amp_dc_in[0] < 0 < self.amp_dc_in[-1]:
+            raise ModelError("amp_dc_in must be strictly increasing and span zero")
+        curves = _table(self.amp_dc_out, "amp_dc_out", 0, PK_CODES[-1], PK_CODES)
+        self.amp_dc_out = {}
+        for code, curve in curves.items():
+            curve = _vector(curve, f"amp_dc_out[{code}]", minimum=CURVE_POINTS)
+            if curve.size != self.amp_dc_in.size:
+                raise ModelError(f"amp_dc_out[{code}] has {curve.size} points but amp_dc_in has "
+                                 f"{self.amp_dc_in.size}")
+            if np.max(np.abs(curve)) > PULSE_LIMIT_V:
+                raise ModelError(f"amp_dc_out[{code}] exceeds {PULSE_LIMIT_V} V, so it is "
+                                 f"probably not in volts")
+            if np.any(np.diff(curve) < 0):
+                raise ModelError(f"amp_dc_out[{code}] falls somewhere, so it is no transfer "
+                                 f"curve of the amplifier")
+            if np.interp(0.0, self.amp_dc_in, np.gradient(curve, self.amp_dc_in)) <= 0:
+                raise ModelError(f"amp_dc_out[{code}] has no gain at zero")
+            self.amp_dc_out[code] = curve
+
         # Clock delay against the data
         delays = _table(self.cks_delay, "cks_delay", 0, DLY_LIMIT, (0, DLY_LIMIT))
         self.cks_delay = {code: _real(value, f"cks_delay[{code}]", *DELAY_LIMIT_S, "s")
@@ -221,6 +245,8 @@ class Parameters:
         arrays["echo_lengths"] = np.array([len(pulse) for pulse in self.echo_sub.values()])
         arrays["amp_freq"] = self.amp_freq
         arrays["amp_h"] = np.stack([self.amp_h[code] for code in PK_CODES])
+        arrays["amp_dc_in"] = self.amp_dc_in
+        arrays["amp_dc_out"] = np.stack([self.amp_dc_out[code] for code in PK_CODES])
         arrays["cks_codes"] = np.array(list(self.cks_delay), dtype=int)
         arrays["cks_delay"] = np.array(list(self.cks_delay.values()))
         arrays["offsets_v"] = np.array(self.offsets_v, dtype=float)
@@ -239,7 +265,7 @@ class Parameters:
             raise ModelError(f"{path} is not a readable Parameters file: {error}") from error
 
         needed = (["format", "corner", "notes", "vos_step", "echo_codes", "echo_sub",
-                   "echo_lengths", "amp_freq", "amp_h", "cks_codes", "cks_delay", "offsets_v"]
+                   "echo_lengths", "amp_freq", "amp_h", "amp_dc_in", "amp_dc_out", "cks_codes", "cks_delay", "offsets_v"]
                   + list(SCALAR_RANGES) + list(PULSES))
         missing = [name for name in needed if name not in content]
         if missing:
@@ -264,6 +290,10 @@ class Parameters:
         if amp_h.ndim != 2 or amp_h.shape[0] != len(PK_CODES):
             raise ModelError(f"{path}: amp_h must have one row for each of the "
                              f"{len(PK_CODES)} pk codes, got shape {amp_h.shape}")
+        amp_dc_out = content["amp_dc_out"]
+        if amp_dc_out.ndim != 2 or amp_dc_out.shape[0] != len(PK_CODES):
+            raise ModelError(f"{path}: amp_dc_out must have one row for each of the "
+                             f"{len(PK_CODES)} pk codes, got shape {amp_dc_out.shape}")
         cks_codes, cks_values = content["cks_codes"], content["cks_delay"]
         if cks_codes.ndim != 1 or cks_codes.shape != cks_values.shape:
             raise ModelError(f"{path}: cks_codes and cks_delay must be equal 1-D arrays")
@@ -276,6 +306,8 @@ class Parameters:
                       in zip(echo_codes, echo_rows, lengths)},
             amp_freq=content["amp_freq"],
             amp_h={code: amp_h[code] for code in PK_CODES},
+            amp_dc_in=content["amp_dc_in"],
+            amp_dc_out={code: amp_dc_out[code] for code in PK_CODES},
             cks_delay={int(code): value.item() for code, value in zip(cks_codes, cks_values)},
             offsets_v=tuple(content["offsets_v"].tolist()))
 
@@ -396,6 +428,55 @@ def _through_amp(params, pk, pulse):
     return np.fft.irfft(spectrum, size)[:len(pulse) + 4 * spu]
 
 
+# ============================================================================
+# Large-signal transfer
+# ============================================================================
+# The amplifier compresses its large swings, which its AC run cannot show.
+# The model is a Wiener model: the linear path above, then a memoryless
+# curve. The curve is the DC transfer at the pk code with its input scaled
+# by the slope at zero and its level at zero taken off, so that small
+# signals pass as they are. Beyond the table each end goes on at its last
+# slope.
+
+def _curve(params, pk):
+    key = ("curve", pk)
+    if key not in params._cache:
+        inputs, outputs = params.amp_dc_in, params.amp_dc_out[pk]
+        slope = float(np.interp(0.0, inputs, np.gradient(outputs, inputs)))
+        centre = float(np.interp(0.0, inputs, outputs))
+        params._cache[key] = (slope * inputs, outputs - centre)
+    return params._cache[key]
+
+
+def _through_curve(grid, curve, levels):
+    found = np.interp(levels, grid, curve)
+    below, above = levels < grid[0], levels > grid[-1]
+    if below.any():
+        slope = (curve[1] - curve[0]) / (grid[1] - grid[0])
+        found[below] = curve[0] + slope * (levels[below] - grid[0])
+    if above.any():
+        slope = (curve[-1] - curve[-2]) / (grid[-1] - grid[-2])
+        found[above] = curve[-1] + slope * (levels[above] - grid[-1])
+    return found
+
+
+def large_signal(params, pk, levels):
+    """Slicer input from the linear path's levels at a pk code, in V."""
+    pk = _integer(pk, "pk", 0, PK_CODES[-1])
+    levels = np.asarray(levels, dtype=float)
+    return _through_curve(*_curve(params, pk), levels.reshape(-1)).reshape(levels.shape)
+
+
+def worse_side(params, pk, levels):
+    """large_signal made odd from its more compressed side. The statistical
+    eye and the peak-distortion margins build the ones alone and mirror them
+    for the zeros, so they take this one."""
+    levels = np.asarray(levels, dtype=float)
+    size = np.abs(levels)
+    kept = np.minimum(large_signal(params, pk, size), -large_signal(params, pk, -size))
+    return np.sign(levels) * kept
+
+
 def _difference(first, second):
     length = max(len(first), len(second))
     return np.pad(first, (0, length - len(first))) - np.pad(second, (0, length - len(second)))
@@ -477,6 +558,7 @@ SYNTHETIC = {
     "far_delay_ui":   1.0,        # far launch to its first edge at the subtractor
     "amp_gain":       3.2,
     "peaking_step":   0.04,       # post-cursor tap of the amplifier per pk code
+    "amp_limit_v":    0.0,        # tanh limit of the amplifier's output, 0 for linear
     "echo_v":         0.126,      # whole echo at subp - subn, replica quiet
     "echo_delay_ui":  0.25,       # own launch to its first edge at the subtractor
     "echo_zero_rep":  32.0,       # rep code whose replica matches the driver
@@ -524,7 +606,8 @@ def synthetic(**figures):
     and the figures of a normal lane). Raised-cosine bits stand in for the
     extracted pulses, and the amplifier is a gain G with a post-cursor tap,
     G (1 - pk * peaking_step * exp(-j 2 pi f ui)), so the tallest eye is at
-    pk = isi / peaking_step. Cases of the logic bench:
+    pk = isi / peaking_step. A non-zero amp_limit_v puts a curve of
+    amp_limit_v tanh(x / amp_limit_v) behind it. Cases of the logic bench:
 
         offsets_v=(0.03, -0.03)   slicer offsets of +-30 mV
         clock_offset_s=20e-12     clock 20 ps late against the data
@@ -576,6 +659,12 @@ def synthetic(**figures):
     delay = np.exp(-2j * np.pi * amp_freq * ui)
     amp_h = {code: figure["amp_gain"] * (1 - code * figure["peaking_step"] * delay)
              for code in PK_CODES}
+    amp_dc_in = np.linspace(-0.5, 0.5, 201)
+    limit = figure["amp_limit_v"]
+    if limit < 0:
+        raise ModelError(f"amp_limit_v = {limit} must not be negative")
+    amp_dc_out = (limit * np.tanh(figure["amp_gain"] * amp_dc_in / limit) if limit
+                  else figure["amp_gain"] * amp_dc_in)
 
     # Far end's receiver, mirrored from the near figures
     pad_scale = figure["pad_main_v"] / figure["main_v"] if figure["main_v"] else 1.0
@@ -592,6 +681,7 @@ def synthetic(**figures):
         corner=figure["corner"], vdd=figure["vdd"], ui=ui, dt=dt,
         far_sub=far_sub, echo_sub=echo_sub, echo_quiet_sub=quiet,
         next_sub=next_sub, fext_sub=fext_sub, amp_freq=amp_freq, amp_h=amp_h,
+        amp_dc_in=amp_dc_in, amp_dc_out={code: amp_dc_out for code in PK_CODES},
         own_far=own_far, far_return=far_return,
         next_far=pad_scale * next_sub, fext_far=pad_scale * fext_sub,
         cks_delay=cks_delay, noise_rms=figure["noise_rms"], offset_sigma=figure["offset_sigma"],
@@ -695,7 +785,8 @@ class LaneView:
         thresholds = np.array([offsets[slot % 2] + params.vos_step
                                * (codes.vos_even if slot % 2 == 0 else codes.vos_odd)
                                for slot in range(WORD)])
-        entry = table[codes] = (matrix, thresholds, params.noise_rms if self.noise else 0.0)
+        entry = table[codes] = (matrix, thresholds, params.noise_rms if self.noise else 0.0,
+                                _curve(params, codes.pk))
         return entry
 
     def _matrix(self, end, params, codes):
@@ -772,10 +863,12 @@ class LaneView:
 
         flat = self._flat
         noise = self._noise[drawn]
-        matrix, thresholds, sigma = ours_entry
-        ours_rx = ((matrix @ flat + sigma * noise[0]) > thresholds).astype(np.int64).tolist()
-        matrix, thresholds, sigma = far_entry
-        far_rx = ((matrix @ flat + sigma * noise[1]) > thresholds).astype(np.int64).tolist()
+        matrix, thresholds, sigma, curve = ours_entry
+        levels = _through_curve(*curve, matrix @ flat)
+        ours_rx = ((levels + sigma * noise[0]) > thresholds).astype(np.int64).tolist()
+        matrix, thresholds, sigma, curve = far_entry
+        levels = _through_curve(*curve, matrix @ flat)
+        far_rx = ((levels + sigma * noise[1]) > thresholds).astype(np.int64).tolist()
         self.calls += 1
         return ours_rx, far_rx
 
@@ -834,7 +927,7 @@ def worst_eye_v(params, codes, phase_ui=0.0):
     """Worst-case eye height at the slicer input at the codes' dly, in V."""
     _default_segments(codes)
     main, others = _interferers(params, codes, [params.sample_time(codes.dly)], phase_ui, "far")
-    return float(2 * _worst_margin(main, others)[0])
+    return float(2 * worse_side(params, codes.pk, _worst_margin(main, others))[0])
 
 
 def _open_runs(params, codes, phase_ui, victim):
@@ -846,7 +939,7 @@ def _open_runs(params, codes, phase_ui, victim):
                       for code in range(DLY_LIMIT + 1)])
     main, others = _interferers(params, codes, times.reshape(-1), phase_ui, victim)
     level = 3 * params.noise_rms + abs(params.vos_step)
-    margins = _worst_margin(main, others).reshape(times.shape)
+    margins = worse_side(params, codes.pk, _worst_margin(main, others)).reshape(times.shape)
     opened = margins.min(axis=1) > level
     runs, first = [], None
     for code, flag in enumerate(opened):
@@ -986,7 +1079,8 @@ def pattern_levels(params, codes, own_bits, far_bits, phase_ui=0.0, dly=None):
     levels = _circular(far, index, values)
     index, values = _cursors(slicer_pulse(params, codes.pk, "echo", codes.rep), dt, ui,
                              sample - phase_ui * ui)
-    return levels + _circular(own, index, values), np.roll(far, main)
+    levels = large_signal(params, codes.pk, levels + _circular(own, index, values))
+    return levels, np.roll(far, main)
 
 
 def _below(params, codes, phase_ui, noise, neighbours, dly=None):
@@ -1418,7 +1512,8 @@ def stat_eye(params, codes, phase_ui=0.0, ber=BER, lanes=LANES, coupling=COUPLIN
     threshold = threshold_error(params) if errors else 0.0
     phase_error = params.dly_step(codes.dly) / 2 if errors else 0.0
     found = stateye.analyse(victim, np.concatenate(columns, axis=1),
-                            params.noise_rms if noise else 0.0, steps, ber, threshold)
+                            params.noise_rms if noise else 0.0, steps, ber, threshold,
+                            curve=lambda levels: worse_side(params, codes.pk, levels))
 
     # Figures
     phases = times[reach:len(times) - reach]
@@ -1524,7 +1619,10 @@ def eye_waveform(params, codes, own_bits, far_bits, neighbour_bits=None, phase_u
         parts.append((symbols, pulses[side], _real(launches.get(name, default), name, -2.0, 2.0, "UI")))
 
     total = max(symbols.size for symbols, _, _ in parts) * params.samples_per_ui
-    return np.arange(total) * params.dt, _superpose(total, parts, params)
+    wave = _superpose(total, parts, params)
+    if end == "ours":
+        wave = large_signal(params, codes.pk, wave)
+    return np.arange(total) * params.dt, wave
 
 
 def model_eye(params, codes, own_bits, far_bits, neighbour_bits=None, phase_ui=0.0,
@@ -1668,7 +1766,9 @@ def far_eye(params, codes, phase_ui=0.0, lanes=3, coupling=COUPLING):
     """Worst-case eye of our data at the far end's receiver (farpad -
     farrep), which samples at its own best phase. The far end's own bits
     returned from our pad and the neighbours count against it. best_phase_s
-    is the best instant after the launch of the bit read."""
+    is the best instant after the launch of the bit read. No amplifier
+    stands between the pad and this receiver, so the large-signal curve
+    does not apply."""
     _default_segments(codes)
     ui, dt = params.ui, params.dt
     peak = _peak_time(params.own_far, dt)

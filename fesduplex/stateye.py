@@ -57,6 +57,23 @@ def _ones(main, amplitudes, width, size):
     return pdf, low, high
 
 
+def _mapped(pdf, low, high, curve, width):
+    """The lattice moved through a rising curve, each mass to its nearest bin."""
+    centre = pdf.size // 2
+    where = np.arange(low, high + 1)
+    mass = pdf[low:high + 1]
+    kept = mass > 0
+    levels = curve((where[kept] - centre) * width)
+    if np.any(np.diff(levels) < 0):
+        raise StatEyeError("the level curve must rise with its argument")
+    moved = np.rint(np.asarray(levels) / width).astype(np.int64) + centre
+    if moved.min() < 0 or moved.max() >= pdf.size:
+        raise StatEyeError("the level curve leaves the voltage grid")
+    result = np.zeros_like(pdf)
+    np.add.at(result, moved, mass[kept])
+    return result, int(moved.min()), int(moved.max())
+
+
 def _below(cdf, values, level, smooth, strict=False):
     """P(v <= level), or P(v < level) when strict, from the lattice CDF. A
     smooth (noisy) distribution is interpolated log-linearly and a discrete
@@ -96,7 +113,7 @@ def _contour(cdf, values, ber, smooth):
 # Eye over sampling phases
 # ============================================================================
 
-def analyse(main, interferers, noise_rms, jitter_steps, ber, threshold):
+def analyse(main, interferers, noise_rms, jitter_steps, ber, threshold, curve=None):
     """Inner contour and error rate of a sampled eye.
 
     main[p] is the victim's half cursor and interferers[p] the amplitudes of
@@ -109,7 +126,8 @@ def analyse(main, interferers, noise_rms, jitter_steps, ber, threshold):
     Returns dict(contour, log10_ber, reach): contour[p] is the level that a
     one stays above with probability 1 - ber (a zero stays below -contour),
     and log10_ber[p] the error rate with the threshold moved by threshold,
-    the mean of both symbols."""
+    the mean of both symbols. curve, when given, maps the noiseless levels
+    of a one before the noise is added, and must rise with its argument."""
     main = np.asarray(main, dtype=float)
     interferers = np.asarray(interferers, dtype=float)
     if main.ndim != 1 or interferers.ndim != 2 or interferers.shape[0] != main.size:
@@ -131,8 +149,10 @@ def analyse(main, interferers, noise_rms, jitter_steps, ber, threshold):
         weights = np.ones(1)
 
     # Grid wide enough for every phase, its noise and the threshold
-    span = (np.abs(main).max() + np.abs(interferers).sum(axis=1).max()
-            + NOISE_REACH * noise_rms + abs(threshold))
+    reach_v = np.abs(main).max() + np.abs(interferers).sum(axis=1).max()
+    if curve is not None:
+        reach_v = max(reach_v, float(np.max(np.abs(curve(np.array([-reach_v, reach_v]))))))
+    span = reach_v + NOISE_REACH * noise_rms + abs(threshold)
     width = max(span, 1e-9) / (HALF_BINS - 2)
     kernel = _noise_kernel(noise_rms, width) if noise_rms > 0 else np.ones(1)
     reach_bins = len(kernel) // 2
@@ -149,6 +169,8 @@ def analyse(main, interferers, noise_rms, jitter_steps, ber, threshold):
     contour, log10_ber = [], []
     for phase in range(main.size):
         ones, low, high = _ones(main[phase], interferers[phase], width, size - 2 * reach_bins)
+        if curve is not None:
+            ones, low, high = _mapped(ones, low, high, curve, width)
         pdf = np.zeros(size)
         pdf[low:high + 1 + 2 * reach_bins] = np.convolve(ones[low:high + 1], kernel)
         window.append(pdf)

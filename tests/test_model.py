@@ -41,6 +41,8 @@ def hand_fields(**changes):
         echo_quiet_sub=spike({SAMPLE_INDEX + 2 * SPU: 0.4}),
         next_sub=spike({}), fext_sub=spike({}),
         amp_freq=amp_freq, amp_h={pk: np.ones(amp_freq.size, complex) for pk in range(16)},
+        amp_dc_in=np.linspace(-1.0, 1.0, 9), amp_dc_out={pk: np.linspace(-1.0, 1.0, 9)
+                                                          for pk in range(16)},
         own_far=spike({SAMPLE_INDEX: 0.2}), far_return=spike({}),
         next_far=spike({}), fext_far=spike({}),
         cks_delay={0: 1.5 * UI, 127: 1.5 * UI},

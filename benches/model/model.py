@@ -60,6 +60,10 @@ VOS_ROUNDS  = 4
 VOS_PROBES  = 3            # per code and round, so each round gains two bits
 VOS_READ    = 2            # decision read, counted in clock edges
 SLICER_OHMS = 800          # amplifier load resistance at its middle code
+TRANSFER_EDGE   = 0.02     # pad sweep ends inside the supply, in V
+TRANSFER_STEP   = 0.005
+TRANSFER_REACH  = 0.10     # subtractor range kept in the table, in V
+TRANSFER_POINTS = 81
 
 # Clock path
 CLOCK_HOLD  = 6            # 8 GHz periods a code, longer than the path delay at 7 bits
@@ -296,6 +300,58 @@ def job_amp(env, folder):
     return {"cpu": cpu, "freq": freq, "response": response, "common": common}
 
 
+def job_transfer(env, folder):
+    """outp - outn against subp - subn at every pk code, pad swept over the supply."""
+    vdd = env["vdd"]
+    copies, differences, names = [], [], []
+    for code in PK_CODES:
+        tag = f"k{code:02d}"
+        pk = " ".join(extract.code_nets(code, 4))
+        copies.append(f"Iref_{tag}  vdd iref_{tag} 20u\n"
+                      f"Xbias_{tag} iref_{tag} vbn_{tag} vdd 0 rx_bias\n"
+                      f"Rpad_{tag}  padsrc pad_{tag} 25\n"
+                      f"Rrep_{tag}  repsrc rep_{tag} 200\n"
+                      f"Xsub_{tag}  pad_{tag} rep_{tag} subp_{tag} subn_{tag} vdd 0 rx_sub\n"
+                      f"Xamp_{tag}  subp_{tag} subn_{tag} {pk} vbn_{tag} outp_{tag} outn_{tag} vdd 0 rx_amp\n"
+                      f"Xloade_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n"
+                      f"Xloado_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
+        differences += [f"let in{tag} = v(subp_{tag})-v(subn_{tag})",
+                        f"let out{tag} = v(outp_{tag})-v(outn_{tag})"]
+        names += [f"in{tag}", f"out{tag}"]
+    differences.append("wrdata transfer.txt " + " ".join(names))
+    deck = extract.render(HERE / "transfer.sp", HEADER=env["SIGNOFF_HEADER"],
+                          NETLIST=env["SIGNOFF_NETLIST"], LOADS=slicer_load(env),
+                          COPIES="\n".join(copies), START=f"{TRANSFER_EDGE:.4f}",
+                          STOP=f"{vdd - TRANSFER_EDGE:.4f}", STEP=f"{TRANSFER_STEP:.4f}",
+                          DIFFERENCES="\n".join(differences))
+    _, cpu = extract.simulate(deck, folder, "transfer", allow=BENIGN)
+    columns = ngspice.read_wrdata(Path(folder) / "transfer.txt")
+    curves = {code: transfer_curve(columns[f"ink{code:02d}"], columns[f"outk{code:02d}"], code)
+              for code in PK_CODES}
+    grid = np.linspace(-TRANSFER_REACH, TRANSFER_REACH, TRANSFER_POINTS)
+    return {"cpu": cpu, "input": grid,
+            "output": {code: np.interp(grid, *curves[code]) for code in PK_CODES}}
+
+
+def transfer_curve(sub, out, code):
+    """One code's sweep as (input, output), checked for the range and the
+    flattening that the model's table needs."""
+    sub, out = np.asarray(sub, dtype=float), np.asarray(out, dtype=float)
+    if sub.size < 8 or sub.shape != out.shape or not np.all(np.isfinite(sub + out)):
+        raise BenchError(f"the transfer sweep at pk {code} is missing or garbled")
+    order = np.argsort(sub)
+    sub, out = sub[order], out[order]
+    if np.any(np.diff(sub) <= 0):
+        raise BenchError(f"subp - subn does not move with the pad at pk {code}")
+    if sub[0] > -TRANSFER_REACH or sub[-1] < TRANSFER_REACH:
+        raise BenchError(f"the transfer sweep at pk {code} spans {sub[0] * 1e3:.0f} to "
+                         f"{sub[-1] * 1e3:.0f} mV at the subtractor, short of "
+                         f"+-{TRANSFER_REACH * 1e3:.0f} mV")
+    if np.any(np.diff(out) < 0):
+        raise BenchError(f"outp - outn at pk {code} is not monotonic in subp - subn")
+    return sub, out
+
+
 def amp_figures(freq, response):
     return {"gain_db": extract.gain_db(response),
             "bw_ghz": extract.bandwidth(freq, response) / 1e9,
@@ -504,6 +560,7 @@ def plan_jobs(env, folder, corner, width, far=False):
             ("front", (), lambda done: (job_front, env, folder / "front")),
             ("amp", (), lambda done: (job_amp, env, folder / "amp")),
             ("noise", (), lambda done: (job_noise, env, folder / "noise")),
+            ("transfer", (), lambda done: (job_transfer, env, folder / "transfer")),
             ("vos", ("amp",), lambda done: (job_vos, env, folder / "vos",
                                             done["amp"]["common"][PK_MIDDLE])),
             ("clock", ("settle", "amp"), lambda done: (job_clock, env, folder / "clock",
@@ -562,6 +619,7 @@ def parameters(env, done, offset_sigma, noise_code):
         "echo_quiet_sub": pulses["echo_quiet_sub"],
         "next_sub": front["nearside_sub"], "fext_sub": front["farside_sub"],
         "amp_freq": amp["freq"], "amp_h": dict(amp["response"]),
+        "amp_dc_in": done["transfer"]["input"], "amp_dc_out": dict(done["transfer"]["output"]),
         "own_far": pulses["own_far"], "far_return": front["far_far"],
         "next_far": front["farside_far"], "fext_far": front["nearside_far"],
         "cks_delay": dict(zip(done["clock"]["codes"], done["clock"]["delay"])),
