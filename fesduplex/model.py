@@ -659,7 +659,7 @@ def synthetic(**figures):
     delay = np.exp(-2j * np.pi * amp_freq * ui)
     amp_h = {code: figure["amp_gain"] * (1 - code * figure["peaking_step"] * delay)
              for code in PK_CODES}
-    amp_dc_in = np.linspace(-0.5, 0.5, 201)
+    amp_dc_in = np.linspace(-0.5, 0.5, 1001)
     limit = figure["amp_limit_v"]
     if limit < 0:
         raise ModelError(f"amp_limit_v = {limit} must not be negative")

@@ -455,6 +455,26 @@ def test_noise_is_interpolated_in_the_code():
     assert bench.noise_at({0: 8e-3, 15: 5e-3}, 10) == pytest.approx(6e-3)
 
 
+def test_transfer_curve_is_sorted_by_the_subtractor_level():
+    sub = np.linspace(0.12, -0.12, 49)
+    out = 0.25 * np.tanh(sub / 0.06)
+    inputs, outputs = bench.transfer_curve(sub, out, 4)
+    assert inputs[0] == pytest.approx(-0.12) and inputs[-1] == pytest.approx(0.12)
+    assert np.interp(0.06, inputs, outputs) == pytest.approx(0.25 * np.tanh(1.0), abs=1e-3)
+
+
+@pytest.mark.parametrize("sub, out, message", [
+    (np.linspace(-0.12, 0.12, 49), np.full(48, 0.1), "missing or garbled"),
+    (np.linspace(-0.12, 0.12, 49), np.where(np.arange(49) == 7, np.nan, 0.0), "missing or garbled"),
+    (np.linspace(-0.05, 0.05, 49), np.linspace(-0.2, 0.2, 49), "short of"),
+    (np.full(49, 0.01), np.linspace(-0.2, 0.2, 49), "does not move"),
+    (np.linspace(-0.12, 0.12, 49), -np.linspace(-0.2, 0.2, 49), "not monotonic"),
+])
+def test_transfer_curve_fails_on_a_bad_sweep(sub, out, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.transfer_curve(sub, out, 4)
+
+
 def test_clock_codes_follow_the_width():
     assert bench.clock_codes(6) == [0, 16, 32, 48, 63]
     assert bench.clock_codes(7) == [0, 32, 64, 96, 127]

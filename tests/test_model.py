@@ -162,6 +162,134 @@ def test_amp_h_must_cover_every_pk():
         Parameters(**fields)
 
 
+# ============================================================================
+# Large-signal transfer
+# ============================================================================
+
+LIMIT = 0.05
+
+
+def limited(**changes):
+    return model.synthetic(amp_limit_v=LIMIT, **changes)
+
+
+def test_large_signal_is_the_curve_at_unit_slope():
+    params = limited()
+    levels = np.array([-0.08, -0.05, 0.002, 0.05, 0.08])
+    assert model.large_signal(params, 4, levels) == pytest.approx(LIMIT * np.tanh(levels / LIMIT),
+                                                                  abs=1e-4)
+    assert model.large_signal(params, 4, 0.05) == pytest.approx(0.0381, abs=1e-4)
+    assert model.large_signal(params, 4, 0.001) == pytest.approx(0.001, rel=1e-3)
+
+
+def test_large_signal_goes_on_at_the_end_slopes():
+    inputs = np.linspace(-0.1, 0.1, 5)
+    curves = {pk: np.array([-0.3, -0.2, 0.0, 0.25, 0.35]) for pk in range(16)}
+    params = hand(amp_dc_in=inputs, amp_dc_out=curves)
+    # Slope at zero is 4.5, so the table reaches +-0.45 V of the linear path
+    assert model.large_signal(params, 0, 0.45) == pytest.approx(0.35)
+    assert model.large_signal(params, 0, 0.9) == pytest.approx(0.35 + 0.45 * 0.1 / 0.225)
+    assert model.large_signal(params, 0, -0.9) == pytest.approx(-0.3 - 0.45 * 0.1 / 0.225)
+
+
+def test_worse_side_takes_the_more_compressed_side():
+    inputs = np.linspace(-0.1, 0.1, 5)
+    for low, high in ((-0.3, 0.35), (-0.35, 0.3)):
+        curves = {pk: np.array([low, -0.2, 0.0, 0.2, high]) for pk in range(16)}
+        params = hand(amp_dc_in=inputs, amp_dc_out=curves)
+        assert model.worse_side(params, 0, [0.4, -0.4]) == pytest.approx([0.3, -0.3])
+
+
+def test_limited_eye_waveform_and_pattern_levels():
+    linear, curved = model.synthetic(**PURE), limited(**PURE)
+    rng = np.random.default_rng(3)
+    own, far = rng.integers(0, 2, 40), rng.integers(0, 2, 40)
+    _, straight = model.eye_waveform(linear, Codes(), own, far)
+    _, bent = model.eye_waveform(curved, Codes(), own, far)
+    assert np.ptp(straight) > 2 * LIMIT
+    assert bent == pytest.approx(LIMIT * np.tanh(straight / LIMIT), abs=1e-4)
+    pattern = measure.prbs7(127).astype(float)
+    straight, _ = model.pattern_levels(linear, Codes(), pattern, pattern[::-1])
+    bent, _ = model.pattern_levels(curved, Codes(), pattern, pattern[::-1])
+    assert bent == pytest.approx(LIMIT * np.tanh(straight / LIMIT), abs=1e-4)
+
+
+def test_limited_stat_eye_and_worst_eye():
+    options = dict(noise=False, jitter=False, errors=False)
+    straight = model.stat_eye(model.synthetic(**PURE), Codes(), **options)["height_v"]
+    bent = model.stat_eye(limited(**PURE), Codes(), **options)["height_v"]
+    assert bent == pytest.approx(2 * LIMIT * np.tanh(straight / 2 / LIMIT), rel=2e-3)
+    straight = model.worst_eye_v(model.synthetic(**PURE), Codes())
+    bent = model.worst_eye_v(limited(**PURE), Codes())
+    assert bent == pytest.approx(2 * LIMIT * np.tanh(straight / 2 / LIMIT), rel=2e-3)
+
+
+def test_lane_view_decides_on_the_limited_level():
+    # A lone far level of 0.1 V through a curve that takes it to 0.06 V, against a
+    # threshold of 0.07 V: the linear level would decide 1 every time
+    inputs = np.linspace(-0.1, 0.1, 5)
+    curves = {pk: np.array([-0.06, -0.05, 0.0, 0.05, 0.06]) for pk in range(16)}
+    far_bits = np.ones(64, dtype=int)
+    own_bits = np.zeros(64, dtype=int)
+    for curve, expected in ((inputs, 1), (curves, 0)):
+        fields = dict(amp_dc_in=inputs, amp_dc_out=curves) if expected == 0 else {}
+        params = hand(far_sub=spike({SAMPLE_INDEX: 0.2}), echo_quiet_sub=spike({}), **fields)
+        view = LaneView(params, offsets=(0.07, 0.07), far_offsets=(0.0, 0.0), noise=False,
+                        neighbours=False)
+        received, _ = run(view, far_bits, own_bits, quiet=True)
+        assert set(received[view.latency:].tolist()) == {expected}
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("amp_dc_in", np.linspace(0.1, 1.0, 9), "span zero"),
+    ("amp_dc_in", np.linspace(1.0, -1.0, 9), "strictly increasing"),
+    ("amp_dc_out", {pk: np.linspace(1.0, -1.0, 9) for pk in range(16)}, "falls"),
+    ("amp_dc_out", {pk: np.linspace(-1.0, 1.0, 8) for pk in range(16)}, "points"),
+    ("amp_dc_out", {pk: np.linspace(-1.0, 1.0, 9) for pk in range(15)}, "lacks code"),
+    ("amp_dc_out", {pk: np.linspace(-1e3, 1e3, 9) for pk in range(16)}, "not in volts"),
+    ("amp_dc_out", {pk: np.array([-1, 0, 0, 0, 0, 0, 0, 0, 1.0]) for pk in range(16)}, "no gain"),
+])
+def test_bad_transfer_fields(name, value, message):
+    with pytest.raises(ModelError, match=message):
+        hand(**{name: value})
+
+
+@pytest.mark.parametrize("drop", ["amp_dc_in", "amp_dc_out"])
+def test_transfer_missing_from_file(tmp_path, drop):
+    path = tmp_path / "params.npz"
+    limited().save(path)
+    with np.load(path) as archive:
+        content = {name: archive[name] for name in archive.files if name != drop}
+    np.savez(path, **content)
+    with pytest.raises(ModelError, match=f"lacks {drop}"):
+        Parameters.load(path)
+
+
+def test_transfer_garbled_in_file(tmp_path):
+    path = tmp_path / "params.npz"
+    limited().save(path)
+    with np.load(path) as archive:
+        content = {name: archive[name] for name in archive.files}
+    content["amp_dc_out"] = content["amp_dc_out"][:, ::-1]
+    np.savez(path, **content)
+    with pytest.raises(ModelError, match="falls"):
+        Parameters.load(path)
+    content["amp_dc_out"] = content["amp_dc_out"][:12]
+    np.savez(path, **content)
+    with pytest.raises(ModelError, match="amp_dc_out must have one row"):
+        Parameters.load(path)
+
+
+def test_transfer_round_trip(tmp_path):
+    params = limited()
+    path = tmp_path / "params.npz"
+    params.save(path)
+    loaded = Parameters.load(path)
+    assert np.array_equal(loaded.amp_dc_in, params.amp_dc_in)
+    assert np.array_equal(loaded.amp_dc_out[7], params.amp_dc_out[7])
+    assert model.large_signal(loaded, 7, 0.3) == pytest.approx(model.large_signal(params, 7, 0.3))
+
+
 @pytest.mark.parametrize("changes", [dict(seg=0x05), dict(rep=64), dict(pk=16), dict(dly=-1),
                                      dict(vos_even=64), dict(vos_odd=-64), dict(rep=3.0)])
 def test_bad_codes(changes):
