@@ -641,6 +641,8 @@ def notes(env, done, offset_note, noise_code):
         f"Echo pulses are {WINDOW} UI of the pulses run through lane_tx, far end quiet at mid",
         "level and terminated; the line's slow tail beyond that is not included.",
         "amp_h is the amp AC run, 16 copies, outp - outn over subp - subn.",
+        "amp_dc_in and amp_dc_out are the transfer run, 16 copies, outp - outn against",
+        "subp - subn at DC with the pad swept over the supply and the replica input at mid level.",
         f"cks_delay is the clock run; the lowest code's delay is reduced modulo 2 UI.",
         f"noise_rms is the noise run at pk {noise_code} (interpolated between pk",
         f"{', '.join(str(code) for code in NOISE_CODES)}), integrated to {NOISE_TOP / 1e9:g} GHz",
