@@ -505,3 +505,22 @@ trained code came out at 57.8 % against 14.3 % in the transistor lane, and
 model_error_pct was 30.7 %. Each segment now waits 12 UI, and the echo pulses'
 means over each UI stay within 0.7 mV from their fifth UI on, at every
 corner of the lane runs that followed.
+
+6.4 Model eye above the transistor eye
+--------------------------------------
+
+The model's eye at the slicer input stood above the transistor lane's eye on
+the same bits and codes at every corner, with model_error_pct at 16.4 % (tt),
+16.8 % (ss_hot), 21.8 % (ss_cold, 479.8 mV against 393.8 mV) and 3.5 %
+(ff_cold). The transistor subtractor output of those lane runs, put through
+the extracted amplifier response, gave the model's levels to within 2 % but
+stood 25 % above the transistor's outp - outn at ss_cold, and the spread of
+the ones shrank from 104 mV to 46 mV. The amplifier compresses large swings,
+which its AC run cannot show. The model bench now sweeps rx_sub and rx_amp at
+DC with the slicer load at every pk code, and the model applies that curve,
+scaled to unit slope at zero, after the linear path wherever it forms a
+slicer-input level (a Wiener model). On the same transistor runs the error
+fell to 4.4 % at ss_cold, 2.6 % at tt and 7.5 % at ss_hot. At ff_cold it rose
+to 13.6 % with the model below, because there the DC curve compresses more
+than the amplifier does at the sampling instants. A Hammerstein model, with
+the curve ahead of the linear path, gave the same eyes to within 2 mV.
