@@ -524,3 +524,7 @@ fell to 4.4 % at ss_cold, 2.6 % at tt and 7.5 % at ss_hot. At ff_cold it rose
 to 13.6 % with the model below, because there the DC curve compresses more
 than the amplifier does at the sampling instants. A Hammerstein model, with
 the curve ahead of the linear path, gave the same eyes to within 2 mV.
+
+A lane run at ss_cold with the curve trained to the same codes as before (rep
+31, pk 3, dly 58) and gave 411.0 mV against 393.8 mV, an error of 4.4 %. The
+model's stat_eye there fell from 330.5 mV to 291.5 mV.
