@@ -265,7 +265,8 @@ class Parameters:
             raise ModelError(f"{path} is not a readable Parameters file: {error}") from error
 
         needed = (["format", "corner", "notes", "vos_step", "echo_codes", "echo_sub",
-                   "echo_lengths", "amp_freq", "amp_h", "amp_dc_in", "amp_dc_out", "cks_codes", "cks_delay", "offsets_v"]
+                   "echo_lengths", "amp_freq", "amp_h", "amp_dc_in", "amp_dc_out", "cks_codes",
+                   "cks_delay", "offsets_v"]
                   + list(SCALAR_RANGES) + list(PULSES))
         missing = [name for name in needed if name not in content]
         if missing:
@@ -1584,7 +1585,8 @@ def _superpose(total, parts, params):
 def eye_waveform(params, codes, own_bits, far_bits, neighbour_bits=None, phase_ui=0.0,
                  end="ours", replica_quiet=False, neighbour_launch_ui=None):
     """Noiseless waveform by superposition: at our slicer input (end ours,
-    outp - outn) or at the far end's receiver (end far, farpad - farrep).
+    outp - outn, through the amplifier's large-signal curve) or at the far
+    end's receiver (end far, farpad - farrep).
 
     Time 0 is the launch of the far end's first bit, and ours launch
     phase_ui later. Bits are 0, 1 or 0.5 for a quiet source. neighbour_bits
