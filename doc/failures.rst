@@ -528,3 +528,5 @@ the curve ahead of the linear path, gave the same eyes to within 2 mV.
 A lane run at ss_cold with the curve trained to the same codes as before (rep
 31, pk 3, dly 58) and gave 411.0 mV against 393.8 mV, an error of 4.4 %. The
 model's stat_eye there fell from 330.5 mV to 291.5 mV.
+At tt the model trained to pk 5 and dly 24 (pk 4 and dly 25 before), and the
+lane run there gave 337.6 mV against 338.2 mV, an error of 0.2 %.
