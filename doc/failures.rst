@@ -530,3 +530,9 @@ A lane run at ss_cold with the curve trained to the same codes as before (rep
 model's stat_eye there fell from 330.5 mV to 291.5 mV.
 At tt the model trained to pk 5 and dly 24 (pk 4 and dly 25 before), and the
 lane run there gave 337.6 mV against 338.2 mV, an error of 0.2 %.
+At ff_cold the codes stayed as they were, and the lane run gave 313.1 mV
+against 362.4 mV, an error of 13.6 % with the model below. The curve fits the
+amplifier's output over the whole waveform there (171.5 mV against 170.4 mV
+mean above 150 mV of the linear path) but takes the ones at the sampling
+instants to 176 mV where the transistor holds 202 mV, so the compression has a
+memory that one static curve cannot carry.
