@@ -525,14 +525,15 @@ to 13.6 % with the model below, because there the DC curve compresses more
 than the amplifier does at the sampling instants. A Hammerstein model, with
 the curve ahead of the linear path, gave the same eyes to within 2 mV.
 
-A lane run at ss_cold with the curve trained to the same codes as before (rep
-31, pk 3, dly 58) and gave 411.0 mV against 393.8 mV, an error of 4.4 %. The
-model's stat_eye there fell from 330.5 mV to 291.5 mV.
-At tt the model trained to pk 5 and dly 24 (pk 4 and dly 25 before), and the
-lane run there gave 337.6 mV against 338.2 mV, an error of 0.2 %.
-At ff_cold the codes stayed as they were, and the lane run gave 313.1 mV
-against 362.4 mV, an error of 13.6 % with the model below. The curve fits the
-amplifier's output over the whole waveform there (171.5 mV against 170.4 mV
-mean above 150 mV of the linear path) but takes the ones at the sampling
-instants to 176 mV where the transistor holds 202 mV, so the compression has a
+Lane runs with the curve followed. At ss_cold the model trained to the same
+codes as before (rep 31, pk 3, dly 58) and gave 411.0 mV against 393.8 mV, an
+error of 4.4 %, with its stat_eye down from 330.5 mV to 291.5 mV. At tt it
+trained to pk 5 and dly 24 (pk 4 and dly 25 before) and gave 337.6 mV against
+338.2 mV, an error of 0.2 %. At ss_hot the model bench alone trained to pk 5
+(pk 3 before) with a stat_eye of 173.7 mV, and no lane run was made there. At
+ff_cold the codes stayed as they were and the model gave 313.1 mV against
+362.4 mV, an error of 13.6 % with the model below. There the curve fits the
+amplifier's output over the whole waveform (mean 170.4 mV against 171.5 mV
+wherever the linear path exceeds 150 mV) but takes the ones at the sampling
+instants to 176 mV where the transistor holds 202 mV. The compression has a
 memory that one static curve cannot carry.
