@@ -97,6 +97,20 @@ bench-offset:
 blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset
 
 # ============================================================================
+# Timing mismatch
+# ============================================================================
+# Twenty fixed seeds at tt, two simulations at once, each seed in its own
+# folder under build/mismatch_timing. MISMATCH_CELLS narrows the mismatch to
+# some cells of the loops, to find which devices dominate.
+
+MISMATCH_CELLS ?=
+
+.PHONY: mismatch-timing
+
+mismatch-timing:
+	$(PYTHON) benches/blocks/timing_mismatch.py --workers 2 $(if $(MISMATCH_CELLS),--cells $(MISMATCH_CELLS))
+
+# ============================================================================
 # Logic
 # ============================================================================
 

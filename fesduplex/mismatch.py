@@ -144,6 +144,89 @@ def rewrite(text, names, seed, suffix="", scale=1.0):
     return "\n".join(out) + "\n", draws
 
 
+def unique_helpers(text, names):
+    """Give every call of a helper subcircuit inside the named ones its own copy.
+
+    rewrite() lets every call of a helper share that helper's draws, which
+    is right for a slicer and wrong for a chain of inverters or a row of
+    driver segments. Each call Xi of helper h in subcircuit s becomes a call
+    of h_s_xi (with nested helpers copied the same way), and the copies are
+    appended to the text. The original helpers stay as they are.
+
+    Returns (text, copies) with copies the new subcircuit names in the order
+    they were made."""
+    tops = [name.lower() for name in names]
+    if not tops:
+        raise MismatchError("no subcircuit named for the helper copies")
+    lines = _logical_lines(text)
+    blocks, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MismatchError(".subckt without a name")
+            current = words[1].lower()
+            blocks[current] = [line]
+        elif keyword == ".ends":
+            if current is None:
+                raise MismatchError(".ends without .subckt")
+            blocks[current].append(line)
+            current = None
+        elif current is not None:
+            blocks[current].append(line)
+    if current is not None:
+        raise MismatchError(f"subcircuit {current} has no .ends")
+    missing = [name for name in tops if name not in blocks]
+    if missing:
+        raise MismatchError(f"no subcircuit {', '.join(missing)} in the netlist")
+
+    copies, bodies = [], {}
+
+    def copy_calls(body, owner):
+        changed = []
+        for line in body:
+            words = line.split("$")[0].split()
+            if words and words[0][0] in "xX":
+                master = max(index for index, word in enumerate(words) if "=" not in word)
+                helper = words[master].lower()
+                if helper in blocks:
+                    name = f"{helper}_{owner}_{words[0].lower()}"
+                    if name in bodies:
+                        raise MismatchError(f"instance {words[0]} appears twice in {owner}")
+                    bodies[name] = None
+                    copies.append(name)
+                    inner = copy_calls(blocks[helper][1:-1], name)
+                    head = blocks[helper][0].split()
+                    bodies[name] = [" ".join([head[0], name] + head[2:])] + inner + [f".ends {name}"]
+                    words[master] = name
+                    line = " ".join(words)
+            changed.append(line)
+        return changed
+
+    out, current = [], None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            current = words[1].lower()
+        elif keyword == ".ends":
+            current = None
+        if current in tops and keyword not in (".subckt",):
+            out += copy_calls([line], current)
+        else:
+            out.append(line)
+    for name in copies:
+        out += bodies[name]
+    return "\n".join(out) + "\n", copies
+
+
+def seeded_netlist(text, names, seed):
+    """Every device of the named subcircuits and of their helper calls with its own draw."""
+    flat, copies = unique_helpers(text, names)
+    return rewrite(flat, list(names) + copies, seed)
+
+
 # ============================================================================
 # Slicer offset
 # ============================================================================
@@ -520,3 +603,27 @@ def _summary(seeds, offsets, resolution, cpu):
             "three_sigma_mv": 3e3 * sigma,
             "resolution_v": resolution,
             "cpu_s": cpu}
+
+
+def seed_spread(found, seeds):
+    """Mean, sample sigma and 3 sigma of one figure over a fixed seed list.
+
+    found maps each seed to its figure. A seed that is missing or not a
+    finite number fails the whole loop, because dropping it would shrink
+    the spread."""
+    seeds = list(seeds)
+    if len(seeds) < 2:
+        raise MismatchError("a standard deviation needs at least two seeds")
+    missing = [seed for seed in seeds if seed not in found]
+    if missing:
+        raise MismatchError(f"no figure for seed {', '.join(str(seed) for seed in missing)}")
+    extra = sorted(set(found) - set(seeds))
+    if extra:
+        raise MismatchError(f"figures for seeds outside the list: {extra}")
+    values = np.array([found[seed] for seed in seeds], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MismatchError("a figure is not a finite number")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return {"mean": mean, "sigma": sigma, "three_sigma": 3 * sigma,
+            "worst": abs(mean) + 3 * sigma, "values": [float(value) for value in values]}

@@ -66,17 +66,17 @@ def code_levels(prefix, code, width):
 # Deck
 # ============================================================================
 
-def cell_includes():
+def cell_includes(cells=None):
     lines = []
     for cell in CELLS:
-        path = ROOT / "spice" / f"{cell}.sp"
+        path = Path((cells or {}).get(cell, ROOT / "spice" / f"{cell}.sp"))
         if not path.is_file():
             raise BenchError(f"missing cell netlist {path}")
         lines.append(f".include {path}")
     return "\n".join(lines)
 
 
-def deck(corner, vdd, code, mode, bits):
+def deck(corner, vdd, code, mode, bits, cells=None):
     rep_pins, rep_levels = code_levels("rep", code, 6)
     sources = [f"V{name} {name} 0 {level * vdd:.4f}" for name, level in rep_levels]
     quiet = 1 if mode == "gain" else 0
@@ -92,7 +92,7 @@ def deck(corner, vdd, code, mode, bits):
                 "Vfar   far    0 {vdd/2}"]
     text = f"""hybrid {mode} {corner} rep={code}
 {corners.header(corner)}
-{cell_includes()}
+{cell_includes(cells)}
 
 * supplies, one a block for the power split
 Vdrv  vdrv  0 {{vdd}}

@@ -78,7 +78,14 @@ def code_sources(schedule, width, vdd):
     return "\n".join(lines)
 
 
-def deck(corner, schedule, width, stop, wave, state=None):
+def cell_path(cell, cells=None):
+    path = Path((cells or {}).get(cell, ROOT / "spice" / f"{cell}.sp"))
+    if not path.is_file():
+        raise BenchError(f"no netlist for {cell} at {path}")
+    return path
+
+
+def deck(corner, schedule, width, stop, wave, state=None, cells=None):
     vdd = corners.corner(corner)["vdd"]
     initial = ""
     if state:
@@ -88,9 +95,9 @@ def deck(corner, schedule, width, stop, wave, state=None):
     return f"""rx_clock {corner} dly {' '.join(str(code) for _, code in schedule)}
 {corners.header(corner)}
 .include {ROOT}/benches/models/channel.sp
-.include {ROOT}/spice/rx_bias.sp
-.include {ROOT}/spice/rx_fwdclk.sp
-.include {ROOT}/spice/rx_clkdly.sp
+.include {cell_path("rx_bias", cells)}
+.include {cell_path("rx_fwdclk", cells)}
+.include {cell_path("rx_clkdly", cells)}
 
 * supplies, one a block
 Vddf     vddf   0      {{vdd}}
@@ -225,11 +232,11 @@ def mean_power(data, current, vdd, start):
 # Runs
 # ============================================================================
 
-def simulate(corner, schedule, width, stop, folder, state=None):
-    folder = Path(folder)
+def simulate(corner, schedule, width, stop, folder, state=None, cells=None):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     wave = folder / "wave.txt"
-    log, usage = ngspice.run_timed(deck(corner, schedule, width, stop, wave, state), folder)
+    log, usage = ngspice.run_timed(deck(corner, schedule, width, stop, wave, state, cells), folder)
     if "no such vector" in log.lower():
         raise BenchError(f"missing waveform in {folder}")
     names = WAVES + [f"v({node})" for node in STATE]
@@ -239,9 +246,9 @@ def simulate(corner, schedule, width, stop, folder, state=None):
     return data, usage["cpu_s"]
 
 
-def settle(corner, width, folder):
+def settle(corner, width, folder, cells=None):
     vdd = corners.corner(corner)["vdd"]
-    data, cpu = simulate(corner, [(0.0, 0)], width, SETTLE_STOP, Path(folder) / "settle")
+    data, cpu = simulate(corner, [(0.0, 0)], width, SETTLE_STOP, Path(folder) / "settle", cells=cells)
     start = SETTLE_STOP - SETTLE_WINDOW
     time = data["time"]
     swing, edge = edge_20_80(time, data["v(ckp)"], start)

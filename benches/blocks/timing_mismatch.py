@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+# ============================================================================
+# timing_mismatch.py  Seeded mismatch loops for clock duty and replica skew
+# ============================================================================
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import hybrid  # noqa: E402
+import rx_clock  # noqa: E402
+from fesduplex import corners, extract, mismatch, ngspice  # noqa: E402
+
+CORNER       = "tt"
+SEED_COUNT   = 20
+WORKERS      = 2
+FOLDER       = ROOT / "build" / "mismatch_timing"
+
+DUTY_CELLS   = ("rx_fwdclk",)
+SKEW_CELLS   = ("tx_ser41_out", "tx_driver", "tx_replica")
+
+# Each cell draws from its own stream, so a run with one cell mismatched
+# sees exactly the draws that cell has in the full run.
+STREAM       = {"rx_fwdclk": 0, "tx_ser41_out": 1, "tx_driver": 2, "tx_replica": 3}
+
+# Budgets
+DUTY_3SIGMA  = 2.5e-12
+SKEW_3SIGMA  = 0.5e-12
+SKEW_GATE    = hybrid.SKEW_PS * 1e-12
+
+# One rising and one falling pad edge at code 32, each with 8 UI to settle
+SKEW_BITS    = hybrid.EDGE_BITS[:20]
+SKEW_CODE    = 32
+
+# The last two stages of tx_ser41 and both cross-coupled pairs, by drain net
+SERIALISER_NETS = ("xt", "xc", "xtm", "xcm", "dout", "doutb")
+SERIALISER_DEVICES = 16
+
+SOURCES = "Rdout  sdout  dout  50\nRdoutb sdoutb doutb 50\n"
+
+
+class LoopError(Exception):
+    pass
+
+
+# ============================================================================
+# Netlists
+# ============================================================================
+
+def serialiser_output(text):
+    """tx_ser41's output stages as their own subcircuit, tx_ser41_out."""
+    try:
+        lines = extract.subcircuit(text, "tx_ser41")
+    except extract.ExtractError as error:
+        raise LoopError(str(error)) from error
+    devices = [words for words in lines if words[0][0] in "nN" and words[1].lower() in SERIALISER_NETS]
+    loads = [words for words in lines if words[0].lower().startswith("cw_")
+             and words[1].lower() in SERIALISER_NETS]
+    if len(devices) != SERIALISER_DEVICES or len(loads) != len(SERIALISER_NETS):
+        raise LoopError(f"tx_ser41 gave {len(devices)} output devices and {len(loads)} wire loads, "
+                        f"expected {SERIALISER_DEVICES} and {len(SERIALISER_NETS)}")
+    body = "\n".join(" ".join(words) for words in devices + loads)
+    return f".subckt tx_ser41_out xt xc dout doutb vdd vss\n{body}\n.ends tx_ser41_out\n"
+
+
+def cell_text(cell):
+    if cell == "tx_ser41_out":
+        return serialiser_output(read(ROOT / "spice" / "tx_ser41.sp"))
+    return read(ROOT / "spice" / f"{cell}.sp")
+
+
+def read(path):
+    if not Path(path).is_file():
+        raise LoopError(f"no netlist at {path}")
+    return Path(path).read_text()
+
+
+def stream(seed, cell):
+    return 100 * seed + STREAM[cell]
+
+
+def write_cells(cells, mismatched, seed, folder):
+    """One netlist a cell in the seed's folder, seeded where mismatched."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths, devices = {}, 0
+    for cell in cells:
+        text = cell_text(cell)
+        if seed is not None and cell in mismatched:
+            text, draws = mismatch.seeded_netlist(text, [cell], stream(seed, cell))
+            devices += len(draws)
+        paths[cell] = folder / f"{cell}.sp"
+        paths[cell].write_text(text)
+    return paths, devices
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def duty_run(seed, mismatched, folder):
+    paths, devices = write_cells(DUTY_CELLS, mismatched, seed, folder)
+    figures, _, cpu = rx_clock.settle(CORNER, rx_clock.code_width(), folder, cells=paths)
+    return {"ck8": figures["ck8_duty_error_ps"] * 1e-12,
+            "ck8b": figures["ck8b_duty_error_ps"] * 1e-12}, cpu, devices
+
+
+def skew_run(seed, mismatched, folder):
+    folder = Path(folder)
+    paths, devices = write_cells(SKEW_CELLS, mismatched, seed, folder)
+    vdd = float(corners.corner(CORNER)["vdd"])
+    text = hybrid.deck(CORNER, vdd, SKEW_CODE, "edge", SKEW_BITS, cells=paths)
+    if SOURCES not in text:
+        raise LoopError("the hybrid deck no longer drives dout and doutb from two 50 ohm sources")
+    text = text.replace(SOURCES, f"""\
+.include {paths['tx_ser41_out']}
+Vser   vser   0 {{vdd}}
+Rdout  sdout  xt 50
+Rdoutb sdoutb xc 50
+Xser   xt xc dout doutb vser 0 tx_ser41_out
+""")
+    _, usage = ngspice.run_timed(text, folder)
+    waves = ngspice.read_wrdata(folder / "waves.dat", hybrid.NAMES)
+    if waves["time"][-1] < hybrid.T0 + (len(SKEW_BITS) - 1) * hybrid.UI:
+        raise LoopError(f"the edge run in {folder} stopped at {waves['time'][-1]:.3e} s")
+    edges = hybrid.edge_figures(waves, SKEW_BITS, vdd)
+    return {"rise": edges[True]["skew"], "fall": edges[False]["skew"]}, usage["cpu_s"], devices
+
+
+LOOPS = {
+    "duty": (duty_run, DUTY_CELLS, ("ck8", "ck8b"), DUTY_3SIGMA),
+    "skew": (skew_run, SKEW_CELLS, ("rise", "fall"), SKEW_3SIGMA),
+}
+
+
+def run_loops(names, seeds, mismatched, folder, workers):
+    """Every seed of every loop, and one nominal run a loop, at most workers at once.
+
+    Returns dict(loop: dict(figures, nominal, failures, cpu_s, devices))."""
+    folder = Path(folder).resolve()
+    jobs = {}
+    with ThreadPoolExecutor(workers) as pool:
+        for seed in [None] + list(seeds):
+            for name in names:
+                run, cells, _, _ = LOOPS[name]
+                chosen = [cell for cell in cells if cell in mismatched]
+                where = folder / name / ("nominal" if seed is None else f"seed{seed}")
+                jobs[(name, seed)] = pool.submit(run, seed, chosen, where)
+    results = {}
+    for name in names:
+        result = {"figures": {}, "nominal": None, "failures": [], "cpu_s": 0.0, "devices": 0}
+        for seed in [None] + list(seeds):
+            try:
+                figures, cpu, devices = jobs[(name, seed)].result()
+            except (LoopError, mismatch.MismatchError, ngspice.SimulationError, rx_clock.BenchError,
+                    hybrid.BenchError, ValueError) as error:
+                result["failures"].append(f"{'nominal' if seed is None else f'seed {seed}'}: {error}")
+                continue
+            result["cpu_s"] += cpu
+            if seed is None:
+                result["nominal"] = figures
+            else:
+                result["figures"][seed] = figures
+                result["devices"] = devices
+        results[name] = result
+    return results
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def summarise(result, keys, seeds):
+    """Statistics of each figure; any failed or missing seed fails the loop."""
+    if result["failures"]:
+        raise LoopError("; ".join(result["failures"]))
+    return {key: mismatch.seed_spread({seed: figures[key] for seed, figures in result["figures"].items()},
+                                      seeds)
+            for key in keys}
+
+
+def report(name, result, keys, budget, seeds, mismatched):
+    chosen = [cell for cell in LOOPS[name][1] if cell in mismatched]
+    print(f"{name}: mismatch on {', '.join(chosen)} ({result['devices']} devices), corner {CORNER}")
+    if result["nominal"] is not None:
+        print(f"{name}_nominal_ps " + " ".join(f"{key} {result['nominal'][key] * 1e12:8.3f}" for key in keys))
+    for seed in seeds:
+        if seed in result["figures"]:
+            print(f"{name}_seed{seed:02d}_ps " + " ".join(f"{key} {result['figures'][seed][key] * 1e12:8.3f}"
+                                                       for key in keys))
+    print(f"{name}_cpu_s {result['cpu_s']:.1f}")
+    stats = summarise(result, keys, seeds)
+    misses = []
+    for key in keys:
+        entry = stats[key]
+        print(f"{name}_{key}_mean_ps   {entry['mean'] * 1e12:8.3f}")
+        print(f"{name}_{key}_sigma_ps  {entry['sigma'] * 1e12:8.3f}")
+        print(f"{name}_{key}_3sigma_ps {entry['three_sigma'] * 1e12:8.3f}  "
+              f"[.. {budget * 1e12:g}]{'  FAIL' if entry['three_sigma'] > budget else ''}")
+        print(f"{name}_{key}_mean_plus_3sigma_ps {entry['worst'] * 1e12:8.3f}")
+        if entry["three_sigma"] > budget:
+            misses.append(f"{name} {key} 3 sigma {entry['three_sigma'] * 1e12:.3f} ps over {budget * 1e12:g} ps")
+        if name == "skew":
+            outside = sum(abs(value) > SKEW_GATE for value in entry["values"])
+            print(f"{name}_{key}_seeds_outside_gate {outside} of {len(seeds)}")
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Mismatch loops at tt: ck8 duty error and replica skew")
+    parser.add_argument("--loop", choices=("duty", "skew", "both"), default="both")
+    parser.add_argument("--seeds", type=int, default=SEED_COUNT, help="seeds 1 to N")
+    parser.add_argument("--cells", nargs="+", default=None,
+                        help="cells that carry mismatch, by default every cell of the loop")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (1 or 2)")
+    parser.add_argument("--folder", default=str(FOLDER))
+    args = parser.parse_args()
+    if args.workers not in (1, 2):
+        raise LoopError("--workers must be 1 or 2")
+    if args.seeds < 2:
+        raise LoopError("--seeds must be 2 or more")
+    names = ["duty", "skew"] if args.loop == "both" else [args.loop]
+    known = {cell for name in names for cell in LOOPS[name][1]}
+    mismatched = set(args.cells) if args.cells else known
+    unknown = sorted(mismatched - known)
+    if unknown:
+        raise LoopError(f"no cell {', '.join(unknown)} in the {' and '.join(names)} loop")
+    seeds = list(range(1, args.seeds + 1))
+
+    run_folder = Path(args.folder) / ("all" if mismatched == known else "_".join(sorted(mismatched)))
+    results = run_loops(names, seeds, mismatched, run_folder, args.workers)
+    misses, errors = [], []
+    for name in names:
+        _, _, keys, budget = LOOPS[name]
+        try:
+            misses += report(name, results[name], keys, budget, seeds, mismatched)
+        except (LoopError, mismatch.MismatchError) as error:
+            errors.append(f"{name} loop failed: {error}")
+    print(f"cpu_s_total {sum(result['cpu_s'] for result in results.values()):.1f}")
+    for line in errors + misses:
+        print(f"timing_mismatch: {line}", file=sys.stderr)
+    return 1 if errors or misses else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LoopError, mismatch.MismatchError, corners.CornerError) as error:
+        print(f"timing_mismatch: {error}", file=sys.stderr)
+        sys.exit(1)
