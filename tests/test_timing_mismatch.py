@@ -123,7 +123,7 @@ def test_missing_netlist_fails(tmp_path):
 # ============================================================================
 
 def fake_loop(failing):
-    def run(seed, cells, folder):
+    def run(seed, cells, folder, group=None):
         if seed == failing:
             raise loops.LoopError("run stopped early")
         value = 0.0 if seed is None else seed * 1e-13
@@ -155,3 +155,12 @@ def test_budget_miss_is_reported(monkeypatch, tmp_path):
     results = loops.run_loops(["duty"], [1, 2, 3], {"rx_fwdclk"}, tmp_path, 1)
     misses = loops.report("duty", results["duty"], ("ck8", "ck8b"), 0.2e-12, [1, 2, 3], {"rx_fwdclk"})
     assert len(misses) == 2 and "ck8 3 sigma 0.300 ps" in misses[0]
+
+
+def test_group_keeps_only_its_draws(tmp_path):
+    every, count = loops.write_cells(loops.DUTY_CELLS, {"rx_fwdclk"}, 5, tmp_path / "every")
+    chains, part = loops.write_cells(loops.DUTY_CELLS, {"rx_fwdclk"}, 5, tmp_path / "chains", "chains")
+    assert (count, part) == (33, 12)
+    full, alone = every["rx_fwdclk"].read_text(), chains["rx_fwdclk"].read_text()
+    assert delvt(alone, "rx_fwdclk_inv_rx_fwdclk_xb2", "Nn") == delvt(full, "rx_fwdclk_inv_rx_fwdclk_xb2", "Nn")
+    assert "delvtrand" not in alone.split(".subckt rx_fwdclk ")[1].split(".ends")[0]

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -42,6 +43,15 @@ SERIALISER_NETS = ("xt", "xc", "xtm", "xcm", "dout", "doutb")
 SERIALISER_DEVICES = 16
 
 SOURCES = "Rdout  sdout  dout  50\nRdoutb sdoutb doutb 50\n"
+
+# Device groups of rx_fwdclk, matched against subcircuit.device
+GROUPS = {
+    "input":     r"^rx_fwdclk\.(nip|nin|ntl)$",
+    "converter": r"^rx_fwdclk\.nc",
+    "chains":    r"^rx_fwdclk_inv_",
+    "keepers":   r"^rx_fwdclk\.nk",
+    "corrector": r"^rx_fwdclk\.(ne|nd)",
+}
 
 
 class LoopError(Exception):
@@ -84,7 +94,23 @@ def stream(seed, cell):
     return 100 * seed + STREAM[cell]
 
 
-def write_cells(cells, mismatched, seed, folder):
+def keep_draws(text, pattern):
+    """Drop the draw of every device whose subcircuit.device misses the pattern."""
+    out, current, kept = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+        elif words and words[0][0] in "nN" and "delvtrand=" in line:
+            if re.search(pattern, f"{current}.{words[0].lower()}"):
+                kept += 1
+            else:
+                line = re.sub(r" delvtrand=\S+", "", line)
+        out.append(line)
+    return "\n".join(out) + "\n", kept
+
+
+def write_cells(cells, mismatched, seed, folder, group=None):
     """One netlist a cell in the seed's folder, seeded where mismatched."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -94,6 +120,9 @@ def write_cells(cells, mismatched, seed, folder):
         if seed is not None and cell in mismatched:
             text, draws = mismatch.seeded_netlist(text, [cell], stream(seed, cell))
             devices += len(draws)
+            if group is not None:
+                text, kept = keep_draws(text, GROUPS[group])
+                devices -= len(draws) - kept
         paths[cell] = folder / f"{cell}.sp"
         paths[cell].write_text(text)
     return paths, devices
@@ -103,14 +132,14 @@ def write_cells(cells, mismatched, seed, folder):
 # Runs
 # ============================================================================
 
-def duty_run(seed, mismatched, folder):
-    paths, devices = write_cells(DUTY_CELLS, mismatched, seed, folder)
+def duty_run(seed, mismatched, folder, group=None):
+    paths, devices = write_cells(DUTY_CELLS, mismatched, seed, folder, group)
     figures, _, cpu = rx_clock.settle(CORNER, rx_clock.code_width(), folder, cells=paths)
     return {"ck8": figures["ck8_duty_error_ps"] * 1e-12,
             "ck8b": figures["ck8b_duty_error_ps"] * 1e-12}, cpu, devices
 
 
-def skew_run(seed, mismatched, folder):
+def skew_run(seed, mismatched, folder, group=None):
     folder = Path(folder)
     paths, devices = write_cells(SKEW_CELLS, mismatched, seed, folder)
     vdd = float(corners.corner(CORNER)["vdd"])
@@ -138,7 +167,7 @@ LOOPS = {
 }
 
 
-def run_loops(names, seeds, mismatched, folder, workers):
+def run_loops(names, seeds, mismatched, folder, workers, group=None):
     """Every seed of every loop, and one nominal run a loop, at most workers at once.
 
     Returns dict(loop: dict(figures, nominal, failures, cpu_s, devices))."""
@@ -150,7 +179,7 @@ def run_loops(names, seeds, mismatched, folder, workers):
                 run, cells, _, _ = LOOPS[name]
                 chosen = [cell for cell in cells if cell in mismatched]
                 where = folder / name / ("nominal" if seed is None else f"seed{seed}")
-                jobs[(name, seed)] = pool.submit(run, seed, chosen, where)
+                jobs[(name, seed)] = pool.submit(run, seed, chosen, where, group)
     results = {}
     for name in names:
         result = {"figures": {}, "nominal": None, "failures": [], "cpu_s": 0.0, "devices": 0}
@@ -217,6 +246,8 @@ def main():
     parser.add_argument("--seeds", type=int, default=SEED_COUNT, help="seeds 1 to N")
     parser.add_argument("--cells", nargs="+", default=None,
                         help="cells that carry mismatch, by default every cell of the loop")
+    parser.add_argument("--group", choices=sorted(GROUPS), default=None,
+                        help="only this device group of rx_fwdclk carries mismatch")
     parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (1 or 2)")
     parser.add_argument("--folder", default=str(FOLDER))
     args = parser.parse_args()
@@ -231,9 +262,13 @@ def main():
     if unknown:
         raise LoopError(f"no cell {', '.join(unknown)} in the {' and '.join(names)} loop")
     seeds = list(range(1, args.seeds + 1))
+    if args.group and names != ["duty"]:
+        raise LoopError("--group needs --loop duty")
 
     run_folder = Path(args.folder) / ("all" if mismatched == known else "_".join(sorted(mismatched)))
-    results = run_loops(names, seeds, mismatched, run_folder, args.workers)
+    if args.group:
+        run_folder = Path(args.folder) / f"group_{args.group}"
+    results = run_loops(names, seeds, mismatched, run_folder, args.workers, args.group)
     misses, errors = [], []
     for name in names:
         _, _, keys, budget = LOOPS[name]
