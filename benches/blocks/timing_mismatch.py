@@ -167,14 +167,15 @@ LOOPS = {
 }
 
 
-def run_loops(names, seeds, mismatched, folder, workers, group=None):
+def run_loops(names, seeds, mismatched, folder, workers, group=None, nominal=True):
     """Every seed of every loop, and one nominal run a loop, at most workers at once.
 
     Returns dict(loop: dict(figures, nominal, failures, cpu_s, devices))."""
     folder = Path(folder).resolve()
+    runs = ([None] if nominal else []) + list(seeds)
     jobs = {}
     with ThreadPoolExecutor(workers) as pool:
-        for seed in [None] + list(seeds):
+        for seed in runs:
             for name in names:
                 run, cells, _, _ = LOOPS[name]
                 chosen = [cell for cell in cells if cell in mismatched]
@@ -183,7 +184,7 @@ def run_loops(names, seeds, mismatched, folder, workers, group=None):
     results = {}
     for name in names:
         result = {"figures": {}, "nominal": None, "failures": [], "cpu_s": 0.0, "devices": 0}
-        for seed in [None] + list(seeds):
+        for seed in runs:
             try:
                 figures, cpu, devices = jobs[(name, seed)].result()
             except (LoopError, mismatch.MismatchError, ngspice.SimulationError, rx_clock.BenchError,
@@ -268,7 +269,8 @@ def main():
     run_folder = Path(args.folder) / ("all" if mismatched == known else "_".join(sorted(mismatched)))
     if args.group:
         run_folder = Path(args.folder) / f"group_{args.group}"
-    results = run_loops(names, seeds, mismatched, run_folder, args.workers, args.group)
+    full = mismatched == known and not args.group
+    results = run_loops(names, seeds, mismatched, run_folder, args.workers, args.group, nominal=full)
     misses, errors = [], []
     for name in names:
         _, _, keys, budget = LOOPS[name]
