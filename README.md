@@ -80,6 +80,7 @@ make check
 `make lane CORNER=ss_cold` runs another corner, and `make model` runs the
 model bench alone. The block benches are `make bench-tx`, `bench-hybrid`,
 `bench-amp`, `bench-deser`, `bench-clock` and `bench-offset`, each with
-`CORNER=`. `make logic` lints the RTL and runs the logic bench, and
+`CORNER=`. `make mismatch-timing` runs the 20-seed mismatch loops of ck8's
+duty error and the replica's skew at tt. `make logic` lints the RTL and runs the logic bench, and
 `make plots PARAMS=... PHASE_UI=...` draws the model's eye, bathtub and training trace
 from a model bench's Parameters file.
