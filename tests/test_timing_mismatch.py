@@ -164,3 +164,10 @@ def test_group_keeps_only_its_draws(tmp_path):
     full, alone = every["rx_fwdclk"].read_text(), chains["rx_fwdclk"].read_text()
     assert delvt(alone, "rx_fwdclk_inv_rx_fwdclk_xb2", "Nn") == delvt(full, "rx_fwdclk_inv_rx_fwdclk_xb2", "Nn")
     assert "delvtrand" not in alone.split(".subckt rx_fwdclk ")[1].split(".ends")[0]
+
+
+def test_driver_group_leaves_the_replica_nominal(tmp_path):
+    paths, count = loops.write_cells(loops.SKEW_CELLS, set(loops.SKEW_CELLS), 2, tmp_path, "driver_chain")
+    assert count == 18
+    assert "delvtrand" not in paths["tx_replica"].read_text()
+    assert "delvtrand" not in paths["tx_ser41_out"].read_text()

@@ -44,13 +44,19 @@ SERIALISER_DEVICES = 16
 
 SOURCES = "Rdout  sdout  dout  50\nRdoutb sdoutb doutb 50\n"
 
-# Device groups of rx_fwdclk, matched against subcircuit.device
+# Device groups for the dominance reruns, matched against subcircuit.device
 GROUPS = {
-    "input":     r"^rx_fwdclk\.(nip|nin|ntl)$",
-    "converter": r"^rx_fwdclk\.nc",
-    "chains":    r"^rx_fwdclk_inv_",
-    "keepers":   r"^rx_fwdclk\.nk",
-    "corrector": r"^rx_fwdclk\.(ne|nd)",
+    "input":         ("duty", r"^rx_fwdclk\.(nip|nin|ntl)$"),
+    "converter":     ("duty", r"^rx_fwdclk\.nc"),
+    "chains":        ("duty", r"^rx_fwdclk_inv_"),
+    "keepers":       ("duty", r"^rx_fwdclk\.nk"),
+    "corrector":     ("duty", r"^rx_fwdclk\.(ne|nd)"),
+    "driver_chain":  ("skew", r"^tx_driver_chain_"),
+    "driver_pre":    ("skew", r"^tx_driver_pre_"),
+    "driver_out":    ("skew", r"^tx_driver_out_"),
+    "replica_chain": ("skew", r"^tx_replica_chain_"),
+    "replica_pre":   ("skew", r"^tx_replica_pre_"),
+    "replica_legs":  ("skew", r"^tx_replica_b"),
 }
 
 
@@ -121,7 +127,7 @@ def write_cells(cells, mismatched, seed, folder, group=None):
             text, draws = mismatch.seeded_netlist(text, [cell], stream(seed, cell))
             devices += len(draws)
             if group is not None:
-                text, kept = keep_draws(text, GROUPS[group])
+                text, kept = keep_draws(text, GROUPS[group][1])
                 devices -= len(draws) - kept
         paths[cell] = folder / f"{cell}.sp"
         paths[cell].write_text(text)
@@ -141,7 +147,7 @@ def duty_run(seed, mismatched, folder, group=None):
 
 def skew_run(seed, mismatched, folder, group=None):
     folder = Path(folder)
-    paths, devices = write_cells(SKEW_CELLS, mismatched, seed, folder)
+    paths, devices = write_cells(SKEW_CELLS, mismatched, seed, folder, group)
     vdd = float(corners.corner(CORNER)["vdd"])
     text = hybrid.deck(CORNER, vdd, SKEW_CODE, "edge", SKEW_BITS, cells=paths)
     if SOURCES not in text:
@@ -248,7 +254,7 @@ def main():
     parser.add_argument("--cells", nargs="+", default=None,
                         help="cells that carry mismatch, by default every cell of the loop")
     parser.add_argument("--group", choices=sorted(GROUPS), default=None,
-                        help="only this device group of rx_fwdclk carries mismatch")
+                        help="only this device group carries mismatch")
     parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (1 or 2)")
     parser.add_argument("--folder", default=str(FOLDER))
     args = parser.parse_args()
@@ -263,8 +269,8 @@ def main():
     if unknown:
         raise LoopError(f"no cell {', '.join(unknown)} in the {' and '.join(names)} loop")
     seeds = list(range(1, args.seeds + 1))
-    if args.group and names != ["duty"]:
-        raise LoopError("--group needs --loop duty")
+    if args.group and names != [GROUPS[args.group][0]]:
+        raise LoopError(f"--group {args.group} needs --loop {GROUPS[args.group][0]}")
 
     run_folder = Path(args.folder) / ("all" if mismatched == known else "_".join(sorted(mismatched)))
     if args.group:
