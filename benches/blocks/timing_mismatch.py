@@ -220,9 +220,10 @@ def summarise(result, keys, seeds):
             for key in keys}
 
 
-def report(name, result, keys, budget, seeds, mismatched):
+def report(name, result, keys, budget, seeds, mismatched, group=None):
     chosen = [cell for cell in LOOPS[name][1] if cell in mismatched]
-    print(f"{name}: mismatch on {', '.join(chosen)} ({result['devices']} devices), corner {CORNER}")
+    where = f"group {group} of {', '.join(chosen)}" if group else ", ".join(chosen)
+    print(f"{name}: mismatch on {where} ({result['devices']} devices), corner {CORNER}")
     if result["nominal"] is not None:
         print(f"{name}_nominal_ps " + " ".join(f"{key} {result['nominal'][key] * 1e12:8.3f}" for key in keys))
     for seed in seeds:
@@ -281,7 +282,7 @@ def main():
     for name in names:
         _, _, keys, budget = LOOPS[name]
         try:
-            misses += report(name, results[name], keys, budget, seeds, mismatched)
+            misses += report(name, results[name], keys, budget, seeds, mismatched, args.group)
         except (LoopError, mismatch.MismatchError) as error:
             errors.append(f"{name} loop failed: {error}")
     print(f"cpu_s_total {sum(result['cpu_s'] for result in results.values()):.1f}")
