@@ -476,6 +476,33 @@ Automatic functions with loops (PRBS word step, bit counts) cost 30 to 60 µs
 a call in Icarus. They are vector operations now, and one lane went from 165
 to 65 µs a wclk cycle.
 
+5.9 Second alignment passed at once
+-----------------------------------
+
+The first re-centre from mission mode left the word aligner locked, because
+the aligner's search is never dropped in mission mode, so the second
+alignment step accepted the old word offset at once. The re-centre now
+drops the search at its start and its alignment step raises it again.
+
+5.10 Marker words passed on as mission data
+-------------------------------------------
+
+After a return to mission mode the far end's last marker words reached
+rx_valid as mission words. In the case that re-centres by command, 13
+(near) and 9 (far) of the first 64 words came out of sequence. rx_valid and
+the PRBS error count now start 31 words after every mission entry, the
+first training's too, and the count is held through a re-centre.
+
+5.11 Re-centre on the second eye
+--------------------------------
+
+The first drift case of the logic bench re-centred at dly 59 against the
+model's 18. Its synthetic slow lane at a 44 ps clock offset opened its first
+eye from dly 2, and the phase scan passes over a run that is clean from
+dly 0 or 1, because such a run has no early edge. The drift cases now move
+the synthetic lane's centre so that the first eye starts at dly 14 or above
+at both offsets, and the check stays against the model's eye_centre_dly.
+
 6. Model bench
 ==============
 
@@ -537,3 +564,42 @@ amplifier's output over the whole waveform (mean 170.4 mV against 171.5 mV
 wherever the linear path exceeds 150 mV) but takes the ones at the sampling
 instants to 176 mV where the transistor holds 202 mV. The compression has a
 memory that one static curve cannot carry.
+
+7. Studies
+==========
+
+7.1 Shared mismatch draws of helper cells
+-----------------------------------------
+
+The first timing mismatch loop gave every call of a helper subcircuit one
+set of draws, so the six inverters of rx_fwdclk and the eight legs of the
+driver and of the replica moved together. Each call now gets its own copy
+of the helper and its own draws.
+
+7.2 One draw stream for two cells
+---------------------------------
+
+Seeding tx_driver and tx_replica from the same seed gave both tap chains the
+same draws in the same order, which hid most of the skew. Each cell now
+draws from its own stream, 100 times the seed plus the cell's index.
+
+7.3 Clock bench with a relative run folder
+------------------------------------------
+
+ngspice runs in the run's own folder, so a relative run folder put the
+clock bench's waveform files beside the deck, and the read that followed
+failed with no waveform file. The first four crossed-corner clock runs were
+lost that way. The bench now resolves its run folder first.
+
+7.4 Sampling point after a change of temperature
+------------------------------------------------
+
+With ss_cold's trained codes run at ss_hot, the model put the sampling point
+23 ps late in a 48 ps wide eye, with 1.7 ps left to the late edge and a
+statistical eye of 19.2 mV, and the transistor lane made 1 error in 127 bits
+with a 4.1 ps sampling margin. The clock path (rx_fwdclk and rx_clkdly) is
+CMOS and slows by about 24 ps from -20 to 105 °C, while the data path is
+resistor-loaded CML and barely moves. The lane controller now re-centres
+the phase from mission mode on a timer, and the lane at ss_hot with the
+re-centred codes had no error and a 26.7 ps sampling margin.
+
