@@ -97,6 +97,65 @@ bench-offset:
 blocks: bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset
 
 # ============================================================================
+# Crossed corners
+# ============================================================================
+# Each block bench runs once at every corner of CROSSED, in its short mode,
+# and the table is collected from the logs. Every bench drives one ngspice
+# run at a time, so CROSSED_JOBS is the number of runs at once. A log is kept
+# until crossed-clean, so an interrupted run resumes where it stopped.
+
+CROSSED      ?= xs_cold_hv xf_hot_lv xf_cold_khi xs_hot_klo xs_cold_klo
+CROSSED_JOBS ?= 2
+CROSSED_DIR   = build/crossed
+CROSSED_CSV   = doc/results/crossed_corners.csv
+CROSSED_BENCH = tx_serialiser hybrid rx_amp_ac rx_deser rx_clock slicer_offset rl
+CROSSED_LOGS  = $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCH),$(CROSSED_DIR)/$(corner)/$(bench).log))
+CROSSED_TIME  = run_exit %x\nrun_user_s %U\nrun_sys_s %S\nrun_wall_s %e
+
+.PHONY: crossed crossed-logs crossed-clean
+
+crossed:
+	$(MAKE) -j$(CROSSED_JOBS) crossed-logs
+	$(PYTHON) tools/crossed_table.py $(CROSSED_DIR) --corners "$(CROSSED)" --out $(CROSSED_CSV)
+
+crossed-logs: $(CROSSED_LOGS)
+
+crossed-clean:
+	rm -rf $(CROSSED_DIR)
+
+# The log is written under a temporary name and kept only when the bench
+# returns, failing or not, so a killed run leaves no log behind.
+define crossed-run
+	@mkdir -p $(dir $@)
+	@echo "run_commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches fesduplex signoff || echo -dirty)" > $@.part
+	-/usr/bin/time -a -o $@.part -f '$(CROSSED_TIME)' $(1) >> $@.part 2>&1
+	@mv $@.part $@
+endef
+
+$(CROSSED_DIR)/%/tx_serialiser.log:
+	$(call crossed-run,$(PYTHON) benches/blocks/tx_serialiser.py --corner $* --words 16 --folder $(CROSSED_DIR)/$*/run/tx_serialiser)
+
+$(CROSSED_DIR)/%/hybrid.log:
+	$(call crossed-run,$(PYTHON) benches/blocks/hybrid.py --corner $* --folder $(CROSSED_DIR)/$*/run/hybrid)
+
+$(CROSSED_DIR)/%/rx_amp_ac.log:
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_amp_ac.py --corner $* --folder $(CROSSED_DIR)/$*/run/rx_amp_ac)
+
+$(CROSSED_DIR)/%/rx_deser.log:
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --folder $(CROSSED_DIR)/$*/run/rx_deser)
+
+$(CROSSED_DIR)/%/rx_clock.log:
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_clock.py --corner $* --codes 0-16 --workers 1 --work $(CROSSED_DIR)/$*/run/rx_clock)
+
+# The slicer's input common mode is the amplifier's output at the same corner.
+$(CROSSED_DIR)/%/slicer_offset.log: $(CROSSED_DIR)/%/rx_amp_ac.log
+	$(call crossed-run,$(PYTHON) benches/blocks/slicer_offset.py --corner $* --part trim --workers 1 --cm $$($(PYTHON) tools/crossed_table.py --common-mode $<) --folder $(CROSSED_DIR)/$*/run/slicer_offset)
+
+# signoff sim keeps one run folder for a bench, so rl runs one corner at a time.
+$(CROSSED_DIR)/%/rl.log:
+	$(call crossed-run,flock $(CROSSED_DIR)/rl.lock $(SIGNOFF) sim signoff/studies.toml rl --corner $*)
+
+# ============================================================================
 # Logic
 # ============================================================================
 

@@ -37,7 +37,7 @@ class BenchError(Exception):
 # ============================================================================
 
 def input_cm(corner):
-    return 0.43 if corner.startswith("ss") else 0.45
+    return 0.43 if corners.corner(corner)["process"] == "ss" else 0.45
 
 
 def code_levels(code):
