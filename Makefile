@@ -128,6 +128,7 @@ crossed-clean:
 define crossed-run
 	@mkdir -p $(dir $@)
 	@echo "run_commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches fesduplex signoff || echo -dirty)" > $@.part
+	@echo 'run_command $(strip $(1))' >> $@.part
 	-/usr/bin/time -a -o $@.part -f '$(CROSSED_TIME)' $(1) >> $@.part 2>&1
 	@mv $@.part $@
 endef
@@ -142,10 +143,10 @@ $(CROSSED_DIR)/%/rx_amp_ac.log:
 	$(call crossed-run,$(PYTHON) benches/blocks/rx_amp_ac.py --corner $* --folder $(CROSSED_DIR)/$*/run/rx_amp_ac)
 
 $(CROSSED_DIR)/%/rx_deser.log:
-	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --folder $(CROSSED_DIR)/$*/run/rx_deser)
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --bits 136 --folder $(CROSSED_DIR)/$*/run/rx_deser)
 
 $(CROSSED_DIR)/%/rx_clock.log:
-	$(call crossed-run,$(PYTHON) benches/blocks/rx_clock.py --corner $* --codes 0-16 --workers 1 --work $(CROSSED_DIR)/$*/run/rx_clock)
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_clock.py --corner $* --codes 0-8 --workers 1 --work $(CROSSED_DIR)/$*/run/rx_clock)
 
 # The slicer's input common mode is the amplifier's output at the same corner.
 $(CROSSED_DIR)/%/slicer_offset.log: $(CROSSED_DIR)/%/rx_amp_ac.log

@@ -47,6 +47,7 @@ def test_figures_and_verdicts(known):
     assert rows[("rl", "rl_db")]["verdict"] == "pass"
     assert rows[("rl", "rl_db_stretch")]["verdict"] == "miss"
     assert float(rows[("rl", "run_cpu_s")]["value"]) == pytest.approx(16.1)
+    assert rows[("rl", "run_cpu_s")]["note"] == "signoff sim signoff/studies.toml rl --corner xs_cold_hv"
 
 
 def test_skew_range_judged_on_both_ends(known):

@@ -132,6 +132,10 @@ def parse(text, bench):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
+        match = re.match(r"^run_command\s+(.+)$", line)
+        if match:
+            footer["command"] = match.group(1)
+            continue
         match = re.match(r"^run_(\w+)\s+(\S+)$", line)
         if match:
             footer[match.group(1)] = match.group(2)
@@ -240,7 +244,8 @@ def rows_for(corner, bench, path, process):
         cpu = float("nan")
         problems.append(f"{bench} at {corner}: garbled run footer")
     if cpu == cpu:
-        rows.append(dict(corner=corner, bench=bench, figure="run_cpu_s", value=round(cpu, 1)))
+        rows.append(dict(corner=corner, bench=bench, figure="run_cpu_s", value=round(cpu, 1),
+                         note=footer.get("command", "")))
     return rows, problems
 
 
