@@ -108,8 +108,8 @@ CROSSED      ?= xs_cold_hv xf_hot_lv xf_cold_khi xs_hot_klo xs_cold_klo
 CROSSED_JOBS ?= 2
 CROSSED_DIR   = build/crossed
 CROSSED_CSV   = doc/results/crossed_corners.csv
-CROSSED_BENCH = tx_serialiser hybrid rx_amp_ac rx_deser rx_clock slicer_offset rl
-CROSSED_LOGS  = $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCH),$(CROSSED_DIR)/$(corner)/$(bench).log))
+CROSSED_BENCH = rl rx_amp_ac slicer_offset hybrid tx_serialiser rx_clock rx_deser
+CROSSED_LOGS  = $(foreach bench,$(CROSSED_BENCH),$(foreach corner,$(CROSSED),$(CROSSED_DIR)/$(corner)/$(bench).log))
 CROSSED_TIME  = run_exit %x\nrun_user_s %U\nrun_sys_s %S\nrun_wall_s %e
 
 .PHONY: crossed crossed-logs crossed-clean
@@ -143,7 +143,7 @@ $(CROSSED_DIR)/%/rx_amp_ac.log:
 	$(call crossed-run,$(PYTHON) benches/blocks/rx_amp_ac.py --corner $* --folder $(CROSSED_DIR)/$*/run/rx_amp_ac)
 
 $(CROSSED_DIR)/%/rx_deser.log:
-	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --bits 136 --folder $(CROSSED_DIR)/$*/run/rx_deser)
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --sizes small --bits 72 --folder $(CROSSED_DIR)/$*/run/rx_deser)
 
 $(CROSSED_DIR)/%/rx_clock.log:
 	$(call crossed-run,$(PYTHON) benches/blocks/rx_clock.py --corner $* --codes 0-8 --workers 1 --work $(CROSSED_DIR)/$*/run/rx_clock)

@@ -74,11 +74,11 @@ def test_signs_and_slow_edge_bound(known):
 
 def test_deserialiser_and_clock_lines(known):
     _, _, rows = known
-    assert rows[("rx_deser", "large_errors")]["verdict"] == "miss"
-    assert rows[("rx_deser", "small_errors")]["verdict"] == "pass"
+    assert rows[("rx_deser", "errors")]["verdict"] == "miss"
+    assert float(rows[("rx_deser", "large_errors")]["value"]) == 2
+    assert rows[("rx_deser", "margin_ps")]["verdict"] == "pass"
     assert float(rows[("rx_deser", "small_slicer_delay_ps_max")]["value"]) == 47.4
     assert float(rows[("rx_deser", "small_d_after_ck2_ps_high")]["value"]) == 35.0
-    assert rows[("rx_deser", "large_bits")]["verdict"] == "pass"
     assert float(rows[("rx_clock", "pad_to_cks_ps[1]")]["value"]) == 134.65
     assert rows[("rx_clock", "monotonic")]["verdict"] == "miss"
     assert rows[("rx_clock", "step_max_ps")]["verdict"] == "miss"

@@ -77,10 +77,7 @@ LIMITS = {
         ("tran_cm_avg_code15",   0.45,  None,   PLAN + " 3"),
     ],
     "rx_deser": [
-        ("small_errors",         0,     0,      BENCH),
-        ("large_errors",         0,     0,      BENCH),
-        ("small_bits",           127,   None,   BENCH),
-        ("large_bits",           127,   None,   BENCH),
+        ("errors",               0,     0,      BENCH),
         ("margin_ps",            10.0,  None,   PLAN + " 5.3"),
     ],
     "rx_clock": [

@@ -314,6 +314,8 @@ def main():
     parser.add_argument("--vsign", type=int, default=0, choices=(0, 1))
     parser.add_argument("--vos", type=int, default=0, choices=range(64), metavar="0..63")
     parser.add_argument("--part", default="all", choices=("all", "prbs", "vos"))
+    parser.add_argument("--sizes", default="both", choices=("both", "small", "large"),
+                        help="input swings of the PRBS runs")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args()
 
@@ -323,7 +325,7 @@ def main():
         results = {}
         if args.part in ("all", "prbs"):
             results = {label: run_prbs(args.corner, amplitude, label, args.bits, (args.vsign, args.vos), folder)
-                       for label, amplitude in SIZES.items()}
+                       for label, amplitude in SIZES.items() if args.sizes in ("both", label)}
         levels = thresholds(args.corner, folder) if args.part in ("all", "vos") else None
     except (ngspice.SimulationError, corners.CornerError, BenchError) as error:
         print(f"rx_deser: FAIL {error}")
@@ -352,15 +354,15 @@ def main():
         margin = min(min(r["margins"].values()) for r in results.values()) * 1e12
         print(f"errors                  {sum(r['errors'] for r in results.values())}")
         print(f"bits                    {sum(r['bits'] for r in results.values())}")
-        print(f"slicer_delay_small_ps   {np.mean(np.concatenate([results['small']['even'], results['small']['odd']])) * 1e12:.1f}")
-        print(f"slicer_delay_large_ps   {np.mean(np.concatenate([results['large']['even'], results['large']['odd']])) * 1e12:.1f}")
+        for label, result in results.items():
+            print(f"slicer_delay_{label}_ps   {np.mean(np.concatenate([result['even'], result['odd']])) * 1e12:.1f}")
         print(f"slicer_delay_spread_ps  {spread:.1f}")
         print(f"margin_ps               {margin:.1f}")
         if margin < MARGIN_MIN_PS:
             failures.append(f"retiming margin {margin:.1f} ps is below {MARGIN_MIN_PS} ps")
 
-        # power at the large input
-        power = results["large"]["power"]
+        # power at the large input where it was run
+        power = results["large" if "large" in results else "small"]["power"]
         print(f"slicer_pair_mw          {power['slicer']:.3f}")
         print(f"deser_mw                {power['deser']:.3f}")
         print(f"clkdiv_mw               {power['divider']:.3f}")
