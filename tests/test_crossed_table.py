@@ -70,6 +70,7 @@ def test_signs_and_slow_edge_bound(known):
     assert rows[("hybrid", "driver_up_ohm")]["verdict"] == "pass"
     assert rows[("slicer_offset", "vos_range_mv_low")]["verdict"] == "miss"
     assert rows[("slicer_offset", "vos_range_mv_high")]["verdict"] == "pass"
+    assert rows[("slicer_offset", "vos_step_min_mv")]["verdict"] == "miss"
 
 
 def test_deserialiser_and_clock_lines(known):

@@ -89,6 +89,7 @@ LIMITS = {
         ("vos_range_mv_low",     None,  -130.0, PLAN + " 4"),
         ("vos_range_mv_high",    130.0, None,   PLAN + " 4"),
         ("vos_step_max_mv",      None,  4.0,    PLAN + " 4"),
+        ("vos_step_min_mv",      0.0,   None,   BENCH + " (monotonic)"),
     ],
     "rl": [
         ("rl_db",                10.0,  None,   SPEC),
