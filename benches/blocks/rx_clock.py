@@ -364,7 +364,9 @@ def main():
 
     width = code_width()
     codes = parse_codes(args.codes, width)
-    folder = Path(args.work or tempfile.mkdtemp(prefix="rx_clock_"))
+    # ngspice runs in each run's own folder, so a relative --work would send
+    # the waveform files to a path that does not exist there.
+    folder = Path(args.work or tempfile.mkdtemp(prefix="rx_clock_")).resolve()
 
     figures, state, cpu_settle = settle(args.corner, width, folder)
     for name, value in figures.items():
