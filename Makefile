@@ -133,6 +133,10 @@ define crossed-run
 	@mv $@.part $@
 endef
 
+# Short modes, chosen from their CPU cost at one crossed corner. The
+# deserialiser compares 64 bits at the small swing only, so its own 127-bit
+# check prints a failure that the table does not judge. The clock bench
+# sweeps dly 0 to 8 and leaves the range to the full sweep.
 $(CROSSED_DIR)/%/tx_serialiser.log:
 	$(call crossed-run,$(PYTHON) benches/blocks/tx_serialiser.py --corner $* --words 16 --folder $(CROSSED_DIR)/$*/run/tx_serialiser)
 
