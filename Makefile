@@ -134,7 +134,7 @@ define crossed-run
 endef
 
 # Short modes, chosen from their CPU cost at one crossed corner. The
-# deserialiser compares 64 bits at the small swing only, so its own 127-bit
+# deserialiser compares 80 bits at the small swing only, so its own 127-bit
 # check prints a failure that the table does not judge. The clock bench
 # sweeps dly 0 to 8 and leaves the range to the full sweep.
 $(CROSSED_DIR)/%/tx_serialiser.log:
@@ -147,7 +147,7 @@ $(CROSSED_DIR)/%/rx_amp_ac.log:
 	$(call crossed-run,$(PYTHON) benches/blocks/rx_amp_ac.py --corner $* --folder $(CROSSED_DIR)/$*/run/rx_amp_ac)
 
 $(CROSSED_DIR)/%/rx_deser.log:
-	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --sizes small --bits 72 --folder $(CROSSED_DIR)/$*/run/rx_deser)
+	$(call crossed-run,$(PYTHON) benches/blocks/rx_deser.py --corner $* --part prbs --sizes small --bits 88 --folder $(CROSSED_DIR)/$*/run/rx_deser)
 
 $(CROSSED_DIR)/%/rx_clock.log:
 	$(call crossed-run,$(PYTHON) benches/blocks/rx_clock.py --corner $* --codes 0-8 --workers 1 --work $(CROSSED_DIR)/$*/run/rx_clock)
