@@ -993,6 +993,21 @@ slicer as guard), a quiet slot for the far end's trim, phase scan (both
 edges of one eye or a failure), peaking search (tallest error-free eye over
 the vos range), re-centring of dly and vos, and word alignment.
 
+The clock path (rx_fwdclk and rx_clkdly) is CMOS and the data path is
+resistor-loaded CML, so the trained dly holds only near the temperature and
+supply of training (section 6.2). From mission mode the leader therefore
+re-centres the phase on a timer, every 2^20 words (about 1.05 ms at the
+1 GHz word rate) after reset, or when software sets ctrl.recentre. The
+follower joins when it sees the leader's step on the sideband. Both ends
+run the phase scan again (step 12, from dly 0, with the trained pk and the
+vos codes in the registers) and the word alignment (step 13), and return to
+mission mode. rep, pk and vos are kept. Mission data stops for 2158 to 3294
+words a re-centre (logic bench and the sign-off Parameters of ss_cold and
+ss_hot), about 0.2 to 0.3 % of the time at the reset interval. rx_valid and
+the PRBS error count start 31 words after every mission entry, so that the
+far end's last marker words never pass as data, and the count is held
+through a re-centre.
+
 The registers are 16 bits on a synchronous bus in wclk, and addr[11:8]
 selects the lane. The map is written once in SystemRDL
 (``rtl/lane_regs.rdl``), and ``make regs`` writes ``bringup/lane_regs.h``
@@ -1009,7 +1024,7 @@ one lane are below.
      - Fields (reset)
    * - 0x00
      - ctrl
-     - start (pulse), leader, quiet, prbs (0)
+     - start (pulse), leader, quiet, prbs, recentre (pulse) (0)
    * - 0x02
      - status
      - state[3:0], fail[11:4] (read only)
@@ -1040,6 +1055,12 @@ one lane are below.
    * - 0x16
      - guard
      - odd slicer's threshold above its toggle point in the echo trim
+   * - 0x18
+     - interval
+     - interval[4:0] (20), re-centre after 2^interval mission words, 0 for never
+   * - 0x1A
+     - recentres
+     - re-centres that returned to mission mode, held at the top (read only)
 
 The logic bench (bench logic, ``python3 tb/logic_bench.py``) runs cocotb on
 Icarus with two lane controllers, ours and the far end's, joined by their
@@ -1049,7 +1070,10 @@ centre and at an eye centre, rep within one step of the least echo, pk at
 the model's tallest eye), that two ends started 0, 500 and 5000 words apart
 never trim on a live signal, that a non-repeating word pattern arrives as
 sent at each of the 16 offsets, that a reset of either end in training
-restarts both, and that a replica too weak for any rep code and a dead far
+restarts both, that a clock offset moved by 24 ps in mission mode is
+re-centred by the timer and by the command to the model's eye centre with
+the other codes kept, that a re-centre without a far end fails with 0xC2,
+that a reset of the far end in a re-centre retrains both, and that a replica too weak for any rep code and a dead far
 end end in their failure codes before their time-outs. The reset test
 starts every input at X and counts output bits that are X or Z after reset.
 A case whose pk search lands on a code that the model gives about a third of
@@ -1068,14 +1092,19 @@ the far end's pulse through the channel, pads, rx_sub and rx_amp at every
 pk code, our driver's pulse at the far end's receiver and the far end's own
 edges returned from our pad, our echo's pulse at rep 0, 32 and 63 (linear in
 between), NEXT and FEXT, the clock path's delay at five dly codes, the
-front end's noise from .noise, the vos step, and the slicer offset from the
-20-seed mismatch loop at tt. It states its jitter: 0.3 ps rms of random
+front end's noise from .noise, the amplifier's large-signal curve from a DC
+sweep of rx_sub and rx_amp with the slicer load at every pk code, the vos
+step, and the slicer offset from the 20-seed mismatch loop at tt. The curve,
+scaled to unit slope at zero, follows the linear path wherever the model
+forms a level at the slicer input (a Wiener model), because the amplifier
+compresses large swings that its AC run cannot show. It states its jitter: 0.3 ps rms of random
 clock jitter and no added deterministic jitter, because ISI, echo and
 crosstalk come from the pulses. A threshold error of half a vos step and a
 phase error of half a dly step are added. The statistical eye is that of a
-lane in a row of 16, at 1e-15. The model sweeps our data phase against the
-far end's over one UI, keeps the phase worst for the smaller eye of the two
-directions, and trains and runs the lane there. Its tests are known answers
+lane in a row of 16, at 1e-15. The model sweeps our data's phase against
+the far end's over one UI in steps of 1/16 UI, keeps the phase worst for the
+smaller eye of the two directions, and trains and runs the lane there
+(section 6.1). Its tests are known answers
 (``tests/test_model.py``): one cursor with Gaussian noise gives
 A − 7.94σ at 1e-15, a two-cursor case by hand, and garbled files that must
 fail. Run without noise, jitter or offset on the bits, codes and phase of the
