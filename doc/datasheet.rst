@@ -970,6 +970,254 @@ handshake.
 
 .. image:: plots/training_trace.png
 
+6.2 Drift after training
+------------------------
+
+The clock path is CMOS and the data path is resistor-loaded CML, so the
+sampling point moves against the eye when the die's temperature or supply
+changes after training. ``make drift`` runs the model with the codes trained
+at one corner on the Parameters of another (``benches/studies/drift.py``).
+The table below is from that target on the Parameters and codes of the
+lane bench's sign-off run on a clean clone of 33ac3cd, with the model as it
+stood at 7a2591f (before the amplifier's curve), and from model bench runs
+at tt_lv and tt_hv (tt at 0.665 V and 0.735 V, ``signoff/studies.toml``).
+The shift is the sampling point's distance from the eye's centre, positive
+when late. Architecture section 5.3 allows 2 ps of phase error after the
+dly scan plus half of the 0.1 UI by which the eye's budget exceeds the
+0.5 UI row, 5.1 ps in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes trained at, run at
+     - Shift (ps)
+     - Margin early, late (ps)
+     - stat_eye (mV)
+     - Over the margin
+   * - ss_cold, ss_hot
+     - +23.0
+     - 47.6, 1.7
+     - 19.2
+     - yes, and below the 35 mV row
+   * - ss_hot, ss_cold
+     - −21.2
+     - 2.9, 45.2
+     - 67.5
+     - yes
+   * - tt, tt_lv
+     - +5.6
+     - 29.8, 18.6
+     - 231.9
+     - yes, by 0.5 ps
+   * - tt, tt_hv
+     - −4.1
+     - 19.8, 28.0
+     - 273.8
+     - no
+
+The clock path slows by about 24 ps from −20 to 105 °C at ss, 12 ps in its
+fixed part and 12 ps in the delay line at the trained code, and by about
+1 ps for each 1 % of VDD at tt. No stage count can match it to the data path
+(design review, finding 4), so the lane controller re-centres the phase in
+mission mode (section 7). The worst case was run in transistors at ss_hot
+with ss_cold's codes, first as trained and then as re-centred by the RTL
+(``tb/train.py --drift``, which trains on ss_cold's Parameters, switches
+both ends to ss_hot's in mission mode and lets the re-centre run). The two
+runs are ``signoff sim signoff/studies.toml lane --corner ss_hot -D
+lane_args="--codes FILE"`` on commits 7a2591f and cde29da, at the model's
+worst phase of 0.6875 UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistor schematic, ss_hot)
+     - ss_cold's codes (dly 58)
+     - Re-centred (dly 43)
+   * - errors in 127 bits each way
+     - 1 (our receiver)
+     - 0
+   * - eye_height_mv
+     - 278.7
+     - 269.1
+   * - eye_width_ui
+     - 0.566
+     - 0.905
+   * - sampling_margin_ps
+     - 4.1
+     - 26.7
+   * - echo_pct
+     - 16.3
+     - 16.3
+   * - far_eye_mv
+     - 153.7
+     - 153.7
+
+The re-centre put our dly at 43 and the far end's at 44, where the model's
+eye centre at ss_hot is 43. The reverse case, ss_hot's codes at ss_cold,
+re-centres to dly 58 (far end 57) against the model's 57, and was run in the
+model only.
+
+6.3 Crossed corners
+-------------------
+
+Each block's shortest bench ran once at the crossings of the specification's
+ranges that the locked corners do not hold (``make crossed``, corners in
+``signoff/studies.toml``): the slow process cold at the high supply, the
+fast process hot at the low supply, and passives against transistors. The
+figures come from the transistor schematics of the blocks, with the benches
+at commits b6384dc to d553cd0 of the crossed-corner work, and every one of
+them, misses too, is in ``doc/results/crossed_corners.csv`` with its
+command, written by ``tools/crossed_table.py``. The main figures are below,
+with misses in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - xs_cold_hv
+     - xf_hot_lv
+     - xf_cold_khi
+     - xs_hot_klo
+     - xs_cold_klo
+   * - Corner (process, VDD, temp, kr)
+     - ss, 0.735, −20, 1.15
+     - ff, 0.665, 105, 0.85
+     - ff, 0.735, −20, 1.15
+     - ss, 0.665, 105, 0.85
+     - ss, 0.665, −20, 0.85
+   * - Serialiser errors, retiming margin ps (≥ 10)
+     - 0, 77.4
+     - 0, 75.6
+     - 0, 73.3
+     - 0, 80.8
+     - 0, 79.5
+   * - Replica skew, pad rising, rep 0/32/63 (±1 ps)
+     - 0.15/0.11/0.05
+     - 0.55/0.41/0.27
+     - **1.51/1.32**/0.99
+     - −0.98/**−1.02/−1.01**
+     - −0.67/−0.68/−0.66
+   * - Pad edge 20–80 % rise, fall (ps)
+     - **22.4, 23.6**
+     - 22.1, 23.1
+     - 18.5, 20.0
+     - 28.2, 28.8
+     - 24.3, 25.3
+   * - Driver pull-up, pull-down (Ω)
+     - 56.7, 57.3
+     - 42.8, 43.4
+     - 53.2, 56.7
+     - 46.2, 46.2
+     - 44.4, 44.8
+   * - Echo, replica residual at trim (%, ≤ 20)
+     - 8.1
+     - 5.9
+     - 9.4
+     - 5.9
+     - 6.9
+   * - Amplifier gain over the 16 pk codes (dB, ≥ 6)
+     - 12.1–14.7
+     - 7.8–8.9
+     - 16.2–18.0
+     - **4.4–5.9**
+     - 7.5–9.7
+   * - Amplifier bandwidth (GHz, ≥ 14), ripple (ps, ≤ 3)
+     - 17.9, 1.23
+     - 24.4, 0.52
+     - 15.1, 1.97
+     - 28.8, 0.33
+     - 27.3, 0.39
+   * - Slicer trim range (mV)
+     - ±92
+     - ±110
+     - ±96
+     - ±118, **not monotonic**
+     - ±78
+   * - Deserialiser errors at 10 mV, margin (ps)
+     - 0 of 64, 29.1
+     - 0 of 72, 33.5
+     - 0 of 64, 38.8
+     - **9 of 64**, 21.8
+     - 0 of 64, 25.5
+   * - ck8 duty error (ps, ≤ 2.5)
+     - **4.59**
+     - 1.17
+     - 2.06
+     - 2.07
+     - **no clock**
+   * - Return loss (dB, ≥ 10)
+     - 12.95
+     - 13.26
+     - 13.07
+     - 13.54
+     - 13.50
+
+Two blocks stop meeting a row. At xs_cold_klo the forwarded-clock receiver
+divides the 8 GHz clock by three, so that corner has no receive clock. At
+xs_hot_klo the amplifier's gain falls below 6 dB, because its tail current
+is mirrored from the fixed 20 µA reference at the IP boundary while its
+loads follow kr, so the gain goes as the square of kr. The replica's rising
+skew spans 2.5 ps over the nine corners, because the replica's resistor
+load follows kr and the line does not. The pad edge at the slow process
+spans 22.4 to 29.2 ps. At a 10 mV input the even slicer misses the first 1
+after a run of zeros, which the locked ss_hot shows as well (12 errors in
+80 bits). Each is on ``signoff/pending`` with its cause. No lane was run at a
+crossed corner.
+
+6.5 Timing mismatch
+-------------------
+
+``make mismatch-timing`` runs 20 fixed seeds at tt, with delvtrand on every
+device of the cells that a timing figure depends on (architecture, section
+2). ck8's duty error after the corrector carries mismatch in rx_fwdclk (33
+devices). The replica's skew against the pad carries it in tx_driver,
+tx_replica and tx_ser41's output stages (574 devices), with every leg and
+helper cell drawing its own values. The figures below are in ps, from the
+transistor schematics, and 3σ is taken about the mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Mean
+     - σ
+     - 3σ
+     - Budget
+   * - ck8 duty error
+     - 1.12
+     - 0.17
+     - 2.33
+     - **7.00**
+     - 3σ ≤ 2.5
+   * - ck8b duty error
+     - 1.12
+     - 2.07
+     - 2.31
+     - **6.91**
+     - 3σ ≤ 2.5
+   * - Skew, pad rising
+     - −0.66
+     - −0.64
+     - 0.60
+     - **1.79**
+     - ≤ 0.5
+   * - Skew, pad falling
+     - 0.79
+     - 0.72
+     - 0.57
+     - **1.72**
+     - ≤ 0.5
+
+Both miss their budgets. The corrector's preamplifier pair (Nea and Neb, 4
+fins each) explains 87 % of the variance of ck8 − ck8b, at −0.22 ps a mV. The
+skew is shared by the driver's and the replica's tap chains and the
+serialiser's output stages, with no single cell dominating. The skew run
+drives the serialiser's output stages from 50 Ω sources with 15 ps edges,
+which puts the nominal skew at −0.66 and +0.79 ps against +0.16 and −0.02 ps
+in the hybrid bench, and four seeds of 20 fall outside the hybrid bench's
+±1 ps on each polarity. The loops cost 5340 CPU s.
+
 7. Logic
 ========
 
