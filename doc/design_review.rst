@@ -72,7 +72,10 @@ named and marked so, and its item stands in ``signoff/pending``.
      - The forwarded clock is differential and rx_fwdclk holds ck8's duty
        cycle with a continuous corrector.
      - ``make bench-clock`` at every corner with the lane's pad and ESD load.
-       The rx_fwdclk mismatch run is not made yet.
+       ``make mismatch-timing``, 20 seeds at tt: ck8's duty error is 7.0 ps
+       at 3σ against 2.5 ps, unmet (datasheet, section 6.5, and
+       ``signoff/pending``, row fwdclk_duty_mismatch). ``make crossed``: no
+       clock at xs_cold_klo and 4.59 ps at xs_cold_hv (row crossed_fwdclk).
    * - 6
      - The echo budget was sized from one edge, but peak-to-peak covers both
        polarities.
@@ -123,7 +126,10 @@ named and marked so, and its item stands in ``signoff/pending``.
        resistor sets a delay.
      - ``make bench-hybrid`` at every corner: replica against pad on both
        polarities and at rep codes 0, 32 and 63 (datasheet, section 4.2).
-       The echo_residual row.
+       The echo_residual row. ``make crossed``: 1.51 ps at xf_cold_khi and
+       −1.02 ps at xs_hot_klo (row crossed_replica_skew). ``make
+       mismatch-timing``: 1.79 ps at 3σ against 0.5 ps (row
+       replica_skew_mismatch, datasheet, section 6.5).
    * - 12
      - Our edge settles over more than a UI at the slow corners, so the far
        end cannot read us.
@@ -132,14 +138,17 @@ named and marked so, and its item stands in ``signoff/pending``.
        most of the 400 Ω.
      - ``make bench-hybrid`` at every corner (20–80% time and settling). The
        lane bench prints the far end's eye and our edge's settling at every
-       corner. The PRBS rows.
+       corner. The PRBS rows. ``make crossed`` at the five crossed corners
+       (datasheet, section 6.3), where the slow process's edge reaches
+       22.4 ps (row crossed_pad_edge).
    * - 13
      - The replica trim could only add strength.
      - high
      - Fixed legs at 3/16 of the driver and trim legs adding up to 1/8, so
        code 32 is the quarter scale.
      - ``make bench-hybrid`` at every corner. The trained rep by corner in the
-       datasheet, section 5.
+       datasheet, section 5. ``make crossed``: trim lands at rep 23 to 42 at
+       the crossed corners, away from both ends.
    * - 14
      - A marker sent inside the PRBS slot breaks the re-centring.
      - high
@@ -171,7 +180,9 @@ named and marked so, and its item stands in ``signoff/pending``.
      - Six dly bits cannot reach 2 UI at 2 ps steps.
      - medium
      - dly has seven bits.
-     - ``make bench-clock`` at every corner, range and largest step.
+     - ``make bench-clock`` at every corner, range and largest step (row
+       dly_range of ``signoff/pending`` at ff_cold). ``make crossed``, codes 0
+       to 8 at the crossed corners, largest step 1.11 to 1.67 ps.
 
 2. Cases from the second reading
 ================================
@@ -204,7 +215,7 @@ given with what holds for the design as built.
        ``clock_offset`` case. Model test ``test_echo_centre_dly``.
    * - 3
      - Codes frozen at one temperature or supply drift away at another.
-     - still open (listed)
+     - built
      - The leader re-centres the sampling phase in mission mode on its timer
        (2^20 words at reset) or on command, and both ends run the phase scan
        and word alignment again (steps 12 and 13) with rep, pk and vos kept.
@@ -212,7 +223,11 @@ given with what holds for the design as built.
        ``drift_early_recentred_by_command``, ``recentre_without_far_end`` and
        ``far_reset_in_recentre``.
        ``tb/train.py --drift`` gives the re-centred codes on another corner's
-       Parameters. The transistor lane at re-centred codes is not run.
+       Parameters. ``make drift`` gives the model's shift and margin for
+       ss_cold's codes at ss_hot and the reverse and tt's at VDD ±5 %, and
+       the transistor lane at ss_hot ran with ss_cold's codes (1 error,
+       4.1 ps margin) and with the re-centred codes (no error, 26.7 ps)
+       (datasheet, section 6.2).
    * - 4
      - Mission words arrive rotated by an unknown number of bits.
      - built
@@ -221,10 +236,13 @@ given with what holds for the design as built.
    * - 5
      - The eye is judged at one arbitrary phase between our data and the far
        end's.
-     - still open (listed)
-     - The model sweeps our data phase over 1 UI and the transistor lane
-       runs at the worst phase found. A second phase in the transistor lane
-       is not run.
+     - built
+     - The model bench sweeps our data's phase over 1 UI in steps of 1/16 UI
+       at every corner for both directions and prints the worst eye of each
+       (rows sweep_*), and the transistor lane at every corner runs at the
+       phase worst for the smaller eye, so its rows are judged there
+       (datasheet, section 6.1, from the sign-off run). A second phase in
+       the transistor lane is not run.
    * - 6
      - The dly range reaches an eye centre but not both edges of one eye.
      - built
