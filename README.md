@@ -80,7 +80,18 @@ make check
 `make lane CORNER=ss_cold` runs another corner, and `make model` runs the
 model bench alone. The block benches are `make bench-tx`, `bench-hybrid`,
 `bench-amp`, `bench-deser`, `bench-clock` and `bench-offset`, each with
-`CORNER=`. `make mismatch-timing` runs the 20-seed mismatch loops of ck8's
-duty error and the replica's skew at tt. `make logic` lints the RTL and runs the logic bench, and
-`make plots PARAMS=... PHASE_UI=...` draws the model's eye, bathtub and training trace
-from a model bench's Parameters file.
+`CORNER=`. `make logic` lints the RTL and runs the logic bench, and
+`make plots PARAMS=... PHASE_UI=...` draws the model's eye, bathtub and
+training trace from a model bench's Parameters file.
+
+The studies run outside CI, at the corners of `signoff/studies.toml`, and
+their results are in the datasheet, failures too:
+
+| Target | Runs |
+|---|---|
+| `make crossed` | every block bench at the five crossed corners, table in `doc/results/crossed_corners.csv` |
+| `make drift` | the model with codes trained at another corner or supply (`DRIFT_RUN=` a sign-off run's model folder) |
+| `make drift-lane DRIFT_CODES=... DRIFT_CORNER=...` | the transistor lane with codes trained elsewhere |
+| `make wire2` | the lane bench at every corner with every wire load doubled, then `make margin-table` |
+| `make mismatch-timing` | 20 seeds at tt of ck8's duty error and the replica's skew |
+| `make plots-corners RUN=...` | the model's eye and bathtub at every corner of a lane bench run |
