@@ -11,7 +11,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 .PHONY: all deps lane model check test signoff pending build gmid channel plots \
         plot-channel plot-model plot-training plot-params \
         bench-tx bench-hybrid bench-amp bench-deser bench-clock bench-offset blocks clean \
-        logic lint regs
+        logic lint regs drift drift-lane
 
 all: build
 
@@ -155,6 +155,55 @@ $(CROSSED_DIR)/%/slicer_offset.log: $(CROSSED_DIR)/%/rx_amp_ac.log
 # signoff sim keeps one run folder for a bench, so rl runs one corner at a time.
 $(CROSSED_DIR)/%/rl.log:
 	$(call crossed-run,flock $(CROSSED_DIR)/rl.lock $(SIGNOFF) sim signoff/studies.toml rl --corner $*)
+# Drift after training
+# ============================================================================
+# Codes trained at one corner are run at another and at the ends of the
+# supply. The model bench runs at tt_lv and tt_hv here. The locked corners'
+# Parameters and codes come from a sign-off run folder, DRIFT_RUN. A study
+# corner already copied to build/drift is not run again.
+
+STUDIES     = signoff/studies.toml
+DRIFT_RUN  ?= build/signoff/lane/spec/model
+DRIFT       = build/drift
+
+define drift_case
+	$(PYTHON) benches/studies/drift.py --params $(1)/params.npz --codes $(2)/codes.json \
+		--own-codes $(1)/codes.json > $(DRIFT)/$(3).part
+	mv $(DRIFT)/$(3).part $(DRIFT)/$(3).txt
+endef
+
+drift: deps build $(DRIFT)/tt_lv/params.npz $(DRIFT)/tt_hv/params.npz
+	@for corner in tt ss_hot ss_cold; do \
+	  for name in params.npz codes.json; do \
+	    test -f $(DRIFT_RUN)/$$corner/$$name || { echo "drift: no $$name of $$corner in $(DRIFT_RUN)" >&2; exit 2; }; \
+	  done; \
+	done
+	@mkdir -p $(DRIFT)
+	$(call drift_case,$(DRIFT_RUN)/ss_hot,$(DRIFT_RUN)/ss_cold,ss_cold_codes_at_ss_hot)
+	$(call drift_case,$(DRIFT_RUN)/ss_cold,$(DRIFT_RUN)/ss_hot,ss_hot_codes_at_ss_cold)
+	$(call drift_case,$(DRIFT)/tt_lv,$(DRIFT_RUN)/tt,tt_codes_at_tt_lv)
+	$(call drift_case,$(DRIFT)/tt_hv,$(DRIFT_RUN)/tt,tt_codes_at_tt_hv)
+	@grep -H -E "^(drift_ps|margin_early_ps|margin_late_ps|stat_eye_mv|over_margin) " $(DRIFT)/*.txt
+
+# The model bench misses the slicer_offset row away from tt, because the
+# mismatch loop runs at tt only, so signoff sim exits 1 at the study corners.
+# Its status is printed and the Parameters and codes are checked instead.
+$(DRIFT)/%/params.npz:
+	$(SIGNOFF) sim $(STUDIES) model --corner $* --out $(DRIFT)/sim-$*; \
+	  echo "drift: signoff sim model at $* exited $$?" >&2
+	@for name in params.npz codes.json command.log; do \
+	  test -f $(DRIFT)/sim-$*/spec/model/$*/$$name || \
+	    { echo "drift: the model bench at $* left no $$name in $(DRIFT)/sim-$*" >&2; exit 1; }; \
+	done
+	@mkdir -p $(@D)
+	cp $(DRIFT)/sim-$*/spec/model/$*/params.npz $(DRIFT)/sim-$*/spec/model/$*/codes.json \
+	  $(DRIFT)/sim-$*/spec/model/$*/command.log $(@D)/
+
+# The transistor lane at DRIFT_CORNER with the codes of another corner
+drift-lane: deps build
+	@test -f "$(DRIFT_CODES)" || { echo "drift-lane: DRIFT_CODES=<codes JSON of the trained corner> is needed" >&2; exit 2; }
+	@test -n "$(DRIFT_CORNER)" || { echo "drift-lane: DRIFT_CORNER=<corner to run at> is needed" >&2; exit 2; }
+	$(SIGNOFF) sim $(STUDIES) lane --corner $(DRIFT_CORNER) -D lane_args="--codes $(abspath $(DRIFT_CODES))"
 
 # ============================================================================
 # Logic
@@ -202,3 +251,57 @@ check: test
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Study corners with every wire load doubled
+# ============================================================================
+# Outside CI. The lane bench repeats the model bench's block runs and prints
+# the same figures, so it runs alone here and margin_table.py reads the
+# model rows from its log. Each lane run keeps two simulations going, so the
+# default of two corners at once takes about four cores.
+
+STUDIES        = signoff/studies.toml
+WIRE2_CORNERS  = tt_w2 ss_hot_w2 ss_cold_w2 ff_cold_w2
+WIRE2_BENCHES ?= lane rl
+WIRE2_JOBS    ?= 2
+WIRE2_RUN     ?= build/wire2
+WIRE1_RUN     ?= build/signoff/lane
+MARGINS       ?= $(WIRE2_RUN)/margins.rst
+
+.PHONY: wire2 wire2-runs $(addprefix wire2-,$(WIRE2_CORNERS)) margin-table
+
+wire2: deps build
+	$(MAKE) -k -j $(WIRE2_JOBS) wire2-runs
+
+wire2-runs: $(addprefix wire2-,$(WIRE2_CORNERS))
+
+# The exit status and wall time are kept beside each run's log, so a corner
+# that failed still leaves its record while the others go on.
+$(addprefix wire2-,$(WIRE2_CORNERS)): wire2-%:
+	@mkdir -p $(WIRE2_RUN)
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(STUDIES) $(WIRE2_BENCHES) -j 1 --corner $* --out $(WIRE2_RUN)/$* \
+		> $(WIRE2_RUN)/$*.log 2>&1; status=$$?; \
+	echo "corner $* folder $(WIRE2_RUN)/$* exit $$status wall_s $$(( $$(date +%s) - start ))" \
+		| tee $(WIRE2_RUN)/$*.status; \
+	exit $$status
+
+margin-table:
+	$(PYTHON) tools/margin_table.py --wire1 $(WIRE1_RUN) \
+		--wire2 $(addprefix $(WIRE2_RUN)/,$(WIRE2_CORNERS)) --out $(MARGINS)
+
+# ============================================================================
+# Corner plots of the model
+# ============================================================================
+# RUN is a bench folder with one folder per corner, each holding the
+# params.npz and codes.json of that corner (spec/lane or spec/model of a
+# sign-off run). Give CORNER_LIST and PLOT_SUFFIX for the study corners.
+
+CORNER_LIST ?= tt ss_hot ss_cold ff_cold
+PLOT_SUFFIX ?=
+
+.PHONY: plots-corners
+
+plots-corners:
+	@test -n "$(RUN)" || { echo "plots-corners: RUN=<bench folder with <corner>/params.npz> is needed" >&2; exit 2; }
+	$(PYTHON) tools/plot_corners.py $(RUN) --corners $(CORNER_LIST) --out $(PLOTS) --suffix "$(PLOT_SUFFIX)"

@@ -8,17 +8,18 @@ import time
 
 import cocotb
 
-from cocotb.triggers import ClockCycles
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
-from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, failure_name,
-                   register_offsets, successor, train)
+from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, MissionWatch, await_recentre,
+                   collect, failure_name, register_offsets, successor, train)
 from fesduplex import model
 from fesduplex.model import Codes, LaneView
 
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 
 # Time-out base of each step in words, at scale 0 (train_seq.sv)
-TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 8192, 8: 4096, 9: 1024, 10: 256}
+TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 8192, 8: 4096, 9: 1024, 10: 256,
+                12: 512, 13: 1024}
 
 # Eye walks judge each point over 4 scan windows of 16-bit words, and the
 # window field saturates at 8
@@ -516,3 +517,220 @@ async def far_end_live_in_trim(dut):
                       guard={"near": steps, "far": steps})
     check_guard(case, run, {"near": steps(8), "far": steps(8)})
     check_failure(case, run, "near", 0x43)
+
+
+# ============================================================================
+# Drift after training and the re-centre
+# ============================================================================
+# Both ends train at the ss case's clock offset of 20 ps and the offset then
+# moves by the +24 ps that the model gives for ss_cold codes run at ss_hot,
+# or the other way. The trained dly then sits at the edge of the new eye. The
+# first case waits for the leader's timer, the second uses the command, first
+# at the follower (which must ignore it) and then at the leader.
+#
+# The eye centre without offset is moved from dly 48 to 60, which keeps the
+# first eye's early edge at dly 14 or above at both offsets. A run that
+# starts at dly 0 or 1 is passed over by the scan when its first codes happen
+# to be clean, while the model names it as the first eye.
+
+DRIFT_LANE       = dict(corner="ss", echo_zero_rep=15.0, centre_dly=60)
+DRIFT_EARLY      = 20e-12
+DRIFT_LATE       = 44e-12
+DRIFT_INTERVAL   = 12
+DRIFT_LIMIT      = 20000
+DRIFT_TOLERANCE  = 1
+IGNORED_WORDS    = 512
+TIMER_SLACK      = 8
+
+
+def out_of_sequence(words):
+    return sum(1 for index in range(1, len(words)) if words[index] != successor(words[index - 1]))
+
+
+async def mission_words(ends):
+    near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
+    far_words = await collect(ends["far"], MISSION_WORDS)
+    return {"near": await near_words, "far": far_words}
+
+
+async def first_words(dut, end):
+    """The first MISSION_WORDS words an end passes on after it next leaves
+    mission mode and comes back."""
+    signal = getattr(dut, f"{end.name}_mission")
+    await FallingEdge(signal)
+    await RisingEdge(signal)
+    return await collect(end, MISSION_WORDS)
+
+
+async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer):
+    params = model.synthetic(clock_offset_s=trained_at, **DRIFT_LANE)
+    later = model.synthetic(clock_offset_s=drifted_to, **DRIFT_LANE)
+    watch = MissionWatch(dut)
+    view = LaneView(params, seed=seed, latency_bits=latency)
+    run = await train(dut, view, case, keep_lane=True,
+                      interval=DRIFT_INTERVAL if by_timer else 0)
+    check_mission(case, run)
+    if not all(final["state"] == STATE_MISSION for final in run.final.values()):
+        run.lane.stop()
+        watch.stop()
+        return
+    trained = {name: run.final[name] for name in ("near", "far")}
+    for name, final in trained.items():
+        centres = model.eye_centres_dly(params, Codes(pk=final["pk"], rep=final["rep"]))
+        within(case, f"{name}.trained_dly", final["dly"], nearest(final["dly"], centres), DRIFT_TOLERANCE)
+
+    # Drift in mission mode
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    run.lane.drift(later, seed=seed + 100)
+    drifted = await mission_words(ends)
+    eyes = {}
+    for name, final in trained.items():
+        codes = Codes(pk=final["pk"], rep=final["rep"], dly=final["dly"])
+        centre = nearest(final["dly"], model.eye_centres_dly(later, codes))
+        away = None if centre is None else abs(final["dly"] - centre)
+        eyes[name] = (model.worst_eye_v(params, codes), model.worst_eye_v(later, codes))
+        record(case, f"{name}.drift_seen", away is not None and away > DRIFT_TOLERANCE,
+               f"dly {final['dly']} is {away} codes from the nearest centre {centre} after the "
+               f"drift, worst-case eye {eyes[name][0] * 1e3:.1f} mV before and "
+               f"{eyes[name][1] * 1e3:.1f} mV after it, {out_of_sequence(drifted[name])} of "
+               f"{len(drifted[name])} words out of sequence")
+
+    # Trigger
+    returning = {name: cocotb.start_soon(first_words(dut, end)) for name, end in ends.items()}
+    if not by_timer:
+        await ends["far"].recentre(False)
+        await ClockCycles(dut.near_wclk, IGNORED_WORDS)
+        states = {name: end.state for name, end in ends.items()}
+        record(case, "far.command_ignored", all(state == STATE_MISSION for state in states.values()),
+               f"states {states} {IGNORED_WORDS} words after the follower's command")
+        await ends["near"].recentre(True)
+    words, states = await await_recentre(dut, ends, DRIFT_LIMIT)
+    back = all(end.state == STATE_MISSION for end in ends.values())
+    if back:
+        await ClockCycles(dut.near_wclk, 32)
+    after = await mission_words(ends)
+    returned = {}
+    for name, task in returning.items():
+        returned[name] = task.result() if back and task.done() else []
+        task.cancel()
+
+    # Results
+    for name, end in ends.items():
+        report = end.report()
+        record(case, f"{name}.recentred", report["state"] == STATE_MISSION,
+               f"state {report['state']}, failure {report['failure']} after {words} words, "
+               f"states {states[name]}")
+        codes = Codes(pk=report["pk"], rep=report["rep"], dly=report["dly"])
+        within(case, f"{name}.recentred_dly", report["dly"], model.eye_centre_dly(later, codes),
+               DRIFT_TOLERANCE)
+        restored = model.worst_eye_v(later, codes)
+        record(case, f"{name}.eye_restored", restored > eyes[name][1],
+               f"worst-case eye {restored * 1e3:.1f} mV at the re-centred dly against "
+               f"{eyes[name][1] * 1e3:.1f} mV at the trained one")
+        kept = {key: (trained[name][key], report[key]) for key in ("rep", "pk", "vos_even", "vos_odd")}
+        record(case, f"{name}.codes_kept", all(old == new for old, new in kept.values()),
+               f"(trained, re-centred) {kept}")
+        count = await end.read("recentres")
+        record(case, f"{name}.recentre_count", count == 1, f"{count} re-centres counted")
+        words_after = after[name]
+        record(case, f"{name}.words_after", len(words_after) == MISSION_WORDS
+               and out_of_sequence(words_after) == 0,
+               f"{len(words_after)} words, {out_of_sequence(words_after)} out of sequence, "
+               f"offset {end.aligner_offset}")
+        record(case, f"{name}.first_words_back", len(returned[name]) == MISSION_WORDS
+               and out_of_sequence(returned[name]) == 0,
+               f"first {len(returned[name])} words passed on after the return, "
+               f"{out_of_sequence(returned[name])} out of sequence")
+        gaps = watch.gaps(name)
+        record(case, f"{name}.recentre_words", len(gaps) == 1,
+               f"out of mission mode for {[length for _, length in gaps]} words")
+    if by_timer:
+        entered = watch.rises["near"][0] if watch.rises["near"] else None
+        gaps = watch.gaps("near")
+        waited = None if entered is None or not gaps else gaps[0][0] - entered
+        expected = 1 << DRIFT_INTERVAL
+        record(case, "near.timer_interval", waited is not None and 0 <= waited - expected <= TIMER_SLACK,
+               f"re-centre began {waited} words into mission mode against {expected}")
+    watch.stop()
+    run.lane.stop()
+
+
+@bench_case
+async def drift_late_recentred_by_timer(dut):
+    await drift_case(dut, "drift_late_recentred_by_timer", DRIFT_EARLY, DRIFT_LATE, 1, 31, True)
+
+
+@bench_case
+async def drift_early_recentred_by_command(dut):
+    await drift_case(dut, "drift_early_recentred_by_command", DRIFT_LATE, DRIFT_EARLY, 0, 32, False)
+
+
+# A far end that stops sending in mission mode leaves the re-centre's scan
+# without an eye, and our end must fail in step 12 for range inside its
+# time-out, as the phase scan of training does.
+
+@bench_case
+async def recentre_without_far_end(dut):
+    case = "recentre_without_far_end"
+    params = model.synthetic()
+    run = await train(dut, LaneView(params, seed=33), case, keep_lane=True, interval=0)
+    check_mission(case, run)
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    run.lane.drift(model.synthetic(far_dead=True), params, seed=133)
+    await ends["near"].recentre(True)
+    words, states = await await_recentre(dut, ends, DRIFT_LIMIT)
+    near = ends["near"].report()
+    record(case, "near.failure_code", near["fail"] == 0xC2,
+           f"{failure_name(near['fail'])} ({near['fail']:#04x}) against {failure_name(0xC2)} (0xc2), "
+           f"states {states['near']}")
+    entered = next((at for at, state in states["near"] if state == 12), None)
+    failed = next((at for at, state in states["near"] if state == STATE_FAILED), None)
+    spent = None if entered is None or failed is None else failed - entered
+    limit = TIMEOUT_BASE[12] << 4
+    record(case, "near.before_timeout", spent is not None and spent < limit,
+           f"{spent} words in step 12 against its time-out of {limit}")
+    count = await ends["near"].read("recentres")
+    record(case, "near.recentre_count", count == 0, f"{count} re-centres counted")
+    run.lane.stop()
+
+
+# A reset of the follower in the middle of a re-centre must bring both ends
+# back through training, as a reset in training does.
+
+RESET_LIMIT = 80000
+
+
+@bench_case
+async def far_reset_in_recentre(dut):
+    case = "far_reset_in_recentre"
+    run = await train(dut, LaneView(model.synthetic(), seed=34), case, keep_lane=True, interval=0)
+    check_mission(case, run)
+    offsets = register_offsets()
+    ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
+    await ends["near"].recentre(True)
+    reset = []
+
+    async def event(words, polled):
+        if not reset and polled["far"].state == 12:
+            reset.append(words)
+            await polled["far"].reset()
+            await polled["far"].configure(False)
+            await polled["far"].start(False)
+
+    words, states = await await_recentre(dut, ends, RESET_LIMIT, event)
+    after = [state for at, state in states["near"] if reset and at > reset[0]]
+    record(case, "near.restarted", bool(reset) and bool(after) and min(after) <= 2,
+           f"far reset at word {reset[0] if reset else None}, near states after it {after[:6]}")
+    for name, end in ends.items():
+        record(case, f"{name}.mission_again", end.state == STATE_MISSION,
+               f"state {end.state}, failure {failure_name(end.fail)} after {words} words")
+    await ClockCycles(dut.near_wclk, 32)
+    words_after = await mission_words(ends)
+    for name in ends:
+        record(case, f"{name}.words_after", len(words_after[name]) == MISSION_WORDS
+               and out_of_sequence(words_after[name]) == 0,
+               f"{len(words_after[name])} words, {out_of_sequence(words_after[name])} out of sequence")
+    run.lane.stop()
+
