@@ -155,6 +155,8 @@ $(CROSSED_DIR)/%/slicer_offset.log: $(CROSSED_DIR)/%/rx_amp_ac.log
 # signoff sim keeps one run folder for a bench, so rl runs one corner at a time.
 $(CROSSED_DIR)/%/rl.log:
 	$(call crossed-run,flock $(CROSSED_DIR)/rl.lock $(SIGNOFF) sim signoff/studies.toml rl --corner $*)
+
+# ============================================================================
 # Drift after training
 # ============================================================================
 # Codes trained at one corner are run at another and at the ends of the
