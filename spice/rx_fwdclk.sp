@@ -43,10 +43,11 @@ Rln      vdd    on     {3000*kr}
 * CMOS conversion
 * ----------------------------------------------------------------------------
 
-* strong pull-up lifts the trip towards the 0.42 V middle of op and on
-Ncp      x      op     vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ trip near the CML mid level
+* Strong pull-up lifts the trip towards the middle of op and on, which sits
+* near 0.44 V at kr = 0.85 and 0.37 V at kr = 1.15.
+Ncp      x      op     vdd    vdd  pmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ full x swing with the CML high at ss, kr 0.85
 Ncn      x      op     vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ trip near the CML mid level
-Ncpb     xb     on     vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ matched to Ncp
+Ncpb     xb     on     vdd    vdd  pmos_lvt  l=21n nfin=8 asej=7.128e-15 adej=7.128e-15 psej=282n pdej=282n  $ matched to Ncp
 Ncnb     xb     on     vss    vss  nmos_lvt  l=21n nfin=1 asej=8.91e-16 adej=8.91e-16 psej=93n pdej=93n  $ matched to Ncn
 
 * buffer chains
@@ -58,11 +59,14 @@ Xb2      yb     zb     vdd    vss  rx_fwdclk_inv
 Xb3      zb     ck8b   vdd    vss  rx_fwdclk_inv
 
 * The differential corrector cannot see a duty error common to both chains,
-* so strong keepers pull the two chains onto one crossing time.
-Nkpy     yb     y      vdd    vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
-Nkny     yb     y      vss    vss  nmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
-Nkpyb    y      yb     vdd    vdd  pmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
-Nknyb    y      yb     vss    vss  nmos_lvt  l=21n nfin=3 asej=2.673e-15 adej=2.673e-15 psej=147n pdej=147n  $ averages the two chains
+* so strong keepers pull the two chains onto one crossing time. The y pair
+* is kept weaker than the chain. When it can hold y against a weak x edge,
+* one edge in three is lost, and the corrector's ripple at the divided rate
+* then keeps the chains divided.
+Nkpy     yb     y      vdd    vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ averages the chains, yields to one strong edge
+Nkny     yb     y      vss    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ averages the chains, yields to one strong edge
+Nkpyb    y      yb     vdd    vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ averages the chains, yields to one strong edge
+Nknyb    y      yb     vss    vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ averages the chains, yields to one strong edge
 Nkpz     zb     z      vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
 Nknz     zb     z      vss    vss  nmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
 Nkpzb    z      zb     vdd    vdd  pmos_lvt  l=21n nfin=4 asej=3.564e-15 adej=3.564e-15 psej=174n pdej=174n  $ as strong as the chain, sets the crossing
