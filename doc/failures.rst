@@ -337,6 +337,88 @@ about 114 ps at ff_cold. With the largest step held to 2 ps at ss_hot, the
 range at ff_cold cannot exceed about 137 to 148 ps. The built line reaches
 119.8 ps there, and the range row is listed as unmet.
 
+3.20 Forwarded clock divided by three at xs_cold_klo
+----------------------------------------------------
+
+At the crossed corner xs_cold_klo (ss, 0.665 V, −20 °C, passives at 0.85)
+ck8 and ck8b toggled every 187.5 ps, a third of the forwarded clock, while
+the pads swung 0.22 to 0.44 V at 8 GHz. With the load resistors low, op and
+on sat about 70 mV higher than at ss_cold (mean 0.44 V against 0.37 V) and
+close to the converter's trip, so x and xb were high for only about a third
+of each period. The 3-fin keepers between y and yb held against any x edge
+that was not full. One edge was lost, and the corrector then saw a clock at
+a third of the rate. Its ripple at that rate (136 mV peak to peak on ea and
+eb) moved the shifted input by about 30 mV and weakened the same edge in
+every third period, which held the chains in that mode whatever the start
+time of the clock. A deck of rx_fwdclk alone ran at 8 GHz with either the
+correction tail or the keepers removed, but without keepers the common duty
+error of the chains was +19 ps at xs_cold_klo and −9 ps at ss_hot.
+
+The converter pull-ups (Ncp, Ncpb) went from 4 to 8 fins, which lifts the
+trip towards the CML mid level at kr = 0.85, and the y keepers from 3 to 2
+fins, so that one full edge overturns them. The z keepers still set the
+crossing. In the deck of rx_fwdclk alone the chains now hold 8 GHz at
+xs_cold_klo with kr down to 0.80 and at 0.63 V, and divide again at
+kr = 0.75. The old sizes divided at 0.85, and 8-fin pull-ups with 3-fin
+keepers, or 2-fin keepers with 4-fin pull-ups, divided at 0.80. A filter
+capacitor on ea and eb was tried and dropped, because 20 fF or more made
+the loop ring.
+
+The settle run of the clock bench (``python3 benches/blocks/rx_clock.py``,
+10 ns, last 2 ns read) gave the figures below before and after, in ps. The
+locked corners' figures before are those of section 4.5 of the datasheet,
+which the ss_cold run repeated exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ck8 / ck8b duty error
+     - cks / cksb duty error
+     - cksb rise spacing error
+   * - tt
+     - 1.12 / 1.12 → 1.06 / 1.05
+     - 5.33 / 5.32 → 5.32 / 5.30
+     - 0.00 → 0.01
+   * - ss_hot
+     - 1.82 / 1.52 → 1.72 / 1.56
+     - 11.58 / 10.41 → 11.27 / 10.64
+     - 0.66 → 0.36
+   * - ss_cold
+     - 1.61 / 0.82 → 2.12 / 0.41
+     - 8.79 / 6.55 → 9.98 / 5.34
+     - 1.14 → 2.41
+   * - ff_cold
+     - 0.80 / 0.80 → 0.81 / 0.81
+     - 3.87 / 3.87 → 3.82 / 3.82
+     - 0.00 → 0.00
+   * - xs_cold_hv
+     - 4.59 / −2.15 → 4.64 / −2.24
+     - 13.05 / 0.43 → 13.13 / 0.39
+     - 6.79 → 6.87
+   * - xf_hot_lv
+     - 1.17 / 1.17 → 1.15 / 1.15
+     - 4.85 / 4.85 → 4.88 / 4.88
+     - 0.00 → 0.00
+   * - xf_cold_khi
+     - 2.06 / −0.93 → 2.10 / −0.93
+     - 5.78 / 2.00 → 5.83 / 2.01
+     - 2.17 → 2.18
+   * - xs_hot_klo
+     - 2.07 / 2.07 → 2.04 / 2.04
+     - 12.04 / 12.03 → 11.93 / 11.93
+     - 0.00 → 0.00
+   * - xs_cold_klo
+     - divided → 1.45 / 1.45
+     - divided → 8.15 / 8.15
+     - divided → 0.00
+
+At the three cold corners with kr = 1.15 (ss_cold, xs_cold_hv and
+xf_cold_khi) the corrector is still moving in the window, before and after,
+with ck8 periods of 124 to 126 ps, so those rows are read before the loop
+has settled. ss_cold is the one locked corner that reads worse, by 0.51 ps
+on ck8's duty and 1.27 ps on the spacing.
+
 4. Lane bench
 =============
 
