@@ -416,8 +416,34 @@ which the ss_cold run repeated exactly.
 At the three cold corners with kr = 1.15 (ss_cold, xs_cold_hv and
 xf_cold_khi) the corrector is still moving in the window, before and after,
 with ck8 periods of 124 to 126 ps, so those rows are read before the loop
-has settled. ss_cold is the one locked corner that reads worse, by 0.51 ps
-on ck8's duty and 1.27 ps on the spacing.
+has settled. ss_cold is the one locked corner that reads worse there, by
+0.51 ps on ck8's duty and 1.27 ps on the spacing, because the loop is
+further from settled at 10 ns. With the settle run's stop moved to 20 ns
+(last 2 ns read) the figures below were obtained, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ck8 / ck8b duty error
+     - cks / cksb duty error
+     - cksb rise spacing error
+   * - ss_cold, before
+     - 1.31 / 1.31
+     - 7.95 / 7.95
+     - 0.00
+   * - ss_cold, after
+     - 1.33 / 1.33
+     - 7.98 / 7.98
+     - 0.00
+   * - xs_cold_hv, after
+     - 1.19 / 1.19
+     - 6.73 / 6.73
+     - 0.00
+   * - xf_cold_khi, after
+     - 0.79 / 0.79
+     - 3.82 / 3.82
+     - 0.00
 
 4. Lane bench
 =============
