@@ -341,8 +341,8 @@ range at ff_cold cannot exceed about 137 to 148 ps. The built line reaches
 ----------------------------------------------------
 
 At the crossed corner xs_cold_klo (ss, 0.665 V, −20 °C, passives at 0.85)
-ck8 and ck8b toggled every 187.5 ps, a third of the forwarded clock, while
-the pads swung 0.22 to 0.44 V at 8 GHz. With the load resistors low, op and
+ck8 and ck8b ran with a period of 375 ps, three periods of the forwarded
+clock, while the pads swung 0.22 to 0.44 V at 8 GHz. With the load resistors low, op and
 on sat about 70 mV higher than at ss_cold (mean 0.44 V against 0.37 V) and
 close to the converter's trip, so x and xb were high for only about a third
 of each period. The 3-fin keepers between y and yb held against any x edge
@@ -366,8 +366,8 @@ the loop ring.
 
 The settle run of the clock bench (``python3 benches/blocks/rx_clock.py``,
 10 ns, last 2 ns read) gave the figures below before and after, in ps. The
-locked corners' figures before are those of section 4.5 of the datasheet,
-which the ss_cold run repeated exactly.
+locked corners' figures before come from the run behind section 4.5 of the
+datasheet, which the ss_cold run here repeated exactly.
 
 .. list-table::
    :header-rows: 1
