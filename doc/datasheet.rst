@@ -657,6 +657,13 @@ slicers and the divider use rising edges only. A change of the upper code
 bits can still drop one cks edge while the decoder settles, which can slip
 the divider's phase while training steps dly.
 
+The table is from the netlist before rx_fwdclk's converters and keepers were
+resized for the crossed corners (failure 3.20). The clock bench's settle run
+on the resized netlist gives ck8 duty errors of 1.06, 1.72, 2.12 and 0.81 ps
+and cksb spacings of 0.01, 0.36, 2.41 and 0.00 ps at tt, ss_hot, ss_cold and
+ff_cold over 8 to 10 ns. ss_cold's corrector is still moving there, and over
+18 to 20 ns it reads 1.33 ps and 0.00 ps. The delay sweep was not run again.
+
 5. Trained codes
 ================
 
