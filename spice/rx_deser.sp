@@ -38,26 +38,19 @@ Cw_m   m     vss {0.15f*wire}
 
 .subckt rx_deser de do cks cksb ck4 ck4b ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
 
-* Even retiming
-* de moves after cks rising and is taken one stage after cksb rising, which
-* lines it up with do, so both streams change in the cks-low half. rk is cks
-* through three inverters. With two stages from cksb, the flop's setup time
-* at ss_hot with doubled wire load (17 ps for rising de, 34 ps for falling)
-* used up the whole slack and the even stream came out one bit late. The
-* third stage adds about 9 ps there and leaves ev ahead of ck4 rising by
-* more than that setup time.
-Nr1p   rk1   cks   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ keeps the 2-fin load on cks
-Nr1n   rk1   cks   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ keeps the 2-fin load on cks
-Nr2p   rk2   rk1   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one of three delay stages
-Nr2n   rk2   rk1   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one of three delay stages
-Nr3p   rk    rk2   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
-Nr3n   rk    rk2   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
-Nr4p   rkb1  cksb  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ keeps the 2-fin load on cksb
-Nr4n   rkb1  cksb  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ keeps the 2-fin load on cksb
-Nr5p   rkb2  rkb1  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ matches the rk path
-Nr5n   rkb2  rkb1  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ matches the rk path
-Nr6p   rkb   rkb2  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
-Nr6n   rkb   rkb2  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+* Even retiming on cksb
+* de moves after cks rising, so it is taken on cksb rising to line it up
+* with do. Both streams then change in the cks-low half. The flop clock is
+* two inverters late, which moves the edge toward the middle of de and
+* tracks the slicer delay over corners.
+Nr1p   rkb1  cksb  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one of two delay stages
+Nr1n   rkb1  cksb  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ one of two delay stages
+Nr2p   rk    rkb1  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+Nr2n   rk    rkb1  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+Nr3p   rkbb  cks   vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ matches the rk path
+Nr3n   rkbb  cks   vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ matches the rk path
+Nr4p   rkb   rkbb  vdd   vdd  pmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
+Nr4n   rkb   rkbb  vss   vss  nmos_lvt  l=21n nfin=2 asej=1.782e-15 adej=1.782e-15 psej=120n pdej=120n  $ drives one flop
 Xre    de    rk    rkb   ev    vdd vss rx_deser_flop
 
 * First rank on ck4
@@ -104,11 +97,9 @@ Cw_ck4b  ck4b  vss {0.15f*wire}
 Cw_ck2   ck2   vss {0.15f*wire}
 Cw_c2    c2    vss {0.15f*wire}
 Cw_c2b   c2b   vss {0.15f*wire}
-Cw_rk1   rk1   vss {0.15f*wire}
-Cw_rk2   rk2   vss {0.15f*wire}
-Cw_rk    rk    vss {0.15f*wire}
 Cw_rkb1  rkb1  vss {0.15f*wire}
-Cw_rkb2  rkb2  vss {0.15f*wire}
+Cw_rk    rk    vss {0.15f*wire}
+Cw_rkbb  rkbb  vss {0.15f*wire}
 Cw_rkb   rkb   vss {0.15f*wire}
 Cw_ev    ev    vss {0.15f*wire}
 Cw_ae    ae    vss {0.15f*wire}
