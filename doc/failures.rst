@@ -337,6 +337,26 @@ about 114 ps at ff_cold. With the largest step held to 2 ps at ss_hot, the
 range at ff_cold cannot exceed about 137 to 148 ps. The built line reaches
 119.8 ps there, and the range row is listed as unmet.
 
+3.21 Even stream one bit late at ss_hot with doubled wire load
+--------------------------------------------------------------
+
+At ss_hot with every wire load doubled, the duplex deck received 22 of 105
+bits wrong, 20 of them at even positions, while the slicer input had no
+error. The even retiming flop (Xre) kept the previous even bit. Its master
+latch closes the pull-down path when rkb falls and the pull-up path when rk
+rises, and rk is taken from cksb while rkb is taken from cks. In the lane,
+cks falls 10.3 ps after cksb rises (8.0 ps at the normal wire load), so rk
+rose 10.6 ps before rkb fell and the latch's keeper worked against a falling
+input in between. Rising de crossed mid-rail 26 to 28 ps before rkb fell and
+falling de 33 to 34 ps before rk rose, and 8 of 15 and 11 of 14 of those
+captures were lost. At the normal wire load the spacings were 32 and 35 ps
+and none was lost. The slicer's rising output took up to 64.9 ps after cks
+against 53.7 ps at the normal wire load. Taking rk from cks and rkb from
+cksb through three inverters each reversed the skew (rkb fell 11.3 ps before
+rk rose), every rising de was lost and the change was withdrawn. The first
+rank has 49.5 ps or more from the last ev or do change to ck4 rising, which
+leaves little room to move rk later. It stays open.
+
 4. Lane bench
 =============
 
