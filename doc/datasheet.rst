@@ -669,10 +669,9 @@ ff_cold over 8 to 10 ns. ss_cold's corrector is still moving there, and over
 
 At every corner the lane bench trains both ends' RTL on that corner's model
 in Icarus, and the transistor lane runs with the codes that our end found.
-The codes below are from the lane bench at each corner (``signoff sim
-signoff/lane.toml lane --corner ...`` on commit bd77f47). The sign-off run on
-a clean clone of commit c6eb307, which has the same netlists and benches,
-gave the same codes and figures. Every run ended in mission mode. The phase is that of our data against the far end's, the one
+The codes below are from the lane bench at each corner in the sign-off run
+of ``.ci/run`` on a clean clone of commit 40de8eb (section 9). Every run
+ended in mission mode. The phase is that of our data against the far end's, the one
 the model finds worst for the smaller eye of the two directions.
 
 .. list-table::
@@ -689,32 +688,32 @@ the model finds worst for the smaller eye of the two directions.
      - 0xFF
      - 0xFF
    * - rep
-     - 43
+     - 42
      - 30
      - 31
      - 53
    * - pk
      - 4
+     - 5
      - 3
      - 3
-     - 2
    * - dly
-     - 25
-     - 42
-     - 58
-     - 46
+     - 27
+     - 43
+     - 60
+     - 52
    * - vos even, odd
      - 1, 3
-     - 1, 3
+     - 0, 2
      - 1, 4
      - 1, 3
    * - Phase of our data (UI)
-     - 0.75
-     - 0.75
+     - 0.6875
+     - 0.6875
      - 0.875
      - 0.375
 
-rep lands about 11 codes above the hybrid bench's least-residual code at
+rep lands 10 or 11 codes above the hybrid bench's least-residual code at
 each corner (32, 22, 23 and 42), because the lane's line carries the
 resistive tail that the hybrid's 50 Ω load lacks. The command line of
 ``benches/lane/lane.py`` runs alone with rep 32, pk 6 and dly 73, the tt
@@ -804,7 +803,7 @@ except the model's, and no layout exists.
      - 127
      - 127 or more
    * - Residual echo (far end quiet)
-     - 13.4 %
+     - 13.1 %
      - 15.8 %
      - 16.1 %
      - 14.3 %
@@ -816,10 +815,10 @@ except the model's, and no layout exists.
      - 417 mV
      -
    * - Replica skew against the pad
-     - −1.50 ps
-     - −3.46 ps
+     - −1.52 ps
+     - −3.40 ps
      - −2.31 ps
-     - −2.10 ps
+     - −2.09 ps
      -
    * - Own pad edge 20–80 % / settling
      - 24.9 / 31.3 ps
@@ -828,34 +827,34 @@ except the model's, and no layout exists.
      - 21.1 / 28.3 ps
      -
    * - Eye height at the slicer input
-     - 327 mV
-     - 261 mV
-     - 394 mV
-     - 362 mV
+     - 328 mV
+     - 268 mV
+     - 397 mV
+     - 377 mV
      - 70 mV at ss
    * - Eye width at the slicer input
      - 0.86 UI
      - 0.90 UI
-     - 0.90 UI
+     - 0.91 UI
      - 0.91 UI
      - 0.5 UI at ss
    * - Sampling margin
-     - 26.4 ps
-     - 28.1 ps
-     - 27.5 ps
-     - 27.7 ps
+     - 26.6 ps
+     - 27.9 ps
+     - 26.6 ps
+     - 28.4 ps
      -
    * - Far end's eye (bench receiver, at its pad)
-     - 230 mV
-     - 15.7 mV
+     - 237 mV
+     - 154 mV
      - 184 mV
      - 253 mV
      -
    * - Energy per bit, slice / sources / total
      - 0.374 / 0.001 / 0.375 pJ
-     - 0.312 / 0.001 / 0.313 pJ
+     - 0.318 / 0.001 / 0.319 pJ
      - 0.303 / 0.001 / 0.304 pJ
-     - 0.456 / 0.002 / 0.458 pJ
+     - 0.460 / 0.002 / 0.461 pJ
      - 1.5 pJ at tt
    * - Subtractor gain
      - 0.368
@@ -864,16 +863,16 @@ except the model's, and no layout exists.
      - 0.368
      -
    * - Model eye height, same bits and codes
-     - 380 mV
-     - 305 mV
-     - 480 mV
-     - 375 mV
+     - 330 mV
+     - 285 mV
+     - 411 mV
+     - 322 mV
      -
    * - model_error_pct
-     - 16.4 %
-     - 16.8 %
-     - 21.8 %
-     - 3.5 %
+     - 0.6 %
+     - 6.3 %
+     - 3.6 %
+     - 14.8 %
      - 20 %
 
 The lane carries PRBS7 both ways at every corner with no error over 127
@@ -884,14 +883,14 @@ measured with the far end quiet, so the line's reflection and resistive tail
 are in them, and the settling is taken against the level one UI after the
 crossing.
 
-Two figures stand out. At ss_hot the far end's bench receiver sees only
-15.7 mV of eye at its pad, against 184 to 253 mV at the other corners, with
-our driver at 59 Ω and 31 ps edges. It makes no error in 127 bits, but the
-far direction is the weaker one there. The model runs above the transistor
-eye at every corner, by 3.5 % at ff_cold to 21.8 % at ss_cold, most where the
-amplifier's gain is highest (14.5 dB at ss_cold). Compression in rx_amp,
-which the linear model does not carry, is the likely cause, and
-model_agreement is unmet at ss_cold. Both are on ``signoff/pending``.
+The model now carries the amplifier's large-signal curve, and its eye on the
+lane's bits and codes lies within 0.6 to 14.8 % of the transistor eye, the
+model below at ff_cold, where the amplifier's compression depends on the
+bits before (failure 6.4). The far end's bench receiver sees 154 to 253 mV
+at its pad. In the run before the phase sweep was refined, ss_hot ran at
+0.75 UI and the far end's eye there was 15.7 mV without error, which the
+linear far-end model does not predict, so the far direction's worst phase
+in transistors is not known (``signoff/pending``, row far_eye).
 
 The model bench's own figures at each corner come from the same runs and
 are below. The statistical eye is an estimate at 1e-15 for a lane in a row
@@ -907,55 +906,55 @@ of 16. The echo parts are in percent of the own swing and are the model's.
      - ff_cold
      - Limit
    * - Statistical eye height (stat_eye_mv)
-     - 252 mV
-     - 189 mV
-     - 331 mV
-     - 228 mV
+     - 221 mV
+     - 167 mV
+     - 293 mV
+     - 204 mV
      - 35 mV
    * - Statistical eye width
-     - 0.77 UI
      - 0.78 UI
+     - 0.79 UI
      - 0.77 UI
      - 0.81 UI
      -
    * - Far end's eye in the model
-     - 204 mV
-     - 139 mV
+     - 203 mV
+     - 137 mV
      - 158 mV
      - 225 mV
      -
    * - Echo: main cursor / reflection / tail / total
-     - 0.9 / 13.0 / 2.2 / 14.8 %
+     - 0.1 / 13.0 / 2.2 / 14.2 %
      - 2.7 / 13.8 / 1.9 / 14.7 %
      - 0.2 / 14.0 / 2.3 / 15.4 %
      - 0.8 / 13.9 / 2.4 / 14.5 %
      -
    * - Amplifier gain at the trained pk
      - 12.4 dB
-     - 10.6 dB
+     - 10.5 dB
      - 14.5 dB
-     - 13.1 dB
+     - 13.2 dB
      - 6 dB at ss
    * - Amplifier bandwidth at the trained pk
      - 25.3 GHz
-     - 22.6 GHz
+     - 23.7 GHz
      - 21.5 GHz
-     - 25.7 GHz
+     - 25.3 GHz
      - 14 GHz at ss
    * - Group delay ripple at the trained pk
      - 0.49 ps
-     - 0.65 ps
+     - 0.56 ps
      - 0.75 ps
-     - 0.53 ps
+     - 0.55 ps
      - 3 ps at ss
    * - Front-end noise at the slicer, rms
      - 4.16 mV
-     - 4.11 mV
+     - 4.25 mV
      - 4.51 mV
-     - 3.70 mV
+     - 3.79 mV
      -
    * - Slicer offset, 3σ of 20 seeds (tt)
-     - 21.96 mV
+     - 22.0 mV
      -
      -
      -
@@ -967,6 +966,14 @@ codes ±63, scaled from the thresholds at ±32, is about ±117 mV at tt,
 ±134 mV at ss_hot, ±104 mV at ss_cold and ±123 mV at ff_cold, against the
 plan's ±130 mV.
 
+The statistical eye and the bathtub at every corner, from the same runs'
+Parameters and codes (``make plots-corners``), are below, with the tt eye and
+bathtub on their own after them.
+
+.. image:: plots/stat_eye_corners.png
+
+.. image:: plots/bathtub_corners.png
+
 .. image:: plots/stat_eye_tt.png
 
 .. image:: plots/bathtub_tt.png
@@ -976,6 +983,56 @@ copy of the model, and the steps of the two ends interleave on the
 handshake.
 
 .. image:: plots/training_trace.png
+
+6.1 Worst phase
+---------------
+
+Our data and the far end's meet on the wire at any phase. The model bench
+sweeps our data's phase against the far end's over one UI in steps of
+1/16 UI at every corner, for both directions, and keeps the phase where the
+smaller of the two eyes is worst. Training and the transistor lane then run
+at that phase, so the rows are judged there. The table below is from the
+lane benches of the sign-off run (section 9). The swept eyes are the
+model's worst-case heights without noise, our eye at the slicer input and
+the far end's at its receiver, and the last row is the transistor lane at
+the kept phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Kept phase (UI)
+     - 0.6875
+     - 0.6875
+     - 0.875
+     - 0.375
+   * - Our eye / far end's eye at the kept phase (model, mV)
+     - 272 / 203
+     - 213 / 137
+     - 337 / 158
+     - 256 / 225
+   * - Our worst eye (model, mV at UI)
+     - 251 at 0.375
+     - 213 at 0.625
+     - 291 at 0.5
+     - 237 at 0.5625
+   * - Far end's worst eye (model, mV at UI)
+     - 203 at 0.6875
+     - 137 at 0.6875
+     - 158 at 0.875
+     - 225 at 0.375
+   * - Our eye / far end's eye at the kept phase (transistor, mV)
+     - 328 / 237
+     - 268 / 154
+     - 397 / 184
+     - 377 / 253
+
+The far end's eye sets the kept phase at every corner. A second phase is not
+run in transistors.
 
 6.2 Drift after training
 ------------------------
@@ -1178,6 +1235,35 @@ after a run of zeros, which the locked ss_hot shows as well (12 errors in
 80 bits). Each is on ``signoff/pending`` with its cause. No lane was run at a
 crossed corner.
 
+6.4 Doubled wire loads
+----------------------
+
+Nothing analog is drawn on ASAP7, so the lane is judged with every local
+net load doubled (wire = 2) in place of layout. ``make wire2`` runs the lane
+bench and the return-loss deck at the four corners with wire = 2
+(``signoff/studies.toml``), and ``make margin-table`` writes the table below
+from that study and a sign-off run. The wire = 2 figures are from ``make
+wire2`` on a clean clone of commit 7854a2d, before rx_fwdclk was mended
+(section 6.3). The wire = 1 figures are from the sign-off run named in
+section 9. All are from the transistor schematics and the model, as each row
+says.
+
+At tt_w2, ss_cold_w2 and ff_cold_w2 every row holds. At ss_hot_w2 our
+receiver made 23 errors in 127 bits while the slicer input on the sampling
+grid had none. rx_deser's even retiming flop kept the previous even bit,
+because the slicer's rising output came up to 11 ps later (64.9 ps after cks
+against 53.7 ps) while the flop's two clock phases, taken from cksb and cks,
+are 10.6 ps apart (failure 3.21). The residual echo there rose to 22.7 %
+with the replica 4.0 ps early against the pad, and our pad's swing fell to
+242 mV against 318 mV at wire = 1. The clock path's delay grows by 11 to
+15 % at every corner, which the trained dly absorbs, and the amplifier's
+bandwidth falls by up to 15 % (tt) with its ripple up by half, both inside
+their rows. The blocks that lose the most are rx_deser's even retiming, the
+driver and replica at ss_hot, and the clock path. ss_hot_w2 stands on
+``signoff/pending`` (row wire_load_study).
+
+.. include:: results/margins.rst
+
 6.5 Timing mismatch
 -------------------
 
@@ -1341,7 +1427,7 @@ starts every input at X and counts output bits that are X or Z after reset.
 A case whose pk search lands on a code that the model gives about a third of
 the time, where two eyes differ by less than one vos step, is reported as a
 listed miss and does not count as a failure. In the sign-off run on a clean
-clone of commit c6eb307 the logic bench gave 0 failures and 2 listed misses
+clone of commit 40de8eb the logic bench gave 0 failures and 2 listed misses
 (pk 14 against the model's 15 at both ends of eye_growing_with_pk), and the
 reset test 0 unknown outputs.
 
@@ -1376,9 +1462,9 @@ the lane bench compares with the transistor eye as model_error_pct.
 9. Simulation cost
 ==================
 
-The lane costs 5.0 to 5.3 CPU seconds per simulated bit at tt, ss_hot and
-ff_cold and 6.6 s at ss_cold, where it ran with three other lane benches on
-eight cores. The slice has about 2,400 BSIM-CMG instances, of which the
+The lane costs 5.0 to 5.5 CPU seconds per simulated bit at tt, ss_hot and
+ff_cold and 7.0 s at ss_cold, where it ran with three other lane benches on
+eight cores (sign-off run on a clean clone of 40de8eb). The slice has about 2,400 BSIM-CMG instances, of which the
 delay line adds 508 (256 of them static decode). The figures below are the
 CPU time of one run of each bench, on the commit that each names, with the
 machine as loaded as the note says.
@@ -1389,11 +1475,10 @@ machine as loaded as the note says.
    * - Run
      - CPU time
      - Notes
-   * - lane bench, each corner (bd77f47, four corners at once)
-     - 1627 to 2022 s
-     - decks 1293 to 1711 s for about 258 UI, block runs 312 to 425 s
-       (clock 147 s, pulses 109 s, mismatch 78 s at tt), training 57 to
-       70 s, wall time 956 to 1114 s
+   * - lane bench, each corner (40de8eb, four corners at once)
+     - 1672 to 2132 s
+     - decks 1288 to 1800 s for about 258 UI, block runs 269 to 360 s,
+       wall time 1137 to 1347 s
    * - model bench, tt (3e0b729)
      - 456 s
      - 270 s of wall time with two workers, with six other runs on the machine
@@ -1412,19 +1497,30 @@ machine as loaded as the note says.
    * - serialiser bench, each corner (ser branch)
      - 743 to 786 s
      - 62 words
+   * - ``make wire2``, each corner (7854a2d, four corners at once)
+     - 1502 to 2137 s
+     - wall time 1066 to 1396 s
+   * - ``make crossed``, five corners
+     - 8042 s
+     - two runs at once, hybrid the longest (about 550 s a corner)
+   * - ``make mismatch-timing``
+     - 5340 s
+     - 193 s a seed for the duty, 61 s for the skew
+   * - ``make drift``, tt_lv and tt_hv
+     - 386 and 402 s
+     - model bench, two workers
    * - tests (pytest)
-     - about 40 s
+     - about 100 s
      - a few small ngspice decks included
 
 CI runs the tests and ``signoff run``, which runs the lane, model, rl and
 logic benches at their corners together and then the three faults. On a
-clean clone of commit e88f69f on this machine (eight cores, empty HOME),
-``.ci/run`` took 2049 s: 38 s of tests, 1506 s of benches and 497 s of
-faults. That is 34.1 minutes, 4.1 minutes over the 30-minute aim. The lane
-bench set the bench time: with every corner's lane, model and logic bench
-running at once, a lane corner took 1279 to 1505 s of wall time and the
-lane decks 1423 to 1950 CPU s (ss_cold the longest). The block benches are
-make targets outside CI.
+clean clone of commit 40de8eb on this machine (eight cores, empty HOME),
+``.ci/run`` took 1815 s (30.3 minutes, 0.3 over the 30-minute aim) and ended
+SIGNOFF OPEN. The specification check took 1347 s and the faults 361 s,
+and the tests 101 s. A lane corner took 1137 to 1347 s of wall time with
+every corner's lane, model and logic bench running at once, ss_cold the
+longest. The study targets and the block benches run outside CI.
 
 10. Open items
 ==============
@@ -1435,9 +1531,18 @@ which CI prints after every sign-off run.
 - The lane controller has not been through the OpenROAD flow, so the flow
   rows and the planted SDC fault are not built, and the C++ bring-up program
   does not exist.
-- model_agreement is unmet at ss_cold (21.8 %). The linear model does not
-  carry the amplifier's compression.
-- The far end's eye at ss_hot is 15.7 mV at its pad, without errors.
+- With every wire load doubled, the lane at ss_hot makes 23 errors in our
+  receiver from rx_deser's even retiming, and its residual echo is 22.7 %
+  (section 6.4).
+- At the crossed corners the amplifier's gain falls to 4.4 dB at xs_hot_klo,
+  the replica's rising skew reaches 1.51 ps, the slow pad edge 22.4 ps, and
+  the threshold trim turns back at its last code at xs_hot_klo (section
+  6.3).
+- Over 20 mismatch seeds at tt, ck8's duty error is 7.0 ps and the replica's
+  skew 1.79 ps at 3σ, against 2.5 ps and 0.5 ps (section 6.5).
+- The far end's eye at ss_hot was 15.7 mV at 0.75 UI in an earlier run and
+  is 154 mV at the kept phase of 0.6875 UI, so the far direction's worst
+  phase in transistors is not known.
 - The delay line spans 119.8 ps at ff_cold against the plan's 2 UI plus the
   corner spread, a change of its upper bits can drop one cks edge, cksb's
   spacing from cks reaches 5.51 ps at one code at ss_hot, and its step is
@@ -1447,10 +1552,10 @@ which CI prints after every sign-off run.
 - The serialiser's dout against doutb skew is 1.11 ps at ff_cold, and its
   bench loads the outputs with 8/8-fin inverters instead of the driver's
   and replica's 9/4-fin inputs.
-- The echo is measured over 40 of the 127 positions, and the transistor
-  lane runs at one phase of our data only (review case 5). The lane with
-  codes trained at one corner and run at another (review case 3), the
-  crossed corners, and the margins with every wire load doubled (wire = 2)
-  are not run.
+- At a 10 mV input the even slicer misses the first 1 after a run of zeros
+  at ss_hot, and the deserialiser's margins at the locked corners are not
+  recorded.
+- The echo is measured over 40 of the 127 positions.
+- .ci/run took 30.3 minutes, 0.3 over the aim.
 - The logic bench's case eye_growing_with_pk keeps pk 14 against the model's
   15 at both ends, a listed miss.
