@@ -26,22 +26,23 @@ that training found.
 
 ## Results
 
-The figures below are from the lane bench at each corner on the transistor
-schematic of all twelve blocks, with the codes that the RTL found by
-training on the model at that corner (`signoff sim` on commit bd77f47, and
-the same figures in `signoff run` on a clean clone of c6eb307). No layout
-exists. The datasheet has every corner and the block figures.
+The figures below are from the sign-off run of `.ci/run` on a clean clone
+of commit 40de8eb, on the transistor schematic of all twelve blocks, with
+the codes that the RTL found by training on the model at each corner. No
+layout exists. The datasheet has every corner, the block figures and the
+studies (crossed corners, drift after training, doubled wire loads,
+timing mismatch).
 
 | Figure | tt | Worst other corner | Limit | Status |
 |---|---|---|---|---|
 | PRBS7 bit errors, both directions at once | 0 | 0 | 0 | met |
 | PRBS7 bits compared, each direction | 127 | 127 | 127 or more | met |
-| Residual echo, far end quiet | 13.4 % | 16.1 % (ss_cold) | 20 % at ss | met |
-| Eye height at the slicer input | 327 mV | 261 mV (ss_hot) | 70 mV at ss | met |
+| Residual echo, far end quiet | 13.1 % | 16.1 % (ss_cold) | 20 % at ss | met |
+| Eye height at the slicer input | 328 mV | 268 mV (ss_hot) | 70 mV at ss | met |
 | Eye width at the slicer input | 0.86 UI | 0.90 UI (ss_hot) | 0.5 UI at ss | met |
 | Energy per transmitted bit | 0.375 pJ | | 1.5 pJ at tt | met |
-| Statistical eye at 1e-15 (model) | 252 mV | 189 mV (ss_hot) | 35 mV | met |
-| Model against transistor eye | 16.4 % | 21.8 % (ss_cold) | 20 % | open at ss_cold |
+| Statistical eye at 1e-15 (model) | 221 mV | 167 mV (ss_hot) | 35 mV | met |
+| Model against transistor eye | 0.6 % | 14.8 % (ff_cold) | 20 % | met |
 | Pad return loss, DC to 8 GHz | 13.5 dB | 12.7 dB (ss_hot) | 10 dB at ss | met |
 | Slicer offset, 3σ of 20 seeds | 22.0 mV | | 30 mV at tt | met |
 
