@@ -261,20 +261,26 @@ def job_front(env, folder):
 # Amplifier AC at every pk code
 # ============================================================================
 
+def front_copy(tag, pk):
+    """One copy of rx_bias, rx_sub and rx_amp with its slicer loads, driven
+    from padsrc and repsrc, its nets suffixed with tag."""
+    return (f"Iref_{tag}  vdd iref_{tag} 20u\n"
+            f"Xbias_{tag} iref_{tag} vbn_{tag} vdd 0 rx_bias\n"
+            f"Rpad_{tag}  padsrc pad_{tag} 25\n"
+            f"Rrep_{tag}  repsrc rep_{tag} 200\n"
+            f"Xsub_{tag}  pad_{tag} rep_{tag} subp_{tag} subn_{tag} vdd 0 rx_sub\n"
+            f"Xamp_{tag}  subp_{tag} subn_{tag} {pk} vbn_{tag} outp_{tag} outn_{tag} vdd 0 rx_amp\n"
+            f"Xloade_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n"
+            f"Xloado_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
+
+
 def job_amp(env, folder):
     copies, prints, ratios = [], [], []
     names = []
     for code in PK_CODES:
         tag = f"k{code:02d}"
         pk = " ".join(extract.code_nets(code, 4))
-        copies.append(f"Iref_{tag}  vdd iref_{tag} 20u\n"
-                      f"Xbias_{tag} iref_{tag} vbn_{tag} vdd 0 rx_bias\n"
-                      f"Rpad_{tag}  padsrc pad_{tag} 25\n"
-                      f"Rrep_{tag}  repsrc rep_{tag} 200\n"
-                      f"Xsub_{tag}  pad_{tag} rep_{tag} subp_{tag} subn_{tag} vdd 0 rx_sub\n"
-                      f"Xamp_{tag}  subp_{tag} subn_{tag} {pk} vbn_{tag} outp_{tag} outn_{tag} vdd 0 rx_amp\n"
-                      f"Xloade_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n"
-                      f"Xloado_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
+        copies.append(front_copy(tag, pk))
         prints.append(f"print v(outp_{tag}) v(outn_{tag})")
         ratio = f"(v(outp_{tag})-v(outn_{tag}))/(v(subp_{tag})-v(subn_{tag}))"
         ratios += [f"let h{tag}_re = real({ratio})", f"let h{tag}_im = imag({ratio})"]
@@ -307,14 +313,7 @@ def job_transfer(env, folder):
     for code in PK_CODES:
         tag = f"k{code:02d}"
         pk = " ".join(extract.code_nets(code, 4))
-        copies.append(f"Iref_{tag}  vdd iref_{tag} 20u\n"
-                      f"Xbias_{tag} iref_{tag} vbn_{tag} vdd 0 rx_bias\n"
-                      f"Rpad_{tag}  padsrc pad_{tag} 25\n"
-                      f"Rrep_{tag}  repsrc rep_{tag} 200\n"
-                      f"Xsub_{tag}  pad_{tag} rep_{tag} subp_{tag} subn_{tag} vdd 0 rx_sub\n"
-                      f"Xamp_{tag}  subp_{tag} subn_{tag} {pk} vbn_{tag} outp_{tag} outn_{tag} vdd 0 rx_amp\n"
-                      f"Xloade_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n"
-                      f"Xloado_{tag} outp_{tag} outn_{tag} vdd 0 slicer_inputs\n")
+        copies.append(front_copy(tag, pk))
         differences += [f"let in{tag} = v(subp_{tag})-v(subn_{tag})",
                         f"let out{tag} = v(outp_{tag})-v(outn_{tag})"]
         names += [f"in{tag}", f"out{tag}"]
