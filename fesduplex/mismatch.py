@@ -55,33 +55,19 @@ def _fins(words, where):
         raise MismatchError(f"{where}: nfin or nf is not an integer") from error
 
 
-def rewrite(text, names, seed, suffix="", scale=1.0):
-    """Give every N device of the named subcircuits its own delvtrand.
-
-    Draws come from numpy's default_rng(seed), one per device, in the order
-    of names and then in the order of the devices in each subcircuit. With a
-    suffix, only the named subcircuits come back, renamed name + suffix (and
-    their calls to each other with them), so that copies for several seeds
-    can sit in one deck beside the nominal netlist. Every call of a helper
-    subcircuit shares that helper's draws.
-
-    Returns (text, draws) with draws a dict of (subcircuit, device) to volts."""
-    wanted = [name.lower() for name in names]
-    if not wanted:
-        raise MismatchError("no subcircuit named for the mismatch rewrite")
-    if isinstance(seed, (bool, np.bool_)) or not isinstance(seed, (int, np.integer)) or seed < 0:
-        raise MismatchError(f"seed must be a non-negative integer, got {seed!r}")
-
-    # split into subcircuits, keeping the order of everything else
+def _subcircuits(text, wanted):
+    """The netlist split into subcircuits, each a list of its lines, and the
+    order of everything: a subcircuit's name, or a one-line tuple for a line
+    outside any. Every wanted subcircuit must be there."""
     blocks, pieces, current = {}, [], None
     for line in _logical_lines(text):
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
-            if current is not None:
-                raise MismatchError(f".subckt {words[1]} inside {current}")
             if len(words) < 2:
                 raise MismatchError(".subckt without a name")
+            if current is not None:
+                raise MismatchError(f".subckt {words[1]} inside {current}")
             current = words[1].lower()
             blocks[current] = [line]
             pieces.append(current)
@@ -99,6 +85,27 @@ def rewrite(text, names, seed, suffix="", scale=1.0):
     missing = [name for name in wanted if name not in blocks]
     if missing:
         raise MismatchError(f"no subcircuit {', '.join(missing)} in the netlist")
+    return blocks, pieces
+
+
+def rewrite(text, names, seed, suffix="", scale=1.0):
+    """Give every N device of the named subcircuits its own delvtrand.
+
+    Draws come from numpy's default_rng(seed), one per device, in the order
+    of names and then in the order of the devices in each subcircuit. With a
+    suffix, only the named subcircuits come back, renamed name + suffix (and
+    their calls to each other with them), so that copies for several seeds
+    can sit in one deck beside the nominal netlist. Every call of a helper
+    subcircuit shares that helper's draws.
+
+    Returns (text, draws) with draws a dict of (subcircuit, device) to volts."""
+    wanted = [name.lower() for name in names]
+    if not wanted:
+        raise MismatchError("no subcircuit named for the mismatch rewrite")
+    if isinstance(seed, (bool, np.bool_)) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise MismatchError(f"seed must be a non-negative integer, got {seed!r}")
+
+    blocks, pieces = _subcircuits(text, wanted)
 
     # draws, in the order of names
     generator = np.random.default_rng(seed)
@@ -158,28 +165,7 @@ def unique_helpers(text, names):
     tops = [name.lower() for name in names]
     if not tops:
         raise MismatchError("no subcircuit named for the helper copies")
-    lines = _logical_lines(text)
-    blocks, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise MismatchError(".subckt without a name")
-            current = words[1].lower()
-            blocks[current] = [line]
-        elif keyword == ".ends":
-            if current is None:
-                raise MismatchError(".ends without .subckt")
-            blocks[current].append(line)
-            current = None
-        elif current is not None:
-            blocks[current].append(line)
-    if current is not None:
-        raise MismatchError(f"subcircuit {current} has no .ends")
-    missing = [name for name in tops if name not in blocks]
-    if missing:
-        raise MismatchError(f"no subcircuit {', '.join(missing)} in the netlist")
+    blocks, _ = _subcircuits(text, tops)
 
     copies, bodies = [], {}
 
@@ -205,7 +191,7 @@ def unique_helpers(text, names):
         return changed
 
     out, current = [], None
-    for line in lines:
+    for line in _logical_lines(text):
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
