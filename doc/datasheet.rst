@@ -1515,12 +1515,14 @@ machine as loaded as the note says.
 
 CI runs the tests and ``signoff run``, which runs the lane, model, rl and
 logic benches at their corners together and then the three faults. On a
-clean clone of commit 40de8eb on this machine (eight cores, empty HOME),
-``.ci/run`` took 1815 s (30.3 minutes, 0.3 over the 30-minute aim) and ended
-SIGNOFF OPEN. The specification check took 1347 s and the faults 361 s,
-and the tests 101 s. A lane corner took 1137 to 1347 s of wall time with
-every corner's lane, model and logic bench running at once, ss_cold the
-longest. The study targets and the block benches run outside CI.
+clean clone of commit 8d9e9fa on this machine (eight cores, empty HOME),
+``.ci/run`` took 1759 s (29.3 minutes) and ended SIGNOFF OPEN, with every
+figure equal to the run on 40de8eb. The specification check took 1227 s, the
+faults 400 s and the tests 126 s. A lane corner took 1047 to 1226 s of wall
+time with every corner's lane, model and logic bench running at once,
+ss_cold the longest. The run on 40de8eb took 1815 s (30.3 minutes), so the
+aim is met with little room. The study targets and the block benches run
+outside CI.
 
 10. Open items
 ==============
@@ -1556,6 +1558,5 @@ which CI prints after every sign-off run.
   at ss_hot, and the deserialiser's margins at the locked corners are not
   recorded.
 - The echo is measured over 40 of the 127 positions.
-- .ci/run took 30.3 minutes, 0.3 over the aim.
 - The logic bench's case eye_growing_with_pk keeps pk 14 against the model's
   15 at both ends, a listed miss.
