@@ -73,7 +73,7 @@ The project needs, on the machine:
   `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3.11. `tools/install.sh`, which every make target that needs it
   runs, installs the packages of `requirements.txt` (numpy, scipy,
-  scikit-rf, matplotlib, pytest, cocotb, systemrdl-compiler,
+  scikit-rf, matplotlib, pytest, pytest-xdist, cocotb, systemrdl-compiler,
   peakrdl-cheader) and takes Icarus Verilog, Verilator, patch and g++ from
   the distribution where the machine lacks them.
 
