@@ -41,7 +41,8 @@ const Register REGISTERS[] = {
     REGISTER(ctrl,      LANE_REGS__CTRL__START_bm | LANE_REGS__CTRL__LEADER_bm
                         | LANE_REGS__CTRL__QUIET_bm | LANE_REGS__CTRL__PRBS_bm
                         | LANE_REGS__CTRL__RECENTRE_bm),
-    REGISTER(status,    LANE_REGS__STATUS__STATE_bm | LANE_REGS__STATUS__FAIL_bm),
+    REGISTER(status,    LANE_REGS__STATUS__STATE_bm | LANE_REGS__STATUS__FAIL_bm
+                        | LANE_REGS__STATUS__OVERFLOW_bm | LANE_REGS__STATUS__UNDERFLOW_bm),
     REGISTER(seg,       LANE_REGS__SEG__SEG_bm),
     REGISTER(rep,       LANE_REGS__REP__REP_bm),
     REGISTER(pk,        LANE_REGS__PK__PK_bm),
@@ -85,7 +86,8 @@ constexpr unsigned STATE_FAILED = 15;
 
 // Causes of rtl/train_seq.sv, checked against it by tests/test_bringup.py
 const std::map<unsigned, const char*> CAUSES = {
-    {1, "time-out"}, {2, "range"}, {3, "guard"}, {4, "check"},
+    {1, "time-out"}, {2, "range"}, {3, "guard"}, {4, "check"}, {5, "role"}, {6, "far"},
+    {7, "weak"}, {8, "strong"}, {9, "overflow"}, {10, "underflow"},
 };
 
 unsigned state_of(uint16_t status)
@@ -342,6 +344,18 @@ int run_sequence(Bus& bus, const Options& options, std::vector<LaneResult>& resu
         if (result.errors != 0)
             result.failures.push_back(std::to_string(result.errors) + " PRBS7 errors in "
                                       + std::to_string(options.prbs_words) + " words");
+    }
+
+    // Sticky FIFO bits since reset, cleared once read
+    const uint16_t fifo_bits = LANE_REGS__STATUS__OVERFLOW_bm | LANE_REGS__STATUS__UNDERFLOW_bm;
+    for (int lane : options.lanes) {
+        uint16_t status = bus.read(address_of(lane, "status"));
+        if (status & LANE_REGS__STATUS__OVERFLOW_bm)
+            results[lane].failures.push_back("the receive FIFO overflowed");
+        if (status & LANE_REGS__STATUS__UNDERFLOW_bm)
+            results[lane].failures.push_back("the receive FIFO ran dry");
+        if (status & fifo_bits)
+            bus.write(address_of(lane, "status"), status & fifo_bits);
     }
 
     // Forced code

@@ -45,6 +45,14 @@ extern "C" {
 #define LANE_REGS__STATUS__FAIL_bp 4
 #define LANE_REGS__STATUS__FAIL_bw 8
 #define LANE_REGS__STATUS__FAIL_reset 0x0
+#define LANE_REGS__STATUS__OVERFLOW_bm 0x1000
+#define LANE_REGS__STATUS__OVERFLOW_bp 12
+#define LANE_REGS__STATUS__OVERFLOW_bw 1
+#define LANE_REGS__STATUS__OVERFLOW_reset 0x0
+#define LANE_REGS__STATUS__UNDERFLOW_bm 0x2000
+#define LANE_REGS__STATUS__UNDERFLOW_bp 13
+#define LANE_REGS__STATUS__UNDERFLOW_bw 1
+#define LANE_REGS__STATUS__UNDERFLOW_reset 0x0
 
 // reg - lane_regs::seg
 #define LANE_REGS__SEG__SEG_bm 0xff

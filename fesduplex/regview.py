@@ -40,6 +40,9 @@ MIDDLE_PK      = 8
 ALIGN_WORDS    = 64
 SETTLE_WORDS   = 31
 WALK_POINTS    = 6
+PEAK_STEP      = 7        # its time-out also scales with the scan window
+PEAK_SCANS     = 8        # scans of each code near the tallest eye in step 7
+NEAR_CODES     = 3        # codes near the tallest eye, as on the nominal lane
 
 
 class ViewError(Exception):
@@ -58,6 +61,7 @@ class Field:
     reset:     int
     writable:  bool
     pulse:     bool
+    clear:     bool = False
 
     @property
     def mask(self):
@@ -76,7 +80,11 @@ class Register:
 
     @property
     def write_mask(self):
-        return sum(item.mask for item in self.fields if item.writable)
+        return sum(item.mask for item in self.fields if item.writable and not item.clear)
+
+    @property
+    def clear_mask(self):
+        return sum(item.mask for item in self.fields if item.clear)
 
     @property
     def read_mask(self):
@@ -102,7 +110,8 @@ def register_map(path=RDL):
         for item in node.fields():
             register.fields.append(Field(item.inst_name, item.lsb, item.width,
                                          item.get_property("reset") or 0, item.is_sw_writable,
-                                         bool(item.get_property("singlepulse"))))
+                                         bool(item.get_property("singlepulse")),
+                                         bool(item.get_property("woclr"))))
         registers[register.offset] = register
     return registers
 
@@ -195,7 +204,7 @@ def plan_training(params, offsets, registers, phase_ui):
     rep = model.least_echo_rep(params, codes, phase_ui)
     words = SETTLE_STEP + (abs(rep - codes.rep) + TRIM_SETTLED) * (SETTLE_CODE + TRIM_WORDS)
     if rep in (0, model.REP_LIMIT):
-        return steps + [Step(4, words, {"rep": rep}, cause="range")]
+        return steps + [Step(4, words, {"rep": rep}, cause="strong" if rep == 0 else "weak")]
     residual, _ = echo_residual(params, Codes(rep=rep, pk=codes.pk, dly=echo_dly), phase_ui)
     if residual > registers["guard"] * abs(params.vos_step):
         return steps + [Step(4, words, {"rep": rep}, cause="guard")]
@@ -211,10 +220,11 @@ def plan_training(params, offsets, registers, phase_ui):
     steps.append(Step(6, SETTLE_STEP + (centre + MIN_RUN) * (SETTLE_CODE + window) + walk,
                       {"pk": MIDDLE_PK, "dly": centre}))
 
-    # Step 7, peaking search
+    # Step 7, peaking search, every code once and the near ones again
     pk = model.tallest_eye_pk(params, Codes(rep=rep, dly=centre), phase_ui)
     height = model.worst_eye_v(params, Codes(rep=rep, pk=pk, dly=centre), phase_ui)
-    words = SETTLE_STEP + len(model.PK_CODES) * WALK_POINTS * (SETTLE_CODE + 4 * window)
+    scans = len(model.PK_CODES) + NEAR_CODES * PEAK_SCANS
+    words = SETTLE_STEP + scans * WALK_POINTS * (SETTLE_CODE + 4 * window)
     if height < MIN_EYE_STEPS * abs(params.vos_step):
         return steps + [Step(7, words, {"pk": pk}, cause="check")]
     steps.append(Step(7, words, {"pk": pk}))
@@ -313,7 +323,8 @@ class Lane:
         if register is None:
             return
         mask = register.write_mask
-        self.values[offset] = (self.values[offset] & ~mask) | (value & mask)
+        self.values[offset] = (self.values[offset] & ~mask & ~(value & register.clear_mask)) \
+            | (value & mask)
         if register.name != "ctrl":
             return
 
@@ -341,7 +352,10 @@ class Lane:
         self.set_field("status", "state", 1)
 
     def limit(self, step):
-        return self.bases.get(step, self.bases["default"]) << self.field("scale", "timeout")
+        limit = self.bases.get(step, self.bases["default"]) << self.field("scale", "timeout")
+        if step == PEAK_STEP:
+            limit <<= min(self.field("scale", "window"), 8)
+        return limit
 
     def advance(self, now):
         """Steps that ended by now write their codes, in order."""

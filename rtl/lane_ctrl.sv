@@ -70,6 +70,8 @@ module lane_ctrl (
     logic [5:0]  guard_steps;
     logic [3:0]  state;
     logic [7:0]  fail;
+    logic        fifo_overflow;
+    logic        fifo_underflow;
     logic [15:0] errors;
     logic [6:0]  lag;
     logic        rep_we;
@@ -88,7 +90,7 @@ module lane_ctrl (
         .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re), .rdata(reg_rdata),
         .start, .leader, .quiet, .prbs, .recentre, .interval,
         .timeout_scale, .window_scale, .guard_steps,
-        .state, .fail, .errors, .lag, .recentres,
+        .state, .fail, .errors, .lag, .recentres, .fifo_overflow, .fifo_underflow,
         .seg, .rep, .pk, .dly, .vos_even, .vos_odd,
         .rep_we, .rep_in, .pk_we, .pk_in, .dly_we, .dly_in,
         .vos_even_we, .vos_even_in, .vos_odd_we, .vos_odd_in
@@ -141,19 +143,21 @@ module lane_ctrl (
 
     always_ff @(posedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
-            word_out      <= '0;
             tx_quiet      <= 1'b1;
             replica_quiet <= 1'b1;
         end else begin
-            case (pattern)
-                2'd1:    word_out <= prbs_word ^ own_sign;
-                2'd2:    word_out <= MARKER ^ own_sign;
-                2'd3:    word_out <= prbs ? prbs_word ^ own_sign : tx_word;
-                default: word_out <= '0;
-            endcase
             tx_quiet      <= quiet || pattern == 2'd0;
             replica_quiet <= quiet || pattern == 2'd0 || training_replica_quiet;
         end
+    end
+
+    always_ff @(posedge wclk) begin
+        case (pattern)
+            2'd1:    word_out <= prbs_word ^ own_sign;
+            2'd2:    word_out <= MARKER ^ own_sign;
+            2'd3:    word_out <= prbs ? prbs_word ^ own_sign : tx_word;
+            default: word_out <= '0;
+        endcase
     end
 
     tx_stage transmit (
@@ -188,7 +192,8 @@ module lane_ctrl (
 
     word_fifo crossing (
         .rclk(rclk), .rrst_n(rrst_n), .write_word(rclk_word), .write(rclk_write),
-        .wclk(wclk), .wrst_n(wrst_n), .read_word(fifo_word), .read_valid(fifo_valid)
+        .wclk(wclk), .wrst_n(wrst_n), .read_word(fifo_word), .read_valid(fifo_valid),
+        .overflow(fifo_overflow), .underflow(fifo_underflow)
     );
 
     // The checker's polarity is registered, so it follows own_check a cycle
@@ -213,12 +218,8 @@ module lane_ctrl (
     // word bit and its buffer tree alone took 270 ps at the slow corner.
     logic [15:0] far_marker;
 
-    always_ff @(posedge wclk or negedge wrst_n) begin
-        if (!wrst_n)
-            far_marker <= MARKER;
-        else
-            far_marker <= MARKER ^ far_sign;
-    end
+    always_ff @(posedge wclk)
+        far_marker <= MARKER ^ far_sign;
 
     word_aligner aligner (
         .clk(wclk), .rst_n(wrst_n), .valid(fifo_valid), .word(fifo_word), .marker(far_marker),
@@ -236,6 +237,7 @@ module lane_ctrl (
         .far_step, .sb_out,
         .word_valid(checked_valid), .word(checked_word), .predicted,
         .errors(checked_errors), .locked, .flywheel, .tx_state, .align_locked,
+        .fifo_overflow, .fifo_underflow,
         .rep, .dly, .vos_even, .vos_odd,
         .rep_we, .rep_out(rep_in), .pk_we, .pk_out(pk_in), .dly_we, .dly_out(dly_in),
         .vos_even_we, .vos_even_out(vos_even_in), .vos_odd_we, .vos_odd_out(vos_odd_in),

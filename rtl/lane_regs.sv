@@ -32,6 +32,8 @@ module lane_regs (
     input  logic [15:0] errors,
     input  logic [6:0]  lag,
     input  logic [15:0] recentres,
+    input  logic        fifo_overflow,
+    input  logic        fifo_underflow,
 
     // Codes, written by training or by the bus
     output logic [7:0]  seg,
@@ -70,6 +72,13 @@ module lane_regs (
     localparam logic [7:0] GUARD    = 8'h16;
     localparam logic [7:0] INTERVAL = 8'h18;
     localparam logic [7:0] COUNT    = 8'h1A;
+
+    // Sticky FIFO bits of status
+    localparam int OVERFLOW  = 12;
+    localparam int UNDERFLOW = 13;
+
+    logic overflowed;
+    logic underflowed;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -131,6 +140,18 @@ module lane_regs (
         end
     end
 
+    // The FIFO's bits are set by its flags and cleared by writing 1, and a
+    // flag wins over a clear in the same cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            overflowed  <= 1'b0;
+            underflowed <= 1'b0;
+        end else begin
+            overflowed  <= fifo_overflow  || (overflowed  && !(we && addr == STATUS && wdata[OVERFLOW]));
+            underflowed <= fifo_underflow || (underflowed && !(we && addr == STATUS && wdata[UNDERFLOW]));
+        end
+    end
+
     // ------------------------------------------------------------------------
     // Reads
     // ------------------------------------------------------------------------
@@ -141,7 +162,7 @@ module lane_regs (
         end else if (re) begin
             case (addr)
                 CTRL:     rdata <= {12'd0, prbs, quiet, leader, 1'b0};
-                STATUS:   rdata <= {4'd0, fail, state};
+                STATUS:   rdata <= {2'd0, underflowed, overflowed, fail, state};
                 SEG:      rdata <= {8'd0, seg};
                 REP:      rdata <= {10'd0, rep};
                 PK:       rdata <= {12'd0, pk};

@@ -52,39 +52,43 @@ module prbs_check
     assign word_clean     = parity == invert_mask && word != '0 && word != '1;
     assign flywheel_next  = prbs_advance(flywheel);
 
+    // Lock and its count
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history       <= '0;
             checked_valid <= 1'b0;
-            checked_word  <= '0;
-            errors        <= '0;
-            predicted     <= '0;
             locked        <= 1'b0;
             clean_words   <= '0;
-            flywheel      <= 7'h7F;
         end else begin
             checked_valid <= valid;
             if (relock) begin
                 locked      <= 1'b0;
                 clean_words <= '0;
             end
-            if (valid) begin
-                history      <= sense[15:9];
-                checked_word <= word;
-                errors       <= mismatch_count;
-                if (locked && !relock) begin
-                    flywheel  <= flywheel_next[22:16];
-                    predicted <= flywheel_next[15:0] ^ {16{invert}};
-                end else begin
-                    flywheel  <= {sense[9], sense[10], sense[11], sense[12], sense[13], sense[14], sense[15]};
-                    predicted <= word;
-                    if (relock || !word_clean)
-                        clean_words <= '0;
-                    else if (clean_words == 3'(LOCK_WORDS - 1))
-                        locked <= 1'b1;
-                    else
-                        clean_words <= clean_words + 3'd1;
-                end
+            if (valid && !(locked && !relock)) begin
+                if (relock || !word_clean)
+                    clean_words <= '0;
+                else if (clean_words == 3'(LOCK_WORDS - 1))
+                    locked <= 1'b1;
+                else
+                    clean_words <= clean_words + 3'd1;
+            end
+        end
+    end
+
+    // Words, counts and prediction
+    // These are data of the valid word. The flywheel is loaded from the
+    // words themselves on the way to lock, so it needs no start value either.
+    always_ff @(posedge clk) begin
+        if (valid) begin
+            history      <= sense[15:9];
+            checked_word <= word;
+            errors       <= mismatch_count;
+            if (locked && !relock) begin
+                flywheel  <= flywheel_next[22:16];
+                predicted <= flywheel_next[15:0] ^ {16{invert}};
+            end else begin
+                flywheel  <= {sense[9], sense[10], sense[11], sense[12], sense[13], sense[14], sense[15]};
+                predicted <= word;
             end
         end
     end

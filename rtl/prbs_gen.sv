@@ -11,13 +11,18 @@ module prbs_gen
     output logic [6:0]  state
 );
 
+    logic [22:0] advanced;
+
+    assign advanced = prbs_advance(state);
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             state <= 7'h7F;
-            word  <= '0;
-        end else begin
-            {state, word} <= prbs_advance(state);
-        end
+        else
+            state <= advanced[22:16];
     end
+
+    always_ff @(posedge clk)
+        word <= advanced[15:0];
 
 endmodule

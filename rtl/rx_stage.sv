@@ -18,17 +18,18 @@ module rx_stage (
     always_ff @(posedge rclk or negedge rrst_n) begin
         if (!rrst_n) begin
             phase <= 1'b0;
-            lower <= '0;
-            word  <= '0;
             write <= 1'b0;
         end else begin
             phase <= ~phase;
             write <= phase;
-            if (phase)
-                word <= {rx_d, lower};
-            else
-                lower <= rx_d;
         end
+    end
+
+    always_ff @(posedge rclk) begin
+        if (phase)
+            word <= {rx_d, lower};
+        else
+            lower <= rx_d;
     end
 
 endmodule

@@ -30,6 +30,8 @@ module train_seq
     input  logic [6:0]  flywheel,
     input  logic [6:0]  tx_state,
     input  logic        align_locked,
+    input  logic        fifo_overflow,
+    input  logic        fifo_underflow,
 
     // Codes
     input  logic [5:0]  rep,
@@ -70,10 +72,16 @@ module train_seq
     localparam logic [1:0] PATTERN_MARKER  = 2'd2;
     localparam logic [1:0] PATTERN_MISSION = 2'd3;
 
-    localparam logic [3:0] CAUSE_TIMEOUT = 4'd1;
-    localparam logic [3:0] CAUSE_RANGE   = 4'd2;
-    localparam logic [3:0] CAUSE_GUARD   = 4'd3;
-    localparam logic [3:0] CAUSE_CHECK   = 4'd4;
+    localparam logic [3:0] CAUSE_TIMEOUT   = 4'd1;
+    localparam logic [3:0] CAUSE_RANGE     = 4'd2;
+    localparam logic [3:0] CAUSE_GUARD     = 4'd3;
+    localparam logic [3:0] CAUSE_CHECK     = 4'd4;
+    localparam logic [3:0] CAUSE_ROLE      = 4'd5;
+    localparam logic [3:0] CAUSE_FAR       = 4'd6;
+    localparam logic [3:0] CAUSE_WEAK      = 4'd7;
+    localparam logic [3:0] CAUSE_STRONG    = 4'd8;
+    localparam logic [3:0] CAUSE_OVERFLOW  = 4'd9;
+    localparam logic [3:0] CAUSE_UNDERFLOW = 4'd10;
 
     localparam logic [1:0] AT_CENTRE = 2'd0;
     localparam logic [1:0] AT_LATE   = 2'd1;
@@ -87,6 +95,11 @@ module train_seq
     localparam logic [3:0] STEP_SCAN_AGAIN  = 4'd12;
     localparam logic [3:0] STEP_ALIGN_AGAIN = 4'd13;
 
+    // Sideband codes of an end that has failed, for a role error and for
+    // any other cause
+    localparam logic [3:0] SHOW_ROLE   = 4'd14;
+    localparam logic [3:0] SHOW_FAILED = 4'd15;
+
     localparam int READY_WORDS   = 16;
     localparam int SETTLE_CODE   = 16;
     localparam int SETTLE_STEP   = 32;
@@ -99,6 +112,8 @@ module train_seq
     localparam int WIDTH_MARGIN  = 3;
     localparam int MIN_EYE_STEPS = 6;
     localparam int MIDDLE_PK     = 8;
+    localparam int PEAK_NEAR     = 2;       // vos steps from the tallest eye that are scanned again
+    localparam int PEAK_SCANS    = 8;       // scans of each of those codes
     localparam int LAST_CODE     = 127;
     localparam int EYE_PAUSE     = 3;       // cycles for the registered eye figures
 
@@ -137,8 +152,9 @@ module train_seq
         endcase
     endfunction
 
-    // Step 7 has the longest base, because an eye over the vos range is
-    // walked at three phases a code.
+    // Step 7 walks every code once and the codes near the tallest eye again,
+    // each point over four windows, so its base is per word of the scan
+    // window and its time-out scales with the window as well.
     function automatic logic [13:0] timeout_base(input logic [3:0] code);
         case (code)
             4'd1:    timeout_base = 14'd64;
@@ -147,7 +163,7 @@ module train_seq
             4'd4:    timeout_base = 14'd1024;
             4'd5:    timeout_base = 14'd2048;
             4'd6:    timeout_base = 14'd512;
-            4'd7:    timeout_base = 14'd8192;
+            4'd7:    timeout_base = 14'd1024;
             4'd8:    timeout_base = 14'd4096;
             4'd9:    timeout_base = 14'd1024;
             4'd12:   timeout_base = 14'd512;
@@ -182,7 +198,7 @@ module train_seq
     typedef enum logic [4:0] {
         IDLE, READY, WAIT, BEGIN,
         OFFSET, OFFSET_LOW, OFFSET_HIGH, SCAN, LOCK, LAG, TRIM, QUIET,
-        EYE_CENTRE, EYE_UP, EYE_DOWN, EYE_DONE, PEAK_CHECK,
+        EYE_CENTRE, EYE_UP, EYE_DOWN, EYE_DONE, PEAK_SELECT, PEAK_RANK, PEAK_CHECK,
         ALIGN, MISSION, FAILED
     } phase_t;
 
@@ -223,12 +239,8 @@ module train_seq
     // Windows longer than 256 words are cut to it, which keeps every count
     // inside 16 bits. The length is registered, so it follows window_scale a
     // cycle late.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            window_words <= 16'd1;
-        else
-            window_words <= 16'd1 << (window_scale > 4'd8 ? 4'd8 : window_scale);
-    end
+    always_ff @(posedge clk)
+        window_words <= 16'd1 << (window_scale > 4'd8 ? 4'd8 : window_scale);
 
     // Bit counts of each word
     // Even word bits come from the even slicer, odd bits from the odd one.
@@ -239,28 +251,24 @@ module train_seq
     // starts from the new code as it does for dly, rep and pk.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_delay   <= '0;
-            count_start   <= 1'b0;
-            count_valid   <= 1'b0;
-            count_errored <= 1'b0;
-            count_offset  <= 1'b0;
-            count_trim    <= 1'b0;
-            count_even    <= '0;
-            count_odd     <= '0;
-            count_odd_one <= '0;
-            count_vote    <= '0;
+            start_delay <= '0;
+            count_start <= 1'b0;
+            count_valid <= 1'b0;
         end else begin
-            start_delay   <= {start_delay[0], measure && vos_load};
-            count_start   <= (measure && !vos_load) || start_delay[1];
-            count_valid   <= word_valid;
-            count_errored <= errors != '0;
-            count_offset  <= phase == OFFSET || phase == OFFSET_LOW || phase == OFFSET_HIGH;
-            count_trim    <= phase == TRIM;
-            count_even    <= ones(word & 16'h5555);
-            count_odd     <= ones(word & 16'hAAAA);
-            count_odd_one <= ones(word & predicted & 16'hAAAA);
-            count_vote    <= $signed({1'b0, ones(~(word ^ predicted) & 16'h5555)}) - 6'sd4;
+            start_delay <= {start_delay[0], measure && vos_load};
+            count_start <= (measure && !vos_load) || start_delay[1];
+            count_valid <= word_valid;
         end
+    end
+
+    always_ff @(posedge clk) begin
+        count_errored <= errors != '0;
+        count_offset  <= phase == OFFSET || phase == OFFSET_LOW || phase == OFFSET_HIGH;
+        count_trim    <= phase == TRIM;
+        count_even    <= ones(word & 16'h5555);
+        count_odd     <= ones(word & 16'hAAAA);
+        count_odd_one <= ones(word & predicted & 16'hAAAA);
+        count_vote    <= $signed({1'b0, ones(~(word ^ predicted) & 16'h5555)}) - 6'sd4;
     end
 
     // Window sums
@@ -272,10 +280,6 @@ module train_seq
             settling    <= 1'b0;
             words_left  <= '0;
             errored     <= 1'b0;
-            sum_even    <= '0;
-            sum_odd     <= '0;
-            sum_odd_one <= '0;
-            sum_vote    <= '0;
         end else begin
             window_done <= 1'b0;
             if (count_start) begin
@@ -284,33 +288,39 @@ module train_seq
                 settling    <= measure_settle != '0;
                 words_left  <= measure_words;
                 errored     <= 1'b0;
-                sum_even    <= '0;
-                sum_odd     <= '0;
-                sum_odd_one <= '0;
-                sum_vote    <= '0;
             end else if (measuring && count_valid) begin
                 if (settling) begin
                     settle_left <= settle_left - 6'd1;
                     settling    <= settle_left != 6'd1;
                 end else begin
-                    // Only the sums that a phase uses are formed
                     if (count_errored)
                         errored <= 1'b1;
-                    if (count_offset) begin
-                        sum_even <= sum_even + 16'(count_even);
-                        sum_odd  <= sum_odd + 16'(count_odd);
-                    end
-                    if (count_trim) begin
-                        sum_odd     <= sum_odd + 16'(count_odd);
-                        sum_odd_one <= sum_odd_one + 16'(count_odd_one);
-                        sum_vote    <= sum_vote + 16'(count_vote);
-                    end
                     words_left <= words_left - 16'd1;
                     if (words_left == 16'd1) begin
                         measuring   <= 1'b0;
                         window_done <= 1'b1;
                     end
                 end
+            end
+        end
+    end
+
+    // Only the sums that a phase uses are formed
+    always_ff @(posedge clk) begin
+        if (count_start) begin
+            sum_even    <= '0;
+            sum_odd     <= '0;
+            sum_odd_one <= '0;
+            sum_vote    <= '0;
+        end else if (measuring && count_valid && !settling) begin
+            if (count_offset) begin
+                sum_even <= sum_even + 16'(count_even);
+                sum_odd  <= sum_odd + 16'(count_odd);
+            end
+            if (count_trim) begin
+                sum_odd     <= sum_odd + 16'(count_odd);
+                sum_odd_one <= sum_odd_one + 16'(count_odd_one);
+                sum_vote    <= sum_vote + 16'(count_vote);
             end
         end
     end
@@ -334,23 +344,26 @@ module train_seq
     // ------------------------------------------------------------------------
 
     logic        timer_clear;
-    logic [15:0] prescale;
-    logic [15:0] prescale_mask;
+    logic [22:0] prescale;
+    logic [22:0] prescale_mask;
+    logic [4:0]  window_shift;
+    logic [4:0]  tick_shift;
     logic [13:0] ticks;
     logic [13:0] ticks_limit;
     logic [3:0]  step;
     logic        timed_out;
 
-    // The limit follows step a cycle late. Every change of step also sets
-    // timer_clear, which holds timed_out low over that cycle.
-    assign prescale_mask = 16'((17'd1 << timeout_scale) - 17'd1);
-    assign timed_out     = !timer_clear && ticks >= ticks_limit;
+    // A tick is 2 to the time-out scale words, and in step 7 the window's
+    // words times that. The limit and the tick follow step a cycle late.
+    // Every change of step also sets timer_clear, which holds timed_out low
+    // over that cycle.
+    assign window_shift = 5'(window_scale > 4'd8 ? 4'd8 : window_scale);
+    assign tick_shift   = 5'(timeout_scale) + (step == 4'd7 ? window_shift : 5'd0);
+    assign timed_out    = !timer_clear && ticks >= ticks_limit;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            ticks_limit <= timeout_base('0);
-        else
-            ticks_limit <= timeout_base(step);
+    always_ff @(posedge clk) begin
+        ticks_limit   <= timeout_base(step);
+        prescale_mask <= 23'((24'd1 << tick_shift) - 24'd1);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -365,7 +378,7 @@ module train_seq
             if (!timed_out)
                 ticks <= ticks + 14'd1;
         end else begin
-            prescale <= prescale + 16'd1;
+            prescale <= prescale + 23'd1;
         end
     end
 
@@ -384,14 +397,14 @@ module train_seq
     assign timer_due = timer_armed && mission_words >= mission_limit;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            timer_armed   <= 1'b0;
-            mission_limit <= '0;
-        end else begin
-            timer_armed   <= interval != '0;
-            mission_limit <= (32'd1 << interval) - 32'd1;
-        end
+        if (!rst_n)
+            timer_armed <= 1'b0;
+        else
+            timer_armed <= interval != '0;
     end
+
+    always_ff @(posedge clk)
+        mission_limit <= (32'd1 << interval) - 32'd1;
 
     // The count is two 16-bit halves, because one 32-bit carry chain does
     // not settle in a word at the slow corner
@@ -422,6 +435,11 @@ module train_seq
     logic               peak_step;
     logic [3:0]         far_slot;
     logic               far_left;
+    logic               far_failed;
+    logic               role_clash;
+    logic               training;
+    logic               fault;
+    logic [3:0]         fault_cause;
     logic               phase_scan;
     logic [4:0]         ready_count;
     logic               recentring;
@@ -557,6 +575,20 @@ module train_seq
     logic               beat_closed;
     logic               beat_inside;
     logic               beat_sides;
+    logic               again;
+    logic [15:0][9:0]   first_score;
+    logic [15:0]        near_now;
+    logic [15:0]        near_best;
+    logic [15:0]        above_pk;
+    logic               several;
+    logic [3:0]         first_near;
+    logic [3:0]         next_near;
+    logic               more_near;
+    logic [$clog2(PEAK_SCANS)-1:0] round;
+    logic [10:0]        code_sum;
+    logic [10:0]        scan_total;
+    logic [10:0]        best_sum;
+    logic               beat_sum;
 
     logic               vos_from_centre;
     logic signed [8:0]  vos_even_step;
@@ -576,13 +608,33 @@ module train_seq
     assign my_slot  = leader ? lead_slot : follow_slot;
     assign far_slot = slot_of(far_step, !leader);
 
-    // The far end has left the sequence (reset, failure or restart) when it
-    // shows step 0 or 1, or falls two slots behind, once both ends have met
-    // in step 2. An end back at step 10 from the re-centre's alignment is
+    // The far end has left the sequence (reset or restart) when it shows
+    // step 0 or 1, or falls two slots behind, once both ends have met in
+    // step 2. An end back at step 10 from the re-centre's alignment is
     // ahead, not behind.
     assign far_left = joined && (far_slot <= 4'd1 ||
                                  (far_slot + 4'd1 < my_slot &&
                                   !(step == STEP_ALIGN_AGAIN && far_step == STEP_DONE)));
+
+    // A far end that shows a failure once both ends have met fails this end
+    // too, with its role error passed on as one. Both ends of one role meet
+    // in the first echo slot: two leaders both show step 3 or 4 there, and
+    // two followers both wait in step 5 for each other.
+    assign far_failed = joined && (far_step == SHOW_FAILED || far_step == SHOW_ROLE);
+    assign role_clash = joined && (leader ? (step == 4'd3 || step == 4'd4) &&
+                                            (far_step == 4'd3 || far_step == 4'd4)
+                                          : step == 4'd5 && phase == WAIT && far_step == 4'd5);
+
+    // Training phases, in which the FIFO and the time-out are watched
+    assign training = phase != IDLE && phase != FAILED && phase != MISSION;
+
+    // Causes that end training at once share one level of the sequencer's
+    // priority, to keep its enables as short as before them
+    assign fault = (phase != IDLE && phase != FAILED && (far_failed || role_clash)) ||
+                   (training && (fifo_overflow || fifo_underflow));
+    assign fault_cause = far_failed ? (far_step == SHOW_ROLE ? CAUSE_ROLE : CAUSE_FAR) :
+                         role_clash ? CAUSE_ROLE :
+                         fifo_overflow ? CAUSE_OVERFLOW : CAUSE_UNDERFLOW;
 
     assign offset_words = window_words << 2;
     assign offset_half  = window_words << 4;
@@ -609,6 +661,19 @@ module train_seq
     assign vos_odd_base  = vos_from_centre ? centre_odd  : '0;
 
     assign guard_sum = {guard_low[8] ? guard_high_carried : guard_high, guard_low[7:0]};
+
+    // Codes of step 7's first pass within PEAK_NEAR steps of the tallest eye
+    // and of its kind, over the range or inside it
+    for (genvar code = 0; code < 16; code++) begin : near_code
+        assign near_now[code] = first_score[code][9] == best_score[9] &&
+                                {1'b0, first_score[code]} + 11'(PEAK_NEAR) >= {1'b0, best_score};
+    end
+
+    function automatic logic [3:0] lowest(input logic [15:0] mask);
+        logic [15:0] first;
+        first = mask & (~mask + 16'd1);
+        return {|(first & 16'hFF00), |(first & 16'hF0F0), |(first & 16'hCCCC), |(first & 16'hAAAA)};
+    endfunction
     assign odd_other = {odd_low[8] ? odd_high_borrowed : odd_high, odd_low[7:0]};
 
     // rep stays within +-1 while the lowest and highest codes of the run are
@@ -642,212 +707,147 @@ module train_seq
     // the sums, and up to three from the eye edges. The 16-bit sums behind the
     // trim's trips are split into carry-select halves to keep them to two.
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            result_even       <= '0;
-            result_odd        <= '0;
-            distance_even     <= '0;
-            distance_odd      <= '0;
-            low_distance_even <= '0;
-            low_distance_odd  <= '0;
-            nearer_even       <= 1'b0;
-            nearer_odd        <= 1'b0;
-            sar_value_even    <= '0;
-            sar_value_odd     <= '0;
-            sar_above_even    <= '0;
-            sar_above_odd     <= '0;
-            scan_last         <= 1'b0;
-            scan_next         <= '0;
-            eye_found         <= 1'b0;
-            run_middle        <= '0;
-            run_below         <= '0;
-            run_above         <= '0;
-            live_one          <= 1'b0;
-            odd_low           <= '0;
-            odd_high          <= '0;
-            odd_high_borrowed <= '0;
-            far_live          <= 1'b0;
-            rep_next          <= '0;
-            rep_pushed        <= 1'b0;
-            trim_steady       <= 1'b0;
-            guard_low         <= '0;
-            guard_high        <= '0;
-            guard_high_carried <= '0;
-            guard_total       <= '0;
-            residual_trip     <= 1'b0;
-            centre_high       <= '0;
-            centre_low        <= '0;
-            room_up           <= 8'd63;
-            room_down         <= 8'd63;
-            reach             <= 8'd63;
-            side_height       <= 8'd31;
-            span_up           <= '0;
-            span_down         <= '0;
-            guess_up          <= '0;
-            guess_down        <= '0;
-            start_up          <= 8'd1;
-            start_down        <= 8'd1;
-            walk_room         <= '0;
-            walk_above        <= '0;
-            walk_below        <= '0;
-            walk_at_room      <= 1'b0;
-            walk_at_floor     <= 1'b0;
-            walk_done         <= 1'b0;
-            walk_edge         <= '0;
-            walk_next         <= '0;
-            eye_height        <= '0;
-            eye_offset        <= '0;
-            eye_over          <= 1'b0;
-            eye_shift         <= '0;
-            shifted_even      <= '0;
-            shifted_odd       <= '0;
-            peak_even         <= '0;
-            peak_odd          <= '0;
-            dly_start_up      <= '0;
-            dly_start_down    <= '0;
-            dly_next_up       <= '0;
-            dly_next_down     <= '0;
-            dly_eye_centre    <= '0;
-            dly_eye_top       <= '0;
-            dly_side_late     <= '0;
-            dly_side_early    <= '0;
-            sides_figure      <= '0;
-            beat_closed       <= 1'b0;
-            beat_inside       <= 1'b0;
-            beat_sides        <= 1'b0;
-        end else begin
+    always_ff @(posedge clk) begin
+        // Offset search
+        // A lower code raises the threshold (the slicer's vsign), so a
+        // window with more zeros than ones puts the toggle point above the
+        // trial code and the trial bit is kept. The toggle point lies
+        // between the code found and the next one up, and the one whose
+        // count of ones is nearer half is kept.
+        result_even       <= sum_even < offset_half ? sar_even | (7'd1 << sar_bit) : sar_even;
+        result_odd        <= sum_odd  < offset_half ? sar_odd  | (7'd1 << sar_bit) : sar_odd;
+        distance_even     <= distance(sum_even, offset_half);
+        distance_odd      <= distance(sum_odd, offset_half);
+        low_distance_even <= distance(low_even, offset_half);
+        low_distance_odd  <= distance(low_odd, offset_half);
+        nearer_even       <= distance_even < low_distance_even;
+        nearer_odd        <= distance_odd < low_distance_odd;
+        sar_value_even    <= offset_value(sar_even);
+        sar_value_odd     <= offset_value(sar_odd);
+        sar_above_even    <= offset_value(sar_even) + 9'sd1;
+        sar_above_odd     <= offset_value(sar_odd) + 9'sd1;
 
-            // Offset search
-            // A lower code raises the threshold (the slicer's vsign), so a
-            // window with more zeros than ones puts the toggle point above the
-            // trial code and the trial bit is kept. The toggle point lies
-            // between the code found and the next one up, and the one whose
-            // count of ones is nearer half is kept.
-            result_even       <= sum_even < offset_half ? sar_even | (7'd1 << sar_bit) : sar_even;
-            result_odd        <= sum_odd  < offset_half ? sar_odd  | (7'd1 << sar_bit) : sar_odd;
-            distance_even     <= distance(sum_even, offset_half);
-            distance_odd      <= distance(sum_odd, offset_half);
-            low_distance_even <= distance(low_even, offset_half);
-            low_distance_odd  <= distance(low_odd, offset_half);
-            nearer_even       <= distance_even < low_distance_even;
-            nearer_odd        <= distance_odd < low_distance_odd;
-            sar_value_even    <= offset_value(sar_even);
-            sar_value_odd     <= offset_value(sar_odd);
-            sar_above_even    <= offset_value(sar_even) + 9'sd1;
-            sar_above_odd     <= offset_value(sar_odd) + 9'sd1;
+        // Phase scan
+        scan_last  <= scan_code == 7'(LAST_CODE);
+        scan_next  <= scan_code + 7'd1;
+        eye_found  <= errored && in_run && !run_open &&
+                      {1'b0, scan_code} - {1'b0, run_start} >= 8'(MIN_RUN);
+        run_middle <= run_start + 7'((scan_code - run_start - 7'd1) >> 1);
+        run_below  <= 8'((scan_code - run_start - 7'd1) >> 1);
+        run_above  <= 8'((scan_code - run_start) >> 1);
 
-            // Phase scan
-            scan_last  <= scan_code == 7'(LAST_CODE);
-            scan_next  <= scan_code + 7'd1;
-            eye_found  <= errored && in_run && !run_open &&
-                          {1'b0, scan_code} - {1'b0, run_start} >= 8'(MIN_RUN);
-            run_middle <= run_start + 7'((scan_code - run_start - 7'd1) >> 1);
-            run_below  <= 8'((scan_code - run_start - 7'd1) >> 1);
-            run_above  <= 8'((scan_code - run_start) >> 1);
+        // Echo trim
+        live_one      <= sum_odd_one > 16'(LIVE_TRIP);
+        odd_low           <= {1'b0, sum_odd[7:0]} - {1'b0, sum_odd_one[7:0]};
+        odd_high          <= sum_odd[15:8] - sum_odd_one[15:8];
+        odd_high_borrowed <= sum_odd[15:8] - sum_odd_one[15:8] - 8'd1;
+        far_live          <= live_one && odd_other > 16'(LIVE_TRIP);
+        rep_pushed    <= (rep == 6'd63 && sum_vote > 16'sd0) || (rep == 6'd0 && sum_vote < 16'sd0);
+        guard_low          <= {1'b0, guard_hits[7:0]} + {1'b0, sum_odd[7:0]};
+        guard_high         <= guard_hits[15:8] + sum_odd[15:8];
+        guard_high_carried <= guard_hits[15:8] + sum_odd[15:8] + 8'd1;
+        guard_total        <= guard_sum;
+        residual_trip      <= guard_sum > 16'(RESIDUAL_TRIP);
+        if (sum_vote > 16'sd0 && rep != 6'd63)
+            rep_next <= rep + 6'd1;
+        else if (sum_vote < 16'sd0 && rep != 6'd0)
+            rep_next <= rep - 6'd1;
+        else
+            rep_next <= rep;
+        trim_steady <= span_high - span_low <= 6'd2;
 
-            // Echo trim
-            live_one      <= sum_odd_one > 16'(LIVE_TRIP);
-            odd_low           <= {1'b0, sum_odd[7:0]} - {1'b0, sum_odd_one[7:0]};
-            odd_high          <= sum_odd[15:8] - sum_odd_one[15:8];
-            odd_high_borrowed <= sum_odd[15:8] - sum_odd_one[15:8] - 8'd1;
-            far_live          <= live_one && odd_other > 16'(LIVE_TRIP);
-            rep_pushed    <= (rep == 6'd63 && sum_vote > 16'sd0) || (rep == 6'd0 && sum_vote < 16'sd0);
-            guard_low          <= {1'b0, guard_hits[7:0]} + {1'b0, sum_odd[7:0]};
-            guard_high         <= guard_hits[15:8] + sum_odd[15:8];
-            guard_high_carried <= guard_hits[15:8] + sum_odd[15:8] + 8'd1;
-            guard_total        <= guard_sum;
-            residual_trip      <= guard_sum > 16'(RESIDUAL_TRIP);
-            if (sum_vote > 16'sd0 && rep != 6'd63)
-                rep_next <= rep + 6'd1;
-            else if (sum_vote < 16'sd0 && rep != 6'd0)
-                rep_next <= rep - 6'd1;
+        // Eye edges
+        // Each edge is walked one code at a time from a first guess,
+        // outward while the eye is open and inward while it is closed, in
+        // dly (across) or in vos. The guess is the edge found before,
+        // which a change of pk moves by a few codes at most. One past the
+        // end of a range counts as closed. The walks take four scan
+        // windows a point, because a short window passes codes where the
+        // worst PRBS7 patterns fail only now and then, which pulls the
+        // centre toward the softer edge.
+        centre_high <= centre_even > centre_odd ? centre_even : centre_odd;
+        centre_low  <= centre_even < centre_odd ? centre_even : centre_odd;
+        room_up     <= 8'(9'sd63 - centre_high);
+        room_down   <= 8'(9'sd63 + centre_low);
+        span_up     <= across ? 8'(7'(LAST_CODE) - home) : room_up;
+        span_down   <= across ? {1'b0, home} : room_down;
+        guess_up    <= across ? across_top : vertical_top;
+        guess_down  <= across ? across_bottom : vertical_bottom;
+        start_up    <= walk_start(guess_up, span_up);
+        start_down  <= walk_start(guess_down, span_down);
+        walk_room   <= phase == EYE_DOWN ? span_down : span_up;
+
+        walk_above    <= walk_point + 8'd1;
+        walk_below    <= walk_point - 8'd1;
+        walk_at_room  <= walk_point >= walk_room;
+        walk_at_floor <= walk_point <= 8'd1;
+        walk_done     <= 1'b0;
+        walk_edge     <= walk_point;
+        walk_next     <= walk_point;
+        if (!errored) begin
+            if (!walk_first && !walk_rising)
+                walk_done <= 1'b1;
+            else if (walk_at_room)
+                walk_done <= 1'b1;
             else
-                rep_next <= rep;
-            trim_steady <= span_high - span_low <= 6'd2;
-
-            // Eye edges
-            // Each edge is walked one code at a time from a first guess,
-            // outward while the eye is open and inward while it is closed, in
-            // dly (across) or in vos. The guess is the edge found before,
-            // which a change of pk moves by a few codes at most. One past the
-            // end of a range counts as closed. The walks take four scan
-            // windows a point, because a short window passes codes where the
-            // worst PRBS7 patterns fail only now and then, which pulls the
-            // centre toward the softer edge.
-            centre_high <= centre_even > centre_odd ? centre_even : centre_odd;
-            centre_low  <= centre_even < centre_odd ? centre_even : centre_odd;
-            room_up     <= 8'(9'sd63 - centre_high);
-            room_down   <= 8'(9'sd63 + centre_low);
-            span_up     <= across ? 8'(7'(LAST_CODE) - home) : room_up;
-            span_down   <= across ? {1'b0, home} : room_down;
-            guess_up    <= across ? across_top : vertical_top;
-            guess_down  <= across ? across_bottom : vertical_bottom;
-            start_up    <= walk_start(guess_up, span_up);
-            start_down  <= walk_start(guess_down, span_down);
-            walk_room   <= phase == EYE_DOWN ? span_down : span_up;
-
-            walk_above    <= walk_point + 8'd1;
-            walk_below    <= walk_point - 8'd1;
-            walk_at_room  <= walk_point >= walk_room;
-            walk_at_floor <= walk_point <= 8'd1;
-            walk_done     <= 1'b0;
-            walk_edge     <= walk_point;
-            walk_next     <= walk_point;
-            if (!errored) begin
-                if (!walk_first && !walk_rising)
-                    walk_done <= 1'b1;
-                else if (walk_at_room)
-                    walk_done <= 1'b1;
-                else
-                    walk_next <= walk_above;
+                walk_next <= walk_above;
+        end else begin
+            if (!walk_first && walk_rising) begin
+                walk_done <= 1'b1;
+                walk_edge <= walk_below;
+            end else if (walk_at_floor) begin
+                walk_done <= 1'b1;
+                walk_edge <= '0;
             end else begin
-                if (!walk_first && walk_rising) begin
-                    walk_done <= 1'b1;
-                    walk_edge <= walk_below;
-                end else if (walk_at_floor) begin
-                    walk_done <= 1'b1;
-                    walk_edge <= '0;
-                end else begin
-                    walk_next <= walk_below;
-                end
+                walk_next <= walk_below;
             end
-
-            // Eye figures
-            // An eye that reaches the largest height both slicers can take on
-            // both sides of the centres is over the range. Its height is then
-            // the range itself, and its centre is kept at the toggle points,
-            // because a walk that stopped at a range end says nothing of where
-            // the eye is centred.
-            reach       <= room_up < room_down ? room_up : room_down;
-            side_height <= (room_up < room_down ? room_up : room_down) >> 1;
-            eye_height  <= eye_closed ? 9'sd0 : $signed({1'b0, eye_top}) + $signed({1'b0, eye_bottom}) + 9'sd1;
-            eye_offset  <= ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
-            eye_over    <= !eye_closed && eye_top >= reach && eye_bottom >= reach;
-            eye_shift   <= (!eye_closed && eye_top >= reach && eye_bottom >= reach) ? 9'sd0 :
-                            ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
-
-            // Centres moved by the shift and by the kept offset
-            shifted_even <= centre_even + eye_shift;
-            shifted_odd  <= centre_odd + eye_shift;
-            peak_even    <= centre_even + best_offset;
-            peak_odd     <= centre_odd + best_offset;
-
-            // dly codes around home
-            dly_start_up   <= home + 7'(start_up);
-            dly_start_down <= home - 7'(start_down);
-            dly_next_up    <= home + 7'(walk_next);
-            dly_next_down  <= home - 7'(walk_next);
-            dly_eye_centre <= 7'($signed({2'b00, home}) + eye_offset);
-            dly_eye_top    <= home + 7'(eye_top);
-            dly_side_late  <= home + side_late;
-            dly_side_early <= home - side_early;
-
-            // Step 7 ranking against the best code so far
-            sides_figure <= code_figure + 9'(eye_height);
-            beat_closed  <= {code_over, 9'd0} > best_score;
-            beat_inside  <= {1'b0, 9'(eye_height)} > best_score;
-            beat_sides   <= {code_over, sides_figure} > best_score;
         end
+
+        // Eye figures
+        // An eye that reaches the largest height both slicers can take on
+        // both sides of the centres is over the range. Its height is then
+        // the range itself, and its centre is kept at the toggle points,
+        // because a walk that stopped at a range end says nothing of where
+        // the eye is centred.
+        reach       <= room_up < room_down ? room_up : room_down;
+        side_height <= (room_up < room_down ? room_up : room_down) >> 1;
+        eye_height  <= eye_closed ? 9'sd0 : $signed({1'b0, eye_top}) + $signed({1'b0, eye_bottom}) + 9'sd1;
+        eye_offset  <= ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
+        eye_over    <= !eye_closed && eye_top >= reach && eye_bottom >= reach;
+        eye_shift   <= (!eye_closed && eye_top >= reach && eye_bottom >= reach) ? 9'sd0 :
+                        ($signed({1'b0, eye_top}) - $signed({1'b0, eye_bottom})) >>> 1;
+
+        // Centres moved by the shift and by the kept offset
+        shifted_even <= centre_even + eye_shift;
+        shifted_odd  <= centre_odd + eye_shift;
+        peak_even    <= centre_even + best_offset;
+        peak_odd     <= centre_odd + best_offset;
+
+        // dly codes around home
+        dly_start_up   <= home + 7'(start_up);
+        dly_start_down <= home - 7'(start_down);
+        dly_next_up    <= home + 7'(walk_next);
+        dly_next_down  <= home - 7'(walk_next);
+        dly_eye_centre <= 7'($signed({2'b00, home}) + eye_offset);
+        dly_eye_top    <= home + 7'(eye_top);
+        dly_side_late  <= home + side_late;
+        dly_side_early <= home - side_early;
+
+        // Step 7 ranking against the best code so far
+        sides_figure <= code_figure + 9'(eye_height);
+        beat_closed  <= {code_over, 9'd0} > best_score;
+        beat_inside  <= {1'b0, 9'(eye_height)} > best_score;
+        beat_sides   <= {code_over, sides_figure} > best_score;
+
+        // Step 7, second pass
+        near_best  <= near_now;
+        above_pk   <= ~16'((17'd2 << pk_index) - 17'd1);
+        several    <= (near_best & (near_best - 16'd1)) != '0;
+        first_near <= lowest(near_best);
+        next_near  <= lowest(near_best & above_pk);
+        more_near  <= (near_best & above_pk) != '0;
+        scan_total <= code_sum + 11'(best_score[9] ? sides_figure : 9'(eye_height));
+        beat_sum   <= code_sum > best_sum;
     end
 
     // ------------------------------------------------------------------------
@@ -881,7 +881,7 @@ module train_seq
         phase         <= FAILED;
         state         <= STATE_FAILED;
         fail          <= {step, cause};
-        sb_out        <= '0;
+        sb_out        <= cause == CAUSE_ROLE ? SHOW_ROLE : SHOW_FAILED;
         pattern       <= PATTERN_QUIET;
         replica_quiet <= 1'b1;
         align_search  <= 1'b0;
@@ -968,13 +968,15 @@ module train_seq
         phase <= EYE_CENTRE;
     endtask
 
-    // Step 7 ranks a code over the range above every code inside it, by the
-    // sum of its side heights, and the others by their height. The lowest
-    // code wins a tie.
+    // Step 7's first pass ranks a code over the range above every code
+    // inside it, by the sum of its side heights, and the others by their
+    // height. The lowest code wins a tie. Every score is kept for the second
+    // pass.
     task automatic rank(input logic over, input logic [8:0] figure, input logic beat,
                         input logic signed [8:0] height, input logic signed [8:0] offset);
-        side        <= AT_CENTRE;
-        code_figure <= figure;
+        side                  <= AT_CENTRE;
+        code_figure           <= figure;
+        first_score[pk_index] <= {over, figure};
         set_dly(home);
         if (beat) begin
             best_pk     <= pk_index;
@@ -990,12 +992,54 @@ module train_seq
             window(6'(SETTLE_CODE), eye_words);
             phase    <= EYE_CENTRE;
         end else begin
-            pk_we  <= 1'b1;
-            pk_out <= beat ? pk_index : best_pk;
-            move_vos(beat ? offset : best_offset, 1'b0, beat ? offset : best_offset, 1'b0);
-            window(6'(SETTLE_CODE), window_words << 3);
-            phase  <= PEAK_CHECK;
+            pause <= 2'(EYE_PAUSE);
+            phase <= PEAK_SELECT;
         end
+    endtask
+
+    // One scan of the second pass, judged as the kept code was: at the side
+    // phases for a code over the range, else by the height at the centre
+    task automatic scan_again();
+        if (best_score[9]) begin
+            look(AT_LATE, dly_side_late);
+        end else begin
+            side <= AT_CENTRE;
+            set_dly(home);
+            centre_vos();
+            window(6'(SETTLE_CODE), eye_words);
+            phase <= EYE_CENTRE;
+        end
+    endtask
+
+    task automatic scan_code_again(input logic [3:0] code);
+        pk_index <= code;
+        pk_we    <= 1'b1;
+        pk_out   <= code;
+        round    <= '0;
+        code_sum <= '0;
+        scan_again();
+    endtask
+
+    task automatic rescanned(input logic [8:0] figure);
+        code_figure <= figure;
+        code_sum    <= scan_total;
+        round       <= round + 1'b1;
+        if (round != $bits(round)'(PEAK_SCANS - 1)) begin
+            scan_again();
+        end else begin
+            side  <= AT_CENTRE;
+            set_dly(home);
+            pause <= 2'(EYE_PAUSE);
+            phase <= PEAK_RANK;
+        end
+    endtask
+
+    task automatic keep_peak(input logic [3:0] code, input logic signed [8:0] offset);
+        pk_we  <= 1'b1;
+        pk_out <= code;
+        move_vos(offset, 1'b0, offset, 1'b0);
+        window(6'(SETTLE_CODE), window_words << 3);
+        phase  <= PEAK_CHECK;
     endtask
 
     // One point of an edge walk, above or below the centre. In dly the code
@@ -1011,31 +1055,33 @@ module train_seq
     // Code writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            vos_sum        <= 1'b0;
-            vos_even_value <= '0;
-            vos_odd_value  <= '0;
-            vos_even_we    <= 1'b0;
-            vos_even_out   <= '0;
-            vos_odd_we     <= 1'b0;
-            vos_odd_out    <= '0;
+            vos_sum     <= 1'b0;
+            vos_even_we <= 1'b0;
+            vos_odd_we  <= 1'b0;
         end else begin
             vos_sum     <= vos_load;
             vos_even_we <= vos_sum;
             vos_odd_we  <= vos_sum;
-            if (vos_load) begin
-                vos_even_value <= vos_even_down ? vos_even_base - vos_even_step
-                                                : vos_even_base + vos_even_step;
-                vos_odd_value  <= vos_odd_down  ? vos_odd_base - vos_odd_step
-                                                : vos_odd_base + vos_odd_step;
-            end
-            if (vos_sum) begin
-                vos_even_out <= vos_code(vos_even_value);
-                vos_odd_out  <= vos_code(vos_odd_value);
-            end
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (vos_load) begin
+            vos_even_value <= vos_even_down ? vos_even_base - vos_even_step
+                                            : vos_even_base + vos_even_step;
+            vos_odd_value  <= vos_odd_down  ? vos_odd_base - vos_odd_step
+                                            : vos_odd_base + vos_odd_step;
+        end
+        if (vos_sum) begin
+            vos_even_out <= vos_code(vos_even_value);
+            vos_odd_out  <= vos_code(vos_odd_value);
         end
     end
 
     // Sequencer
+    // Codes, edges and figures that a step loads before it reads them are
+    // left out of the reset branch. They need no start value, so they are
+    // plain flops that hold while reset is low.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase          <= IDLE;
@@ -1054,20 +1100,10 @@ module train_seq
             align_search   <= 1'b0;
             timer_clear    <= 1'b1;
             measure        <= 1'b0;
-            measure_settle <= '0;
-            measure_words  <= '0;
             rep_we         <= 1'b0;
-            rep_out        <= '0;
             pk_we          <= 1'b0;
-            pk_out         <= '0;
             dly_we         <= 1'b0;
-            dly_out        <= '0;
             vos_load       <= 1'b0;
-            vos_from_centre <= 1'b0;
-            vos_even_step  <= '0;
-            vos_even_down  <= 1'b0;
-            vos_odd_step   <= '0;
-            vos_odd_down   <= 1'b0;
             own_check      <= 1'b0;
             phase_scan     <= 1'b0;
             peak_step      <= 1'b0;
@@ -1075,52 +1111,21 @@ module train_seq
             follow_slot    <= '0;
             pause          <= '0;
             scan_code      <= '0;
-            home           <= '0;
             in_run         <= 1'b0;
             run_open       <= 1'b0;
-            run_start      <= '0;
             across         <= 1'b0;
-            dly_guess_top    <= '0;
-            dly_guess_bottom <= '0;
             sar_bit        <= '0;
-            sar_even       <= '0;
-            sar_odd        <= '0;
-            low_even       <= '0;
-            low_odd        <= '0;
-            trim_low       <= '0;
-            trim_high      <= '0;
             settled        <= '0;
-            guard_hits     <= '0;
             pinned         <= '0;
-            centre_even    <= '0;
-            centre_odd     <= '0;
-            walk_point     <= '0;
             walk_first     <= 1'b0;
             walk_rising    <= 1'b0;
-            guess_top      <= '0;
-            guess_bottom   <= '0;
             eye_closed     <= 1'b0;
-            eye_top        <= '0;
-            eye_bottom     <= '0;
             pk_index       <= '0;
+            again          <= 1'b0;
+            round          <= '0;
             side           <= AT_CENTRE;
             sides_found    <= 1'b0;
-            side_late      <= '0;
-            side_early     <= '0;
-            late_top       <= '0;
-            late_bottom    <= '0;
-            early_top      <= '0;
-            early_bottom   <= '0;
-            code_height    <= '0;
-            code_offset    <= '0;
             code_over      <= 1'b0;
-            code_figure    <= '0;
-            best_pk        <= '0;
-            best_score     <= '0;
-            best_height    <= '0;
-            best_offset    <= '0;
-            lag_copy       <= '0;
-            lag_target     <= '0;
             lag_count      <= '0;
         end else begin
             timer_clear <= 1'b0;
@@ -1134,9 +1139,11 @@ module train_seq
                 fail      <= '0;
                 recentres <= '0;
                 restart();
+            end else if (fault) begin
+                give_up(fault_cause);
             end else if (phase != IDLE && phase != FAILED && far_left) begin
                 restart();
-            end else if (phase != IDLE && phase != FAILED && phase != MISSION && timed_out) begin
+            end else if (training && timed_out) begin
                 give_up(CAUSE_TIMEOUT);
             end else begin
                 case (phase)
@@ -1246,6 +1253,7 @@ module train_seq
                             end
                             4'd7: begin
                                 home         <= dly;
+                                again        <= 1'b0;
                                 pk_index     <= '0;
                                 best_pk      <= 4'(MIDDLE_PK);
                                 best_score   <= '0;
@@ -1419,7 +1427,7 @@ module train_seq
                         if (far_live) begin
                             give_up(CAUSE_GUARD);
                         end else if (rep_pushed && pinned == 4'(TRIM_PINNED - 1)) begin
-                            give_up(CAUSE_RANGE);
+                            give_up(rep[5] ? CAUSE_WEAK : CAUSE_STRONG);
                         end else if (trim_steady && settled == 5'(TRIM_SETTLED - 1)) begin
                             if (residual_trip) begin
                                 give_up(CAUSE_GUARD);
@@ -1579,7 +1587,9 @@ module train_seq
                                 code_height <= eye_height;
                                 code_offset <= eye_shift;
                                 code_over   <= eye_over;
-                                if (!eye_over) begin
+                                if (again) begin
+                                    rescanned(9'(eye_height));
+                                end else if (!eye_over) begin
                                     rank(1'b0, 9'(eye_height), beat_inside, eye_height, eye_shift);
                                 end else if (sides_found) begin
                                     look(AT_LATE, dly_side_late);
@@ -1604,7 +1614,10 @@ module train_seq
                                     early_top    <= eye_top;
                                     early_bottom <= eye_bottom;
                                 end
-                                rank(code_over, sides_figure, beat_sides, code_height, code_offset);
+                                if (again)
+                                    rescanned(sides_figure);
+                                else
+                                    rank(code_over, sides_figure, beat_sides, code_height, code_offset);
                             end
                         endcase
 
@@ -1615,6 +1628,43 @@ module train_seq
                         centre_odd  <= shifted_odd;
                         centre_vos();
                         advance(next_step(step, leader));
+                    end
+
+                    // Step 7, second pass
+                    // One scan a code cannot rank eyes that differ by about a
+                    // vos step, so every code near the tallest is scanned
+                    // PEAK_SCANS times more and ranked on the sum, the lowest
+                    // code winning a tie. A code over the range keeps the
+                    // height and offset of the first pass's best, because its
+                    // centre is not scanned again and every such centre is
+                    // the range itself.
+                    PEAK_SELECT: if (pause != '0) begin
+                        pause <= pause - 2'd1;
+                    end else if (several && (!best_score[9] || sides_found)) begin
+                        again    <= 1'b1;
+                        best_sum <= '0;
+                        scan_code_again(first_near);
+                    end else begin
+                        keep_peak(best_pk, best_offset);
+                    end
+
+                    PEAK_RANK: if (pause != '0) begin
+                        pause <= pause - 2'd1;
+                    end else begin
+                        if (beat_sum) begin
+                            best_pk  <= pk_index;
+                            best_sum <= code_sum;
+                            if (!best_score[9]) begin
+                                best_height <= code_height;
+                                best_offset <= code_offset;
+                            end
+                        end
+                        if (more_near)
+                            scan_code_again(next_near);
+                        else if (beat_sum && !best_score[9])
+                            keep_peak(pk_index, code_offset);
+                        else
+                            keep_peak(beat_sum ? pk_index : best_pk, best_offset);
                     end
 
                     // The kept eye must be open over the minimum height and

@@ -18,33 +18,34 @@ module tx_stage (
 
     // Word side
     always_ff @(posedge wclk or negedge wrst_n) begin
-        if (!wrst_n) begin
-            held   <= '0;
+        if (!wrst_n)
             toggle <= 1'b0;
-        end else begin
-            held   <= word;
+        else
             toggle <= ~toggle;
-        end
     end
+
+    always_ff @(posedge wclk)
+        held <= word;
 
     // Byte side
     // tclk runs at twice wclk from the same source. The tclk edge between two
     // wclk edges sees the new toggle a full tclk period after it is launched,
     // and loads the low byte there. The edge that coincides with wclk sends
-    // the high byte.
+    // the high byte. The bytes carry no reset, because the slice keeps the
+    // driver quiet until training sends.
     always_ff @(posedge tclk or negedge trst_n) begin
-        if (!trst_n) begin
-            seen  <= 1'b0;
-            upper <= '0;
-            tx_d  <= '0;
-        end else begin
+        if (!trst_n)
+            seen <= 1'b0;
+        else
             seen <= toggle;
-            if (seen != toggle) begin
-                tx_d  <= held[7:0];
-                upper <= held[15:8];
-            end else begin
-                tx_d  <= upper;
-            end
+    end
+
+    always_ff @(posedge tclk) begin
+        if (seen != toggle) begin
+            tx_d  <= held[7:0];
+            upper <= held[15:8];
+        end else begin
+            tx_d  <= upper;
         end
     end
 

@@ -41,21 +41,22 @@ module word_aligner (
     assign hit        = hits != '0;
     assign hit_offset = {|(hits & 16'hFF00), |(hits & 16'hF0F0), |(hits & 16'hCCCC), |(hits & 16'hAAAA)};
 
+    always_ff @(posedge clk) begin
+        if (valid) begin
+            previous     <= word;
+            aligned_word <= window[{1'b0, offset} +: 16];
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            previous      <= '0;
             locked        <= 1'b0;
             offset        <= '0;
             candidate     <= '0;
             count         <= '0;
             aligned_valid <= 1'b0;
-            aligned_word  <= '0;
         end else begin
             aligned_valid <= valid;
-            if (valid) begin
-                previous     <= word;
-                aligned_word <= window[{1'b0, offset} +: 16];
-            end
 
             // Marker search
             if (!search) begin

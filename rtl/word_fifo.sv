@@ -10,7 +10,9 @@ module word_fifo (
     input  logic        wclk,
     input  logic        wrst_n,
     output logic [15:0] read_word,
-    output logic        read_valid
+    output logic        read_valid,
+    output logic        overflow,
+    output logic        underflow
 );
 
     localparam int START_FILL = 4;
@@ -28,6 +30,8 @@ module word_fifo (
     logic [3:0] write_gray_at_read;
     logic [3:0] fill;
     logic       running;
+    logic [3:0] overflow_trail;
+    logic       overflow_seen;
 
     // ------------------------------------------------------------------------
     // Write side (rclk)
@@ -49,6 +53,18 @@ module word_fifo (
         for (int slot = 0; slot < 8; slot++) begin
             if (write && !full && write_slot[slot])
                 storage[slot] <= write_word;
+        end
+    end
+
+    // A write into a full FIFO is lost. It is held for four rclk cycles, two
+    // words, so that the read side's synchroniser takes it at any phase.
+    always_ff @(posedge rclk or negedge rrst_n) begin
+        if (!rrst_n) begin
+            overflow_trail <= '0;
+            overflow_seen  <= 1'b0;
+        end else begin
+            overflow_trail <= {overflow_trail[2:0], write && full};
+            overflow_seen  <= overflow_trail != '0;
         end
     end
 
@@ -74,30 +90,44 @@ module word_fifo (
         .clk(wclk), .rst_n(wrst_n), .d(write_gray), .q(write_gray_at_read)
     );
 
+    synchroniser #(.WIDTH(1)) overflow_sync (
+        .clk(wclk), .rst_n(wrst_n), .d(overflow_seen), .q(overflow)
+    );
+
     assign fill = gray_to_binary(write_gray_at_read) - read_binary;
 
     // Reading starts at half full, so that the mesochronous clocks can drift
     // either way by up to four words before the FIFO runs dry or overflows.
+    // Running dry stops the reads until it is half full again, and is
+    // flagged for a cycle.
+    logic reading;
+
+    assign reading = (running || fill >= 4'(START_FILL)) && fill != 4'd0;
+
     always_ff @(posedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
             read_binary <= '0;
             read_gray   <= '0;
             running     <= 1'b0;
-            read_word   <= '0;
             read_valid  <= 1'b0;
+            underflow   <= 1'b0;
         end else begin
-            read_valid <= 1'b0;
+            read_valid <= reading;
+            underflow  <= running && fill == 4'd0;
             if (fill == 4'd0)
                 running <= 1'b0;
             else if (fill >= 4'(START_FILL))
                 running <= 1'b1;
-            if ((running || fill >= 4'(START_FILL)) && fill != 4'd0) begin
-                read_word   <= storage[read_binary[2:0]];
-                read_valid  <= 1'b1;
+            if (reading) begin
                 read_binary <= read_binary + 4'd1;
                 read_gray   <= binary_to_gray(read_binary + 4'd1);
             end
         end
+    end
+
+    always_ff @(posedge wclk) begin
+        if (reading)
+            read_word <= storage[read_binary[2:0]];
     end
 
     // ------------------------------------------------------------------------

@@ -10,8 +10,8 @@ module bench_top;
     // Clocks
     // ------------------------------------------------------------------------
     // The ends share no clock source in the lane, so the far end runs 100 ps
-    // behind ours. The lane model is stepped on our tclk falling edge and its
-    // decisions reach each rclk at least 70 ps later.
+    // behind ours. The lane model is stepped on our tclk falling edges and
+    // its decisions reach each rclk at least 70 ps later.
 
     localparam int TCLK_HALF  = 250;
     localparam int FAR_SHIFT  = 100;
@@ -27,10 +27,26 @@ module bench_top;
 
     initial forever #(2 * TCLK_HALF) near_wclk = ~near_wclk;
     initial forever #TCLK_HALF near_tclk = ~near_tclk;
+
+    // The bench can stop our rclk or run it fast, which makes our FIFO run
+    // dry or overflow
+    localparam int FAST_HALF = 200;
+
+    logic near_rclk_stop = 1'b0;
+    logic near_rclk_fast = 1'b0;
+
     initial begin
         #NEAR_RCLK;
-        forever #TCLK_HALF near_rclk = ~near_rclk;
+        forever begin
+            if (near_rclk_fast)
+                #FAST_HALF;
+            else
+                #TCLK_HALF;
+            if (!near_rclk_stop)
+                near_rclk = ~near_rclk;
+        end
     end
+
     initial begin
         #FAR_SHIFT;
         forever #(2 * TCLK_HALF) far_wclk = ~far_wclk;
@@ -59,6 +75,7 @@ module bench_top;
     logic        far_we      = 1'b0;
     logic        far_re      = 1'b0;
     logic [15:0] rx_pair     = '0;
+    logic [15:0] rx_next     = '0;
     wire  [7:0]  near_rx_d   = rx_pair[7:0];
     wire  [7:0]  far_rx_d    = rx_pair[15:8];
 
@@ -79,11 +96,24 @@ module bench_top;
     logic [15:0] near_tx_word = 16'hACE1;
     logic [15:0] far_tx_word  = 16'hACE1;
 
-    // Slice side of each end as one vector, read once a tclk cycle:
+    // Slice side of each end as one vector:
     // {tx_d, quiet, replica_quiet, seg, rep, pk, dly, vos_even, vos_odd}
     wire  [48:0] near_slice;
     wire  [48:0] far_slice;
     wire  [97:0] slices = {far_slice, near_slice};
+
+    // Lane model, a word at a time
+    // The model is stepped for two tclk cycles at each falling edge of our
+    // wclk, which is also a tclk falling edge. It reads the slices of the
+    // cycle before, held here at our tclk rising edge, and of this cycle. It
+    // writes the decisions of the cycle before to rx_pair at once and those
+    // of this cycle to rx_next, which follows at the next tclk falling edge.
+    // The lane is then one tclk cycle longer than it would be stepped every
+    // cycle.
+    logic [97:0] slices_before = '0;
+
+    always @(posedge near_tclk) slices_before <= slices;
+    always @(posedge near_wclk) rx_pair <= rx_next;
 
     lane_ctrl near (
         .wclk(near_wclk), .tclk(near_tclk), .rclk(near_rclk), .rst_n(near_rst_n),

@@ -8,13 +8,14 @@ from collections import deque
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from fesduplex.model import Codes, EndInput, LaneView, ModelError  # noqa: E402
+from peaking import OVER_SCORE, Eye, Scan, Search, sequencer_constants  # noqa: E402
 
 RDL = ROOT / "rtl" / "lane_regs.rdl"
 
@@ -23,25 +24,39 @@ STATE_SCAN_AGAIN  = 12
 STATE_ALIGN_AGAIN = 13
 STATE_FAILED      = 15
 
-CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check"}
+CAUSES = {1: "time-out", 2: "range", 3: "guard", 4: "check", 5: "role", 6: "far", 7: "weak",
+          8: "strong", 9: "overflow", 10: "underflow"}
 
 POLL_WORDS    = 16
 FORCED_SEED   = 7
-LIMIT_WORDS   = 80000
+LIMIT_WORDS   = 200000
 MISSION_WORDS = 64
 PEAK_STEP     = 7
 PRBS7_PERIOD  = 127
 WORD_PS       = 1000
 
-# The lane calls kept for the patterns of the peaking search cover two PRBS7
+# The slices kept for the patterns of the peaking search cover two PRBS7
 # periods (256 bits) and fit inside one poll interval
-HISTORY_CALLS = 2 * POLL_WORDS
+HISTORY_SLICES = 2 * POLL_WORDS
 
 # Slice vector of one end, and its bits below tx_d (quiet, replica_quiet
 # and the codes)
 SLICE_BITS   = 49
 SLICE_MASK   = (1 << SLICE_BITS) - 1
 SETTING_MASK = (1 << 41) - 1
+
+
+# ============================================================================
+# Waits
+# ============================================================================
+
+async def cycles(clock, count):
+    """Returns at the count-th rising edge of a word clock, as ClockCycles
+    does, with three simulator callbacks instead of one an edge."""
+    await RisingEdge(clock)
+    if count > 1:
+        await Timer((count - 1) * WORD_PS - WORD_PS // 2, "ps")
+        await RisingEdge(clock)
 
 
 # ============================================================================
@@ -134,9 +149,9 @@ class End:
 
     async def reset(self, words=8):
         self.rst_n.value = 0
-        await ClockCycles(self.wclk, words)
+        await cycles(self.wclk, words)
         self.rst_n.value = 1
-        await ClockCycles(self.wclk, 4)
+        await cycles(self.wclk, 4)
 
     async def configure(self, leader, timeout=4, window=4):
         await self.write("scale", (window << 4) | timeout)
@@ -168,25 +183,6 @@ class End:
     def lag(self):
         return int(self.controller.lag.value)
 
-    def peak_walk(self):
-        """pk under test in the peaking search and the figure of the code
-        ranked last, as (pk, figure). The figure is the height in vos steps,
-        or for an eye over the vos range the sum of its side heights, written
-        with a leading "+". It stays in place until the next code is ranked."""
-        sequencer = self.controller.sequencer
-        figure = int(sequencer.code_figure.value)
-        over = int(sequencer.code_over.value)
-        return int(sequencer.pk_index.value), f"+{figure}" if over else figure
-
-    def peak_sides(self):
-        """Side phases of the peaking search as dly codes (later, earlier)
-        from its centre, or None while no code over the vos range has found
-        them."""
-        sequencer = self.controller.sequencer
-        if not int(sequencer.sides_found.value):
-            return None
-        return int(sequencer.side_late.value), int(sequencer.side_early.value)
-
     def report(self):
         codes = self.codes
         return {"state": self.state, "fail": self.fail, "failure": failure_name(self.fail),
@@ -199,12 +195,13 @@ class End:
 # ============================================================================
 
 class Lane:
-    """Steps a LaneView once each tclk cycle, on our tclk falling edge, with
-    both ends' tx_d and codes, and drives their rx_d. Both ends are read from
-    one vector and written in one, because each handle access costs about as
-    much as a tenth of the model step. While far_forced is set the far end's
-    driver sends random bits whatever its controller asks. drift() puts a
-    new view in place between two steps."""
+    """Steps a LaneView for two tclk cycles at each falling edge of our wclk,
+    with both ends' tx_d and codes of each cycle, and drives their rx_d
+    (bench_top holds the cycle before and the decisions of the cycle after).
+    Both ends are read from one vector and written in one, because each
+    handle access costs about as much as a tenth of the model step. While
+    far_forced is set the far end's driver sends random bits whatever its
+    controller asks. drift() puts a new view in place between two calls."""
 
     def __init__(self, dut, view):
         self.dut = dut
@@ -212,7 +209,7 @@ class Lane:
         self.settings = {}
         self.bits = {}
         self.packed = {}
-        self.history = deque(maxlen=HISTORY_CALLS)
+        self.history = deque(maxlen=HISTORY_SLICES)
         self.task = None
         self.far_forced = False
         self.forced_bits = random.Random(FORCED_SEED)
@@ -245,25 +242,27 @@ class Lane:
 
     async def run(self):
         dut = self.dut
-        edge = FallingEdge(dut.near_tclk)
-        slices, rx_pair = dut.slices, dut.rx_pair
+        edge = FallingEdge(dut.near_wclk)
+        slices, before, rx_pair, rx_next = dut.slices, dut.slices_before, dut.rx_pair, dut.rx_next
         end_input, pack = self.end_input, self.pack
         keep = self.history.append
         while True:
             await edge
-            value = int(slices.value)
-            keep(value)
-            far = end_input(value >> SLICE_BITS)
-            if self.far_forced:
-                far = self.forced(far)
-            ours, theirs = self.view.step(end_input(value & SLICE_MASK), far)
-            rx_pair.value = pack(ours) | (pack(theirs) << 8)
+            decided = []
+            for value in (int(before.value), int(slices.value)):
+                keep(value)
+                far = end_input(value >> SLICE_BITS)
+                if self.far_forced:
+                    far = self.forced(far)
+                ours, theirs = self.view.step(end_input(value & SLICE_MASK), far)
+                decided.append(pack(ours) | (pack(theirs) << 8))
+            rx_pair.value, rx_next.value = decided
 
     def patterns(self):
-        """One PRBS7 period of the bits each end sent in the kept calls, in
-        one bit slot numbering, or None when the calls do not repeat at that
+        """One PRBS7 period of the bits each end sent in the kept slices, in
+        one bit slot numbering, or None when they do not repeat at that
         period."""
-        if len(self.history) < HISTORY_CALLS:
+        if len(self.history) < HISTORY_SLICES:
             return None
         sent = {"near": [], "far": []}
         for value in self.history:
@@ -311,6 +310,92 @@ def drifted(view, params_ours, params_far=None, seed=1):
 
 
 # ============================================================================
+# Peaking search as the sequencer ran it
+# ============================================================================
+
+SIDE_NAMES = ("centre", "late", "early")
+
+
+class PeakWatch:
+    """Every vertical eye and every ranked figure of one end's peaking
+    searches, read from the sequencer's own registers at each change of its
+    phase. searches holds the searches that reached their check, last one
+    last. An eye starts as the phase enters EYE_CENTRE and ends as it
+    leaves EYE_DONE, and a figure was ranked when the code, the pass or the
+    scan count moved there, or the search went on to choose."""
+
+    def __init__(self, end, phases):
+        self.end = end
+        self.phases = phases
+        self.searches = []
+        self.search = None
+        self.task = cocotb.start_soon(self.watch())
+
+    def stop(self):
+        self.task.cancel()
+
+    async def watch(self):
+        sequencer = self.end.controller.sequencer
+        phases = self.phases
+        centre, done = phases["EYE_CENTRE"], phases["EYE_DONE"]
+        ranked_into = {phases["PEAK_SELECT"], phases["PEAK_RANK"], phases["PEAK_CHECK"]}
+        previous = None
+        started = None
+        place = None
+        while True:
+            await sequencer.phase.value_change
+            await ReadOnly()
+            phase = int(sequencer.phase.value)
+            if int(sequencer.step.value) != PEAK_STEP:
+                previous = None
+                continue
+            if previous is None:
+                self.search = Search()
+                place = (0, 0, 0)
+            search = self.search
+
+            # An eye ends
+            if previous == done and started is not None:
+                if not started["across"]:
+                    closed = int(sequencer.eye_closed.value)
+                    top, bottom = int(sequencer.eye_top.value), int(sequencer.eye_bottom.value)
+                    search.eyes.append(Eye(pk=started["pk"], again=started["again"],
+                                           side=SIDE_NAMES[started["side"]], dly=started["dly"],
+                                           top_start=started["top"], bottom_start=started["bottom"],
+                                           top=top, bottom=bottom,
+                                           height=0 if closed else top + bottom + 1))
+                now = (int(sequencer.pk_index.value), int(sequencer.again.value),
+                       int(sequencer.round.value))
+                if now != place or phase in ranked_into:
+                    figure = int(sequencer.code_figure.value)
+                    over = int(sequencer.code_over.value) if place[1] == 0 else 0
+                    search.scans.append(Scan(pk=place[0], again=place[1],
+                                             score=figure + OVER_SCORE * over))
+                started = None
+
+            # An eye starts
+            if phase == centre:
+                place = (int(sequencer.pk_index.value), int(sequencer.again.value),
+                         int(sequencer.round.value))
+                side = int(sequencer.side.value)
+                names = (("guess_top", "guess_bottom"), ("late_top", "late_bottom"),
+                         ("early_top", "early_bottom"))[side]
+                home = int(sequencer.home.value)
+                if int(sequencer.sides_found.value):
+                    search.sides = (int(sequencer.side_late.value), int(sequencer.side_early.value))
+                late, early = search.sides or (0, 0)
+                started = {"pk": place[0], "again": place[1], "side": side,
+                           "dly": (home, home + late, home - early)[side],
+                           "across": int(sequencer.across.value),
+                           "top": int(getattr(sequencer, names[0]).value),
+                           "bottom": int(getattr(sequencer, names[1]).value)}
+            if phase == phases["PEAK_CHECK"]:
+                search.home = int(sequencer.home.value)
+                self.searches.append(search)
+            previous = phase
+
+
+# ============================================================================
 # Training
 # ============================================================================
 
@@ -324,32 +409,32 @@ class Run:
     end held just after it last left every state. Every step writes its
     result as it hands over, and no step changes that code in its first
     POLL_WORDS words. patterns holds one period of the bits both ends sent
-    while both were in the peaking search (None when never seen), figures
-    the eye figure each end measured at each pk (End.peak_walk) and sides
-    the side phases each end found (End.peak_sides), all from its last
-    search."""
+    while both were in the peaking search (None when never seen), and
+    searches each end's last peaking search that reached its check (a
+    Search, or None). figures holds the figure of each pk in that search's
+    first pass, with a leading "+" for a code judged at the side phases,
+    and sides the side phases it found."""
 
     def __init__(self):
         self.states = {"near": [], "far": []}
         self.leaving = {"near": {}, "far": {}}
         self.entered = {"near": {}, "far": {}}
         self.patterns = None
+        self.searches = {"near": None, "far": None}
         self.figures = {"near": {}, "far": {}}
         self.sides = {"near": None, "far": None}
         self.words = 0
 
-
-def watch_peak(end, state, last_walk, figures):
-    """Notes the eye of a pk once the search has moved past it, and returns
-    what to compare with at the next poll."""
-    if state != PEAK_STEP:
-        if last_walk is not None:
-            figures[last_walk[0]] = end.peak_walk()[1]
-        return None
-    pk, figure = end.peak_walk()
-    if last_walk is not None and pk != last_walk[0]:
-        figures[last_walk[0]] = figure
-    return pk, figure
+    def keep_searches(self, watches):
+        for name, watch in watches.items():
+            watch.stop()
+            search = watch.searches[-1] if watch.searches else None
+            self.searches[name] = search
+            if search is None:
+                continue
+            self.sides[name] = search.sides
+            self.figures[name] = {scan.pk: f"+{scan.score - OVER_SCORE}" if scan.score >= OVER_SCORE
+                                  else scan.score for scan in search.scans if scan.again == 0}
 
 
 async def collect(end, count):
@@ -366,7 +451,7 @@ async def collect(end, count):
 
 
 async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", event=None,
-                keep_lane=False, guard=None, until=None, interval=None):
+                keep_lane=False, guard=None, until=None, interval=None, leader=None):
     """Resets both ends, starts first and then the other gap words later, and
     polls until both are in mission mode, either has failed, or LIMIT_WORDS
     have passed. event(run, ends) is awaited at every poll, and run.lane is
@@ -375,12 +460,18 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     start, or to a function that gives it from the pk register, as bring-up
     software would. run.guard holds each end's guard register. until(run,
     ends) ends the polling early when it returns true. interval, when given,
-    is written to both ends' re-centre interval before the start."""
+    is written to both ends' re-centre interval before the start. leader
+    maps each end to its role, by default ours the leader."""
     offsets = register_offsets()
     ends = {"near": End(dut, "near", offsets), "far": End(dut, "far", offsets)}
-    leader = {"near": True, "far": False}
+    leader = leader or {"near": True, "far": False}
 
     # Reset and set-up
+    # Every case starts from a quiet wire at a rising edge of our wclk, so
+    # that it gives the same result alone as after another case.
+    dut.rx_pair.value = 0
+    dut.rx_next.value = 0
+    await RisingEdge(dut.near_wclk)
     reset = cocotb.start_soon(ends["near"].reset())
     await ends["far"].reset()
     await reset
@@ -411,19 +502,18 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
     run.guard = guard_read
     run.lane = lane
     last = {"near": None, "far": None}
-    walked = {"near": None, "far": None}
+    phases, _ = sequencer_constants()
+    watches = {name: PeakWatch(end, phases) for name, end in ends.items()}
     both_searching = False
-    while run.words < LIMIT_WORDS:
-        if not started[second] and run.words >= gap:
-            await ends[second].start(leader[second])
-            started[second] = True
-        await ClockCycles(dut.near_wclk, POLL_WORDS)
+
+    async def poll():
+        await cycles(dut.near_wclk, POLL_WORDS)
         run.words += POLL_WORDS
         changed = [name for name, end in ends.items() if end.state != last[name]]
         if changed:
             # A step hands over in the cycle its last code is written, and
             # the register takes it a cycle later.
-            await ClockCycles(dut.near_wclk, 4)
+            await cycles(dut.near_wclk, 4)
             run.words += 4
         for name, end in ends.items():
             state = end.state
@@ -433,15 +523,15 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
                     run.leaving[name][last[name]] = codes
                 run.entered[name][state] = run.words
                 run.states[name].append((run.words, state))
-                if state == PEAK_STEP:
-                    run.figures[name] = {}
-                    run.sides[name] = None
                 last[name] = state
-            walked[name] = watch_peak(end, state, last_walk=walked[name], figures=run.figures[name])
-            if state == PEAK_STEP:
-                run.sides[name] = end.peak_sides()
 
-        # The kept calls lie inside the search when both ends were in it at
+    while run.words < LIMIT_WORDS:
+        if not started[second] and run.words >= gap:
+            await ends[second].start(leader[second])
+            started[second] = True
+        await poll()
+
+        # The kept slices lie inside the search when both ends were in it at
         # the poll before as well
         searching = all(end.state == PEAK_STEP for end in ends.values())
         if searching and both_searching:
@@ -458,12 +548,17 @@ async def train(dut, view, case, *, window=4, timeout=4, gap=0, first="near", ev
         if all(state == STATE_MISSION for state in states.values()):
             break
         if STATE_FAILED in states.values():
+            # The other end sees the failure on the sideband within a few
+            # words and fails as well
+            await poll()
             break
+
+    run.keep_searches(watches)
 
     # Mission words
     run.mission = {"near": [], "far": []}
     if all(end.state == STATE_MISSION for end in ends.values()):
-        await ClockCycles(dut.near_wclk, 32)
+        await cycles(dut.near_wclk, 32)
         near_words = cocotb.start_soon(collect(ends["near"], MISSION_WORDS))
         run.mission["far"] = await collect(ends["far"], MISSION_WORDS)
         run.mission["near"] = await near_words
@@ -530,7 +625,7 @@ async def await_recentre(dut, ends, limit, event=None):
     left = {name: False for name in ends}
     states = {name: [] for name in ends}
     while words < limit:
-        await ClockCycles(dut.near_wclk, POLL_WORDS)
+        await cycles(dut.near_wclk, POLL_WORDS)
         words += POLL_WORDS
         if event is not None:
             await event(words, ends)

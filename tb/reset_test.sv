@@ -1,12 +1,15 @@
 // ============================================================================
-// reset_test.sv  Link outputs after reset with every input unknown
+// reset_test.sv  Link outputs after reset with only data unknown
 // ============================================================================
 
 `timescale 1ps / 1ps
 
 module reset_test;
 
-    localparam int LANES = 16;
+    localparam int LANES   = 16;
+    localparam int OUTPUTS = 16 + 16 * LANES + LANES + LANES + 8 * LANES + LANES + LANES
+                           + 8 * LANES + 6 * LANES + 4 * LANES + 7 * LANES + 7 * LANES
+                           + 7 * LANES + 4 * LANES;
 
     logic                wclk;
     logic                tclk;
@@ -35,13 +38,15 @@ module reset_test;
     wire  [7*LANES-1:0]  vos_odd;
     wire  [4*LANES-1:0]  sb_out;
 
+    wire  [OUTPUTS-1:0]  outputs = {rdata, rx_word, rx_valid, mission, tx_d, tx_quiet,
+                                    replica_quiet, seg, rep, pk, dly, vos_even, vos_odd, sb_out};
+
     link_top dut (.*);
 
     // ------------------------------------------------------------------------
     // Clocks
     // ------------------------------------------------------------------------
-    // Every input starts unknown. The clocks start after 5 ns, each lane's
-    // rclk at its own phase.
+    // The clocks start after 5 ns, each lane's rclk at its own phase.
 
     initial begin
         #5000;
@@ -64,39 +69,48 @@ module reset_test;
     end
 
     // ------------------------------------------------------------------------
-    // Reset and count
+    // Inputs
     // ------------------------------------------------------------------------
-
-    function automatic int unknown_bits(input logic [255:0] value, input int width);
-        int count;
-        count = 0;
-        for (int i = 0; i < width; i++)
-            if (value[i] === 1'bx || value[i] === 1'bz)
-                count++;
-        return count;
-    endfunction
+    // Every input is unknown until reset. The bus controls and the sideband
+    // are then idle, and only data stay unknown. Verilator has no unknown
+    // value, so there the data change at random every word instead, from the
+    // run's seed.
 
     initial begin
-        int total;
         #10000 rst_n = 1'b0;
+        we    = 1'b0;
+        re    = 1'b0;
+        sb_in = '0;
         #40000 rst_n = 1'b1;
-        #200000;
+    end
 
-        total = unknown_bits(256'(rdata), 16)
-              + unknown_bits(rx_word, 16 * LANES)
-              + unknown_bits(256'(rx_valid), LANES)
-              + unknown_bits(256'(mission), LANES)
-              + unknown_bits(256'(tx_d), 8 * LANES)
-              + unknown_bits(256'(tx_quiet), LANES)
-              + unknown_bits(256'(replica_quiet), LANES)
-              + unknown_bits(256'(seg), 8 * LANES)
-              + unknown_bits(256'(rep), 6 * LANES)
-              + unknown_bits(256'(pk), 4 * LANES)
-              + unknown_bits(256'(dly), 7 * LANES)
-              + unknown_bits(256'(vos_even), 7 * LANES)
-              + unknown_bits(256'(vos_odd), 7 * LANES)
-              + unknown_bits(256'(sb_out), 4 * LANES);
-        $display("unknown_outputs = %0d", total);
+`ifdef VERILATOR
+    always @(posedge wclk) begin
+        addr    <= 12'($urandom);
+        wdata   <= 16'($urandom);
+        for (int i = 0; i < LANES; i++)
+            tx_word[16*i +: 16] <= 16'($urandom);
+    end
+
+    for (genvar i = 0; i < LANES; i++) begin : receive_data
+        always @(posedge rclk[i])
+            rx_d[8*i +: 8] <= 8'($urandom);
+    end
+`endif
+
+    // ------------------------------------------------------------------------
+    // Count
+    // ------------------------------------------------------------------------
+    // Icarus counts the unknown output bits. Verilator prints the outputs,
+    // which the bench compares over runs with different initial values.
+
+    initial begin
+        #250000;
+`ifdef VERILATOR
+        $display("outputs = %0h", outputs);
+`else
+        $display("unknown_outputs = %0d", $countbits(outputs, 1'bx, 1'bz));
+`endif
         $finish;
     end
 

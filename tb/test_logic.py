@@ -2,61 +2,55 @@
 # test_logic.py  Cases of the logic bench
 # ============================================================================
 
+import dataclasses
 import json
 import os
 import time
 
 import cocotb
 
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from lanes import (MISSION_WORDS, STATE_FAILED, STATE_MISSION, End, MissionWatch, await_recentre,
-                   collect, failure_name, register_offsets, successor, train)
+                   collect, cycles, failure_name, register_offsets, successor, train)
+# lanes puts the project's root on the path, which peaking needs
+import peaking
 from fesduplex import model
 from fesduplex.model import Codes, LaneView
+from fesduplex.regview import sequencer_constants
 
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
+SEARCHES = os.environ.get("LOGIC_SEARCHES", "logic_searches.jsonl")
+_, PEAK = peaking.sequencer_constants()
 
-# Time-out base of each step in words, at scale 0 (train_seq.sv)
-TIMEOUT_BASE = {1: 64, 2: 4096, 3: 512, 4: 1024, 5: 2048, 6: 512, 7: 8192, 8: 4096, 9: 1024, 10: 256,
-                12: 512, 13: 1024}
+# Time-out base of each step, in words at scale 0 and for step 7 per word of
+# the scan window
+_, TIMEOUT_BASE = sequencer_constants()
+WINDOW_STEP = 7
+
+
+def timeout_words(step, window, scale=4):
+    base = TIMEOUT_BASE.get(step, TIMEOUT_BASE["default"]) << scale
+    return base << min(window, 8) if step == WINDOW_STEP else base
+
 
 # Eye walks judge each point over 4 scan windows of 16-bit words, and the
 # window field saturates at 8
 EYE_WINDOWS = 4
 WORD_BITS   = 16
 
-# Listed misses
-# Each check below misses at its case's seed for the reason given. It still
-# runs and is reported with the case, and it counts as a failure whenever
-# the model gives the pk kept less than LISTED_CHANCE of its searches.
-LISTED_CHANCE = 0.1
-LISTED_MISSES = {
-    ("clock_offset_tt_started_together", "far.pk"):
-        "At this alignment of the two PRBS7 patterns the mean eyes at pk 6 and 7 differ by "
-        "less than one vos step, so the search keeps pk 6 in about a third of runs",
-    ("eye_growing_with_pk", "near.pk"):
-        "The eye grows by less than one vos step a code near the top of the range (model means "
-        "25.5 and 26.3 steps at pk 14 and 15), so the search keeps pk 14 in about a third of runs",
-    ("eye_growing_with_pk", "far.pk"):
-        "The eye grows by less than one vos step a code near the top of the range (model means "
-        "25.4 and 26.1 steps at pk 14 and 15), so the search keeps pk 14 in about a third of runs",
-}
-LISTED_SEEN = {}
-
-
 # ============================================================================
 # Results
 # ============================================================================
 
 def record(case, name, passed, detail="", listed=None):
-    """One check. A listed miss is written as passed and marked listed, so
-    that it is reported with its case (listed gives the line) without
-    counting as a failure."""
+    """One check. A listed line is written as passed and marked listed, so
+    that it is reported with its case without counting as a failure, and
+    listed says whether it is a miss."""
     entry = {"case": case, "check": name, "passed": bool(passed), "detail": detail}
     if listed is not None:
         entry["listed"] = True
-        LISTED_SEEN.setdefault(case, []).append(f"{name} {listed}")
+        entry["miss"] = bool(listed)
     with open(RESULTS, "a") as handle:
         handle.write(json.dumps(entry) + "\n")
 
@@ -128,33 +122,55 @@ def check_loops(case, run, params, view):
 
 
 def check_peak(case, run, params, name, offsets, after_offset, after_trim, after_phase, after_peak):
-    """pk exactly where the model's play of the search over the patterns
-    both ends sent lands most often, at the codes the search held and its
-    own window."""
-    if run.patterns is None:
-        record(case, f"{name}.pk", False, "no repeating PRBS7 period seen while both ends searched")
+    """The search's pk three ways: the decision against the sequencer's rule
+    applied to what the search itself measured, each eye it measured
+    against the model's range for that scan, and the kept code's
+    noise-free eye against the tallest. The old comparison with the code
+    that the model's play of a single-pass search keeps most often is a
+    listed line."""
+    search = run.searches[name]
+    if search is None or run.patterns is None or search.home != after_phase.dly:
+        reason = ("no search reached its check" if search is None else
+                  "no repeating PRBS7 period seen while both ends searched" if run.patterns is None
+                  else f"the search ran at dly {search.home}, the phase scan left {after_phase.dly}")
+        for check in ("pk_decision", "pk_measurement", "pk_outcome"):
+            record(case, f"{name}.{check}", False, reason)
         return
+    search.kept = after_peak.pk
     other = "far" if name == "near" else "near"
-    codes = Codes(rep=after_trim.rep, dly=after_phase.dly, vos_even=after_offset.vos_even,
+    codes = Codes(rep=after_trim.rep, dly=search.home, vos_even=after_offset.vos_even,
                   vos_odd=after_offset.vos_odd)
+    with open(SEARCHES, "a") as handle:
+        handle.write(json.dumps({
+            "case": case, "end": name, "codes": dataclasses.asdict(codes), "offsets": list(offsets),
+            "window_bits": eye_bits(run.window), "own_bits": run.patterns[name],
+            "far_bits": run.patterns[other], "search": dataclasses.asdict(search)}) + "\n")
+
+    # Decision
+    passed, detail = peaking.decision_check(search, PEAK["PEAK_NEAR"], PEAK["PEAK_SCANS"],
+                                            PEAK["MIDDLE_PK"])
+    record(case, f"{name}.pk_decision", passed, detail)
+
+    # Measurement
+    eyes = peaking.EyeModel(params, codes, run.patterns[name], run.patterns[other], offsets,
+                            eye_bits(run.window))
+    passed, detail = peaking.measurement_check(search, eyes)
+    record(case, f"{name}.pk_measurement", passed, detail)
+
+    # Outcome
+    over = max(scan.score for scan in search.scans if scan.again == 0) >= peaking.OVER_SCORE
+    heights = peaking.clean_eyes(params, codes.rep, codes.dly, search.sides if over else None)
+    passed, detail = peaking.outcome_check(heights, search.kept)
+    record(case, f"{name}.pk_outcome", passed,
+           detail + (f", summed at the side phases {search.sides}" if over else ""))
+
+    # The old comparison
     expected = model.pattern_tallest_pk(params, codes, run.patterns[name], run.patterns[other],
                                         offsets, eye_bits(run.window))
-    kept = after_peak.pk
-    measured = run.figures[name]
-    mean = [f"+{figure:.0f}" if figure is not None else round(height, 1)
-            for figure, height in zip(expected["figures"], expected["expected_heights"])]
-    summary = (f"{kept} against {expected['pk']}, kept in {expected['chance'][kept]:.0%} of the "
-               f"model's searches")
-    detail = (f"{summary} (worst case {model.tallest_eye_pk(params, codes)}); figures from pk 0 "
-              f"measured {[measured.get(pk) for pk in model.PK_CODES]}, model mean {mean}, side "
-              f"phases found {run.sides[name]}")
-    passed = kept == expected["pk"]
-    reason = LISTED_MISSES.get((case, f"{name}.pk"))
-    if passed or reason is None or expected["chance"][kept] < LISTED_CHANCE:
-        record(case, f"{name}.pk", passed, detail)
-    else:
-        record(case, f"{name}.pk", True, f"listed miss: {detail}. {reason}",
-               listed=f"{summary}. {reason}")
+    record(case, f"{name}.pk_model", True,
+           f"kept {search.kept}, the model's single-pass search keeps {expected['pk']} most often "
+           f"and {search.kept} in {expected['chance'][search.kept]:.0%} of {model.SEARCHES}",
+           listed=search.kept != expected["pk"])
 
 
 def check_failure(case, run, name, code):
@@ -162,10 +178,14 @@ def check_failure(case, run, name, code):
     record(case, f"{name}.failure_code", final["fail"] == code,
            f"{failure_name(final['fail'])} ({final['fail']:#04x}) against "
            f"{failure_name(code)} ({code:#04x})")
+    # A step that fails within a poll of its start is timed from the state
+    # seen before it, which can only make it longer
     step = code >> 4
-    entered = run.entered[name].get(step)
     failed = run.entered[name].get(STATE_FAILED)
-    limit = TIMEOUT_BASE[step] << 4
+    entered = run.entered[name].get(step)
+    if entered is None and failed is not None:
+        entered = max((words for words, state in run.states[name] if words < failed), default=None)
+    limit = timeout_words(step, run.window)
     spent = None if entered is None or failed is None else failed - entered
     record(case, f"{name}.before_timeout", spent is not None and spent < limit,
            f"{spent} words in step {step} against its time-out of {limit}")
@@ -182,14 +202,14 @@ async def check_mission_registers(case, dut, run):
     near, far = End(dut, "near", offsets), End(dut, "far", offsets)
     # The count runs from our own prbs write, so the far end switches first
     await far.write("ctrl", 0b1000)
-    await ClockCycles(dut.near_wclk, 64)
+    await cycles(dut.near_wclk, 64)
     await near.write("ctrl", 0b1010)
-    await ClockCycles(dut.near_wclk, 256)
+    await cycles(dut.near_wclk, 256)
     clean = await near.read("errors")
     record(case, "near.mission_prbs", clean == 0, f"{clean} errors in about 3800 bits")
 
     await near.write("vos_even", 0x7F)
-    await ClockCycles(dut.near_wclk, 64)
+    await cycles(dut.near_wclk, 64)
     written = await near.read("vos_even")
     errors = await near.read("errors")
     record(case, "near.register_override", written == 0x7F and near.codes.vos_even == -63,
@@ -213,8 +233,7 @@ def bench_case(function):
         except Exception as error:      # noqa: BLE001
             record(function.__name__, "ran", False, f"{type(error).__name__}: {error}")
             raise
-        listed = "".join(f"; listed miss {entry}" for entry in LISTED_SEEN.get(function.__name__, []))
-        record(function.__name__, "ran", True, f"{time.process_time() - started:.1f} CPU s{listed}")
+        record(function.__name__, "ran", True, f"{time.process_time() - started:.1f} CPU s")
     wrapper.__name__ = function.__name__
     wrapper.__qualname__ = function.__qualname__
     return cocotb.test()(wrapper)
@@ -387,7 +406,7 @@ async def replica_too_weak(dut):
     case = "replica_too_weak"
     params = model.synthetic(echo_zero_rep=90)
     run = await train(dut, LaneView(params, seed=21), case)
-    check_failure(case, run, "near", 0x42)
+    check_failure(case, run, "near", 0x47)
 
 
 @bench_case
@@ -611,7 +630,7 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
     returning = {name: cocotb.start_soon(first_words(dut, end)) for name, end in ends.items()}
     if not by_timer:
         await ends["far"].recentre(False)
-        await ClockCycles(dut.near_wclk, IGNORED_WORDS)
+        await cycles(dut.near_wclk, IGNORED_WORDS)
         states = {name: end.state for name, end in ends.items()}
         record(case, "far.command_ignored", all(state == STATE_MISSION for state in states.values()),
                f"states {states} {IGNORED_WORDS} words after the follower's command")
@@ -619,7 +638,7 @@ async def drift_case(dut, case, trained_at, drifted_to, latency, seed, by_timer)
     words, states = await await_recentre(dut, ends, DRIFT_LIMIT)
     back = all(end.state == STATE_MISSION for end in ends.values())
     if back:
-        await ClockCycles(dut.near_wclk, 32)
+        await cycles(dut.near_wclk, 32)
     after = await mission_words(ends)
     returned = {}
     for name, task in returning.items():
@@ -699,7 +718,7 @@ async def recentre_without_far_end(dut):
     entered = next((at for at, state in states["near"] if state == 12), None)
     failed = next((at for at, state in states["near"] if state == STATE_FAILED), None)
     spent = None if entered is None or failed is None else failed - entered
-    limit = TIMEOUT_BASE[12] << 4
+    limit = timeout_words(12, 4)
     record(case, "near.before_timeout", spent is not None and spent < limit,
            f"{spent} words in step 12 against its time-out of {limit}")
     count = await ends["near"].read("recentres")
@@ -737,11 +756,104 @@ async def far_reset_in_recentre(dut):
     for name, end in ends.items():
         record(case, f"{name}.mission_again", end.state == STATE_MISSION,
                f"state {end.state}, failure {failure_name(end.fail)} after {words} words")
-    await ClockCycles(dut.near_wclk, 32)
+    await cycles(dut.near_wclk, 32)
     words_after = await mission_words(ends)
     for name in ends:
         record(case, f"{name}.words_after", len(words_after[name]) == MISSION_WORDS
                and out_of_sequence(words_after[name]) == 0,
                f"{len(words_after[name])} words, {out_of_sequence(words_after[name])} out of sequence")
     run.lane.stop()
+
+
+# ============================================================================
+# Failure codes of the ends' roles, the far end and the FIFO
+# ============================================================================
+
+STATUS_OVERFLOW  = 1 << 12
+STATUS_UNDERFLOW = 1 << 13
+
+
+@bench_case
+async def replica_too_strong(dut):
+    case = "replica_too_strong"
+    run = await train(dut, LaneView(model.synthetic(echo_zero_rep=-20), seed=41), case)
+    check_failure(case, run, "near", 0x48)
+
+
+# Two leaders meet in the first echo slot, each showing step 3, and two
+# followers each wait in step 5 for the other.
+
+@bench_case
+async def role_both_leaders(dut):
+    case = "role_both_leaders"
+    run = await train(dut, LaneView(model.synthetic(), seed=42), case,
+                      leader={"near": True, "far": True})
+    check_failure(case, run, "near", 0x35)
+    check_failure(case, run, "far", 0x35)
+
+
+@bench_case
+async def role_both_followers(dut):
+    case = "role_both_followers"
+    run = await train(dut, LaneView(model.synthetic(), seed=43), case,
+                      leader={"near": False, "far": False})
+    check_failure(case, run, "near", 0x55)
+    check_failure(case, run, "far", 0x55)
+
+
+# The far end's replica is too weak for its rep range, so the far end fails
+# in its own echo trim while ours waits in step 5, and ours must name the
+# far end's failure there.
+
+@bench_case
+async def far_end_failed(dut):
+    case = "far_end_failed"
+    view = LaneView(model.synthetic(), model.synthetic(echo_zero_rep=90), seed=44)
+    run = await train(dut, view, case)
+    check_failure(case, run, "far", 0x47)
+    check_failure(case, run, "near", 0x56)
+
+
+# Our rclk runs at 2.5 GHz for FIFO_WORDS words, or stops for as long, from
+# the first poll in step 2. Fast, the FIFO gains a word every four and
+# overflows after about sixteen. Stopped, it runs dry after about four.
+
+FIFO_WORDS = 64
+
+
+def disturb_rclk(dut, signal):
+    async def event(run, ends):
+        if getattr(run, "disturbed_at", None) is None and ends["near"].state == 2:
+            run.disturbed_at = run.words
+            getattr(dut, signal).value = 1
+            await cycles(dut.near_wclk, FIFO_WORDS)
+            getattr(dut, signal).value = 0
+    return event
+
+
+async def check_sticky(case, dut, bit, name):
+    near = End(dut, "near", register_offsets())
+    status = await near.read("status")
+    record(case, f"near.{name}_bit", bool(status & bit), f"status {status:#06x}")
+    await near.write("status", bit)
+    cleared = await near.read("status")
+    record(case, f"near.{name}_cleared", not cleared & bit, f"status {cleared:#06x} after writing 1")
+
+
+@bench_case
+async def fifo_overflow_in_offset(dut):
+    case = "fifo_overflow_in_offset"
+    run = await train(dut, LaneView(model.synthetic(), seed=45), case,
+                      event=disturb_rclk(dut, "near_rclk_fast"))
+    check_failure(case, run, "near", 0x29)
+    await check_sticky(case, dut, STATUS_OVERFLOW, "overflow")
+
+
+@bench_case
+async def fifo_underflow_in_offset(dut):
+    case = "fifo_underflow_in_offset"
+    run = await train(dut, LaneView(model.synthetic(), seed=46), case,
+                      event=disturb_rclk(dut, "near_rclk_stop"))
+    check_failure(case, run, "near", 0x2A)
+    await check_sticky(case, dut, STATUS_UNDERFLOW, "underflow")
 

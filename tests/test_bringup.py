@@ -68,9 +68,13 @@ def test_reset_values_and_access_follow_the_map(params):
     assert read(link, 5, GUARD) == 18
     assert read(link, 5, 0x04) == 0xFF
 
-    # Read-only status, pulse fields read as 0, unmapped offsets read 0
+    # Read-only status, FIFO bits cleared by writing 1, pulse fields read
+    # as 0, unmapped offsets read 0
     write(link, 5, STATUS, 0xFFFF)
     assert read(link, 5, STATUS) == 0
+    link.lanes[5].values[STATUS] = 0x3000
+    write(link, 5, STATUS, 0x1000)
+    assert read(link, 5, STATUS) == 0x2000
     write(link, 5, 0x00, 0x1F & ~START)
     assert read(link, 5, 0x00) == 0x0E
     assert read(link, 5, 0x40) == 0
@@ -83,8 +87,9 @@ def test_reset_values_and_access_follow_the_map(params):
 
 def test_sequencer_constants_are_read_from_the_rtl():
     causes, bases = sequencer_constants()
-    assert causes == {1: "timeout", 2: "range", 3: "guard", 4: "check"}
-    assert bases[7] == 8192 and bases[1] == 64 and bases["default"] == 256
+    assert causes == {1: "timeout", 2: "range", 3: "guard", 4: "check", 5: "role", 6: "far",
+                      7: "weak", 8: "strong", 9: "overflow", 10: "underflow"}
+    assert bases[7] == 1024 and bases[1] == 64 and bases["default"] == 256
 
 
 def test_missing_sources_fail(tmp_path):
@@ -138,7 +143,8 @@ def test_write_overrides_trained_code_and_errors_follow_it(params):
 
 @pytest.mark.parametrize("figures, setting, failure", [
     ({"far_dead": True}, None, 0x62),
-    ({"echo_zero_rep": 90}, None, 0x42),
+    ({"echo_zero_rep": 90}, None, 0x47),
+    ({"echo_zero_rep": -20}, None, 0x48),
     ({}, (SCALE, 0x40), 0x31),
     ({}, (GUARD, 0), 0x43),
 ])
@@ -149,6 +155,14 @@ def test_failure_codes(figures, setting, failure):
     status = train(link, 1)
     assert status & 0xF == 15
     assert status >> 4 == failure
+
+
+def test_peaking_time_out_scales_with_the_window(params):
+    # At a window of 64 words step 7 lasts about 65,000 words, past its base
+    # of 1024 words times 2 to the time-out scale alone
+    link = Link(params)
+    write(link, 1, SCALE, 0x64)
+    assert train(link, 1, words=4096) & 0xF == 11
 
 
 def test_protocol_errors(params):

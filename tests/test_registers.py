@@ -21,7 +21,9 @@ BUS_MASK = 0xFFFF
 def register_map():
     """Every register of every lane as (address, name, reset, writable,
     read_only), where writable holds the bits that read back as written and
-    read_only the bits that keep their reset value under a write."""
+    read_only the bits that keep their reset value under a write. A bit
+    cleared by writing 1 keeps its reset value here, because nothing sets
+    it."""
     from systemrdl import RDLCompiler
     from systemrdl.node import RegNode
 
@@ -36,9 +38,10 @@ def register_map():
         for field in register.fields():
             mask = ((1 << field.width) - 1) << field.lsb
             reset |= (field.get_property("reset") or 0) << field.lsb
-            if field.is_sw_writable and not field.get_property("singlepulse"):
+            cleared = bool(field.get_property("woclr"))
+            if field.is_sw_writable and not field.get_property("singlepulse") and not cleared:
                 writable |= mask
-            elif not field.is_sw_writable:
+            elif not field.is_sw_writable or cleared:
                 read_only |= mask
         registers.append((register.absolute_address, register.get_path(), reset,
                           writable, read_only))
