@@ -222,6 +222,53 @@ def clock(name, node, period, delay, vdd, ohms=50):
     return pulse(name, f"{node}_s", period, delay, vdd) + f"R{name[1:]} {node}_s {node} {ohms}\n"
 
 
+# ============================================================================
+# Sources without breakpoints
+# ============================================================================
+# A V source's pwl or pulse sets a breakpoint at every corner, and after each
+# one ngspice takes a step of a tenth of the gap to the next. In a long deck
+# with many sources skewed against each other that costs a third to two
+# thirds of the time points. A B source of time sets none and is sampled
+# only at the points the circuit needs.
+
+def clock_points(period, delay, low, high, end, edge=EDGE):
+    """PWL points of the clock that pulse() writes, up to end."""
+    rise = delay - edge / 2
+    if rise < 0 or period <= 2 * edge:
+        raise ExtractError(f"a clock of {period:.4e} s at {delay:.4e} s does not fit "
+                           f"its {edge:.1e} s edges")
+    points = [] if rise == 0 else [(0.0, low)]
+    while rise < end:
+        fall = rise + period / 2
+        points += [(rise, low), (rise + edge, high), (fall, high), (fall + edge, low)]
+        rise += period
+    return points
+
+
+def behavioural_text(name, plus, minus, points, end):
+    """A B source that follows PWL points through end.
+
+    ngspice's pwl() carries the last segment's slope on past the last point,
+    so a flat point is added after end."""
+    if not name.upper().startswith("B"):
+        raise ExtractError(f"a behavioural source needs a name starting with B, got {name}")
+    if not points:
+        raise ExtractError(f"{name} has no points")
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ExtractError(f"the times of {name} must rise")
+    held = list(points) + [(max(end, times[-1]) + EDGE, points[-1][1])]
+    pairs = [f"{time:.6e},{value:.5f}" for time, value in held]
+    lines = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"{name} {plus} {minus} V=pwl(time,\n+ " + ",\n+ ".join(lines) + ")\n"
+
+
+def behavioural_clock(name, node, period, delay, vdd, end, ohms=50):
+    """clock() as a B source, behind the same source resistance."""
+    points = clock_points(period, delay, 0.0, vdd, end)
+    return behavioural_text(name, f"{node}_s", "0", points, end) + f"R{name[1:]} {node}_s {node} {ohms}\n"
+
+
 def code_nets(value, bits):
     """Supply nets of a binary code, bit 0 first."""
     if not 0 <= value < 2 ** bits:

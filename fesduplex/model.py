@@ -786,8 +786,12 @@ class LaneView:
         thresholds = np.array([offsets[slot % 2] + params.vos_step
                                * (codes.vos_even if slot % 2 == 0 else codes.vos_odd)
                                for slot in range(WORD)])
+        # A curve that passes every level as it is (any linear amplifier) is
+        # left out of the step
+        grid, curve = _curve(params, codes.pk)
+        straight = np.allclose(grid, curve, rtol=1e-12, atol=0.0)
         entry = table[codes] = (matrix, thresholds, params.noise_rms if self.noise else 0.0,
-                                _curve(params, codes.pk))
+                                None if straight else (grid, curve))
         return entry
 
     def _matrix(self, end, params, codes):
@@ -844,10 +848,14 @@ class LaneView:
     def step(self, ours, far):
         """Eight bits each way. Returns (ours_rx, far_rx), each the eight
         decisions in rx_d[7:0] order, index 0 first."""
-        own = self._word(ours.tx_bits, "ours")
-        remote = self._word(far.tx_bits, "far")
-        ours_entry = self._entry(0, ours.codes)
-        far_entry = self._entry(1, far.codes)
+        own = self._words.get(ours.tx_bits)
+        if own is None:
+            own = self._word(ours.tx_bits, "ours")
+        remote = self._words.get(far.tx_bits)
+        if remote is None:
+            remote = self._word(far.tx_bits, "far")
+        ours_entry = self._entries[0].get(ours.codes) or self._entry(0, ours.codes)
+        far_entry = self._entries[1].get(far.codes) or self._entry(1, far.codes)
         if self._drawn == RANDOM_BLOCK:
             self._draw()
         drawn = self._drawn
@@ -865,10 +873,14 @@ class LaneView:
         flat = self._flat
         noise = self._noise[drawn]
         matrix, thresholds, sigma, curve = ours_entry
-        levels = _through_curve(*curve, matrix @ flat)
+        levels = matrix @ flat
+        if curve is not None:
+            levels = _through_curve(*curve, levels)
         ours_rx = ((levels + sigma * noise[0]) > thresholds).astype(np.int64).tolist()
         matrix, thresholds, sigma, curve = far_entry
-        levels = _through_curve(*curve, matrix @ flat)
+        levels = matrix @ flat
+        if curve is not None:
+            levels = _through_curve(*curve, levels)
         far_rx = ((levels + sigma * noise[1]) > thresholds).astype(np.int64).tolist()
         self.calls += 1
         return ours_rx, far_rx
@@ -1269,6 +1281,20 @@ def _vertical(eye, top_guess, bottom_guess, rng):
     top = _walk(upward, top_guess, rng)
     bottom = _walk(downward, bottom_guess, rng)
     return opened, top, bottom, np.where(opened, top + bottom + 1, 0)
+
+
+def scan_heights(eye, top_start, bottom_start, draws=4000, seed=1):
+    """Heights that one vertical scan of eye (a pattern_eye_steps result)
+    measures in each of draws plays, its walks starting top_start and
+    bottom_start steps from the centre as the search's walks do. A scan with
+    errors at its centre measures 0."""
+    draws = _integer(draws, "draws", 1, 1 << 20)
+    starts = [_integer(start, name, 0, 2 * VOS_LIMIT) for start, name in
+              ((top_start, "top_start"), (bottom_start, "bottom_start"))]
+    if "points" not in eye or "clean" not in eye or not np.any(eye["points"] == 0):
+        raise ModelError("eye must be a pattern_eye_steps result with its centre among the points")
+    rng = np.random.default_rng(_integer(seed, "seed", 0, 2**63 - 1))
+    return _vertical(eye, np.full(draws, starts[0]), np.full(draws, starts[1]), rng)[3]
 
 
 def pattern_tallest_pk(params, codes, own_bits, far_bits, offsets=None, window_bits=1024,

@@ -147,6 +147,90 @@ def test_steps_fail_when_changes_overlap():
         extract.steps([(100e-12, 0.7), (105e-12, 0.0)], 0.0)
 
 
+# ============================================================================
+# Sources without breakpoints
+# ============================================================================
+
+def behavioural_points(text):
+    body = text.split("pwl(time,")[1].split(")")[0].replace("\n+", " ")
+    values = [float(value) for value in body.replace(",", " ").split()]
+    return np.array(values).reshape(-1, 2)
+
+
+def mid_crossings(points, level, rising):
+    times, values = points[:, 0], points[:, 1]
+    found = []
+    for index in range(len(times) - 1):
+        low, high = values[index], values[index + 1]
+        if (low < level < high) if rising else (high < level < low):
+            found.append(times[index] + (level - low) / (high - low) * (times[index + 1] - times[index]))
+    return np.array(found)
+
+
+def test_clock_points_match_the_pulse_clock():
+    points = np.array(extract.clock_points(125e-12, 200e-12, 0.0, 0.7, 1e-9))
+    rising = mid_crossings(points, 0.35, True)
+    falling = mid_crossings(points, 0.35, False)
+    assert rising[:3] == pytest.approx(200e-12 + 125e-12 * np.arange(3), abs=1e-16)
+    assert falling[:3] == pytest.approx(262.5e-12 + 125e-12 * np.arange(3), abs=1e-16)
+    assert points[2, 0] - points[1, 0] == pytest.approx(EDGE)
+    assert rising[-1] > 1e-9 - 125e-12
+
+
+def test_clock_points_fail_when_the_edges_do_not_fit():
+    with pytest.raises(ExtractError):
+        extract.clock_points(25e-12, 200e-12, 0.0, 0.7, 1e-9)
+    with pytest.raises(ExtractError):
+        extract.clock_points(125e-12, 5e-12, 0.0, 0.7, 1e-9)
+
+
+def test_behavioural_text_holds_the_last_level_past_the_end():
+    points = extract.pwl([0, 1, 1, 0, 1], 200e-12, 0.0, 0.7)
+    written = behavioural_points(extract.behavioural_text("Bx", "a", "0", points, 1e-9))
+    assert written[:-1] == pytest.approx(np.array(points), abs=1e-17)
+    assert written[-1, 0] > 1e-9
+    assert written[-1, 1] == written[-2, 1] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("name, points", [
+    ("Vx", [(0.0, 0.0), (1e-12, 0.7)]),
+    ("Bx", []),
+    ("Bx", [(0.0, 0.0), (2e-12, 0.7), (2e-12, 0.0)]),
+    ("Bx", [(0.0, 0.0), (3e-12, 0.7), (2e-12, 0.0)]),
+])
+def test_behavioural_text_rejects_bad_sources(name, points):
+    with pytest.raises(ExtractError):
+        extract.behavioural_text(name, "a", "0", points, 1e-9)
+
+
+def test_behavioural_source_follows_the_pwl_without_breakpoints(tmp_path):
+    """The B source gives the V source's wave, stays flat after its last
+    point, and leaves the time points to the step limit."""
+    from fesduplex import ngspice
+    points = extract.pwl([0, 1, 0, 0, 1], 100e-12, 0.0, 0.7)
+    deck = ("sources\n" + extract.pwl_text("Vv", "v", "0", points)
+            + extract.behavioural_text("Bb", "b", "0", points, 300e-12)
+            + "Rv v 0 1k\nRb b 0 1k\n.tran 0.1p 600p 0 2p\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n"
+            "wrdata sources.txt v(v) v(b)\nquit\n.endc\n.end\n")
+    ngspice.run(deck, tmp_path, name="sources")
+    wave = ngspice.read_wrdata(tmp_path / "sources.txt", ["v(v)", "v(b)"])
+    time = wave["time"]
+    assert wave["v(b)"] == pytest.approx(np.interp(time, *np.array(points).T), abs=1e-6)
+    assert wave["v(b)"][time > 450e-12] == pytest.approx(0.7, abs=1e-6)
+
+    # Alone in the deck, the V source's corners are the only breakpoints
+    corners = np.array(points)[1:, 0]
+    hit = [np.min(np.abs(time - corner)) < 1e-16 for corner in corners]
+    assert all(hit)
+    bare = ("bare\n" + extract.behavioural_text("Bb", "b", "0", points, 300e-12)
+            + "Rb b 0 1k\n.tran 0.1p 600p 0 2p\n"
+            ".control\nset wr_singlescale\nrun\nwrdata bare.txt v(b)\nquit\n.endc\n.end\n")
+    ngspice.run(bare, tmp_path, name="bare")
+    alone = np.loadtxt(tmp_path / "bare.txt", usecols=[0])
+    assert len(alone) < len(time) - 2 * len(corners)
+
+
 def test_code_nets_put_bit_zero_first():
     assert extract.code_nets(6, 4) == ["0", "vdd", "vdd", "0"]
     with pytest.raises(ExtractError):

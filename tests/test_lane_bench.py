@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -283,6 +284,70 @@ def test_echo_deck_streams_start_at_the_head_of_the_period():
 
 def test_positions_wrap_at_the_period():
     assert lane.positions((125, 4)) == [125, 126, 0, 1]
+
+
+def deck_sources(text):
+    """Name to (kind, PWL points) of every pwl source in a deck text."""
+    found = {}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or "pwl(" not in line:
+            continue
+        body = line.split("pwl(", 1)[1].rsplit(")", 1)[0].replace("time,", "").replace(",", " ")
+        values = np.array([float(value) for value in body.split()])
+        found[words[0]] = (line[0], values.reshape(-1, 2))
+    return found
+
+
+def first_crossing(points, level):
+    for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
+        if v0 < level < v1:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError("no rising crossing")
+
+
+def test_deck_sources_keep_breakpoints_only_on_the_far_data():
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}
+    plan = lane.plans(offset=lane.far_offset(0.6875))[1]
+    text, saves = lane.deck(env, plan, lane.CODES, {"xlane.xrx.vbn": 0.4})
+    sources = deck_sources(text)
+    assert sorted(name for name, (kind, _) in sources.items() if kind == "V") == ["Vdd", "Vfar", "Vmid"]
+    assert {name for name, _ in lane.TX_SOURCES} <= set(sources)
+    assert not re.search(r"^V\S* .*pulse\(", text, flags=re.MULTILINE)
+
+    # Every B source holds its last level past the stop time
+    for name, (kind, points) in sources.items():
+        if kind == "B":
+            assert points[-1, 0] > plan["tstop"] and points[-1, 1] == points[-2, 1], name
+
+    # Clock phases: p90 one UI after p0, the forwarded clock a quarter period after the far data
+    p0, p90 = (first_crossing(sources[name][1], 0.35) for name in ("Bp0", "Bp90"))
+    assert p90 - p0 == pytest.approx(UI, abs=1e-16) and p0 == pytest.approx(lane.T0, abs=1e-16)
+    assert first_crossing(sources["Bfckp"][1], 0.35) == pytest.approx(plan["far_start"] + UI / 2, abs=1e-16)
+    assert first_crossing(sources["Bfckn"][1], 0.35) == pytest.approx(plan["far_start"] + 1.5 * UI, abs=1e-16)
+
+    # Only the written vectors are kept
+    save = next(line for line in text.splitlines() if line.startswith(".save "))
+    assert save.split()[1:] == saves
+    assert f"run\nrusage traniter tranpoints\nwrdata lane.txt {' '.join(saves)}" in text
+
+
+LOG = """Transient iterations = 17321
+Circuit Equations = 8721
+Transient timepoints = 4319
+Transient iterations for the last time point = 0
+"""
+
+
+def test_solver_counts_read_the_rusage_lines():
+    assert lane.solver_counts(LOG) == {"iterations": 17321, "time_points": 4319}
+
+
+@pytest.mark.parametrize("log", [LOG.replace("Transient timepoints = 4319", ""),
+                                 LOG.replace("= 17321", "= many"), ""])
+def test_solver_counts_fail_without_their_lines(log):
+    with pytest.raises(lane.BenchError, match="solver counts"):
+        lane.solver_counts(log)
 
 
 def test_decks_take_equal_time():

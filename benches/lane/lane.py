@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from fesduplex import extract, measure, ngspice  # noqa: E402
 from fesduplex.extract import RAMP, T0, UI, WORD_LAUNCH, ExtractError  # noqa: E402
-from fesduplex.extract import clock, code_nets, crossings, pulse, pwl, pwl_text  # noqa: E402
+from fesduplex.extract import behavioural_clock, behavioural_text, clock_points  # noqa: E402
+from fesduplex.extract import code_nets, crossings, pwl, pwl_text  # noqa: E402
 
 # ============================================================================
 # Fixed codes
@@ -133,9 +134,9 @@ def lane_instance(ports, codes, widths):
 
 # The TX pins that the bench drives from its own sources. The forwarded
 # clock's sources are the far end's and are left out of the energy.
-TX_SOURCES = ([(f"Vd{index}", f"d{index}_s") for index in range(8)]
-              + [("Vck2", "ck2_s"), ("Vck2b", "ck2b_s")]
-              + [(f"V{phase}", f"{phase}_s") for phase in ("p0", "p90", "p180", "p270")])
+TX_SOURCES = ([(f"Bd{index}", f"d{index}_s") for index in range(8)]
+              + [("Bck2", "ck2_s"), ("Bck2b", "ck2b_s")]
+              + [(f"B{phase}", f"{phase}_s") for phase in ("p0", "p90", "p180", "p270")])
 
 # The deck's word w changes WORD_LAUNCH after ck2 rises and is captured on
 # the next ck2 edge, one word later than extract.tx_slot counts, so our bit
@@ -282,18 +283,25 @@ def deck(env, plan, codes, start, ports=None):
     text.append(f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})\nVmid vmid 0 pwl(0 0 {RAMP:.3e} {vmid})\n"
                 "Iref vdd iref 20u\n")
 
+    # Bench sources other than the far data are B sources of time, which set
+    # no breakpoints (extract.behavioural_text). The far data keep theirs,
+    # because with none the slicer eye at tt came out 4.2 mV low. A second
+    # source with breakpoints is avoided, because corners of two sources a
+    # femtosecond apart cost a run of tiny steps at every edge.
+    end = plan["tstop"]
+
     # TX words, d0 first in time
     words = plan["own"].reshape(-1, 8)
     for lane_bit in range(8):
         points = pwl(words[:, lane_bit], T0 + WORD_LAUNCH, 0.0, vdd, step=8 * UI)
-        text.append(pwl_text(f"Vd{lane_bit}", f"d{lane_bit}_s", "0", points))
+        text.append(behavioural_text(f"Bd{lane_bit}", f"d{lane_bit}_s", "0", points, end))
         text.append(f"Rd{lane_bit} d{lane_bit}_s d{lane_bit} 50\n")
 
     # TX clocks
-    text.append(clock("Vck2", "ck2", 8 * UI, T0, vdd))
-    text.append(clock("Vck2b", "ck2b", 8 * UI, T0 + 4 * UI, vdd))
+    text.append(behavioural_clock("Bck2", "ck2", 8 * UI, T0, vdd, end))
+    text.append(behavioural_clock("Bck2b", "ck2b", 8 * UI, T0 + 4 * UI, vdd, end))
     for index, phase in enumerate(("p0", "p90", "p180", "p270")):
-        text.append(clock(f"V{phase}", phase, 4 * UI, T0 + index * UI, vdd))
+        text.append(behavioural_clock(f"B{phase}", phase, 4 * UI, T0 + index * UI, vdd, end))
 
     # Slice
     text.append(lane_instance(ports, codes, widths))
@@ -313,14 +321,14 @@ def deck(env, plan, codes, start, ports=None):
 
     # Forwarded clock, a quarter period after the far data
     clock_at = far_start + UI / 2
-    text.append(pulse("Vfckp", "farclkp", 2 * UI, clock_at, vdd))
-    text.append(pulse("Vfckn", "farclkn", 2 * UI, clock_at + UI, vdd))
+    for name, node, at in (("Bfckp", "farclkp", clock_at), ("Bfckn", "farclkn", clock_at + UI)):
+        text.append(behavioural_text(name, node, "0", clock_points(2 * UI, at, 0.0, vdd, end), end))
     text.append("Xfarclk farclkp farclkn farckp farckn 0 farend_clock\n")
 
     # Neighbours at both ends
     for name, bits in plan["neighbours"].items():
-        text.append(pwl_text(f"V{name}", f"{name}_src", "0",
-                             pwl(bits, far_start + NEIGHBOUR_SKEW, 0.0, vdd)))
+        text.append(behavioural_text(f"B{name}", f"{name}_src", "0",
+                                     pwl(bits, far_start + NEIGHBOUR_SKEW, 0.0, vdd), end))
         text.append(f"X{name}tx {name}_src {name} vmid 0 farend_tx\n")
 
     # Start state of the slow front-end nodes
@@ -333,9 +341,12 @@ def deck(env, plan, codes, start, ports=None):
              + [f"v(rxd{index})" for index in range(8)]
              + [f"v({node})" for _, node in TX_SOURCES]
              + [f"i({source.lower()})" for source, _ in TX_SOURCES])
+    # Keeping only the written vectors takes a deck from 470 to 790 MB down to 120 MB
+    text.append(".save " + " ".join(saves) + "\n")
     text.append(".options klu\n")
     text.append(f".tran 0.5p {plan['tstop']:.4e} 0 {MAX_STEP:.3e} uic\n")
-    text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n")
+    text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n"
+                "rusage traniter tranpoints\n")
     # quit keeps batch mode from running the transient a second time
     text.append("wrdata lane.txt " + " ".join(saves) + "\nquit\n.endc\n.end\n")
     return "".join(text), saves
@@ -590,9 +601,22 @@ def join(results, sub_gain, plan_list):
 # Run
 # ============================================================================
 
+def solver_counts(log):
+    """Newton iterations and time points of a transient, from its rusage lines.
+
+    Unlike CPU time, these do not move with the load on the machine."""
+    try:
+        found = ngspice.measures(log, ["Transient iterations", "Transient timepoints"])
+    except ngspice.SimulationError as error:
+        raise BenchError(f"the deck's log has no solver counts: {error}") from error
+    return {"iterations": int(found["Transient iterations"]),
+            "time_points": int(found["Transient timepoints"])}
+
+
 def run_deck(env, plan, codes, start, folder):
     text, saves = deck(env, plan, codes, start)
-    _, usage = ngspice.run_timed(text, folder, name="lane")
+    log, usage = ngspice.run_timed(text, folder, name="lane")
+    usage.update(solver_counts(log))
     wave = ngspice.read_wrdata(Path(folder) / "lane.txt", saves)
     return analyse(wave, plan, float(env["SIGNOFF_VDD"])), usage
 
@@ -653,11 +677,14 @@ def run_decks(env, codes, folder, workers=2, sub_gain=None, phase_ui=None, start
         figures += [(f"simulated_bits_{name}", simulated),
                     (f"cpu_s_{name}", usage["cpu_s"]),
                     (f"cpu_s_per_bit_{name}", usage["cpu_s"] / simulated),
-                    (f"memory_mb_{name}", usage["memory_mb"])]
+                    (f"memory_mb_{name}", usage["memory_mb"]),
+                    (f"iterations_{name}", usage["iterations"]),
+                    (f"time_points_{name}", usage["time_points"])]
     cpu += sum(usage["cpu_s"] for _, usage in done)
     simulated = sum(plan["tstop"] / UI for plan in plan_list)
+    iterations = sum(usage["iterations"] for _, usage in done)
     figures += [("cpu_s_lane", cpu), ("cpu_s_per_bit", cpu / simulated),
-                ("simulated_bits", simulated)]
+                ("iterations_per_bit", iterations / simulated), ("simulated_bits", simulated)]
     decks = [dict(plan, eye_bits=result["eye_bits"]) for plan, result in zip(plan_list, results)]
     return figures, decks
 
