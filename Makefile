@@ -277,7 +277,7 @@ regs:
 # 6_final.gds with the klayout module of PYTHON_EXE.
 
 FLOW_RUN   ?= build/flow
-FLOW_CORES ?= 2
+FLOW_CORES ?= 4
 PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: flow flow-rows flow-fault plot-layout
@@ -285,13 +285,13 @@ PYTHON_EXE ?= $(PYTHON)
 flow:
 	NUM_CORES=$(FLOW_CORES) flow/run_flow.sh $(FLOW_RUN)
 
-# The flow's rows and its planted SDC fault run outside CI (flow/flow.toml),
-# judged by signoff against the locked limits.
+# The flow bench sets its own four cores. signoff's --only picks checks, not
+# faults, so flow-fault plants every fault of the configuration.
 flow-rows:
-	NUM_CORES=$(FLOW_CORES) $(SIGNOFF) sim flow/flow.toml flow --out build/flow-rows
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow-rows
 
 flow-fault:
-	NUM_CORES=$(FLOW_CORES) $(SIGNOFF) run flow/flow.toml --only faults
+	$(SIGNOFF) run $(CONFIG) --only faults
 
 plot-layout:
 	$(PYTHON_EXE) tools/plot_layout.py $(FLOW_RUN) --out $(PLOTS)/routed_controller.png
@@ -313,8 +313,12 @@ bringup: deps
 # Tests and sign-off
 # ============================================================================
 
+# One worker a core, and every test of a file on the same worker, so a
+# module's fixtures (the bring-up build) run once.
+TEST_WORKERS ?= auto
+
 test: deps build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

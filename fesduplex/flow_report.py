@@ -15,8 +15,11 @@ CORNERS = ("slow", "fast")
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 
 ROUTE_METRIC = "detailedroute__route__drc_errors"
-CELL_METRIC = "finish__design__instance__count__stdcell"
-AREA_METRIC = "finish__design__die__area"
+
+# From this estimate to the routed layout the slow corner's setup slack
+# moved by 19 to 55 ps in the flow's runs, so an estimate below -0.2 ns is
+# taken as hopeless.
+ESTIMATE_STOP_NS = -0.2
 
 
 class FlowReportError(Exception):
@@ -80,11 +83,16 @@ def _worst_slack(lines, section):
     return _number(match.group(2), f"{section} slack")
 
 
-def parse_timing(text, corner):
+def _only_line(text, key, wanted, what):
+    named = re.findall(rf"^{key} (\S+)\s*$", text, re.MULTILINE)
+    if named != [wanted]:
+        raise FlowReportError(f"report is not of the {wanted} {what} alone ({key} lines {named})")
+
+
+def parse_timing(text, corner, stage="route"):
     """Worst setup and hold slack in ns from one corner's timing report."""
-    named = re.findall(r"^corner (\S+)\s*$", text, re.MULTILINE)
-    if named != [corner]:
-        raise FlowReportError(f"report is not of the {corner} corner alone (corner lines {named})")
+    _only_line(text, "corner", corner, "corner")
+    _only_line(text, "stage", stage, "stage")
     unit = time_unit_ns(text)
     sections = _sections(text)
     slacks = {}
@@ -93,6 +101,32 @@ def parse_timing(text, corner):
             raise FlowReportError(f"{corner} report has no {section} section")
         slacks[section] = _worst_slack(sections[section], section) * unit
     return slacks
+
+
+def parse_size(text):
+    """Cell count and areas in um2 from the size section of a timing report."""
+    sections = _sections(text)
+    if "size" not in sections:
+        raise FlowReportError("report has no size section")
+    size = {}
+    for line in sections["size"]:
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(cells|cell_area_um2|die_area_um2) (\S+)", line.strip())
+        if not match:
+            raise FlowReportError(f"size section: line not understood: {line.strip()!r}")
+        if match.group(1) in size:
+            raise FlowReportError(f"size section gives {match.group(1)} twice")
+        size[match.group(1)] = _number(match.group(2), match.group(1))
+    for name in ("cells", "cell_area_um2", "die_area_um2"):
+        if name not in size:
+            raise FlowReportError(f"size section has no {name}")
+        if size[name] <= 0:
+            raise FlowReportError(f"size section: {name} is not positive: {size[name]}")
+    if size["cells"] != int(size["cells"]):
+        raise FlowReportError(f"size section: cells is not a count: {size['cells']}")
+    size["cells"] = int(size["cells"])
+    return size
 
 
 # ============================================================================
@@ -126,34 +160,58 @@ def route_violations(path):
 # Figures of a run folder
 # ============================================================================
 
+def _report(run, name):
+    report = Path(run) / name
+    if not report.is_file():
+        raise FlowReportError(f"no timing report {report}")
+    return report.read_text()
+
+
 def figures(run):
     run = Path(run)
     logs = run / "logs" / DESIGN
     result = {"route_violations": route_violations(logs / "5_2_route.json")}
     for corner in CORNERS:
-        report = run / f"timing_{corner}.rpt"
-        if not report.is_file():
-            raise FlowReportError(f"no timing report {report}")
-        slacks = parse_timing(report.read_text(), corner)
+        slacks = parse_timing(_report(run, f"timing_{corner}.rpt"), corner)
         result[f"setup_slack_{corner}_ns"] = slacks["setup"]
         result[f"hold_slack_{corner}_ns"] = slacks["hold"]
-    result["cell_count"] = int(read_metric(logs / "6_report.json", CELL_METRIC))
-    result["die_area_um2"] = read_metric(logs / "6_report.json", AREA_METRIC)
+    size = parse_size(_report(run, "timing_slow.rpt"))
+    result["cell_count"] = size["cells"]
+    result["cell_area_um2"] = size["cell_area_um2"]
+    result["die_area_um2"] = size["die_area_um2"]
     return result
+
+
+def estimate(run):
+    """Slow setup slack on the global routes, and the slow figure when it stops the run."""
+    slacks = parse_timing(_report(run, "estimate_slow.rpt"), "slow", stage="global_route")
+    result = {"global_route_setup_slack_slow_ns": slacks["setup"]}
+    if slacks["setup"] < ESTIMATE_STOP_NS:
+        result["setup_slack_slow_ns"] = slacks["setup"]
+    return result
+
+
+def _print(values):
+    for name, value in values.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4f}"
+        print(f"{name} = {text}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a routed lane controller run")
     parser.add_argument("run", help="run folder of flow/run_flow.sh")
+    parser.add_argument("--estimate", action="store_true",
+                        help="slow setup slack on the global routes, before detailed routing")
     arguments = parser.parse_args(argv)
     try:
-        values = figures(arguments.run)
+        values = estimate(arguments.run) if arguments.estimate else figures(arguments.run)
     except FlowReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        text = str(value) if isinstance(value, int) else f"{value:.4f}"
-        print(f"{name} = {text}")
+    _print(values)
+    if "setup_slack_slow_ns" in values and arguments.estimate:
+        print(f"setup_slack_slow_ns is the global-route estimate, below the stop at "
+              f"{ESTIMATE_STOP_NS:.3f} ns, so the run ends before detailed routing")
     return 0
 
 

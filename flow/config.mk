@@ -19,6 +19,11 @@ export VERILOG_FILES = $(LANE_ROOT)/rtl/lane_pkg.sv \
                          word_fifo.sv word_aligner.sv train_seq.sv)
 export SYNTH_HDL_FRONTEND = slang
 
+# Adders and compares are left to ABC. The kit's map builds them as ripple
+# chains of HAxp5 and FAx1 cells, which left the FIFO's full compare with
+# +2 ps of routed setup slack at the slow corner, against +27 ps with ABC's.
+export ADDER_MAP_FILE =
+
 export SDC_FILE = $(LANE_ROOT)/flow/constraint.sdc
 export LANE_SDC = $(SDC_FILE)
 
@@ -37,12 +42,17 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 
-# At 50% and a density of 0.65 the detailed router left 3102 violations
-# after its first pass and took over 10 min a pass on two cores.
-export CORE_UTILIZATION  = 35
+# Global routing used 11 % of its capacity at 35 % utilisation and 14 % at
+# 50 %, so the core is sized for pin access rather than tracks. A site of
+# padding either side of each cell cut pin access from about 90 s to 15 s
+# in global and in detailed routing.
+export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.45
+export PLACE_DENSITY     = 0.65
+
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ----------------------------------------------------------------------------
 # Timing repair
@@ -59,9 +69,19 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LANE_ROOT)/flow/post_cts.tcl
 
 # Setup repair works on the worst 5% of failing endpoints and stops after
-# 100 passes. With all of them and no bound, it ran 940 passes after the
-# tree without moving the worst slack.
+# 100 passes, in the floorplan, after the tree and after global routing.
+# With all of them and no bound, it ran 940 passes after the tree without
+# moving the worst slack.
 export TNS_END_PERCENT       = 5
 export LANE_SETUP_PASSES     = 100
+export PRE_FLOORPLAN_TCL     = $(LANE_ROOT)/flow/repair.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(LANE_ROOT)/flow/repair.tcl
 export SKIP_LAST_GASP        = 1
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+# Each stage's report_metrics costs about 30 s. The figures come from the
+# corner timing and the final database instead.
+export SKIP_REPORT_METRICS = 1

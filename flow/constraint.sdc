@@ -109,6 +109,14 @@ set_false_path -hold                                -from $write_pointer -to $wr
 set_max_delay -ignore_clock_latency $receive_period -from $read_pointer  -to $read_first
 set_false_path -hold                                -from $read_pointer  -to $read_first
 
+# The overflow flag is held for two words in rclk, so the read side's
+# synchroniser needs it within one word period.
+set overflow_flag  [get_cells {crossing.overflow_seen*}]
+set overflow_first [get_cells {crossing.overflow_sync.meta*}]
+
+set_max_delay -ignore_clock_latency $word_period -from $overflow_flag -to $overflow_first
+set_false_path -hold                             -from $overflow_flag -to $overflow_first
+
 # A word is read two wclk edges or more after its write pointer moves, so
 # its storage needs only one destination period to reach read_word.
 set storage   [get_cells {crossing.storage*}]
