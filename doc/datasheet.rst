@@ -190,8 +190,11 @@ selects the lane. The map is written once in SystemRDL
 (``rtl/lane_regs.rdl``), and ``make regs`` writes ``bringup/lane_regs.h``
 from it with peakrdl-cheader. The register block is written by hand, and
 ``tests/test_registers.py`` checks every address, width and reset value
-against the SystemRDL. A write overrides a trained code. The registers of
-one lane are below.
+against the SystemRDL. A write overrides a trained code. The receive FIFO
+sets status.overflow when a word is written while it is full and
+status.underflow when it is read while empty. Both bits stay set until
+software writes 1 to them, and a flag wins over a clear in the same cycle.
+The registers of one lane are below.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +207,8 @@ one lane are below.
      - start (pulse), leader, quiet, prbs, recentre (pulse) (0)
    * - 0x02
      - status
-     - state[3:0], fail[11:4] (read only)
+     - state[3:0], fail[11:4] (read only), overflow[12], underflow[13]
+       (sticky, write 1 to clear) (0)
    * - 0x04
      - seg
      - seg[7:0] (0xFF)
@@ -228,7 +232,8 @@ one lane are below.
      - own data to its echo, bits modulo 127 (read only)
    * - 0x14
      - scale
-     - timeout[3:0] (4), window[7:4] (4)
+     - timeout[3:0] (4), window[7:4] (4), step 7's time-out also scaled by
+       the window
    * - 0x16
      - guard
      - odd slicer's threshold above its toggle point in the echo trim
@@ -252,11 +257,54 @@ the step it is ready for on sb_out[3:0] and reads the far end's on
 sb_in[3:0] through a two-flop synchroniser. ctrl.leader orders the two echo
 slots, so the leader trims while the follower is quiet and then the roles
 swap. An end that sees the far end at step 0 or 1 while it is past step 1
-returns to step 1, so a reset of either end restarts both. The steps are
-given in the table below. Each step's time-out is its base times
-2^scale.timeout words (16 at reset), and a step that fails writes
-status.fail as its step number in the upper four bits and the cause in the
-lower four (1 time-out, 2 range, 3 guard, 4 check), then waits in state 15.
+returns to step 1, so a reset of either end restarts both. Each step's time-out is its base times
+2^scale.timeout words (16 at reset), and step 7's is also multiplied by
+2^scale.window. A step that fails writes status.fail as its step number in
+the upper four bits and the cause in the lower four, then waits in state 15
+and shows 15 on sb_out (14 for a role error). The causes are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Cause
+     - Name
+     - Set when
+   * - 1
+     - time-out
+     - the step's time-out ran out
+   * - 2
+     - range
+     - a scan reached the end of its code range without its edge
+   * - 3
+     - guard
+     - the odd slicer's guard tripped in the echo trim
+   * - 4
+     - check
+     - the kept eye failed its check at the centre
+   * - 5
+     - role
+     - two leaders meet in the first echo slot (step 3), or two followers
+       both wait in the quiet slot (step 5)
+   * - 6
+     - far end failed
+     - the far end shows 15 (or 14) on the sideband after both ends met
+   * - 7
+     - replica too weak
+     - the echo trim holds rep at 63
+   * - 8
+     - replica too strong
+     - the echo trim holds rep at 0
+   * - 9
+     - FIFO overflow
+     - the receive FIFO was written while full in a training step
+   * - 10
+     - FIFO ran dry
+     - the receive FIFO was read while empty in a training step
+
+In mission mode a FIFO flag only sets its status bit. The steps are given in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -296,9 +344,10 @@ lower four (1 time-out, 2 range, 3 guard, 4 check), then waits in state 15.
      - 512
    * - 7
      - Peaking search
-     - the eye scanned with vos at each pk code, the tallest error-free eye
-       kept
-     - 8192
+     - the eye scanned with vos at each pk code, then every code within two
+       vos steps of the tallest scanned eight times more and ranked on the
+       sum, the lower code kept on a tie
+     - 1024 a word of the scan window
    * - 8
      - Re-centre
      - dly and vos re-centred at the kept pk
@@ -1704,28 +1753,80 @@ the previous and current words at the offset that the marker word showed.
 
 The logic bench (bench logic, ``python3 tb/logic_bench.py``) runs cocotb on
 Icarus with two lane controllers, ours and the far end's, joined by their
-sidebands and by the model's lane view. It checks by count that each loop
-lands where the model says (vos at the toggle point, dly at the echo eye's
-centre and at an eye centre, rep within one step of the least echo, pk at
-the model's tallest eye), that two ends started 0, 500 and 5000 words apart
-never trim on a live signal, that a non-repeating word pattern arrives as
-sent at each of the 16 offsets, that a reset of either end in training
-restarts both, that a clock offset moved by 24 ps in mission mode is
-re-centred by the timer and by the command to the model's eye centre with
-the other codes kept, that a re-centre without a far end fails with 0xC2,
-that a reset of the far end in a re-centre retrains both, and that a replica too weak for any rep code, a dead far
-end and a dly range that holds no whole eye end in their failure codes
-before their time-outs. The reset test
-starts every input at X and counts output bits that are X or Z after reset.
-A case whose pk search lands on a code that the model gives about a third of
-the time, where two eyes differ by less than one vos step, is reported as a
-listed miss and does not count as a failure. In the sign-off run on a clean
-clone of commit 9b222a5, on the pipelined sequencer, the logic bench gave
-3 failures and 2 listed misses, and the reset test 0 unknown outputs. The three failures are
-pk 6 against the model's 7, where the two codes' measured eyes tie and the
-lower code is kept (failure 5.17). Before the pipelining, in the sign-off
-run on 40de8eb, it gave 0 failures and the same 2 listed misses (pk 14
-against the model's 15 at both ends of eye_growing_with_pk).
+sidebands and by the model's lane view. The model is stepped once a word,
+for both tclk cycles of that word. Every case starts at a wclk edge from a
+quiet wire, so a case gives the same result alone as in the whole bench.
+The cases run in two Icarus processes at once, each with its own build and
+folder, and the loop and word-offset cases share the first, because the
+case ``word_offsets_all_sixteen`` reads the offsets that they found.
+
+The cases check by count that vos, dly and rep land where the model says,
+that two ends started 0, 500 and 5000 words apart never trim on a live
+signal, that a non-repeating word pattern arrives as sent at each of the 16
+offsets, that a reset of either end in training or in a re-centre restarts
+both, and that a clock offset moved by 24 ps in mission mode is re-centred
+by the timer and by the command to the model's eye centre with the other
+codes kept. Each failure case must end in its code before its step's
+time-out: a replica too weak (0x47) or too strong (0x48), two leaders
+(0x35 at both ends), two followers (0x55), a far end that fails in its own
+trim (0x56 at ours), a dead far end and a dly range that holds no whole eye
+(0x62), a re-centre without a far end (0xC2), and our rclk run fast or
+stopped in step 2 (0x29 and 0x2A, with the sticky status bit set and then
+cleared by a write of 1).
+
+Each peaking decision is judged by the three checks below. The eyes of
+neighbouring pk codes differ by about one vos step, so a check that the
+kept code equals the model's most frequent choice would pass only with that
+code's share of the model's searches. That comparison is printed as a
+listed line and does not count as a failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Check
+     - Passes when
+   * - Decision
+     - the kept pk follows the sequencer's rule applied to the figures the
+       sequencer itself measured, read from its registers at every phase
+       change
+   * - Measurement
+     - no more of the search's eyes lie outside the model's 1 to 99 % range
+       of the same scan (same pk, dly and start points, 4000 plays from a
+       fixed seed) than the model's own plays of those eyes leave outside
+       in 99.9 % of plays; every eye outside its range is named
+   * - Outcome
+     - the kept code's noise-free worst-case eye lies within one vos step of
+       the tallest (for a code judged at the side phases, the sum of the
+       eyes at both)
+
+A correct search leaves about 0.3 % of its eyes outside their 1 to 99 %
+ranges, because the heights are whole vos steps, and the bench measures
+about 600 eyes, so a rule that failed on any one eye would fail about two
+checks a run. The measurement check therefore counts them.
+
+The reset test drives the bus controls and the sideband idle after reset
+and leaves only data unknown. Icarus counts output bits that are X or Z.
+Verilator runs the same test from random initial state (--x-initial
+unique, --x-assign unique) at six fixed seeds and counts output bits that
+differ between seeds. unknown_outputs is the sum of the two. With the
+asynchronous reset on control state, valid bits, pointers, counters and
+output registers only, a generic Yosys synthesis of ``lane_ctrl`` holds
+454 flops with an asynchronous reset of 1,995 (commit 3dbd972), against
+1,581 before the change.
+
+On commit 8790325 (logic bench run by hand on this machine, with the flow
+and lane work running beside it) the bench gave 0 failures, 2 listed misses
+and 0 unknown outputs (0 in Icarus, 0 bits that differ between Verilator
+seeds) in 392 checks of 36 cases, in 562 s of wall time and 939 CPU s. A
+single-process Icarus run of the same cases gave the same 392 checks, pass
+and detail alike, in 761 s. The listed misses are ``eye_growing_with_pk``
+far (pk 14 kept, the model's single-pass search keeps 15 most often) and
+``near_reset_in_phase_scan`` near (pk 7 kept, the model keeps 6 most
+often), and both pass their decision, measurement and outcome checks.
+With the echo-sign fault applied to a copy, the whole bench gave 126
+failures (commit 3dbd972), every training failing in step 4 with the
+replica too weak or too strong and the far end then with cause 6.
 
 10.2 Flow
 ---------

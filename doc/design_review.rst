@@ -254,3 +254,166 @@ given with what holds for the design as built.
        eyes inside it, and checks that step 6 ends in its failure code (0x62)
        before its time-out. ``make bench-clock`` measures range and step at
        every corner.
+
+3. Findings on the first lane
+=============================
+
+The first lane was read again from its netlists, its sign-off figures and
+its waveforms, and the plan was fixed. The findings are given below, each
+with the work that covers it. Three packages of work follow from them: the
+sign-off in CI (findings 26, 27 and 30), the receive timing (rx_deser,
+rx_clkdiv, rx_clkdly, rx_fwdclk and the model's sampling instants) and the
+replica timing and bias (tx_replica's rsk, rx_bias, operating points, the
+lane's figures and the model's inputs). Findings 31 to 35 belong to the
+20 Gb/s mode. A row marked not run yet has no run or test behind it, and
+its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - rx_deser's even retimer takes its two clock phases from cks and cksb,
+       so cks's duty error opens and closes its latches apart. At wire = 2
+       the lane makes 23 errors in 127 bits at ss_hot.
+     - high
+     - Every flop and latch takes true and complement from one net, and the
+       even stream is retimed in a latch open while cksb is high.
+     - Receive-timing work: deserialiser deck at every corner at wire = 1
+       and 2, 10 mV and 250 mV, with retimer margins, and ``make wire2``.
+       Not run yet (rows wire_load_study and deser_margins).
+   * - 20
+     - A change of dly from 15 to 16 drops a cks edge at tt and ss_hot, so
+       the divider slips and even and odd swap.
+     - high
+     - The code is retimed into the cks domain, and a coarse tap moves only
+       on the bus of zero weight.
+     - Receive-timing work: clock deck across every coarse boundary in both
+       directions at every corner, lost_edges. Not run yet (row
+       dly_code_change).
+   * - 21
+     - Nothing trims the replica's timing, which is 1.5 to 3.4 ps early in
+       the lane and 4.0 ps at wire = 2.
+     - high
+     - rsk, ±6.5 ps at 0.25 ps steps, and its training loop.
+     - Replica work: replica_skew_ps after trim at every corner and at
+       wire = 2, and the mismatch loop. Not run yet (row
+       replica_skew_mismatch).
+   * - 22
+     - The duty corrector leaves the delay line's duty error outside its
+       loop, and its preamplifier gives 7.0 ps at 3σ against 2.5 ps.
+     - high
+     - The corrector senses cks and cksb after the delay line, and its
+       preamplifier is sized for the 3σ budget.
+     - Receive-timing work: ``make mismatch-timing`` at tt, ss_hot and
+       ss_cold. Not run yet (rows fwdclk_duty_mismatch and cks_spacing).
+   * - 23
+     - The amplifier's gain falls as kr squared, to 4.4 dB at xs_hot_klo.
+     - medium
+     - rx_bias makes its current as a voltage over a resistor of R_L's kind,
+       with its own leg for the clock input stage.
+     - Replica work: ``make crossed``, amplifier at every crossed corner
+       and code. Not run yet (row crossed_amp_gain).
+   * - 24
+     - rx_fwdclk's converter is single-ended and ratioed, and its start-up
+       was never shown from power-up.
+     - medium
+     - A differential CML-to-CMOS converter with keepers only at full CMOS
+       levels.
+     - Receive-timing work: start-up deck from power-up over four clock
+       phases and five seeds at the nine corners. Not run yet.
+   * - 25
+     - With a trim bit or segment off, stack nodes of tx_replica and
+       tx_driver sit between two off devices, so the slice has no
+       operating point.
+     - medium
+     - Enables are folded into the pre-drivers' forcing inputs.
+     - Replica work: an operating point of every block at every corner, rl
+       without a fallback note. Not run yet.
+   * - 26
+     - The logic bench's peaking check is a draw that fails two or three
+       of about 24 checks a run.
+     - high
+     - The sequencer measures every code within two vos steps of the
+       tallest again over several scans and keeps the lower code on a tie.
+       The bench checks the decision, the measurement and the outcome.
+     - Logic bench with every earlier case and seed: 0 failures, the old
+       comparison as listed lines (datasheet, section 10.1, commit
+       8790325). The echo-sign fault on a copy: 126 failures.
+   * - 27
+     - The reset test leaves the bus controls and the sideband at X, so an
+       unreset register behind them is never reached.
+     - medium
+     - Bus controls and sideband are driven after reset, and a Verilator
+       run with randomised initial state compares outputs over seeds.
+     - Logic bench's reset test in Icarus and in Verilator at six seeds:
+       0 unknown outputs, 0 bits that differ between seeds (datasheet,
+       section 10.1, commit 8790325).
+   * - 28
+     - The model leaves out the cksb spacing and duty error, types in the
+       offset's σ away from tt and the far lanes' coupling, cuts the echo
+       pulses at 9 UI, and compares eyes at their own best phase.
+     - medium
+     - Each slicer at its own instant, the offset loop at every corner, echo
+       pulses to 40 UI, extracted coupling, comparison at the trained
+       instant.
+     - Receive-timing work (the sampling instants) and replica work (the
+       other inputs): model bench at every corner, model_agreement at the
+       trained instant. Not run yet.
+   * - 29
+     - Echo over 40 of 127 positions, rx_d and rclk unloaded, the clock's
+       launch left out of the energy, and one sampling phase only.
+     - medium
+     - Echo over every position, a flop's input on each rx_d and rclk, the
+       launch in the energy, and a run at the phase worst for our own eye.
+     - Replica work: the lane bench's figures and a make target for the
+       second phase. Not run yet (row echo_window).
+   * - 30
+     - The flow runs outside CI, so five locked rows and the planted SDC
+       fault never run there.
+     - high
+     - A routed run in 15 minutes or less on four cores, and a planted SDC
+       that stops after global routing on a hopeless slack.
+     - RUN30
+   * - 31
+     - Step 6a of the 20 Gb/s mode could never finish, because qsk cannot
+       reach an eye edge from the centre.
+     - high
+     - Step 6a parks dly at ci's edges and matches error counts with qsk.
+     - 20 Gb/s mode: logic bench case with a spacing error on each phase.
+       Not built yet.
+   * - 32
+     - The far pad's reflection would steer the replica timing loop at the
+       echo eye's centre.
+     - high
+     - The rsk loop samples on our own crossing and steers only on edges
+       after two equal bits.
+     - Replica work: logic bench case with skew and reflection in the
+       model, and the lane's skew after trim. Not run yet.
+   * - 33
+     - Four 48-fin slicers would take the amplifier under its bandwidth
+       rows in both modes.
+     - high
+     - A buffer per pair of slicers or a split second stage keeps today's
+       load.
+     - 20 Gb/s mode: the amplifier rows of both modes with four slicers.
+       Not built yet.
+   * - 34
+     - The clock path would not carry 10 GHz at ss_hot (30.5 ps edge).
+     - high
+     - rx_clkdly's output stages and the cks drivers give 15 ps edges at
+       ss_hot at wire = 2.
+     - 20 Gb/s mode: clock deck at 10 GHz at every corner and at wire = 2.
+       Not built yet.
+   * - 35
+     - The controller's slow-corner slacks go negative at the 20 Gb/s
+       clocks.
+     - high
+     - A registered Gray compare, a retimed tclk path and two-cycle
+       sequencer paths, with the constraint changed only once it closes.
+     - 20 Gb/s mode: the flow rows at the 20 Gb/s clocks. Not built yet.

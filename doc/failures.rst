@@ -534,6 +534,34 @@ transient now takes 10 ps steps over 2 ns. The four corners take 13 s
 together, the figure at ss_cold moves by 0.004 dB against a 5 ns run, and
 the planted fault gives 2.0 to 2.8 dB at every corner.
 
+4.8 Breakpoints of skewed bench sources
+---------------------------------------
+
+Every corner of a PWL or pulse source is a breakpoint, and after each one
+ngspice steps a tenth of the gap to the next. The lane decks' bench sources
+are skewed against each other, which gave 50 to 54 time points a UI at tt
+against the 31 of the 2 ps step limit. At ss_cold's phase the forwarded
+clock's two pulses, whose delays were written to six digits, had corners
+1 fs apart, and the neighbours' corners fell 0.19 ps from the TX clocks', so
+every edge began a run of steps from 0.02 fs (8,800 steps under 0.1 ps and
+6.45 CPU s a simulated bit). Every bench source but the far end's data is
+now a B source of time with the same edges behind the same 50 Ω, which
+sets no breakpoints. Newton iterations a simulated bit fell from 188.5 to
+137.3 at tt and from 256.1 to 136.0 at ss_cold.
+
+4.9 Eye height on the slicers' kickback
+---------------------------------------
+
+With every bench source a B source the tt eye came out 4.2 mV low, and with
+a 3 or 4 ps step limit 5.5 to 6.2 mV low, while ss_cold moved by 1.2 mV. At
+tt the eye's limiting point lies on the slicers' kickback, which lifts the
+slicer input (outp − outn) by about 20 mV for a few picoseconds, and how
+deep it comes out depends on where the time points fall. The far end's data keep their
+breakpoints, which leaves the eye 1.2 mV low at tt and 0.6 mV high at
+ss_cold. A 1.5 ps limit or trtol = 2 holds it within 0.4 mV but costs 24 to
+56 % more iterations, so at the 2 ps step the tt eye carries about 4 mV of
+numerical uncertainty.
+
 5. Logic
 ========
 
@@ -632,7 +660,7 @@ the synthetic lane's centre so that the first eye starts at dly 14 or above
 at both offsets, and the check stays against the model's eye_centre_dly.
 
 5.12 Training sequencer too slow for 1 GHz
------------------------------------------
+------------------------------------------
 
 Timed after synthesis at the slow corner (SS, 0.63 V, 100 °C), the lane
 controller missed wclk by 1.78 ns, from ``sequencer.centre_even`` to
@@ -709,6 +737,83 @@ The first pipelined PRBS checker kept the raw line bits in its history and
 differed from the old one on bit 6 for one word after each polarity change.
 A random comparison of the two (418 mismatches) found it, and the mended
 checker gave none over 200,000 cycles.
+
+5.19 Reset test with unknown controls
+-------------------------------------
+
+The reset test left we, re, sb_in and rx_d at X for the whole run, and
+Icarus takes an ``if`` on X as false, so a register without a reset behind
+them was never reached. The test now drives the controls and the sideband
+idle after reset and leaves only data unknown, and a Verilator run over six
+seeds of random initial state counts output bits that depend on the seed.
+With the reset taken off rx_word in a scratch copy, Icarus counted 256
+unknown bits and every seed gave another output vector.
+
+5.20 Asynchronous reset on data
+-------------------------------
+
+Every register of the controller had an asynchronous reset, and ASAP7's only
+such flop has a set pin that needs its own TIEHI (1,584 of the 12,519 routed
+cells). Data pipelines, sums, registered figures and loaded codes are now
+plain flops, which takes a generic synthesis from 1,581 to 432 flops with a
+reset. The bench then read the sequencer's pk figure before step 7 wrote
+it, got X in Icarus and crashed the case, so it now reads the search from
+the sequencer's registers at each phase change.
+
+5.21 Peaking search resolved by scans again
+-------------------------------------------
+
+One scan a code cannot rank eyes about one vos step apart. Codes within two
+steps of the tallest are now scanned again and ranked on the sum. With four
+scans, ``far_reset_in_peaking_search`` far tied pk 6 and 7 at 216 and the
+lower code missed the outcome check by 1.09 steps, so the count is eight.
+At some PRBS7 alignments the eyes that the pattern allows are equal for two
+codes while their worst-case eyes differ by 2.1 steps, so no number of
+scans makes the outcome certain there (the model gives one decision of the
+bench a 14 to 26 % chance of an outcome miss).
+
+5.22 Measurement check over many eyes
+-------------------------------------
+
+About 0.3 % of a correct search's eyes fall outside the model's 1 to 99 %
+range for their scan, and the bench measures about 600 eyes, so a rule on
+each eye failed about twice a run. A decision now fails when more of its
+eyes lie outside than the model's own plays of the same eyes leave outside
+in 99.9 % of plays, and every eye outside is named.
+
+5.23 Word limit of the training runner
+--------------------------------------
+
+The scans again made a training at tt about 77,000 words long, and the
+runner's limit of 80,000 words stopped the model bench's training in step 7.
+The limit is now 200,000 words.
+
+5.24 Cases that depended on the case before
+-------------------------------------------
+
+A case started at 0 released the far end's reset 100 ps after ours, but
+after another case it released it 900 ps before ours, with the last case's
+bits still on the wire. A case rerun alone could therefore pass where it
+had failed in the bench. Every case now starts at a wclk edge from a quiet
+wire.
+
+5.25 Role cases timed from a step never seen
+--------------------------------------------
+
+Two leaders fail within one poll of entering step 3, so the bench saw no
+entry to the step and its time-out check failed. A step that is not seen is
+now timed from the last state seen, which can only make it longer.
+
+5.26 Logic bench cost
+---------------------
+
+The whole bench took 632 to 834 CPU s. Icarus took 440 µs a word for the
+two controllers, the lane model about 90 µs a call at two calls a word, and
+cocotb three callbacks a word. The model is now stepped once a word, polls
+wait on a timer, and the lane view leaves a linear amplifier's curve out of
+its step. A run of the cases in Verilator took 335 CPU s, but the logic is
+verified in Icarus, so the cases stay there and run in two processes: 761
+CPU s in one process and 562 s of wall time in two, with the new cases.
 
 6. Model bench
 ==============
