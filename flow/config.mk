@@ -24,6 +24,11 @@ export SYNTH_HDL_FRONTEND = slang
 # +2 ps of routed setup slack at the slow corner, against +27 ps with ABC's.
 export ADDER_MAP_FILE =
 
+# ORFS reads the first -period of the SDC as text, which here is a variable,
+# so the tightest period is given. ABC's area script maps the same netlist
+# with it or without it (byte for byte, tclk's 500 ps against none).
+export ABC_CLOCK_PERIOD_IN_PS = 500
+
 export SDC_FILE = $(LANE_ROOT)/flow/constraint.sdc
 export LANE_SDC = $(SDC_FILE)
 

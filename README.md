@@ -101,9 +101,10 @@ register view and on the Verilated logic, and
 training trace from a model bench's Parameters file. `make flow` takes one
 lane controller through the OpenROAD flow on ASAP7 into `build/flow` and
 prints its route violations and its slack at the slow and fast corners,
-`make flow-rows` runs the same under signoff against the locked rows
-(`flow/flow.toml`), `make flow-fault` plants the SDC written in ns, and
-`make plot-layout` draws the routed controller. The flow's own `make lvs`
+`make flow-rows` runs the flow bench of `signoff/lane.toml` under signoff
+against the locked rows, `make flow-fault` runs the configuration's planted
+faults, the SDC written in ns among them, and `make plot-layout` draws the
+routed controller. The flow's own `make lvs`
 fails as installed, so the controller's LVS is not run.
 
 The studies run outside CI, at the corners of `benches/studies/studies.toml`, and
