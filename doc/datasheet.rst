@@ -387,7 +387,7 @@ through a re-centre.
 At every corner the lane bench trains both ends' RTL on that corner's model
 in Icarus, and the transistor lane runs with the codes that our end found.
 The codes below are from the lane bench at each corner in the sign-off run
-of ``.ci/run`` on a clean clone of commit 9b222a5 (section 11). Every run
+of ``.ci/run`` on a clean clone of commit bdc91ae (section 11). Every run
 ended in mission mode. The phase is that of our data against the far end's, the one
 the model finds worst for the smaller eye of the two directions.
 
@@ -405,19 +405,19 @@ the model finds worst for the smaller eye of the two directions.
      - 0xFF
      - 0xFF
    * - rep
-     - 42
+     - 43
      - 29
      - 31
-     - 51
+     - 53
    * - pk
      - 4
-     - 3
-     - 2
+     - 4
+     - 4
      - 2
    * - dly
      - 27
-     - 44
-     - 60
+     - 43
+     - 59
      - 53
    * - vos even, odd
      - 1, 3
@@ -430,7 +430,7 @@ the model finds worst for the smaller eye of the two directions.
      - 0.875
      - 0.375
 
-rep lands 7 to 10 codes above the hybrid bench's least-residual code at
+rep lands 7 to 11 codes above the hybrid bench's least-residual code at
 each corner (32, 22, 23 and 42), because the lane's line carries the
 resistive tail that the hybrid's 50 Ω load lacks. The command line of
 ``benches/lane/lane.py`` runs alone with rep 32, pk 6 and dly 73, the tt
@@ -953,8 +953,8 @@ signoff/lane.toml`` at the corners it names. A figure from the transistor
 schematic was simulated on the twelve blocks at that corner, a figure of the
 model on Parameters that the same bench extracted there, and a figure of the
 logic in Icarus or through the OpenROAD flow. ``tools/spec_table.py`` writes
-the table from the run folder. The five flow rows are not run in CI, and
-their routed figures are given in section 10.2.
+the table from the run folder. The flow rows are judged on the routed
+layout of one lane controller (section 10.2).
 
 .. include:: results/spec_rows.rst
 
@@ -1011,11 +1011,12 @@ sampled at its eye centre against ours. The figures are defined below.
        plus the charge that each bench source puts into its TX clock or
        data pin on rising edges, times VDD, over the bits sent in the window
    * - model_error_pct
-     - 100 × |model − transistor| / transistor eye height at the slicer
+     - 100 × \|model − transistor\| / transistor eye height at the slicer
        input, the model run without noise, jitter or offset on the same
        bits, codes and phase
 
-The table below gives the lane's figures from the same runs. Each corner
+The table below gives the lane's figures from the lane benches of the
+sign-off run on a clean clone of commit bdc91ae. Each corner
 simulated about 258 UI in its two decks. Limits are the specification's, at
 the corners its rows name. Every figure is from the transistor schematic
 except the model's, and no layout exists.
@@ -1042,57 +1043,57 @@ except the model's, and no layout exists.
      - 127
      - 127 or more
    * - Residual echo (far end quiet)
-     - 13.1 %
+     - 13.6 %
      - 15.7 %
      - 16.1 %
-     - 13.7 %
+     - 14.5 %
      - 20 % at ss
    * - Own pad swing
      - 377 mV
      - 318 mV
      - 332 mV
-     - 417 mV
+     - 416 mV
      -
    * - Replica skew against the pad
-     - −1.52 ps
-     - −3.40 ps
-     - −2.31 ps
-     - −2.08 ps
+     - −1.41 ps
+     - −3.49 ps
+     - −2.38 ps
+     - −2.20 ps
      -
    * - Own pad edge 20–80 % / settling
      - 24.9 / 31.3 ps
      - 31.2 / 33.5 ps
-     - 27.7 / 33.1 ps
-     - 21.1 / 28.3 ps
+     - 27.8 / 33.1 ps
+     - 21.3 / 28.5 ps
      -
    * - Eye height at the slicer input
      - 328 mV
-     - 272 mV
-     - 390 mV
-     - 357 mV
+     - 269 mV
+     - 394 mV
+     - 358 mV
      - 70 mV at ss
    * - Eye width at the slicer input
-     - 0.86 UI
+     - 0.85 UI
      - 0.90 UI
      - 0.91 UI
      - 0.91 UI
      - 0.5 UI at ss
    * - Sampling margin
-     - 26.6 ps
-     - 26.6 ps
-     - 26.7 ps
+     - 26.5 ps
+     - 27.5 ps
      - 27.3 ps
+     - 27.1 ps
      -
    * - Far end's eye (bench receiver, at its pad)
-     - 237 mV
+     - 236 mV
      - 154 mV
      - 184 mV
      - 253 mV
      -
    * - Energy per bit, slice / sources / total
      - 0.374 / 0.001 / 0.375 pJ
-     - 0.312 / 0.001 / 0.313 pJ
-     - 0.300 / 0.001 / 0.301 pJ
+     - 0.315 / 0.001 / 0.316 pJ
+     - 0.306 / 0.001 / 0.307 pJ
      - 0.456 / 0.002 / 0.458 pJ
      - 1.5 pJ at tt
    * - Subtractor gain
@@ -1102,16 +1103,16 @@ except the model's, and no layout exists.
      - 0.368
      -
    * - Model eye height, same bits and codes
-     - 330 mV
-     - 286 mV
-     - 403 mV
-     - 309 mV
+     - 333 mV
+     - 285 mV
+     - 411 mV
+     - 313 mV
      -
    * - model_error_pct
-     - 0.6 %
-     - 5.1 %
-     - 3.4 %
-     - 13.5 %
+     - 1.3 %
+     - 6.1 %
+     - 4.3 %
+     - 12.7 %
      - 20 %
 
 The lane carries PRBS7 both ways at every corner with no error over 127
@@ -1123,7 +1124,7 @@ are in them, and the settling is taken against the level one UI after the
 crossing.
 
 The model now carries the amplifier's large-signal curve, and its eye on the
-lane's bits and codes lies within 0.6 to 13.5 % of the transistor eye, the
+lane's bits and codes lies within 1.3 to 12.7 % of the transistor eye, the
 model below at ff_cold, where the amplifier's compression depends on the
 bits before (failure 6.4). The far end's bench receiver sees 154 to 253 mV
 at its pad. In the run before the phase sweep was refined, ss_hot ran at
@@ -1146,15 +1147,15 @@ of 16. The echo parts are in percent of the own swing and are the model's.
      - Limit
    * - Statistical eye height (stat_eye_mv)
      - 221 mV
-     - 173 mV
+     - 169 mV
      - 289 mV
-     - 198 mV
+     - 203 mV
      - 35 mV
    * - Statistical eye width
      - 0.78 UI
      - 0.79 UI
      - 0.77 UI
-     - 0.80 UI
+     - 0.81 UI
      -
    * - Far end's eye in the model
      - 203 mV
@@ -1163,33 +1164,33 @@ of 16. The echo parts are in percent of the own swing and are the model's.
      - 225 mV
      -
    * - Echo: main cursor / reflection / tail / total
-     - 0.1 / 13.0 / 2.2 / 14.2 %
+     - 0.9 / 13.0 / 2.2 / 14.8 %
      - 1.8 / 13.8 / 1.9 / 14.4 %
      - 0.2 / 14.0 / 2.3 / 15.4 %
-     - 2.2 / 13.9 / 2.4 / 13.7 %
+     - 0.8 / 13.9 / 2.4 / 14.5 %
      -
    * - Amplifier gain at the trained pk
      - 12.4 dB
-     - 10.6 dB
-     - 14.5 dB
+     - 10.5 dB
+     - 14.3 dB
      - 13.1 dB
      - 6 dB at ss
    * - Amplifier bandwidth at the trained pk
      - 25.3 GHz
-     - 22.6 GHz
-     - 21.6 GHz
+     - 24.0 GHz
+     - 22.9 GHz
      - 25.7 GHz
      - 14 GHz at ss
    * - Group delay ripple at the trained pk
      - 0.49 ps
-     - 0.65 ps
-     - 0.74 ps
+     - 0.54 ps
+     - 0.61 ps
      - 0.53 ps
      - 3 ps at ss
    * - Front-end noise at the slicer, rms
      - 4.16 mV
-     - 4.11 mV
-     - 4.45 mV
+     - 4.18 mV
+     - 4.57 mV
      - 3.70 mV
      -
    * - Slicer offset, 3σ of 20 seeds (tt)
@@ -1654,7 +1655,7 @@ transistor lane, it gives the model's eye height at the slicer input, which
 the lane bench compares with the transistor eye as model_error_pct.
 
 The model's assumptions are given in the table below, with the figures of
-the sign-off run on a clean clone of commit 9b222a5. Noise is the front
+the sign-off run on a clean clone of commit bdc91ae. Noise is the front
 end's own output noise at the trained pk from .noise, referred to the
 slicer input. The offset σ is measured at tt and taken at every corner.
 
@@ -1669,8 +1670,8 @@ slicer input. The offset σ is measured at tt and taken at every corner.
      - Source
    * - Front-end noise at the slicer, rms
      - 4.16 mV
-     - 4.11 mV
-     - 4.45 mV
+     - 4.18 mV
+     - 4.57 mV
      - 3.70 mV
      - .noise of rx_sub and rx_amp
    * - Random clock jitter, rms
@@ -1811,22 +1812,25 @@ Verilator runs the same test from random initial state (--x-initial
 unique, --x-assign unique) at six fixed seeds and counts output bits that
 differ between seeds. unknown_outputs is the sum of the two. With the
 asynchronous reset on control state, valid bits, pointers, counters and
-output registers only, a generic Yosys synthesis of ``lane_ctrl`` holds
-454 flops with an asynchronous reset of 1,995 (commit 3dbd972), against
-1,581 before the change.
+output registers only, the flow's synthesis of ``lane_ctrl`` holds 454
+flops with an asynchronous reset of 1,995 (commit bdc91ae), against 1,581
+in a generic Yosys synthesis before the change.
 
-On commit 8790325 (logic bench run by hand on this machine, with the flow
-and lane work running beside it) the bench gave 0 failures, 2 listed misses
-and 0 unknown outputs (0 in Icarus, 0 bits that differ between Verilator
-seeds) in 392 checks of 36 cases, in 562 s of wall time and 939 CPU s. A
-single-process Icarus run of the same cases gave the same 392 checks, pass
-and detail alike, in 761 s. The listed misses are ``eye_growing_with_pk``
-far (pk 14 kept, the model's single-pass search keeps 15 most often) and
-``near_reset_in_phase_scan`` near (pk 7 kept, the model keeps 6 most
-often), and both pass their decision, measurement and outcome checks.
-With the echo-sign fault applied to a copy, the whole bench gave 126
-failures (commit 3dbd972), every training failing in step 4 with the
-replica too weak or too strong and the far end then with cause 6.
+In the sign-off of the CI run on a clean clone of commit bdc91ae the bench
+gave 0 failures, 2 listed misses and 0 unknown outputs (0 in Icarus, 0 bits
+that differ between Verilator seeds) in 392 checks of 36 cases, in 462 s of
+wall time and 510 CPU s. The listed misses are ``eye_growing_with_pk`` far
+(pk 14 kept, the model's single-pass search keeps 15 most often and 14 in
+31 % of its searches) and ``near_reset_in_phase_scan`` near (pk 7 kept, the
+model keeps 6 most often and 7 in 40 %), and both pass their decision,
+measurement and outcome checks.
+
+With the echo-sign fault applied to a copy, the bench in the same run gave
+126 failures in 220 checks. Our end fails every training in step 4 with
+the replica too weak (0x47) or too strong (0x48), and the far end then
+fails in step 5 (0x56), so the failures are the mission, word, step,
+residual-echo and failure-code checks of every case that trains. The peaking search is never reached, so the decision and
+outcome checks do not see this fault.
 
 10.2 Flow
 ---------
@@ -1862,76 +1866,173 @@ given in the table below.
      - 150 ps of the 500 ps period outside the controller
    * - Codes and sb_out
      - 500 ps, the slice's static decoders settle over a word
+   * - FIFO overflow flag
+     - one word period to the read side's synchroniser, hold not timed
 
-The routed results are below. The first run, on the controller before its
-sequencer was pipelined, is from ``flow/run_flow.sh`` on commit 7df3a0e (2
-cores to global routing, resumed on 3 cores at detailed routing after the
-first attempt was stopped). The second, on the pipelined controller, is
-from ``flow/run_flow.sh`` on the RTL of commit 7a4d205 with the flow
-configuration of commit 670bae5 (one core, 50 % utilisation). The flow's
-own ``make lvs`` fails as installed, so no LVS of the controller was run.
+Synthesis gives ABC the tightest period (ABC_CLOCK_PERIOD_IN_PS = 500),
+because ORFS reads the SDC's first ``-period`` as text and finds a
+variable there. Only registers that need a start value have an
+asynchronous reset: control state, valid bits, pointers, counters and
+output registers. ASAP7 has one flop with an asynchronous reset, and its
+unused set pin needs a TIEHI cell, so a reset on every register added
+1,584 tie cells to the routed controller. The settings below set the run
+time and the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Setting
+     - Value
+     - Effect
+   * - Asynchronous reset
+     - 454 of 1,995 flops
+     - 1,581 flops with a reset before in a generic Yosys synthesis, and
+       1,584 TIEHI cells in the routed layout of the review's run against
+       one now
+   * - ABC_CLOCK_PERIOD_IN_PS
+     - 500
+     - ABC's area script maps the same netlist, byte for byte, with it and
+       without it
+   * - ADDER_MAP_FILE
+     - empty
+     - the kit's ripple map left the FIFO's full compare at +2 ps of routed
+       setup slack at the slow corner, ABC's mapping +27 ps
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 50 %, 0.65
+     - global routing uses 14 % of its capacity, against 11 % at 35 %
+   * - Cell padding, global and detailed placement
+     - 1 site
+     - pin access fell from about 90 s to 15 s in global and in detailed
+       routing
+   * - PRE_FLOORPLAN_TCL, PRE_GLOBAL_ROUTE_TCL
+     - ``flow/repair.tcl``
+     - setup repair on the worst 5 % of failing endpoints, 100 passes at
+       most, in the floorplan as after the tree and before global routing
+   * - SKIP_REPORT_METRICS
+     - 1
+     - removes about 30 s from each of seven stages, and the cell count
+       and area are read from the final database
+
+After global routing the script times the slow corner alone (about 11 s).
+Where the worst setup slack there is below −0.2 ns, about six times the
+32 ps by which detailed routing moved it in the review's run, the run
+prints that figure as ``setup_slack_slow_ns``, labelled as a global-route
+estimate, and stops. Any other run is routed and judged on its routed
+timing, so a stopped run could not have passed.
+
+The stage times below are from the ORFS logs of two runs of the flow
+bench on commit bdc91ae's RTL. The first is ``signoff sim signoff/lane.toml
+flow`` on the flow configuration of commit 92e0362 (the same netlist), four
+threads, with a second flow run on the other four cores for most of it.
+The second is the sign-off of the CI run on a clean clone of commit
+bdc91ae, where the flow shared the machine with the lane benches of four
+corners. The review's run on commit 52ae6db (four threads, idle machine)
+is beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Review's run, wall
+     - First run, wall
+     - CI run, wall
+     - CI run, CPU
+   * - Synthesis
+     - 60 s
+     - 53 s
+     - 77 s
+     - 51 s
+   * - Floorplan
+     - 61 s
+     - 25 s
+     - 33 s
+     - 25 s
+   * - Placement
+     - 183 s
+     - 76 s
+     - 166 s
+     - 223 s
+   * - Clock tree
+     - 78 s
+     - 29 s
+     - 39 s
+     - 40 s
+   * - Global routing
+     - 172 s
+     - 31 s
+     - 63 s
+     - 87 s
+   * - Detailed routing
+     - 964 s
+     - 562 s
+     - 683 s
+     - 2,443 s
+   * - Fill, finish and report
+     - 95 s
+     - 44 s
+     - 70 s
+     - 75 s
+   * - Whole run, corner timing included
+     - 1,646 s
+     - 868 s
+     - 1,203 s
+     - 2,944 s in the stages
+
+Detailed routing left 2,736, 274, 162, 7 and 0 violations after its
+passes in both runs, against 2,435, 201, 114 and 0 in the review's run.
+The routed figures are below. The flow's own ``make lvs`` fails as
+installed, so no LVS of the controller was run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Before pipelining
-     - Pipelined
+     - First run
+     - CI run
      - Limit
    * - Standard cells (taps, buffers and tree included)
-     - 13,884
-     - 12,344
+     - 12,933
+     - 12,933
      -
-   * - Flip-flops after synthesis
-     - 1,092
-     - 1,709
+   * - Cell area, die area
+     - 1,810 µm², 3,706 µm²
+     - 1,810 µm², 3,706 µm²
      -
-   * - Die area
-     - 4,022 µm²
-     - 3,110 µm²
+   * - Setup slack at the slow corner, after global routing
+     - −0.012 ns
+     - −0.012 ns
      -
    * - Detailed-route violations
      - 0
      - 0
      - 0
    * - Setup slack, slow / fast
-     - −1.371 / −0.134 ns
-     - +0.039 / +0.275 ns
+     - +0.011 / +0.273 ns
+     - +0.011 / +0.273 ns
      - 0
    * - Hold slack, slow / fast
-     - +0.034 / +0.021 ns
-     - +0.031 / +0.019 ns
+     - +0.049 / +0.020 ns
+     - +0.049 / +0.020 ns
      - 0
    * - Wall time
-     - about 40 min
-     - 81 min on one core
+     - 868 s
+     - 1,203 s
      -
 
-Before pipelining, the training sequencer computed the room of the vos
-range, the eye's shift, the new centre and its clamp, and then the priority
-mux of every vos write, in one wclk cycle, up to 2.7 ns of logic at the slow
-corner. The pipelined sequencer forms each of these figures in a register
-while its window runs (failure 5.12). At the slow corner the worst setup
-paths are now rclk's (+39 ps, the FIFO's full compare), then wclk's
-(+45 ps) and tclk's (+78 ps). The routed controller is shown below
-(``make plot-layout``, ``tools/plot_layout.py``, metals and vias only, from
-the pipelined run).
+The two runs gave the same figures. The worst setup path at the slow
+corner runs from reg_addr, which arrives 400 ps into the word, through the
+write decode to the rep register (+11 ps), ahead of the rclk FIFO's full
+compare (+22 ps). The flow work's last run before the peaking re-scans were
+merged (failure 5.21), whose branch was not kept, gave 11,148 cells and
++27 ps. The planted SDC in ns (fault ``sdc_in_ns``) stopped after global
+routing at −0.917 ns of setup slack at the slow corner in the CI run,
+after 442 s, and failed the row flow_setup_slow. The routed controller is
+shown below (``make plot-layout``, ``tools/plot_layout.py``, metals and
+vias only, from the first run).
 
 .. image:: plots/routed_controller.png
    :width: 60 %
-
-A run of ``make flow-rows`` on the merged pipelined controller (commit
-dd90701, the flow configuration of this release at 35 % utilisation, two
-cores) left 2,435 violations after the router's first pass and was stopped
-in its second pass after 84 minutes, part of them paused while CI ran, so
-its rows are not recorded. A routed run of the planted SDC copy was stopped
-in detailed routing for the same reason.
-
-The run takes longer than CI's 30-minute aim allows twice over, once for the
-rows and once for the planted SDC fault. The bench and the fault therefore
-run outside CI from ``flow/flow.toml`` (``make flow-rows`` and ``make
-flow-fault``), judged by signoff against the same locked rows, and CI lists
-the five flow rows in ``signoff/pending`` with the figures above.
 
 10.3 Bring-up
 -------------
@@ -2041,12 +2142,88 @@ same seed. The forced dly held on every lane of both back ends.
 11. Simulation cost
 ===================
 
-The lane costs 5.0 to 5.5 CPU seconds per simulated bit at tt, ss_hot and
-ff_cold and 7.0 s at ss_cold, where it ran with three other lane benches on
-eight cores (sign-off run on a clean clone of 40de8eb). The slice has about 2,400 BSIM-CMG instances, of which the
-delay line adds 508 (256 of them static decode). The figures below are the
-CPU time of one run of each bench, on the commit that each names, with the
-machine as loaded as the note says.
+The lane decks cost 2.62 (ss_hot) to 2.94 (ff_cold) CPU s a simulated bit
+in the sign-off of the CI run on a clean clone of commit bdc91ae, where the
+four corners ran at once beside the model, logic and flow benches, against
+4.8 to 6.9 s in the review's run on commit 52ae6db. The slice has about
+2,400 BSIM-CMG instances, of which the delay line adds 508 (256 of them
+static decode). Device evaluation takes 87 to 89 % of a deck's time, the
+static decode about 13 % of the devices, and the channel about 2 %. At tt
+the echo deck took 4,319 time points and 17,327 Newton iterations for
+128.5 bits, 33.6 points a bit against the 31 of the 2 ps step limit.
+
+Every bench source but the far end's data is a B source of time, which
+sets no breakpoints (failure 4.8, commit ac9c5ee). Runs of the lane bench
+at one corner before and after the change gave 4.50 and 3.03 CPU s a bit
+at tt and 6.45 and 3.74 s at ss_cold, and moved the tt eye from 328.14 to
+326.97 mV and its echo from 13.07 to 13.28 %, within the resolution of
+±2 mV and ±0.3 %. A step limit of 3 or 4 ps moved the tt eye by 5.5 to
+6.2 mV and was withdrawn (failure 4.9). The plan's 2.5 CPU s a bit is not
+met at any corner (row lane_cost_per_bit of ``signoff/pending``).
+
+Each bench's time in that run is given below. The machine has eight cores,
+and signoff counts the flow bench as one of them while it runs four
+threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+     - Notes
+   * - lane bench, each corner
+     - 796 to 859 s
+     - 922 to 1,024 s
+     - decks 675 to 761 s for 258 bits, block runs and training 217 to
+       286 s
+   * - model bench, each corner
+     - 283 to 348 s
+     - 212 to 287 s
+     - tt the longest
+   * - rl bench, each corner
+     - about 10 s
+     - about 10 s
+     - ngspice's own elapsed time
+   * - logic bench
+     - 462 s
+     - 510 s
+     - two Icarus processes, the builds included
+   * - bringup bench
+     - about 64 s
+     - about 66 s
+     - build 47 s, Verilated logic 14 s, model view 2 s
+   * - flow bench
+     - 1,203 s
+     - 2,944 s in the stages
+     - started 369 s into the sign-off, when the model benches freed their
+       cores
+   * - fault sdc_in_ns
+     - 442 s
+     -
+     - stopped after global routing
+   * - fault echo_update_sign
+     - 104 s
+     - 172 s
+     - every training fails in step 4
+   * - fault replica_true_data
+     - 129 to 195 s
+     - 215 to 343 s
+     - the model bench at four corners
+   * - tests (pytest)
+     - 50 s
+     -
+     - 738 tests on eight workers, a few small ngspice decks and one
+       Verilator build included
+
+``.ci/run`` on that clone, with an empty HOME, took 2,020 s (33.7 minutes)
+and ended SIGNOFF PASS. The tests took 50 s, the specification check
+1,520 s and the faults 446 s. The flow, listed last among the benches,
+waited for the model benches' cores and ended about 1,200 s after it
+started, last of all, so it is now listed first.
+
+The block decks and the studies run outside CI. Their costs are below, each
+on the commit that it names, with the machine as loaded as the note says.
 
 .. list-table::
    :header-rows: 1
@@ -2054,19 +2231,6 @@ machine as loaded as the note says.
    * - Run
      - CPU time
      - Notes
-   * - lane bench, each corner (40de8eb, four corners at once)
-     - 1672 to 2132 s
-     - decks 1288 to 1800 s for about 258 UI, block runs 269 to 360 s,
-       wall time 1137 to 1347 s
-   * - model bench, tt (3e0b729)
-     - 456 s
-     - 270 s of wall time with two workers, with six other runs on the machine
-   * - rl bench, each corner
-     - about 10 s
-     - with or without the driver fault
-   * - logic bench
-     - about 5 min
-     - one core, Icarus
    * - hybrid deck, tt (3b94baf)
      - 413 s
      - five runs (gain, three edge patterns, PRBS at the trained code),
@@ -2083,14 +2247,6 @@ machine as loaded as the note says.
    * - amplifier deck, tt (b8e92ab)
      - 41 s
      - every pk code, 29 s as the Python bench
-   * - bringup bench
-     - 97 s
-     - build 75.5 s on two jobs, RTL back end 15.6 s, model view 4.4 s,
-       78 s of wall time
-   * - flow, one lane controller (7df3a0e)
-     - about 40 min of wall time
-     - synthesis to global routing about 15 min on two cores, detailed
-       routing to the end 1545 s on three cores (4,046 s user)
    * - ``make energy-blocks``, tt (5ba63ab)
      - 726 s
      - 128 UI, 4.75 s per simulated bit
@@ -2106,51 +2262,45 @@ machine as loaded as the note says.
    * - ``make drift``, tt_lv and tt_hv
      - 386 and 402 s
      - model bench, two workers
-   * - tests (pytest)
-     - about 120 s
-     - 665 tests, a few small ngspice decks and one Verilator build included
-
-CI runs the tests and ``signoff run``, which runs the lane, model, rl, logic
-and bring-up benches at their corners together and then the three faults.
-On a clean clone of commit 9b222a5 on this machine (eight cores, empty
-HOME), ``.ci/run`` took 2071 s (34.5 minutes) and ended SIGNOFF OPEN. The
-tests took 206 s, the specification check 1395 s and the faults 464 s. The
-aim of 30 minutes is missed by 4.5 minutes (row ci_time of
-``signoff/pending``), mostly from the logic bench, which takes 667 CPU s on
-the pipelined sequencer against about 300 s before. The run before on
-8d9e9fa, without the bring-up bench and before the pipelining, took 1759 s.
-The flow, the study targets and the block benches run outside CI.
 
 12. Sign-off and open items
 ===========================
 
 The sign-off is ``signoff run signoff/lane.toml``, which CI runs on every
-landing, and only a run whose last line is SIGNOFF PASS is signed off. CI
-ends SIGNOFF OPEN while every failing item is on ``signoff/pending``. The
-release run is recorded below.
+landing, and only a run whose last line is SIGNOFF PASS is signed off. In
+the CI run on a clean clone of commit bdc91ae it ended SIGNOFF PASS: the
+specification check passed 23 of 23 items, the flow's five rows among
+them, and the four planted faults were caught (table below). No row of
+``signoff/pending`` names a sign-off item. The last release run
+(``--release``, commit b42447c, before the flow came into the sign-off)
+ended SIGNOFF FAIL on the five flow rows, which were not run, and no
+release run was made since.
 
-The release run, ``signoff run signoff/lane.toml --release`` on a clean
-clone of commit b42447c with an empty HOME on this machine, ended SIGNOFF
-FAIL (exit 1) after 1929 s. Its specification check passed 18 of 23 items.
-The five flow rows failed as not run, because the flow bench runs outside CI
-and a release admits no open item. The three faults were caught, and every
-other figure equalled the sign-off run on 8d9e9fa. The run was made before
-the pipelined sequencer was merged (dd90701), so its logic bench still
-passed.
+.. list-table::
+   :header-rows: 1
 
-The items below are open, each with its row or key in ``signoff/pending``,
-which CI prints after every sign-off run.
+   * - Fault
+     - Row it fails
+     - Figure in the CI run
+   * - sdc_in_ns
+     - flow_setup_slow
+     - −0.917 ns, the global-route estimate
+   * - echo_update_sign
+     - logic_bench
+     - 126 failures
+   * - replica_true_data
+     - stat_eye
+     - −733 mV at ss_cold, every corner below 35 mV
+   * - driver_segment_resistor
+     - return_loss
+     - 2.02 dB at ss_hot
 
-- The five flow rows are met on the routed layout of the pipelined
-  controller, but a routed run takes 40 to 80 minutes, so the rows and the
-  planted SDC fault run outside CI (section 10.2), and the planted copy of
-  the pipelined controller was not routed.
-- The logic bench fails 3 of its peaking checks on the pipelined sequencer,
-  all pk 6 against the model's 7 where the two codes' measured eyes tie, and
-  the planted echo-sign fault can therefore not show its catch (failure
-  5.17). With the cases' seeds shifted, such checks failed in 2 of 24 on
-  the sequencer before and after the pipelining alike, so the bench's
-  criterion for a kept pk code needs another look.
+The items below are open, each with its key in ``signoff/pending``, which
+CI prints after every sign-off run.
+
+- The lane decks cost 2.62 to 2.94 CPU s a simulated bit against the
+  plan's 2.5 s (section 11), and the CI run took 33.7 minutes against the
+  30-minute aim.
 - With every wire load doubled, the lane at ss_hot makes 23 errors in our
   receiver from rx_deser's even retiming, and its residual echo is 22.7 %
   (section 8.5).
@@ -2175,7 +2325,8 @@ which CI prints after every sign-off run.
   at ss_hot, and the deserialiser's margins at the locked corners are not
   recorded.
 - The echo is measured over 40 of the 127 positions.
-- The logic bench's case eye_growing_with_pk keeps pk 14 against the model's
-  15 at both ends, a listed miss.
+- The logic bench lists two peaking decisions that differ from the model's
+  most frequent code (``eye_growing_with_pk`` far and
+  ``near_reset_in_phase_scan`` near), and both pass their three checks.
 - Return loss misses the 13 dB stretch goal at ss_hot and ss_cold (12.66
   and 12.87 dB).

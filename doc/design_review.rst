@@ -342,9 +342,10 @@ its item stands in ``signoff/pending``.
      - The sequencer measures every code within two vos steps of the
        tallest again over several scans and keeps the lower code on a tie.
        The bench checks the decision, the measurement and the outcome.
-     - Logic bench with every earlier case and seed: 0 failures, the old
-       comparison as listed lines (datasheet, section 10.1, commit
-       8790325). The echo-sign fault on a copy: 126 failures.
+     - Logic bench with every earlier case and seed: 0 failures and 2
+       listed misses, the old comparison as listed lines, and the
+       echo-sign fault on a copy: 126 failures (CI run on bdc91ae,
+       datasheet section 10.1).
    * - 27
      - The reset test leaves the bus controls and the sideband at X, so an
        unreset register behind them is never reached.
@@ -352,8 +353,8 @@ its item stands in ``signoff/pending``.
      - Bus controls and sideband are driven after reset, and a Verilator
        run with randomised initial state compares outputs over seeds.
      - Logic bench's reset test in Icarus and in Verilator at six seeds:
-       0 unknown outputs, 0 bits that differ between seeds (datasheet,
-       section 10.1, commit 8790325).
+       0 unknown outputs, 0 bits that differ between seeds (CI run on
+       bdc91ae, datasheet section 10.1).
    * - 28
      - The model leaves out the cksb spacing and duty error, types in the
        offset's σ away from tt and the far lanes' coupling, cuts the echo
@@ -379,7 +380,11 @@ its item stands in ``signoff/pending``.
      - high
      - A routed run in 15 minutes or less on four cores, and a planted SDC
        that stops after global routing on a hopeless slack.
-     - RUN30
+     - Flow bench and fault sdc_in_ns in ``signoff/lane.toml``: the five
+       rows met on the routed layout and the planted SDC stopped at
+       −0.917 ns after global routing (CI run on bdc91ae, datasheet
+       section 10.2). One routed run took 868 s on four threads beside a
+       second run, and 1,203 s in CI.
    * - 31
      - Step 6a of the 20 Gb/s mode could never finish, because qsk cannot
        reach an eye edge from the centre.

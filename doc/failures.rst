@@ -562,6 +562,14 @@ ss_cold. A 1.5 ps limit or trtol = 2 holds it within 0.4 mV but costs 24 to
 56 % more iterations, so at the 2 ps step the tt eye carries about 4 mV of
 numerical uncertainty.
 
+4.10 Flow bench started last
+----------------------------
+
+In the first CI run with the flow in the sign-off (bdc91ae) the flow bench,
+listed last, waited 369 s for the model benches to free their cores and
+then ended last, about 1,200 s later, so the run took 33.7 minutes. It is
+now listed first so that it starts beside the lane benches.
+
 5. Logic
 ========
 
@@ -814,6 +822,28 @@ wait on a timer, and the lane view leaves a linear amplifier's curve out of
 its step. A run of the cases in Verilator took 335 CPU s, but the logic is
 verified in Icarus, so the cases stay there and run in two processes: 761
 CPU s in one process and 562 s of wall time in two, with the new cases.
+
+5.27 Routed run over half of CI's aim
+-------------------------------------
+
+One routed run of the controller took 27 minutes on four threads, 964 s of
+it in detailed routing, so the flow ran outside CI. A reset on every
+register put a TIEHI on the set pin of 1,584 flops, the floorplan's timing
+repair had no bound, and seven stages spent about 30 s each on
+report_metrics. Resets now sit only where a start value is needed, the
+floorplan repair has the same bound as the later ones, report_metrics is
+skipped, and a site of padding either side of each cell lets the router
+reach the pins at 50 % utilisation (failure 5.14). The run took 868 s,
+562 s of it in detailed routing.
+
+5.28 Planted SDC routed to the end
+----------------------------------
+
+The SDC written in ns gave −957 ps of setup slack at the slow corner after
+placement and −991 ps after global routing, and the flow still routed it
+for 27 minutes to show a figure that could not pass. The run now times the
+slow corner after global routing and stops below −0.2 ns with that slack
+as a labelled estimate.
 
 6. Model bench
 ==============

@@ -27,40 +27,37 @@ that training found.
 ## Results
 
 The figures below are from the sign-off run of `.ci/run` on a clean clone
-of commit 9b222a5, on the transistor schematic of all twelve blocks, with
-the codes that the RTL found by training on the model at each corner, and
-the flow's from a routed run of one lane controller outside CI. The
-datasheet (`doc/datasheet.rst`) has every row at every corner, the block
-figures, the energy by block and the studies (crossed corners, drift after
-training, doubled wire loads, timing mismatch).
+of commit bdc91ae, which ended SIGNOFF PASS: the transistor schematic of
+all twelve blocks with the codes that the RTL found by training on the
+model at each corner, the logic in Icarus and Verilator, and one lane
+controller routed through the OpenROAD flow. The datasheet
+(`doc/datasheet.rst`) has every row at every corner, the block figures, the
+energy by block and the studies (crossed corners, drift after training,
+doubled wire loads, timing mismatch).
 
 | Figure | tt | Worst other corner | Limit | Status |
 |---|---|---|---|---|
 | PRBS7 bit errors, both directions at once | 0 | 0 | 0 | met |
 | PRBS7 bits compared, each direction | 127 | 127 | 127 or more | met |
-| Residual echo, far end quiet | 13.1 % | 16.1 % (ss_cold) | 20 % at ss | met |
-| Eye height at the slicer input | 328 mV | 272 mV (ss_hot) | 70 mV at ss | met |
-| Eye width at the slicer input | 0.86 UI | 0.90 UI (ss_hot) | 0.5 UI at ss | met |
+| Residual echo, far end quiet | 13.6 % | 16.1 % (ss_cold) | 20 % at ss | met |
+| Eye height at the slicer input | 328 mV | 269 mV (ss_hot) | 70 mV at ss | met |
+| Eye width at the slicer input | 0.85 UI | 0.90 UI (ss_hot) | 0.5 UI at ss | met |
 | Energy per transmitted bit | 0.375 pJ | | 1.5 pJ at tt | met |
-| Statistical eye at 1e-15 (model) | 221 mV | 173 mV (ss_hot) | 35 mV | met |
-| Model against transistor eye | 0.6 % | 13.5 % (ff_cold) | 20 % | met |
+| Statistical eye at 1e-15 (model) | 221 mV | 169 mV (ss_hot) | 35 mV | met |
+| Model against transistor eye | 1.3 % | 12.7 % (ff_cold) | 20 % | met |
 | Pad return loss, DC to 8 GHz | 13.5 dB | 12.7 dB (ss_hot) | 10 dB at ss | met |
 | Slicer offset, 3σ of 20 seeds | 22.0 mV | | 30 mV at tt | met |
-| Logic bench failures (RTL) | 3 | | 0 | unmet |
+| Logic bench failures (RTL) | 0 | | 0 | met |
 | Outputs unknown after reset (RTL) | 0 | | 0 | met |
 | Bring-up failures, model view and Verilated logic | 0 | | 0 | met |
-| Route violations of one lane controller (routed) | 0 | | 0 | met, outside CI |
-| Setup slack, slow / fast (routed) | +0.039 / +0.275 ns | | 0 | met, outside CI |
-| Hold slack, slow / fast (routed) | +0.031 / +0.019 ns | | 0 | met, outside CI |
+| Route violations of one lane controller (routed) | 0 | | 0 | met |
+| Setup slack, slow / fast (routed) | +0.011 / +0.273 ns | | 0 | met |
+| Hold slack, slow / fast (routed) | +0.049 / +0.020 ns | | 0 | met |
 
-The lane controller's training sequencer is pipelined so that it meets
-1 GHz at the slow corner. A routed run of the controller takes 40 to 80
-minutes, so the flow's rows and its planted SDC fault run outside CI (`make
-flow-rows`, `make flow-fault`). The logic bench fails 3 of its peaking
-checks on the pipelined sequencer, where the measured eyes of pk 6 and 7
-tie, and with it the planted logic fault can no longer show its catch. What
-is not met, or not run in CI, is listed in `signoff/pending`, which CI
-prints.
+The four planted faults (SDC in ns, echo update sign, replica fed true
+data, a driver segment resistor) were each caught by their row. What is
+not met, such as the plan's figures for the studies and the CI time, is
+listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
