@@ -565,10 +565,14 @@ numerical uncertainty.
 4.10 Flow bench started last
 ----------------------------
 
-In the first CI run with the flow in the sign-off (bdc91ae) the flow bench,
-listed last, waited 369 s for the model benches to free their cores and
-then ended last, about 1,200 s later, so the run took 33.7 minutes. It is
-now listed first so that it starts beside the lane benches.
+In the first CI run with the flow in the sign-off (bdc91ae) the flow bench
+waited 369 s for the model benches to free a core and then ended last,
+about 1,200 s later, so the run took 33.7 minutes. Listing it first in
+``signoff/lane.toml`` did not move its start (434 s in the run on 2931a31),
+because signoff starts the benches in the order of the specification's
+rows and counts each as one core. The sign-off now runs with three slots
+more than the eight cores, one for each of the flow's other threads, so
+that every bench starts at once.
 
 5. Logic
 ========
