@@ -320,15 +320,8 @@ TEST_WORKERS ?= auto
 test: deps build
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
-# signoff starts the benches in the order of the specification's rows and
-# counts each as one core, so on eight cores the flow, whose rows come after
-# the lane, model and logic rows, waited about 400 s for a free core and
-# then ended last. Three more slots than cores, for the flow's other three
-# threads, start every bench at once.
-SIGNOFF_CORES ?= 11
-
 signoff: build
-	$(SIGNOFF) run -j $(SIGNOFF_CORES) $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
@@ -337,7 +330,7 @@ pending:
 # The pending list is printed whatever the verdict, so a failing run still
 # shows what was already known to be open.
 check: test
-	$(SIGNOFF) run -j $(SIGNOFF_CORES) $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

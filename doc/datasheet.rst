@@ -2218,9 +2218,20 @@ threads.
 
 ``.ci/run`` on that clone, with an empty HOME, took 2,020 s (33.7 minutes)
 and ended SIGNOFF PASS. The tests took 50 s, the specification check
-1,520 s and the faults 446 s. The flow, listed last among the benches,
-waited for the model benches' cores and ended about 1,200 s after it
-started, last of all, so it is now listed first.
+1,520 s and the faults 446 s. A second run on commit 2931a31 gave the same
+figures in 1,981 s (tests 51 s, specification 1,462 s, faults 462 s), so
+the 30-minute aim is missed by 3 to 4 minutes (row ci_time of
+``signoff/pending``). The specification check holds about 8,500 CPU s,
+about 1,060 s on eight cores at best, and its longest chain is the flow.
+signoff starts the benches in the order of the specification's rows and
+counts each as one core, so the flow, whose rows follow the lane, model
+and logic rows, started 369 to 434 s in, when a model bench ended, and
+ended last after 1,081 to 1,203 s. The faults' time is that of the planted
+SDC's flow to global routing (442 s). Three slots more than the cores
+started every bench at once but made the check longer (1,608 s, failure
+4.10). The model bench repeats the lane bench's block runs at every
+corner, about 960 CPU s in all, and the lane decks are over their 2.5 s a
+bit, so these are where the time can still come from.
 
 The block decks and the studies run outside CI. Their costs are below, each
 on the commit that it names, with the machine as loaded as the note says.
@@ -2299,8 +2310,8 @@ The items below are open, each with its key in ``signoff/pending``, which
 CI prints after every sign-off run.
 
 - The lane decks cost 2.62 to 2.94 CPU s a simulated bit against the
-  plan's 2.5 s (section 11), and the CI run took 33.7 minutes against the
-  30-minute aim.
+  plan's 2.5 s, and two CI runs took 33.0 and 33.7 minutes against the
+  30-minute aim (section 11).
 - With every wire load doubled, the lane at ss_hot makes 23 errors in our
   receiver from rx_deser's even retiming, and its residual echo is 22.7 %
   (section 8.5).

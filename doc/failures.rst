@@ -570,9 +570,11 @@ waited 369 s for the model benches to free a core and then ended last,
 about 1,200 s later, so the run took 33.7 minutes. Listing it first in
 ``signoff/lane.toml`` did not move its start (434 s in the run on 2931a31),
 because signoff starts the benches in the order of the specification's
-rows and counts each as one core. The sign-off now runs with three slots
-more than the eight cores, one for each of the flow's other threads, so
-that every bench starts at once.
+rows and counts each as one core. With three slots more than the eight
+cores (``signoff run -j 11``, run on fd4a0ba) every bench started within
+80 s, but the flow then shared the machine with all of them, took 1,583 s
+and ended the specification check at 1,608 s against 1,462 s, so the
+change was withdrawn. The run stays over the 30-minute aim (row ci_time).
 
 5. Logic
 ========
