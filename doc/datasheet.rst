@@ -1829,8 +1829,9 @@ With the echo-sign fault applied to a copy, the bench in the same run gave
 126 failures in 220 checks. Our end fails every training in step 4 with
 the replica too weak (0x47) or too strong (0x48), and the far end then
 fails in step 5 (0x56), so the failures are the mission, word, step,
-residual-echo and failure-code checks of every case that trains. The peaking search is never reached, so the decision and
-outcome checks do not see this fault.
+residual-echo and failure-code checks of every case that trains. The
+peaking search is never reached, so the decision and outcome checks do not
+see this fault.
 
 10.2 Flow
 ---------
@@ -2221,7 +2222,10 @@ and ended SIGNOFF PASS. The tests took 50 s, the specification check
 1,520 s and the faults 446 s. A second run on commit 2931a31 gave the same
 figures in 1,981 s (tests 51 s, specification 1,462 s, faults 462 s), so
 the 30-minute aim is missed by 3 to 4 minutes (row ci_time of
-``signoff/pending``). The specification check holds about 8,500 CPU s,
+``signoff/pending``). A third run, on commit 1f58645 with the same benches
+and figures, took 2,435 s (tests 52 s, specification 1,860 s, faults
+519 s), because the machine ran slower that time: the lane decks took 3.19
+to 3.47 CPU s a simulated bit and the flow 1,415 s. The specification check holds about 8,500 CPU s,
 about 1,060 s on eight cores at best, and its longest chain is the flow.
 signoff starts the benches in the order of the specification's rows and
 counts each as one core, so the flow, whose rows follow the lane, model
