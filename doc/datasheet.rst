@@ -2314,8 +2314,8 @@ The items below are open, each with its key in ``signoff/pending``, which
 CI prints after every sign-off run.
 
 - The lane decks cost 2.62 to 2.94 CPU s a simulated bit against the
-  plan's 2.5 s, and two CI runs took 33.0 and 33.7 minutes against the
-  30-minute aim (section 11).
+  plan's 2.5 s, and three CI runs of this configuration took 33.0 to 40.6
+  minutes against the 30-minute aim (section 11).
 - With every wire load doubled, the lane at ss_hot makes 23 errors in our
   receiver from rx_deser's even retiming, and its residual echo is 22.7 %
   (section 8.5).
