@@ -117,13 +117,13 @@ def check_search(search, near_steps, scans_each, hold_pk):
 # Decision
 # ============================================================================
 
-def decide(scans, near_steps, scans_each, hold_pk, sides_found=True):
+def decide(scans, near_steps, hold_pk, sides_found=True):
     """The pk the search must keep from the scores it ranked, as the
     sequencer decides: the first pass keeps the highest score, the lowest
     code on a tie and hold_pk while every score is 0. Every code of the
-    same kind within near_steps of it is then scanned scans_each times
-    again when there are two or more (and, for codes over the range, the
-    side phases were found), and the highest sum of those scans wins, the
+    same kind within near_steps of it is then scanned again when there
+    are two or more (and, for codes over the range, the side phases were
+    found), and the highest sum of those scans wins, the
     lowest code on a tie. Returns the kept pk, the codes scanned again and
     their sums."""
     first = {scan.pk: scan.score for scan in scans if scan.again == 0}
@@ -150,8 +150,7 @@ def decision_check(search, near_steps, scans_each, hold_pk):
     to what the search itself measured, with each near code scanned
     scans_each times again and no other code."""
     check_search(search, near_steps, scans_each, hold_pk)
-    expected, near, sums = decide(search.scans, near_steps, scans_each, hold_pk,
-                                  search.sides is not None)
+    expected, near, sums = decide(search.scans, near_steps, hold_pk, search.sides is not None)
     again = {}
     for scan in search.scans:
         if scan.again == 1:

@@ -43,14 +43,14 @@ PEAKED = [30, 34, 38, 42, 46, 50, 52, 53, 51, 46, 42, 38, 34, 30, 26, 22]
 def test_first_pass_alone_keeps_the_highest():
     scores = [20] * 16
     scores[9] = 40
-    kept, near, sums = peaking.decide(first_pass(scores), NEAR, SCANS, HOLD)
+    kept, near, sums = peaking.decide(first_pass(scores), NEAR, HOLD)
     assert (kept, near, sums) == (9, [], {})
 
 
 def test_near_codes_are_ranked_on_their_sums():
     # pk 6, 7 and 8 lie within two steps of 53 at pk 7, pk 5 does not
     kept, near, sums = peaking.decide(first_pass(PEAKED) + again({6: 210, 7: 206, 8: 201}),
-                                      NEAR, SCANS, HOLD)
+                                      NEAR, HOLD)
     assert near == [6, 7, 8]
     assert kept == 6
     assert sums == {6: 210, 7: 206, 8: 201}
@@ -60,34 +60,34 @@ def test_near_codes_are_ranked_on_their_sums():
                                         ({6: 204, 7: 200, 8: 190}, 6),
                                         ({6: 190, 7: 200, 8: 204}, 8)])
 def test_the_highest_sum_wins_in_either_order(sums, kept):
-    assert peaking.decide(first_pass(PEAKED) + again(sums), NEAR, SCANS, HOLD)[0] == kept
+    assert peaking.decide(first_pass(PEAKED) + again(sums), NEAR, HOLD)[0] == kept
 
 
 def test_a_tie_keeps_the_lower_code():
     assert peaking.decide(first_pass(PEAKED) + again({6: 204, 7: 204, 8: 204}),
-                          NEAR, SCANS, HOLD)[0] == 6
+                          NEAR, HOLD)[0] == 6
 
 
 def test_first_pass_tie_keeps_the_lower_code_and_closed_eyes_hold():
     scores = [10] * 16
     scores[3] = scores[12] = 40
-    kept, near, _ = peaking.decide(first_pass(scores) + again({3: 160, 12: 160}), NEAR, SCANS, HOLD)
+    kept, near, _ = peaking.decide(first_pass(scores) + again({3: 160, 12: 160}), NEAR, HOLD)
     assert (kept, near) == (3, [3, 12])
-    assert peaking.decide(first_pass([0] * 16), NEAR, SCANS, HOLD)[0] == HOLD
+    assert peaking.decide(first_pass([0] * 16), NEAR, HOLD)[0] == HOLD
 
 
 def test_codes_over_the_range_rank_among_themselves():
     over = peaking.OVER_SCORE
     scores = [60] * 16
     scores[4], scores[5] = over + 40, over + 39
-    kept, near, _ = peaking.decide(first_pass(scores) + again({4: 150, 5: 158}), NEAR, SCANS, HOLD)
+    kept, near, _ = peaking.decide(first_pass(scores) + again({4: 150, 5: 158}), NEAR, HOLD)
     assert (kept, near) == (5, [4, 5])
 
 
 def test_codes_over_the_range_without_side_phases_are_not_scanned_again():
     over = peaking.OVER_SCORE
     scores = [over] * 16
-    kept, near, _ = peaking.decide(first_pass(scores), NEAR, SCANS, HOLD, sides_found=False)
+    kept, near, _ = peaking.decide(first_pass(scores), NEAR, HOLD, sides_found=False)
     assert (kept, near) == (0, [])
 
 
