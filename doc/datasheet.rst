@@ -2225,7 +2225,12 @@ the 30-minute aim is missed by 3 to 4 minutes (row ci_time of
 ``signoff/pending``). A third run, on commit 1f58645 with the same benches
 and figures, took 2,435 s (tests 52 s, specification 1,860 s, faults
 519 s), because the machine ran slower that time: the lane decks took 3.19
-to 3.47 CPU s a simulated bit and the flow 1,415 s. The specification check holds about 8,500 CPU s,
+to 3.47 CPU s a simulated bit and the flow 1,415 s. The last run, on commit
+e82de9f, whose only change was to the logic bench's checker, took 2,401 s
+(40.0 minutes; tests 59 s, specification 1,812 s, faults 524 s) with the
+same figures, at 3.22 to 3.63 CPU s a lane bit, a lane bench's 1,121 s and
+a model bench's 501 s at most. Each bench's time-out still leaves room for
+a host 1.5 times slower than that run. The specification check holds about 8,500 CPU s,
 about 1,060 s on eight cores at best, and its longest chain is the flow.
 signoff starts the benches in the order of the specification's rows and
 counts each as one core, so the flow, whose rows follow the lane, model
@@ -2314,7 +2319,7 @@ The items below are open, each with its key in ``signoff/pending``, which
 CI prints after every sign-off run.
 
 - The lane decks cost 2.62 to 2.94 CPU s a simulated bit against the
-  plan's 2.5 s, and three CI runs of this configuration took 33.0 to 40.6
+  plan's 2.5 s, and four CI runs of this configuration took 33.0 to 40.6
   minutes against the 30-minute aim (section 11).
 - With every wire load doubled, the lane at ss_hot makes 23 errors in our
   receiver from rx_deser's even retiming, and its residual echo is 22.7 %
