@@ -226,7 +226,7 @@ The registers of one lane are below.
      - magnitude[5:0], sign[6] (0)
    * - 0x10
      - errors
-     - PRBS7 errors in mission mode, held at the top (read only)
+     - PRBS7 errors since the last entry to mission mode, held at the top (read only)
    * - 0x12
      - lag
      - own data to its echo, bits modulo 127 (read only)
@@ -378,8 +378,8 @@ mission mode. rep, pk and vos are kept. Mission data stops for 2158 to 3294
 words a re-centre (logic bench and the sign-off Parameters of ss_cold and
 ss_hot), about 0.2 to 0.3 % of the time at the reset interval. rx_valid and
 the PRBS error count start 31 words after every mission entry, so that the
-far end's last marker words never pass as data, and the count is held
-through a re-centre.
+far end's last marker words never pass as data, and the count restarts
+from 0 at every mission entry, a re-centre's too.
 
 5.2 Trained codes
 -----------------
@@ -1201,10 +1201,10 @@ of 16. The echo parts are in percent of the own swing and are the model's.
      - 30 mV at tt
 
 The mismatch loop runs at tt only, and the other corners take its σ. The
-threshold trim's step is 1.66 to 2.12 mV over the corners, and its range at
-codes ±63, scaled from the thresholds at ±32, is about ±117 mV at tt,
-±134 mV at ss_hot, ±104 mV at ss_cold and ±123 mV at ff_cold, against the
-plan's ±130 mV.
+threshold trim's step is 1.66 to 2.12 mV over codes 0 to 32. The trim bends
+above code 32, so its range at codes ±63 is well short of twice the range at
+±32 (93 mV against 57 mV at xs_cold_hv) and misses the plan's ±130 mV at
+every corner.
 
 The statistical eye and the bathtub at every corner, from the same runs'
 Parameters and codes (``make plots-corners``), are below, with the tt eye and
@@ -2337,8 +2337,8 @@ CI prints after every sign-off run.
   corner spread, a change of its upper bits can drop one cks edge, cksb's
   spacing from cks reaches 5.51 ps at one code at ss_hot, and its step is
   measured over all codes at ss_hot and ff_cold only.
-- The threshold trim reaches about ±104 to ±123 mV at three corners
-  against ±130 mV.
+- The threshold trim misses ±130 mV at every corner (±78 to ±118 mV at the
+  crossed corners).
 - With the lane's own loads the serialiser's dout against doutb skew is
   1.11 ps at ss_hot against 1 ps (section 6.1).
 - At a 10 mV input the even slicer misses the first 1 after a run of zeros

@@ -661,7 +661,7 @@ After a return to mission mode the far end's last marker words reached
 rx_valid as mission words. In the case that re-centres by command, 13
 (near) and 9 (far) of the first 64 words came out of sequence. rx_valid and
 the PRBS error count now start 31 words after every mission entry, the
-first training's too, and the count is held through a re-centre.
+first training's too.
 
 5.11 Re-centre on the second eye
 --------------------------------

@@ -251,8 +251,8 @@ module lane_ctrl (
 
     // Each entry to mission mode waits out the far end's last marker words,
     // which are still in the lane for a few words after the handshake,
-    // before words are passed on or counted. The error count holds through
-    // a re-centre.
+    // before words are passed on or counted. The error count restarts at
+    // every entry to mission mode, a re-centre's too.
 
     localparam int SETTLE_WORDS = 31;
 
