@@ -2229,8 +2229,16 @@ to 3.47 CPU s a simulated bit and the flow 1,415 s. The last run, on commit
 e82de9f, whose only change was to the logic bench's checker, took 2,401 s
 (40.0 minutes; tests 59 s, specification 1,812 s, faults 524 s) with the
 same figures, at 3.22 to 3.63 CPU s a lane bit, a lane bench's 1,121 s and
-a model bench's 501 s at most. Each bench's time-out still leaves room for
-a host 1.5 times slower than that run. The specification check holds about 8,500 CPU s,
+a model bench's 501 s at most. The run on commit 9f7d635, whose changes
+were to documents, comments and one register description, took 3,021 s
+(50.4 minutes; tests 74 s, specification 2,223 s, faults 543 s), the
+longest so far, with the same figures in every specification row. The
+machine ran slower again: the lane decks took 3.66 to 4.19 CPU s a
+simulated bit, a lane bench 1,254 to 1,340 s, a model bench 522 to 616 s,
+the logic bench 870 s and the flow 1,661 s, started 644 s in. The model
+bench's time-out was then raised from 15 to 20 minutes, so that each
+bench's time-out leaves room for a host 1.5 times slower than that run.
+The specification check holds about 8,500 CPU s,
 about 1,060 s on eight cores at best, and its longest chain is the flow.
 signoff starts the benches in the order of the specification's rows and
 counts each as one core, so the flow, whose rows follow the lane, model
@@ -2319,8 +2327,9 @@ The items below are open, each with its key in ``signoff/pending``, which
 CI prints after every sign-off run.
 
 - The lane decks cost 2.62 to 2.94 CPU s a simulated bit against the
-  plan's 2.5 s, and four CI runs of this configuration took 33.0 to 40.6
-  minutes against the 30-minute aim (section 11).
+  plan's 2.5 s (up to 4.19 s on a slower machine), and five CI runs of
+  this configuration took 33.0 to 50.4 minutes against the 30-minute aim
+  (section 11).
 - With every wire load doubled, the lane at ss_hot makes 23 errors in our
   receiver from rx_deser's even retiming, and its residual echo is 22.7 %
   (section 8.5).
