@@ -2238,6 +2238,10 @@ simulated bit, a lane bench 1,254 to 1,340 s, a model bench 522 to 616 s,
 the logic bench 870 s and the flow 1,661 s, started 644 s in. The model
 bench's time-out was then raised from 15 to 20 minutes, so that each
 bench's time-out leaves room for a host 1.5 times slower than that run.
+The run on commit 59b7188, with that time-out, took 2,608 s (43.5 minutes;
+tests 56 s, specification 1,996 s, faults 551 s) and ended SIGNOFF PASS
+with the same figures, at 3.10 to 3.59 CPU s a lane bit, a lane bench's
+1,140 s, a model bench's 507 s and the flow's 1,526 s at most.
 The specification check holds about 8,500 CPU s,
 about 1,060 s on eight cores at best, and its longest chain is the flow.
 signoff starts the benches in the order of the specification's rows and
@@ -2327,7 +2331,7 @@ The items below are open, each with its key in ``signoff/pending``, which
 CI prints after every sign-off run.
 
 - The lane decks cost 2.62 to 2.94 CPU s a simulated bit against the
-  plan's 2.5 s (up to 4.19 s on a slower machine), and five CI runs of
+  plan's 2.5 s (up to 4.19 s on a slower machine), and six CI runs of
   this configuration took 33.0 to 50.4 minutes against the 30-minute aim
   (section 11).
 - With every wire load doubled, the lane at ss_hot makes 23 errors in our
